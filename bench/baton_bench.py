@@ -1,0 +1,174 @@
+# ------------------------------------------------------------------------------
+# baton_bench.py  Shared ngspice runner for the command benches
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+CELLS = ["baton_bias", "baton_coarse_dac", "baton_dco_core", "baton_level",
+         "baton_prescaler", "baton_swallow", "baton_bbpd", "baton_outbuf"]
+
+PARENTS = ["baton_divider"]
+
+BEHAVIOURAL = ROOT / "bench" / "behavioural" / "baton_behavioural.sp"
+GROUPS = {
+    "dco":     ["baton_bias", "baton_coarse_dac", "baton_dco_core", "baton_level"],
+    "divider": ["baton_prescaler", "baton_swallow", "baton_divider"],
+    "bbpd":    ["baton_bbpd"],
+    "outbuf":  ["baton_outbuf"],
+}
+
+CORNERS = {
+    "typical": ("tt", 1.80, 27, "nom"),
+    "slow":    ("ss", 1.71, 125, "high"),
+    "fast":    ("ff", 1.89, -40, "low"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- environment
+class Setup:
+    """Header, netlist, corner and folder of one bench run."""
+
+    def __init__(self, bench):
+        self.corner = os.environ.get("SIGNOFF_CORNER", "typical")
+        if self.corner not in CORNERS and "SIGNOFF_HEADER" not in os.environ:
+            raise BenchError(f"unknown corner {self.corner!r}")
+        default = CORNERS.get(self.corner, ("tt", 1.8, 27, "nom"))
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", default[1]))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", default[2]))
+        self.seed = os.environ.get("SIGNOFF_SEED") or None
+        folder = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / bench / self.corner
+        self.dir = Path(folder)
+        self.dir.mkdir(parents=True, exist_ok=True)
+
+        self.behavioural = []
+        for group in filter(None, os.environ.get("BATON_BEHAVIOURAL", "").split(",")):
+            if group not in GROUPS:
+                raise BenchError(f"unknown behavioural group {group!r}")
+            self.behavioural += GROUPS[group]
+
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = None if self.behavioural else os.environ.get("SIGNOFF_NETLIST")
+        self.header = Path(header) if header else self._own_header(default)
+        self.netlist = Path(netlist) if netlist else self._own_netlist()
+        for path in (self.header, self.netlist, STDCELLS):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+
+    def _own_header(self, default):
+        process, _, _, rescap = default
+        lines = [f"* {self.corner}",
+                 f".lib {COMBINED}/sky130.lib.spice {process}",
+                 f".temp {self.temp:g}",
+                 f".param vdd={self.vdd:g}"]
+        path = self.dir / "header.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def _own_netlist(self):
+        text = ["* cells of the bench\n"]
+        for cell in CELLS:
+            source = ROOT / "analog" / f"{cell}.sp"
+            if cell not in self.behavioural and source.is_file():
+                text.append(source.read_text())
+        if self.behavioural:
+            text.append(behavioural_cells(self.behavioural))
+        path = self.dir / "cells.spice"
+        path.write_text("\n".join(text))
+        return path
+
+    def preamble(self, title):
+        """Title line and includes of every deck of the bench."""
+        parents = [f".include {ROOT / 'analog' / (cell + '.sp')}" for cell in PARENTS
+                   if cell not in self.behavioural]
+        return "\n".join([
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            *parents,
+            f".include {STDCELLS}",
+            ".options method=trap",
+            ""])
+
+
+def behavioural_cells(names):
+    """The model lines and the named subcircuits of the behavioural stand-ins."""
+    kept, block, name = [], [], None
+    for line in BEHAVIOURAL.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".model"] and name is None:
+            kept.append(line)
+        elif words[:1] == [".subckt"]:
+            name, block = words[1], [line]
+        elif name is not None:
+            block.append(line)
+            if words[:1] == [".ends"]:
+                if name in names:
+                    kept += block
+                name = None
+    return "\n".join(kept) + "\n"
+
+
+# ---------------------------------------------------------------- ngspice
+def run_deck(setup, name, text, minutes=40):
+    """Run one deck in the bench folder; return the log and its printed figures."""
+    deck = setup.dir / f"{name}.sp"
+    log = setup.dir / f"{name}.log"
+    deck.write_text(text)
+    started = time.process_time()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    cpu = _child_cpu()
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}; see {log}")
+    # gmin and source stepping print 'failed' for a step that a later method recovers
+    bad = [line for line in output.splitlines()
+           if re.search(r"^\s*error|timestep too small|simulation\(s\) aborted|could not find|"
+                        r"no such|unknown subckt|unknown model", line, re.IGNORECASE)
+           and "measure" not in line.lower()]
+    if bad:
+        raise BenchError(f"{name}: {bad[0].strip()}; see {log}")
+    measures = [line for line in output.splitlines() if re.search(r"meas.*failed|measure.*failed", line, re.IGNORECASE)]
+    if measures:
+        raise BenchError(f"{name}: {measures[0].strip()}; see {log}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return output, figures, cpu
+
+
+def _child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def report(name, value, unit="", run=""):
+    """Print one figure as the sign-off tool reads it, with its run beside it."""
+    print(f"{name} = {value:.6g}")
+    if unit or run:
+        sys.stderr.write(f"  {name}: {value:.6g} {unit} ({run})\n")
+
+
+def fail(message):
+    sys.stderr.write(f"bench failed: {message}\n")
+    sys.exit(1)

@@ -1,0 +1,465 @@
+// -----------------------------------------------------------------------------
+// tb_baton_ctrl.sv  Self-checking testbench of the reference-domain logic
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_baton_ctrl;
+
+  // ===========================================================================
+  // Settings
+  // ===========================================================================
+
+  localparam real         PERIOD        = 20.0;
+  localparam logic [19:0] PROP_UNITS    = {5'd1, 5'd2, 5'd8, 5'd31};
+  localparam logic [23:0] INTEGRAL_STEP = {6'd1, 6'd4, 6'd8, 6'd32};
+  localparam int          FULL          = 4095;
+
+  int passed = 0;
+  int failed = 0;
+
+  logic clk = 1'b0;
+  always #(PERIOD / 2) clk = ~clk;
+
+  // ===========================================================================
+  // Fine encoder
+  // ===========================================================================
+
+  logic        encoder_rst;
+  logic [9:0]  encoder_code;
+  logic [30:0] encoder_th;
+  logic [31:0] encoder_next;
+  logic [4:0]  encoder_lsb;
+  logic [4:0]  encoder_lsb_n;
+
+  baton_fine_encoder encoder (
+    .clk        (clk),
+    .rst        (encoder_rst),
+    .code       (encoder_code),
+    .fine_th    (encoder_th),
+    .fine_next  (encoder_next),
+    .fine_lsb   (encoder_lsb),
+    .fine_lsb_n (encoder_lsb_n)
+  );
+
+  // ===========================================================================
+  // Loop filter
+  // ===========================================================================
+
+  logic            filter_rst;
+  logic            filter_bb;
+  logic            filter_load;
+  logic [9:0]      filter_load_fine;
+  logic [1:0]      filter_load_gear;
+  logic            filter_hold;
+  logic [2:0][9:0] filter_length;
+  logic [5:0]      filter_lsb_q;
+  logic [4:0]      filter_pgain;
+  logic [9:0]      filter_fine;
+  logic [9:0]      filter_fine_d;
+
+  baton_loop_filter filter (
+    .clk           (clk),
+    .rst           (filter_rst),
+    .bb            (filter_bb),
+    .load          (filter_load),
+    .load_fine     (filter_load_fine),
+    .load_gear     (filter_load_gear),
+    .hold_gear     (filter_hold),
+    .prop_units    (PROP_UNITS),
+    .integral_step (INTEGRAL_STEP),
+    .gear_length   (filter_length),
+    .prop_lsb_q    (filter_lsb_q),
+    .pgain         (filter_pgain),
+    .fine          (filter_fine),
+    .fine_d        (filter_fine_d)
+  );
+
+  // ===========================================================================
+  // Control top
+  // ===========================================================================
+
+  logic            rst;
+  logic            bb;
+  logic            manual;
+  logic [8:0]      preset_band;
+  logic [9:0]      preset_fine;
+  logic [1:0]      preset_gear;
+  logic [4:0]      divide;
+  logic [5:0]      prop_lsb_q;
+  logic [2:0][9:0] gear_length;
+  logic [8:0]      band;
+  logic [30:0]     fine_th;
+  logic [31:0]     fine_next;
+  logic [4:0]      fine_lsb;
+  logic [4:0]      fine_lsb_n;
+  logic [4:0]      pgain;
+  logic [3:0]      p;
+  logic            s;
+  logic            div_rst;
+  logic            loss_of_lock;
+  logic [7:0]      lol_count;
+  logic [9:0]      fine_code;
+
+  baton_ctrl ctrl (
+    .clk          (clk),
+    .rst          (rst),
+    .bb           (bb),
+    .manual       (manual),
+    .preset_band  (preset_band),
+    .preset_fine  (preset_fine),
+    .preset_gear  (preset_gear),
+    .divide       (divide),
+    .prop_lsb_q   (prop_lsb_q),
+    .gear_length  (gear_length),
+    .band         (band),
+    .fine_th      (fine_th),
+    .fine_next    (fine_next),
+    .fine_lsb     (fine_lsb),
+    .fine_lsb_n   (fine_lsb_n),
+    .pgain        (pgain),
+    .p            (p),
+    .s            (s),
+    .div_rst      (div_rst),
+    .loss_of_lock (loss_of_lock),
+    .lol_count    (lol_count),
+    .fine_code    (fine_code)
+  );
+
+  // Divider release off a reference edge
+  realtime last_edge;
+  int      releases_off_edge = 0;
+
+  always @(posedge clk) last_edge = $realtime;
+  always @(negedge div_rst) begin
+    if ($realtime != last_edge) releases_off_edge++;
+  end
+
+  // ===========================================================================
+  // Helpers
+  // ===========================================================================
+
+  task automatic check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL  %s  (t = %0t)", what, $time);
+    end
+  endtask
+
+  // Inputs change 1 ns after the reference edge, like the detector's retimed bit
+  task automatic tick(input int cycles = 1);
+    repeat (cycles) @(posedge clk);
+    #1;
+  endtask
+
+  // Reduction XOR is X when any bit is X or Z
+  function automatic bit known(input logic [255:0] value);
+    return (^value) !== 1'bx;
+  endfunction
+
+  task automatic check_known(input string when);
+    check(known({encoder_th, encoder_next, encoder_lsb, encoder_lsb_n}),
+          {"encoder outputs known ", when});
+    check(known({filter_pgain, filter_fine, filter_fine_d}),
+          {"filter outputs known ", when});
+    check(known({band, fine_th, fine_next, fine_lsb, fine_lsb_n, pgain, p, s,
+                 div_rst, loss_of_lock, lol_count, fine_code}),
+          {"ctrl outputs known ", when});
+  endtask
+
+  // Quarter-LSB value of the filter's accumulator
+  function automatic int quarters();
+    return int'(filter.accumulator);
+  endfunction
+
+  task automatic filter_preset(input int fine, input int gear, input bit hold);
+    filter_load      = 1'b1;
+    filter_load_fine = 10'(fine);
+    filter_load_gear = 2'(gear);
+    filter_hold      = hold;
+    tick();
+    filter_load = 1'b0;
+  endtask
+
+  task automatic filter_run(input bit decision, input int cycles);
+    filter_bb = decision;
+    tick(cycles);
+  endtask
+
+  // Alternating decisions, the first one up
+  task automatic filter_alternate(input int cycles);
+    for (int i = 0; i < cycles; i++) begin
+      filter_bb = (i % 2 == 0);
+      tick();
+    end
+  endtask
+
+  task automatic ctrl_run(input bit decision, input int cycles);
+    bb = decision;
+    tick(cycles);
+  endtask
+
+  // Modelled DAC current in LSB, from the pins
+  function automatic int pin_current();
+    return 32 * $countones(fine_th) + int'(fine_lsb);
+  endfunction
+
+  // ===========================================================================
+  // Tests
+  // ===========================================================================
+
+  int errors [6];
+  int previous;
+  int split;
+  int start;
+  int edges;
+
+  initial begin
+
+    // Reset, asserted after time zero to avoid a start-up race
+    encoder_rst      = 1'b0;
+    encoder_code     = '0;
+    filter_rst       = 1'b0;
+    filter_bb        = 1'b0;
+    filter_load      = 1'b0;
+    filter_load_fine = '0;
+    filter_load_gear = '0;
+    filter_hold      = 1'b1;
+    filter_length    = {10'd300, 10'd300, 10'd300};
+    filter_lsb_q     = 6'd20;
+    rst              = 1'b0;
+    bb               = 1'b0;
+    manual           = 1'b1;
+    preset_band      = 9'd346;
+    preset_fine      = 10'd700;
+    preset_gear      = 2'd3;
+    divide           = 5'd13;
+    prop_lsb_q       = 6'd20;
+    gear_length      = {10'd300, 10'd300, 10'd300};
+    #1;
+    encoder_rst = 1'b1;
+    filter_rst  = 1'b1;
+    rst         = 1'b1;
+
+    #1;
+    check_known("during reset, before any edge");
+    check(encoder_th == 31'h0000_ffff && encoder_next == 32'h0001_0000
+          && encoder_lsb == 5'd0 && encoder_lsb_n == 5'd31, "encoder reset code 512");
+    check(div_rst && band == 9'd256 && fine_code == 10'd512 && pgain == 5'd0,
+          "ctrl reset state");
+    tick(3);
+    check_known("after three edges in reset");
+
+    encoder_rst = 1'b0;
+    filter_rst  = 1'b0;
+    rst         = 1'b0;
+    tick();
+    check_known("one edge after release");
+    tick(10);
+    check_known("ten edges after release");
+
+    // Encoder, every code
+    foreach (errors[i]) errors[i] = 0;
+    previous = -1;
+    for (int code = 0; code < 1024; code++) begin
+      encoder_code = 10'(code);
+      tick();
+      split = code >> 5;
+      if ($countones(encoder_th) != split)                          errors[0]++;
+      if (encoder_th != 31'((32'd1 << split) - 32'd1))              errors[1]++;
+      if (!$onehot(encoder_next) || !encoder_next[split])           errors[2]++;
+      if ((encoder_th & encoder_next[30:0]) != '0)                 errors[3]++;
+      if (encoder_lsb != 5'(code) || encoder_lsb_n != ~5'(code))   errors[4]++;
+      if (32 * $countones(encoder_th) + int'(encoder_lsb) != code
+          || 32 * $countones(encoder_th) + int'(encoder_lsb) != previous + 1)
+                                                                   errors[5]++;
+      previous = 32 * $countones(encoder_th) + int'(encoder_lsb);
+    end
+    check(errors[0] == 0, "encoder cells on = F >> 5, all codes");
+    check(errors[1] == 0, "encoder cells on form a thermometer, all codes");
+    check(errors[2] == 0, "encoder split cell one-hot at F >> 5, all codes");
+    check(errors[3] == 0, "encoder split cell is not also on, all codes");
+    check(errors[4] == 0, "encoder LSB lines true and complement, all codes");
+    check(errors[5] == 0, "encoder modelled current equals F and rises by one, all codes");
+
+    // Filter step sizes and proportional units per gear
+    for (int gear = 0; gear < 4; gear++) begin
+      filter_preset(512, gear, 1'b1);
+      check(quarters() == 2048, $sformatf("gear %0d preset 512.00", gear));
+      check(filter_pgain == PROP_UNITS[5 * gear +: 5], $sformatf("gear %0d pgain", gear));
+      filter_run(1'b1, 4);
+      check(quarters() == 2048 + 4 * int'(INTEGRAL_STEP[6 * gear +: 6]),
+            $sformatf("gear %0d four steps up", gear));
+      filter_run(1'b0, 8);
+      check(quarters() == 2048 - 4 * int'(INTEGRAL_STEP[6 * gear +: 6]),
+            $sformatf("gear %0d eight steps down", gear));
+    end
+    filter_preset(512, 3, 1'b1);
+    filter_run(1'b1, 3);
+    check(filter_fine == 10'd512, "lock gear, three quarter steps stay at 512");
+    filter_run(1'b1, 1);
+    check(filter_fine == 10'd513, "lock gear, fourth quarter step reaches 513");
+
+    // Filter saturation
+    filter_preset(1020, 0, 1'b1);
+    filter_run(1'b1, 1);
+    check(quarters() == FULL, "top rail reached from 1020 in gear 0");
+    filter_run(1'b1, 5);
+    check(quarters() == FULL && filter_fine == 10'd1023, "top rail holds, no wrap");
+    filter_run(1'b0, 1);
+    check(quarters() == FULL - 32, "one step down from the top rail");
+    filter_preset(1023, 3, 1'b1);
+    filter_run(1'b1, 5);
+    check(quarters() == FULL, "top rail in the lock gear");
+    filter_preset(3, 0, 1'b1);
+    filter_run(1'b0, 1);
+    check(quarters() == 0, "bottom rail reached from 3 in gear 0");
+    filter_run(1'b0, 5);
+    check(quarters() == 0 && filter_fine == 10'd0, "bottom rail holds, no wrap");
+    filter_run(1'b1, 1);
+    check(quarters() == 32 && filter_fine == 10'd8, "one step up from the bottom rail");
+    filter_preset(0, 3, 1'b1);
+    filter_run(1'b0, 5);
+    check(quarters() == 0, "bottom rail in the lock gear");
+
+    // Gear progression and compensation, 5.00 LSB per unit
+    filter_length = {10'd14, 10'd12, 10'd10};
+    filter_lsb_q  = 6'd20;
+    filter_preset(512, 0, 1'b0);
+    filter_alternate(9);
+    check(filter_pgain == 5'd31 && quarters() == 2048 + 32, "gear 0 for nine cycles");
+    filter_bb = 1'b0;
+    tick();
+    check(filter_pgain == 5'd8, "gear 1 after ten cycles");
+    check(quarters() == 2048 + 230, "gear 0 to 1 raises the integral by 230 quarters");
+    filter_alternate(11);
+    check(filter_pgain == 5'd8, "gear 1 for eleven cycles");
+    filter_bb = 1'b0;
+    tick();
+    check(filter_pgain == 5'd2, "gear 2 after twelve cycles");
+    check(quarters() == 2278 + 60, "gear 1 to 2 raises the integral by 60 quarters");
+    filter_alternate(13);
+    check(filter_pgain == 5'd2, "gear 2 for thirteen cycles");
+    filter_bb = 1'b0;
+    tick();
+    check(filter_pgain == 5'd1, "lock gear after fourteen cycles");
+    check(quarters() == 2338 + 10, "gear 2 to 3 raises the integral by 10 quarters");
+    filter_alternate(1000);
+    check(filter_pgain == 5'd1 && quarters() == 2348, "lock gear holds");
+
+    // Gear compensation, 5.25 LSB per unit (odd products round down)
+    filter_lsb_q = 6'd21;
+    filter_preset(512, 0, 1'b0);
+    filter_alternate(10);
+    check(quarters() == 2048 + 241, "gear 0 to 1 at 21 quarters per unit");
+    filter_alternate(12);
+    check(quarters() == 2289 + 63, "gear 1 to 2 at 21 quarters per unit");
+    filter_alternate(14);
+    check(quarters() == 2352 + 10, "gear 2 to 3 at 21 quarters per unit");
+
+    // Held gear
+    filter_preset(512, 1, 1'b1);
+    filter_alternate(1000);
+    check(filter_pgain == 5'd8 && quarters() == 2048, "held gear 1 for 1000 cycles");
+
+    // Control, asynchronous reset assertion
+    rst = 1'b1;
+    #1;
+    check(div_rst && fine_code == 10'd512 && band == 9'd256 && !loss_of_lock,
+          "reset asserts without a clock edge");
+    check_known("after asynchronous reset");
+    tick(2);
+    rst = 1'b0;
+    edges = 0;
+    while (div_rst && edges < 20) begin
+      tick();
+      edges++;
+    end
+    check(edges >= 3 && edges <= 10, $sformatf("divider held in restart for %0d edges", edges));
+    check(releases_off_edge == 0, "div_rst is released on a reference edge");
+    check_known("after the restart");
+
+    // Control, manual presets
+    check(band == 9'd346 && fine_code == 10'd700 && pgain == 5'd1,
+          "manual presets band, fine code and gear");
+    check(p == 4'd6 && s == 1'b1, "divide 13 gives P 6, S 1");
+    check(pin_current() == int'(fine_code), "pins follow the fine code");
+
+    // Divide ratio
+    errors[0] = 0;
+    for (int n = 8; n <= 16; n++) begin
+      divide = 5'(n);
+      tick();
+      if (int'(p) != n / 2 || int'(s) != n % 2) errors[0]++;
+    end
+    check(errors[0] == 0, "P = N / 2 and S = N mod 2 for N = 8 to 16");
+
+    // Integral direction and pin latency
+    start = int'(fine_code);
+    ctrl_run(1'b1, 8);
+    check(int'(fine_code) == start + 2, "bb = 1 raises the fine code, 8 quarter steps");
+    check(pin_current() == int'(fine_code), "pins follow the fine code after steps up");
+    ctrl_run(1'b0, 16);
+    check(int'(fine_code) == start - 2, "bb = 0 lowers the fine code");
+    check(pin_current() == int'(fine_code), "pins follow the fine code after steps down");
+
+    // Loss of lock, runs of 127 and 128
+    for (int i = 0; i < 10; i++) ctrl_run(i % 2 == 0, 1);
+    ctrl_run(1'b1, 127);
+    ctrl_run(1'b0, 1);
+    ctrl_run(1'b1, 1);
+    check(!loss_of_lock && lol_count == 8'd0, "run of 127 is not loss of lock");
+    ctrl_run(1'b0, 127);
+    check(!loss_of_lock && lol_count == 8'd0, "127 decisions into a run");
+    ctrl_run(1'b0, 1);
+    check(loss_of_lock && lol_count == 8'd1, "128th equal decision flags loss of lock");
+    ctrl_run(1'b0, 300);
+    check(lol_count == 8'd1, "a long run counts once");
+    ctrl_run(1'b1, 128);
+    check(lol_count == 8'd2, "next run of 128 counts again");
+    for (int i = 0; i < 200; i++) ctrl_run(i % 2 == 0, 1);
+    check(loss_of_lock && lol_count == 8'd2, "flag is sticky");
+    check(div_rst == 1'b0 && band == 9'd346 && pgain == 5'd1,
+          "loss of lock is not acted on in manual mode");
+    for (int i = 0; i < 300; i++) ctrl_run(i % 2 == 0, 128);
+    check(lol_count == 8'hff, "loss-of-lock count saturates at 255");
+
+    // Control, automatic gears at 300 cycles
+    manual = 1'b0;
+    rst    = 1'b1;
+    tick(2);
+    rst = 1'b0;
+    wait (div_rst == 1'b0);
+    #1;
+    check(band == 9'd256 && fine_code == 10'd512 && pgain == 5'd31,
+          "automatic start at band 256, fine 512, gear 0");
+    edges = 0;
+    while (pgain == 5'd31 && edges < 2000) begin
+      ctrl_run(edges % 2 == 0, 1);
+      edges++;
+    end
+    check(edges == 300, $sformatf("gear 0 lasts %0d cycles", edges));
+    check(fine_code == 10'd569, "gear 0 to 1 compensation in the top level");
+    edges = 0;
+    while (pgain == 5'd8 && edges < 2000) begin
+      ctrl_run(edges % 2 == 0, 1);
+      edges++;
+    end
+    check(edges == 300, $sformatf("gear 1 lasts %0d cycles", edges));
+    edges = 0;
+    while (pgain == 5'd2 && edges < 2000) begin
+      ctrl_run(edges % 2 == 0, 1);
+      edges++;
+    end
+    check(edges == 300 && pgain == 5'd1, $sformatf("gear 2 lasts %0d cycles", edges));
+    check(!loss_of_lock, "no loss-of-lock flag in automatic mode");
+    check_known("at the end");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "logic testbench failed");
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,172 @@
+# DCO core design notes
+
+Each note below records a design failure met while sizing baton_dco_core and baton_level,
+with its cause and the fix. Figures are from the schematic with wire loads, run by
+`python3 bench/finedac.py` standalone at the named corner unless stated otherwise.
+
+## 1. Standard-Vt ring needed too much supply
+
+A ring of standard-Vt devices at twice the minimum length needed about 1.3 V on vring for
+800 MHz at typical. The band mirror's unit device (w=4 l=0.5) runs at up to 1.33 V source-gate
+voltage at band code 511, so it was left with about 0.5 V of headroom and no margin at the slow
+corner. The ring now uses low-Vt devices (nfet l=0.3, pfet l=0.35), which reach 800 MHz with
+vring near 0.83 V.
+
+## 2. First ring sizes ran at twice the frequency
+
+With 14 parallel devices per stage the ring ran at 1.8 GHz near band code 230, with vring at
+1.17 V. The ring was scaled to 52 parallel devices per stage, which puts 800 MHz at band code
+223 with 0.85 mA into vring at typical.
+
+## 3. Fine span short of the window
+
+The first unary cell size (w=1.42 l=2) gave a span of 3.85% at the 800 MHz band, and a second
+size gave 4.51% at the 400 MHz band, below the specification's 4.6%. The span is smallest at the
+400 MHz band because the long cell sources track the short ring source less well at low current.
+The cell width was raised to 2.21 um, which gives 4.68% at the 400 MHz band and 5.01% at the
+800 MHz band.
+
+## 4. Proportional unit drifts between bands
+
+Proportional sources of w=0.42 and a length different from the cells give a unit that is about
+1.4 times larger, counted in fine LSBs, at the 400 MHz band than at the 800 MHz band. The
+narrow source does not scale with the cells over overdrive. The length is set for 5.1 LSB at the
+800 MHz band, and the 400 MHz band value is printed by the bench (prop_step_lsb_400).
+
+## 5. Divider dump and drain voltage
+
+A divider in triode with its gates at vss splits by conductance, so dumping its unused branches
+into vss would pull current away from the branches that feed vring. The divider and every
+cell's vring switch are instead kept saturated, because vring (0.83 V at 800 MHz) stays below the
+threshold of their long pfets with the gates at vss. Dumped current then goes to vss without
+moving the split ratio, and each cell source sees the same drain voltage whether it is fully on
+or split.
+
+## 6. Bench faults met
+
+The first bench runs failed loudly rather than printing wrong figures. Ten periods did not fit a
+24 ns transient at the search code 150, so the measurement now counts eight periods after 9 ns.
+ngspice read `$var-8e+08` as one variable name, so every operator after a variable is spaced.
+The fixture current sign was first taken the wrong way, which the self-test now checks with a
+known positive step.
+
+## 7. Proportional unit twice its target
+
+A proportional unit of w=0.42 l=2.4 gave 0.049% of frequency (10.1 LSB) at the 800 MHz band
+and 14.2 LSB at the 400 MHz band at typical. At this width the kit device carries about twice the
+current that its W/L predicts, and the excess grows at low overdrive, so the unit neither hit its
+size nor tracked the cells between bands. The unit is now w=1.2 l=7.8, which carries 0.16 of a
+cell and follows the cells within 3% between the two bands. It measures 0.0253% (5.0 LSB) at the
+800 MHz band by frequency with bb toggled at one unit enabled.
+
+## 8. Fine span short under mismatch
+
+With the first sizes, seeds 1 and 3 gave a span of 4.51% and 4.49% at the 400 MHz band. Two
+causes added. The ring source (m=44) and the ring devices (m=52) had no mult, so the kit drew one
+threshold sample for each whole array, as for a single small device, and the ring current and
+alpha moved by several percent. The unary cells (l=2) also fell 15% against the ring source
+(l=0.5) between the 800 and 400 MHz bands, while alpha rose only 10%, so the 400 MHz band lost
+span. Every array now carries mult equal to m, because the layout draws it as m unit fingers. The
+cells are three fingers of w=1.4 l=4.1, whose ratio to the ring source falls 9% from the 800 to
+the 400 MHz band, close to the inverse of the rise in alpha, so the span is nearly equal in both
+bands. Their larger area also brings the cell-to-cell spread from about 3.7% to 1.3% (one sigma).
+
+## 9. Steps bent by switch leakage at the slow corner
+
+At the slow corner the fine DAC went non-monotonic at the 400 MHz band (step_min -0.0039%). The
+next switches were minimum length, and each one left off leaked about 1.6 nA from its idle cell
+node (at vdd) into split. That current was divided with the split cell, so the steps inside a cell
+grew with the number of idle cells and the step into each new cell fell by up to two LSB. The next
+switches are now w=3 l=0.35, which leak about 2 pA under the same bias, and the proportional
+enables were lengthened for the same reason.
+
+## 10. Divider bits out of match
+
+Under mismatch the step where bit 2 of the fraction turns on came out 8% of an LSB low, because
+the divider units (w=1 l=20) run at about 60 nA in weak inversion, where the current error is
+the threshold error over about 36 mV. The units are now w=4 l=20, the longest the kit's model bins
+allow. The divider gates sit at vss, so the larger gate area loads only split. Note that split then
+settles with a time constant near 100 ns when the split cell changes, so a code that crosses a
+cell boundary carries a decaying error of about the mismatch between the two cells.
+
+## 11. Step into a new cell too large
+
+With full-on switches of the same W/L as the whole divider, a full cell's node sat 50 mV below a
+split one (the next switch adds its drop on the split side), so the cell gave 0.1% more current
+when full and the step into every new cell was 3% of an LSB large at typical. The full-on switches
+are now w=4.8 l=1, three quarters of the divider's W/L, which brings that step within 1.5% of an
+LSB at typical. A divider of w=8 units with matching full-on switches was tried first and made the
+step 6.7% large, and it left the divider close to triode at the slow corner, where the steps
+inside a cell then sloped by 4% from first to last.
+
+## 12. Bench steps rounded to 1 nA
+
+The first sweep printed i(vfix) with echo, which keeps six digits. At 0.33 mA that rounds to 1 nA,
+about 5% of an LSB at the 400 MHz band, and produced false steps of 0.95 and 1.04 LSB. The bench
+now decodes the fine code from one swept source, walks all 1024 codes in a single dc sweep and
+writes the currents less their value at code 0 with wrdata. This also brought a run from about
+65 s to under 40 s.
+
+## 13. Span under-read by short transients
+
+At the slow corner a transient of 8 periods after 6 ns read the span at the 800 MHz band as 5.49%
+against 5.11% from 32 periods after 15 ns, because vband_p, loaded by the cell and proportional
+gates, was still recovering from the start-up kick. The settle time is now 15 ns at the 800 MHz
+band and 20 ns at the 400 MHz band. The sweep also holds vring, while the ring source loses
+current as vring rises, so alpha times the swept current read the span 10% low at the slow corner.
+The bench therefore scales the swept steps to the measured frequency span, and prints the
+alpha-based span as span_dc_pct for comparison.
+
+## 14. Band search failed at the slow corner
+
+The 400 MHz band search at the slow corner found no eight periods in 40 ns at code 40, because
+the fixture used 0.5 uA per unit at every corner. The fixture now takes the coarse DAC's unit
+current at each corner (0.504, 0.667 and 0.380 uA at typical, slow and fast), and the two search
+points are timed over three periods only.
+
+## 15. Results
+
+The fine DAC figures below are from the schematic with wire loads, each from one run of
+`SIGNOFF_CORNER=<corner> SIGNOFF_SEED=<seed> python3 bench/finedac.py` (seed 0 is the nominal
+circuit). The proportional unit is f(bb high) - f(bb low) at one unit over 32 periods, and the
+steps are the dc sweep scaled to the measured span.
+
+| Corner | Band code, 800 MHz | alpha, 800 / 400 MHz | Span, 800 / 400 MHz (%) | Step, min / max (%) | Proportional unit (%, LSB) |
+|---|---|---|---|---|---|
+| typical | 221 | 0.682 / 0.752 | 5.18 / 5.13 | 0.00501 / 0.00513 | 0.0253, 5.00 |
+| slow    | 188 | 0.649 / 0.726 | 5.16 / 4.72 | 0.00398 / 0.00509 | 0.0228, 4.52 |
+| fast    | 274 | 0.711 / 0.772 | 5.46 / 5.48 | 0.00533 / 0.00539 | 0.0263, 4.93 |
+
+Seeds 1 to 20 at typical were run with a proportional unit of l=7.5 before it was set to 7.8.
+Seed 11 was run again with l=7.8 and gave the same fine DAC figures to three digits, because the
+proportional sources follow the fine DAC in the netlist and take their mismatch samples last. The
+table below summarises the twenty seeds.
+
+| Figure, worst over seeds 1 to 20 | Value | Seed |
+|---|---|---|
+| Smallest step | 0.00434% | 8 |
+| Largest step | 0.00578% | 11 |
+| Smallest span (400 MHz band) | 5.03% | 4 |
+| Proportional unit with l=7.5, range | 0.0251 to 0.0269% | |
+
+Seed 11 is the only one above 0.0056%. Its largest step is where the fraction passes from 15 to
+16, so it comes from the divider bits rather than the cells. The other nineteen seeds stay at or
+below 0.00557%. A run takes 35 to 50 s.
+
+The coarse range was run in a standalone deck holding baton_bias, baton_coarse_dac,
+baton_dco_core and baton_level, with fine code 512 and the proportional switch off, measured on
+ring_out over 8 periods after 12 ns.
+
+| Condition | f(code 0) (MHz) | f(code 511) (MHz) | Core current at code 511 (mA) |
+|---|---|---|---|
+| tt, 1.80 V, 27 C   | 312 | 1252 | 1.66 |
+| ss, 1.71 V, 125 C  | 354 | 1304 | 2.14 |
+| ff, 1.89 V, -40 C  | 266 | 1147 | 1.27 |
+| ss, 1.71 V, -40 C  | 260 | 1125 | 1.32 |
+| ff, 1.71 V, 125 C  | 323 | 1234 | 1.86 |
+
+Both crossing targets are met (f(511) of at least 880 MHz at ss, 1.71 V, -40 C and f(0) of at most
+375 MHz at ff, 1.71 V, 125 C), so the ring mirror ratio is unchanged. The core draws 0.85 mA into
+vring at 800 MHz at typical. Started from the dc operating point with `.ic v(ring_out)=0`, the
+dco_clk period is within 0.003% of its final value after 30 ns at 811 MHz at typical and at
+358 MHz at ss, 1.71 V, -40 C, so a settle time of 60 ns is enough.
