@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -44,7 +43,8 @@ DIVIDER_TRIALS  = 12
 DIVIDER_SLACK   = 0.2
 EDGE_S          = 40e-12
 
-RUN = "schematic, dco bench"
+RUN   = "schematic, dco bench"
+SAVED = "save dco_clk xcore.vring v_band_supply#branch v_hold_vring#branch"
 
 
 # ------------------------------------------------------------------------------
@@ -198,17 +198,6 @@ def divider_records(log):
 # ------------------------------------------------------------------------------
 # DCO decks
 # ------------------------------------------------------------------------------
-def outbuf_netlist(setup):
-    """Point the setup at a netlist that also holds the output buffer, the load on dco_clk."""
-    if re.search(r"(?im)^\.subckt\s+baton_outbuf\b", setup.netlist.read_text()):
-        return
-    # The output buffer loads dco_clk but is no cell of this bench, so its
-    # schematic comes from analog/ beside the given netlist.
-    wrapper = setup.dir / "dco_cells.spice"
-    wrapper.write_text(f".include {setup.netlist}\n.include {ROOT / 'analog' / 'baton_outbuf.sp'}\n")
-    setup.netlist = wrapper
-
-
 def fixture(setup):
     """The DCO chain with the coarse DAC supplied through a 0 V source and vring hold points."""
     text = dco.chain(setup, "low")
@@ -217,7 +206,7 @@ def fixture(setup):
     text = text.replace("xcdac vdda 0 ", "xcdac vdda_band 0 ")
     return "\n".join([
         text,
-        "* band diode current",
+        "* band current, read at the coarse DAC supply pin, which feeds only the band diode",
         "v_band_supply vdda vdda_band dc 0",
         "* vring and ring_out hold, open during transients",
         "v_hold_vring hold_vring 0 dc 0.8",
@@ -263,7 +252,7 @@ def tran_lines(name, step, stop, cycles, vdd, vring=False):
 def coarse_deck(setup):
     """Band current at every code by DC, then the frequency at the coarse codes."""
     pins = Pins(setup.vdd)
-    control = [".control", "set num_threads=1", "set numdgt=12", "save dco_clk xcore.vring v_band_supply#branch v_hold_vring#branch"]
+    control = [".control", "set num_threads=1", "set numdgt=12", SAVED]
 
     # band current sweep
     for code in range(BAND_CODES):
@@ -319,7 +308,7 @@ def band_points(curve, bands, top_guess):
 def band_deck(setup, points, bands):
     """Transients at the two bands and the top, then the fine DAC by DC with vring held."""
     pins = Pins(setup.vdd)
-    control = [".control", "set num_threads=1", "set numdgt=12", "save dco_clk xcore.vring v_band_supply#branch v_hold_vring#branch"]
+    control = [".control", "set num_threads=1", "set numdgt=12", SAVED]
     for name, band, fine, pgain, bb, cycles, guess in points:
         step = 1 / (STEPS_PER_CYCLE * 1.1 * guess)
         stop = SETTLE_S + (cycles + 2) / (0.93 * guess)
@@ -343,7 +332,7 @@ def band_deck(setup, points, bands):
     return "\n".join([setup.preamble("* BATON DCO bands, fine DAC and top"), fixture(setup), *control])
 
 
-def frequency(figures, name, guess=None):
+def frequency(figures, name):
     """A measured frequency, with its time step checked against the cycle."""
     freq = figure(figures, name)
     step = figure(figures, f"{name}_step")
@@ -498,7 +487,6 @@ def divider_deck(setup, top_hz):
 # ------------------------------------------------------------------------------
 def main():
     setup = bench.Setup("dco")
-    outbuf_netlist(setup)
 
     # coarse curve
     _, figures, _ = bench.run_deck(setup, "coarse", coarse_deck(setup))
@@ -510,7 +498,7 @@ def main():
     # bands, fine DAC and top
     top_guess = measured[BAND_CODES - 1] * 1.04
     points = band_points(first_curve, bands, top_guess)
-    log, figures, _ = bench.run_deck(setup, "bands", band_deck(setup, points, bands))
+    _, figures, _ = bench.run_deck(setup, "bands", band_deck(setup, points, bands))
     found = {name: frequency(figures, name) for name, *_ in points}
     for name, band, fine, pgain, bb, cycles, guess in points:
         if fine == FINE_MID and pgain == 1 and bb == 0:

@@ -22,7 +22,8 @@ TARGET_HZ = 800e6
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 LOCK_GEAR = 3
-RESET_CYCLES = 3
+RESET_CYCLES = 2
+RESTART_CYCLES = 16
 RUN_CYCLES = 270
 TAIL_CYCLES = 64
 STEP_S = 200e-12
@@ -133,7 +134,7 @@ def main():
     sys.stderr.write(f"preset band {band}, fine {fine}; fine curve {curve}\n")
 
     # first comparisons without the step
-    release_guess = (RESET_CYCLES + 8) * PERIOD
+    release_guess = (RESET_CYCLES + RESTART_CYCLES + 4) * PERIOD
     probe_stop = release_guess + 6 * PERIOD
     bench.run_deck(setup, "loop_probe", loop_deck(setup, band, fine, probe_stop, name="loop_probe"))
     time_s, waves = measure.read_wrdata(setup.dir / "loop_probe.txt", ["v(ref_clk)", "v(div_clk)"])

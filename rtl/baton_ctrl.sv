@@ -35,7 +35,7 @@ module baton_ctrl (
 
   localparam logic [8:0]  START_BAND     = 9'd256;
   localparam logic [9:0]  START_FINE     = 10'd512;
-  localparam logic [2:0]  RESTART_CYCLES = 3'd4;
+  localparam logic [4:0]  RESTART_CYCLES = 5'd16;
   localparam logic [7:0]  LOL_RUN        = 8'd128;
 
   // Gears 3 (lock) down to 0
@@ -44,7 +44,7 @@ module baton_ctrl (
 
   logic       rst_core;
   logic [1:0] reset_sync;
-  logic [2:0] restart_count;
+  logic [4:0] restart_count;
   logic [9:0] fine_d;
   logic       last_bb;
   logic [7:0] run_length;
@@ -80,14 +80,16 @@ module baton_ctrl (
   end
 
   // Restart and presets
+  // The divider stays in restart for 16 cycles, because the DCO needs about
+  // 200 ns to settle at new codes (the fine DAC's split node is the slowest).
   always_ff @(posedge clk or posedge rst_core) begin
     if (rst_core) begin
       restart_count <= '0;
       div_rst       <= 1'b1;
       band          <= START_BAND;
     end else if (div_rst) begin
-      restart_count <= restart_count + 3'd1;
-      div_rst       <= restart_count != RESTART_CYCLES - 3'd1;
+      restart_count <= restart_count + 5'd1;
+      div_rst       <= restart_count != RESTART_CYCLES - 5'd1;
       band          <= manual ? preset_band : START_BAND;
     end
   end

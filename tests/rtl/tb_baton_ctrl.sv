@@ -373,11 +373,11 @@ module tb_baton_ctrl;
     tick(2);
     rst = 1'b0;
     edges = 0;
-    while (div_rst && edges < 20) begin
+    while (div_rst && edges < 40) begin
       tick();
       edges++;
     end
-    check(edges >= 3 && edges <= 10, $sformatf("divider held in restart for %0d edges", edges));
+    check(edges >= 15 && edges <= 20, $sformatf("divider held in restart for %0d edges", edges));
     check(releases_off_edge == 0, "div_rst is released on a reference edge");
     check_known("after the restart");
 

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# results_table.py  README results table from a sign-off run
+# ------------------------------------------------------------------------------
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+SOURCES = {"loop": "schematic", "dco": "schematic", "finedac": "schematic",
+           "detector": "schematic", "model": "model", "noise": "model",
+           "logic": "RTL", "flow": "routed logic"}
+
+
+def worst(row, values):
+    """The value nearest its limit, with where it was measured."""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        key = lambda item: min(item[0] - low, high - item[0])
+    elif low is not None:
+        key = lambda item: item[0] - low
+    elif high is not None:
+        key = lambda item: high - item[0]
+    else:
+        raise ValueError(f"row {row['name']} has no limit")
+    return min(values, key=key)
+
+
+def limit_text(row):
+    parts = []
+    if row.get("min") is not None:
+        parts.append(f"≥ {row['min']:g}")
+    if row.get("max") is not None:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts)
+
+
+def table(limits_path, values_path):
+    rows = tomllib.loads(Path(limits_path).read_text())["spec"]
+    measured = {}
+    with open(values_path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise ValueError(f"unreadable value {record['value']!r} for row {record['row']}") from None
+            measured.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
+
+    lines = ["| Row | Limit | Value | Unit | Where | From | Run |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        unit = row.get("unit", "")
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if row["name"] not in measured:
+            lines.append(f"| {label} | {limit_text(row)} | not measured | {unit} | | | pending |")
+            continue
+        value, where, netlist = worst(row, measured[row["name"]])
+        source = SOURCES.get(bench, netlist)
+        lines.append(f"| {label} | {limit_text(row)} | {value:.4g} | {unit} | {where} | {source} | "
+                     f"`{bench}` bench, signoff run |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: results_table.py LIMITS.toml VALUES.csv")
+    print(table(*sys.argv[1:]))

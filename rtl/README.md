@@ -7,7 +7,8 @@ baton_ctrl, which holds the divider ratio and restart, the integral path (baton_
 the fine-code encoder (baton_fine_encoder) and the loss-of-lock flag. The reset input is
 asserted asynchronously and released through a two-flop synchroniser.
 
-After reset the divider is held in restart (div_rst high) for 4 reference cycles. During that
+After reset the divider is held in restart (div_rst high) for 16 reference cycles, which lets
+the DCO settle at the preset codes before the first comparison. During that
 time the band and the integral are preset, and div_rst is then released by a register on a
 reference edge. In manual mode the band, the fine code (integer part, fraction 0) and the gear
 come from preset_band, preset_fine and preset_gear, and the gear is held. In automatic mode
