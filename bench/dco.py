@@ -560,6 +560,12 @@ def main():
     usage = os.times()
     bench.report("cpu_s", usage.children_user + usage.children_system, "s", RUN)
 
+    # tuning curve for the datasheet plot
+    rows = ["code,band_current_ua,frequency_mhz,measured"]
+    rows += [f"{code},{currents[code] * 1e6:.5g},{curve[code] / 1e6:.6g},{int(code in measured)}"
+             for code in range(BAND_CODES)]
+    (setup.dir / "coarse_curve.csv").write_text("\n".join(rows) + "\n")
+
 
 if __name__ == "__main__":
     try:
