@@ -29,8 +29,12 @@ def _outputs():
     return pins
 
 
+def count_nodes():
+    return [f"lc{bit}" for bit in reversed(range(8))]
+
+
 def monitor_nodes():
-    return ["lol"] + [f"fc{bit}" for bit in reversed(range(10))]
+    return count_nodes() + ["lol"] + [f"fc{bit}" for bit in reversed(range(10))]
 
 
 # ---------------------------------------------------------------- netlist
@@ -49,8 +53,10 @@ def instance(setup, presets):
     inputs = _inputs(presets)
     digital_in = [f"d_{node}" for node in inputs]
     pins = _outputs()
-    digital_out = [f"q_{pin}" for pin in pins] + [f"q_{node}" for node in monitor_nodes()]
-    logic_nodes = [f"l_{pin}" for pin in pins] + monitor_nodes()
+    counts = count_nodes()
+    digital_out = ([f"q_{node}" for node in counts] + [f"q_{pin}" for pin in pins]
+                   + [f"q_{node}" for node in monitor_nodes() if node not in counts])
+    logic_nodes = counts + [f"l_{pin}" for pin in pins] + [node for node in monitor_nodes() if node not in counts]
     lines = [
         f"v_hi hi 0 dc {setup.vdd:g}",
         "v_lo lo 0 dc 0",
@@ -65,5 +71,9 @@ def instance(setup, presets):
 
 # ---------------------------------------------------------------- monitors
 def loss_of_lock(time_s, waves, vdd):
-    """1 when the logic flagged loss of lock at any time in the run."""
-    return int((waves["v(lol)"] > vdd / 2).any())
+    """The logic's loss-of-lock count at the end of the run, checked against its sticky flag."""
+    count = sum(int(waves[f"v(lc{bit})"][-1] > vdd / 2) << bit for bit in range(8))
+    flagged = bool((waves["v(lol)"] > vdd / 2).any())
+    if flagged != (count > 0):
+        raise bench.BenchError(f"loss-of-lock flag {int(flagged)} disagrees with its count {count}")
+    return count

@@ -110,9 +110,9 @@ def edges(time_s, wave, level, start=None):
 
 def timesteps(log):
     for line in log.splitlines():
-        if "timepoints" in line.lower() and "transient" in line.lower():
+        if line.strip().lower().startswith("accepted timepoints"):
             return float(line.split("=")[-1])
-    raise bench.BenchError("ngspice printed no transient time-point count")
+    raise bench.BenchError("ngspice printed no count of accepted time points")
 
 
 # ---------------------------------------------------------------- main
@@ -180,7 +180,10 @@ def main():
     kind = "behavioural " + "+".join(setup.behavioural) if setup.behavioural else "transistor"
     run = f"{kind} loop, {setup.corner}, schematic"
     bench.report("locked", locked, "", run)
-    bench.report("settle_ns", (settle if settle is not None else float("nan")) * 1e9, "ns", run)
+    if settle is None:
+        sys.stderr.write("  the sampled phase error never settled, so no settle_ns is printed\n")
+    else:
+        bench.report("settle_ns", settle * 1e9, "ns", run)
     bench.report("initial_error_ps", errors[0] * 1e12, "ps", run)
     bench.report("jitter_pp_ps", jitter * 1e12, "ps", run)
     bench.report("spur_dbc", spur, "dBc", run)

@@ -16,26 +16,27 @@
 //                                     deck_out[63:32]   fine_next
 //                                     deck_out[94:64]   fine_th
 //                                     deck_out[103:95]  ~band
+//                                     deck_out[111:104] lol_count
 // Bits [103:11] each drive one kit inverter, so the pin carries the
 // complement (fine_th[i] gives fine_th_n[i]). d_cosim lists the most
 // significant bit first.
 //
 // deck_out leaves in four ports of at most 32 bits, in order, because the
 // Icarus bridge of ngspice-45 carries only 32 bits of a port. The deck still
-// sees one list of 104 nodes.
+// sees one list of 112 nodes.
 
 module baton_cosim #(
   parameter logic [5:0] PROP_LSB_Q  = 6'd20,
   parameter logic [9:0] GEAR_LENGTH = 10'd300
 ) (
   input  logic [29:0] deck_in,
-  output logic [7:0]  deck_out3,
+  output logic [15:0] deck_out3,
   output logic [31:0] deck_out2,
   output logic [31:0] deck_out1,
   output logic [31:0] deck_out0
 );
 
-  logic [103:0] deck_out;
+  logic [111:0] deck_out;
   logic [8:0]   band;
   logic [30:0]  fine_th;
   logic [31:0]  fine_next;
@@ -47,11 +48,7 @@ module baton_cosim #(
   logic         div_rst;
   logic         loss_of_lock;
   logic [9:0]   fine_code;
-
-  // The deck reads only the sticky flag
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [7:0]   lol_count;
-  /* verilator lint_on UNUSEDSIGNAL */
 
   baton_ctrl ctrl (
     .clk          (deck_in[0]),
@@ -78,7 +75,7 @@ module baton_cosim #(
     .fine_code    (fine_code)
   );
 
-  assign deck_out = {~band, fine_th, fine_next, fine_lsb_n, fine_lsb, pgain,
+  assign deck_out = {lol_count, ~band, fine_th, fine_next, fine_lsb_n, fine_lsb, pgain,
                      ~p, ~s, ~div_rst, loss_of_lock, fine_code};
 
   assign {deck_out3, deck_out2, deck_out1, deck_out0} = deck_out;

@@ -40,7 +40,8 @@ acosim [d_divide4 d_divide3 d_divide2 d_divide1 d_divide0
 +       d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +       d_band8 d_band7 d_band6 d_band5 d_band4 d_band3 d_band2 d_band1 d_band0
 +       d_manual d_bb d_rst d_clk]
-+      [d_band_i8 d_band_i7 d_band_i6 d_band_i5 d_band_i4 d_band_i3 d_band_i2 d_band_i1 d_band_i0
++      [d_lc7 d_lc6 d_lc5 d_lc4 d_lc3 d_lc2 d_lc1 d_lc0
++       d_band_i8 d_band_i7 d_band_i6 d_band_i5 d_band_i4 d_band_i3 d_band_i2 d_band_i1 d_band_i0
 +       d_th30 d_th29 d_th28 d_th27 d_th26 d_th25 d_th24 d_th23 d_th22 d_th21 d_th20
 +       d_th19 d_th18 d_th17 d_th16 d_th15 d_th14 d_th13 d_th12 d_th11 d_th10
 +       d_th9 d_th8 d_th7 d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0

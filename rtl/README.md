@@ -53,9 +53,9 @@ loss_of_lock and increments lol_count, which saturates at 255. Nothing else acts
 
 baton_cosim wraps baton_ctrl for the d_cosim model of ngspice, with one input vector. d_cosim
 lists the most significant bit first, so the first node in the deck is deck_in[29] and
-deck_out[103]. The Icarus bridge of ngspice-45 carries only 32 bits of a port, so the 104
-output bits leave in four ports (deck_out3 = [103:96], deck_out2 = [95:64],
-deck_out1 = [63:32], deck_out0 = [31:0]), which the deck sees as one list of 104 nodes.
+deck_out[111]. The Icarus bridge of ngspice-45 carries only 32 bits of a port, so the 112
+output bits leave in four ports (deck_out3 = [111:96], deck_out2 = [95:64],
+deck_out1 = [63:32], deck_out0 = [31:0]), which the deck sees as one list of 112 nodes.
 
 The input bits are given in the table below.
 
@@ -75,6 +75,7 @@ drives the complement of the pin level. The output bits are given in the table b
 
 | deck_out | Wrapper drives | Pin after the inverter |
 |---|---|---|
+| [111:104] | lol_count[7:0] | monitor, no inverter |
 | [103:95] | ~band[8:0] | band8 .. band0 |
 | [94:64] | fine_th[30:0] | fine_th_n30 .. fine_th_n0 |
 | [63:32] | fine_next[31:0] | fine_next_n31 .. fine_next_n0 |
@@ -117,8 +118,8 @@ The results of the runs made on this logic are given in the table below. All are
 |---|---|
 | tests/rtl/run.sh (Icarus 13.0) | 94 passed, 0 failed |
 | verilator --lint-only -Wall, tops baton_ctrl and baton_cosim | no warnings |
-| yosys read_slang and synth -top baton_ctrl | 0 errors, 132 flip-flops |
-| bench/behavioural/cosim_smoke.sp (ngspice-45, ivlng) | fine code 515 at 300 ns, 557 at 1.99 us |
+| yosys read_slang and synth -top baton_ctrl | 0 errors, 134 flip-flops |
+| bench/behavioural/cosim_smoke.sp (ngspice-45, ivlng) | fine code 512 at 300 ns, 551 at 1.99 us |
 
 The testbench covers every fine code (cell count, thermometer, one-hot split cell, LSB lines
 and a modelled current that rises by exactly one LSB), saturation at both rails, the step and
@@ -129,4 +130,5 @@ Every output of the three modules is checked for X or Z during reset, after rele
 the end.
 
 In the smoke deck, bb is high three reference cycles in four in gear 2, so the fine code rises
-by about 2 LSB every 4 cycles. The logic has not yet been run in a closed loop.
+by about 2 LSB every 4 cycles. The loop bench (bench/loop.py) closes the loop around this
+logic with every analog block as transistors.

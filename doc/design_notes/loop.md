@@ -10,7 +10,22 @@ groups that a run takes from them (`dco`, `divider`, `bbpd`, `outbuf`). The bloc
 swapped for transistors. The table below lists the runs, all at the typical corner, N = 16, in
 the lock gear from a 200 ps step.
 
-SWAP_TABLE
+The runs of the table used the logic with its first 4-cycle restart and ran 270 reference
+cycles. Jitter from a run with the behavioural DCO is numerical: the stand-in's edges come from a
+phase integrator that is resolved only at the 33 ps time step. It is no figure of the design.
+
+| Run | Transistor blocks | locked | Settling (ns) | Longest run | Jitter p-p (ps) |
+|---|---|---|---|---|---|
+| behavioural | none | 1 | 2080 | 53 | 32.6 |
+| swap 1 | bbpd | 1 | 1520 | 48 | 38.4 |
+| swap 2 | bbpd, divider | 1 | 4580 | 55 | 46.3 |
+| swap 3 | bbpd, divider, output buffer | 0 | none | 52 | 42.2 |
+| transistor | all (first core) | 1 | 3080 | 67 | 15.9 |
+
+Swap 3 did not break the loop. Its phase error stayed within about ±25 ps of zero from 2.5 µs
+on, but the stand-in DCO's edge noise put single samples outside the ±15 ps band, so the
+settling measure never held. The all-transistor run, whose ring edges are resolved, locked.
+No swap broke the loop.
 
 ## 2. Failures met
 
