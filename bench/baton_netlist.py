@@ -31,6 +31,22 @@ def core_ports():
     return " ".join(["vband_p"] + fine_pins() + pgain_pins() + ["bb", "bb_n", "ring_out"])
 
 
+# ---------------------------------------------------------------- instances
+def dco_instances():
+    """Bias, coarse DAC, core and level restorer on the analog supply vdda."""
+    return [
+        "xbias vdda 0 en ibias_n baton_bias",
+        "xcdac vdda 0 ibias_n " + " ".join(band_pins()) + " vband_p baton_coarse_dac",
+        "xcore vdda 0 " + core_ports() + " baton_dco_core",
+        "xlevel vdda 0 ring_out dco_clk baton_level",
+    ]
+
+
+def output_instances():
+    """Output buffer into its 0.5 pF load."""
+    return ["xout vdda 0 dco_clk clk_out baton_outbuf", "cload clk_out 0 0.5p"]
+
+
 # ---------------------------------------------------------------- pin levels
 def fine_levels(code):
     """Pin levels (0 or 1) of the fine DAC lines for fine code 0..1023."""
