@@ -148,7 +148,7 @@ def main():
     # lock run
     stop = shift_from + RUN_CYCLES * PERIOD
     log, _, cpu = bench.run_deck(setup, "loop_run", loop_deck(setup, band, fine, stop, shift_from, shift, "loop_run"),
-                                 minutes=float(os.environ.get("BATON_LOOP_MINUTES", 80)))
+                                 minutes=float(os.environ.get("BATON_LOOP_MINUTES", 105)))
     names = ["v(ref_clk)", "v(div_clk)", "v(clk_out)", "v(bb)", "i(vdda)"] + [f"v({node})" for node in cosim.monitor_nodes()]
     time_s, waves = measure.read_wrdata(setup.dir / "loop_run.txt", names)
 

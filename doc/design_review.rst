@@ -30,9 +30,10 @@ whose test needs a part that is not built yet says so, and that part stands in
      - Serious
      - Loss of lock is a run of 128 and a 512-cycle count. Manual mode only flags it.
        The preset comes from the measured fine curve with the switch at half current.
-     - Loop bench at typical prints ``locked``, ``longest_run`` and the loss-of-lock
-       flag. The RTL test checks the flag at exactly 128 and not at 127. The model
-       sweep of steps against preset errors is not built.
+     - Loop bench at typical prints ``locked``, ``longest_run`` and
+       ``loss_of_lock_count`` (1, 57 and 0 in the sign-off run). The RTL test checks
+       the flag at exactly 128 and not at 127. The model sweep of steps against
+       preset errors is not built.
    * - DR2
      - Gear 2 with one unit and a 1 LSB integral step keeps ±42 to ±98 ps, so runs of
        32 appear later in the lock gear.

@@ -26,6 +26,11 @@ def worst(row, values):
     return min(values, key=key)
 
 
+def within(row, value):
+    return ((row.get("min") is None or value >= row["min"])
+            and (row.get("max") is None or value <= row["max"]))
+
+
 def limit_text(row):
     parts = []
     if row.get("min") is not None:
@@ -46,19 +51,20 @@ def table(limits_path, values_path):
                 raise ValueError(f"unreadable value {record['value']!r} for row {record['row']}") from None
             measured.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
 
-    lines = ["| Row | Limit | Value | Unit | Where | From | Run |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Value | Unit | Where | From | Status | Run |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         bench = row["figure"].split(".")[0]
         unit = row.get("unit", "")
         label = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if row["name"] not in measured:
-            lines.append(f"| {label} | {limit_text(row)} | not measured | {unit} | | | pending |")
+            lines.append(f"| {label} | {limit_text(row)} | not measured | {unit} | | | pending | |")
             continue
         value, where, netlist = worst(row, measured[row["name"]])
         source = SOURCES.get(bench, netlist)
+        status = "met" if within(row, value) else "unmet"
         lines.append(f"| {label} | {limit_text(row)} | {value:.4g} | {unit} | {where} | {source} | "
-                     f"`{bench}` bench, signoff run |")
+                     f"{status} | `{bench}` bench, signoff run |")
     return "\n".join(lines)
 
 

@@ -46,7 +46,9 @@ def test_table_and_garbled_value(tmp_path):
     limits.write_text(LIMITS)
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\npower,typical,4.2,mW,schematic\n")
-    assert "| power | ≤ 14 | 4.2 | mW | typical | schematic |" in results_table.table(limits, values)
+    assert "| power | ≤ 14 | 4.2 | mW | typical | schematic | met |" in results_table.table(limits, values)
+    values.write_text("row,where,value,unit,netlist\npower,slow,15,mW,schematic\n")
+    assert "| power | ≤ 14 | 15 | mW | slow | schematic | unmet |" in results_table.table(limits, values)
     values.write_text("row,where,value,unit,netlist\npower,typical,four,mW,schematic\n")
     with pytest.raises(ValueError):
         results_table.table(limits, values)

@@ -45,7 +45,62 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below was made by `scripts/results_table.py` from the `spec/values.csv` of one
+`signoff run signoff/baton.toml` on a clean clone, at the typical (tt, 1.80 V, 27 °C), slow (ss,
+1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and C) corners. Each value is
+the worst over the corners and samples that its row names. Every figure comes from the schematic
+with junction areas and estimated wire loads. No block is drawn yet and no model exists yet.
+
+| Row | Limit | Value | Unit | Where | From | Status | Run |
+|---|---|---|---|---|---|---|---|
+| coarse_low | ≤ 400 | 318.6 | MHz | fast | schematic | met | `dco` bench, signoff run |
+| coarse_high | ≥ 800 | 1156 | MHz | slow | schematic | met | `dco` bench, signoff run |
+| coarse_step | ≤ 1.5 | 0.7135 | % | fast | schematic | met | `dco` bench, signoff run |
+| fine_span | ≥ 4.6 | 4.848 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_step | ≤ 0.006 | 0.00555 | % | fast | schematic | met | `dco` bench, signoff run |
+| divider_top | ≥ 0 | 105.6 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_monotonic | ≥ 0 | 0.004311 | % | typical sample 19 | schematic | met | `finedac` bench, signoff run |
+| fine_step_mismatch | ≤ 0.006 | 0.006061 | % | typical sample 2 | schematic | unmet | `finedac` bench, signoff run |
+| detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
+| detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
+| lock_typical | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, signoff run |
+| lock_corners | ≥ 1 | 0 |  | slow | schematic | unmet | `loop` bench, signoff run |
+| jitter_pp | ≤ 40 | 107.2 | ps | slow | schematic | unmet | `loop` bench, signoff run |
+| reference_spur | ≤ -32 | -61.23 | dBc | slow | schematic | met | `loop` bench, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -61.23 | dBc | slow | schematic | met | `loop` bench, signoff run |
+| power | ≤ 14 | 4.218 | mW | typical | schematic | met | `loop` bench, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | not measured | % | | | pending | |
+| lock_time | ≤ 50 | not measured | us | | | pending | |
+| random_jitter | ≤ 12 | not measured | ps | | | pending | |
+| random_jitter_stretch (stretch) | ≤ 9 | not measured | ps | | | pending | |
+| logic_bench | ≤ 0 | not measured |  | | | pending | |
+| logic_reset | ≤ 0 | not measured |  | | | pending | |
+| flow_violations | ≤ 0 | not measured |  | | | pending | |
+| flow_setup_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_setup_fast | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_fast | ≥ 0 | not measured | ns | | | pending | |
+
+The verdict of that run was SIGNOFF FAIL, because `fine_step_mismatch` and `jitter_pp` were not
+yet in `signoff/pending`. They were added after the run, with the reasons below. In that run the
+loop bench's `loss_of_lock_count` was read from the logic's sticky flag, and the logic now sends
+its own count. No whole run has been made since these changes.
+
+- The transistor loop locks at typical (settling 2.28 µs after the 200 ps step, jitter 13.9 ps
+  p-p, spur -67.1 dBc, 4.22 mW, longest run 57, no loss of lock). At slow and fast it still rings
+  at the end of its 200 cycles, so `locked` is 0 and the p-p figure there is the ringing.
+- One of the 30 fine DAC samples has a 0.00606% step, at the 15-to-16 transition of the 5-bit
+  divider.
+- The loop bench took 3705 s of CPU at typical, 3294 s at slow and 4389 s at fast in that run,
+  with eight simulations sharing eight cores, against an aim of 30 minutes a corner.
+
+The coarse tuning curves in `doc/dco_tuning.png` come from `make tuning` (the `dco` bench at the
+three corners, schematic). The lock transient in `doc/lock_typical.png` is the typical loop run of
+the sign-off run above.
+
+![Lock transient at typical](doc/lock_typical.png)
+
+![Coarse tuning](doc/dco_tuning.png)
 
 ## 3. Use
 

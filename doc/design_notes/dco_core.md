@@ -170,3 +170,12 @@ Both crossing targets are met (f(511) of at least 880 MHz at ss, 1.71 V, -40 C a
 vring at 800 MHz at typical. Started from the dc operating point with `.ic v(ring_out)=0`, the
 dco_clk period is within 0.003% of its final value after 30 ns at 811 MHz at typical and at
 358 MHz at ss, 1.71 V, -40 C, so a settle time of 60 ns is enough.
+
+## 16. Sign-off run of the fine DAC
+
+In the sign-off run on a clean clone (`finedac` bench, 30 samples at typical with the tool's own
+seeds), sample 2 gave a largest step of 0.00606%, just over the 0.006% limit, again where the
+fraction passes from 15 to 16. The other 29 samples and the smallest step (0.00431%, sample 19)
+are within limits. Two sizings of the divider have been tried so far (the first pass, and units of
+w=4 l=20 with a trial at w=8 that was worse). The miss stands in `signoff/pending`. Moving the
+divider branches out of weak inversion, with a higher current density per unit, is the next step.

@@ -47,6 +47,12 @@ from 200 ps to 250 ps at typical and to 370 ps at slow before the loop turned it
 loop then rang for the whole run and did not settle. The logic now holds the divider in restart
 for 16 reference cycles after the presets.
 
+**A cell boundary kicks the phase.** In the lock run at typical the fine code crossed from 511
+to 512, where the split cell changes, and the sampled error jumped by about 40 ps in one cycle
+before the loop pulled it back. The fine DAC's split node takes about 100 ns to settle when a new
+cell is split. The run still settles, but the kick is larger than the limit cycle. It is not yet
+mended, and it will matter where the preset sits next to a cell boundary.
+
 **The proportional unit was twice its target.** The first core gave 0.049% (10 LSB) a unit, so
 the limit cycle would have used most of the 40 ps budget. The unit source was lengthened to
 give 0.025% (5.0 LSB) at typical.
@@ -60,4 +66,19 @@ puts a 270-cycle run near 75 minutes. A ceiling of 33 ps and `reltol=3e-3` cut t
 10 ps ceiling. `.options bypass=1` gained 20% alone but moved the frequency by 0.4%, so it is
 not used. KLU gained 5% and is not used (above).
 
-RUNTIME_TEXT
+A 270-cycle run at typical then took 4200 s of CPU with three other loops on the machine, and
+settled 119 cycles after the step. The run was cut to 200 cycles after the step. That still
+leaves the 32 cycles in band and the 64-cycle tail that the settling measure needs, for a loop
+that settles within about 130 cycles. In the sign-off run on a clean clone the loop bench took
+3705 s at typical, 3294 s at slow and 4389 s at fast, with eight simulations sharing eight cores.
+Every corner is therefore over the 30-minute aim, which stands in `signoff/pending` as
+`loop-runtime`. The bench's own limit on the lock run is 105 minutes and sign-off's is 115.
+
+## 4. Open at slow and fast
+
+In the sign-off run the loop did not lock at slow or fast within its 200 cycles. At slow the
+sampled error first grew from 200 ps to 275 ps, because the DCO at the preset ran about 4 LSB
+slow against the fine curve of the characterisation, and a phase kick at the cell boundary near
+code 512 added to the ringing. The loop then rang with a period of about 3 µs and ±60 ps at
+the end of the run. Neither cause is mended yet: the preset error between the characterisation
+decks and the loop deck, and the split node's settling at a cell boundary.
