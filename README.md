@@ -111,6 +111,10 @@ Two commands do the whole set-up on a fresh machine, from the repository's root:
 | `make lock` | builds the logic, runs the transistor loop at the typical corner, and writes its figures and `doc/lock_typical.png` |
 | `make test` | builds the logic, runs the tests of the measurement code and the logic, then `signoff run signoff/baton.toml` |
 
+`.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. On a
+clean clone on 8 cores it took 89 minutes, most of it the three loop corners, which run side by
+side. On a machine with fewer cores it takes longer in proportion.
+
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
 Icarus co-simulation, Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
