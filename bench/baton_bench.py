@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,7 +127,6 @@ def run_deck(setup, name, text, minutes=40):
     deck = setup.dir / f"{name}.sp"
     log = setup.dir / f"{name}.log"
     deck.write_text(text)
-    started = time.process_time()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, capture_output=True,
                                 text=True, timeout=minutes * 60)

@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # loop.py  Transistor loop bench: preset, lock run, figures
 # ------------------------------------------------------------------------------
-import math
 import os
 import sys
 import time

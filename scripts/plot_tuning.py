@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import csv
 import sys
-from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
