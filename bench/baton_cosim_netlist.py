@@ -33,8 +33,12 @@ def count_nodes():
     return [f"lc{bit}" for bit in reversed(range(8))]
 
 
+def flag_nodes():
+    return ["lol"] + [f"fc{bit}" for bit in reversed(range(10))]
+
+
 def monitor_nodes():
-    return count_nodes() + ["lol"] + [f"fc{bit}" for bit in reversed(range(10))]
+    return count_nodes() + flag_nodes()
 
 
 # ---------------------------------------------------------------- netlist
@@ -53,10 +57,8 @@ def instance(setup, presets):
     inputs = _inputs(presets)
     digital_in = [f"d_{node}" for node in inputs]
     pins = _outputs()
-    counts = count_nodes()
-    digital_out = ([f"q_{node}" for node in counts] + [f"q_{pin}" for pin in pins]
-                   + [f"q_{node}" for node in monitor_nodes() if node not in counts])
-    logic_nodes = counts + [f"l_{pin}" for pin in pins] + [node for node in monitor_nodes() if node not in counts]
+    logic_nodes = count_nodes() + [f"l_{pin}" for pin in pins] + flag_nodes()
+    digital_out = [f"q_{node.removeprefix('l_')}" for node in logic_nodes]
     lines = [
         f"v_hi hi 0 dc {setup.vdd:g}",
         "v_lo lo 0 dc 0",
