@@ -37,106 +37,119 @@ xring_p3   ring_out   ring2          vring     vring  sky130_fd_pr__pfet_01v8_lv
 xring_n3   ring_out   ring2          vss       vss    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.3   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=52 mult=52
 
 * ------------------------------------------------------------------------------
+* Cell gate line
+* ------------------------------------------------------------------------------
+* The cells take their gate from their own diode, fed through an nfet mirror
+* from a copy of eight cells on vband_p. An idle cell sits in triode with its node
+* at vdd, and the gate charge it releases when it is switched in must land on
+* this diode and not on vband_p, where the ring source would copy it 5.5 times.
+* The diode carries 40 cells so that the full cells see a small share of it.
+xcell_copy cell_copy  vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=24 mult=24  $ eight cells, tracks the cells against the ring source
+xcopy_in   cell_copy  cell_copy      vss       vss    sky130_fd_pr__nfet_01v8     w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8  $ long, its mismatch moves the whole span
+xcopy_out  vband_cells cell_copy     vss       vss    sky130_fd_pr__nfet_01v8     w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40 mult=40  $ 1:5
+xcell_diode vband_cells vband_cells  vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=120 mult=120  $ forty cells
+
+* ------------------------------------------------------------------------------
 * Fine DAC unary cells
 * ------------------------------------------------------------------------------
 * A vring switch is saturated like the divider it replaces, so a cell source
 * sees nearly the same drain voltage whether it is fully on or split. The next
 * switches are 0.35 um long because minimum-length ones leak about 1.6 nA each
 * into split at the slow corner, which bent the steps by up to two LSB.
-xcell0     cell0      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3  $ 1/32 of the span, fingers for matching, length for span against alpha
+xcell0     cell0      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3  $ 1/32 of the span, fingers for matching, length for span against alpha
 xcell_on0  vring      fine_th_n0     cell0     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1  $ 3/4 of the divider W/L, lifts a full cell node to the split one
 xcell_next0 split      fine_next_n0   cell0     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1  $ drop under 20 mV, leakage at 125 C about 2 pA
-xcell1     cell1      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell1     cell1      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on1  vring      fine_th_n1     cell1     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next1 split      fine_next_n1   cell1     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell2     cell2      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell2     cell2      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on2  vring      fine_th_n2     cell2     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next2 split      fine_next_n2   cell2     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell3     cell3      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell3     cell3      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on3  vring      fine_th_n3     cell3     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next3 split      fine_next_n3   cell3     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell4     cell4      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell4     cell4      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on4  vring      fine_th_n4     cell4     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next4 split      fine_next_n4   cell4     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell5     cell5      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell5     cell5      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on5  vring      fine_th_n5     cell5     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next5 split      fine_next_n5   cell5     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell6     cell6      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell6     cell6      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on6  vring      fine_th_n6     cell6     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next6 split      fine_next_n6   cell6     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell7     cell7      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell7     cell7      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on7  vring      fine_th_n7     cell7     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next7 split      fine_next_n7   cell7     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell8     cell8      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell8     cell8      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on8  vring      fine_th_n8     cell8     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next8 split      fine_next_n8   cell8     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell9     cell9      vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell9     cell9      vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on9  vring      fine_th_n9     cell9     vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next9 split      fine_next_n9   cell9     vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell10    cell10     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell10    cell10     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on10 vring      fine_th_n10    cell10    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next10 split      fine_next_n10  cell10    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell11    cell11     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell11    cell11     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on11 vring      fine_th_n11    cell11    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next11 split      fine_next_n11  cell11    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell12    cell12     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell12    cell12     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on12 vring      fine_th_n12    cell12    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next12 split      fine_next_n12  cell12    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell13    cell13     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell13    cell13     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on13 vring      fine_th_n13    cell13    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next13 split      fine_next_n13  cell13    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell14    cell14     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell14    cell14     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on14 vring      fine_th_n14    cell14    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next14 split      fine_next_n14  cell14    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell15    cell15     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell15    cell15     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on15 vring      fine_th_n15    cell15    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next15 split      fine_next_n15  cell15    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell16    cell16     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell16    cell16     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on16 vring      fine_th_n16    cell16    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next16 split      fine_next_n16  cell16    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell17    cell17     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell17    cell17     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on17 vring      fine_th_n17    cell17    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next17 split      fine_next_n17  cell17    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell18    cell18     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell18    cell18     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on18 vring      fine_th_n18    cell18    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next18 split      fine_next_n18  cell18    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell19    cell19     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell19    cell19     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on19 vring      fine_th_n19    cell19    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next19 split      fine_next_n19  cell19    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell20    cell20     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell20    cell20     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on20 vring      fine_th_n20    cell20    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next20 split      fine_next_n20  cell20    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell21    cell21     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell21    cell21     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on21 vring      fine_th_n21    cell21    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next21 split      fine_next_n21  cell21    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell22    cell22     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell22    cell22     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on22 vring      fine_th_n22    cell22    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next22 split      fine_next_n22  cell22    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell23    cell23     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell23    cell23     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on23 vring      fine_th_n23    cell23    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next23 split      fine_next_n23  cell23    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell24    cell24     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell24    cell24     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on24 vring      fine_th_n24    cell24    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next24 split      fine_next_n24  cell24    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell25    cell25     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell25    cell25     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on25 vring      fine_th_n25    cell25    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next25 split      fine_next_n25  cell25    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell26    cell26     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell26    cell26     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on26 vring      fine_th_n26    cell26    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next26 split      fine_next_n26  cell26    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell27    cell27     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell27    cell27     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on27 vring      fine_th_n27    cell27    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next27 split      fine_next_n27  cell27    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell28    cell28     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell28    cell28     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on28 vring      fine_th_n28    cell28    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next28 split      fine_next_n28  cell28    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell29    cell29     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell29    cell29     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on29 vring      fine_th_n29    cell29    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next29 split      fine_next_n29  cell29    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell30    cell30     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell30    cell30     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_on30 vring      fine_th_n30    cell30    vdd    sky130_fd_pr__pfet_01v8     w=4.8   l=1     ad=1.39 as=1.39 pd=10.2 ps=10.2 m=1
 xcell_next30 split      fine_next_n30  cell30    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-xcell31    cell31     vband_p        vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
+xcell31    cell31     vband_cells    vdd       vdd    sky130_fd_pr__pfet_01v8     w=1.4   l=4.1   ad=0.406 as=0.406 pd=3.38 ps=3.38 m=3 mult=3
 xcell_next31 split      fine_next_n31  cell31    vdd    sky130_fd_pr__pfet_01v8     w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
 
 * ------------------------------------------------------------------------------
@@ -144,22 +157,38 @@ xcell_next31 split      fine_next_n31  cell31    vdd    sky130_fd_pr__pfet_01v8 
 * ------------------------------------------------------------------------------
 * Gates sit at vss and vring stays below the threshold, so every branch is
 * saturated. Dumped current then goes to vss without moving the split ratio.
-xdiv4      branch4    vss            split     vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ large units, bits sit in weak inversion
-xdiv3      branch3    vss            split     vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-xdiv2      branch2    vss            split     vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-xdiv1      branch1    vss            split     vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xdiv0      branch0    vss            split     vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
-xdiv_term  vss        vss            split     vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1  $ terminator, always dumped
+* Each weight is a stack of three units, which triples the gate area at the
+* longest length the model bins allow while the branch node keeps the drain of
+* one unit. The dump switches are high-Vt, so a dumped branch node sits near
+* vring and draws little charge from vring when its bit turns on.
+xdiv4_top      div4_a      vss   split       vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ three units in series per weight, for matching
+xdiv4_mid      div4_b      vss   div4_a      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+xdiv4_bot      branch4     vss   div4_b      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+xdiv3_top      div3_a      vss   split       vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xdiv3_mid      div3_b      vss   div3_a      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xdiv3_bot      branch3     vss   div3_b      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xdiv2_top      div2_a      vss   split       vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xdiv2_mid      div2_b      vss   div2_a      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xdiv2_bot      branch2     vss   div2_b      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xdiv1_top      div1_a      vss   split       vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xdiv1_mid      div1_b      vss   div1_a      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xdiv1_bot      branch1     vss   div1_b      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xdiv0_top      div0_a      vss   split       vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
+xdiv0_mid      div0_b      vss   div0_a      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
+xdiv0_bot      branch0     vss   div0_b      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
+xdiv_term_top  div_term_a  vss   split       vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
+xdiv_term_mid  div_term_b  vss   div_term_a  vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
+xdiv_term_bot  vss         vss   div_term_b  vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
 xlsb_on0   vring      fine_lsb_n0    branch0   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
-xlsb_off0  vss        fine_lsb0      branch0   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
+xlsb_off0  vss        fine_lsb0      branch0   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
 xlsb_on1   vring      fine_lsb_n1    branch1   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
-xlsb_off1  vss        fine_lsb1      branch1   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
+xlsb_off1  vss        fine_lsb1      branch1   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
 xlsb_on2   vring      fine_lsb_n2    branch2   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
-xlsb_off2  vss        fine_lsb2      branch2   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
+xlsb_off2  vss        fine_lsb2      branch2   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
 xlsb_on3   vring      fine_lsb_n3    branch3   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
-xlsb_off3  vss        fine_lsb3      branch3   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
+xlsb_off3  vss        fine_lsb3      branch3   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
 xlsb_on4   vring      fine_lsb_n4    branch4   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
-xlsb_off4  vss        fine_lsb4      branch4   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
+xlsb_off4  vss        fine_lsb4      branch4   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
 
 * ------------------------------------------------------------------------------
 * Proportional switch
@@ -187,5 +216,6 @@ cw_ring_out ring_out  vss  5f    $ 25 um of met1 including the tap to the level 
 cw_split    split     vss  20f   $ 100 um of met1 across the cells and divider at 0.2 fF/um
 cw_vband_p  vband_p   vss  20f   $ 100 um of met2 gate line along the sources at 0.2 fF/um
 cw_prop     prop      vss  2f    $ 10 um of met1 at 0.2 fF/um
+cw_vband_cells vband_cells vss 20f  $ 100 um of met2 gate line along the cells at 0.2 fF/um
 
 .ends baton_dco_core

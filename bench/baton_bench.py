@@ -170,3 +170,16 @@ def report(name, value, unit="", run=""):
 def fail(message):
     sys.stderr.write(f"bench failed: {message}\n")
     sys.exit(1)
+
+
+def sample_header(setup):
+    """Header with the kit's mismatch models for one sample, for runs outside signoff."""
+    process = CORNERS.get(setup.corner, ("tt",))[0]
+    lines = [f"* {setup.corner}, mismatch sample {setup.seed}",
+             f".lib {COMBINED}/sky130.lib.spice {process}_mm",
+             f".option seed={int(setup.seed)}",
+             f".temp {setup.temp:g}",
+             f".param vdd={setup.vdd:g}"]
+    path = setup.dir / "header_sample.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path

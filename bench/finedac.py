@@ -1,19 +1,23 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# finedac.py  Fine DAC steps, span and exponent
+# finedac.py  Fine DAC steps, span and cell hand-over
 # ------------------------------------------------------------------------------
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import baton_bench as bench                                          # noqa: E402
+import baton_measure as measure                                      # noqa: E402
+import baton_netlist as net                                          # noqa: E402
+
 # ------------------------------------------------------------------------------
-# Fixture and limits
+# Settings
 # ------------------------------------------------------------------------------
-KIT_LIB        = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-ROOT           = Path(__file__).resolve().parent.parent
 BAND_OFFSET    = 80
 BAND_CODES     = 512
 FINE_CODES     = 1024
@@ -24,112 +28,52 @@ PERIODS        = 8
 SEARCH_PERIODS = 3
 SEARCH_SETTLE  = 5e-9
 PROP_PERIODS   = 32
+CHECK_CODE     = 33
+CHECK_PINS     = ("fine_th_n0", "fine_th_n1", "fine_next_n0", "fine_next_n1",
+                  "fine_lsb0", "fine_lsb_n0", "fine_lsb1", "fine_lsb_n1")
+RUN            = "schematic, finedac bench"
 
-# Unit current is the coarse DAC's own at each corner, so that band codes land
-# where the loop will find them.
-CORNERS = {
-    "typical": ("tt", 1.80, 27,  0.504e-6),
-    "slow":    ("ss", 1.71, 125, 0.667e-6),
-    "fast":    ("ff", 1.89, -40, 0.380e-6),
-}
+# The fixture takes the coarse DAC's unit current at each corner, so that band
+# codes land where the loop will find them.
+UNIT_CURRENT = {"typical": 0.504e-6, "slow": 0.667e-6, "fast": 0.380e-6}
+PROCESS_UNIT = {"tt": 0.504e-6, "ss": 0.667e-6, "ff": 0.380e-6}
 
 # target, search codes, search stop, step, settle
-# The settle time covers vband_p, whose cell and proportional gates take about
-# 5 ns to recover from the start-up kick at the slow corner.
+# The settle time covers vband_p, whose gates take about 5 ns to recover from
+# the start-up kick at the slow corner.
 BANDS = {
     "800": (800e6, (150, 350), "15n", "25p", 15e-9),
     "400": (400e6, (20, 120),  "24n", "50p", 20e-9),
 }
 PROP_BAND = "800"
 
-
-class BenchError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Ports and codes
-# ------------------------------------------------------------------------------
-def core_ports():
-    return (["vdd", "vss", "vband_p"]
-            + ["fine_th_n%d" % i for i in range(31)]
-            + ["fine_next_n%d" % i for i in range(32)]
-            + ["fine_lsb%d" % k for k in range(5)]
-            + ["fine_lsb_n%d" % k for k in range(5)]
-            + ["pgain_n%d" % k for k in range(5)]
-            + ["bb", "bb_n", "ring_out"])
-
-
-def control_pins():
-    return [p for p in core_ports() if p not in ("vdd", "vss", "vband_p", "ring_out")]
-
-
-def fine_pins():
-    return [p for p in control_pins() if p.startswith("fine_")]
-
-
-def pin_levels(fine, pgain=0, bb=0):
-    """Logic level (0 or 1) of every control pin for a fine code."""
-    if not 0 <= fine < FINE_CODES:
-        raise BenchError("fine code %r out of range" % fine)
-    cell, fraction = fine >> 5, fine & 31
-    levels = {}
-    for i in range(31):
-        levels["fine_th_n%d" % i] = 0 if i < cell else 1
-    for i in range(32):
-        levels["fine_next_n%d" % i] = 0 if i == cell else 1
-    for k in range(5):
-        bit = (fraction >> k) & 1
-        levels["fine_lsb%d" % k] = bit
-        levels["fine_lsb_n%d" % k] = 1 - bit
-        levels["pgain_n%d" % k] = 0 if (pgain >> k) & 1 else 1
-    levels["bb"] = bb
-    levels["bb_n"] = 1 - bb
-    return levels
-
-
-def pin_rule(pin):
-    """Decoding of one fine pin from the code, shared by the deck and the self-test."""
-    index = int(re.sub(r"\D", "", pin))
-    if pin.startswith("fine_th_n"):
-        return ("below", 32 * (index + 1))
-    if pin.startswith("fine_next_n"):
-        return ("outside", 32 * index, 32 * (index + 1))
-    if pin.startswith("fine_lsb_n"):
-        return ("bit", index, 0)
-    if pin.startswith("fine_lsb"):
-        return ("bit", index, 1)
-    raise BenchError("no rule for pin %s" % pin)
-
-
-def rule_level(rule, code):
-    """The rule evaluated as ngspice evaluates its expression."""
-    x = code + 0.25
-    if rule[0] == "below":
-        return 1 if x < rule[1] else 0
-    if rule[0] == "outside":
-        return 0 if rule[1] <= x < rule[2] else 1
-    bit = math.floor(x / 2 ** rule[1]) - 2 * math.floor(x / 2 ** (rule[1] + 1))
-    return bit if rule[2] else 1 - bit
-
-
-def rule_expression(rule, vdd):
-    x = "(v(code)+0.25)"
-    if rule[0] == "below":
-        return "%s < %d ? %g : 0" % (x, rule[1], vdd)
-    if rule[0] == "outside":
-        return "(%s >= %d && %s < %d) ? 0 : %g" % (x, rule[1], x, rule[2], vdd)
-    bit = "(floor(%s/%d) - 2*floor(%s/%d))" % (x, 2 ** rule[1], x, 2 ** (rule[1] + 1))
-    return "%g*%s" % (vdd, bit) if rule[2] else "%g*(1 - %s)" % (vdd, bit)
-
-
-def band_current(code, unit):
-    return (BAND_OFFSET + code) * unit
+# Hand-over run at the 800 MHz band, nominal circuit only: code and start time
+# of each hold. The first change follows the fit window of the reference period.
+REFERENCE_S     = 20e-9
+HANDOVER_STEP   = 20e-12
+HANDOVER_EDGE   = 100e-12
+HANDOVER_FIT    = (30e-9, 60e-9)
+HANDOVER_STOP   = 410e-9
+HANDOVER_CYCLES = 4
+HANDOVER_KINDS  = {
+    "up":     (60e-9,  [(60e-9, 512)]),
+    "down":   (160e-9, [(160e-9, 511)]),
+    "toggle": (260e-9, [(260e-9 + k * REFERENCE_S, 514 if k % 2 == 0 else 510) for k in range(4)]),
+}
+HANDOVER_START  = 511
 
 
 # ------------------------------------------------------------------------------
 # Netlist handling
 # ------------------------------------------------------------------------------
+def core_ports():
+    return ["vdd", "vss"] + net.core_ports().split()
+
+
+def control_pins():
+    return [pin for pin in core_ports() if pin not in ("vdd", "vss", "vband_p", "ring_out")]
+
+
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
@@ -155,7 +99,7 @@ def subckt_body(text, name):
             body.append(line)
             if head == ".ends":
                 return body
-    raise BenchError("subcircuit %s not found" % name)
+    raise bench.BenchError(f"subcircuit {name} not found")
 
 
 def count_devices(text, name="baton_dco_core"):
@@ -163,9 +107,7 @@ def count_devices(text, name="baton_dco_core"):
     count = 0
     for line in subckt_body(text, name)[1:-1]:
         words = line.split()
-        if words[0][0] in "*$":
-            continue
-        if words[0].lower().startswith("cw_"):
+        if words[0][0] in "*$" or words[0].lower().startswith("cw_"):
             continue
         if words[0][0].lower() in "xmrcd":
             count += 1
@@ -175,21 +117,19 @@ def count_devices(text, name="baton_dco_core"):
 def probe_copy(text):
     """Copy of baton_dco_core with vring brought out as a last port."""
     body = subckt_body(text, "baton_dco_core")
-    words = body[0].split()
-    if words[2:] != core_ports():
-        raise BenchError("baton_dco_core ports differ from the interface")
+    if body[0].split()[2:] != core_ports():
+        raise bench.BenchError("baton_dco_core ports differ from the interface")
     if not any(re.search(r"\bvring\b", line) for line in body[1:]):
-        raise BenchError("baton_dco_core has no vring node")
+        raise bench.BenchError("baton_dco_core has no vring node")
     header = ".subckt baton_dco_core_probe " + " ".join(core_ports() + ["vring"])
-    lines = [header] + body[1:]
-    return "\n".join(wrap(line) for line in lines) + "\n"
+    return "\n".join(wrap(line) for line in [header] + body[1:]) + "\n"
 
 
 def wrap(line, width=100):
     if len(line) <= width or line.lstrip().startswith("*"):
         return line
-    words, rows, row = line.split(), [], ""
-    for word in words:
+    rows, row = [], ""
+    for word in line.split():
         if row and len(row) + len(word) + 1 > width:
             rows.append(row)
             row = "+"
@@ -198,164 +138,201 @@ def wrap(line, width=100):
     return "\n".join(rows)
 
 
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-def standalone_header(corner, seed):
-    process, vdd, temp, unit = CORNERS[corner]
-    section = process + ("_mm" if seed else "")
-    text = ".lib %s %s\n.temp %g\n" % (KIT_LIB, section, temp)
-    if seed:
-        text += ".options seed=%d\n" % int(seed)
-    return text
+def band_current(code, unit):
+    return (BAND_OFFSET + code) * unit
 
 
-def deck(setup, control):
-    vdd = setup["vdd"]
-    lines = ["finedac bench", setup["header"].rstrip()]
-    lines += [".include %s" % path for path in setup["includes"]]
-    lines += [
-        ".options method=trap",
-        "vdd_core vdd 0 %g" % vdd,
-        "vdd_fixture vdd_fixture 0 %g" % vdd,
-        "iband vband_p 0 dc %g" % band_current(256, setup["unit"]),
+# ------------------------------------------------------------------------------
+# Fine pin decoder
+# ------------------------------------------------------------------------------
+def pin_rule(pin):
+    """Decoding of one fine pin from the code, shared by the deck and its tests."""
+    index = int(re.sub(r"\D", "", pin))
+    if pin.startswith("fine_th_n"):
+        return ("below", 32 * (index + 1))
+    if pin.startswith("fine_next_n"):
+        return ("outside", 32 * index, 32 * (index + 1))
+    if pin.startswith("fine_lsb_n"):
+        return ("bit", index, 0)
+    if pin.startswith("fine_lsb"):
+        return ("bit", index, 1)
+    raise bench.BenchError(f"no rule for pin {pin}")
+
+
+def rule_level(rule, code):
+    """The rule evaluated as ngspice evaluates its expression."""
+    x = code + 0.25
+    if rule[0] == "below":
+        return 1 if x < rule[1] else 0
+    if rule[0] == "outside":
+        return 0 if rule[1] <= x < rule[2] else 1
+    bit = math.floor(x / 2 ** rule[1]) - 2 * math.floor(x / 2 ** (rule[1] + 1))
+    return bit if rule[2] else 1 - bit
+
+
+def rule_expression(rule, vdd):
+    x = "(v(code)+0.25)"
+    if rule[0] == "below":
+        return f"{x} < {rule[1]} ? {vdd:g} : 0"
+    if rule[0] == "outside":
+        return f"({x} >= {rule[1]} && {x} < {rule[2]}) ? 0 : {vdd:g}"
+    bit = f"(floor({x}/{2 ** rule[1]}) - 2*floor({x}/{2 ** (rule[1] + 1)}))"
+    return f"{vdd:g}*{bit}" if rule[2] else f"{vdd:g}*(1 - {bit})"
+
+
+# ------------------------------------------------------------------------------
+# Static deck
+# ------------------------------------------------------------------------------
+def fixture(vdd, band_amps):
+    """Supplies, band diode and ring start shared by both decks."""
+    return [
+        f"vdd_core vdd 0 {vdd:g}",
+        f"vdd_fixture vdd_fixture 0 {vdd:g}",
+        f"iband vband_p 0 dc {band_amps:.6g}",
         "xdiode vband_p vband_p vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8 w=4 l=0.5 "
         "ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8",
+        "cw_fixture vband_p 0 30f",
         "ikick 0 ring_out pulse(0 50u 0.3n 50p 50p 0.2n 1)",
         "bhalf half 0 v=v(ring_out)-0.5*v(vring)",
-        "rfix vring vring_fixture 1e12",
-        "vfix vring_fixture 0 dc 0.8",
-        "rhold ring_out ring_hold 1e12",
-        "vhold ring_hold 0 dc 0.8",
-        "vcode code 0 dc 512",
-        "bp_bb_n bb_n 0 v=%g-v(bb)" % vdd,
-        "vp_bb bb 0 dc 0",
     ]
+
+
+def static_deck(setup, unit, probe, control):
+    vdd = setup.vdd
+    lines = [setup.preamble("* BATON fine DAC static curve"), f".include {probe}",
+             *fixture(vdd, band_current(256, unit)),
+             "rfix vring vring_fixture 1e12",
+             "vfix vring_fixture 0 dc 0.8",
+             "* vring held for each operating point, released before the ring starts",
+             "vfix_gate fix_gate 0 pwl(0 1 0.2n 1 0.25n 0)",
+             "sfix vring vring_fixture fix_gate 0 hold_switch",
+             ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e13",
+             "rhold ring_out ring_hold 1e12",
+             "vhold ring_hold 0 dc 0.8",
+             "vcode code 0 dc 512",
+             f"bp_bb_n bb_n 0 v={vdd:g}-v(bb)",
+             "vp_bb bb 0 dc 0"]
+
     # fine pins decode the swept code, so one dc sweep walks every code
-    for pin in fine_pins():
-        lines.append("bp_%s %s 0 v=%s" % (pin, pin, rule_expression(pin_rule(pin), vdd)))
-    for k in range(5):
-        lines.append("vp_pgain_n%d pgain_n%d 0 dc %g" % (k, k, vdd))
-    lines.append(wrap("xdut vdd 0 vband_p %s ring_out vring baton_dco_core_probe"
-                      % " ".join(control_pins())))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", control.rstrip(), ".endc", ".end"]
+    for pin in net.fine_pins():
+        lines.append(f"bp_{pin} {pin} 0 v={rule_expression(pin_rule(pin), vdd)}")
+    for pin in net.pgain_pins():
+        lines.append(f"vp_{pin} {pin} 0 dc {vdd:g}")
+    lines.append(wrap("xdut vdd 0 vband_p " + " ".join(control_pins()) + " ring_out vring baton_dco_core_probe"))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set numdgt=12",
+              *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def set_prop(vdd, pgain, bb):
-    out = ["alter vp_pgain_n%d dc=%g" % (k, 0 if (pgain >> k) & 1 else vdd) for k in range(5)]
-    return out + ["alter vp_bb dc=%g" % (vdd * bb)]
+    out = [f"alter vp_pgain_n{k} dc={0 if (pgain >> k) & 1 else vdd:g}" for k in range(net.PGAIN_BITS)]
+    return out + [f"alter vp_bb dc={vdd * bb:g}"]
 
 
 def tran_block(tag, stop, step, settle, periods=PERIODS):
     """One transient: period over some cycles after the settle time, mean vring."""
     # Results go to shell variables because vectors die with their plot.
     return [
-        "tran %s %s" % (step, stop),
-        "meas tran t_a when v(half)=0 rise=1 td=%g" % settle,
-        "meas tran t_b when v(half)=0 rise=%d td=%g" % (periods + 1, settle),
-        "meas tran v_mean avg v(vring) from=%g to=%s" % (settle, stop),
-        "let f_now = %d/(t_b-t_a)" % periods,
-        "set f_%s = \"$&f_now\"" % tag,
-        "set v_%s = \"$&v_mean\"" % tag,
-        "echo \"RESULT t_%s $&t_a $&t_b $&v_mean\"" % tag,
+        f"tran {step} {stop}",
+        f"meas tran t_a when v(half)=0 rise=1 td={settle:g}",
+        f"meas tran t_b when v(half)=0 rise={periods + 1} td={settle:g}",
+        f"meas tran v_mean avg v(vring) from={settle:g} to={stop}",
+        f"let f_now = {periods}/(t_b-t_a)",
+        f"set f_{tag} = \"$&f_now\"",
+        f"set v_{tag} = \"$&v_mean\"",
+        f"echo \"ta_{tag} = $&t_a\"",
+        f"echo \"tb_{tag} = $&t_b\"",
+        f"echo \"vmean_{tag} = $&v_mean\"",
         "destroy all",
     ]
 
 
 def stop_time(settle, periods, target):
     """Room for the periods at 12% below the target, after the first crossing."""
-    return "%gn" % math.ceil(1e9 * (settle + (periods + 1) * 1.12 / target))
+    return f"{math.ceil(1e9 * (settle + (periods + 1) * 1.12 / target)):g}n"
 
 
-def band_control(name, setup):
+def band_control(name, vdd, unit):
     """Search the band code nearest the target, then alpha, span and the proportional unit."""
     target, search, search_stop, step, settle = BANDS[name]
     stop = stop_time(settle, PERIODS, target)
-    vdd, unit = setup["vdd"], setup["unit"]
-    c = ["* band %s" % name, "alter vcode dc=512"]
+    c = [f"* band {name}", "alter vcode dc=512"]
     for tag, code in zip(("a", "b"), search):
-        c.append("alter iband dc=%g" % band_current(code, unit))
-        c += tran_block("%s_%s" % (name, tag), search_stop, step, SEARCH_SETTLE, SEARCH_PERIODS)
+        c.append(f"alter iband dc={band_current(code, unit):g}")
+        c += tran_block(f"{name}_{tag}", search_stop, step, SEARCH_SETTLE, SEARCH_PERIODS)
     ia, ib = band_current(search[0], unit), band_current(search[1], unit)
     c += [
-        "let slope = (ln(%g)-ln(%g))/(ln($f_%s_b)-ln($f_%s_a))" % (ib, ia, name, name),
-        "let guess = exp(ln(%g)+(ln(%g)-ln($f_%s_a))*slope)/%g-%d"
-        % (ia, target, name, unit, BAND_OFFSET),
+        f"let slope = (ln({ib:g})-ln({ia:g}))/(ln($f_{name}_b)-ln($f_{name}_a))",
+        f"let guess = exp(ln({ia:g})+(ln({target:g})-ln($f_{name}_a))*slope)/{unit:g}-{BAND_OFFSET}",
         "let code = floor(guess+0.5)",
         "if code < 0", "let code = 0", "end",
-        "if code > %d" % (BAND_CODES - 1), "let code = %d" % (BAND_CODES - 1), "end",
-        "let ib_now = (code+%d)*%g" % (BAND_OFFSET, unit),
-        "set ib_%s = \"$&ib_now\"" % name,
-        "echo \"RESULT code_%s $&code $&ib_now\"" % name,
+        f"if code > {BAND_CODES - 1}", f"let code = {BAND_CODES - 1}", "end",
+        f"let ib_now = (code+{BAND_OFFSET})*{unit:g}",
+        f"set ib_{name} = \"$&ib_now\"",
+        f"echo \"code_{name} = $&code\"",
+        f"echo \"iband_{name} = $&ib_now\"",
         "alter iband dc=$&ib_now",
+        f"let v_guess = $v_{name}_a + ($v_{name}_b - $v_{name}_a)*(code - {search[0]})/{search[1] - search[0]}",
+        "alter vfix dc=$&v_guess",
     ]
 
     # mid point, long at the proportional band where it is also bb low
     if name == PROP_BAND:
         prop_stop = stop_time(settle, PROP_PERIODS, target)
         c += set_prop(vdd, 1, 0)
-        c += tran_block("%s_mid" % name, prop_stop, step, settle, PROP_PERIODS)
+        c += tran_block(f"{name}_mid", prop_stop, step, settle, PROP_PERIODS)
         c += set_prop(vdd, 1, 1)
-        c += tran_block("%s_p1" % name, prop_stop, step, settle, PROP_PERIODS)
+        c += tran_block(f"{name}_p1", prop_stop, step, settle, PROP_PERIODS)
         c += set_prop(vdd, 0, 0)
     else:
-        c += tran_block("%s_mid" % name, stop, step, settle)
+        c += tran_block(f"{name}_mid", stop, step, settle)
 
     # exponent from a current step either side
-    c += ["let ib_dn = $ib_%s * %g" % (name, 1 - ALPHA_SPREAD), "alter iband dc=$&ib_dn"]
-    c += tran_block("%s_dn" % name, stop, step, settle)
-    c += ["let ib_up = $ib_%s * %g" % (name, 1 + ALPHA_SPREAD), "alter iband dc=$&ib_up"]
-    c += tran_block("%s_up" % name, stop, step, settle)
+    c += [f"let ib_dn = $ib_{name} * {1 - ALPHA_SPREAD:g}", "alter iband dc=$&ib_dn"]
+    c += tran_block(f"{name}_dn", stop, step, settle)
+    c += [f"let ib_up = $ib_{name} * {1 + ALPHA_SPREAD:g}", "alter iband dc=$&ib_up"]
+    c += tran_block(f"{name}_up", stop, step, settle)
 
     # span
-    c += ["alter iband dc=$ib_%s" % name, "alter vcode dc=0"]
-    c += tran_block("%s_f0" % name, stop, step, settle)
-    c += ["alter vcode dc=%d" % (FINE_CODES - 1)]
-    c += tran_block("%s_f1023" % name, stop, step, settle)
+    c += [f"alter iband dc=$ib_{name}", "alter vcode dc=0"]
+    c += tran_block(f"{name}_f0", stop, step, settle)
+    c += [f"alter vcode dc={FINE_CODES - 1}"]
+    c += tran_block(f"{name}_f1023", stop, step, settle)
     c += ["alter vcode dc=512"]
     return c
 
 
-def sweep_control(name, setup):
+def sweep_control(name, vdd, folder):
     """Every fine code by one dc sweep with vring held, then the proportional unit."""
-    vdd = setup["vdd"]
-    table = setup["work"] / ("dc_%s.txt" % name)
-    prop_table = setup["work"] / ("prop_%s.txt" % name)
     # A fine step is 5e-5 of the vring current, far below the default reltol.
     # ring_out is held at vring so that the ring rests in one state, because a
     # ring left at its metastable point adds operating-point noise to i(vfix).
-    c = ["* sweep %s" % name, "option reltol=1e-7 abstol=1e-15 vntol=1e-10",
-         "alter iband dc=$ib_%s" % name, "alter rfix=1e-3", "alter rhold=1e-3",
-         "alter vfix dc=$v_%s_mid" % name, "alter vhold dc=$v_%s_mid" % name,
-         "dc vcode 0 %d 1" % (FINE_CODES - 1),
+    c = [f"* sweep {name}", "option reltol=1e-7 abstol=1e-15 vntol=1e-10",
+         f"alter iband dc=$ib_{name}", "alter rfix=1e-3", "alter rhold=1e-3",
+         f"alter vfix dc=$v_{name}_mid", f"alter vhold dc=$v_{name}_mid",
+         f"dc vcode 0 {FINE_CODES - 1} 1",
          "let i_fix = i(vfix) - i(vfix)[0]",
          "let i_core = -i(vdd_core)",
-         "wrdata %s i_fix i_core" % table,
+         f"wrdata {folder / ('dc_' + name + '.txt')} i_fix i_core",
          "destroy all"]
     c += ["alter vcode dc=512"] + set_prop(vdd, 1, 0)
-    c += ["dc vp_bb 0 %g %g" % (vdd, vdd),
+    c += [f"dc vp_bb 0 {vdd:g} {vdd:g}",
           "let i_fix = i(vfix) - i(vfix)[0]",
-          "wrdata %s i_fix" % prop_table,
+          f"wrdata {folder / ('prop_' + name + '.txt')} i_fix",
           "destroy all"]
     c += set_prop(vdd, 0, 0)
 
     # decoder check at one code
     if name == PROP_BAND:
-        c += ["alter vcode dc=%d" % CHECK_CODE, "op",
-              "echo \"PINS %s\"" % " ".join("$&v(%s)" % p for p in CHECK_PINS), "destroy all",
-              "alter vcode dc=512"]
+        c += [f"alter vcode dc={CHECK_CODE}", "op"]
+        c += [f"echo \"pin_{pin} = $&v({pin})\"" for pin in CHECK_PINS]
+        c += ["destroy all", "alter vcode dc=512"]
     c += ["alter rfix=1e12", "alter rhold=1e12", "option reltol=1e-3 abstol=1e-12 vntol=1e-6"]
     return c
 
 
-CHECK_CODE = 33
-CHECK_PINS = ("fine_th_n0", "fine_th_n1", "fine_next_n0", "fine_next_n1",
-              "fine_lsb0", "fine_lsb_n0", "fine_lsb1", "fine_lsb_n1")
-
-
 # ------------------------------------------------------------------------------
-# Results
+# Static results
 # ------------------------------------------------------------------------------
 def transient_tags(name):
     tags = [("a", SEARCH_PERIODS), ("b", SEARCH_PERIODS)]
@@ -367,69 +344,65 @@ def transient_tags(name):
 
 
 def read_table(text, columns, rows, label):
-    """Rows of a wrdata table with a single scale column; wrong shape fails."""
+    """Rows of a wrdata table with a single scale column; a wrong shape fails."""
     table = []
     for line in text.splitlines():
         if not line.strip():
             continue
         try:
-            values = [float(w) for w in line.split()]
+            values = [float(word) for word in line.split()]
         except ValueError:
-            raise BenchError("garbled %s row: %s" % (label, line.strip()))
-        if len(values) != columns + 1 or any(math.isnan(v) for v in values):
-            raise BenchError("%s row has the wrong shape: %s" % (label, line.strip()))
+            raise bench.BenchError(f"garbled {label} row: {line.strip()}") from None
+        if len(values) != columns + 1 or any(math.isnan(value) for value in values):
+            raise bench.BenchError(f"{label} row has the wrong shape: {line.strip()}")
         table.append(values)
     if len(table) != rows:
-        raise BenchError("%s has %d rows, expected %d" % (label, len(table), rows))
+        raise bench.BenchError(f"{label} has {len(table)} rows, expected {rows}")
     return table
 
 
-def parse_log(text, bands, tables):
-    """Collect RESULT lines and the sweep tables; any missing or garbled value fails."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] not in ("RESULT", "PINS"):
-            continue
-        try:
-            values = [float(w) for w in words[1 if words[0] == "PINS" else 2:]]
-        except ValueError:
-            raise BenchError("garbled simulator line: %s" % line.strip())
-        found[words[0] if words[0] == "PINS" else words[1]] = values
+def figure(figures, name):
+    value = figures.get(name)
+    if value is None or not math.isfinite(value):
+        raise bench.BenchError(f"the simulation printed no value for {name}")
+    return value
+
+
+def parse_static(figures, bands, tables):
+    """Band records from the printed figures and the sweep tables; anything missing fails."""
     results = {}
     for name in bands:
         band = {}
         for tag, periods in transient_tags(name):
-            values = found.get("t_%s_%s" % (name, tag))
-            if not values or len(values) != 3 or values[0] <= 0 or values[1] <= values[0]:
-                raise BenchError("transient %s_%s gave no frequency" % (name, tag))
-            band["f_" + tag] = periods / (values[1] - values[0])
-            band["v_" + tag] = values[2]
-        code = found.get("code_%s" % name)
-        if not code or len(code) != 2:
-            raise BenchError("band search %s gave no code" % name)
-        band["code"], band["band_current"] = int(round(code[0])), code[1]
-        sweep = read_table(tables.get("dc_" + name, ""), 2, FINE_CODES, "sweep %s" % name)
+            key = f"{name}_{tag}"
+            start, end = figures.get(f"ta_{key}"), figures.get(f"tb_{key}")
+            if start is None or end is None or not start > 0 or not end > start:
+                raise bench.BenchError(f"transient {key} gave no frequency")
+            band["f_" + tag] = periods / (end - start)
+            band["v_" + tag] = figure(figures, f"vmean_{key}")
+        band["code"] = int(round(figure(figures, f"code_{name}")))
+        band["band_current"] = figure(figures, f"iband_{name}")
+        sweep = read_table(tables.get("dc_" + name, ""), 2, FINE_CODES, f"sweep {name}")
         if [int(round(row[0])) for row in sweep] != list(range(FINE_CODES)):
-            raise BenchError("sweep %s does not walk every code" % name)
+            raise bench.BenchError(f"sweep {name} does not walk every code")
         band["fixture_current"] = [row[1] for row in sweep]
         band["supply_current"] = sweep[FINE_CODES // 2][2]
-        prop = read_table(tables.get("prop_" + name, ""), 1, 2, "proportional %s" % name)
+        prop = read_table(tables.get("prop_" + name, ""), 1, 2, f"proportional {name}")
         band["prop"] = [0.0, prop[0][1], prop[1][1]]
         results[name] = band
     if PROP_BAND in bands:
-        check_pins(found.get("PINS"))
+        check_pins([figures.get(f"pin_{pin}") for pin in CHECK_PINS])
     return results
 
 
 def check_pins(values):
-    levels = pin_levels(CHECK_CODE)
-    if not values or len(values) != len(CHECK_PINS):
-        raise BenchError("decoder check gave no pin levels")
+    levels = net.fine_levels(CHECK_CODE)
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise bench.BenchError("decoder check gave no pin levels")
     top = max(values)
     for pin, value in zip(CHECK_PINS, values):
         if abs(value - top * levels[pin]) > 1e-3:
-            raise BenchError("decoder gives %s = %g at code %d" % (pin, value, CHECK_CODE))
+            raise bench.BenchError(f"decoder gives {pin} = {value:g} at code {CHECK_CODE}")
 
 
 def band_figures(band):
@@ -437,14 +410,14 @@ def band_figures(band):
     alpha = math.log(band["f_up"] / band["f_dn"]) / math.log((1 + ALPHA_SPREAD) / (1 - ALPHA_SPREAD))
     total = band["supply_current"]
     if total <= 0 or alpha <= 0:
-        raise BenchError("non-physical total current %g or alpha %g" % (total, alpha))
+        raise bench.BenchError(f"non-physical total current {total:g} or alpha {alpha:g}")
 
     # The sweep holds vring, and the ring source loses current as vring rises,
     # so the frequency span and not alpha converts current steps to frequency.
     current = list(band["fixture_current"])
     span = 100.0 * (band["f_f1023"] - band["f_f0"]) / band["f_mid"]
     if current[-1] <= current[0] or span <= 0:
-        raise BenchError("fine DAC span has the wrong sign")
+        raise bench.BenchError("fine DAC span has the wrong sign")
     steps = [b - a for a, b in zip(current, current[1:])]
     scale = span / (current[-1] - current[0])
     lsb = (current[-1] - current[0]) / (FINE_CODES - 1)
@@ -481,226 +454,243 @@ def worst(figures):
     }
 
 
+def code_ratios(band, codes):
+    """Frequency at each code over the frequency at the first, from the scaled static curve."""
+    current = band["fixture_current"]
+    scale = (band["f_f1023"] - band["f_f0"]) / band["f_mid"] / (current[-1] - current[0])
+    base = 1 + (current[codes[0]] - current[512]) * scale
+    return {code: (1 + (current[code] - current[512]) * scale) / base for code in codes}
+
+
+# ------------------------------------------------------------------------------
+# Hand-over deck
+# ------------------------------------------------------------------------------
+def schedule():
+    """Every hold of the hand-over run as (start time, code), in time order."""
+    holds = [(0.0, HANDOVER_START)]
+    for _, changes in HANDOVER_KINDS.values():
+        holds += changes
+    times = [time for time, _ in holds]
+    if times != sorted(times) or len(set(times)) != len(times):
+        raise bench.BenchError("hand-over holds overlap")
+    return holds
+
+
+def driver_expression(levels, holds, vdd, edge=HANDOVER_EDGE):
+    """Smooth input of the kit inverter that drives one pin through the holds."""
+    # The inverter input is the complement of the pin. Steps are tanh edges with
+    # no corners, because a pwl corner at a switching time stalled the time step.
+    terms = [f"{vdd * (1 - levels[0]):g}"]
+    for (time, _), before, after in zip(holds[1:], levels, levels[1:]):
+        if after != before:
+            terms.append(f"{vdd * (before - after) / 2:g}*(1+tanh((time-{time:.6g})/{edge / 4:g}))")
+    return " + ".join(terms)
+
+
+def handover_deck(setup, probe, band_amps, vring_volts, trace):
+    vdd = setup.vdd
+    holds = schedule()
+    levels = [net.fine_levels(code) for _, code in holds]
+    lines = [setup.preamble("* BATON fine DAC hand-over"), f".include {probe}", *fixture(vdd, band_amps),
+             f"vdd_logic vdd_logic 0 {vdd:g}",
+             "* vring held at its running level for the operating point, released before the ring starts",
+             f"vhold_set hold_set 0 dc {vring_volts:.6g}",
+             "vhold_gate hold_gate 0 pwl(0 1 0.2n 1 0.25n 0)",
+             "shold vring hold_set hold_gate 0 hold_switch",
+             ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e13"]
+    for pin in net.fine_pins():
+        pin_levels = [level[pin] for level in levels]
+        if len(set(pin_levels)) == 1:
+            lines.append(f"vp_{pin} {pin} 0 dc {vdd * pin_levels[0]:g}")
+        else:
+            lines.append(f"bp_{pin} {pin}_in 0 v={driver_expression(pin_levels, holds, vdd)}")
+            lines.append(f"xdrive_{pin} {pin}_in 0 0 vdd_logic vdd_logic {pin} sky130_fd_sc_hd__inv_1")
+    for pin in net.pgain_pins():
+        lines.append(f"vp_{pin} {pin} 0 dc {vdd:g}")
+    lines += ["vp_bb bb 0 dc 0", f"vp_bb_n bb_n 0 dc {vdd:g}",
+              wrap("xdut vdd 0 vband_p " + " ".join(control_pins()) + " ring_out vring baton_dco_core_probe")]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save half",
+              f"tran {HANDOVER_STEP:g} {HANDOVER_STOP:g} 0 {HANDOVER_STEP:g}",
+              f"wrdata {trace} v(half)",
+              "destroy all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Hand-over measurement
+# ------------------------------------------------------------------------------
+def excess_phase(edges, holds, ratios, fit=HANDOVER_FIT):
+    """Time by which each rising edge leads the ideal DCO, in seconds.
+
+    The ideal DCO keeps the period fitted over the fit window and then steps its
+    frequency by the static ratio of each new code at the start of its hold.
+    """
+    edges = [float(edge) for edge in edges]
+    if len(edges) < 4 or any(not math.isfinite(edge) for edge in edges):
+        raise bench.BenchError("hand-over trace has too few or non-finite edges")
+    if any(b <= a for a, b in zip(edges, edges[1:])):
+        raise bench.BenchError("hand-over edges are not in time order")
+    index = [n for n, edge in enumerate(edges) if fit[0] <= edge <= fit[1]]
+    if len(index) < 8:
+        raise bench.BenchError(f"{len(index)} edges in the fit window, at least 8 needed")
+    if holds[0][0] != 0 or any(fit[1] > time for time, _ in holds[1:]):
+        raise bench.BenchError("the fit window must end before the first change")
+    missing = [code for _, code in holds if code not in ratios]
+    if missing:
+        raise bench.BenchError(f"no static ratio for code {missing[0]}")
+
+    # least-squares line of edge time against index over the fit window
+    count = len(index)
+    mean_n = sum(index) / count
+    mean_t = sum(edges[n] for n in index) / count
+    period = (sum((n - mean_n) * (edges[n] - mean_t) for n in index)
+              / sum((n - mean_n) ** 2 for n in index))
+    if not period > 0:
+        raise bench.BenchError("hand-over fit gave no period")
+    start = mean_t - mean_n * period
+
+    def ideal_cycles(time):
+        cycles, last, scale = (0.0 - start) / period, 0.0, ratios[holds[0][1]]
+        for hold_time, code in holds[1:]:
+            if time <= hold_time:
+                break
+            cycles += (hold_time - last) * scale / period
+            last, scale = hold_time, ratios[code]
+        return cycles + (time - last) * scale / period
+
+    return [(n - ideal_cycles(edge)) * period for n, edge in enumerate(edges)]
+
+
+def kind_excess(edges, excess, change, last_change, cycles=HANDOVER_CYCLES, reference=REFERENCE_S):
+    """Largest excess after a change, relative to the excess just before it, in seconds.
+
+    It is sampled at the last edge before each reference edge, from the change
+    until the given number of reference cycles after the last change of the kind.
+    """
+    before = [value for edge, value in zip(edges, excess) if change - reference / 2 <= edge < change]
+    if not before:
+        raise bench.BenchError(f"no edge in the reference cycle before the change at {change:g} s")
+    base = sum(before) / len(before)
+    samples = []
+    k = 1
+    while change + k * reference <= last_change + cycles * reference + 1e-15:
+        when = change + k * reference
+        if edges[-1] < when:
+            raise bench.BenchError(f"hand-over trace ends before {when:g} s")
+        last = max(n for n, edge in enumerate(edges) if edge < when)
+        samples.append(excess[last] - base)
+        k += 1
+    if not samples:
+        raise bench.BenchError("no reference cycle sampled after the change")
+    return max(samples, key=abs)
+
+
+def handover(edges, ratios):
+    """Signed excess of each kind and the worst absolute value, in ps."""
+    holds = schedule()
+    excess = excess_phase(edges, holds, ratios)
+    result = {}
+    for kind, (change, changes) in HANDOVER_KINDS.items():
+        result[kind] = 1e12 * kind_excess(edges, excess, change, changes[-1][0])
+    result["worst"] = worst_handover(result)
+    return result
+
+
+def worst_handover(kinds):
+    values = [value for kind, value in kinds.items() if kind != "worst"]
+    if not values or any(not math.isfinite(value) for value in values):
+        raise bench.BenchError("hand-over gave no excess")
+    return max(abs(value) for value in values)
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-def setup_from_env():
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    if corner not in CORNERS and not os.environ.get("SIGNOFF_VDD"):
-        raise BenchError("unknown corner %s" % corner)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or CORNERS[corner][1])
-    if corner in CORNERS:
-        unit = CORNERS[corner][3]
-    else:
-        process = os.environ.get("SIGNOFF_PROCESS", "")
-        units = {entry[0]: entry[3] for entry in CORNERS.values()}
-        if process not in units:
-            raise BenchError("no unit current for process %r" % process)
-        unit = units[process]
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    work = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/finedac")
-    work.mkdir(parents=True, exist_ok=True)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = ".include %s\n" % os.environ["SIGNOFF_HEADER"]
-    else:
-        header = standalone_header(corner, int(seed) if seed and seed != "0" else 0)
-    if os.environ.get("SIGNOFF_NETLIST"):
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        text = netlist.read_text()
-        includes = [str(netlist)]
-    else:
-        files = sorted((ROOT / "analog").glob("*.sp"))
-        text = "\n".join(f.read_text() for f in files)
-        includes = [str(f) for f in files]
-    probe = work / "baton_dco_core_probe.sp"
-    probe.write_text(probe_copy(text))
-    return {"vdd": vdd, "unit": unit, "header": header, "includes": includes + [str(probe)],
-            "work": work, "devices": count_devices(text)}
+def unit_current(setup):
+    if setup.corner in UNIT_CURRENT:
+        return UNIT_CURRENT[setup.corner]
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in PROCESS_UNIT:
+        raise bench.BenchError(f"no unit current for process {process!r}")
+    return PROCESS_UNIT[process]
 
 
-def run(bands=("800", "400")):
-    setup = setup_from_env()
-    control = []
-    for name in bands:
-        control += band_control(name, setup)
-        control += sweep_control(name, setup)
-    tables = {}
-    for name in bands:
-        for kind in ("dc", "prop"):
-            path = setup["work"] / ("%s_%s.txt" % (kind, name))
-            if path.exists():
-                path.unlink()
-    path = setup["work"] / "finedac.sp"
-    path.write_text(deck(setup, "\n".join(control)))
-    proc = subprocess.run(["ngspice", "-b", str(path)], cwd=setup["work"],
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (setup["work"] / "finedac.log").write_text(log)
-    if proc.returncode != 0:
-        raise BenchError("ngspice exited with %d" % proc.returncode)
-    if re.search(r"(?im)^\s*error|singular matrix|timestep too small|no convergence", log):
-        raise BenchError("ngspice reported an error, see %s" % (setup["work"] / "finedac.log"))
-    for name in bands:
-        for kind in ("dc", "prop"):
-            path = setup["work"] / ("%s_%s.txt" % (kind, name))
-            tables["%s_%s" % (kind, name)] = path.read_text() if path.exists() else ""
-    results = parse_log(log, bands, tables)
-    figures = [band_figures(results[name]) for name in bands]
-    rows = worst(figures)
-    main = figures[0]
-    out = [
-        ("step_min_pct", rows["step_min_pct"]),
-        ("step_max_pct", rows["step_max_pct"]),
-        ("span_pct", rows["span_pct"]),
-        ("lsb_pct", main["lsb_pct"]),
-        ("alpha", main["alpha"]),
-        ("step_max_margin_pct", STEP_LIMIT_PCT - rows["step_max_pct"]),
-        ("span_margin_pct", rows["span_pct"] - SPAN_LIMIT_PCT),
-        ("devices", setup["devices"]),
-    ]
-    for name, fig in zip(bands, figures):
-        if "prop_step_pct" in fig:
-            out += [("prop_step_pct", fig["prop_step_pct"]), ("prop_lsb", fig["prop_lsb"])]
-    for name, fig in zip(bands, figures):
-        for key in ("code", "f_mid_mhz", "alpha", "vring_v", "total_ma", "lsb_pct", "span_pct", "span_dc_pct",
-                    "step_min_pct", "step_max_pct", "prop_dc_pct", "prop_dc_lsb"):
-            out.append(("%s_%s" % (key, name), fig[key]))
-    for key, value in out:
-        print("%s = %.6g" % (key, value))
-
-
-# ------------------------------------------------------------------------------
-# Self-test
-# ------------------------------------------------------------------------------
-def synthetic_band(lsb=1e-8, total=1e-3, alpha=0.8, bump=None):
-    """Band record with known answers, built the way ngspice reports it."""
-    current = [i * lsb for i in range(FINE_CODES)]
-    if bump:
-        for i in range(bump[0], FINE_CODES):
-            current[i] += bump[1]
-    ratio = (1 + ALPHA_SPREAD) / (1 - ALPHA_SPREAD)
-    return {
-        "f_dn": 8e8, "f_up": 8e8 * ratio ** alpha, "f_mid": 8e8,
-        "f_f0": 8e8, "f_f1023": 8e8 * 1.05, "v_mid": 0.8, "code": 230,
-        "supply_current": total, "fixture_current": current,
-        "prop": [0.0, 0.0, 5.1 * lsb],
-        "f_p1": 8e8 * 1.00025,
-    }
-
-
-def synthetic_log():
-    """Log and tables of one band as ngspice writes them."""
-    lines = []
-    for tag, periods in transient_tags("800"):
-        frequency = 6e8 if tag in ("a", "b") else 8e8
-        lines.append("RESULT t_800_%s 1e-08 %.12g 0.8" % (tag, 1e-8 + periods / frequency))
-    lines.append("RESULT code_800 221 0.0001517")
-    levels = pin_levels(CHECK_CODE)
-    lines.append("PINS " + " ".join("%g" % (1.8 * levels[pin]) for pin in CHECK_PINS))
-    dc = "\n".join(" %.8e  %.8e  %.8e" % (code, code * 1e-8, 8.5e-4) for code in range(FINE_CODES))
-    prop = " 0.00000000e+00  0.00000000e+00\n 1.80000000e+00  5.10000000e-08"
-    return "\n".join(lines) + "\n", {"dc_800": dc, "prop_800": prop}
-
-
-def self_test():
-    failures = []
-
-    def check(name, good):
-        if not good:
-            failures.append(name)
-
-    # known answer
-    fig = band_figures(synthetic_band())
-    check("alpha", abs(fig["alpha"] - 0.8) < 1e-9)
-    check("lsb", abs(fig["lsb_pct"] - 5.0 / 1023) < 1e-12)
-    check("span by alpha", abs(fig["span_dc_pct"] - 100 * 0.8 * 1023e-8 / 1e-3) < 1e-9)
-    check("span", abs(fig["span_pct"] - 5.0) < 1e-9)
-    check("prop dc lsb", abs(fig["prop_dc_lsb"] - 5.1) < 1e-9)
-    check("prop", abs(fig["prop_step_pct"] - 0.025) < 1e-9)
-    check("prop lsb", abs(fig["prop_lsb"] - 0.025 * 1023 / 5.0) < 1e-9)
-
-    # bb swapped gives a negative unit
-    band = synthetic_band()
-    band["f_mid"], band["f_p1"] = band["f_p1"], band["f_mid"]
-    check("prop sign", band_figures(band)["prop_step_pct"] < 0)
-
-    # a dip must show as a negative step
-    fig = band_figures(synthetic_band(bump=(512, -2e-8)))
-    check("dip", abs(fig["step_min_pct"] + 5.0 / 1021) < 1e-12)
-
-    # worst in both orders
-    low = {"step_min_pct": -1, "step_max_pct": 2, "span_pct": 4}
-    high = {"step_min_pct": 1, "step_max_pct": 3, "span_pct": 5}
-    for pair in ((low, high), (high, low)):
-        rows = worst(pair)
-        check("worst order", rows == {"step_min_pct": -1, "step_max_pct": 3, "span_pct": 4})
-
-    # codes and ports
-    levels = pin_levels(33)
-    check("cell", levels["fine_th_n0"] == 0 and levels["fine_th_n1"] == 1)
-    check("next", levels["fine_next_n1"] == 0 and levels["fine_next_n0"] == 1)
-    check("lsb", levels["fine_lsb0"] == 1 and levels["fine_lsb_n0"] == 0 and levels["fine_lsb1"] == 0)
-    check("band", abs(band_current(0, 0.5e-6) - 40e-6) < 1e-12
-          and abs(band_current(511, 0.5e-6) - 295.5e-6) < 1e-12)
-
-    # decoder against the code map, every code
-    wrong = [(code, pin) for code in range(FINE_CODES) for pin in fine_pins()
-             if rule_level(pin_rule(pin), code) != pin_levels(code)[pin]]
-    check("decoder", not wrong)
-    check("decoder text", rule_expression(pin_rule("fine_th_n1"), 1.8) == "(v(code)+0.25) < 64 ? 1.8 : 0")
-
-    # a whole log parses, then missing or garbled input fails
-    log, tables = synthetic_log()
-    try:
-        band = parse_log(log, ["800"], tables)["800"]
-        check("log frequency", abs(band["f_mid"] - 8e8) < 1 and abs(band["f_a"] - 6e8) < 1)
-        check("log sweep", abs(band["fixture_current"][1023] - 1023e-8) < 1e-15)
-    except BenchError as error:
-        failures.append("rejected good log: %s" % error)
-    bad_logs = [("", tables), (log.replace("RESULT t_800_up", "RESULT t_800_upx"), tables),
-                (log.replace("RESULT t_800_a 1", "RESULT t_800_a x"), tables),
-                (log.replace("PINS 0 ", "PINS 1.8 "), tables)]
-    for key, text in (("dc_800", tables["dc_800"]), ("prop_800", tables["prop_800"])):
-        rows = text.splitlines()
-        bad_logs.append((log, dict(tables, **{key: "\n".join(rows[:-1])})))
-        bad_logs.append((log, dict(tables, **{key: text.replace("0.0", "zero", 1)})))
-        bad_logs.append((log, dict(tables, **{key: ""})))
-    for text, tabs in bad_logs:
-        try:
-            parse_log(text, ["800"], tabs)
-            failures.append("accepted a bad log or table")
-        except BenchError:
-            pass
-    netlist = ".subckt baton_dco_core %s\nxa vring a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n" \
-              "cw_vring vring vss 1f\n.ends\n" % " ".join(core_ports())
-    check("count", count_devices(netlist) == 1)
-    for bad in (netlist.replace("ring_out", "ring"), netlist.replace("vring", "vr")):
-        try:
-            probe_copy(bad)
-            failures.append("accepted bad netlist")
-        except BenchError:
-            pass
-
-    for name in failures:
-        print("FAIL %s" % name)
-    print("self-test %s" % ("failed" if failures else "passed"))
-    return 1 if failures else 0
+def nominal(setup):
+    return setup.seed in (None, "", "0")
 
 
 def main(argv):
-    if "--self-test" in argv:
-        return self_test()
-    try:
-        if "--devices" in argv:
-            files = sorted((ROOT / "analog").glob("*.sp"))
-            print("devices = %d" % count_devices("\n".join(f.read_text() for f in files)))
-            return 0
-        run(("800",) if "--800-only" in argv else ("800", "400"))
-    except (BenchError, OSError, ZeroDivisionError, ValueError) as error:
-        print("finedac: %s" % error, file=sys.stderr)
-        return 1
-    return 0
+    setup = bench.Setup("finedac")
+    if not nominal(setup) and "SIGNOFF_HEADER" not in os.environ:
+        setup.header = bench.sample_header(setup)
+    unit = unit_current(setup)
+    text = setup.netlist.read_text()
+    devices = count_devices(text)
+    probe = setup.dir / "baton_dco_core_probe.sp"
+    probe.write_text(probe_copy(text))
+    bands = ("800",) if "--800-only" in argv else ("800", "400")
+
+    # static curve
+    control = []
+    for name in bands:
+        control += band_control(name, setup.vdd, unit)
+        control += sweep_control(name, setup.vdd, setup.dir)
+    for name in bands:
+        for kind in ("dc", "prop"):
+            (setup.dir / f"{kind}_{name}.txt").unlink(missing_ok=True)
+    _, printed, _ = bench.run_deck(setup, "finedac", static_deck(setup, unit, probe, control))
+    tables = {}
+    for name in bands:
+        for kind in ("dc", "prop"):
+            path = setup.dir / f"{kind}_{name}.txt"
+            tables[f"{kind}_{name}"] = path.read_text() if path.exists() else ""
+    results = parse_static(printed, bands, tables)
+    figures = [band_figures(results[name]) for name in bands]
+    rows = worst(figures)
+
+    bench.report("step_min_pct", rows["step_min_pct"], "%", RUN + ", DC sweep")
+    bench.report("step_max_pct", rows["step_max_pct"], "%", RUN + ", DC sweep")
+    bench.report("span_pct", rows["span_pct"], "%", RUN + ", transient")
+    bench.report("lsb_pct", figures[0]["lsb_pct"], "%", RUN)
+    bench.report("alpha", figures[0]["alpha"], "", RUN)
+    bench.report("step_max_margin_pct", STEP_LIMIT_PCT - rows["step_max_pct"], "%", RUN)
+    bench.report("span_margin_pct", rows["span_pct"] - SPAN_LIMIT_PCT, "%", RUN)
+    bench.report("devices", devices, "", "baton_dco_core netlist")
+    for fig in figures:
+        if "prop_step_pct" in fig:
+            bench.report("prop_step_pct", fig["prop_step_pct"], "%", RUN + ", transient")
+            bench.report("prop_lsb", fig["prop_lsb"], "LSB", RUN + ", transient")
+    for name, fig in zip(bands, figures):
+        for key in ("code", "f_mid_mhz", "alpha", "vring_v", "total_ma", "lsb_pct", "span_pct", "span_dc_pct",
+                    "step_min_pct", "step_max_pct", "prop_dc_pct", "prop_dc_lsb"):
+            bench.report(f"{key}_{name}", fig[key])
+
+    # Hand-over transient at the 800 MHz band, on the nominal circuit only,
+    # because the kick comes from charge and not from matching.
+    if nominal(setup) and PROP_BAND in bands:
+        band = results[PROP_BAND]
+        codes = [HANDOVER_START] + sorted({code for _, code in schedule()} - {HANDOVER_START})
+        ratios = code_ratios(band, codes)
+        trace = setup.dir / "handover.txt"
+        trace.unlink(missing_ok=True)
+        bench.run_deck(setup, "handover", handover_deck(setup, probe, band["band_current"], band["v_mid"], trace))
+        try:
+            time, data = measure.read_wrdata(trace, ["v(half)"])
+            edges = measure.crossings(time, data["v(half)"], 0.0, "rise")
+        except measure.MeasureError as error:
+            raise bench.BenchError(str(error)) from None
+        kinds = handover(list(edges), ratios)
+        for kind in HANDOVER_KINDS:
+            bench.report(f"handover_{kind}_ps", kinds[kind], "ps", RUN + ", transient, nominal circuit")
+        bench.report("handover_ps", kinds["worst"], "ps", RUN + ", transient, nominal circuit")
+    else:
+        sys.stderr.write("  hand-over: not run, because it runs on the nominal circuit only\n")
+    usage = os.times()
+    bench.report("cpu_s", usage.children_user + usage.children_system, "s", RUN)
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    try:
+        main(sys.argv[1:])
+    except (bench.BenchError, OSError, ValueError, ZeroDivisionError) as error:
+        bench.fail(str(error))

@@ -1,0 +1,260 @@
+# ------------------------------------------------------------------------------
+# test_finedac.py  Known-answer tests of the fine DAC bench
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import baton_netlist as net                                         # noqa: E402
+import finedac                                                      # noqa: E402
+from baton_bench import BenchError                                  # noqa: E402
+
+PS = 1e-12
+F0 = 802e6
+LSB = 5e-5
+RATIOS = {511: 1.0, 512: 1 + LSB, 510: 1 - LSB, 514: 1 + 3 * LSB}
+
+
+# ------------------------------------------------------------------------------
+# Synthetic records
+# ------------------------------------------------------------------------------
+def synthetic_band(lsb=1e-8, total=1e-3, alpha=0.8, bump=None):
+    """Band record with known answers, built the way the deck reports it."""
+    current = [i * lsb for i in range(finedac.FINE_CODES)]
+    if bump:
+        for i in range(bump[0], finedac.FINE_CODES):
+            current[i] += bump[1]
+    ratio = (1 + finedac.ALPHA_SPREAD) / (1 - finedac.ALPHA_SPREAD)
+    return {
+        "f_dn": 8e8, "f_up": 8e8 * ratio ** alpha, "f_mid": 8e8,
+        "f_f0": 8e8, "f_f1023": 8e8 * 1.05, "v_mid": 0.8, "code": 230,
+        "supply_current": total, "fixture_current": current,
+        "prop": [0.0, 0.0, 5.1 * lsb],
+        "f_p1": 8e8 * 1.00025,
+    }
+
+
+def synthetic_static():
+    """Printed figures and tables of one band as ngspice writes them."""
+    figures = {}
+    for tag, periods in finedac.transient_tags("800"):
+        frequency = 6e8 if tag in ("a", "b") else 8e8
+        figures[f"ta_800_{tag}"] = 1e-8
+        figures[f"tb_800_{tag}"] = 1e-8 + periods / frequency
+        figures[f"vmean_800_{tag}"] = 0.8
+    figures["code_800"] = 221
+    figures["iband_800"] = 1.517e-4
+    levels = net.fine_levels(finedac.CHECK_CODE)
+    for pin in finedac.CHECK_PINS:
+        figures[f"pin_{pin}"] = 1.8 * levels[pin]
+    dc = "\n".join(f" {code:.8e}  {code * 1e-8:.8e}  {8.5e-4:.8e}" for code in range(finedac.FINE_CODES))
+    prop = " 0.00000000e+00  0.00000000e+00\n 1.80000000e+00  5.10000000e-08"
+    return figures, {"dc_800": dc, "prop_800": prop}
+
+
+def synthetic_edges(kicks, ratios=RATIOS, frequency=F0, stop=finedac.HANDOVER_STOP):
+    """Rising edges of a DCO that follows the holds exactly, plus phase kicks.
+
+    kicks: (time, lead in seconds) pairs; a lead moves every later edge earlier.
+    """
+    holds = finedac.schedule()
+    bounds = [time for time, _ in holds[1:]] + [stop]
+    segments, cycles, start = [], 0.3, 0.0
+    for (time, code), end in zip(holds, bounds):
+        rate = frequency * ratios[code]
+        segments.append((time, end, cycles, rate))
+        cycles += (end - time) * rate
+
+    def phase(t):
+        for begin, end, first, rate in segments:
+            if t <= end:
+                value = first + (t - begin) * rate
+                break
+        for when, lead in kicks:
+            if t >= when:
+                value += lead * frequency
+        return value
+
+    edges, n = [], 1
+    while True:
+        low, high = 0.0, stop
+        if phase(high) < n:
+            break
+        for _ in range(80):
+            middle = (low + high) / 2
+            low, high = (middle, high) if phase(middle) < n else (low, middle)
+        edges.append(high)
+        n += 1
+    return edges
+
+
+# ------------------------------------------------------------------------------
+# Static figures
+# ------------------------------------------------------------------------------
+def test_band_figures_known_answer():
+    fig = finedac.band_figures(synthetic_band())
+    assert fig["alpha"] == pytest.approx(0.8, abs=1e-9)
+    assert fig["lsb_pct"] == pytest.approx(5.0 / 1023, abs=1e-12)
+    assert fig["span_dc_pct"] == pytest.approx(100 * 0.8 * 1023e-8 / 1e-3, abs=1e-9)
+    assert fig["span_pct"] == pytest.approx(5.0, abs=1e-9)
+    assert fig["prop_dc_lsb"] == pytest.approx(5.1, abs=1e-9)
+    assert fig["prop_step_pct"] == pytest.approx(0.025, abs=1e-9)
+    assert fig["prop_lsb"] == pytest.approx(0.025 * 1023 / 5.0, abs=1e-9)
+
+
+def test_swapped_bb_gives_a_negative_unit():
+    band = synthetic_band()
+    band["f_mid"], band["f_p1"] = band["f_p1"], band["f_mid"]
+    assert finedac.band_figures(band)["prop_step_pct"] < 0
+
+
+def test_dip_shows_as_a_negative_step():
+    fig = finedac.band_figures(synthetic_band(bump=(512, -2e-8)))
+    assert fig["step_min_pct"] == pytest.approx(-5.0 / 1021, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_bands_in_either_order(order):
+    low = {"step_min_pct": -1, "step_max_pct": 2, "span_pct": 4}
+    high = {"step_min_pct": 1, "step_max_pct": 3, "span_pct": 5}
+    assert finedac.worst([low, high][::order]) == {"step_min_pct": -1, "step_max_pct": 3, "span_pct": 4}
+
+
+def test_code_ratios_follow_the_scaled_curve():
+    ratios = finedac.code_ratios(synthetic_band(), [511, 512, 514])
+    lsb = 0.05 / 1023
+    assert ratios[511] == 1.0
+    assert ratios[512] == pytest.approx((1 + 0 * lsb) / (1 - lsb), rel=1e-12)
+    assert ratios[514] == pytest.approx((1 + 2 * lsb) / (1 - lsb), rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Decoder and netlist
+# ------------------------------------------------------------------------------
+def test_decoder_matches_the_pin_map_at_every_code():
+    wrong = [(code, pin) for code in range(finedac.FINE_CODES) for pin in net.fine_pins()
+             if finedac.rule_level(finedac.pin_rule(pin), code) != net.fine_levels(code)[pin]]
+    assert not wrong
+    assert finedac.rule_expression(finedac.pin_rule("fine_th_n1"), 1.8) == "(v(code)+0.25) < 64 ? 1.8 : 0"
+
+
+def test_band_current():
+    assert finedac.band_current(0, 0.5e-6) == pytest.approx(40e-6)
+    assert finedac.band_current(511, 0.5e-6) == pytest.approx(295.5e-6)
+
+
+def netlist(ports=None):
+    ports = ports or " ".join(finedac.core_ports())
+    return (f".subckt baton_dco_core {ports}\nxa vring a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n"
+            "cw_vring vring vss 1f\n.ends\n")
+
+
+def test_device_count_leaves_out_wire_loads():
+    assert finedac.count_devices(netlist()) == 1
+
+
+@pytest.mark.parametrize("text", [netlist().replace("ring_out", "ring"), netlist().replace("vring", "vr"), ""])
+def test_probe_refuses_a_wrong_core(text):
+    with pytest.raises(BenchError):
+        finedac.probe_copy(text)
+
+
+# ------------------------------------------------------------------------------
+# Static log
+# ------------------------------------------------------------------------------
+def test_static_log_parses():
+    figures, tables = synthetic_static()
+    band = finedac.parse_static(figures, ["800"], tables)["800"]
+    assert band["f_mid"] == pytest.approx(8e8)
+    assert band["f_a"] == pytest.approx(6e8)
+    assert band["fixture_current"][1023] == pytest.approx(1023e-8, abs=1e-15)
+    assert band["code"] == 221
+
+
+def bad_static():
+    figures, tables = synthetic_static()
+    cases = [({}, tables),
+             ({k: v for k, v in figures.items() if k != "tb_800_up"}, tables),
+             (dict(figures, ta_800_a=float("nan")), tables),
+             (dict(figures, pin_fine_lsb0=0.0), tables),
+             ({k: v for k, v in figures.items() if k != "code_800"}, tables)]
+    for key in ("dc_800", "prop_800"):
+        rows = tables[key].splitlines()
+        cases += [(figures, dict(tables, **{key: "\n".join(rows[:-1])})),
+                  (figures, dict(tables, **{key: tables[key].replace("0.0", "zero", 1)})),
+                  (figures, dict(tables, **{key: ""}))]
+    return cases
+
+
+@pytest.mark.parametrize("figures, tables", bad_static())
+def test_static_log_refuses_missing_or_garbled_input(figures, tables):
+    with pytest.raises(BenchError):
+        finedac.parse_static(figures, ["800"], tables)
+
+
+# ------------------------------------------------------------------------------
+# Hand-over measurement
+# ------------------------------------------------------------------------------
+def test_ideal_dco_has_no_excess():
+    kinds = finedac.handover(synthetic_edges([]), RATIOS)
+    for kind in finedac.HANDOVER_KINDS:
+        assert abs(kinds[kind]) < 0.05 * PS / PS
+
+
+def test_known_kicks_are_read_with_size_and_sign():
+    up, down, toggle = 10 * PS, -7 * PS, 3 * PS
+    kicks = [(60e-9, up), (160e-9, down), (260e-9, toggle), (280e-9, -toggle)]
+    kinds = finedac.handover(synthetic_edges(kicks), RATIOS)
+    assert kinds["up"] == pytest.approx(10.0, abs=0.1)
+    assert kinds["down"] == pytest.approx(-7.0, abs=0.1)
+    assert kinds["toggle"] == pytest.approx(3.0, abs=0.1)
+    assert kinds["worst"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_a_wrong_static_step_reads_as_excess():
+    # The DCO steps by the true ratio, the bench expects one LSB more at 512.
+    expected = {**RATIOS, 512: 1 + 2 * LSB}
+    kinds = finedac.handover(synthetic_edges([]), expected)
+    cycles = finedac.HANDOVER_CYCLES
+    lag = LSB * cycles * finedac.REFERENCE_S
+    assert kinds["up"] == pytest.approx(-lag / PS, rel=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_kind_in_either_order(order):
+    values = [("up", -4.0), ("down", 2.5)][::order]
+    assert finedac.worst_handover(dict(values)) == 4.0
+
+
+def test_driver_steps_at_each_change():
+    holds = [(0.0, 0), (10e-9, 1), (20e-9, 1), (30e-9, 0)]
+    text = finedac.driver_expression([0, 1, 1, 0], holds, 1.8)
+
+    def level(time):
+        return eval(text.replace("tanh", "math.tanh"), {"math": math, "time": time})
+
+    assert level(5e-9) == pytest.approx(1.8)
+    assert level(15e-9) == pytest.approx(0.0, abs=1e-9)
+    assert level(25e-9) == pytest.approx(0.0, abs=1e-9)
+    assert level(35e-9) == pytest.approx(1.8)
+
+
+def garbled_edges():
+    good = synthetic_edges([])
+    return [[], good[:3], good[:-200], [good[0], float("nan")] + good[2:],
+            good[:50] + [good[49]] + good[50:], [edge for edge in good if not 30e-9 <= edge <= 60e-9]]
+
+
+@pytest.mark.parametrize("edges", garbled_edges())
+def test_handover_refuses_missing_or_garbled_edges(edges):
+    with pytest.raises(BenchError):
+        finedac.handover(edges, RATIOS)
+
+
+def test_handover_refuses_a_missing_ratio():
+    with pytest.raises(BenchError):
+        finedac.handover(synthetic_edges([]), {511: 1.0, 512: 1 + LSB})

@@ -179,3 +179,145 @@ fraction passes from 15 to 16. The other 29 samples and the smallest step (0.004
 are within limits. Two sizings of the divider have been tried so far (the first pass, and units of
 w=4 l=20 with a trial at w=8 that was worse). The miss stands in `signoff/pending`. Moving the
 divider branches out of weak inversion, with a higher current density per unit, is the next step.
+
+## 17. Phase kick at a cell hand-over
+
+When the fine code crossed 511 to 512 in the first transistor loop, the sampled phase error
+jumped by 40 to 50 ps in one reference cycle. The cause is the idle cell. A cell that is neither
+full nor split has no path for its current, so its node floats up to vdd and its source sits in
+triode with no drain voltage. When the cell becomes the split cell, its node falls to split and
+the source enters saturation, which removes about a third of its channel charge from the gate
+line. With the cells on vband_p, that charge was absorbed by the band diode, and the ring source
+(44 units against the diode's 8) copied the disturbance 5.5 times into vring. The reverse step
+puts the charge back with the opposite sign.
+
+Three runs at typical (a ring transient of the core with its fine pins driven through kit
+inverters) separated the candidates. With vband_p held by an ideal source the kick fell from
+42 ps to under 1 ps. With ideal clamps that held every idle node at 0.9 V it also fell to about
+1 ps. The split node's slow settling (a time constant near 200 ns) carries no charge into vring
+at 511 to 512, because every divider branch is dumped at code 512.
+
+A clamp for each idle cell needs a third switch in 31 cells, 162 devices against the limit of
+150. The cells were instead moved to a gate line of their own (vband_cells). A copy of eight
+cells on vband_p feeds an nfet mirror of 1:5 into a diode of 40 cells, so the charge of a cell
+hand-over lands on that diode, and only the full cells see it, at a share set by the diode's
+size. The copy is of the cells' own geometry, so the cells still track the ring source between
+the bands as in section 8. The mirror is long (l=8) because its mismatch moves the whole span;
+with l=2 and a copy of four cells, seed 12 of a first pass (stopped after twelve seeds) gave a
+span 6% above nominal and a largest step of 0.00576%.
+
+A second part remained when a divider bit turns on. A dumped branch node sits at the Vsg of its
+dump switch, about 0.72 V at typical, and rises to vring (0.83 V) when the bit is switched to
+vring, drawing its charge from vring. The step from 512 to 511 turns every bit on, which cost
+about 12 ps of lag at typical. The dump switches are now high-Vt devices, so a dumped node sits
+near vring at the 800 MHz band at typical. At the slow corner, where vring is 0.89 V, the lag at
+512 to 511 shows that the node still sits below vring, and that part is what the hand-over
+figure of the slow corner holds.
+
+The hand-over figures below are from the finedac bench (schematic, nominal circuit, 800 MHz
+band), in ps of phase at the DCO output, with a lead counted positive.
+
+| Core | Corner | 511 to 512 | 512 to 511 | 510/514 toggle | handover_ps | Run |
+|---|---|---|---|---|---|---|
+| before (131 devices) | slow | 40.5 | -73.7 | -57.9 | 73.7 | bench, slow |
+| cells on their own gate line | slow | 3.6 | -19.2 | -27.6 | 27.6 | bench, slow |
+| final (147 devices) | typical | 3.5 | -0.7 | 4.8 | 4.8 | bench, typical |
+| final (147 devices) | slow | 4.2 | -22.8 | -33.2 | 33.2 | bench, slow |
+| final (147 devices) | fast | 2.8 | 2.8 | 9.3 | 9.3 | bench, fast |
+
+Before the change, a ring transient of the core at typical (the same fixture, read the same way)
+gave a lead of 42 ps at 511 to 512 and a lag of 54 ps at 512 to 511. The limit of the project's
+own row fine_handover is 5 ps. The slow and fast corners still miss it through the branch
+charge, with opposite signs, because the high-Vt dump switch balances the branch node against
+vring only near the typical corner (its threshold falls at 125 C while vring rises).
+Holding a dumped node near vring at every corner needs either a dump node that follows vring or
+a cascode on each branch whose gate follows vring, which the headroom between split and vring
+at the slow corner does not yet allow.
+
+## 18. Hand-over measurement
+
+The finedac bench runs one transient of the core at its 800 MHz band after the static curve,
+on the nominal circuit only, because the kick comes from charge and not from matching. The
+mismatch samples skip it. The changing fine pins are driven through kit inverters from smooth
+steps, because a pwl corner at a switching time stalled the time step. The operating point is
+solved with vring held at its running level, which is released before the ring starts, so
+that the split node starts near its final voltage. The holds are listed in the table below.
+
+| From (ns) | Code | Purpose |
+|---|---|---|
+| 0 | 511 | settle, period fitted over 30 to 60 ns |
+| 60 | 512 | hand-over up |
+| 160 | 511 | hand-over down |
+| 260, 280, 300, 320 | 514, 510, 514, 510 | toggle about 512 every reference period |
+
+The ideal DCO keeps the fitted period and steps its frequency at each change by the ratio that
+the static curve (the DC sweep scaled to the measured span) gives for the new code. The excess
+of each kind is sampled at the last DCO edge before each reference edge, for four reference
+cycles after the kind's last change, relative to its value before the first change, and the
+largest is kept with its sign. handover_ps is the largest magnitude over the kinds. With the
+final core a corner run of the bench took 111 to 151 s of CPU, hand-over included, and a
+mismatch sample 155 s on average, with other simulations sharing the machine, so the bench is
+over its aim of about one CPU minute a run.
+
+The same start was given to the static transients. Without it the split node was still
+settling when the span was read, and at the slow corner the span at the 800 MHz band read 5.22%
+against 4.74% with vring held for the operating point (core before these changes, schematic, bench at slow).
+The span at the 400 MHz band moved from 4.79% to 4.75%.
+
+## 19. Divider mismatch, third attempt
+
+Two sizings of the divider are recorded in sections 10 and 16. The third stacks three units of
+w=4 l=20 in series for each unit of the divider, so every weight has three times the gate area
+at the longest length that the kit's model bins allow (l=20 um; the bins that reach l=100 um
+are not in the model set that the benches load). The branch node still carries the drain of a
+single unit, so the branch charge of section 17 does not grow. The stack has a third of the
+unit's W/L, which should raise split by about 40 mV (not measured). The full-on switches stay at
+w=4.8 l=1.
+
+Three sizings tried before it failed. Twice or three times the units in parallel, with the
+full-on switches widened to keep their ratio, spread the steps at the slow corner's 800 MHz band
+to 0.0037 to 0.0058% and 0.0033 to 0.0075% (bench before the change of section 18). Units of
+l=40 are outside the model bins. Stacks of three with full-on switches of l=2.9, to keep three quarters of the divider's W/L, left the full cells short, and
+the step into a new cell fell to 0.68 LSB at the slow corner's 400 MHz band.
+
+The table below gives the 30 samples at typical (seeds 1 to 30, the kit's mismatch models),
+each from one run of the finedac bench with the final core. A run of `signoff sim
+signoff/baton.toml finedac --corner typical`, stopped after its first eight samples, gave the
+same largest and smallest steps as seeds 1 to 8 to six digits, so the seeds are the tool's own.
+
+| Figure, worst over seeds 1 to 30 | Value | Seed |
+|---|---|---|
+| Largest step | 0.00557% | 8 |
+| Smallest step | 0.00458% | 15 |
+| Smallest span | 5.00% | 22 |
+
+The largest step of seed 8 (1.11 LSB at the 400 MHz band) is again the passage of the fraction
+from 15 to 16, so the divider still sets the worst sample, but with 0.00043% in hand against the
+limit of 0.006% where the sign-off run left none. A mismatch sample of the bench took 155 s of CPU on average, with other simulations
+sharing the machine.
+
+## 20. Results of the final core
+
+The fine DAC figures below are from one run of the finedac bench at each corner with the final
+core (schematic, nominal circuit). The bench was run directly, with headers that hold the same
+kit sections as the sign-off tool's, not through the tool.
+
+| Corner | Band code, 800 / 400 MHz | alpha, 800 / 400 MHz | Span, 800 / 400 MHz (%) | Step, min / max (%) | Proportional unit (LSB) |
+|---|---|---|---|---|---|
+| typical | 221 / 34 | 0.682 / 0.752 | 5.07 / 5.14 | 0.00495 / 0.00519 | 5.01 |
+| slow    | 189 / 18 | 0.649 / 0.725 | 4.71 / 4.76 | 0.00329 / 0.00470 | 5.02 |
+| fast    | 273 / 59 | 0.710 / 0.773 | 5.38 / 5.42 | 0.00526 / 0.00544 | 4.81 |
+
+The dco bench was run once at each corner with the final core in the same way (schematic, whole
+DCO chain). Its figures are given in the table below, with the proportional unit taken as
+prop_step_pct over the 800 MHz band's span divided by 1023.
+
+| Corner | f(0) (MHz) | f(511) (MHz) | Coarse step (%) | Fine span (%) | Fine step (%) | Divider margin (%) | Proportional unit (LSB) |
+|---|---|---|---|---|---|---|---|
+| typical | 312.5 | 1251.6 | 0.667 | 5.21 | 0.00538 | 152.7 | 4.88 |
+| slow    | 303.0 | 1155.7 | 0.612 | 4.82 | 0.00486 | 105.6 | 4.94 |
+| fast    | 318.6 | 1331.9 | 0.713 | 5.54 | 0.00565 | 200.0 | 5.05 |
+
+The fine span of the slow corner's 400 MHz band is 4.88% in the dco bench. At the fast corner
+the divider passed every trial, so 200% is a lower bound. The core draws the copy and the cell
+diode's current on top of its earlier budget, about 0.1 mA at the 800 MHz band at typical.
