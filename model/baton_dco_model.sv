@@ -1,0 +1,301 @@
+// -----------------------------------------------------------------------------
+// baton_dco_model.sv  Real-number DCO from characterised tables
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module baton_dco_model (
+  input  logic        bias_en,
+  input  logic [8:0]  band,
+  input  logic [30:0] fine_th,
+  input  logic [31:0] fine_next,
+  input  logic [4:0]  fine_lsb,
+  input  logic [4:0]  pgain,
+  input  logic        bb,
+  output logic        dco_clk
+);
+
+  localparam int ROWS = 2048;
+
+  // ===========================================================================
+  // Tables
+  // ===========================================================================
+
+  // Every curve sits in one store, rows [first, last] each: the coarse curve
+  // holds log f against code, the fine curves f against code and the
+  // proportional curves the step fraction against units, by band.
+  real curve_band [ROWS];
+  real curve_x    [ROWS];
+  real curve_y    [ROWS];
+  int  rows;
+  int  coarse_first, coarse_last;
+  int  fine_first, fine_last;
+  int  prop_first, prop_last;
+  real kick_s;
+  real fscale;
+  real fstep;
+  real fstep_at_ns;
+  bit  fstep_on;
+  bit  ready;
+
+  // Plain text, one row a line, '#' starts a comment line
+  task automatic read_table(input string path, input int columns, output int first, output int last);
+    int    fd;
+    int    count;
+    int    line_number;
+    string line;
+    string extra;
+    real   a, b, c;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "baton_dco_model: cannot open %0s", path);
+    first = rows;
+    line_number = 0;
+    while ($fgets(line, fd) > 0) begin
+      line_number++;
+      if (line.len() == 0 || line.substr(0, 0) == "#" || line.substr(0, 0) == "\n") continue;
+      extra = "";
+      count = $sscanf(line, "%f %f %f %s", a, b, c, extra);
+      if (count != columns || extra != "")
+        $fatal(1, "baton_dco_model: %0s line %0d: expected %0d numbers", path, line_number, columns);
+      if (rows == ROWS) $fatal(1, "baton_dco_model: tables hold over %0d rows", ROWS);
+      case (columns)
+        1: begin curve_band[rows] = 0; curve_x[rows] = 0; curve_y[rows] = a; end
+        2: begin curve_band[rows] = 0; curve_x[rows] = a; curve_y[rows] = b; end
+        default: begin curve_band[rows] = a; curve_x[rows] = b; curve_y[rows] = c; end
+      endcase
+      rows++;
+    end
+    $fclose(fd);
+    last = rows - 1;
+    if (last < first) $fatal(1, "baton_dco_model: %0s holds no rows", path);
+  endtask
+
+  task automatic add_row(input real band_code, input real x, input real y);
+    curve_band[rows] = band_code;
+    curve_x[rows]    = x;
+    curve_y[rows]    = y;
+    rows++;
+  endtask
+
+  // Built-in tables
+  // Typical corner, schematic, model bench run (BATON loop model, section 6)
+  task automatic builtin_tables();
+    coarse_first = rows;
+    add_row(0,   0, 3.123959e+08); add_row(0,  32, 4.025230e+08); add_row(0,  64, 4.829779e+08); add_row(0,  96, 5.585324e+08);
+    add_row(0, 128, 6.289002e+08); add_row(0, 160, 6.940283e+08); add_row(0, 192, 7.564365e+08); add_row(0, 224, 8.159328e+08);
+    add_row(0, 256, 8.718505e+08); add_row(0, 288, 9.259458e+08); add_row(0, 320, 9.771602e+08); add_row(0, 352, 1.026132e+09);
+    add_row(0, 384, 1.073756e+09); add_row(0, 416, 1.120154e+09); add_row(0, 448, 1.165431e+09); add_row(0, 480, 1.209676e+09);
+    add_row(0, 511, 1.251627e+09);
+    coarse_last = rows - 1;
+
+    fine_first = rows;
+    add_row( 30,    0, 3.870085e+08);
+    add_row( 30,  512, 3.972954e+08);
+    add_row( 30, 1023, 4.074203e+08);
+    add_row(215,    0, 7.793758e+08);
+    add_row(215,  512, 7.998440e+08);
+    add_row(215, 1023, 8.199368e+08);
+    fine_last = rows - 1;
+
+    prop_first = rows;
+    add_row( 30, 31, 7.759502e-03);
+    add_row(215, 31, 7.553629e-03);
+    prop_last = rows - 1;
+
+    kick_s = 0.0;
+  endtask
+
+  // Rows rise in x within a curve and in band from curve to curve
+  function automatic bit ordered(input int first, input int last, input real x_low, input real x_high);
+    ordered = 1;
+    for (int i = first; i <= last; i++) begin
+      if (curve_x[i] < x_low || curve_x[i] > x_high) ordered = 0;
+      if (i > first && curve_band[i] < curve_band[i - 1]) ordered = 0;
+      if (i > first && curve_band[i] == curve_band[i - 1] && curve_x[i] <= curve_x[i - 1]) ordered = 0;
+    end
+  endfunction
+
+  function automatic bit check_tables();
+    check_tables = ordered(coarse_first, coarse_last, 0, 511)
+                && ordered(fine_first, fine_last, 0, 1023)
+                && ordered(prop_first, prop_last, 1, 31);
+    for (int i = coarse_first; i <= coarse_last; i++) if (curve_y[i] <= 0) check_tables = 0;
+    for (int i = fine_first; i <= fine_last; i++) begin
+      if (curve_y[i] <= 0 || curve_band[i] < 0 || curve_band[i] > 511) check_tables = 0;
+      // a fine curve needs two codes
+      if ((i == fine_first || curve_band[i] != curve_band[i - 1])
+          && (i == fine_last || curve_band[i + 1] != curve_band[i])) check_tables = 0;
+    end
+    for (int i = prop_first; i <= prop_last; i++)
+      if (curve_y[i] > 0.5 || curve_y[i] < -0.5 || curve_band[i] < 0 || curve_band[i] > 511) check_tables = 0;
+  endfunction
+
+  initial begin
+    string folder;
+    string step_text;
+    int    kick_first, kick_last;
+    rows  = 0;
+    ready = 0;
+    if ($value$plusargs("tables=%s", folder)) begin
+      read_table({folder, "/dco_coarse.txt"}, 2, coarse_first, coarse_last);
+      read_table({folder, "/dco_fine.txt"}, 3, fine_first, fine_last);
+      read_table({folder, "/dco_prop.txt"}, 3, prop_first, prop_last);
+      read_table({folder, "/dco_handover.txt"}, 1, kick_first, kick_last);
+      if (kick_last != kick_first) $fatal(1, "baton_dco_model: dco_handover.txt must hold one row");
+      kick_s = curve_y[kick_first] * 1e-12;
+    end else begin
+      builtin_tables();
+    end
+    if (!check_tables()) $fatal(1, "baton_dco_model: a table is out of range or out of order");
+    for (int i = coarse_first; i <= coarse_last; i++) curve_y[i] = $ln(curve_y[i]);
+
+    fscale = 1.0;
+    void'($value$plusargs("fscale=%f", fscale));
+    if (fscale <= 0) $fatal(1, "baton_dco_model: fscale must be positive");
+    fstep       = 0.0;
+    fstep_at_ns = 0.0;
+    fstep_on    = 0;
+    if ($value$plusargs("fstep_pct=%s", step_text)) begin
+      if ($sscanf(step_text, "%f@%f", fstep, fstep_at_ns) != 2)
+        $fatal(1, "baton_dco_model: fstep_pct must read X@T_US");
+      fstep_at_ns = fstep_at_ns * 1e3;
+    end
+    ready = 1;
+    if (fstep != 0.0) #(fstep_at_ns) fstep_on = 1;
+  end
+
+  // ===========================================================================
+  // Frequency from the control lines
+  // ===========================================================================
+
+  // Linear in x over rows [first, last]; a curve through zero runs straight
+  // to its first row, and beyond the last row the last segment continues
+  function automatic real lookup(input real x, input int first, input int last, input bit zero);
+    if (zero && x < curve_x[first]) return curve_y[first] * x / curve_x[first];
+    if (first == last) return zero ? curve_y[first] * x / curve_x[first] : curve_y[first];
+    if (x <= curve_x[first]) return curve_y[first];
+    if (x >= curve_x[last])
+      return curve_y[last] + (curve_y[last] - curve_y[last - 1]) * (x - curve_x[last])
+                             / (curve_x[last] - curve_x[last - 1]);
+    for (int i = first; i < last; i++)
+      if (x <= curve_x[i + 1])
+        return curve_y[i] + (curve_y[i + 1] - curve_y[i]) * (x - curve_x[i]) / (curve_x[i + 1] - curve_x[i]);
+    return curve_y[last];
+  endfunction
+
+  function automatic real coarse(input real code);
+    return $exp(lookup(code, coarse_first, coarse_last, 0));
+  endfunction
+
+  // A fine curve relative to its code 512, or a proportional curve, linear in
+  // band between the nearest curves either side and held beyond them
+  function automatic real by_band(input real at_band, input real x, input int first_row,
+                                  input int last_row, input bit fine);
+    int  first, last;
+    int  found;
+    real value [2];
+    real where [2];
+    real here;
+    found = 0;
+    first = first_row;
+    while (first <= last_row && found < 2) begin
+      last = first;
+      while (last < last_row && curve_band[last + 1] == curve_band[first]) last++;
+      here = fine ? lookup(x, first, last, 0) / lookup(512.0, first, last, 0)
+                  : lookup(x, first, last, 1);
+      if (curve_band[first] <= at_band || found == 0) begin
+        where[0] = curve_band[first];
+        value[0] = here;
+        found    = 1;
+      end else begin
+        where[1] = curve_band[first];
+        value[1] = here;
+        found    = 2;
+      end
+      first = last + 1;
+    end
+    if (found == 1 || at_band <= where[0]) return value[0];
+    return value[0] + (value[1] - value[0]) * (at_band - where[0]) / (where[1] - where[0]);
+  endfunction
+
+  // The code is rebuilt from the cell lines, so an encoder fault shows here
+  function automatic real fine_units();
+    int cells;
+    int split;
+    cells = 0;
+    split = 0;
+    for (int i = 0; i < 31; i++) cells += fine_th[i];
+    for (int i = 0; i < 32; i++) if (fine_next[i] && !(i < 31 && fine_th[i])) split++;
+    return 32.0 * cells + split * fine_lsb;
+  endfunction
+
+  function automatic int split_cell();
+    split_cell = -1;
+    for (int i = 0; i < 32; i++) if (fine_next[i]) split_cell = split_cell == -1 ? i : 64;
+  endfunction
+
+  real  freq_off_hz;
+  real  prop_hz;
+  real  freq_hz;
+  real  kick_due_s;
+  int   split;
+  event retune;
+
+  always @(bias_en or band or fine_th or fine_next or fine_lsb or pgain or bb or fstep_on or ready) begin
+    real base;
+    if (!ready) begin
+      freq_hz = 0.0;
+    end else begin
+    base = coarse(band) * by_band(band, fine_units(), fine_first, fine_last, 1)
+         * fscale * (fstep_on ? 1.0 + fstep / 100.0 : 1.0);
+    freq_off_hz = base;
+    prop_hz = pgain == 0 ? 0.0 : base * by_band(band, pgain, prop_first, prop_last, 0);
+    freq_hz = bias_en ? base + (bb ? prop_hz : 0.0) : 0.0;
+    if (split_cell() != split) begin
+      if (split != -1) kick_due_s += kick_s;
+      split = split_cell();
+    end
+    end
+    -> retune;
+  end
+
+  // ===========================================================================
+  // Ring
+  // ===========================================================================
+
+  // Phase runs in half periods, so a retune in mid cycle keeps the phase
+  // already gone and edges land on the 1 ps grid without drift.
+  real remaining;
+  real started_ns;
+  real rate;
+
+  initial begin
+    dco_clk    = 1'b0;
+    split      = -1;
+    kick_due_s = 0.0;
+    remaining  = 1.0;
+    forever begin
+      if (freq_hz <= 0.0) begin
+        dco_clk   = 1'b0;
+        remaining = 1.0;
+        @(retune);
+      end else begin
+        rate       = 2.0e-9 * freq_hz;
+        remaining += kick_due_s * 1e9 * rate;
+        kick_due_s = 0.0;
+        started_ns = $realtime;
+        fork : half_period
+          begin #(remaining / rate); end
+          begin @(retune); end
+        join_any
+        disable half_period;
+        remaining -= ($realtime - started_ns) * rate;
+        if (remaining * 1e3 / rate < 0.501) begin
+          dco_clk   = ~dco_clk;
+          remaining += 1.0;
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,133 @@
+// -----------------------------------------------------------------------------
+// model_dco_tb.sv  Known-answer bench of the DCO and detector models
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module model_dco_tb;
+
+  // ===========================================================================
+  // Settings
+  // ===========================================================================
+
+  int  band_code   = 376;
+  int  fine_code   = 512;
+  int  units       = 0;
+  int  switch_on   = 0;
+  int  window_ns   = 1000;
+  int  cells_extra = 0;
+  int  loop        = 0;
+  int  cycles      = 40;
+
+  initial begin
+    void'($value$plusargs("band=%d", band_code));
+    void'($value$plusargs("fine=%d", fine_code));
+    void'($value$plusargs("pgain=%d", units));
+    void'($value$plusargs("bb=%d", switch_on));
+    void'($value$plusargs("window_ns=%d", window_ns));
+    void'($value$plusargs("extra_cell=%d", cells_extra));
+    void'($value$plusargs("loop=%d", loop));
+    void'($value$plusargs("cycles=%d", cycles));
+  end
+
+  // ===========================================================================
+  // Lines as the fine encoder drives them
+  // ===========================================================================
+
+  logic [8:0]  band;
+  logic [30:0] fine_th;
+  logic [31:0] fine_next;
+  logic [4:0]  fine_lsb;
+  logic [4:0]  pgain;
+  logic        bb_forced;
+
+  always_comb begin
+    band = band_code[8:0];
+    for (int i = 0; i < 31; i++) fine_th[i] = i < fine_code / 32 || i == cells_extra - 1;
+    for (int i = 0; i < 32; i++) fine_next[i] = i == fine_code / 32;
+    fine_lsb  = fine_code[4:0];
+    pgain     = units[4:0];
+    bb_forced = switch_on[0];
+  end
+
+  // ===========================================================================
+  // Open loop: edge count of a free-running DCO
+  // ===========================================================================
+
+  logic dco_clk;
+
+  baton_dco_model dco (
+    .bias_en   (1'b1),
+    .band      (band),
+    .fine_th   (fine_th),
+    .fine_next (fine_next),
+    .fine_lsb  (fine_lsb),
+    .pgain     (pgain),
+    .bb        (bb_forced),
+    .dco_clk   (dco_clk)
+  );
+
+  int  rises = 0;
+  real first_ns = -1.0;
+  real last_ns;
+
+  always @(posedge dco_clk) begin
+    if ($realtime >= 100.0 && $realtime < 100.0 + window_ns) begin
+      if (first_ns < 0) first_ns = $realtime;
+      last_ns = $realtime;
+      rises++;
+    end
+  end
+
+  // ===========================================================================
+  // Closed loop: the proportional path alone
+  // ===========================================================================
+
+  logic ref_clk = 1'b0;
+  logic div_rst = 1'b1;
+  logic bb;
+  logic div_clk;
+  logic loop_clk;
+  real  phase_error_s;
+
+  always #10 ref_clk = ~ref_clk;
+
+  baton_analog_model analog (
+    .ref_clk       (ref_clk),
+    .bias_en       (1'b1),
+    .band          (band),
+    .fine_th       (fine_th),
+    .fine_next     (fine_next),
+    .fine_lsb      (fine_lsb),
+    .pgain         (pgain),
+    .p             (4'd4),
+    .s             (1'b0),
+    .div_rst       (div_rst),
+    .bb            (bb),
+    .div_clk       (div_clk),
+    .dco_clk       (loop_clk),
+    .phase_error_s (phase_error_s)
+  );
+
+  int cycle = 0;
+
+  always @(posedge ref_clk) begin
+    cycle++;
+    if (cycle == 4) div_rst <= 1'b0;
+  end
+
+  always @(negedge ref_clk)
+    if (loop && analog.detector.paired) $display("error %0d %.3f %0d", cycle, phase_error_s * 1e12, bb);
+
+  initial begin
+    #(200.0 + window_ns);
+    if (!loop) begin
+      $display("rises = %0d", rises);
+      $display("frequency_hz = %.6f", (rises - 1) / (last_ns - first_ns) * 1e9);
+      $finish;
+    end
+    wait (cycle == cycles);
+    #15 $finish;
+  end
+
+endmodule

@@ -1,0 +1,253 @@
+# ------------------------------------------------------------------------------
+# test_model.py  Known-answer tests of the loop model and its tables
+# ------------------------------------------------------------------------------
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import baton_model as model                                         # noqa: E402
+
+CASE_BENCH = ROOT / "tests" / "cases" / "model_dco_tb.sv"
+MODEL_FILES = [ROOT / "model" / name for name in model.MODEL_FILES if name != "baton_model_bench.sv"]
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+
+BAND = 376
+F512 = 800e6
+FRACTION = 7.75e-3
+
+
+def known_tables(prop=FRACTION, kick_s=0.0, offset_s=0.0):
+    """A DCO with 800 MHz at band 376, fine 512, and a fine curve of +-2.4%."""
+    return model.Tables(
+        coarse=[(0, 330e6), (BAND, F512), (511, 1100e6)],
+        fine=[(BAND, 0, F512 * 0.976), (BAND, 512, F512), (BAND, 1023, F512 * 1.024)],
+        prop=[(BAND, 1, prop / 31), (BAND, 31, prop)],
+        divider=[(ratio, 4, 150e-12, ratio // 2) for ratio in range(8, 17)],
+        offset_s=offset_s, kick_s=kick_s)
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def case_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("case")
+    image = folder / "case.vvp"
+    command = ["iverilog", "-g2012", "-s", "model_dco_tb", "-o", str(image),
+               *map(str, MODEL_FILES), str(CASE_BENCH)]
+    subprocess.run(command, check=True, capture_output=True, text=True)
+    return image
+
+
+@pytest.fixture(scope="module")
+def loop_image(tmp_path_factory):
+    return model.build(tmp_path_factory.mktemp("loop"))
+
+
+def run_case(image, tables_dir, **settings):
+    args = ["vvp", "-n", str(image)]
+    if tables_dir is not None:
+        args.append(f"+tables={tables_dir}")
+    args += [f"+{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(args, capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def frequency(image, tables_dir, **settings):
+    code, output = run_case(image, tables_dir, **settings)
+    assert code == 0, output
+    found = [line for line in output.splitlines() if line.startswith("frequency_hz")]
+    assert found, output
+    return float(found[0].split("=")[1])
+
+
+# ------------------------------------------------------------------------------
+# DCO known answers
+# ------------------------------------------------------------------------------
+def test_free_running_dco_counts_the_table_frequency(case_image, tmp_path):
+    tables = model.write_tables(tmp_path / "tables", known_tables())
+    code, output = run_case(case_image, tables, band=BAND, fine=512)
+    assert code == 0, output
+    rises = int([line for line in output.splitlines() if line.startswith("rises")][0].split("=")[1])
+    assert rises in (800, 801)
+    assert frequency(case_image, tables, band=BAND, fine=512) == pytest.approx(F512, rel=2e-5)
+
+
+def test_fine_codes_follow_the_curve_and_the_lines(case_image, tmp_path):
+    tables = model.write_tables(tmp_path / "tables", known_tables())
+    assert frequency(case_image, tables, band=BAND, fine=1023) == pytest.approx(F512 * 1.024, rel=2e-5)
+    assert frequency(case_image, tables, band=BAND, fine=256) == pytest.approx(F512 * 0.988, rel=2e-5)
+
+    # one more cell fully on than the code says: 32 LSB more
+    lsb = F512 * 0.024 / 511
+    extra = frequency(case_image, tables, band=BAND, fine=600, extra_cell=30)
+    assert extra - frequency(case_image, tables, band=BAND, fine=600) == pytest.approx(32 * lsb, rel=0.02)
+
+
+def test_switch_adds_the_signed_proportional_step(case_image, tmp_path):
+    tables = model.write_tables(tmp_path / "tables", known_tables())
+    on = frequency(case_image, tables, band=BAND, fine=512, pgain=31, bb=1)
+    off = frequency(case_image, tables, band=BAND, fine=512, pgain=31, bb=0)
+    assert on / off - 1 == pytest.approx(FRACTION, rel=1e-3)
+    one = frequency(case_image, tables, band=BAND, fine=512, pgain=1, bb=1)
+    assert one / off - 1 == pytest.approx(FRACTION / 31, rel=0.02)
+
+    swapped = model.write_tables(tmp_path / "swapped", known_tables(prop=-FRACTION))
+    on = frequency(case_image, swapped, band=BAND, fine=512, pgain=31, bb=1)
+    assert on / off - 1 == pytest.approx(-FRACTION, rel=1e-3)
+
+
+def test_scale_plusarg_multiplies_every_frequency(case_image, tmp_path):
+    tables = model.write_tables(tmp_path / "tables", known_tables())
+    assert frequency(case_image, tables, band=BAND, fine=512, fscale=0.4) == pytest.approx(0.4 * F512, rel=2e-5)
+
+
+def test_built_in_tables_run_without_the_plusarg(case_image):
+    assert 300e6 < frequency(case_image, None, band=BAND, fine=512) < 1500e6
+
+
+# ------------------------------------------------------------------------------
+# Proportional path alone
+# ------------------------------------------------------------------------------
+def test_phase_returns_at_the_proportional_rate(case_image, tmp_path):
+    # The DCO sits half a step below 400 MHz, so each cycle moves the divided
+    # edge by half the step of a 20 ns period, towards the reference.
+    base = 400e6 / (1 + FRACTION / 2)
+    band = 100
+    tables = model.Tables(coarse=[(band, base)], fine=[(band, 0, base * 0.976), (band, 512, base),
+                                                       (band, 1023, base * 1.024)],
+                          prop=[(band, 31, FRACTION)],
+                          divider=[(8, 4, 150e-12, 4)])
+    folder = model.write_tables(tmp_path / "tables", tables)
+    code, output = run_case(case_image, folder, band=band, fine=512, pgain=31, loop=1, window_ns=0,
+                            cycles=160)
+    assert code == 0, output
+    rows = [line.split()[1:] for line in output.splitlines() if line.startswith("error")]
+    errors = np.array([float(error) for _, error, _ in rows])
+    expected = 20e3 * FRACTION / 2 / (1 + FRACTION / 2)
+    assert errors[0] > 4000
+    descent = -np.diff(errors[:20])
+    assert descent.mean() == pytest.approx(expected, rel=0.03)
+    assert np.abs(errors[-20:]).max() < 2 * expected
+
+
+def test_detector_offset_moves_the_lock_point(case_image, tmp_path):
+    base = 400e6 / (1 + FRACTION / 2)
+    band = 100
+    means = []
+    for offset in (-40e-12, 40e-12):
+        tables = model.Tables(coarse=[(band, base)], fine=[(band, 0, base * 0.976), (band, 1023, base * 1.024)],
+                              prop=[(band, 31, FRACTION)], divider=[(8, 4, 150e-12, 4)], offset_s=offset)
+        folder = model.write_tables(tmp_path / f"tables{offset:g}", tables)
+        code, output = run_case(case_image, folder, band=band, fine=512, pgain=31, loop=1, window_ns=0,
+                                cycles=220)
+        assert code == 0, output
+        errors = [float(line.split()[2]) for line in output.splitlines() if line.startswith("error")]
+        means.append(np.mean(errors[-40:]))
+    assert means[1] - means[0] == pytest.approx(80, abs=25)
+
+
+# ------------------------------------------------------------------------------
+# Loop around the logic
+# ------------------------------------------------------------------------------
+def test_settle_errors_start_from_the_given_error(loop_image, tmp_path):
+    tables = known_tables()
+    fine = model.fine_for(tables, BAND, 800e6)
+    for start in (200e-12, -150e-12, 7e-9):
+        errors = model.settle_errors(tmp_path, tables, BAND, fine, 16, start, 200, image=loop_image)
+        assert len(errors) == 200
+        assert errors[0] == pytest.approx(start, abs=2e-12)
+        if abs(start) > 1e-9:
+            continue
+        assert abs(errors[-64:].mean()) < 15e-12
+        assert np.ptp(errors[-64:]) < 40e-12
+
+
+def test_automatic_mode_locks_and_a_swapped_switch_does_not(loop_image, tmp_path):
+    good = model.write_tables(tmp_path / "good", known_tables())
+    result = model.run(loop_image, tmp_path, "good", good, ratio=16, manual=0, prop_q=21,
+                       cycles=3000, lock_tail=16)
+    assert 0 < result.locked_cycle < 2500
+
+    swapped = model.write_tables(tmp_path / "swapped", known_tables(prop=-FRACTION))
+    result = model.run(loop_image, tmp_path, "swapped", swapped, ratio=16, manual=0, prop_q=21,
+                       cycles=3000, lock_tail=16)
+    assert result.locked_cycle < 0
+
+
+# ------------------------------------------------------------------------------
+# Tables that must fail
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, text", [
+    ("dco_coarse.txt", None),
+    ("dco_fine.txt", None),
+    ("dco_prop.txt", None),
+    ("divider.txt", None),
+    ("bbpd.txt", None),
+    ("dco_handover.txt", None),
+    ("dco_coarse.txt", "0 330e6\n511 abc\n"),
+    ("dco_coarse.txt", "0 330e6\n511\n"),
+    ("dco_coarse.txt", "511 1100e6\n0 330e6\n"),
+    ("dco_coarse.txt", "0 -330e6\n511 1100e6\n"),
+    ("dco_coarse.txt", "# empty\n"),
+    ("dco_fine.txt", "376 0 780e6\n"),
+    ("dco_fine.txt", "376 0 780e6 1\n376 1023 820e6\n"),
+    ("dco_prop.txt", "376 40 0.01\n"),
+    ("dco_handover.txt", "1\n2\n"),
+    ("divider.txt", "16 4 150 8\n16 4 150 8\n"),
+    ("divider.txt", "8 4 150 4\n"),
+    ("divider.txt", "16 four 150 8\n"),
+    ("bbpd.txt", "5 6\n"),
+])
+def test_missing_or_garbled_table_fails(loop_image, tmp_path, name, text):
+    folder = model.write_tables(tmp_path / "tables", known_tables())
+    if text is None:
+        (folder / name).unlink()
+    else:
+        (folder / name).write_text(text)
+    with pytest.raises(model.ModelError):
+        model.run(loop_image, tmp_path, "bad", folder, ratio=16, manual=1, band=BAND, fine=512, cycles=80)
+
+
+@pytest.mark.parametrize("change", [
+    dict(coarse=[]),
+    dict(fine=[(BAND, 0, float("nan")), (BAND, 1023, 8e8)]),
+    dict(coarse=[(0, -1.0)]),
+    dict(divider=[(17, 4, 150e-12, 8)]),
+    dict(divider=[(16, 4, 150e-12, 16)]),
+    dict(offset_s=float("inf")),
+])
+def test_garbled_tables_are_refused_before_writing(tmp_path, change):
+    tables = model.Tables(**{**known_tables().__dict__, **change})
+    with pytest.raises(model.ModelError):
+        model.write_tables(tmp_path, tables)
+
+
+def test_garbled_log_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("# header\n0 1.0 1 0 512 1 376 0 0\n")
+    with pytest.raises(model.ModelError):
+        model.read_log(path)
+    path.write_text("# header\n")
+    with pytest.raises(model.ModelError):
+        model.read_log(path)
+
+
+def test_loop_tables_take_off_half_the_toggled_step():
+    tables = model.loop_tables(300, [(0, 781e6), (1023, 819e6)], 200e3, 150e-12)
+    assert tables.fine[0][2] == pytest.approx(781e6 - 100e3)
+    centre = 781e6 + 38e6 * 512 / 1023 - 100e3
+    assert tables.coarse == [(300, pytest.approx(centre))]
+    assert tables.prop[0][2] == pytest.approx(200e3 / centre)
+    assert tables.divider == [(16, 4, 150e-12, 8.0)]
+    with pytest.raises(model.ModelError):
+        model.loop_tables(300, [(0, 781e6)], 200e3, 150e-12)
