@@ -4,10 +4,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/baton.toml
 VVP     := build/rtl/baton_cosim.vvp
-RTL     := rtl/baton_cosim.sv rtl/baton_ctrl.sv rtl/baton_loop_filter.sv rtl/baton_fine_encoder.sv
-SIM_DIR := build/signoff/baton.sim.loop/spec/loop/typical
+RTL     := $(wildcard rtl/*.sv)
+LOOP    := build/signoff/baton.sim.loop/spec/loop
+CORNERS := typical slow fast
 
-.PHONY: all build python unit signoff test lock tuning clean
+.PHONY: all build python unit signoff test lock lock-corners tuning crossings clean
 
 all: build
 
@@ -32,17 +33,26 @@ signoff: build
 test: python unit signoff
 
 # ---------------------------------------------------------------- main runs
+# The whole transistor loop from a 200 ps step, 70 to 100 CPU minutes a corner
 lock: python build
-	signoff sim $(CONFIG) loop --corner typical
-	$(PYTHON) scripts/plot_lock.py $(SIM_DIR) doc/lock_typical.png \
+	BATON_LOOP=whole signoff sim $(CONFIG) loop --corner typical
+	mkdir -p build/lock && cp -r $(LOOP)/typical build/lock/
+	$(PYTHON) scripts/plot_lock.py build/lock/typical doc/lock_typical.png \
 	  "BATON transistor loop, typical corner, N = 16, 800 MHz (schematic)"
+
+lock-corners: python build
+	mkdir -p build/lock
+	for corner in $(CORNERS); do \
+	  BATON_LOOP=whole signoff sim $(CONFIG) loop --corner $$corner | tee build/lock/$$corner.log || exit 1; \
+	  cp -r $(LOOP)/$$corner build/lock/; \
+	done
 
 DCO_DIR := build/signoff/baton.sim.dco/spec/dco
 
 tuning: python build
 	signoff sim $(CONFIG) dco
 	$(PYTHON) scripts/plot_tuning.py doc/dco_tuning.png \
-	  $(foreach corner,typical slow fast,$(corner)=$(DCO_DIR)/$(corner)/coarse_curve.csv)
+	  $(foreach corner,$(CORNERS),$(corner)=$(DCO_DIR)/$(corner)/coarse_curve.csv)
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py  Transistor loop bench: preset, lock run, figures
+# loop.py  Loop bench: settling run, in-lock run, figures
 # ------------------------------------------------------------------------------
+import math
 import os
 import sys
 import time
@@ -10,195 +11,319 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
+import numpy as np
+
 import baton_bench as bench
 import baton_dco as dco
+import baton_loop as loop
 import baton_measure as measure
-import baton_netlist as net
-import baton_cosim_netlist as cosim
+import baton_model as model
 
-RATIO = 16
-TARGET_HZ = 800e6
-REFERENCE_HZ = 50e6
-PERIOD = 1 / REFERENCE_HZ
-LOCK_GEAR = 3
-RESET_CYCLES = 2
-RESTART_CYCLES = 16
-RUN_CYCLES = 200
-TAIL_CYCLES = 64
-STEP_S = 200e-12
-EDGE_S = 150e-12
-SOURCE_OHMS = 50
-MAX_STEP = "33p"
+STEP_S          = 200e-12
+SETTLE_CYCLES   = 520
+LOCK_HOLD       = 128
+IN_LOCK_CYCLES  = 64
+WHOLE_CYCLES    = 200
+TAIL_CYCLES     = 64
+PROBE_CYCLES    = 3.6
+START_CYCLES    = 80
+MAX_STEP        = "33p"
 
 
-# ---------------------------------------------------------------- reference
-def reference_pwl(vdd, stop, shift_from=None, shift=0.0):
-    """Reference source, with every edge after shift_from moved by shift."""
-    points = ["0 0"]
-    cycle = 0
-    while True:
-        start = (cycle + 0.5) * PERIOD
-        if shift_from is not None and start > shift_from:
-            start += shift
-        if start + PERIOD / 2 > stop:
-            break
-        points += [f"{start:.6e} 0", f"{start + EDGE_S:.6e} {vdd:g}",
-                   f"{start + PERIOD / 2:.6e} {vdd:g}", f"{start + PERIOD / 2 + EDGE_S:.6e} 0"]
-        cycle += 1
-    return "v_refsrc refsrc 0 pwl(" + " ".join(points) + ")"
+# ---------------------------------------------------------------- runs
+class Runner:
+    """Runs decks in the bench folder and keeps each run's CPU seconds and time points."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.cpu = {}
+        self.points = {}
+
+    def run(self, name, text, minutes=40):
+        before = _child_cpu()
+        log, figures, _ = bench.run_deck(self.setup, name, text, minutes=minutes)
+        self.cpu[name] = _child_cpu() - before
+        self.points[name] = loop.timesteps(log)
+        sys.stderr.write(f"  {name}: {self.cpu[name]:.0f} s CPU, {self.points[name]:.0f} accepted time points\n")
+        return figures
+
+    def waves(self, name, names):
+        return measure.read_wrdata(self.setup.dir / f"{name}.txt", names)
 
 
-# ---------------------------------------------------------------- deck
-def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop"):
-    vdd = setup.vdd
-    reset_release = RESET_CYCLES * PERIOD
-    presets = {"band": band, "fine": fine, "gear": LOCK_GEAR, "divide": RATIO, "manual": 1}
-    analog = [
-        "* supplies",
-        f"vdda vdda 0 dc {vdd:g}",
-        f"vddd vddd 0 dc {vdd:g}",
-        "",
-        "* reference through its source impedance",
-        reference_pwl(vdd, stop, shift_from, shift),
-        f"r_ref refsrc refin {SOURCE_OHMS}",
-        "xref1 refin 0 0 vddd vddd ref_b sky130_fd_sc_hd__inv_2",
-        "xref2 ref_b 0 0 vddd vddd ref_clk sky130_fd_sc_hd__inv_4",
-        "",
-        "* analog blocks",
-        *net.dco_instances(),
-        "xdiv vdda 0 div_rst dco_clk p0 p1 p2 p3 s div_clk baton_divider",
-        "xpd vdda 0 ref_clk div_clk bb bb_n baton_bbpd",
-        *net.output_instances(),
-        "",
-        "* logic",
-        f"v_rst rst_src 0 pwl(0 {vdd:g} {reset_release:.4e} {vdd:g} {reset_release + 100e-12:.4e} 0)",
-        "xbbbuf bb 0 0 vddd vddd bb_logic sky130_fd_sc_hd__buf_1",
-        cosim.instance(setup, presets),
-        ".ic v(ring_out)=0",
-    ]
-    saved = "save ref_clk div_clk clk_out dco_clk bb vdda#branch " + " ".join(cosim.monitor_nodes())
-    control = [
-        ".control",
-        "set num_threads=1",
-        saved,
-        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata {name}.txt v(ref_clk) v(div_clk) v(clk_out) v(bb) i(vdda) "
-        + " ".join(f"v({node})" for node in cosim.monitor_nodes()),
-        "rusage all",
-        ".endc",
-        ".end",
-    ]
-    # Relaxed tolerance and a 33 ps step ceiling cut the run time by 2.3 times. Over a
-    # 120 ns window the DCO frequency stayed within 0.01% of a 10 ps, reltol 1e-3 run.
-    options = ".options reltol=3e-3"
-    return "\n".join([setup.preamble("* BATON transistor loop"), options, *cosim.header(setup), *analog, *control])
+def _child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
 
 
-# ---------------------------------------------------------------- helpers
-def edges(time_s, wave, level, start=None):
-    found = measure.crossings(time_s, wave, level, "rise")
-    return found if start is None else found[found >= start]
-
-
-def timesteps(log):
-    for line in log.splitlines():
-        if line.strip().lower().startswith("accepted timepoints"):
-            return float(line.split("=")[-1])
-    raise bench.BenchError("ngspice printed no count of accepted time points")
-
-
-# ---------------------------------------------------------------- main
-def main():
-    started = time.time()
-    setup = bench.Setup("loop")
-    vdd = setup.vdd
-
-    # preset from the fine curve
-    band, searched = dco.find_band(setup, TARGET_HZ)
-    fine, curve = dco.fine_preset(setup, band, TARGET_HZ)
+# ---------------------------------------------------------------- characterisation
+def characterise(setup):
+    """Band, fine curve with bb toggling, proportional unit and alpha at the corner."""
+    band, searched = dco.find_band(setup, loop.TARGET_HZ)
+    fine, curve = dco.fine_preset(setup, band, loop.TARGET_HZ)
     for _ in range(3):
         if fine is not None:
             break
-        band += 1 if TARGET_HZ > curve[-1][1] else -1
-        fine, curve = dco.fine_preset(setup, band, TARGET_HZ)
+        band += 1 if loop.TARGET_HZ > curve[-1][1] else -1
+        fine, curve = dco.fine_preset(setup, band, loop.TARGET_HZ)
     if fine is None:
         bench.fail(f"800 MHz lies outside the fine range near band {band}: {curve}")
-    sys.stderr.write(f"preset band {band}, fine {fine}; fine curve {curve}\n")
+    (high, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_high", "high")
+    (low, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_low", "low")
+    neighbours = sorted(searched, key=lambda code: abs(code - band))[:2]
+    if len(neighbours) < 2 or neighbours[0] == neighbours[1]:
+        raise bench.BenchError("the band search left no two codes for alpha")
+    code_a, code_b = sorted(neighbours)
+    alpha = math.log(searched[code_b] / searched[code_a]) / math.log(
+        (loop.BASE_UNITS + code_b) / (loop.BASE_UNITS + code_a))
+    sys.stderr.write(f"preset band {band}, fine {fine}; fine curve {curve}; unit {(high - low) / 1e3:.1f} kHz; "
+                     f"alpha {alpha:.3f}\n")
+    return band, fine, curve, high - low, alpha
 
-    # first comparisons without the step
-    release_guess = (RESET_CYCLES + RESTART_CYCLES + 4) * PERIOD
-    probe_stop = release_guess + 6 * PERIOD
-    bench.run_deck(setup, "loop_probe", loop_deck(setup, band, fine, probe_stop, name="loop_probe"))
-    time_s, waves = measure.read_wrdata(setup.dir / "loop_probe.txt", ["v(ref_clk)", "v(div_clk)"])
-    ref = edges(time_s, waves["v(ref_clk)"], vdd / 2)
-    div = edges(time_s, waves["v(div_clk)"], vdd / 2)
-    if len(div) < 2:
-        bench.fail("the divider gave fewer than two edges in the probe run")
-    first = div[1]
-    nearest = ref[abs(ref - first).argmin()]
-    natural = first - nearest
-    shift = natural - STEP_S
-    shift_from = div[0] + PERIOD / 4
-    sys.stderr.write(f"probe: natural phase error {natural * 1e12:.1f} ps, reference delayed by {shift * 1e12:.1f} ps\n")
 
-    # lock run
-    stop = shift_from + RUN_CYCLES * PERIOD
-    log, _, cpu = bench.run_deck(setup, "loop_run", loop_deck(setup, band, fine, stop, shift_from, shift, "loop_run"),
-                                 minutes=float(os.environ.get("BATON_LOOP_MINUTES", 105)))
-    names = ["v(ref_clk)", "v(div_clk)", "v(clk_out)", "v(bb)", "i(vdda)"] + [f"v({node})" for node in cosim.monitor_nodes()]
-    time_s, waves = measure.read_wrdata(setup.dir / "loop_run.txt", names)
+# ---------------------------------------------------------------- probe
+def probe(runner, band, fine, fit=None, name="probe"):
+    """Short run of the very deck that follows, up to the third divided edge."""
+    setup = runner.setup
+    stop = START_CYCLES * loop.PERIOD
+    runner.run(name, loop.loop_deck(setup, band, fine, stop, name=name, fit=fit,
+                                    max_step=MAX_STEP if fit is None else None, until=("div_clk", PROBE_CYCLES)))
+    time_s, waves = runner.waves(name, loop.vectors(fit is None))
+    return loop.probe_figures(time_s, waves, setup.vdd, fit is None)
 
-    ref = edges(time_s, waves["v(ref_clk)"], vdd / 2, shift_from)
-    div = edges(time_s, waves["v(div_clk)"], vdd / 2, shift_from)
+
+# ---------------------------------------------------------------- in-lock run
+def in_lock(runner, band, fine, fit, first, cycles=IN_LOCK_CYCLES, max_step=MAX_STEP, name="in_lock"):
+    """Every block as transistors, started in lock, for 64 reference cycles."""
+    setup = runner.setup
+    vdd = setup.vdd
+    shift_from = first["first_div_s"] + loop.PERIOD / 4
+    stop = shift_from + (START_CYCLES + cycles) * loop.PERIOD
+    runner.run(name, loop.loop_deck(setup, band, fine, stop, shift_from, first["natural_s"], name,
+                                    max_step=max_step, until=("div_clk", cycles + 1.5)), minutes=100)
+    time_s, waves = runner.waves(name, loop.vectors())
+
+    held = loop.probe_figures(time_s, waves, vdd)
+    if abs(held["first_div_s"] - first["first_div_s"]) > loop.PERIOD / 4:
+        raise bench.BenchError("the divider was released at another time than in the probe")
+    mean_hz = held["held_hz"] - (held["bb_held"] - 0.5) * fit.unit_hz
+    preset_error = (mean_hz - loop.TARGET_HZ) / fit.lsb_hz(fine)
+
+    tail_start = time_s[-1] - cycles * loop.PERIOD
+    ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, tail_start)
+    div = loop.edges(time_s, waves["v(div_clk)"], vdd / 2, tail_start - loop.PERIOD / 2)
+    ring = loop.edges(time_s, waves["v(dco_clk)"], vdd / 2, tail_start - loop.PERIOD)
+    errors = measure.phase_errors(ref, div)
+    bits = loop.decisions(time_s, waves["v(bb)"], ref[:-1], vdd)
+    counts = loop.edge_counts(ring, div[div >= tail_start - loop.PERIOD / 2])
+    sign = loop.correction_sign(ref, errors, ring, bits)
+
+    out = loop.edges(time_s, waves["v(clk_out)"], vdd / 2, tail_start)
+    jitter, period = measure.tie_pp(out)
+    spur = measure.spur_dbc(time_s, waves["v(clk_out)"], loop.REFERENCE_HZ, tail_start, cycles,
+                            loop.REFERENCE_HZ)
+    window = time_s >= tail_start
+    power = -vdd * loop.trapezoid(waves["i(vdda)"][window], time_s[window]) / (time_s[-1] - tail_start)
+    locked = int(len(counts) > 0 and min(counts) == max(counts) == loop.RATIO and sign > 0)
+    return {
+        "inlock_locked": locked,
+        "edge_count_min": min(counts), "edge_count_max": max(counts),
+        "correction_sign": sign,
+        "preset_error_lsb": preset_error,
+        "jitter_pp_ps": jitter * 1e12,
+        "spur_dbc": spur,
+        "power_mw": power * 1e3,
+        "output_mhz": 1e-6 / period,
+        "inlock_error_pp_ps": float(errors.max() - errors.min()) * 1e12,
+    }
+
+
+# ---------------------------------------------------------------- settling run
+def settling(runner, band, fine, fit):
+    """Fitted stand-ins for the oscillator and divider, from a 200 ps step until lock is held."""
+    setup = runner.setup
+    vdd = setup.vdd
+    start = probe(runner, band, fine, fit, "settle_probe")
+    shift_from = start["first_div_s"] + loop.PERIOD / 4
+    shift = start["natural_s"] - STEP_S
+    stop = shift_from + SETTLE_CYCLES * loop.PERIOD
+    runner.run("settling", loop.loop_deck(setup, band, fine, stop, shift_from, shift, "settling", fit=fit,
+                                          max_step=None, until=("locked", LOCK_HOLD + 2)), minutes=60)
+    time_s, waves = runner.waves("settling", loop.vectors(False))
+
+    ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, shift_from + loop.PERIOD / 2)
+    div = loop.edges(time_s, waves["v(div_clk)"], vdd / 2, shift_from)
     errors = measure.phase_errors(ref, div)
     times = ref[:len(errors)]
     settle = measure.settling_time(times - times[0], errors)
-    tail_start = time_s[-1] - TAIL_CYCLES * PERIOD
+    bits = loop.decisions(time_s, waves["v(bb)"], ref[:-1], vdd)
+    declared, dropped, lost = loop.logic_flags(time_s, waves, vdd)
+    held_cycles = 0.0 if declared is None else (time_s[-1] - declared) / loop.PERIOD
+    locked = int(declared is not None and not dropped and lost == 0 and held_cycles >= LOCK_HOLD)
+    result = {
+        "settle_locked": locked,
+        "longest_run": measure.longest_run(bits),
+        "loss_of_lock_count": lost,
+        "initial_error_ps": errors[0] * 1e12,
+        "lock_cycle": -1 if declared is None else (declared - times[0]) / loop.PERIOD,
+        "held_cycles": held_cycles,
+    }
+    if settle is not None:
+        result["settle_ns"] = settle * 1e9
+    return result, times - times[0], errors
 
-    decisions = [1 if value > vdd / 2 else 0 for value in
-                 (waves["v(bb)"][time_s.searchsorted(edge + PERIOD / 2)] for edge in ref[:-1])]
-    longest = measure.longest_run(decisions)
-    lost = cosim.loss_of_lock(time_s, waves, vdd)
 
-    out_edges = edges(time_s, waves["v(clk_out)"], vdd / 2, tail_start)
-    jitter, period = measure.tie_pp(out_edges)
-    out_hz = 1 / period
-    spur = measure.spur_dbc(time_s, waves["v(clk_out)"], REFERENCE_HZ, tail_start, TAIL_CYCLES, REFERENCE_HZ)
-    window = time_s >= tail_start
-    power = -vdd * float(trapezoid(waves["i(vdda)"][window], time_s[window])) / (time_s[-1] - tail_start)
-
-    on_frequency = abs(out_hz - TARGET_HZ) <= TARGET_HZ / (TAIL_CYCLES * RATIO)
-    locked = int(settle is not None and lost == 0 and on_frequency)
-    kind = "behavioural " + "+".join(setup.behavioural) if setup.behavioural else "transistor"
-    run = f"{kind} loop, {setup.corner}, schematic"
-    bench.report("locked", locked, "", run)
-    if settle is None:
-        sys.stderr.write("  the sampled phase error never settled, so no settle_ns is printed\n")
+# ---------------------------------------------------------------- model comparison
+def compare(setup, band, fine, fit, first, times, errors, settle_ns):
+    """The loop model from the settling run's first measured error, settled by the same measure."""
+    tables = model.loop_tables(band, fit.fine_curve, fit.unit_hz, first["divider_delay_s"], ratio=loop.RATIO,
+                               toggled_units=1, high_cycles=first["high_cycles"])
+    found = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]), len(errors))
+    settle_model = measure.settling_time(times, np.asarray(found))
+    result = {}
+    if settle_model is not None:
+        result["model_settle_ns"] = settle_model * 1e9
+    if settle_model is not None and settle_ns is not None:
+        result["settle_error_pct"] = measure.settle_error_pct(settle_model, settle_ns * 1e-9)
     else:
+        sys.stderr.write("  a settling time is undefined, so no settle_error_pct is printed\n")
+    return result
+
+
+# ---------------------------------------------------------------- main
+def two_runs():
+    started = time.time()
+    setup = bench.Setup("loop")
+    runner = Runner(setup)
+    figures = {}
+
+    band, fine, curve, unit_hz, alpha = characterise(setup)
+    first = probe(runner, band, fine)
+    fit = loop.Fit(band, curve, unit_hz, alpha, first["divider_delay_s"], first["high_cycles"] or loop.RATIO // 2)
+
+    # preset from the probe of the very deck that runs
+    mean_hz = first["held_hz"] - (first["bb_held"] - 0.5) * unit_hz
+    fit = fit.shifted(mean_hz - fit.frequency(fine, 0.5))
+    corrected = fit.code_for(loop.TARGET_HZ)
+    sys.stderr.write(f"probe: {first['held_hz'] / 1e6:.4f} MHz held with bb {first['bb_held']}, fine {fine} "
+                     f"moved to {corrected}; natural phase {first['natural_s'] * 1e12:.1f} ps\n")
+
+    settle, times, errors = settling(runner, band, corrected, fit)
+    inlock = in_lock(runner, band, corrected, fit, first)
+    figures.update(settle)
+    figures.update(compare(setup, band, corrected, fit, first, times, errors, settle.get("settle_ns")))
+    figures.update(inlock)
+    figures["locked"] = int(settle["settle_locked"] == 1 and inlock["inlock_locked"] == 1)
+
+    runs = {
+        "locked": "settling and in-lock runs", "settle_locked": "settling run", "settle_ns": "settling run",
+        "longest_run": "settling run", "loss_of_lock_count": "settling run", "initial_error_ps": "settling run",
+        "lock_cycle": "settling run", "held_cycles": "settling run",
+        "model_settle_ns": "loop model from the settling run's first error",
+        "settle_error_pct": "loop model against the settling run",
+    }
+    transistor = f"in-lock run, {setup.corner}, schematic"
+    fitted = f"settling run (fitted oscillator and divider), {setup.corner}, schematic"
+    order = ["locked", "settle_locked", "inlock_locked", "settle_ns", "model_settle_ns", "settle_error_pct", "lock_cycle", "held_cycles", "longest_run",
+             "loss_of_lock_count", "initial_error_ps", "edge_count_min", "edge_count_max", "correction_sign",
+             "preset_error_lsb", "jitter_pp_ps", "inlock_error_pp_ps", "spur_dbc", "power_mw", "output_mhz"]
+    for name in order:
+        if name in figures:
+            where = runs.get(name, transistor)
+            bench.report(name, figures[name], "", fitted if where == "settling run" else
+                         (transistor if where == transistor else f"{where}, {setup.corner}"))
+    if "settle_ns" not in figures:
+        sys.stderr.write("  the settling run's phase error never settled, so no settle_ns is printed\n")
+    bench.report("preset_band", band, "", "characterisation")
+    bench.report("preset_fine", corrected, "", "characterisation and probe")
+    for name, label in (("probe", "probe"), ("settle_probe", "settle_probe"), ("settling", "settle"),
+                        ("in_lock", "inlock")):
+        bench.report(f"{label}_cpu_s", runner.cpu[name], "s", name)
+        bench.report(f"{label}_timesteps", runner.points[name], "", name)
+    bench.report("cpu_s", _child_cpu(), "s", "whole bench")
+    bench.report("wall_s", time.time() - started, "s", "whole bench")
+
+
+def timestep():
+    """The same ten cycles in lock at the bench's step ceiling and at 200 steps a DCO cycle."""
+    setup = bench.Setup("loop")
+    runner = Runner(setup)
+    band, fine, curve, unit_hz, alpha = characterise(setup)
+    first = probe(runner, band, fine)
+    fit = loop.Fit(band, curve, unit_hz, alpha, first["divider_delay_s"], first["high_cycles"])
+    mean_hz = first["held_hz"] - (first["bb_held"] - 0.5) * unit_hz
+    fit = fit.shifted(mean_hz - fit.frequency(fine, 0.5))
+    fine = fit.code_for(loop.TARGET_HZ)
+    fine_step = f"{1e12 / (200 * loop.TARGET_HZ):.3g}p"
+    coarse = in_lock(runner, band, fine, fit, first, 10, MAX_STEP, "step_coarse")
+    finer = in_lock(runner, band, fine, fit, first, 10, fine_step, "step_fine")
+    run = f"in-lock run of 10 cycles, {setup.corner}, schematic"
+    bench.report("jitter_pp_coarse_ps", coarse["jitter_pp_ps"], "ps", f"{run}, ceiling {MAX_STEP}")
+    bench.report("jitter_pp_fine_ps", finer["jitter_pp_ps"], "ps", f"{run}, ceiling {fine_step}")
+    bench.report("jitter_difference_ps", coarse["jitter_pp_ps"] - finer["jitter_pp_ps"], "ps", run)
+    for name in ("step_coarse", "step_fine"):
+        bench.report(f"{name}_cpu_s", runner.cpu[name], "s", name)
+        bench.report(f"{name}_timesteps", runner.points[name], "", name)
+
+
+def whole():
+    """Every block as transistors from a 200 ps step, for the main lock run."""
+    started = time.time()
+    setup = bench.Setup("loop")
+    runner = Runner(setup)
+    vdd = setup.vdd
+    band, fine, curve, unit_hz, alpha = characterise(setup)
+    first = probe(runner, band, fine)
+    fit = loop.Fit(band, curve, unit_hz, alpha, first["divider_delay_s"], first["high_cycles"] or loop.RATIO // 2)
+    mean_hz = first["held_hz"] - (first["bb_held"] - 0.5) * unit_hz
+    fit = fit.shifted(mean_hz - fit.frequency(fine, 0.5))
+    fine = fit.code_for(loop.TARGET_HZ)
+
+    shift_from = first["first_div_s"] + loop.PERIOD / 4
+    stop = shift_from + WHOLE_CYCLES * loop.PERIOD
+    runner.run("loop_run", loop.loop_deck(setup, band, fine, stop, shift_from, first["natural_s"] - STEP_S,
+                                          "loop_run", max_step=MAX_STEP),
+               minutes=float(os.environ.get("BATON_LOOP_MINUTES", 105)))
+    time_s, waves = runner.waves("loop_run", loop.vectors())
+    ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, shift_from + loop.PERIOD / 2)
+    div = loop.edges(time_s, waves["v(div_clk)"], vdd / 2, shift_from)
+    errors = measure.phase_errors(ref, div)
+    times = ref[:len(errors)]
+    settle = measure.settling_time(times - times[0], errors)
+    bits = loop.decisions(time_s, waves["v(bb)"], ref[:-1], vdd)
+    tail_start = time_s[-1] - TAIL_CYCLES * loop.PERIOD
+    out = loop.edges(time_s, waves["v(clk_out)"], vdd / 2, tail_start)
+    jitter, period = measure.tie_pp(out)
+    spur = measure.spur_dbc(time_s, waves["v(clk_out)"], loop.REFERENCE_HZ, tail_start, TAIL_CYCLES,
+                            loop.REFERENCE_HZ)
+    window = time_s >= tail_start
+    power = -vdd * loop.trapezoid(waves["i(vdda)"][window], time_s[window]) / (time_s[-1] - tail_start)
+    lost = loop.cosim.loss_of_lock(time_s, waves, vdd)
+    on_frequency = abs(1 / period - loop.TARGET_HZ) <= loop.TARGET_HZ / (TAIL_CYCLES * loop.RATIO)
+    run = f"whole transistor loop, {setup.corner}, schematic"
+    bench.report("locked", int(settle is not None and lost == 0 and on_frequency), "", run)
+    if settle is not None:
         bench.report("settle_ns", settle * 1e9, "ns", run)
     bench.report("initial_error_ps", errors[0] * 1e12, "ps", run)
     bench.report("jitter_pp_ps", jitter * 1e12, "ps", run)
     bench.report("spur_dbc", spur, "dBc", run)
     bench.report("power_mw", power * 1e3, "mW", run)
-    bench.report("output_mhz", out_hz / 1e6, "MHz", run)
-    bench.report("longest_run", longest, "", run)
+    bench.report("output_mhz", 1e-6 / period, "MHz", run)
+    bench.report("longest_run", measure.longest_run(bits), "", run)
     bench.report("loss_of_lock_count", lost, "", run)
     bench.report("preset_band", band, "", run)
     bench.report("preset_fine", fine, "", run)
-    bench.report("cpu_s", cpu, "s", run)
-    bench.report("timesteps", timesteps(log), "", run)
+    bench.report("cpu_s", _child_cpu(), "s", run)
+    bench.report("timesteps", runner.points["loop_run"], "", run)
     bench.report("wall_s", time.time() - started, "s", run)
-
-
-def trapezoid(values, times):
-    return ((values[1:] + values[:-1]) * (times[1:] - times[:-1])).sum() / 2
 
 
 if __name__ == "__main__":
     try:
-        main()
+        form = os.environ.get("BATON_LOOP", "whole" if "--whole" in sys.argv[1:] else "two")
+        forms = {"two": two_runs, "whole": whole, "timestep": timestep}
+        if form not in forms:
+            bench.fail(f"BATON_LOOP must be one of {', '.join(forms)}, not {form!r}")
+        forms[form]()
     except (bench.BenchError, measure.MeasureError) as error:
         bench.fail(str(error))

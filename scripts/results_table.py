@@ -11,6 +11,13 @@ SOURCES = {"loop": "schematic", "dco": "schematic", "finedac": "schematic",
            "detector": "schematic", "model": "model", "noise": "model",
            "logic": "RTL", "flow": "routed logic"}
 
+# The loop bench makes two runs, so its figures name the one that made them
+RUNS = {"loop.locked":            "settling and in-lock runs",
+        "loop.jitter_pp_ps":      "in-lock run",
+        "loop.spur_dbc":          "in-lock run",
+        "loop.power_mw":          "in-lock run",
+        "loop.settle_error_pct":  "model against the settling run"}
+
 
 def worst(row, values):
     """The value nearest its limit, with where it was measured."""
@@ -41,7 +48,9 @@ def limit_text(row):
 
 
 def table(limits_path, values_path):
-    rows = tomllib.loads(Path(limits_path).read_text())["spec"]
+    rows = []
+    for path in str(limits_path).split(","):
+        rows += tomllib.loads(Path(path).read_text()).get("spec", [])
     measured = {}
     with open(values_path, newline="") as stream:
         for record in csv.DictReader(stream):
@@ -63,12 +72,13 @@ def table(limits_path, values_path):
         value, where, netlist = worst(row, measured[row["name"]])
         source = SOURCES.get(bench, netlist)
         status = "met" if within(row, value) else "unmet"
+        run = f"`{bench}` bench" + (f", {RUNS[row['figure']]}" if row["figure"] in RUNS else "") + ", signoff run"
         lines.append(f"| {label} | {limit_text(row)} | {value:.4g} | {unit} | {where} | {source} | "
-                     f"{status} | `{bench}` bench, signoff run |")
+                     f"{status} | {run} |")
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: results_table.py LIMITS.toml VALUES.csv")
+        sys.exit("usage: results_table.py LIMITS.toml[,MORE.toml] VALUES.csv")
     print(table(*sys.argv[1:]))

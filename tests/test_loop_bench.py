@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import baton_bench as bench
 import baton_cosim_netlist as cosim
 import baton_netlist as net
-import loop
+import baton_loop as loop
 
 
 # ---------------------------------------------------------------- reference source
@@ -79,17 +79,18 @@ def test_divide_levels_split_ratio():
 # ---------------------------------------------------------------- logic bit map
 def test_output_map_is_most_significant_first():
     pins = cosim._outputs()
-    assert len(pins) + len(cosim.monitor_nodes()) == 112
+    assert len(pins) + len(cosim.monitor_nodes()) == 113
     assert pins[0] == "band8" and pins[-1] == "div_rst"
     assert pins.index("fine_lsb4") < pins.index("fine_lsb_n4")
 
 
 def test_input_map_is_most_significant_first():
     nodes = cosim._inputs({"divide": 16, "gear": 3, "fine": 1, "band": 256, "manual": 1})
-    assert len(nodes) == 30
-    assert nodes[:5] == ["hi", "lo", "lo", "lo", "lo"]
-    assert nodes[5:7] == ["hi", "hi"]
-    assert nodes[7:17] == ["lo"] * 9 + ["hi"]
+    assert len(nodes) == 31
+    assert nodes[0] == "div_clk"
+    assert nodes[1:6] == ["hi", "lo", "lo", "lo", "lo"]
+    assert nodes[6:8] == ["hi", "hi"]
+    assert nodes[8:18] == ["lo"] * 9 + ["hi"]
     assert nodes[-4:] == ["hi", "bb_logic", "rst_src", "ref_clk"]
 
 
@@ -102,3 +103,139 @@ def test_loss_of_lock_count_and_flag():
     waves["v(lol)"] = np.zeros(2)
     with pytest.raises(bench.BenchError):
         cosim.loss_of_lock(time_s, waves, 1.8)
+
+
+# ---------------------------------------------------------------- fitted stand-ins
+CURVE = [(0, 780e6), (256, 790e6), (512, 800e6), (768, 810e6), (1023, 820e6)]
+
+
+def fit(**changes):
+    values = dict(band=220, fine_curve=CURVE, unit_hz=200e3, alpha=0.7, divider_delay_s=300e-12, high_cycles=8)
+    values.update(changes)
+    return loop.Fit(**values)
+
+
+def test_fit_frequency_takes_half_a_unit_either_way():
+    model = fit()
+    assert model.frequency(512, 1) == pytest.approx(800e6 + 100e3)
+    assert model.frequency(512, 0) == pytest.approx(800e6 - 100e3)
+    assert model.frequency(384, 0.5) == pytest.approx(795e6)
+
+
+def test_fit_code_and_slope():
+    model = fit()
+    assert model.code_for(800e6) == 512
+    assert model.code_for(805e6) == 640
+    assert model.lsb_hz(600) == pytest.approx(10e6 / 256)
+    moved = model.shifted(-39.0625e3 * 4)
+    assert moved.code_for(800e6) == 516
+
+
+@pytest.mark.parametrize("changes", [dict(fine_curve=CURVE[:3]), dict(fine_curve=[(0, 1e9)] + CURVE[1:]),
+                                     dict(divider_delay_s=0.0), dict(high_cycles=0)])
+def test_fit_refuses_a_bad_characterisation(changes):
+    with pytest.raises(bench.BenchError):
+        fit(**changes)
+
+
+def test_fit_refuses_a_target_outside_the_fine_range():
+    with pytest.raises(bench.BenchError):
+        fit().code_for(900e6)
+
+
+def test_fitted_cells_carry_the_fit():
+    text = loop.fitted_cells(fit(), 1.8)
+    assert "pwl(v(code), 0, 780, 256, 790, 512, 800, 768, 810, 1023, 820)" in text
+    assert "duty_cycle=0.5" in text and "rise_delay=3.0000e-10" in text and ")/16" in text
+    assert "((v(bb)>0.9) - 0.5)" in text and "*0.2*" in text
+
+
+# ---------------------------------------------------------------- in-lock figures
+def ring_and_divider(period=1.25e-9, cycles=64, swallow=None):
+    ring = np.arange(cycles * 16 + 1) * period + 1e-9
+    div = ring[::16] + period / 4
+    if swallow is not None:
+        ring = np.delete(ring, swallow)
+    return ring, div
+
+
+def test_edge_counts_of_a_clean_divider():
+    ring, div = ring_and_divider()
+    assert loop.edge_counts(ring, div) == [16] * 64
+
+
+def test_edge_counts_show_a_missing_edge():
+    ring, div = ring_and_divider(swallow=100)
+    counts = loop.edge_counts(ring, div)
+    assert min(counts) == 15 and counts.count(15) == 1
+
+
+def correction_case(sense=1, bb_agrees=True, cycles=20):
+    """Reference cycles whose DCO runs 0.05% fast after a late sample when sense is 1."""
+    period = 20e-9
+    times = np.arange(cycles + 1) * period
+    errors = np.array([5e-12 if index % 3 else -5e-12 for index in range(cycles + 1)])
+    bits = (errors[:-1] > 0).astype(int) if bb_agrees else (errors[:-1] < 0).astype(int)
+    ring = []
+    for index in range(cycles):
+        late = errors[index] > 0
+        step = 1.25e-9 / (1 + sense * (0.0005 if late else -0.0005))
+        ring += list(times[index] + 0.1e-9 + step * np.arange(15))
+    return times, errors, np.array(ring), bits
+
+
+def test_correction_sign_of_a_right_switch():
+    assert loop.correction_sign(*correction_case()) == 1
+
+
+def test_correction_sign_of_a_swapped_switch():
+    assert loop.correction_sign(*correction_case(sense=-1)) == -1
+
+
+def test_correction_sign_of_a_swapped_decision():
+    assert loop.correction_sign(*correction_case(bb_agrees=False)) == -1
+
+
+def test_correction_sign_refuses_misaligned_input():
+    times, errors, ring, bits = correction_case()
+    with pytest.raises(Exception):
+        loop.correction_sign(times, errors, ring, bits[:-2])
+    with pytest.raises(Exception):
+        loop.correction_sign(times, errors, ring, np.zeros_like(bits))
+
+
+def test_decisions_sample_half_a_period_late():
+    time_s = np.linspace(0, 100e-9, 1001)
+    bb = np.where((time_s > 25e-9) & (time_s < 45e-9), 1.8, 0.0)
+    assert list(loop.decisions(time_s, bb, [0.0, 20e-9, 40e-9], 1.8)) == [0, 1, 0]
+
+
+# ---------------------------------------------------------------- logic monitors
+def flag_waves(locked, count=0):
+    time_s = np.arange(len(locked)) * 1e-8
+    waves = {f"v(lc{bit})": np.full(len(locked), 1.8 if (count >> bit) & 1 else 0.0) for bit in range(8)}
+    waves["v(lol)"] = np.full(len(locked), 1.8 if count else 0.0)
+    waves["v(locked)"] = np.array(locked, dtype=float) * 1.8
+    return time_s, waves
+
+
+def test_logic_flags_lock_declared_and_held():
+    declared, dropped, lost = loop.logic_flags(*flag_waves([0, 0, 1, 1, 1]), 1.8)
+    assert declared == pytest.approx(2e-8) and not dropped and lost == 0
+
+
+def test_logic_flags_lock_dropped():
+    declared, dropped, _ = loop.logic_flags(*flag_waves([0, 1, 1, 0, 0]), 1.8)
+    assert declared == pytest.approx(1e-8) and dropped
+
+
+def test_logic_flags_never_locked():
+    declared, dropped, _ = loop.logic_flags(*flag_waves([0, 0, 0]), 1.8)
+    assert declared is None and not dropped
+
+
+def test_logic_flags_need_the_monitor():
+    time_s, waves = flag_waves([0, 1])
+    del waves["v(locked)"]
+    with pytest.raises(bench.BenchError):
+        loop.logic_flags(time_s, waves, 1.8)

@@ -1,0 +1,333 @@
+# ------------------------------------------------------------------------------
+# baton_loop.py  Loop decks, fitted stand-ins and run figures
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+import baton_bench as bench
+import baton_cosim_netlist as cosim
+import baton_measure as measure
+import baton_netlist as net
+
+RATIO          = 16
+TARGET_HZ      = 800e6
+REFERENCE_HZ   = 50e6
+PERIOD         = 1 / REFERENCE_HZ
+LOCK_GEAR      = 3
+RESET_CYCLES   = 2
+RESTART_CYCLES = 16
+EDGE_S         = 150e-12
+SOURCE_OHMS    = 50
+BASE_UNITS     = 80
+FINE_CODES     = 1024
+
+
+class Fit:
+    """Oscillator and divider figures that the settling run's stand-ins are fitted to."""
+
+    def __init__(self, band, fine_curve, unit_hz, alpha, divider_delay_s, high_cycles, edge_s=50e-12):
+        self.band = band
+        self.fine_curve = sorted(fine_curve)
+        self.unit_hz = unit_hz
+        self.alpha = alpha
+        self.divider_delay_s = divider_delay_s
+        self.high_cycles = high_cycles
+        self.edge_s = edge_s
+        codes = [code for code, _ in self.fine_curve]
+        if len(codes) < 2 or codes[0] > 0 or codes[-1] < FINE_CODES - 1:
+            raise bench.BenchError(f"fine curve must span codes 0 to {FINE_CODES - 1}: {codes}")
+        if any(b[1] <= a[1] for a, b in zip(self.fine_curve, self.fine_curve[1:])):
+            raise bench.BenchError(f"fine curve does not rise: {self.fine_curve}")
+        if not 0 < divider_delay_s < 2e-9 or not 1 <= high_cycles < RATIO:
+            raise bench.BenchError(f"divider fit out of range: delay {divider_delay_s:g} s, high {high_cycles}")
+
+    def frequency(self, fine, bb, units=1):
+        """Stand-in frequency at a fine code with the switch on (bb = 1) or off."""
+        codes, freqs = zip(*self.fine_curve)
+        return float(np.interp(fine, codes, freqs)) + (bb - 0.5) * units * self.unit_hz
+
+    def shifted(self, offset_hz):
+        """The same fit with the fine curve moved by a measured offset."""
+        return Fit(self.band, [(code, freq + offset_hz) for code, freq in self.fine_curve], self.unit_hz,
+                   self.alpha, self.divider_delay_s, self.high_cycles, self.edge_s)
+
+    def code_for(self, target_hz):
+        """Nearest fine code whose mean frequency (switch at half) is the target."""
+        codes, freqs = zip(*self.fine_curve)
+        if not freqs[0] <= target_hz <= freqs[-1]:
+            raise bench.BenchError(f"{target_hz / 1e6:g} MHz lies outside the fine range "
+                                   f"{freqs[0] / 1e6:g} to {freqs[-1] / 1e6:g} MHz")
+        return int(round(float(np.interp(target_hz, freqs, codes))))
+
+    def lsb_hz(self, fine):
+        """Local slope of the fine curve in Hz a code."""
+        codes, freqs = zip(*self.fine_curve)
+        for (code_a, freq_a), (code_b, freq_b) in zip(self.fine_curve, self.fine_curve[1:]):
+            if code_a <= fine <= code_b:
+                return (freq_b - freq_a) / (code_b - code_a)
+        raise bench.BenchError(f"fine code {fine} outside the fine curve")
+
+
+# ---------------------------------------------------------------- reference
+def reference_pwl(vdd, stop, shift_from=None, shift=0.0):
+    """Reference source, with every edge after shift_from moved by shift."""
+    points = ["0 0"]
+    cycle = 0
+    while True:
+        start = (cycle + 0.5) * PERIOD
+        if shift_from is not None and start > shift_from:
+            start += shift
+        if start + PERIOD / 2 > stop:
+            break
+        points += [f"{start:.6e} 0", f"{start + EDGE_S:.6e} {vdd:g}",
+                   f"{start + PERIOD / 2:.6e} {vdd:g}", f"{start + PERIOD / 2 + EDGE_S:.6e} 0"]
+        cycle += 1
+    return "v_refsrc refsrc 0 pwl(" + " ".join(points) + ")"
+
+
+# ---------------------------------------------------------------- stand-ins
+def _sum(terms):
+    return " + ".join(terms)
+
+
+def fitted_cells(fit, vdd):
+    """Oscillator and divider stand-ins, fitted to the characterisation at the corner.
+
+    The oscillator decodes the same pins as the transistor chain: band, fine
+    cells and LSB lines, proportional units and bb. Its frequency is the fine
+    curve measured with bb toggling, scaled by the band current to the power
+    alpha, plus or minus half a proportional step. One d_osc at that frequency
+    over N stands in for the ring and the divider together, because nothing in
+    the settling run reads the DCO's own edges. Its digital edges leave the solver
+    to follow the 50 MHz events rather than the 800 MHz ring.
+    """
+    half = vdd / 2
+    cells = _sum(f"(v(fine_th_n{i})<{half:g})" for i in range(31))
+    lsb = _sum(f"(v(fine_lsb{k})>{half:g})*{1 << k}" for k in range(5))
+    units = _sum(f"(v(pgain_n{k})<{half:g})*{1 << k}" for k in range(5))
+    band = _sum(f"(v(band{k})>{half:g})*{1 << k}" for k in range(9))
+    table = ", ".join(f"{code:g}, {freq / 1e6:.9g}" for code, freq in fit.fine_curve)
+    pins = " ".join(["vdd", "vss"] + net.band_pins() + net.fine_pins() + net.pgain_pins()
+                    + ["bb", "bb_n", "div_rst", "p0", "p1", "p2", "p3", "s", "div_clk"])
+    lines = [
+        "* fitted oscillator and divider stand-ins (generated by bench/baton_loop.py)",
+        f".subckt baton_fit_chain {pins}",
+        f"b_code code vss v = 32*({cells}) + {lsb}",
+        f"b_units units vss v = {units}",
+        f"b_band bandv vss v = {band}",
+        f"b_mhz mhz vss v = (pwl(v(code), {table}) * pow(({BASE_UNITS} + v(bandv))/{BASE_UNITS + fit.band}, {fit.alpha:.6g})"
+        f" + v(units)*{fit.unit_hz / 1e6:.9g}*((v(bb)>{half:g}) - 0.5))/{RATIO}",
+        "a_osc mhz divided_free osc_fit",
+        "a_rst [div_rst] [rst_d] fit_in",
+        "a_run rst_d run fit_inv",
+        "a_gate [divided_free run] divided fit_and",
+        "a_out [divided] [div_clk] fit_out",
+        f".model osc_fit d_osc(cntl_array=[0 5000] freq_array=[0 5e9] duty_cycle={fit.high_cycles / RATIO:.6g}"
+        f" init_phase=0 rise_delay={fit.divider_delay_s:.4e} fall_delay={fit.divider_delay_s:.4e})",
+        f".model fit_in adc_bridge(in_low={half:g} in_high={half:g} rise_delay=1e-12 fall_delay=1e-12)",
+        ".model fit_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model fit_and d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        f".model fit_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={half:g}"
+        f" t_rise={fit.edge_s:.3e} t_fall={fit.edge_s:.3e})",
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- decks
+def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", fit=None, max_step="33p",
+              until=None):
+    """One loop deck: every block as transistors, or with the fitted stand-ins when fit is given.
+
+    With until = (node, cycles), the run ends that many reference cycles after
+    the node first rises, or at stop if it never does.
+    """
+    vdd = setup.vdd
+    reset_release = RESET_CYCLES * PERIOD
+    presets = {"band": band, "fine": fine, "gear": LOCK_GEAR, "divide": RATIO, "manual": 1}
+    if fit is None:
+        chain = [*net.dco_instances(), "xdiv vdda 0 div_rst dco_clk p0 p1 p2 p3 s div_clk baton_divider"]
+    else:
+        chain = ["xfit vdda 0 " + " ".join(net.band_pins() + net.fine_pins() + net.pgain_pins()
+                                          + ["bb", "bb_n", "div_rst", "p0", "p1", "p2", "p3", "s",
+                                             "div_clk"]) + " baton_fit_chain"]
+    analog = [
+        "* supplies",
+        f"vdda vdda 0 dc {vdd:g}",
+        f"vddd vddd 0 dc {vdd:g}",
+        "",
+        "* reference through its source impedance",
+        reference_pwl(vdd, stop, shift_from, shift),
+        f"r_ref refsrc refin {SOURCE_OHMS}",
+        "xref1 refin 0 0 vddd vddd ref_b sky130_fd_sc_hd__inv_2",
+        "xref2 ref_b 0 0 vddd vddd ref_clk sky130_fd_sc_hd__inv_4",
+        "",
+        "* oscillator and divider",
+        *chain,
+        "",
+        "* detector and output",
+        "xpd vdda 0 ref_clk div_clk bb bb_n baton_bbpd",
+        *(net.output_instances() if fit is None else []),
+        "",
+        "* logic",
+        f"v_rst rst_src 0 pwl(0 {vdd:g} {reset_release:.4e} {vdd:g} {reset_release + 100e-12:.4e} 0)",
+        "xbbbuf bb 0 0 vddd vddd bb_logic sky130_fd_sc_hd__buf_1",
+        cosim.instance(setup, presets),
+    ]
+    if fit is None:
+        analog.append(".ic v(ring_out)=0")
+    monitors = cosim.monitor_nodes()
+    saved = vectors(fit is None)
+    step = f"tran {max_step} {stop:.6e} 0 {max_step}" if max_step else f"tran 1n {stop:.6e} 0 2n"
+    # The first breakpoint is set before the saves, so it is breakpoint 1.
+    early = [f"stop when v({until[0]}) > {vdd / 2:g}"] if until else []
+    late = [
+        "let paused = time[length(time) - 1]",
+        f"if paused < {stop * (1 - 1e-6):.6e}",
+        f"  let finish = paused + {until[1]:g} * {PERIOD:g}",
+        "  delete 1",
+        "  stop when time > $&finish",
+        "  resume",
+        "end",
+    ] if until else []
+    control = [
+        ".control",
+        "set num_threads=1",
+        *early,
+        "save " + " ".join(vector[2:-1].replace("vdda", "vdda#branch") for vector in saved),
+        step,
+        *late,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {name}.txt " + " ".join(saved),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    # Relaxed tolerance and a 33 ps step ceiling cut the transistor run by 2.3 times. Over a
+    # 120 ns window the DCO frequency stayed within 0.01% of a 10 ps, reltol 1e-3 run.
+    options = ".options reltol=3e-3"
+    cells = [fitted_cells(fit, vdd)] if fit is not None else []
+    return "\n".join([setup.preamble("* BATON loop"), options, *cells, *cosim.header(setup), *analog, *control])
+
+
+def vectors(transistor=True):
+    """Saved vectors: the fitted deck has no DCO or output waveform."""
+    analog = ["v(ref_clk)", "v(div_clk)", "v(bb)", "i(vdda)"]
+    if transistor:
+        analog[2:2] = ["v(clk_out)", "v(dco_clk)"]
+    return analog + [f"v({node})" for node in cosim.monitor_nodes()]
+
+
+# ---------------------------------------------------------------- log figures
+def timesteps(log):
+    for line in log.splitlines():
+        if line.strip().lower().startswith("accepted timepoints"):
+            return float(line.split("=")[-1])
+    raise bench.BenchError("ngspice printed no count of accepted time points")
+
+
+def edges(time_s, wave, level, start=None, stop=None):
+    found = measure.crossings(time_s, wave, level, "rise")
+    if start is not None:
+        found = found[found >= start]
+    if stop is not None:
+        found = found[found <= stop]
+    return found
+
+
+# ---------------------------------------------------------------- probe figures
+def probe_figures(time_s, waves, vdd, transistor=True):
+    """Frequency held in restart, bb level, first divided edges, divider delay and high time.
+
+    The fitted deck has no DCO waveform, so it gives only the divided edges.
+    """
+    div = edges(time_s, waves["v(div_clk)"], vdd / 2)
+    if len(div) < 3:
+        raise bench.BenchError(f"the divider gave {len(div)} edges after release, at least 3 needed")
+    ref = edges(time_s, waves["v(ref_clk)"], vdd / 2)
+    natural = div[1] - ref[np.abs(ref - div[1]).argmin()]
+    falls = measure.crossings(time_s, waves["v(div_clk)"], vdd / 2, "fall")
+    falls = falls[(falls > div[1]) & (falls < div[2])]
+    if len(falls) != 1:
+        raise bench.BenchError(f"{len(falls)} falling divided edges in one divided period")
+    figures = {"natural_s": natural, "first_div_s": div[0],
+               "high_cycles": int(round((falls[0] - div[1]) / (div[2] - div[1]) * RATIO))}
+    if not transistor:
+        return figures
+
+    # The fine DAC's split node needs about 150 ns after the presets, so only the
+    # last seven held cycles are read.
+    window = (div[0] - 8 * PERIOD, div[0] - PERIOD)
+    ring = edges(time_s, waves["v(dco_clk)"], vdd / 2, *window)
+    if len(ring) < 32:
+        raise bench.BenchError(f"{len(ring)} DCO edges while the divider is held, at least 32 needed")
+    inside = (time_s >= window[0]) & (time_s <= window[1])
+    bb_mean = float((waves["v(bb)"][inside] > vdd / 2).mean())
+    if 0.02 < bb_mean < 0.98:
+        raise bench.BenchError(f"bb toggled while the divider was held (high {100 * bb_mean:.0f}% of the window)")
+    all_ring = edges(time_s, waves["v(dco_clk)"], vdd / 2)
+    figures.update({"held_hz": (len(ring) - 1) / (ring[-1] - ring[0]), "bb_held": int(bb_mean > 0.5),
+                    "divider_delay_s": div[1] - all_ring[all_ring < div[1]][-1]})
+    return figures
+
+
+# ---------------------------------------------------------------- in-lock figures
+def edge_counts(ring_edges, div_edges):
+    """DCO edges in each divided period."""
+    ring_edges = np.asarray(ring_edges)
+    return [int(((ring_edges > a) & (ring_edges <= b)).sum()) for a, b in zip(div_edges, div_edges[1:])]
+
+
+def correction_sign(times, errors, ring_edges, bb_levels):
+    """Sign of the proportional correction against the sampled error.
+
+    For each reference cycle the DCO frequency is compared with the previous
+    cycle's. While the divided clock is late (error > 0) the loop must speed the
+    DCO up, so the frequency over cycles that follow a late sample must exceed the
+    frequency over cycles that follow an early one. Returns +1 when the correction
+    opposes the error, -1 when it adds to it.
+    """
+    times = np.asarray(times)
+    errors = np.asarray(errors)
+    bb_levels = np.asarray(bb_levels)
+    ring_edges = np.asarray(ring_edges)
+    if len(times) != len(errors) or len(times) != len(bb_levels) + 1 or len(times) < 8:
+        raise measure.MeasureError("cycle times, errors and decisions do not line up")
+    late, early = [], []
+    for index in range(len(bb_levels)):
+        inside = ring_edges[(ring_edges > times[index]) & (ring_edges <= times[index + 1])]
+        if len(inside) < 3:
+            raise measure.MeasureError(f"{len(inside)} DCO edges in reference cycle {index}")
+        freq = (len(inside) - 1) / (inside[-1] - inside[0])
+        (late if bb_levels[index] else early).append(freq)
+    if not late or not early:
+        raise measure.MeasureError("the decisions never changed, so the correction has no sign")
+    agree = np.mean((errors[:-1] > 0) == (bb_levels > 0))
+    if agree < 0.5:
+        return -1
+    return 1 if np.mean(late) > np.mean(early) else -1
+
+
+def decisions(time_s, bb_wave, ref_edges, vdd):
+    """bb sampled half a reference period after each reference edge."""
+    index = np.minimum(time_s.searchsorted(np.asarray(ref_edges) + PERIOD / 2), len(time_s) - 1)
+    return (bb_wave[index] > vdd / 2).astype(int)
+
+
+def trapezoid(values, times):
+    return float(((values[1:] + values[:-1]) * (times[1:] - times[:-1])).sum() / 2)
+
+
+def logic_flags(time_s, waves, vdd):
+    """Times at which the logic declared and dropped lock, and its loss-of-lock count."""
+    if "v(locked)" not in waves:
+        raise bench.BenchError("the logic has no locked monitor")
+    high = waves["v(locked)"] > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    declared = float(time_s[rises[0]]) if len(rises) else (float(time_s[0]) if high[0] else None)
+    dropped = bool(declared is not None and len(falls) and time_s[falls[-1]] > declared)
+    return declared, dropped, cosim.loss_of_lock(time_s, waves, vdd)
