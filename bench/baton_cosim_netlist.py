@@ -12,7 +12,7 @@ def _inputs(presets):
     """Deck-side nodes of the logic's input vector, most significant bit first."""
     def constant(value, bits):
         return ["hi" if (value >> bit) & 1 else "lo" for bit in reversed(range(bits))]
-    return (constant(presets["divide"], 5) + constant(presets["gear"], 2)
+    return (["div_clk"] + constant(presets["divide"], 5) + constant(presets["gear"], 2)
             + constant(presets["fine"], 10) + constant(presets["band"], 9)
             + ["hi" if presets["manual"] else "lo", "bb_logic", "rst_src", "ref_clk"])
 
@@ -29,6 +29,10 @@ def _outputs():
     return pins
 
 
+def lock_nodes():
+    return ["locked"]
+
+
 def count_nodes():
     return [f"lc{bit}" for bit in reversed(range(8))]
 
@@ -38,7 +42,7 @@ def flag_nodes():
 
 
 def monitor_nodes():
-    return count_nodes() + flag_nodes()
+    return lock_nodes() + count_nodes() + flag_nodes()
 
 
 # ---------------------------------------------------------------- netlist
@@ -57,7 +61,7 @@ def instance(setup, presets):
     inputs = _inputs(presets)
     digital_in = [f"d_{node}" for node in inputs]
     pins = _outputs()
-    logic_nodes = count_nodes() + [f"l_{pin}" for pin in pins] + flag_nodes()
+    logic_nodes = lock_nodes() + count_nodes() + [f"l_{pin}" for pin in pins] + flag_nodes()
     digital_out = [f"q_{node.removeprefix('l_')}" for node in logic_nodes]
     lines = [
         f"v_hi hi 0 dc {setup.vdd:g}",

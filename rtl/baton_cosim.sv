@@ -13,30 +13,54 @@
 //   deck_in[22:13]     preset_fine    deck_out[21:17]   pgain
 //   deck_in[24:23]     preset_gear    deck_out[26:22]   fine_lsb
 //   deck_in[29:25]     divide         deck_out[31:27]   fine_lsb_n
-//                                     deck_out[63:32]   fine_next
+//   deck_in[30]        div_clk        deck_out[63:32]   fine_next
 //                                     deck_out[94:64]   fine_th
 //                                     deck_out[103:95]  ~band
 //                                     deck_out[111:104] lol_count
+//                                     deck_out[112]     locked
 // Bits [103:11] each drive one kit inverter, so the pin carries the
 // complement (fine_th[i] gives fine_th_n[i]). d_cosim lists the most
 // significant bit first.
 //
 // deck_out leaves in four ports of at most 32 bits, in order, because the
 // Icarus bridge of ngspice-45 carries only 32 bits of a port. The deck still
-// sees one list of 112 nodes.
+// sees one list of 113 nodes.
+//
+// The preset pins reach baton_ctrl through its register port. A writer in
+// this wrapper makes five writes after reset (GAINS, BAND, FINE, DIVIDE,
+// CTRL), which end before the divider's first release.
 
 module baton_cosim #(
   parameter logic [5:0] PROP_LSB_Q  = 6'd20,
   parameter logic [9:0] GEAR_LENGTH = 10'd300
 ) (
-  input  logic [29:0] deck_in,
-  output logic [15:0] deck_out3,
+  input  logic [30:0] deck_in,
+  output logic [16:0] deck_out3,
   output logic [31:0] deck_out2,
   output logic [31:0] deck_out1,
   output logic [31:0] deck_out0
 );
 
-  logic [111:0] deck_out;
+  logic [112:0] deck_out;
+  logic         clk;
+  logic         rst;
+  logic         manual;
+  logic [8:0]   preset_band;
+  logic [9:0]   preset_fine;
+  logic [1:0]   preset_gear;
+  logic [4:0]   divide;
+  logic [1:0]   writer_sync;
+  logic [2:0]   writer_step;
+  logic [2:0]   reg_addr;
+  logic [31:0]  reg_wdata;
+  logic         reg_write;
+
+  // The deck ties the bias on and reads no register
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [31:0]  reg_rdata;
+  logic         bias_en;
+  /* verilator lint_on UNUSEDSIGNAL */
+
   logic [8:0]   band;
   logic [30:0]  fine_th;
   logic [31:0]  fine_next;
@@ -46,21 +70,67 @@ module baton_cosim #(
   logic [3:0]   p;
   logic         s;
   logic         div_rst;
+  logic         locked;
   logic         loss_of_lock;
   logic [9:0]   fine_code;
   logic [7:0]   lol_count;
 
-  baton_ctrl ctrl (
-    .clk          (deck_in[0]),
-    .rst          (deck_in[1]),
+  assign clk         = deck_in[0];
+  assign rst         = deck_in[1];
+  assign manual      = deck_in[3];
+  assign preset_band = deck_in[12:4];
+  assign preset_fine = deck_in[22:13];
+  assign preset_gear = deck_in[24:23];
+  assign divide      = deck_in[29:25];
+
+  // ===========================================================================
+  // Preset writer
+  // ===========================================================================
+
+  // Same reset synchroniser as baton_ctrl, so the first write comes one
+  // cycle after the register port leaves reset.
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      writer_sync <= 2'b11;
+      writer_step <= '0;
+      reg_write   <= 1'b0;
+      reg_addr    <= '0;
+      reg_wdata   <= '0;
+    end else begin
+      writer_sync <= {writer_sync[0], 1'b0};
+      reg_write   <= 1'b0;
+
+      if (!writer_sync[1] && writer_step != 3'd6) begin
+        writer_step <= writer_step + 3'd1;
+        reg_write   <= writer_step != 3'd0;
+        case (writer_step)
+          3'd1:    {reg_addr, reg_wdata} <= {3'd4, 22'd0, preset_gear, 2'd0, PROP_LSB_Q};
+          3'd2:    {reg_addr, reg_wdata} <= {3'd2, 23'd0, preset_band};
+          3'd3:    {reg_addr, reg_wdata} <= {3'd3, 22'd0, preset_fine};
+          3'd4:    {reg_addr, reg_wdata} <= {3'd1, 27'd0, divide};
+          3'd5:    {reg_addr, reg_wdata} <= {3'd0, 30'd0, manual, 1'b1};
+          default: {reg_addr, reg_wdata} <= '0;
+        endcase
+      end
+    end
+  end
+
+  // ===========================================================================
+  // Logic
+  // ===========================================================================
+
+  baton_ctrl #(
+    .GEAR_LENGTH  ({3{GEAR_LENGTH}})
+  ) ctrl (
+    .clk          (clk),
+    .rst          (rst),
     .bb           (deck_in[2]),
-    .manual       (deck_in[3]),
-    .preset_band  (deck_in[12:4]),
-    .preset_fine  (deck_in[22:13]),
-    .preset_gear  (deck_in[24:23]),
-    .divide       (deck_in[29:25]),
-    .prop_lsb_q   (PROP_LSB_Q),
-    .gear_length  ({3{GEAR_LENGTH}}),
+    .div_clk      (deck_in[30]),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_write    (reg_write),
+    .reg_rdata    (reg_rdata),
+    .bias_en      (bias_en),
     .band         (band),
     .fine_th      (fine_th),
     .fine_next    (fine_next),
@@ -70,12 +140,13 @@ module baton_cosim #(
     .p            (p),
     .s            (s),
     .div_rst      (div_rst),
+    .locked       (locked),
     .loss_of_lock (loss_of_lock),
     .lol_count    (lol_count),
     .fine_code    (fine_code)
   );
 
-  assign deck_out = {lol_count, ~band, fine_th, fine_next, fine_lsb_n, fine_lsb, pgain,
+  assign deck_out = {locked, lol_count, ~band, fine_th, fine_next, fine_lsb_n, fine_lsb, pgain,
                      ~p, ~s, ~div_rst, loss_of_lock, fine_code};
 
   assign {deck_out3, deck_out2, deck_out1, deck_out0} = deck_out;

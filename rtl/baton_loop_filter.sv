@@ -11,6 +11,8 @@ module baton_loop_filter #(
   input  logic            rst,
   input  logic            bb,
   input  logic            load,
+  input  logic            freeze,
+  input  logic            prop_enable,
   input  logic [9:0]      load_fine,
   input  logic [1:0]      load_gear,
   input  logic            hold_gear,
@@ -19,6 +21,7 @@ module baton_loop_filter #(
   input  logic [2:0][9:0] gear_length,
   input  logic [5:0]      prop_lsb_q,
   output logic [4:0]      pgain,
+  output logic [1:0]      gear,
   output logic [9:0]      fine,
   output logic [9:0]      fine_d
 );
@@ -26,7 +29,6 @@ module baton_loop_filter #(
   localparam logic [1:0]         LOCK_GEAR = 2'd3;
   localparam logic signed [14:0] FULL      = 15'sd4095;
 
-  logic [1:0]         gear;
   logic [11:0]        accumulator;
   logic [11:0]        accumulator_d;
   logic [9:0]         gear_cycles;
@@ -46,7 +48,7 @@ module baton_loop_filter #(
                  : gear == 2'd1 ? gear_length[1]
                  :                gear_length[2];
 
-  assign advance = !hold_gear && gear != LOCK_GEAR
+  assign advance = !hold_gear && !freeze && gear != LOCK_GEAR
                 && {1'b0, gear_cycles} + 11'd1 >= {1'b0, length};
   assign gear_d  = advance ? gear + 2'd1 : gear;
 
@@ -68,6 +70,7 @@ module baton_loop_filter #(
 
   // Saturation
   assign accumulator_d = load       ? {load_fine, 2'b00}
+                       : freeze     ? accumulator
                        : sum < 0    ? 12'd0
                        : sum > FULL ? 12'hfff
                        :              sum[11:0];
@@ -89,7 +92,9 @@ module baton_loop_filter #(
       accumulator <= accumulator_d;
       gear        <= load_gear;
       gear_cycles <= '0;
-      pgain       <= prop_units[load_gear];
+      pgain       <= prop_enable ? prop_units[load_gear] : 5'd0;
+    end else if (freeze) begin
+      pgain <= '0;
     end else begin
       accumulator <= accumulator_d;
       gear        <= gear_d;

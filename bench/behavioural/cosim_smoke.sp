@@ -13,6 +13,9 @@ vclk  clk  0  pulse(0 1.8 10n 100p 100p 9.9n 20n)
 * bb changes 1 ns after a reference edge and is high three cycles in four
 vbb   bb   0  pulse(0 1.8 11n 100p 100p 59.9n 80n)
 
+* divided clock on frequency, 5 ns after the reference
+vdiv  div  0  pulse(0 1.8 15n 100p 100p 9.9n 20n)
+
 vrst  rst  0  pwl(0 1.8 50n 1.8 50.1n 0)
 vhi   hi   0  1.8
 vlo   lo   0  0
@@ -22,12 +25,14 @@ vlo   lo   0  0
 * ==============================================================================
 
 * divide 16, gear 2, preset fine 512, preset band 256, manual
-aadc [hi lo lo lo lo
+aadc [div
++     hi lo lo lo lo
 +     hi lo
 +     hi lo lo lo lo lo lo lo lo lo
 +     hi lo lo lo lo lo lo lo lo
 +     hi bb rst clk]
-+    [d_divide4 d_divide3 d_divide2 d_divide1 d_divide0
++    [d_div_clk
++     d_divide4 d_divide3 d_divide2 d_divide1 d_divide0
 +     d_gear1 d_gear0
 +     d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +     d_band8 d_band7 d_band6 d_band5 d_band4 d_band3 d_band2 d_band1 d_band0
@@ -35,12 +40,14 @@ aadc [hi lo lo lo lo
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
 * Most significant bit first
-acosim [d_divide4 d_divide3 d_divide2 d_divide1 d_divide0
+acosim [d_div_clk
++       d_divide4 d_divide3 d_divide2 d_divide1 d_divide0
 +       d_gear1 d_gear0
 +       d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +       d_band8 d_band7 d_band6 d_band5 d_band4 d_band3 d_band2 d_band1 d_band0
 +       d_manual d_bb d_rst d_clk]
-+      [d_lc7 d_lc6 d_lc5 d_lc4 d_lc3 d_lc2 d_lc1 d_lc0
++      [d_locked
++       d_lc7 d_lc6 d_lc5 d_lc4 d_lc3 d_lc2 d_lc1 d_lc0
 +       d_band_i8 d_band_i7 d_band_i6 d_band_i5 d_band_i4 d_band_i3 d_band_i2 d_band_i1 d_band_i0
 +       d_th30 d_th29 d_th28 d_th27 d_th26 d_th25 d_th24 d_th23 d_th22 d_th21 d_th20
 +       d_th19 d_th18 d_th17 d_th16 d_th15 d_th14 d_th13 d_th12 d_th11 d_th10
@@ -61,16 +68,16 @@ acosim [d_divide4 d_divide3 d_divide2 d_divide1 d_divide0
 * ==============================================================================
 
 adac [d_fc9 d_fc8 d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0
-+     d_lol d_div_rst_i d_pg4 d_pg3 d_pg2 d_pg1 d_pg0 d_th15 d_nx16]
++     d_lol d_div_rst_i d_pg4 d_pg3 d_pg2 d_pg1 d_pg0 d_th15 d_nx16 d_locked]
 +    [fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
-+     lol div_rst_i pg4 pg3 pg2 pg1 pg0 th15 nx16] from_logic
++     lol div_rst_i pg4 pg3 pg2 pg1 pg0 th15 nx16 locked] from_logic
 .model from_logic dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
 
 .options method=trap
 
 .control
 set num_threads=1
-tran 0.1n 2u
+tran 0.1n 4u
 
 * Monitored fine code and proportional units
 let code  = (v(fc0) + 2*v(fc1) + 4*v(fc2) + 8*v(fc3) + 16*v(fc4) + 32*v(fc5)
@@ -79,6 +86,9 @@ let units = (v(pg0) + 2*v(pg1) + 4*v(pg2) + 8*v(pg3) + 16*v(pg4)) / 1.8
 
 meas tran fine_start find code         at=300n
 meas tran fine_end   find code         at=1.99u
+meas tran release_at when v(div_rst_i)=0.9 rise=1
+meas tran lock_at    when v(locked)=0.9    rise=1
+meas tran lock_end   find v(locked)        at=3.99u
 meas tran pgain_end  find units        at=1.99u
 meas tran lol_end    find v(lol)       at=1.99u
 meas tran rst_end    find v(div_rst_i) at=1.99u
@@ -89,6 +99,11 @@ if fine_end > fine_start
   echo "cosim_smoke: fine code rose from $&fine_start to $&fine_end"
 else
   echo "cosim_smoke: fine code did not rise"
+end
+if lock_end > 0.9
+  echo "cosim_smoke: divider released at $&release_at s, locked at $&lock_at s"
+else
+  echo "cosim_smoke: lock not declared"
 end
 .endc
 

@@ -15,6 +15,14 @@ module tb_baton_ctrl;
   localparam logic [23:0] INTEGRAL_STEP = {6'd1, 6'd4, 6'd8, 6'd32};
   localparam int          FULL          = 4095;
 
+  // Register addresses
+  localparam logic [2:0]  CTRL          = 3'd0;
+  localparam logic [2:0]  DIVIDE        = 3'd1;
+  localparam logic [2:0]  BAND          = 3'd2;
+  localparam logic [2:0]  FINE          = 3'd3;
+  localparam logic [2:0]  GAINS         = 3'd4;
+  localparam logic [2:0]  STATUS        = 3'd5;
+
   int passed = 0;
   int failed = 0;
 
@@ -49,12 +57,14 @@ module tb_baton_ctrl;
   logic            filter_rst;
   logic            filter_bb;
   logic            filter_load;
+  logic            filter_freeze;
   logic [9:0]      filter_load_fine;
   logic [1:0]      filter_load_gear;
   logic            filter_hold;
   logic [2:0][9:0] filter_length;
   logic [5:0]      filter_lsb_q;
   logic [4:0]      filter_pgain;
+  logic [1:0]      filter_gear;
   logic [9:0]      filter_fine;
   logic [9:0]      filter_fine_d;
 
@@ -63,6 +73,8 @@ module tb_baton_ctrl;
     .rst           (filter_rst),
     .bb            (filter_bb),
     .load          (filter_load),
+    .freeze        (filter_freeze),
+    .prop_enable   (1'b1),
     .load_fine     (filter_load_fine),
     .load_gear     (filter_load_gear),
     .hold_gear     (filter_hold),
@@ -71,6 +83,7 @@ module tb_baton_ctrl;
     .gear_length   (filter_length),
     .prop_lsb_q    (filter_lsb_q),
     .pgain         (filter_pgain),
+    .gear          (filter_gear),
     .fine          (filter_fine),
     .fine_d        (filter_fine_d)
   );
@@ -79,39 +92,38 @@ module tb_baton_ctrl;
   // Control top
   // ===========================================================================
 
-  logic            rst;
-  logic            bb;
-  logic            manual;
-  logic [8:0]      preset_band;
-  logic [9:0]      preset_fine;
-  logic [1:0]      preset_gear;
-  logic [4:0]      divide;
-  logic [5:0]      prop_lsb_q;
-  logic [2:0][9:0] gear_length;
-  logic [8:0]      band;
-  logic [30:0]     fine_th;
-  logic [31:0]     fine_next;
-  logic [4:0]      fine_lsb;
-  logic [4:0]      fine_lsb_n;
-  logic [4:0]      pgain;
-  logic [3:0]      p;
-  logic            s;
-  logic            div_rst;
-  logic            loss_of_lock;
-  logic [7:0]      lol_count;
-  logic [9:0]      fine_code;
+  logic        rst;
+  logic        bb;
+  logic        div_clk;
+  logic [2:0]  reg_addr;
+  logic [31:0] reg_wdata;
+  logic        reg_write;
+  logic [31:0] reg_rdata;
+  logic        bias_en;
+  logic [8:0]  band;
+  logic [30:0] fine_th;
+  logic [31:0] fine_next;
+  logic [4:0]  fine_lsb;
+  logic [4:0]  fine_lsb_n;
+  logic [4:0]  pgain;
+  logic [3:0]  p;
+  logic        s;
+  logic        div_rst;
+  logic        locked;
+  logic        loss_of_lock;
+  logic [7:0]  lol_count;
+  logic [9:0]  fine_code;
 
   baton_ctrl ctrl (
     .clk          (clk),
     .rst          (rst),
     .bb           (bb),
-    .manual       (manual),
-    .preset_band  (preset_band),
-    .preset_fine  (preset_fine),
-    .preset_gear  (preset_gear),
-    .divide       (divide),
-    .prop_lsb_q   (prop_lsb_q),
-    .gear_length  (gear_length),
+    .div_clk      (div_clk),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_write    (reg_write),
+    .reg_rdata    (reg_rdata),
+    .bias_en      (bias_en),
     .band         (band),
     .fine_th      (fine_th),
     .fine_next    (fine_next),
@@ -121,18 +133,44 @@ module tb_baton_ctrl;
     .p            (p),
     .s            (s),
     .div_rst      (div_rst),
+    .locked       (locked),
     .loss_of_lock (loss_of_lock),
     .lol_count    (lol_count),
     .fine_code    (fine_code)
   );
 
-  // Divider release off a reference edge
+  // Divider release off a falling reference edge
   realtime last_edge;
   int      releases_off_edge = 0;
 
-  always @(posedge clk) last_edge = $realtime;
+  always @(negedge clk) last_edge = $realtime;
   always @(negedge div_rst) begin
     if ($realtime != last_edge) releases_off_edge++;
+  end
+
+  // Divided clock
+  // A fixed period, or with linear_dco set a DCO whose divided clock reaches
+  // 50 MHz between bands 209 and 210. It stops low while the divider is held.
+  real div_period = 20.0;
+  bit  linear_dco = 1'b0;
+
+  always @(band or linear_dco) begin
+    if (linear_dco) div_period = 20.0 * 309.5 / (real'(band) + 100.0);
+  end
+
+  initial begin
+    div_clk = 1'b0;
+    forever begin
+      if (div_rst !== 1'b0) begin
+        div_clk = 1'b0;
+        @(negedge div_rst);
+        #3;
+      end
+      div_clk = 1'b1;
+      #(div_period / 2);
+      div_clk = 1'b0;
+      #(div_period / 2);
+    end
   end
 
   // ===========================================================================
@@ -164,8 +202,8 @@ module tb_baton_ctrl;
           {"encoder outputs known ", when});
     check(known({filter_pgain, filter_fine, filter_fine_d}),
           {"filter outputs known ", when});
-    check(known({band, fine_th, fine_next, fine_lsb, fine_lsb_n, pgain, p, s,
-                 div_rst, loss_of_lock, lol_count, fine_code}),
+    check(known({reg_rdata, bias_en, band, fine_th, fine_next, fine_lsb, fine_lsb_n, pgain, p, s,
+                 div_rst, locked, loss_of_lock, lol_count, fine_code}),
           {"ctrl outputs known ", when});
   endtask
 
@@ -201,6 +239,29 @@ module tb_baton_ctrl;
     tick(cycles);
   endtask
 
+  task automatic write(input logic [2:0] address, input logic [31:0] data);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    tick();
+    reg_write = 1'b0;
+    reg_addr  = STATUS;
+    #0.01;
+  endtask
+
+  // The address rests on STATUS, so reg_rdata reads STATUS between accesses
+  logic [31:0] regs [6];
+
+  task automatic read_all();
+    for (int i = 0; i < 6; i++) begin
+      reg_addr = 3'(i);
+      #0.01;
+      regs[i] = reg_rdata;
+    end
+    reg_addr = STATUS;
+    #0.01;
+  endtask
+
   // Modelled DAC current in LSB, from the pins
   function automatic int pin_current();
     return 32 * $countones(fine_th) + int'(fine_lsb);
@@ -209,6 +270,10 @@ module tb_baton_ctrl;
   // ===========================================================================
   // Tests
   // ===========================================================================
+
+  logic [31:0] refused_values [5] = '{32'd0, 32'd7, 32'd17, 32'd31, 32'd264};
+
+  logic [23:0] held;
 
   int errors [6];
   int previous;
@@ -224,6 +289,7 @@ module tb_baton_ctrl;
     filter_rst       = 1'b0;
     filter_bb        = 1'b0;
     filter_load      = 1'b0;
+    filter_freeze    = 1'b0;
     filter_load_fine = '0;
     filter_load_gear = '0;
     filter_hold      = 1'b1;
@@ -231,13 +297,9 @@ module tb_baton_ctrl;
     filter_lsb_q     = 6'd20;
     rst              = 1'b0;
     bb               = 1'b0;
-    manual           = 1'b1;
-    preset_band      = 9'd346;
-    preset_fine      = 10'd700;
-    preset_gear      = 2'd3;
-    divide           = 5'd13;
-    prop_lsb_q       = 6'd20;
-    gear_length      = {10'd300, 10'd300, 10'd300};
+    reg_addr         = 3'd5;
+    reg_wdata        = '0;
+    reg_write        = 1'b0;
     #1;
     encoder_rst = 1'b1;
     filter_rst  = 1'b1;
@@ -367,34 +429,74 @@ module tb_baton_ctrl;
     // Control, asynchronous reset assertion
     rst = 1'b1;
     #1;
-    check(div_rst && fine_code == 10'd512 && band == 9'd256 && !loss_of_lock,
-          "reset asserts without a clock edge");
+    check(div_rst && fine_code == 10'd512 && band == 9'd256 && !loss_of_lock && !locked
+          && !bias_en, "reset asserts without a clock edge");
     check_known("after asynchronous reset");
     tick(2);
     rst = 1'b0;
-    edges = 0;
-    while (div_rst && edges < 40) begin
+    tick(2);
+    write(GAINS, 32'h0000_0314);
+    write(BAND, 32'd346);
+    write(FINE, 32'd700);
+    write(DIVIDE, 32'd13);
+    write(CTRL, 32'd3);
+    edges = 7;
+    while (div_rst && edges < 60) begin
+      held = {band, fine_code, pgain};
       tick();
       edges++;
     end
-    check(edges >= 15 && edges <= 20, $sformatf("divider held in restart for %0d edges", edges));
-    check(releases_off_edge == 0, "div_rst is released on a reference edge");
+    check(edges >= 34 && edges <= 40, $sformatf("divider held in restart for %0d edges", edges));
+    check(releases_off_edge == 0, "div_rst is released on a falling reference edge");
+    check(bias_en, "bias enabled");
     check_known("after the restart");
 
     // Control, manual presets
-    check(band == 9'd346 && fine_code == 10'd700 && pgain == 5'd1,
-          "manual presets band, fine code and gear");
+    check(held == {9'd346, 10'd700, 5'd1}, "manual presets band, fine code and gear at the release");
+    check(band == 9'd346 && pgain == 5'd1, "band and gear kept after the release");
     check(p == 4'd6 && s == 1'b1, "divide 13 gives P 6, S 1");
     check(pin_current() == int'(fine_code), "pins follow the fine code");
+    read_all();
+    check(regs[BAND] == 32'd346 && regs[FINE] == 32'(fine_code), "band and fine code read back");
+    check(regs[GAINS] == 32'h0000_0314 && regs[DIVIDE] == 32'd13 && regs[CTRL] == 32'd3,
+          "GAINS, DIVIDE and CTRL read back");
 
-    // Divide ratio
+    // Manual ratio change at the next restart
+    write(DIVIDE, 32'd10);
+    tick(40);
+    check(p == 4'd6 && s == 1'b1 && !div_rst && reg_rdata == 32'h0170_0000,
+          "manual DIVIDE write waits for a restart");
     errors[0] = 0;
+    errors[1] = 0;
     for (int n = 8; n <= 16; n++) begin
-      divide = 5'(n);
-      tick();
+      write(DIVIDE, 32'(n));
+      write(CTRL, 32'd7);
+      edges = 0;
+      while (!div_rst && edges < 4) begin
+        tick();
+        edges++;
+      end
+      while (div_rst && edges < 80) begin
+        held = {band, fine_code, pgain};
+        tick();
+        edges++;
+      end
       if (int'(p) != n / 2 || int'(s) != n % 2) errors[0]++;
+      if (held != {9'd346, 10'd700, 5'd1}) errors[1]++;
     end
-    check(errors[0] == 0, "P = N / 2 and S = N mod 2 for N = 8 to 16");
+    check(errors[0] == 0, "P = N / 2 and S = N mod 2 for N = 8 to 16 after restarts");
+    check(errors[1] == 0, "manual restarts keep the presets");
+
+    // Refused ratios
+    errors[0] = 0;
+    foreach (refused_values[i]) begin
+      write(DIVIDE, refused_values[i]);
+      read_all();
+      if (regs[DIVIDE] != 32'd16 || (regs[STATUS] & 32'h8) == 0) errors[0]++;
+    end
+    check(errors[0] == 0, "DIVIDE of 0, 7, 17, 31 and 264 refused and flagged");
+    write(DIVIDE, 32'd16);
+    check((reg_rdata & 32'h8) == 0, "an accepted DIVIDE clears the refused flag");
 
     // Integral direction and pin latency
     start = int'(fine_code);
@@ -405,6 +507,10 @@ module tb_baton_ctrl;
     check(int'(fine_code) == start - 2, "bb = 0 lowers the fine code");
     check(pin_current() == int'(fine_code), "pins follow the fine code after steps down");
 
+    // Manual lock declaration
+    for (int i = 0; i < 200; i++) ctrl_run(i % 2 == 0, 1);
+    check(locked && (reg_rdata & 32'h1) == 1, "manual mode declares lock on a 20 ns divided clock");
+
     // Loss of lock, runs of 127 and 128
     for (int i = 0; i < 10; i++) ctrl_run(i % 2 == 0, 1);
     ctrl_run(1'b1, 127);
@@ -414,7 +520,7 @@ module tb_baton_ctrl;
     ctrl_run(1'b0, 127);
     check(!loss_of_lock && lol_count == 8'd0, "127 decisions into a run");
     ctrl_run(1'b0, 1);
-    check(loss_of_lock && lol_count == 8'd1, "128th equal decision flags loss of lock");
+    check(loss_of_lock && lol_count == 8'd1 && !locked, "128th equal decision flags loss of lock");
     ctrl_run(1'b0, 300);
     check(lol_count == 8'd1, "a long run counts once");
     ctrl_run(1'b1, 128);
@@ -423,18 +529,43 @@ module tb_baton_ctrl;
     check(loss_of_lock && lol_count == 8'd2, "flag is sticky");
     check(div_rst == 1'b0 && band == 9'd346 && pgain == 5'd1,
           "loss of lock is not acted on in manual mode");
+    check(reg_rdata == {7'd0, 3'd5, 2'd3, 4'd0, 8'd2, 3'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1},
+          "STATUS locked again with two losses counted");
     for (int i = 0; i < 300; i++) ctrl_run(i % 2 == 0, 128);
     check(lol_count == 8'hff, "loss-of-lock count saturates at 255");
 
-    // Control, automatic gears at 300 cycles
-    manual = 1'b0;
-    rst    = 1'b1;
-    tick(2);
-    rst = 1'b0;
+    // Loss of lock on a 512-cycle count, manual
+    write(CTRL, 32'd7);
     wait (div_rst == 1'b0);
     #1;
-    check(band == 9'd256 && fine_code == 10'd512 && pgain == 5'd31,
-          "automatic start at band 256, fine 512, gear 0");
+    for (int i = 0; i < 400; i++) ctrl_run(i % 2 == 0, 1);
+    check(locked && lol_count == 8'd0, "restart clears the count, lock declared again");
+    div_period = 19.8;
+    for (int i = 0; i < 1400 && !loss_of_lock; i++) ctrl_run(i % 2 == 0, 1);
+    check(loss_of_lock && lol_count == 8'd1 && !locked, "a 1% fast divided clock is loss of lock");
+    div_period = 20.0;
+
+    // Search with a count on target at every step
+    write(CTRL, 32'd5);
+    tick(40);
+    check((reg_rdata & 32'h2) != 0 && band == 9'd256 && pgain == 5'd0,
+          "automatic restart searches from band 256 without proportional current");
+    edges = 40;
+    while ((reg_rdata & 32'h2) != 0 && edges < 3000) begin
+      ctrl_run(edges % 2 == 0, 1);
+      edges++;
+    end
+    check(edges >= 32 + 10 * 136 && edges <= 32 + 10 * 136 + 4,
+          $sformatf("search ends after %0d cycles, ten steps", edges));
+    check(band == 9'd0 && (reg_rdata & 32'h4) == 0,
+          "a count of 128 at every step ends at code 0, counted and accepted");
+
+    // Automatic gears at 300 cycles
+    wait (div_rst == 1'b1);
+    wait (div_rst == 1'b0);
+    #1;
+    check(band == 9'd0 && fine_code == 10'd512 && pgain == 5'd31,
+          "automatic gear 0 at the searched band and fine 512");
     edges = 0;
     while (pgain == 5'd31 && edges < 2000) begin
       ctrl_run(edges % 2 == 0, 1);
@@ -454,7 +585,63 @@ module tb_baton_ctrl;
       edges++;
     end
     check(edges == 300 && pgain == 5'd1, $sformatf("gear 2 lasts %0d cycles", edges));
+    edges = 0;
+    while (!locked && edges < 2000) begin
+      ctrl_run(edges % 2 == 0, 1);
+      edges++;
+    end
+    check(locked && edges <= 32, $sformatf("automatic lock declared %0d cycles into the lock gear", edges));
     check(!loss_of_lock, "no loss-of-lock flag in automatic mode");
+
+    // Automatic DIVIDE write restarts at the search
+    write(DIVIDE, 32'd9);
+    tick(2);
+    check(!locked && (reg_rdata & 32'h2) != 0 && div_rst, "automatic DIVIDE write restarts the search");
+    tick(6);
+    check(p == 4'd4 && s == 1'b1, "new ratio reaches the divider during the search restart");
+
+    // Search on a linear DCO
+    linear_dco = 1'b1;
+    write(DIVIDE, 32'd16);
+    for (int i = 0; i < 1300 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
+    check(band >= 9'd206 && band <= 9'd210, $sformatf("linear DCO search ends at band %0d", band));
+    linear_dco = 1'b0;
+
+    // Calibration failure at both ends
+    div_period = 40.0;
+    write(DIVIDE, 32'd16);
+    for (int i = 0; i < 1500 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
+    tick(2000);
+    check(band == 9'd511 && (reg_rdata & 32'h7) == 32'h4, "slow DCO fails at code 511, never locks");
+    div_period = 10.0;
+    write(DIVIDE, 32'd16);
+    for (int i = 0; i < 1500 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
+    tick(2000);
+    check(band == 9'd0 && (reg_rdata & 32'h7) == 32'h4, "fast DCO fails at code 0, never locks");
+    div_period = 20.0 * 128.0 / 130.5;
+    write(DIVIDE, 32'd16);
+    for (int i = 0; i < 1500 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
+    check(band == 9'd0 && (reg_rdata & 32'h4) == 0, "a count of 130 or 131 at code 0 is within 3 and accepted");
+    div_period = 20.0;
+
+    // Timeout and three searches
+    write(CTRL, 32'd5);
+    errors[0] = 0;
+    errors[1] = 0;
+    edges = 0;
+    while ((reg_rdata & 32'h4) == 0 && edges < 20000) begin
+      ctrl_run(1'b1, 1);
+      edges++;
+      if (locked) errors[0]++;
+    end
+    check((reg_rdata & 32'h000f_0007) == 32'h0003_0004 && errors[0] == 0,
+          "stuck decision: three searches, calibration failure, never locked");
+    check(edges >= 32 + 3 * (9 * 136 + 16 + 900 + 1024) && edges <= 32 + 3 * (10 * 136 + 16 + 900 + 1024) + 20,
+          $sformatf("calibration failure after %0d cycles", edges));
+    start = int'(fine_code);
+    ctrl_run(1'b0, 500);
+    check(int'(fine_code) == start && pgain == 5'd0 && (reg_rdata & 32'h4) != 0,
+          "calibration failure holds its state");
     check_known("at the end");
 
     $display("%0d passed, %0d failed", passed, failed);

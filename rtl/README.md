@@ -2,28 +2,108 @@
 
 ## 1. Design
 
-The logic of BATON is synthesisable SystemVerilog clocked by the 50 MHz reference. Its top is
-baton_ctrl, which holds the divider ratio and restart, the integral path (baton_loop_filter),
-the fine-code encoder (baton_fine_encoder) and the loss-of-lock flag. The reset input is
-asserted asynchronously and released through a two-flop synchroniser.
+The logic of BATON is synthesisable SystemVerilog clocked by the 50 MHz reference, apart from
+the divided-edge counter, which runs on div_clk. Its top is baton_ctrl. The reset input is
+asserted asynchronously and released through a two-flop synchroniser, so the register port
+and the sequencer start on the third reference edge after rst falls.
 
-After reset the divider is held in restart (div_rst high) for 16 reference cycles, which lets
-the DCO settle at the preset codes before the first comparison. During that
-time the band and the integral are preset, and div_rst is then released by a register on a
-reference edge. In manual mode the band, the fine code (integer part, fraction 0) and the gear
-come from preset_band, preset_fine and preset_gear, and the gear is held. In automatic mode
-they start at band 256, fine code 512 and gear 0, and the gears advance on their own.
+The modules are listed in the table below, one a file.
 
-The divide ratio N (8 to 16) is sent to the divider as P = N >> 1 and S = N & 1.
+| Module | Function |
+|---|---|
+| baton_ctrl | register block, sequencer, band register, divider ratio and restart |
+| baton_band_search | binary search of the coarse band on divided-edge counts |
+| baton_edge_counter | divided-edge counter, crossed into the reference domain in Gray code |
+| baton_lock_detector | runs of equal decisions, 128- and 512-cycle counts, lock and loss of lock |
+| baton_loop_filter | gear-shifted integral path with gear-change compensation |
+| baton_fine_encoder | fine code to the fine DAC's cell lines |
+| baton_cosim | d_cosim wrapper for ngspice, with a preset writer (not product logic) |
 
-## 2. Loop filter
+The ports of baton_ctrl are given in the table below. The gear lengths are the parameter
+GEAR_LENGTH, three 10-bit fields with gear 0 in bits [9:0], 300 cycles each by default.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 50 MHz reference |
+| rst | in | asynchronous reset, active high |
+| bb | in | retimed detector decision, 1 = divided clock late (DCO slow) |
+| div_clk | in | divided clock, clocks the divided-edge counter only |
+| reg_addr[2:0], reg_wdata[31:0], reg_write | in | register port, synchronous to clk |
+| reg_rdata[31:0] | out | register read data, combinational from reg_addr |
+| bias_en | out | bias enable |
+| band[8:0] | out | coarse code |
+| fine_th[30:0], fine_next[31:0], fine_lsb[4:0], fine_lsb_n[4:0] | out | fine DAC lines |
+| pgain[4:0] | out | proportional units |
+| p[3:0], s | out | divide ratio, N = 2P + S |
+| div_rst | out | divider held in restart while high |
+| locked | out | lock declared |
+| loss_of_lock, lol_count[7:0] | out | sticky loss-of-lock flag and its saturating count |
+| fine_code[9:0] | out | integer part of the integral |
+
+Every output is a flop or a mux of flops. reg_rdata is the only combinational output.
+
+## 2. Sequencer
+
+The sequencer's states are given in the table below. The automatic path runs from top to
+bottom. The divider is held in restart from the cycle after the state enters OFF, SETTLE,
+RATIO or RESTART, and is released on the falling reference edge half a cycle after the state
+leaves them (section 3 gives the reason).
+
+| State | Cycles | Divider | Band | Integral | Next |
+|---|---|---|---|---|---|
+| OFF | while CTRL.enable = 0 | restart | 256 | 512, no proportional current | SETTLE |
+| SETTLE | 32 | restart | 256, or BAND in manual mode | 512 and gear 0, or FINE and the preset gear | SEARCH, or TRACK in manual mode |
+| RATIO | 4 | restart | 256 | 512, no proportional current | SEARCH |
+| SEARCH | 9 × 136, or 10 × 136 | running | trial code | 512, no proportional current | RESTART, or FAILED |
+| RESTART | 16 | restart | searched | 512, gear 0 | TRACK |
+| TRACK | until lock is lost or times out | running | held | gears 0 to 3, or the held preset gear | RATIO, or FAILED |
+| FAILED | until a restart | running | held | frozen, no proportional current | |
+
+The divider ratio reaches p and s only in OFF, SETTLE and RATIO, while the divider is held in
+restart. In manual mode SETTLE also waits until 16 cycles have passed since the last write to
+CTRL, BAND, FINE or GAINS, so the divider restarts at least 16 cycles after the presets. With
+the writes made in the first cycles after reset, the divider is released half a cycle after the
+34th rising reference edge after rst falls.
+
+In the lock gear the sequencer counts 1024 cycles without lock. A timeout starts a new search
+through RATIO, and the third timeout without lock sets calibration failure and moves to
+FAILED. A loss of lock in automatic mode starts a new search with the attempt count at one.
+FAILED holds band, fine code and gear until CTRL.restart, CTRL.enable = 0 or a DIVIDE write in
+automatic mode.
+
+## 3. Band search
+
+The search is a successive approximation over the 9-bit band, starting with code 256. Each
+step sets the trial code, waits 4 cycles for the DCO to settle, and counts divided edges over
+128 reference cycles. The count window opens 7 cycles after the step starts (4 for the DCO and
+3 for the band register and the synchroniser), so a step lasts 136 cycles. A count under 128 (DCO slow)
+keeps the trial bit.
+
+A search that ends at code 0 counts that code in a tenth step, because no step measured it. A
+search that ends at code 511 has measured it in its last step. Calibration fails when the end
+code is 0 or 511 and its count differs from 128 by more than 3. Any other end code is accepted,
+because the fine DAC covers the rest.
+
+The divider's first edge comes 4 DCO cycles after its release, which is half a reference
+period at N = 8 and a quarter at N = 16. div_rst therefore leaves a flop on the falling
+reference edge, so acquisition starts between -4.5 ns (N = 16) and +0.5 ns (N = 8) from zero
+phase in the model. Released on the rising edge, the loop started half a period out at N = 8,
+slipped, and the divider's 25% duty cycle there drove the integral to the fine rail (the
+failure of design review finding DR4). div_rst is a half-cycle path to the divider, and every
+other flop is clocked on the rising edge.
+
+The divided-edge counter is a 12-bit binary counter on div_clk with a registered Gray copy.
+The Gray code crosses through two reference flops and is converted back to binary. Its reset
+is released while the divider is held in restart, so no div_clk edge arrives near the release.
+
+## 4. Loop filter
 
 The integral is a 12-bit saturating accumulator with 10 integer and 2 fractional bits, so one
 count is a quarter of a fine LSB. Every reference cycle it adds the gear's step when bb = 1
-(DCO slow) and subtracts it when bb = 0. It stops at 0 and 4095 and never wraps. The fine
-code F is the integer part.
+and subtracts it when bb = 0. It stops at 0 and 4095 and never wraps. The fine code F is the
+integer part.
 
-The gears are listed in the table below. The proportional units leave as pgain[4:0].
+The gears are listed in the table below.
 
 | Gear | Proportional units | Integral step | Step (quarter LSB) |
 |---|---|---|---|
@@ -32,30 +112,75 @@ The gears are listed in the table below. The proportional units leave as pgain[4
 | 2 | 2 | 1 LSB | 4 |
 | 3 (lock) | 1 | 1/4 LSB | 1 |
 
-Gears 0 to 2 each last gear_length cycles (300 in the co-simulation wrapper), and gear 3 is
-held. When the gear advances, the accumulator moves by (units_old - units_new) × prop_lsb_q / 2
-quarter LSB in the same cycle as that cycle's step. prop_lsb_q is the proportional unit in
-quarter LSB (20 means 5.0 LSB) and must be set from the DCO bench, because the transistors
-decide it. With prop_lsb_q = 20 the three changes add 230, 60 and 10 quarter LSB. An odd
-product is rounded down.
+When the gear advances, the accumulator moves by (units_old - units_new) × GAINS.prop_lsb_q / 2
+quarter LSB in the same cycle as that cycle's step. With prop_lsb_q = 20 (5.0 LSB a unit) the
+three changes add 230, 60 and 10 quarter LSB. An odd product is rounded down.
 
 The encoder registers the accumulator's next value, so the fine lines change on the same
 reference edge as the accumulator and without glitches. Latency from bb to the fine lines is
-one reference cycle, which gives the loop's latency of 2 with the detector's retiming flop.
+one reference cycle. Cells 0 to (F >> 5) - 1 are fully on (fine_th), cell F >> 5 is split
+(fine_next, one-hot), and fine_lsb = F[4:0] with fine_lsb_n as its complement.
 
-Cells 0 to (F >> 5) - 1 are fully on (fine_th), cell F >> 5 is split (fine_next, one-hot), and
-fine_lsb = F[4:0] with fine_lsb_n as its complement.
+## 5. Lock and loss of lock
 
-Loss of lock is a run of 128 equal bb decisions. In manual mode it sets the sticky flag
-loss_of_lock and increments lol_count, which saturates at 255. Nothing else acts on it.
+The detector watches the loop while the sequencer is in TRACK with the divider released. A
+snapshot of the edge count is taken every 32 cycles, which gives a 128-cycle count at each
+snapshot, and every fourth 128-cycle count is filed to make a 512-cycle count. The rules are
+given in the table below.
 
-## 3. Co-simulation bit map
+| Event | Rule | Armed |
+|---|---|---|
+| lock | no run of equal decisions over 8 in the last 64 cycles, and the last 128-cycle count within 128 ± 1, checked every 32 cycles | lock gear in automatic mode, any gear in manual mode |
+| loss of lock | a run of 128 equal decisions | locked, or always in manual mode |
+| loss of lock | the fine code at 0 or 1023 | locked, or on reaching the rail in manual mode |
+| loss of lock | a 512-cycle count that differs from 512 by more than 1, checked every 128 cycles | locked, over counts filed after lock |
 
-baton_cosim wraps baton_ctrl for the d_cosim model of ngspice, with one input vector. d_cosim
-lists the most significant bit first, so the first node in the deck is deck_in[29] and
-deck_out[111]. The Icarus bridge of ngspice-45 carries only 32 bits of a port, so the 112
-output bits leave in four ports (deck_out3 = [111:96], deck_out2 = [95:64],
-deck_out1 = [63:32], deck_out0 = [31:0]), which the deck sees as one list of 112 nodes.
+Loss of lock clears locked, sets the sticky loss_of_lock flag and increments lol_count, which
+saturates at 255. A run longer than 128 counts once. In automatic mode it also starts a new
+search. In manual mode nothing else acts on it, and lock can be declared again. The flag and
+the count are cleared by reset and by CTRL.restart.
+
+## 6. Registers
+
+The registers sit on a synchronous port in the reference domain. A write takes effect on the
+reference edge where reg_write is high, and reg_rdata follows reg_addr without a clock. The
+port accepts writes from the third reference edge after rst falls. The map is given in the
+table below.
+
+| Address | Register | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable | 1 | 0 holds the PLL in OFF |
+| | | [1] manual | 0 | manual mode, read at the end of SETTLE |
+| | | [2] restart | | write 1 to restart at SETTLE, reads 0 |
+| 1 | DIVIDE | [4:0] N | 16 | 8 to 16, any other value of the whole word is refused |
+| 2 | BAND | [8:0] | 256 | writes the manual preset, reads the band in use |
+| 3 | FINE | [9:0] | 512 | writes the manual preset, reads fine_code |
+| 4 | GAINS | [5:0] prop_lsb_q | 20 | proportional unit in quarter LSB, for gear compensation |
+| | | [9:8] preset gear | 3 | gear held in manual mode |
+| 5 | STATUS | [0] locked | 0 | read only |
+| | | [1] searching | 0 | RATIO or SEARCH |
+| | | [2] calibration failed | 0 | search end code out of reach, or three timeouts |
+| | | [3] refused write | 0 | last DIVIDE write refused, cleared by an accepted one |
+| | | [4] loss of lock | 0 | sticky flag |
+| | | [15:8] loss-of-lock count | 0 | saturates at 255 |
+| | | [19:16] search attempts | 0 | searches since the last restart, DIVIDE write or loss of lock |
+| | | [21:20] gear | 0 | gear in use |
+| | | [24:22] state | 1 | 0 OFF, 1 SETTLE, 2 RATIO, 3 SEARCH, 4 RESTART, 5 TRACK, 6 FAILED |
+
+A refused DIVIDE write leaves the register unchanged and sets the refused flag. An accepted
+DIVIDE write in automatic mode after SETTLE restarts the sequence at RATIO and the search. In
+manual mode it takes effect at the next divider restart (CTRL.restart), and the presets are
+kept. A write to BAND, FINE or GAINS in manual mode also takes effect at the next restart.
+
+## 7. Co-simulation bit map
+
+baton_cosim wraps baton_ctrl for the d_cosim model of ngspice, with one input vector. The
+preset pins reach baton_ctrl through its register port, by a writer in the wrapper that makes
+five writes after reset (GAINS, BAND, FINE, DIVIDE, then CTRL with enable and the manual pin).
+d_cosim lists the most significant bit first, so the first node in the deck is deck_in[30] and
+deck_out[112]. The Icarus bridge of ngspice-45 carries only 32 bits of a port, so the 113
+output bits leave in four ports (deck_out3 = [112:96], deck_out2 = [95:64],
+deck_out1 = [63:32], deck_out0 = [31:0]), which the deck sees as one list of 113 nodes.
 
 The input bits are given in the table below.
 
@@ -69,12 +194,14 @@ The input bits are given in the table below.
 | [22:13] | preset_fine[9:0] |
 | [24:23] | preset_gear[1:0] |
 | [29:25] | divide[4:0] |
+| [30] | div_clk |
 
 Each control line reaches its analog pin through one sky130_fd_sc_hd__inv_1, so the wrapper
 drives the complement of the pin level. The output bits are given in the table below.
 
 | deck_out | Wrapper drives | Pin after the inverter |
 |---|---|---|
+| [112] | locked | monitor, no inverter |
 | [111:104] | lol_count[7:0] | monitor, no inverter |
 | [103:95] | ~band[8:0] | band8 .. band0 |
 | [94:64] | fine_th[30:0] | fine_th_n30 .. fine_th_n0 |
@@ -89,46 +216,78 @@ drives the complement of the pin level. The output bits are given in the table b
 | [9:0] | fine_code[9:0] | monitor, no inverter |
 
 The wrapper parameters PROP_LSB_Q (20) and GEAR_LENGTH (300) can be set when the .vvp is
-built, for example `-P baton_cosim.PROP_LSB_Q=21`.
+built, for example `-P baton_cosim.PROP_LSB_Q=21`. The deck ties the bias on, so bias_en is not
+carried.
 
-## 4. Build and run
+## 8. Build and run
 
 The co-simulation image is built with Icarus from the repository root:
 
 ```
 mkdir -p build/rtl
 iverilog -g2012 -s baton_cosim -o build/rtl/baton_cosim.vvp \
-  rtl/baton_cosim.sv rtl/baton_ctrl.sv rtl/baton_loop_filter.sv rtl/baton_fine_encoder.sv
+  rtl/baton_cosim.sv rtl/baton_ctrl.sv rtl/baton_loop_filter.sv rtl/baton_fine_encoder.sv \
+  rtl/baton_edge_counter.sv rtl/baton_band_search.sv rtl/baton_lock_detector.sv
 ngspice -b bench/behavioural/cosim_smoke.sp
 ```
 
 The deck names the image as `sim_args=["build/rtl/baton_cosim.vvp"]` with
 `simulation="ivlng"`. The path is relative to the directory ngspice runs in, so ngspice must
-be started from the repository root. ivlng.so and ivlng.vpi are found in ngspice's code-model
-directory (/usr/local/lib/ngspice on this machine).
+be started from the repository root.
 
-The testbench is run by `tests/rtl/run.sh`, which builds into build/rtl (or BUILD_DIR) and
-exits non-zero unless its last line reads `N passed, 0 failed`.
+`tests/rtl/run.sh` builds into build/rtl (or BUILD_DIR) and runs the testbench and the reset
+test. It exits non-zero unless the testbench ends with `N passed, 0 failed` and the reset test
+prints `unknown_outputs = 0`. `python3 bench/logic.py` builds the logic bench around the model
+(model/) and the reset test, runs the twelve cases two at a time, and prints `failures = N` and
+`unknown_outputs = N`.
 
-## 5. Verification
+## 9. Verification
 
-The results of the runs made on this logic are given in the table below. All are from the RTL.
+The runs made on this logic are given in the table below. All are from the RTL, and the logic
+bench uses the model's built-in tables (typical corner, schematic).
 
 | Run | Result |
 |---|---|
-| tests/rtl/run.sh (Icarus 13.0) | 94 passed, 0 failed |
+| tests/rtl/run.sh (Icarus 13.0), testbench | 119 passed, 0 failed |
+| tests/rtl/run.sh (Icarus 13.0), reset test | unknown_outputs = 0 |
+| python3 bench/logic.py | failures = 0, unknown_outputs = 0, 65 s CPU |
+| bench/logic.py with tests/faults/logic_gray_as_binary.patch | failures = 11 |
 | verilator --lint-only -Wall, tops baton_ctrl and baton_cosim | no warnings |
-| yosys read_slang and synth -top baton_ctrl | 0 errors, 134 flip-flops |
-| bench/behavioural/cosim_smoke.sp (ngspice-45, ivlng) | fine code 512 at 300 ns, 551 at 1.99 us |
+| yosys read_slang and synth -top baton_ctrl | 0 errors, 0 warnings, 384 flip-flops (one on the falling edge) |
+| bench/behavioural/cosim_smoke.sp (ngspice-45, ivlng) | fine code 512 at 300 ns, 544 at 1.99 µs, divider released at 0.740 µs, locked at 3.91 µs |
+| behavioural loop deck (bench/baton_loop.py loop_deck, dco, divider, bbpd and outbuf behavioural, typical, manual, band 185, fine 496, lock gear, reference shifted for a 200 ps start), 7 µs | divider released at 0.740 µs, locked at 4.56 µs and held, no loss of lock, 1184 s CPU |
+| cold_start_n8, n12, n16 at fscale 0.970 to 1.030 in steps of 0.005 | 39 of 39 lock (38 of 39 with the release on the rising edge, N = 8 at fscale 0.990 failing) |
 
-The testbench covers every fine code (cell count, thermometer, one-hot split cell, LSB lines
-and a modelled current that rises by exactly one LSB), saturation at both rails, the step and
-proportional units of each gear, the size and sign of each gear-change step at
-prop_lsb_q = 20 and 21, gear lengths, the manual presets, P and S for N = 8 to 16, and the
-loss-of-lock flag, which stays low after a run of 127 and is set by the 128th equal decision.
-Every output of the three modules is checked for X or Z during reset, after release and at
-the end.
+The testbench covers every fine code, saturation at both rails, the steps, units, lengths and
+compensation of each gear, the register map with refused DIVIDE writes (0, 7, 17, 31, 264),
+the manual presets and restarts for N = 8 to 16, the release on a reference edge, loss of
+lock on a run of 128 and on a 1% frequency error, the search on a linear DCO, calibration
+failure at both end codes, acceptance of a count of 130 or 131 at code 0, and the timeout
+with three searches. The reset test samples every output bit, and reg_rdata at all eight
+addresses, before the first clock edge, in reset and for 120 cycles after release.
 
-In the smoke deck, bb is high three reference cycles in four in gear 2, so the fine code rises
-by about 2 LSB every 4 cycles. The loop bench (bench/loop.py) closes the loop around this
-logic with every analog block as transistors.
+The logic bench results are given in the table below (`python3 bench/logic.py`, model
+built-in tables). A first run of the bench measures the model's DCO at bands 0 and 511
+(312.47 and 1252.34 MHz at fine code 512), and the end-code cases scale the model's frequency
+from those figures.
+
+| Case | Result |
+|---|---|
+| cold_start_n8 | lock 43.56 µs after reset, 400.0 MHz over 1000 cycles |
+| cold_start_n12 | lock 43.56 µs after reset, 600.0 MHz |
+| cold_start_n16 | lock 43.56 µs after reset, 800.0 MHz |
+| unreachable_target (fscale 0.4) | calibration failure at band 511, 25.2 µs after reset, no lock |
+| end_code_0_locks (code 0 0.5% over 400 MHz, N = 8) | search ends at band 0, counted, lock 46.76 µs after reset |
+| end_code_511_locks (code 511 1.5% under 800 MHz) | search ends at band 511, lock 43.56 µs after reset |
+| end_code_0_fails (code 0 5% over 400 MHz, N = 8) | calibration failure at band 0, 27.9 µs after reset, no lock |
+| divide_16_to_15 | relock 44.62 µs after the write, 750.0 MHz |
+| frequency_step (3% at 70 µs) | loss of lock 86 cycles after the step, relock 45.26 µs after it |
+| timeout_retries (bb stuck at 1) | three lock gears of 1024 cycles, calibration failure at 190.8 µs, no lock |
+| refused_divide (7 and 17) | DIVIDE unchanged, refused flag set, lock kept |
+| manual_presets | presets read back, gear held, lock 2726 cycles after the release |
+
+The cold-start lock time is the sum of 2 cycles of synchroniser, 32 of SETTLE, 9 search steps
+of 136, 16 of RESTART, 900 of gears and the lock decision, which leaves about 6 µs to the
+specification's 50 µs. A search ending at code 0 adds a tenth step of 2.7 µs. In manual mode
+the loop starts about 4.5 ns from zero phase at N = 16, and the lock gear alone takes about
+2700 cycles to remove it.
