@@ -8,7 +8,7 @@ RTL     := $(wildcard rtl/*.sv)
 LOOP    := build/signoff/baton.sim.loop/spec/loop
 CORNERS := typical slow fast
 
-.PHONY: all build python unit signoff test lock lock-corners tuning crossings clean
+.PHONY: all build python unit signoff test lock lock-corners timestep tuning crossings clean
 
 all: build
 
@@ -46,6 +46,14 @@ lock-corners: python build
 	  BATON_LOOP=whole signoff sim $(CONFIG) loop --corner $$corner | tee build/lock/$$corner.log || exit 1; \
 	  cp -r $(LOOP)/$$corner build/lock/; \
 	done
+
+# The in-lock run's step ceiling against 200 steps a DCO cycle, ten cycles each
+timestep: python build
+	BATON_LOOP=timestep signoff sim $(CONFIG) loop --corner typical
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives
+crossings: python build
+	$(PYTHON) scripts/crossings.py
 
 DCO_DIR := build/signoff/baton.sim.dco/spec/dco
 

@@ -1,0 +1,167 @@
+# Corner crossings
+
+## 1. Crossings
+
+The sign-off corners pair slow transistors with high temperature and fast transistors with low
+temperature, where the bias current and the transistor speed partly cancel. The shortest bench of
+every block is therefore run once, outside CI, at the four crossings that the specification's
+ranges allow, listed in the table below.
+
+| Crossing | Transistors | Supply (V) | Temperature (°C) | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold    | ss | 1.71 | -40 | high |
+| fast_hot     | ff | 1.71 | 125 | low  |
+| slow_low_rc  | ss | 1.71 | 125 | low  |
+| fast_high_rc | ff | 1.89 | -40 | high |
+
+The first two keep the passives of the sign-off slow and fast corners and move temperature (and,
+for fast_hot, the supply) to the other end of its range. The last two keep the supply and
+temperature of the sign-off slow and fast corners and put the kit's resistors and capacitors
+against its transistors. The combined kit library has no section that mixes a transistor corner
+with a resistor and capacitor corner, so each run's header (`header.spice`) holds the ss or ff
+section of `sky130.lib.spice` with its nominal resistor and capacitor files replaced by the high
+or low ones, in the same form as the sign-off tool's own corner headers, followed by `.temp` and
+`.param vdd`.
+
+## 2. Runs
+
+Every run below was made by `python3 scripts/crossings.py` (`make crossings`), which runs each
+bench at each crossing in its own folder under `build/crossings/`, two ngspice processes at a
+time with one thread each. The decks (bias, coarse DAC, divider, detector, output buffer) are run
+by ngspice with their own model line, `.temp` and `.param vdd` replaced by the crossing header.
+The command benches (`bench/dco.py`, `bench/finedac.py`) are run with `SIGNOFF_HEADER`,
+`SIGNOFF_CORNER`, `SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP` and `SIGNOFF_DIR` set, as the
+sign-off tool sets them. The fine DAC bench runs the nominal circuit (no mismatch sample). The
+script writes `build/crossings/table.md` and fails when a bench exits with an error or prints no
+value for one of its figures. Every figure in this note comes from the schematic with junction
+areas and estimated wire loads. No block is drawn or extracted.
+
+The benches and their figures are listed in the table below.
+
+| Block | Bench | Figures |
+|---|---|---|
+| bias          | bench/bias.sp          | output current, unit current, power, start-up and restart check |
+| coarse DAC    | bench/coarse_dac.sp    | band current at codes 0 and 511, unit, lowest vband_p, step spread, check |
+| divider       | bench/divider.sp       | power at N = 16, delay, restart count, ratio check at 800 MHz |
+| divider       | bench/divider_fmax.sp  | highest input frequency counted at every N |
+| detector      | bench/detector.sp      | offset, clock to bb |
+| output buffer | bench/outbuf.sp        | power, edges and duty cycle at 800 MHz into 0.5 pF |
+| DCO           | bench/dco.py           | coarse range and step, fine span and step, divider margin |
+| fine DAC      | bench/finedac.py       | fine steps, span, exponent, proportional step |
+
+A figure is judged against the specification row that holds it at every corner, the pass flag of
+its own bench, or the architecture's targets (code 511 at least 880 MHz at slow_cold, code 0 at most 375 MHz at
+fast_hot, and at most 5 ps of excess phase at a fine cell hand-over).
+
+## 3. Blocks without the DCO core
+
+The bias, coarse DAC, divider, detector and output buffer benches were run at every crossing
+with the analog files of the working tree at 15:10 to 15:40. Every run finished and printed
+every figure, and every pass flag and row held. The values are given in the table below
+(`build/crossings/table.md` of those runs).
+
+| Block | Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
+|---|---|---|---|---|---|---|
+| bias          | output current (uA)             | 42.5   | 88.7   | 108.0  | 38.7   |                |
+| bias          | unit current (uA)               | 0.342  | 0.741  | 0.891  | 0.324  |                |
+| bias          | power (uW)                      | 96.9   | 202.3  | 246.1  | 97.7   |                |
+| bias          | start-up and restart            | pass   | pass   | pass   | pass   | bench check    |
+| coarse DAC    | band current, code 0 (uA)       | 27.8   | 60.3   | 72.6   | 26.4   |                |
+| coarse DAC    | band current, code 511 (uA)     | 199.5  | 432.3  | 518.6  | 189.6  |                |
+| coarse DAC    | lowest vband_p (V)              | 0.348  | 0.441  | 0.339  | 0.573  |                |
+| coarse DAC    | step, min and max (units)       | 0.980, 1.025 | 0.978, 1.026 | 0.969, 1.032 | 0.984, 1.022 | bench check 0.8 to 1.2 |
+| divider       | every N at 800 MHz              | pass   | pass   | pass   | pass   | bench check    |
+| divider       | delay at N = 16 (ps)            | 652    | 470    | 651    | 385    |                |
+| divider       | restart to first edge (cycles)  | 4      | 4      | 4      | 4      |                |
+| divider       | power at N = 16 (uW)            | 158    | 177    | 170    | 194    |                |
+| divider       | highest input frequency (MHz)   | 1565   | 2031   | 1620   | 2304   |                |
+| detector      | offset (ps)                     | 0.20   | -0.05  | -0.13  | 0.02   | ±15 (detector_offset_corners) |
+| detector      | clock to bb (ps)                | 495    | 329    | 496    | 283    |                |
+| output buffer | rise, fall (ps)                 | 128, 108 | 92, 96 | 113, 138 | 87, 68 | bench check 150 |
+| output buffer | duty cycle (%)                  | 49.4   | 50.3   | 50.5   | 49.9   | bench check 45 to 55 |
+| output buffer | power (mW)                      | 1.71   | 1.76   | 1.75   | 2.09   |                |
+
+The divider, detector and output buffer hold no kit resistor or capacitor, so the two passive
+crossings give the same figures as the sign-off slow and fast corners. The bias resistor is the
+kit's high-resistance poly, and the beta-multiplier current goes as the inverse square of its
+resistance. The unit current therefore spans 0.32 to 0.89 uA (2.8:1) over the crossings, against
+0.38 to 0.67 uA (1.75:1) over the sign-off corners, and the coarse DAC carries up to 519 uA at
+code 511 at slow_low_rc. The bias draws 246 uW there, above the 0.2 mW that the architecture
+budgets at typical. The lowest divider input frequency counted at every N is 1565 MHz, at
+slow_cold, which is 52% above the DCO's top frequency there (section 4).
+
+## 4. DCO and fine DAC
+
+The dco and finedac benches were run at every crossing from 16:51 to 17:19, with the
+baton_dco_core of the working tree. At the start of these runs the core held uncommitted changes
+(73 lines added and 43 removed, `git diff --stat analog/baton_dco_core.sp`), and the netlist that
+was run is byte for byte the one committed later in 4a250d3 (cell gate line and three-unit divider
+branches). Its figures hold for that netlist only and will move with any later change to the core. The
+coarse range at the crossings is given in the table below (`bench/dco.py`, coarse codes at fine
+code 512 by transient, the largest step interpolated over 400 to 800 MHz).
+
+| Crossing | f(0) (MHz) | f(511) (MHz) | Largest coarse step (%) | Band for 400 MHz | Band for 800 MHz |
+|---|---|---|---|---|---|
+| slow_cold    | 222.9 | 991.7  | 0.458 (code 87 to 88) | 87 | 351 |
+| fast_hot     | 387.4 | 1432.5 | 0.864 (code 3 to 4)   | 4  | 148 |
+| slow_low_rc  | 432.3 | 1499.8 | 0.885                 | 0  | 118 |
+| fast_high_rc | 231.0 | 1018.2 | 0.473                 | 82 | 336 |
+
+At slow_cold, f(511) is 991.7 MHz, above the architecture's 880 MHz target. At fast_hot, f(0) is
+387.4 MHz, which holds the specification's 400 MHz but misses the architecture's 375 MHz target
+by 12.4 MHz. The other DCO and fine DAC figures are given in the table below.
+
+| Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
+|---|---|---|---|---|---|
+| fine span, dco bench (%)                | 6.104    | 4.278 (missed) | 4.773  | 5.582  | ≥ 4.6 (fine_span) |
+| largest fine step, dco bench (%)        | 0.00671 (missed) | 0.00443 | 0.00479 | 0.00569 | ≤ 0.006 (fine_step) |
+| divider margin, dco bench (%)           | 128      | 144      | 59       | 200    | ≥ 0 (divider_top) |
+| α at 400 MHz, dco bench                 | 0.776    | 0.725    | 0.715    | 0.772  |          |
+| α at 800 MHz, dco bench                 | 0.706    | 0.662    | 0.649    | 0.711  |          |
+| proportional step, dco bench (%)        | 0.0256   | 0.0212   | 0.0228   | 0.0271 |          |
+| DCO top frequency (MHz)                 | 1028     | 1471     | 1529     | 1053   |          |
+| smallest fine step, finedac bench (%)   | 0.00576  | 0.00264  | 0.00321  | 0.00530 | ≥ 0 (fine_monotonic) |
+| largest fine step, finedac bench (%)    | 0.00644 (missed) | 0.00428 | 0.00463 | 0.00548 | ≤ 0.006 (fine_step_mismatch) |
+| fine span, finedac bench (%)            | 5.92     | 4.17     | 4.66   | 5.43   |          |
+| cell hand-over, finedac bench (ps)      | 36.7 (missed) | 25.9 (missed) | 31.8 (missed) | 9.1 (missed) | ≤ 5 (architecture) |
+
+## 5. Misses at the crossings
+
+Each case below was seen in the runs of sections 3 and 4 and is not mended yet.
+
+### 5.1 Coarse range floor at slow_low_rc
+
+At ss, 1.71 V, 125 °C with low resistance, f(0) is 432.3 MHz against the specification's 400 MHz
+(coarse_low), so N = 8 can not be reached there, and the 400 MHz band sits at code 0 with no
+coarse code below it. The low bias resistor raises the coarse DAC unit to 0.87 uA, 31% above the
+0.667 uA of the sign-off slow corner, and code 0 then carries 72.6 uA. At fast_hot, f(0) is 387.4
+MHz, inside the row but over the architecture's 375 MHz target. A lower floor needs fewer
+always-on units or a bias current that does not follow the resistor corner, and either must keep
+f(511) at slow_cold (991.7 MHz now) above 880 MHz.
+
+### 5.2 Fine DAC window over the crossings
+
+The fine span, as a fraction of frequency, runs from 4.28% at fast_hot to 6.10% at slow_cold, a
+ratio of 1.43, while the span and step rows leave a window of 1.33:1. The largest step therefore
+misses 0.006% at slow_cold (0.00671% in the dco bench, 0.00644% in the finedac bench) and the span
+misses 4.6% at fast_hot (4.28%). α at the two bands spans 0.649 to 0.776 over the crossings (a
+spread of 1.20), over the architecture's 1.15 budget, and the span falls with it.
+
+### 5.3 Cell hand-over
+
+The finedac bench gives an excess phase of 9.1 to 36.7 ps at the hand-over of the split cell,
+worst when the code toggles across a cell boundary, against the architecture's 5 ps budget. This
+is the case of the first loop, and the core was being changed for it when these runs were made.
+
+### 5.4 Divider margin in the divider bench
+
+The divider bench (bench/divider_fmax.sp) counts every N up to 1620 MHz at slow_low_rc, which is
+6% above the DCO top frequency of 1529 MHz there, under the architecture's 10% margin. The dco
+bench's own divider search gives 2430 MHz at the same crossing (a margin of 59%), because it
+accepts a period within 20% of a cycle over two divided periods, where the divider bench requires
+5% over three. The two criteria disagree by a factor of 1.5 in frequency.
+
+## 6. Not run
+
+Mismatch samples, the loop bench and the model were not run at the crossings. The detector and
+fine DAC were run on the nominal circuit only.
