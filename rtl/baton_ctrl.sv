@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 module baton_ctrl #(
-  parameter logic [29:0] GEAR_LENGTH = {10'd300, 10'd300, 10'd300}
+  parameter logic [29:0] GEAR_LENGTH   = {10'd300, 10'd300, 10'd300},
+  parameter logic [5:0]  SETTLE_CYCLES = 6'd32
 ) (
   input  logic        clk,
   input  logic        rst,
@@ -40,7 +41,6 @@ module baton_ctrl #(
   localparam logic [4:0]  START_DIVIDE   = 5'd16;
   localparam logic [5:0]  START_PROP_LSB = 6'd20;
   localparam logic [1:0]  LOCK_GEAR      = 2'd3;
-  localparam logic [5:0]  SETTLE_CYCLES  = 6'd32;
   localparam logic [5:0]  RATIO_CYCLES   = 6'd4;
   localparam logic [5:0]  RESTART_CYCLES = 6'd16;
   localparam logic [4:0]  PRESET_CYCLES  = 5'd16;
@@ -107,6 +107,20 @@ module baton_ctrl #(
   logic        track;
   logic        lost;
   logic        restart_hold;
+
+  logic [11:0] edge_reference;
+  logic [11:0] lead;
+  logic [1:0]  guard_delay;
+  logic        guard;
+  logic        ahead;
+  logic        behind;
+  logic        false_late;
+  logic        suspect;
+  logic        counting;
+  logic        count_mode;
+  logic        decision;
+  logic        prop_mute;
+  logic [4:0]  filter_pgain;
 
   // ===========================================================================
   // Reset synchroniser
@@ -369,6 +383,56 @@ module baton_ctrl #(
   );
 
   // ===========================================================================
+  // Acquisition guard
+  // ===========================================================================
+
+  // The divided clock is high for only N - 6 DCO periods, so in gear 0 a phase
+  // more than that high time early reads as late on bb, and at N = 8 to 10 the
+  // integral ran to the fine rail. The divided-edge count against a reference
+  // count gives the phase's sign over a whole cycle. Once bb disagrees with it
+  // for two cycles, the count decides the integral for the rest of gear 0, and
+  // the switch is held off while bb disagrees, because bb drives it directly.
+  // lead is 0 when the cycle's divided edge came before its reference edge and
+  // -1 when after it. A whole cycle slipped moves the reference by a cycle.
+  assign lead       = edges - edge_reference;
+  assign guard      = guard_delay == 2'd3 && !manual_mode && gear == 2'd0;
+  assign ahead      = guard && $signed(lead) > 12'sd0;
+  assign behind     = guard && $signed(lead) < -12'sd1;
+  assign false_late = guard && bb && lead == 12'd0;
+  assign count_mode = guard && (counting || ahead || behind || (false_late && suspect));
+  assign decision   = count_mode ? lead[11] : bb;
+  assign pgain      = prop_mute ? 5'd0 : filter_pgain;
+
+  always_ff @(posedge clk or posedge rst_core) begin
+    if (rst_core) begin
+      edge_reference <= '0;
+      guard_delay    <= '0;
+      suspect        <= 1'b0;
+      counting       <= 1'b0;
+      prop_mute      <= 1'b0;
+    end else begin
+      if (!track) begin
+        edge_reference <= edges - 12'd1;
+      end else if (ahead) begin
+        edge_reference <= edge_reference + 12'd2;
+      end else if (!behind) begin
+        edge_reference <= edge_reference + 12'd1;
+      end
+
+      // The count shows the first divided edge three cycles after the release
+      if (!track) begin
+        guard_delay <= '0;
+      end else if (guard_delay != 2'd3) begin
+        guard_delay <= guard_delay + 2'd1;
+      end
+
+      suspect   <= false_late;
+      counting  <= count_mode;
+      prop_mute <= count_mode && bb != lead[11];
+    end
+  end
+
+  // ===========================================================================
   // Integral path
   // ===========================================================================
 
@@ -379,7 +443,7 @@ module baton_ctrl #(
   ) loop_filter (
     .clk           (clk),
     .rst           (rst_core),
-    .bb            (bb),
+    .bb            (decision),
     .load          (filter_load),
     .freeze        (state == FAILED),
     .prop_enable   (state == RESTART || state == TRACK || (state == SETTLE && manual)),
@@ -390,7 +454,7 @@ module baton_ctrl #(
     .integral_step (INTEGRAL_STEP),
     .gear_length   (GEAR_LENGTH),
     .prop_lsb_q    (prop_lsb_q),
-    .pgain         (pgain),
+    .pgain         (filter_pgain),
     .gear          (gear),
     .fine          (fine_code),
     .fine_d        (fine_d)

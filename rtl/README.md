@@ -11,7 +11,7 @@ The modules are listed in the table below, one a file.
 
 | Module | Function |
 |---|---|
-| baton_ctrl | register block, sequencer, band register, divider ratio and restart |
+| baton_ctrl | register block, sequencer, band register, divider ratio and restart, acquisition guard |
 | baton_band_search | binary search of the coarse band on divided-edge counts |
 | baton_edge_counter | divided-edge counter, crossed into the reference domain in Gray code |
 | baton_lock_detector | runs of equal decisions, 128- and 512-cycle counts, lock and loss of lock |
@@ -20,7 +20,8 @@ The modules are listed in the table below, one a file.
 | baton_cosim | d_cosim wrapper for ngspice, with a preset writer (not product logic) |
 
 The ports of baton_ctrl are given in the table below. The gear lengths are the parameter
-GEAR_LENGTH, three 10-bit fields with gear 0 in bits [9:0], 300 cycles each by default.
+GEAR_LENGTH, three 10-bit fields with gear 0 in bits [9:0], 300 cycles each by default. The
+bias wait of the SETTLE state is the parameter SETTLE_CYCLES, 32 by default.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -115,6 +116,26 @@ The gears are listed in the table below.
 When the gear advances, the accumulator moves by (units_old - units_new) × GAINS.prop_lsb_q / 2
 quarter LSB in the same cycle as that cycle's step. With prop_lsb_q = 20 (5.0 LSB a unit) the
 three changes add 230, 60 and 10 quarter LSB. An odd product is rounded down.
+
+In gear 0 of automatic mode an acquisition guard can take the integral's decision from bb.
+The divided clock is high for only N - 6 DCO periods, so bb reads "late" whenever the phase is
+more than that high time early, and at N = 8 to 10 a DCO left 1.5% fast by the search drove
+the integral to code 1023. The guard compares the divided-edge count with a reference count
+that advances by one each cycle from the release, which gives the phase's sign over a whole
+cycle. Its states are given in the table below.
+
+| lead (count less reference) | Phase of the cycle's divided edge | Action in gear 0 |
+|---|---|---|
+| 0 | before its reference edge | bb = 1 on two cycles in a row starts count mode |
+| -1 | after its reference edge | none |
+| above 0 | a whole cycle early | count mode, reference advanced by one more |
+| below -1 | a whole cycle late | count mode, reference held for a cycle |
+
+In count mode, which lasts to the end of gear 0, the integral steps up when lead is negative
+and down otherwise, and pgain is 0 in the cycle after any cycle where bb disagrees with that
+decision, because bb drives the switch directly. The guard is armed three cycles after the
+release, when the count first shows the divided edges, and is never armed in manual mode.
+While bb and the count agree the loop is unchanged.
 
 The encoder registers the accumulator's next value, so the fine lines change on the same
 reference edge as the accumulator and without glitches. Latency from bb to the fine lines is
@@ -215,9 +236,11 @@ drives the complement of the pin level. The output bits are given in the table b
 | [10] | loss_of_lock | monitor, no inverter |
 | [9:0] | fine_code[9:0] | monitor, no inverter |
 
-The wrapper parameters PROP_LSB_Q (20) and GEAR_LENGTH (300) can be set when the .vvp is
-built, for example `-P baton_cosim.PROP_LSB_Q=21`. The deck ties the bias on, so bias_en is not
-carried.
+The wrapper parameters PROP_LSB_Q (20), GEAR_LENGTH (300) and SETTLE (12) can be set when
+the .vvp is built, for example `-P baton_cosim.PROP_LSB_Q=21`. The deck ties the bias on from
+time zero, so bias_en is not carried and the wrapper cuts the bias wait to SETTLE cycles. SETTLE
+must outlast the writer's five writes, because the sequencer reads CTRL.manual when the wait
+ends. In the loop deck the divider is then released about 26 cycles after reset instead of 37.
 
 ## 8. Build and run
 
@@ -253,7 +276,7 @@ bench uses the model's built-in tables (typical corner, schematic).
 | python3 bench/logic.py | failures = 0, unknown_outputs = 0, 65 s CPU |
 | bench/logic.py with tests/faults/logic_gray_as_binary.patch | failures = 11 |
 | verilator --lint-only -Wall, tops baton_ctrl and baton_cosim | no warnings |
-| yosys read_slang and synth -top baton_ctrl | 0 errors, 0 warnings, 384 flip-flops (one on the falling edge) |
+| yosys read_slang and synth -top baton_ctrl | 0 errors, 0 warnings, 401 flip-flops (one on the falling edge) |
 | bench/behavioural/cosim_smoke.sp (ngspice-45, ivlng) | fine code 512 at 300 ns, 544 at 1.99 µs, divider released at 0.740 µs, locked at 3.91 µs |
 | behavioural loop deck (bench/baton_loop.py loop_deck, dco, divider, bbpd and outbuf behavioural, typical, manual, band 185, fine 496, lock gear, reference shifted for a 200 ps start), 7 µs | divider released at 0.740 µs, locked at 4.56 µs and held, no loss of lock, 1184 s CPU |
 | cold_start_n8, n12, n16 at fscale 0.970 to 1.030 in steps of 0.005 | 39 of 39 lock (38 of 39 with the release on the rising edge, N = 8 at fscale 0.990 failing) |
