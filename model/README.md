@@ -175,6 +175,9 @@ signoff run avoids.
 
 Every case that never locked had a residual of +1.5% at N = 8 to 10, at each corner. Those
 cases gave 272 of the rail events at typical and 244 at slow. Each of the others came from a
-case at ±1.5% at N = 11 to 16 that touched a rail once in gear 0 and then locked. The cause and
-the fix are in the loop model design notes. The divider's interpolation was checked against an
+case at ±1.5% at N = 11 to 16 that touched a rail once in gear 0 and then locked. The cause is
+in the loop model design notes. These runs were made before the logic's acquisition guard
+(rtl/README.md section 4). On the same tables with the guard, every one of the 54 cases locked
+at 43.55 µs at each corner, with gear-2 p-p of 24, 24 and 25 ps (sweep runs recorded in the
+acquisition design notes); the sign-off run's figures are in the project README. The divider's interpolation was checked against an
 earlier typical run that simulated all nine ratios.

@@ -71,7 +71,10 @@ further fast. Two model runs with altered tables separated the causes. With the 
 N/2 DCO periods every case at N = 8 and 9 locked up to +1.25%. With the release at the first DCO
 edge and the measured high time, N = 8 still failed from +1%.
 
-The fix belongs to the divider, whose divided clock must stay high for about half its period at
+The logic now carries the fix (an acquisition guard in gear 0 that takes the phase sign from
+the divided-edge count, recorded attempt by attempt in the acquisition design notes). With it
+every case of the sweep locks at 43.55 µs on the same tables at each corner. A further fix
+belongs to the divider, whose divided clock must stay high for about half its period at
 every N (or at least well beyond the overshoot of gear 0 at N = 8), and the model bench's sweep
 is the check. A release timed by the logic to bring the first divided edge near a reference
 edge would remove the overshoot's origin as well.
