@@ -288,7 +288,8 @@ def correction_sign(times, errors, ring_edges, bb_levels):
     cycle's. While the divided clock is late (error > 0) the loop must speed the
     DCO up, so the frequency over cycles that follow a late sample must exceed the
     frequency over cycles that follow an early one. Returns +1 when the correction
-    opposes the error, -1 when it adds to it.
+    opposes the error, -1 when it adds to it, and 0 when the decisions never
+    changed, which no locked loop shows.
     """
     times = np.asarray(times)
     errors = np.asarray(errors)
@@ -304,7 +305,7 @@ def correction_sign(times, errors, ring_edges, bb_levels):
         freq = (len(inside) - 1) / (inside[-1] - inside[0])
         (late if bb_levels[index] else early).append(freq)
     if not late or not early:
-        raise measure.MeasureError("the decisions never changed, so the correction has no sign")
+        return 0
     agree = np.mean((errors[:-1] > 0) == (bb_levels > 0))
     if agree < 0.5:
         return -1

@@ -200,8 +200,7 @@ def test_correction_sign_refuses_misaligned_input():
     times, errors, ring, bits = correction_case()
     with pytest.raises(Exception):
         loop.correction_sign(times, errors, ring, bits[:-2])
-    with pytest.raises(Exception):
-        loop.correction_sign(times, errors, ring, np.zeros_like(bits))
+    assert loop.correction_sign(times, errors, ring, np.zeros_like(bits)) == 0
 
 
 def test_decisions_sample_half_a_period_late():

@@ -82,3 +82,74 @@ slow against the fine curve of the characterisation, and a phase kick at the cel
 code 512 added to the ringing. The loop then rang with a period of about 3 µs and ±60 ps at
 the end of the run. Neither cause is mended yet: the preset error between the characterisation
 decks and the loop deck, and the split node's settling at a cell boundary.
+
+## 5. Two runs in place of the whole loop
+
+The whole transistor loop from a 200 ps step costs 55 to 73 CPU minutes a corner, so the loop
+bench makes two runs at every corner, and each figure names the run that made it.
+
+The settling run replaces the bias, coarse DAC, core, level restorer and divider by one fitted
+stand-in (`baton_fit_chain`, written by bench/baton_loop.py into the deck). It decodes the same
+band, fine and proportional pins as the transistor chain, takes its frequency from the fine curve
+that the bench measures at the corner with bb toggling, adds or removes half a proportional step
+with bb, and gives the divided clock through a digital oscillator at f/N with the divider's
+measured delay and high time. The detector, the reference buffers, the 190 kit inverters of the
+control lines and the logic stay as they are. The run starts from the corrected preset with a
+200 ps phase error and ends 130 reference cycles after the logic first declares lock, by a
+breakpoint on the `locked` monitor. It prints `settle_locked` (declared, never dropped, no loss
+of lock, held for 128 cycles), `settle_ns`, `lock_cycle`, `longest_run` and
+`loss_of_lock_count`.
+
+The in-lock run is every block as transistors, started at the corrected preset with the
+reference shifted onto the first divided edge, for 64 reference cycles after release. It prints
+`inlock_locked` (16 DCO edges in every divided period, and a proportional correction that speeds
+the DCO up after a late sample), `edge_count_min` and `edge_count_max`, `correction_sign`,
+`preset_error_lsb`, `jitter_pp_ps`, `spur_dbc` and `power_mw`. `locked` is 1 only when both runs
+print 1.
+
+The preset comes from a probe of the in-lock deck itself. The probe runs to the third divided
+edge, reads the DCO frequency over the last seven reference cycles before release with the
+switch's state, and moves the fine code by the measured error (R2). The same hold window in the
+in-lock run gives `preset_error_lsb`. The model is then run from the settling run's first
+measured error and settled by the same measure (`settle_error_pct`, DR7).
+
+The output buffer is left out of the settling run. It only loads the stand-in's output, nothing
+in it reaches the loop, and its 800 MHz edges set the solver's step. With it in, 40 reference
+cycles took 464 s and 46,525 time points at typical. Without it they took 120 s and 13,731 time
+points.
+
+## 6. Run time
+
+The runs below were made at typical with `SIGNOFF_DIR` set (own header, schematic), while
+up to ten other simulations shared the eight cores, so the CPU figures are high by perhaps a
+third.
+
+| Run | Length | CPU (s) | Accepted points | Iterations a point |
+|---|---|---|---|---|
+| probe, transistors | to 3.6 cycles after the first divided edge (40 cycles) | 867 | 30,266 | 5.1 |
+| settling probe, fitted | same | 42 | 2,755 | |
+| settling run, fitted | 200 ps step to lock plus 130 cycles (about 320 cycles) | 387 | 30,940 | 4.9 |
+| in-lock run, transistors | 102 cycles | 2,281 | 76,511 | |
+
+Device evaluation takes three quarters of the analysis time in every run (615 of 850 s in the
+probe, 305 of 397 s in the settling run), and the 190 kit inverters are most of the devices of
+the fitted deck. The manual-mode release comes 37 reference cycles after the start, because the
+logic waits for its 32-cycle settle and 16 cycles after the last preset write, so about a third
+of each transistor run is spent before the divider is released.
+
+## 7. Failures met in the two runs
+
+**The first fitted deck was slower than the transistors.** Its `tran` line gave a print step of
+100 ps and no ceiling, and ngspice takes the print step as the ceiling, so every reference cycle
+took at least 200 points. The fitted deck now gives a 1 ns print step and a 2 ns ceiling, and
+its edges set the step.
+
+**The probe read the DCO while it settled.** The first probe window began 12 cycles before
+release, while the split node was still settling from the presets, and read 0.1% low. Only the
+last seven held cycles are now read.
+
+**A preset taken under another core missed by 7 LSB.** In a trial the probe and the in-lock run
+were made on two revisions of the core, so the in-lock run started 7 LSB slow and 192 ps late,
+the integral took 40 cycles to catch up, and bb never changed in the window. The bench now
+always characterises, probes and runs on the one netlist, and `correction_sign` refuses a window
+in which the decisions never change.
