@@ -92,6 +92,20 @@ def probe(runner, band, fine, fit=None, name="probe"):
     return loop.probe_figures(time_s, waves, setup.vdd, fit is None)
 
 
+# ---------------------------------------------------------------- preset
+def preset(setup, runner):
+    """Band and fine code from the characterisation, corrected by a probe of the very deck that runs."""
+    band, fine, curve, unit_hz, alpha = characterise(setup)
+    first = probe(runner, band, fine)
+    fit = loop.Fit(band, curve, unit_hz, alpha, first["divider_delay_s"], first["high_cycles"])
+    mean_hz = first["held_hz"] - (first["bb_held"] - 0.5) * unit_hz
+    fit = fit.shifted(mean_hz - fit.frequency(fine, 0.5))
+    corrected = fit.code_for(loop.TARGET_HZ)
+    sys.stderr.write(f"probe: {first['held_hz'] / 1e6:.4f} MHz held with bb {first['bb_held']}, fine {fine} "
+                     f"moved to {corrected}; natural phase {first['natural_s'] * 1e12:.1f} ps\n")
+    return band, corrected, fit, first
+
+
 # ---------------------------------------------------------------- in-lock run
 def in_lock(runner, band, fine, fit, first, cycles=IN_LOCK_CYCLES, max_step=MAX_STEP, name="in_lock"):
     """Every block as transistors, started in lock, for 64 reference cycles."""
@@ -197,17 +211,7 @@ def two_runs():
     runner = Runner(setup)
     figures = {}
 
-    band, fine, curve, unit_hz, alpha = characterise(setup)
-    first = probe(runner, band, fine)
-    fit = loop.Fit(band, curve, unit_hz, alpha, first["divider_delay_s"], first["high_cycles"] or loop.RATIO // 2)
-
-    # preset from the probe of the very deck that runs
-    mean_hz = first["held_hz"] - (first["bb_held"] - 0.5) * unit_hz
-    fit = fit.shifted(mean_hz - fit.frequency(fine, 0.5))
-    corrected = fit.code_for(loop.TARGET_HZ)
-    sys.stderr.write(f"probe: {first['held_hz'] / 1e6:.4f} MHz held with bb {first['bb_held']}, fine {fine} "
-                     f"moved to {corrected}; natural phase {first['natural_s'] * 1e12:.1f} ps\n")
-
+    band, corrected, fit, first = preset(setup, runner)
     settle, times, errors = settling(runner, band, corrected, fit)
     inlock = in_lock(runner, band, corrected, fit, first)
     figures.update(settle)
@@ -248,12 +252,7 @@ def timestep():
     """The same ten cycles in lock at the bench's step ceiling and at 200 steps a DCO cycle."""
     setup = bench.Setup("loop")
     runner = Runner(setup)
-    band, fine, curve, unit_hz, alpha = characterise(setup)
-    first = probe(runner, band, fine)
-    fit = loop.Fit(band, curve, unit_hz, alpha, first["divider_delay_s"], first["high_cycles"])
-    mean_hz = first["held_hz"] - (first["bb_held"] - 0.5) * unit_hz
-    fit = fit.shifted(mean_hz - fit.frequency(fine, 0.5))
-    fine = fit.code_for(loop.TARGET_HZ)
+    band, fine, fit, first = preset(setup, runner)
     fine_step = f"{1e12 / (200 * loop.TARGET_HZ):.3g}p"
     coarse = in_lock(runner, band, fine, fit, first, 10, MAX_STEP, "step_coarse")
     finer = in_lock(runner, band, fine, fit, first, 10, fine_step, "step_fine")
@@ -272,12 +271,7 @@ def whole():
     setup = bench.Setup("loop")
     runner = Runner(setup)
     vdd = setup.vdd
-    band, fine, curve, unit_hz, alpha = characterise(setup)
-    first = probe(runner, band, fine)
-    fit = loop.Fit(band, curve, unit_hz, alpha, first["divider_delay_s"], first["high_cycles"] or loop.RATIO // 2)
-    mean_hz = first["held_hz"] - (first["bb_held"] - 0.5) * unit_hz
-    fit = fit.shifted(mean_hz - fit.frequency(fine, 0.5))
-    fine = fit.code_for(loop.TARGET_HZ)
+    band, fine, fit, first = preset(setup, runner)
 
     shift_from = first["first_div_s"] + loop.PERIOD / 4
     stop = shift_from + WHOLE_CYCLES * loop.PERIOD
