@@ -153,3 +153,29 @@ were made on two revisions of the core, so the in-lock run started 7 LSB slow an
 the integral took 40 cycles to catch up, and bb never changed in the window. The bench now
 always characterises, probes and runs on the one netlist, and `correction_sign` refuses a window
 in which the decisions never change.
+
+## 8. In-lock run at typical on the final core
+
+The two-run bench was run whole at typical, outside CI, on the final core and logic (own
+header, schematic). Both runs printed locked 1: the settling run declared lock 189 cycles after
+the 200 ps step and held it 130 cycles, with a longest run of 54 and no loss of lock, and the
+in-lock run counted 16 DCO edges in every divided period with a correction of the right sign.
+The model settled within 2.8% of the settling run (2.10 against 2.16 µs). But the in-lock run
+gave 82.6 ps p-p of jitter, and its hold window read the DCO 7.3 LSB slow although the probe
+had moved the preset by 8 LSB to correct exactly that.
+
+The frequency over the hold window and the 64 cycles shows the cause. During reset the logic
+drives band 256, and the DCO runs at 873 MHz until the band preset (215) arrives at about
+220 ns. After the band step the frequency keeps falling for over a microsecond, by about
+0.3 MHz (8 LSB) between 300 ns and 740 ns and by a further 0.3 MHz over the 64 cycles, while the
+integral raises the fine code from 524 to 539. The probe and the in-lock run read the same
+frequency at fine codes 516 and 524. With ideal pin sources and no band step the same core moves
+by 0.314 MHz between fine codes 516 and 524 within 100 ns and then holds its frequency to
+1 kHz for 2 µs, and so does the previous core. The slow drift therefore follows the band step,
+and the fine cells' own gate line (`vband_cells`, fed from an nfet mirror of l = 8 µm) is the
+likely slow node, because it must settle to the new band current through about 10 pF of cell and
+diode gates. This has not yet been confirmed by a run that probes that node.
+
+The drift also matters outside the bench, because the band search changes the band before the
+16-cycle divider restart. The settling run's fitted oscillator has no such drift, so the
+settling run and the model cannot show it.
