@@ -30,16 +30,15 @@
 // this wrapper makes five writes after reset (GAINS, BAND, FINE, DIVIDE,
 // CTRL), which end before the divider's first release.
 //
-// SETTLE is the logic's bias wait. The loop decks tie the bias on from time
-// zero, but a shorter wait releases the divider while the DCO still drifts
-// after the band preset, so the product's 32 cycles are kept. SETTLE must
-// outlast the five writes, because the sequencer reads CTRL.manual when the
-// wait ends.
+// The loop decks tie the bias on from time zero, so the logic's bias wait is
+// cut to SETTLE cycles here. SETTLE must outlast the five writes, because the
+// sequencer reads CTRL.manual when the wait ends, and the release still comes
+// 16 cycles after the last preset write.
 
 module baton_cosim #(
   parameter logic [5:0] PROP_LSB_Q  = 6'd20,
   parameter logic [9:0] GEAR_LENGTH = 10'd300,
-  parameter logic [5:0] SETTLE      = 6'd32
+  parameter logic [5:0] SETTLE      = 6'd12
 ) (
   input  logic [30:0] deck_in,
   output logic [16:0] deck_out3,

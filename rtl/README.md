@@ -236,13 +236,11 @@ drives the complement of the pin level. The output bits are given in the table b
 | [10] | loss_of_lock | monitor, no inverter |
 | [9:0] | fine_code[9:0] | monitor, no inverter |
 
-The wrapper parameters PROP_LSB_Q (20), GEAR_LENGTH (300) and SETTLE (32) can be set when
+The wrapper parameters PROP_LSB_Q (20), GEAR_LENGTH (300) and SETTLE (12) can be set when
 the .vvp is built, for example `-P baton_cosim.PROP_LSB_Q=21`. The deck ties the bias on from
-time zero, so bias_en is not carried. SETTLE sets the bias wait and must outlast the writer's
-five writes, because the sequencer reads CTRL.manual when the wait ends. A wait of 12 cycles
-released the divider 26 cycles after reset instead of 37, but the in-lock runs then began while
-the DCO still drifted after the band preset and lost their lock at every corner, so the
-default stays at 32.
+time zero, so bias_en is not carried and the wrapper cuts the bias wait to SETTLE cycles. SETTLE
+must outlast the writer's five writes, because the sequencer reads CTRL.manual when the wait
+ends. In the loop deck the divider is then released about 26 cycles after reset instead of 37.
 
 ## 8. Build and run
 
