@@ -55,7 +55,69 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-RESULTS_PLACEHOLDER
+The table below was made by `scripts/results_table.py` from the `spec/values.csv` of one
+`signoff run signoff/baton.toml`, run by `.ci/run` on a clean clone of the commit before the last
+notes (the loop bench has since had a refactor of its preset routine only), at the typical (tt,
+1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and
+C) corners. Each value is the worst over the corners and samples that its row names. The loop
+rows come from the loop bench's two runs: the settling run with a fitted oscillator and divider,
+and the 64-cycle in-lock run with every block as transistors. Every circuit figure comes from the
+schematic with junction areas and estimated wire loads. No block is drawn yet.
+
+| Row | Limit | Value | Unit | Where | From | Status | Run |
+|---|---|---|---|---|---|---|---|
+| coarse_low | ≤ 400 | 318.6 | MHz | fast | schematic | met | `dco` bench, signoff run |
+| coarse_high | ≥ 800 | 1156 | MHz | slow | schematic | met | `dco` bench, signoff run |
+| coarse_step | ≤ 1.5 | 0.7134 | % | fast | schematic | met | `dco` bench, signoff run |
+| fine_span | ≥ 4.6 | 4.82 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_step | ≤ 0.006 | 0.005647 | % | fast | schematic | met | `dco` bench, signoff run |
+| divider_top | ≥ 0 | 105.6 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_monotonic | ≥ 0 | 0.004581 | % | typical sample 15 | schematic | met | `finedac` bench, signoff run |
+| fine_step_mismatch | ≤ 0.006 | 0.005573 | % | typical sample 8 | schematic | met | `finedac` bench, signoff run |
+| detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
+| detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
+| lock_typical | ≥ 1 | 0 |  | typical | schematic | unmet | `loop` bench, settling and in-lock runs, signoff run |
+| lock_corners | ≥ 1 | 0 |  | typical | schematic | unmet | `loop` bench, settling and in-lock runs, signoff run |
+| jitter_pp | ≤ 40 | 342.6 | ps | slow | schematic | unmet | `loop` bench, in-lock run, signoff run |
+| reference_spur | ≤ -32 | -42.82 | dBc | slow | schematic | met | `loop` bench, in-lock run, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -42.82 | dBc | slow | schematic | met | `loop` bench, in-lock run, signoff run |
+| power | ≤ 14 | 4.386 | mW | typical | schematic | met | `loop` bench, in-lock run, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | 12.63 | % | typical | schematic | met | `loop` bench, model against the settling run, signoff run |
+| lock_time | ≤ 50 | 43.55 | us | typical | model | met | `model` bench, signoff run |
+| random_jitter | ≤ 12 | not measured | ps | | | pending | |
+| random_jitter_stretch (stretch) | ≤ 9 | not measured | ps | | | pending | |
+| logic_bench | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| logic_reset | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| flow_violations | ≤ 0 | not measured |  | | | pending | |
+| flow_setup_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_setup_fast | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_fast | ≥ 0 | not measured | ns | | | pending | |
+| fine_handover | ≤ 5 | 33.21 | ps | slow | schematic | unmet | `finedac` bench, signoff run |
+
+The verdict of that run was SIGNOFF FAIL, because lock_typical, lock_corners and jitter_pp were
+not yet in `signoff/pending`. They were added after the run with the reasons below, and every
+other failure of the run stands there. No whole run has been made since.
+
+- The settling run locked at every corner (lock declared 189 to 197 cycles after the 200 ps
+  step, longest run 50 to 55, no loss of lock), and the loop model settled within 12.6% of it.
+- The in-lock run lost its lock at typical and slow and held it at fast only with 513 ps of
+  sampled error. The DCO of this core keeps drifting for over a microsecond after the band
+  preset, so the probe's correction is stale by 6 to 10 LSB when the divider is released
+  (doc/design_notes/loop.md, section 8). The fine cells' own gate line, which brought the cell
+  hand-over kick at typical from 42 to 4.8 ps, is the likely slow node. lock_typical, met by the
+  earlier core, is therefore a regression and stands in `signoff/pending` until it is mended.
+- The model bench locks every start case at 43.55 µs at each corner, with the acquisition guard
+  of the logic (rtl/README.md, section 4), against the 50 µs limit.
+- The fine DAC's hand-over kick is 4.8 ps at typical, 33.2 ps at slow and 9.3 ps at fast
+  against the project's own 5 ps row.
+
+The coarse tuning curves in `doc/dco_tuning.png` and the lock transient in
+`doc/lock_typical.png` are from the previous core and logic, and have not been made again.
+
+![Lock transient at typical](doc/lock_typical.png)
+
+![Coarse tuning](doc/dco_tuning.png)
 
 ## 3. Use
 

@@ -154,28 +154,42 @@ the integral took 40 cycles to catch up, and bb never changed in the window. The
 always characterises, probes and runs on the one netlist, and `correction_sign` refuses a window
 in which the decisions never change.
 
-## 8. In-lock run at typical on the final core
+## 8. In-lock runs on the final core
 
-The two-run bench was run whole at typical, outside CI, on the final core and logic (own
-header, schematic). Both runs printed locked 1: the settling run declared lock 189 cycles after
-the 200 ps step and held it 130 cycles, with a longest run of 54 and no loss of lock, and the
-in-lock run counted 16 DCO edges in every divided period with a correction of the right sign.
-The model settled within 2.8% of the settling run (2.10 against 2.16 µs). But the in-lock run
-gave 82.6 ps p-p of jitter, and its hold window read the DCO 7.3 LSB slow although the probe
-had moved the preset by 8 LSB to correct exactly that.
+The two-run bench was run whole at typical outside CI, on the final core with the logic's
+32-cycle bias wait (own header, schematic), and then at every corner in the sign-off run on a
+clean clone, with the co-simulation wrapper's 12-cycle bias wait. The figures are given in the
+table below.
 
-The frequency over the hold window and the 64 cycles shows the cause. During reset the logic
-drives band 256, and the DCO runs at 873 MHz until the band preset (215) arrives at about
-220 ns. After the band step the frequency keeps falling for over a microsecond, by about
-0.3 MHz (8 LSB) between 300 ns and 740 ns and by a further 0.3 MHz over the 64 cycles, while the
-integral raises the fine code from 524 to 539. The probe and the in-lock run read the same
-frequency at fine codes 516 and 524. With ideal pin sources and no band step the same core moves
-by 0.314 MHz between fine codes 516 and 524 within 100 ns and then holds its frequency to
-1 kHz for 2 µs, and so does the previous core. The slow drift therefore follows the band step,
-and the fine cells' own gate line (`vband_cells`, fed from an nfet mirror of l = 8 µm) is the
-likely slow node, because it must settle to the new band current through about 10 pF of cell and
-diode gates. This has not yet been confirmed by a run that probes that node.
+| Run | Corner | settle_locked | inlock_locked | correction_sign | preset_error_lsb | jitter_pp_ps | settle_error_pct |
+|---|---|---|---|---|---|---|---|
+| outside CI, 32-cycle wait | typical | 1 | 1 | 1 | -7.28 | 82.6 | -2.8 |
+| sign-off run, 12-cycle wait | typical | 1 | 0 | 0 | -6.39 | 84.7 | 12.6 |
+| sign-off run, 12-cycle wait | slow | 1 | 0 | 0 | +10.52 | 342.6 | 1.0 |
+| sign-off run, 12-cycle wait | fast | 1 | 1 | 1 | -9.93 | 331.1 | -3.8 |
+
+The settling runs locked at every corner, and the model agreed with them. The in-lock runs read
+the DCO 6 to 10 LSB away from the frequency that the probe had corrected to, and their loops
+never caught up within 64 cycles.
+
+The frequency over the hold window and the 64 cycles of the typical run outside CI shows the
+cause. During reset the logic drives band 256, and the DCO runs at 873 MHz until the band preset
+(215) arrives at about 220 ns. After the band step the frequency keeps falling for over a
+microsecond, by about 0.3 MHz (8 LSB) between 300 ns and 740 ns and by a further 0.3 MHz over
+the 64 cycles, while the integral raises the fine code from 524 to 539. The probe and the
+in-lock run read the same frequency at fine codes 516 and 524. With ideal pin sources and no band
+step the same core moves by 0.314 MHz between fine codes 516 and 524 within 100 ns and then holds
+its frequency to 1 kHz for 2 µs, and so does the previous core. The slow drift therefore
+follows the band step, and the fine cells' own gate line (`vband_cells`, fed from an nfet
+mirror of l = 8 µm) is the likely slow node, because it must settle to the new band current
+through about 10 pF of cell and diode gates. This has not yet been confirmed by a run that probes
+that node. The earlier core, without that line, locked at typical in the whole transistor loop
+(13.9 ps), so lock_typical stands in `signoff/pending` as a regression until the line is mended.
 
 The drift also matters outside the bench, because the band search changes the band before the
 16-cycle divider restart. The settling run's fitted oscillator has no such drift, so the
 settling run and the model cannot show it.
+
+A 32-cycle wait in the sign-off run would lengthen every transistor run by 11 cycles. At the
+fast corner, where the loop bench took 4,566 s of wall time, that would put CI near its
+120-minute limit, so the wrapper keeps the 12-cycle wait.
