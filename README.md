@@ -132,7 +132,13 @@ The commands below run from the repository's root.
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make tuning` | the coarse tuning curves of `doc/dco_tuning.png` |
 
-`.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`.
+`.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. On a
+clean clone on 8 cores it took 100 minutes of wall time and 366 CPU minutes (user and system, all
+processes), against the specification's aim of 30 minutes. The spec checks took 93 minutes and
+the two planted faults 6 minutes. The loop bench's three corners took 66 to 76 minutes each,
+most of it the transistor probe (648 to 1,070 CPU s) and the in-lock run (1,898 to 2,576 CPU s),
+and it starts about 18 minutes into the run, after the dco, finedac and detector runs. On a
+machine with fewer cores the run takes longer in proportion.
 
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
 Icarus co-simulation, Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
