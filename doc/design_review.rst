@@ -47,17 +47,17 @@ whose test needs a part that is not built yet says so, and that part stands in
      - Serious
      - The integral moves by half the change in proportional current at each change.
      - Fixed in the logic. The model bench prints ``lock_time_us`` over its start-up
-       sweep and ``rail_events``. The lock time is still over its limit at N = 8 to
-       10 for one residual (``signoff/pending``).
+       sweep and ``rail_events``: 43.55 µs at every corner in the sign-off run, with
+       18 to 22 rail events.
    * - DR4
      - At N = 10 the divided clock is high 4 or 6 cycles of 10, so a slipping loop
        drifts, and 121 of 1,080 start cases never locked.
      - Serious
      - The divider is restarted on a reference edge before acquisition.
-     - Open in part. The divider is restarted on the falling reference edge, and the
-       model carries the high time of each N. The model's sweep still fails at N = 8
-       to 10 with the DCO 1.5% fast after the search (``baton:spec:lock_time`` in
-       ``signoff/pending``).
+     - Fixed in the logic. The divider is restarted on the falling reference edge, the
+       model carries the high time of each N, and an acquisition guard in gear 0 takes
+       the phase sign from the divided-edge count, so the model's sweep over every N
+       and residuals to ±1.5% locks at every corner (43.55 µs in the sign-off run).
    * - DR5
      - A fine rail during acquisition moves the band and leaves a 1.9% step.
      - Serious
@@ -170,13 +170,15 @@ who had no part in the plan. Each finding is listed below with its test or run.
        longer reaches the ring source. The model carries the kick from its table.
      - The ``finedac`` bench prints ``handover_ps`` at every corner, held to 5 ps by
        the project's row ``fine_handover``: 4.83 ps at typical, 33.2 ps at slow and
-       9.3 ps at fast in direct runs (pending). The in-lock run at typical is preset
-       next to the 511 to 512 boundary.
+       9.3 ps at fast in the sign-off run (pending). The in-lock run preset at a cell
+       boundary has not been made (``handover-lock-run`` in ``signoff/pending``).
    * - R2
      - The preset from other decks was 4 to 6 LSB off at slow and fast.
      - Serious
      - The preset is corrected from a probe of the very deck that runs.
-     - The loop bench prints ``preset_error_lsb`` at every corner.
+     - Open. The loop bench prints ``preset_error_lsb`` at every corner: -6.4, +10.5
+       and -9.9 LSB in the sign-off run, because the DCO of the current core drifts
+       after the band preset (loop design notes, section 8).
    * - R3
      - The whole transistor loop costs 55 to 73 CPU minutes a corner.
      - Serious
@@ -195,7 +197,9 @@ who had no part in the plan. Each finding is listed below with its test or run.
      - Serious
      - The in-lock run keeps the 33 ps ceiling only if ten cycles agree within 1 ps
        with a run at 200 steps a cycle.
-     - ``BATON_LOOP=timestep`` of the loop bench (``make timestep``) runs both.
+     - ``BATON_LOOP=timestep`` of the loop bench (``make timestep``) runs both. It was
+       started once at typical and stopped before the finer run ended
+       (``jitter-timestep`` in ``signoff/pending``).
    * - R6
      - No row judged the count and sign that the transistor run shows.
      - Serious
