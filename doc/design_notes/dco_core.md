@@ -321,3 +321,14 @@ prop_step_pct over the 800 MHz band's span divided by 1023.
 The fine span of the slow corner's 400 MHz band is 4.88% in the dco bench. At the fast corner
 the divider passed every trial, so 200% is a lower bound. The core draws the copy and the cell
 diode's current on top of its earlier budget, about 0.1 mA at the 800 MHz band at typical.
+
+## 21. Drift after a band step
+
+In the sign-off run on a clean clone the loop bench's in-lock runs read the DCO 6 to 10 LSB
+away from the frequency that their probe had corrected to, and the loop could not hold its
+phase (loop design notes, section 8). The DCO of this core keeps drifting for over a microsecond
+after the band changes, while the same core with ideal pin sources and no band step settles
+within 100 ns of a fine code change. The fine cells' own gate line (`vband_cells`) must follow
+the band current through about 10 pF of gates from an nfet mirror of l = 8 µm, so it is the
+likely slow node. It has not yet been probed. The mirror needs more current, or the line a
+faster driver, before the hand-over fix can stand.
