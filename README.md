@@ -104,9 +104,10 @@ other failure of the run stands there. No whole run has been made since.
 - The in-lock run lost its lock at typical and slow and held it at fast only with 513 ps of
   sampled error. The DCO of this core keeps drifting for over a microsecond after the band
   preset, so the probe's correction is stale by 6 to 10 LSB when the divider is released
-  (doc/design_notes/loop.md, section 8). The fine cells' own gate line, which brought the cell
-  hand-over kick at typical from 42 to 4.8 ps, is the likely slow node. lock_typical, met by the
-  earlier core, is therefore a regression and stands in `signoff/pending` until it is mended.
+  (doc/design_notes/loop.md, section 8). The same core with ideal pin sources settles within
+  about 200 ns of that band step, so the cause lies in what the loop deck adds and has not been
+  found. lock_typical, met by the earlier core, is therefore a regression of this core revision
+  and stands in `signoff/pending` until it is mended.
 - The model bench locks every start case at 43.55 µs at each corner, with the acquisition guard
   of the logic (rtl/README.md, section 4), against the 50 µs limit.
 - The fine DAC's hand-over kick is 4.8 ps at typical, 33.2 ps at slow and 9.3 ps at fast

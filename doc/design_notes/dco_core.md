@@ -322,13 +322,13 @@ The fine span of the slow corner's 400 MHz band is 4.88% in the dco bench. At th
 the divider passed every trial, so 200% is a lower bound. The core draws the copy and the cell
 diode's current on top of its earlier budget, about 0.1 mA at the 800 MHz band at typical.
 
-## 21. Drift after a band step
+## 21. Drift in the loop deck
 
 In the sign-off run on a clean clone the loop bench's in-lock runs read the DCO 6 to 10 LSB
 away from the frequency that their probe had corrected to, and the loop could not hold its
-phase (loop design notes, section 8). The DCO of this core keeps drifting for over a microsecond
-after the band changes, while the same core with ideal pin sources and no band step settles
-within 100 ns of a fine code change. The fine cells' own gate line (`vband_cells`) must follow
-the band current through about 10 pF of gates from an nfet mirror of l = 8 µm, so it is the
-likely slow node. It has not yet been probed. The mirror needs more current, or the line a
-faster driver, before the hand-over fix can stand.
+phase (loop design notes, section 8). In the loop deck the DCO keeps drifting for over a
+microsecond after the band preset. The same core with ideal pin sources settles within 100 ns of
+a fine code change, and within about 200 ns of a band step from 256 to 215, after which it moves
+by under one LSB in 1.6 µs. The fine cells' own gate line settled to 60 µV by 400 ns in that run,
+so it is not the slow node. The cause lies in what the loop deck adds (kit inverters on the
+pins, bb held high with the proportional unit on, the divider's load) and has not been found.

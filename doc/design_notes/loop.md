@@ -179,12 +179,14 @@ microsecond, by about 0.3 MHz (8 LSB) between 300 ns and 740 ns and by a further
 the 64 cycles, while the integral raises the fine code from 524 to 539. The probe and the
 in-lock run read the same frequency at fine codes 516 and 524. With ideal pin sources and no band
 step the same core moves by 0.314 MHz between fine codes 516 and 524 within 100 ns and then holds
-its frequency to 1 kHz for 2 µs, and so does the previous core. The slow drift therefore
-follows the band step, and the fine cells' own gate line (`vband_cells`, fed from an nfet
-mirror of l = 8 µm) is the likely slow node, because it must settle to the new band current
-through about 10 pF of cell and diode gates. This has not yet been confirmed by a run that probes
-that node. The earlier core, without that line, locked at typical in the whole transistor loop
-(13.9 ps), so lock_typical stands in `signoff/pending` as a regression until the line is mended.
+its frequency to 1 kHz for 2 µs, and so does the previous core. A run of the DCO chain with ideal pin sources, bb low and the same band step from 256 to 215
+at 220 ns then showed the fine cells' own gate line (`vband_cells`) settled to 60 µV by 400 ns,
+and the frequency drifted by only 0.03 MHz (under one LSB) between 400 ns and 2 µs. So the gate
+line is not the slow node, and the drift of the loop deck comes from something that the bench
+chain lacks: the pins driven through kit inverters, bb held high by the detector with the
+proportional unit on, or the divider's load. It has not yet been found. The earlier core locked
+at typical in the whole transistor loop (13.9 ps), so lock_typical stands in `signoff/pending`
+as a regression of this core revision until the cause is found and mended.
 
 The drift also matters outside the bench, because the band search changes the band before the
 16-cycle divider restart. The settling run's fitted oscillator has no such drift, so the
