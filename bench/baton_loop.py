@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # baton_loop.py  Loop decks, fitted stand-ins and run figures
 # ------------------------------------------------------------------------------
-import math
-
 import numpy as np
 
 import baton_bench as bench
@@ -16,7 +14,6 @@ REFERENCE_HZ   = 50e6
 PERIOD         = 1 / REFERENCE_HZ
 LOCK_GEAR      = 3
 RESET_CYCLES   = 2
-RESTART_CYCLES = 16
 EDGE_S         = 150e-12
 SOURCE_OHMS    = 50
 BASE_UNITS     = 80
@@ -177,7 +174,6 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
     ]
     if fit is None:
         analog.append(".ic v(ring_out)=0")
-    monitors = cosim.monitor_nodes()
     saved = vectors(fit is None)
     step = f"tran {max_step} {stop:.6e} 0 {max_step}" if max_step else f"tran 1n {stop:.6e} 0 2n"
     # The first breakpoint is set before the saves, so it is breakpoint 1.
