@@ -8,7 +8,7 @@ RTL     := $(wildcard rtl/*.sv)
 LOOP    := build/signoff/baton.sim.loop/spec/loop
 CORNERS := typical slow fast
 
-.PHONY: all build python unit signoff test lock lock-corners timestep tuning crossings clean
+.PHONY: all build python unit signoff test lock lock-corners timestep handover-lock tuning crossings clean
 
 all: build
 
@@ -41,15 +41,18 @@ lock: python build
 	  "BATON transistor loop, typical corner, N = 16, 800 MHz (schematic)"
 
 lock-corners: python build
-	mkdir -p build/lock
-	for corner in $(CORNERS); do \
-	  BATON_LOOP=whole signoff sim $(CONFIG) loop --corner $$corner | tee build/lock/$$corner.log || exit 1; \
-	  cp -r $(LOOP)/$$corner build/lock/; \
-	done
+	BATON_LOOP=whole signoff sim $(CONFIG) loop -j 3 --out build/lock-corners \
+	  2>&1 | tee build/lock-corners.log
 
 # The in-lock run's step ceiling against 200 steps a DCO cycle, ten cycles each
 timestep: python build
-	BATON_LOOP=timestep signoff sim $(CONFIG) loop --corner typical
+	BATON_LOOP=timestep signoff sim $(CONFIG) loop --corner typical --out build/timestep \
+	  2>&1 | tee build/timestep.log
+
+# The in-lock run preset within a few LSB of a fine cell boundary
+handover-lock: python build
+	BATON_LOOP=handover signoff sim $(CONFIG) loop --corner typical --out build/handover \
+	  2>&1 | tee build/handover.log
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
 crossings: python build

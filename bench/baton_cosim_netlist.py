@@ -2,6 +2,7 @@
 # baton_cosim_netlist.py  Logic instance and bridges for loop decks
 # ------------------------------------------------------------------------------
 import baton_bench as bench
+import baton_measure as measure
 import baton_netlist as net
 
 VVP = bench.ROOT / "build" / "rtl" / "baton_cosim.vvp"
@@ -57,22 +58,77 @@ def header(setup):
     ]
 
 
-def instance(setup, presets):
+def _bridged_logic(presets):
+    """Bridges into the logic, the logic and bridges out to the l_ nodes that drive the pins."""
     inputs = _inputs(presets)
     digital_in = [f"d_{node}" for node in inputs]
-    pins = _outputs()
-    logic_nodes = lock_nodes() + count_nodes() + [f"l_{pin}" for pin in pins] + flag_nodes()
+    logic_nodes = lock_nodes() + count_nodes() + [f"l_{pin}" for pin in _outputs()] + flag_nodes()
     digital_out = [f"q_{node.removeprefix('l_')}" for node in logic_nodes]
+    return [
+        "a_in [" + " ".join(dict.fromkeys(inputs)) + "] [" + " ".join(dict.fromkeys(digital_in)) + "] to_logic",
+        "a_logic [" + " ".join(digital_in) + "] [" + " ".join(digital_out) + "] logic",
+        "a_out [" + " ".join(digital_out) + "] [" + " ".join(logic_nodes) + "] from_logic",
+    ], logic_nodes
+
+
+def instance(setup, presets):
+    bridged, _ = _bridged_logic(presets)
+    pins = _outputs()
     lines = [
         f"v_hi hi 0 dc {setup.vdd:g}",
         "v_lo lo 0 dc 0",
         "xinv_en lo 0 0 vddd vddd en sky130_fd_sc_hd__inv_1",
-        "a_in [" + " ".join(dict.fromkeys(inputs)) + "] [" + " ".join(dict.fromkeys(digital_in)) + "] to_logic",
-        "a_logic [" + " ".join(digital_in) + "] [" + " ".join(digital_out) + "] logic",
-        "a_out [" + " ".join(digital_out) + "] [" + " ".join(logic_nodes) + "] from_logic",
+        *bridged,
         net.inverter_drivers(zip([f"l_{pin}" for pin in pins], pins)),
     ]
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- start state
+def reset_levels(setup, presets):
+    """Level (0 or 1) of each analog pin while the logic holds reset, from the logic itself.
+
+    The co-simulated logic posts its first outputs only after the operating point,
+    where every bridge output is low. A deck started from that point has all band
+    pins high and no fine cell in split, so the core's divider stack (tens of pF at
+    a cell's current) spends microseconds coming back. The deck is therefore solved
+    with its pins at the levels that the logic drives in reset, read here from a run
+    of the logic alone.
+    """
+    pins = _outputs()
+    bridged, logic_nodes = _bridged_logic(presets)
+    deck = "\n".join([
+        "* logic outputs in reset",
+        *header(setup),
+        f"v_hi hi 0 dc {setup.vdd:g}",
+        "v_lo lo 0 dc 0",
+        f"v_rst rst_src 0 dc {setup.vdd:g}",
+        *(f"v_{node} {node} 0 dc 0" for node in ("div_clk", "bb_logic", "ref_clk")),
+        *bridged,
+        *(f"r_{node} {node} 0 1meg" for node in logic_nodes),
+        ".control",
+        "tran 10p 1n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata reset_levels.txt " + " ".join(f"v(l_{pin})" for pin in pins),
+        ".endc",
+        ".end",
+    ])
+    bench.run_deck(setup, "reset_levels", deck, minutes=2)
+    _, waves = measure.read_wrdata(setup.dir / "reset_levels.txt", [f"v(l_{pin})" for pin in pins])
+    levels = {}
+    for pin in pins:
+        value = waves[f"v(l_{pin})"][-1] / setup.vdd
+        if not (value < 0.05 or value > 0.95):
+            raise bench.BenchError(f"the logic drives l_{pin} to {value * setup.vdd:.3f} V in reset")
+        levels[pin] = 0 if value > 0.5 else 1      # each pin is the kit inverter's output
+    return levels
+
+
+def initial_conditions(setup, presets):
+    """One .ic line holding every analog pin at its reset level for the operating point."""
+    levels = reset_levels(setup, presets)
+    return ".ic " + " ".join(f"v({pin})={setup.vdd * level:g}" for pin, level in levels.items())
 
 
 # ---------------------------------------------------------------- monitors

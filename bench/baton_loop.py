@@ -172,6 +172,7 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
         "xbbbuf bb 0 0 vddd vddd bb_logic sky130_fd_sc_hd__buf_1",
         cosim.instance(setup, presets),
     ]
+    analog.append(cosim.initial_conditions(setup, presets))
     if fit is None:
         analog.append(".ic v(ring_out)=0")
     saved = vectors(fit is None)
@@ -249,7 +250,8 @@ def probe_figures(time_s, waves, vdd, transistor=True):
     falls = falls[(falls > div[1]) & (falls < div[2])]
     if len(falls) != 1:
         raise bench.BenchError(f"{len(falls)} falling divided edges in one divided period")
-    figures = {"natural_s": natural, "first_div_s": div[0],
+    figures = {"natural_s": natural, "first_div_s": div[0], "sample_s": float(div[1]),
+               "fine_set_s": fine_set(time_s, waves, vdd, div[0] - PERIOD),
                "high_cycles": int(round((falls[0] - div[1]) / (div[2] - div[1]) * RATIO))}
     if not transistor:
         return figures
@@ -268,6 +270,31 @@ def probe_figures(time_s, waves, vdd, transistor=True):
     figures.update({"held_hz": (len(ring) - 1) / (ring[-1] - ring[0]), "bb_held": int(bb_mean > 0.5),
                     "divider_delay_s": div[1] - all_ring[all_ring < div[1]][-1]})
     return figures
+
+
+def fine_set(time_s, waves, vdd, held_at):
+    """Time from which the logic's fine code holds the value it has at held_at."""
+    bits = [waves[f"v(fc{bit})"] > vdd / 2 for bit in range(10)]
+    code = sum(level.astype(int) << bit for bit, level in enumerate(bits))
+    if held_at > time_s[-1]:
+        raise bench.BenchError("the run ends before the divider is released")
+    index = int(np.searchsorted(time_s, held_at, side="right")) - 1
+    other = np.flatnonzero(code[:index + 1] != code[index])
+    return float(time_s[other[-1] + 1]) if len(other) else float(time_s[0])
+
+
+def moved_phase(natural_s, sample_s, fine_set_s, probe_hz, new_hz):
+    """Natural phase of a run whose fine preset gives new_hz where the probe's gave probe_hz.
+
+    From the preset onwards the DCO gains (new_hz - probe_hz) * t cycles, so every edge,
+    and the divided edge at which the probe read its phase, comes earlier by that many
+    DCO periods. An edge that crosses the divider's release moves the divided edge by a
+    whole DCO period instead; that case is not predicted, and the in-lock run shows it
+    as its start error.
+    """
+    if not fine_set_s < sample_s:
+        raise bench.BenchError(f"the fine preset ({fine_set_s:g} s) comes after the probed edge ({sample_s:g} s)")
+    return natural_s - (new_hz - probe_hz) / new_hz * (sample_s - fine_set_s)
 
 
 # ---------------------------------------------------------------- in-lock figures

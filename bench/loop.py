@@ -28,6 +28,7 @@ TAIL_CYCLES     = 64
 PROBE_CYCLES    = 3.6
 START_CYCLES    = 80
 MAX_STEP        = "33p"
+CELL_CODES      = 32
 
 
 # ---------------------------------------------------------------- runs
@@ -96,14 +97,51 @@ def probe(runner, band, fine, fit=None, name="probe"):
 def preset(setup, runner):
     """Band and fine code from the characterisation, corrected by a probe of the very deck that runs."""
     band, fine, curve, unit_hz, alpha = characterise(setup)
+    return corrected_preset(runner, band, fine, curve, unit_hz, alpha)
+
+
+def corrected_preset(runner, band, fine, curve, unit_hz, alpha):
+    """The fine code moved by the frequency that a probe of the loop deck reads."""
     first = probe(runner, band, fine)
     fit = loop.Fit(band, curve, unit_hz, alpha, first["divider_delay_s"], first["high_cycles"])
     mean_hz = first["held_hz"] - (first["bb_held"] - 0.5) * unit_hz
     fit = fit.shifted(mean_hz - fit.frequency(fine, 0.5))
     corrected = fit.code_for(loop.TARGET_HZ)
+    first["fine"] = fine
     sys.stderr.write(f"probe: {first['held_hz'] / 1e6:.4f} MHz held with bb {first['bb_held']}, fine {fine} "
                      f"moved to {corrected}; natural phase {first['natural_s'] * 1e12:.1f} ps\n")
     return band, corrected, fit, first
+
+
+def boundary_band(band, curve, alpha, reach=4):
+    """Band within reach of the preset whose code for the target lies nearest a fine cell boundary.
+
+    A neighbouring band scales the whole fine curve by ((BASE + b) / (BASE + band))^alpha.
+    Returns (band, code) with the code as a real number; boundaries at the ends of the
+    range are not counted, as the loop could not toggle across them.
+    """
+    codes, freqs = zip(*sorted(curve))
+    best = None
+    for candidate in range(band - reach, band + reach + 1):
+        scale = ((loop.BASE_UNITS + candidate) / (loop.BASE_UNITS + band)) ** alpha
+        wanted = loop.TARGET_HZ / scale
+        if not freqs[0] <= wanted <= freqs[-1]:
+            continue
+        code = float(np.interp(wanted, freqs, codes))
+        boundary = CELL_CODES * round(code / CELL_CODES)
+        if not CELL_CODES <= boundary <= loop.FINE_CODES - CELL_CODES:
+            continue
+        if best is None or abs(code - boundary) < abs(best[1] - CELL_CODES * round(best[1] / CELL_CODES)):
+            best = (candidate, code)
+    if best is None:
+        raise bench.BenchError(f"no band within {reach} of {band} puts the target inside the fine range")
+    return best
+
+
+def start_phase(fit, first, fine):
+    """The probe's natural phase moved to the corrected fine preset."""
+    return loop.moved_phase(first["natural_s"], first["sample_s"], first["fine_set_s"],
+                            fit.frequency(first["fine"], 0.5), fit.frequency(fine, 0.5))
 
 
 # ---------------------------------------------------------------- in-lock run
@@ -113,7 +151,7 @@ def in_lock(runner, band, fine, fit, first, cycles=IN_LOCK_CYCLES, max_step=MAX_
     vdd = setup.vdd
     shift_from = first["first_div_s"] + loop.PERIOD / 4
     stop = shift_from + (START_CYCLES + cycles) * loop.PERIOD
-    runner.run(name, loop.loop_deck(setup, band, fine, stop, shift_from, first["natural_s"], name,
+    runner.run(name, loop.loop_deck(setup, band, fine, stop, shift_from, start_phase(fit, first, fine), name,
                                     max_step=max_step, until=("div_clk", cycles + 1.5)), minutes=100)
     time_s, waves = runner.waves(name, loop.vectors())
 
@@ -122,6 +160,10 @@ def in_lock(runner, band, fine, fit, first, cycles=IN_LOCK_CYCLES, max_step=MAX_
         raise bench.BenchError("the divider was released at another time than in the probe")
     mean_hz = held["held_hz"] - (held["bb_held"] - 0.5) * fit.unit_hz
     preset_error = (mean_hz - loop.TARGET_HZ) / fit.lsb_hz(fine)
+
+    start_ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, shift_from + loop.PERIOD / 2)
+    start_div = loop.edges(time_s, waves["v(div_clk)"], vdd / 2, shift_from)
+    start_error = measure.phase_errors(start_ref[:2], start_div)[0]
 
     tail_start = time_s[-1] - cycles * loop.PERIOD
     ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, tail_start)
@@ -144,6 +186,7 @@ def in_lock(runner, band, fine, fit, first, cycles=IN_LOCK_CYCLES, max_step=MAX_
         "edge_count_min": min(counts), "edge_count_max": max(counts),
         "correction_sign": sign,
         "preset_error_lsb": preset_error,
+        "start_error_ps": start_error * 1e12,
         "jitter_pp_ps": jitter * 1e12,
         "spur_dbc": spur,
         "power_mw": power * 1e3,
@@ -230,7 +273,7 @@ def two_runs():
     fitted = f"settling run (fitted oscillator and divider), {setup.corner}, schematic"
     order = ["locked", "settle_locked", "inlock_locked", "settle_ns", "model_settle_ns", "settle_error_pct", "lock_cycle", "held_cycles", "longest_run",
              "loss_of_lock_count", "initial_error_ps", "edge_count_min", "edge_count_max", "correction_sign",
-             "preset_error_lsb", "jitter_pp_ps", "inlock_error_pp_ps", "spur_dbc", "power_mw", "output_mhz"]
+             "preset_error_lsb", "start_error_ps", "jitter_pp_ps", "inlock_error_pp_ps", "spur_dbc", "power_mw", "output_mhz"]
     for name in order:
         if name in figures:
             where = runs.get(name, transistor)
@@ -275,7 +318,7 @@ def whole():
 
     shift_from = first["first_div_s"] + loop.PERIOD / 4
     stop = shift_from + WHOLE_CYCLES * loop.PERIOD
-    runner.run("loop_run", loop.loop_deck(setup, band, fine, stop, shift_from, first["natural_s"] - STEP_S,
+    runner.run("loop_run", loop.loop_deck(setup, band, fine, stop, shift_from, start_phase(fit, first, fine) - STEP_S,
                                           "loop_run", max_step=MAX_STEP),
                minutes=float(os.environ.get("BATON_LOOP_MINUTES", 105)))
     time_s, waves = runner.waves("loop_run", loop.vectors())
@@ -312,10 +355,33 @@ def whole():
     bench.report("wall_s", time.time() - started, "s", run)
 
 
+def handover():
+    """The in-lock run preset within a few LSB of a fine cell boundary (finding R1)."""
+    setup = bench.Setup("loop")
+    runner = Runner(setup)
+    band, _, curve, unit_hz, alpha = characterise(setup)
+    chosen, code = boundary_band(band, curve, alpha)
+    fine, curve = dco.fine_preset(setup, chosen, loop.TARGET_HZ)
+    if fine is None:
+        bench.fail(f"800 MHz lies outside the fine range of band {chosen}: {curve}")
+    sys.stderr.write(f"band {chosen} puts the target at fine {fine} (predicted {code:.1f}) "
+                     f"in place of band {band}\n")
+    band, fine, fit, first = corrected_preset(runner, chosen, fine, curve, unit_hz, alpha)
+    figures = in_lock(runner, band, fine, fit, first, name="handover")
+    run = f"in-lock run preset near a cell boundary, {setup.corner}, schematic"
+    bench.report("boundary_distance_lsb", fine - CELL_CODES * round(fine / CELL_CODES), "LSB", run)
+    for name, value in figures.items():
+        bench.report(name, value, "", run)
+    bench.report("preset_band", band, "", run)
+    bench.report("preset_fine", fine, "", run)
+    bench.report("handover_cpu_s", runner.cpu["handover"], "s", "handover")
+    bench.report("handover_timesteps", runner.points["handover"], "", "handover")
+
+
 if __name__ == "__main__":
     try:
         form = os.environ.get("BATON_LOOP", "whole" if "--whole" in sys.argv[1:] else "two")
-        forms = {"two": two_runs, "whole": whole, "timestep": timestep}
+        forms = {"two": two_runs, "whole": whole, "timestep": timestep, "handover": handover}
         if form not in forms:
             bench.fail(f"BATON_LOOP must be one of {', '.join(forms)}, not {form!r}")
         forms[form]()

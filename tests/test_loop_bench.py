@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_loop_bench.py  Pure helpers of the loop bench
 # ------------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ import baton_bench as bench
 import baton_cosim_netlist as cosim
 import baton_netlist as net
 import baton_loop as loop
+import loop as loop_bench
 
 
 # ---------------------------------------------------------------- reference source
@@ -238,3 +240,87 @@ def test_logic_flags_need_the_monitor():
     del waves["v(locked)"]
     with pytest.raises(bench.BenchError):
         loop.logic_flags(time_s, waves, 1.8)
+
+
+# ---------------------------------------------------------------- start state
+def test_reset_levels_are_the_logic_reset_codes(tmp_path, monkeypatch):
+    """The logic holds band 256 and fine 512 in reset, whatever the presets are."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    presets = {"band": 215, "fine": 516, "gear": 2, "divide": 16, "manual": 1}
+    levels = cosim.reset_levels(setup, presets)
+    expected = {**net.band_levels(256), **net.fine_levels(512)}
+    assert {pin: levels[pin] for pin in expected} == expected
+    assert set(levels) == set(cosim._outputs())
+    line = cosim.initial_conditions(setup, presets)
+    assert "v(band8)=1.8" in line.split() and "v(band7)=0" in line.split()
+
+
+def test_reset_levels_fail_without_the_logic(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(cosim, "VVP", tmp_path / "missing.vvp")
+    with pytest.raises(bench.BenchError):
+        cosim.reset_levels(bench.Setup("loop"), {"band": 215, "fine": 516, "gear": 2, "divide": 16,
+                                                 "manual": 1})
+
+
+# ---------------------------------------------------------------- cell boundary preset
+def boundary_case(sign=1):
+    """A straight fine curve with the target at code 530 and ten codes a band."""
+    lsb = 39.1e3
+    curve = [(0, 800e6 - 530 * lsb), (1023, 800e6 + 493 * lsb)]
+    alpha = sign * math.log(1 + 10 * lsb / 800e6) / math.log(281 / 280)
+    return curve, alpha
+
+
+def test_boundary_band_picks_the_code_nearest_a_boundary():
+    curve, alpha = boundary_case()
+    band, code = loop_bench.boundary_band(200, curve, alpha)
+    # codes by band: 570 560 550 540 530 520 510 500 490; 510 is 2 from 512
+    assert band == 202
+    assert code == pytest.approx(510, abs=0.5)
+
+
+def test_boundary_band_follows_the_sign_of_alpha():
+    curve, alpha = boundary_case(-1)
+    band, code = loop_bench.boundary_band(200, curve, alpha)
+    assert band == 198
+    assert code == pytest.approx(510, abs=0.5)
+
+
+def test_boundary_band_fails_when_no_band_reaches_the_target():
+    far = [(0, 900e6), (1023, 950e6)]
+    with pytest.raises(bench.BenchError):
+        loop_bench.boundary_band(200, far, 0.7)
+
+
+# ---------------------------------------------------------------- start phase after the correction
+def test_moved_phase_brings_the_edge_earlier_for_a_faster_dco():
+    # 1e-4 faster for 400 ns: 40 ps earlier
+    moved = loop.moved_phase(-5e-9, 600e-9, 200e-9, 800e6, 800.08e6)
+    assert moved == pytest.approx(-5e-9 - 40e-12, abs=0.1e-12)
+    slower = loop.moved_phase(-5e-9, 600e-9, 200e-9, 800e6, 799.92e6)
+    assert slower == pytest.approx(-5e-9 + 40e-12, abs=0.1e-12)
+
+
+def test_moved_phase_fails_when_the_preset_follows_the_edge():
+    with pytest.raises(bench.BenchError):
+        loop.moved_phase(-5e-9, 200e-9, 600e-9, 800e6, 800.08e6)
+
+
+def fine_waves(codes, times, vdd=1.8):
+    return {f"v(fc{bit})": np.array([vdd * ((code >> bit) & 1) for code in codes]) for bit in range(10)}
+
+
+def test_fine_set_finds_when_the_held_code_arrived():
+    times = np.array([0, 100e-9, 230e-9, 231e-9, 400e-9, 600e-9])
+    codes = [512, 512, 512, 503, 503, 504]
+    assert loop.fine_set(times, fine_waves(codes, times), 1.8, 450e-9) == pytest.approx(231e-9)
+    # a code that never changed holds from the start
+    assert loop.fine_set(times, fine_waves([503] * 6, times), 1.8, 450e-9) == 0
+
+
+def test_fine_set_fails_past_the_end_of_the_run():
+    times = np.array([0, 100e-9])
+    with pytest.raises(bench.BenchError):
+        loop.fine_set(times, fine_waves([512, 503], times), 1.8, 300e-9)

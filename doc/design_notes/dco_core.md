@@ -332,3 +332,36 @@ a fine code change, and within about 200 ns of a band step from 256 to 215, afte
 by under one LSB in 1.6 µs. The fine cells' own gate line settled to 60 µV by 400 ns in that run,
 so it is not the slow node. The cause lies in what the loop deck adds (kit inverters on the
 pins, bb held high with the proportional unit on, the divider's load) and has not been found.
+
+## 22. Cause of the drift: the split node's start state
+
+The slow node is the split node and the divider stack below it, not the gate lines. The
+co-simulated logic posts its first outputs 10 ps after the operating point, where every bridge
+output is low, so the loop deck solved its operating point with all band pins high and no
+fine cell in split. Three runs of the DCO chain with ideal pin sources (typical, schematic,
+`build/work/owner/bandstep2.py` and `enable.py`, not kept in the repository) show it:
+
+| Start | split at 0 | split at 1.5 µs | Frequency, 400 ns to 1.5 µs |
+|---|---|---|---|
+| pins at vdd/2 until 1 ns, then band 256 and fine 512, band 215 and fine 516 at 220 ns | 1.69 V | 1.35 V | 801.23 to 800.15 MHz, still falling |
+| pins at band 256 and fine 512 from the operating point, the same step at 220 ns | 1.31 V | 1.30 V | 799.957 to 799.932 MHz |
+| bias disabled at the operating point, enabled at 20 ns, band 256 and fine 512 held | 0.86 V | 1.23 V (1.28 V at 3.8 µs) | 872.28 MHz, within 0.01 MHz from 400 ns |
+
+The divider's 96 series units of 4/20 µm (about 64 pF of gate oxide at 8.4 fF/µm²) hang on
+split and its inner nodes, and they are charged or discharged only by the split cell's
+current, so the node takes microseconds to reach its operating point. While it moves, the
+stack's charge flows through every branch whose bit is on into vring: with fine 516 (bit 2
+on) the frequency fell by 1.1 MHz (about 27 LSB) in a microsecond. At fine codes that are a
+multiple of 32 every branch dumps to vss and the frequency does not move, which is why the
+third run holds its frequency while split is still 80 mV from its operating point.
+
+Fix in the bench: each loop deck is solved with every pin at the level that the logic drives
+in reset, read from a short run of the logic alone (`reset_levels` in the co-simulation
+netlist), as `.ic` values on the inverter outputs. A real reset holds those levels for far
+longer than the bench's 40 ns, so this is the state the loop starts from on silicon too.
+
+Open in the core: after the bias is enabled (power-up or leaving power-down), split needs more
+than 4 µs to settle, and any fine code with its low bits set then takes part of the
+recharge from the ring. The band search runs at fine 512 and sees none of it; the loop's
+integral would have to follow the rest. No closed-loop start from a disabled bias has been
+run, so its effect on the lock time is not known (`split-startup` in `signoff/pending`).
