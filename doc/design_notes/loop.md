@@ -195,3 +195,35 @@ settling run and the model cannot show it.
 A 32-cycle wait in the sign-off run would lengthen every transistor run by 11 cycles. At the
 fast corner, where the loop bench took 4,566 s of wall time, that would put CI near its
 120-minute limit, so the wrapper keeps the 12-cycle wait.
+
+## 9. The drift found: the deck's start state
+
+The drift of section 8 came from the deck, not from the loop. The co-simulated logic posts its
+first outputs 10 ps after the operating point, and at the operating point every bridge output
+is low, so every loop deck was solved with all band pins high and no fine cell in split. The
+fine divider's split node then started 0.4 V from its operating point and recovered over
+microseconds, and its charge reached the ring through the low bits that were on (DCO core design
+notes, section 22). Every loop deck is now solved with each pin at the level that the logic
+drives in reset, read from a short run of the logic alone and written as `.ic` values on the
+inverter outputs. The probe then read the DCO 2 to 4 LSB from the characterisation's preset
+(it had read 6 to 10 LSB before).
+
+The same runs showed a second, smaller error. The probe's natural phase belongs to its own fine
+code, and the corrected preset runs the DCO faster or slower from the preset (230 ns) to the
+probed divided edge (605 ns), which moved the in-lock run's first sampled error to -78 ps at
+slow. The bench now moves the natural phase by that gain, (f_new - f_probe) / f_new times the
+time between the preset and the probed edge; on the probes of those runs this predicts -4582 ps
+at slow and -5078 ps at typical, against the -4589 ps and -5077 ps that the in-lock runs showed. The in-lock run prints this first error as
+`start_error_ps`. A DCO edge that crosses the divider's release would move the divided edge by a
+whole DCO period instead; that is not predicted, and `start_error_ps` would show it.
+
+Runs of the two-run bench after the reset-level fix and before the start-phase fix (schematic,
+`signoff sim signoff/baton.toml loop -j 3`, outside CI):
+
+| Corner | settle_locked | inlock_locked | preset_error_lsb | first sampled error (ps) | jitter_pp_ps | settle_error_pct | in-lock CPU s |
+|---|---|---|---|---|---|---|---|
+| typical | 1 | 1 | -0.62 | -37.5 | 34.3 | -1.9 | 2494 |
+| slow | 1 | 1 | +1.34 | -78 | 66.8 | +1.8 | 2141 |
+
+At slow the 64-cycle p-p is the pull-in from the -78 ps start: after cycle 40 the sampled error
+stays within -15 to +11 ps (-9.6 to +0.5 ps at typical). The sign-off run with both fixes is the one in the README.
