@@ -8,7 +8,7 @@ RTL     := $(wildcard rtl/*.sv)
 LOOP    := build/signoff/baton.sim.loop/spec/loop
 CORNERS := typical slow fast
 
-.PHONY: all build python unit signoff test lock lock-corners timestep handover-lock tuning crossings clean
+.PHONY: all build python unit signoff test lock lock-corners timestep handover-lock ring-extraction tuning crossings clean
 
 all: build
 
@@ -53,6 +53,10 @@ timestep: python build
 handover-lock: python build
 	BATON_LOOP=handover signoff sim $(CONFIG) loop --corner typical --out build/handover \
 	  2>&1 | tee build/handover.log
+
+# The drawn ring and its supply source against the schematic (first step of the layout)
+ring-extraction:
+	bench/ring_extraction.sh | tee build/ring_extraction.log
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
 crossings: python build

@@ -170,8 +170,10 @@ who had no part in the plan. Each finding is listed below with its test or run.
        longer reaches the ring source. The model carries the kick from its table.
      - The ``finedac`` bench prints ``handover_ps`` at every corner, held to 5 ps by
        the project's row ``fine_handover``: 4.83 ps at typical, 33.2 ps at slow and
-       9.3 ps at fast in the sign-off run (pending). The in-lock run preset at a cell
-       boundary has not been made (``handover-lock-run`` in ``signoff/pending``).
+       9.3 ps at fast in the sign-off run (pending). ``make handover-lock`` ran the in-lock
+       run at typical with the preset 4 LSB below a cell boundary: locked, the integral
+       crossed the boundary in the pull-in and held one LSB above it (loop design notes,
+       section 10).
    * - R2
      - The preset from other decks was 4 to 6 LSB off at slow and fast.
      - Serious
@@ -197,9 +199,9 @@ who had no part in the plan. Each finding is listed below with its test or run.
      - Serious
      - The in-lock run keeps the 33 ps ceiling only if ten cycles agree within 1 ps
        with a run at 200 steps a cycle.
-     - ``BATON_LOOP=timestep`` of the loop bench (``make timestep``) runs both. It was
-       started once at typical and stopped before the finer run ended
-       (``jitter-timestep`` in ``signoff/pending``).
+     - ``make timestep`` ran both at typical once (schematic): 5.42 ps p-p at the 33 ps
+       ceiling (1,052 CPU s, 30,667 points) against 4.65 ps at 6.25 ps (2,964 CPU s,
+       130,893 points), 0.77 ps apart, so the ceiling stays.
    * - R6
      - No row judged the count and sign that the transistor run shows.
      - Serious

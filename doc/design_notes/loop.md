@@ -213,7 +213,8 @@ code, and the corrected preset runs the DCO faster or slower from the preset (23
 probed divided edge (605 ns), which moved the in-lock run's first sampled error to -78 ps at
 slow. The bench now moves the natural phase by that gain, (f_new - f_probe) / f_new times the
 time between the preset and the probed edge; on the probes of those runs this predicts -4582 ps
-at slow and -5078 ps at typical, against the -4589 ps and -5077 ps that the in-lock runs showed. The in-lock run prints this first error as
+at slow, -5078 ps at typical and -5123 ps at fast, against the -4589 ps, -5077 ps and -5140 ps that
+the in-lock runs showed. The in-lock run prints this first error as
 `start_error_ps`. A DCO edge that crosses the divider's release would move the divided edge by a
 whole DCO period instead; that is not predicted, and `start_error_ps` would show it.
 
@@ -223,7 +224,22 @@ Runs of the two-run bench after the reset-level fix and before the start-phase f
 | Corner | settle_locked | inlock_locked | preset_error_lsb | first sampled error (ps) | jitter_pp_ps | settle_error_pct | in-lock CPU s |
 |---|---|---|---|---|---|---|---|
 | typical | 1 | 1 | -0.62 | -37.5 | 34.3 | -1.9 | 2494 |
-| slow | 1 | 1 | +1.34 | -78 | 66.8 | +1.8 | 2141 |
+| slow | 1 | 1 | +1.34 | -78.4 | 66.8 | +1.8 | 2141 |
+| fast | 1 | 1 | +1.56 | -60.9 | 73.6 | -2.9 | 3282 |
 
 At slow the 64-cycle p-p is the pull-in from the -78 ps start: after cycle 40 the sampled error
-stays within -15 to +11 ps (-9.6 to +0.5 ps at typical). The sign-off run with both fixes is the one in the README.
+stays within -15 to +11 ps (-9.6 to +0.5 ps at typical, -9.1 to +7.4 ps at fast). The sign-off run with both fixes is the one in the README.
+
+## 10. In-lock run near a fine cell boundary
+
+`make handover-lock` picks, within four bands of the preset, the band whose fine code for 800 MHz
+lies nearest a cell boundary (a multiple of 32), and runs the in-lock run there. It was run once
+at typical (schematic, after the reset-level fix and before the start-phase fix): band 211 put the
+target at fine 702, and the probe moved the preset to 700, 4 LSB below the boundary at 704. The
+run started 44 ps late, the integral crossed the boundary from 703 to 704 during the pull-in,
+and the loop then settled on codes 704 and 705, one LSB above the boundary, with its sampled
+error within -11.6 to +0.9 ps after cycle 40. The in-lock figures were `inlock_locked` 1, edge
+counts 16, correction sign +1, preset error -0.61 LSB, jitter 49.0 ps p-p over the 64 cycles
+(the pull-in from the 44 ps start), spur -68.7 dBc and 4.38 mW, for 2614 CPU s. The loop did not
+settle into a toggle across the boundary itself, so this run shows the crossing but not a held
+limit cycle that straddles it.
