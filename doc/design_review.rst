@@ -178,15 +178,17 @@ who had no part in the plan. Each finding is listed below with its test or run.
      - The preset from other decks was 4 to 6 LSB off at slow and fast.
      - Serious
      - The preset is corrected from a probe of the very deck that runs.
-     - Open. The loop bench prints ``preset_error_lsb`` at every corner: -6.4, +10.5
-       and -9.9 LSB in the sign-off run, because the DCO of the current core drifts
-       after the band preset (loop design notes, section 8).
+     - Open at slow and fast. The loop bench prints ``preset_error_lsb`` at every corner:
+       -0.62, +1.34 and +1.56 LSB in the sign-off run of commit 02381b1, after the deck's
+       start state was mended (loop design notes, section 9). The rest comes from the fine
+       curve's local step and from the band step's settling, which both runs share.
    * - R3
      - The whole transistor loop costs 55 to 73 CPU minutes a corner.
      - Serious
      - Two runs at every corner: a fitted settling run and a 64-cycle in-lock run.
      - Each run prints its CPU seconds and accepted time points. The README records
-       CI's wall time and summed CPU.
+       CI's wall time and summed CPU (125 minutes and 415 CPU minutes on a shared machine,
+       over CI's limit of 120 minutes; ``loop-runtime`` in ``signoff/pending``).
    * - R4
      - The fine DAC window is closed before extraction (0.00606% against 0.006%).
      - Serious
@@ -208,14 +210,16 @@ who had no part in the plan. Each finding is listed below with its test or run.
      - ``loop.locked`` is 1 only when both runs print 1, and the in-lock run checks the
        edge count of every divided period and the correction's sign.
      - The in-lock run prints ``edge_count_min``, ``edge_count_max`` and
-       ``correction_sign`` at every corner. The planted fault ``circuit_prop_sense``
+       ``correction_sign`` at every corner: 16, 16 and +1 at all three in the sign-off run
+       of commit 02381b1. The planted fault ``circuit_prop_sense``
        swaps the steering pair and is caught by the model bench.
    * - R7
      - The settling run ended before the logic could declare lock.
      - Serious
      - The settling run lasts until the logic declares lock and 128 cycles more.
      - The settling run prints ``lock_cycle``, ``held_cycles`` and
-       ``loss_of_lock_count`` at every corner.
+       ``loss_of_lock_count`` at every corner: lock at cycle 197, 130 cycles held and no
+       loss of lock at all three in the sign-off run of commit 02381b1.
    * - R8
      - The coarse range does not cover the extraction's slowdown.
      - Serious

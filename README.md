@@ -56,13 +56,13 @@ The blocks are listed in the table below.
 ## 2. Results
 
 The table below was made by `scripts/results_table.py` from the `spec/values.csv` of one
-`signoff run signoff/baton.toml`, run by `.ci/run` on a clean clone of the commit before the last
-notes (the loop bench has since had a refactor of its preset routine only), at the typical (tt,
-1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R and
-C) corners. Each value is the worst over the corners and samples that its row names. The loop
-rows come from the loop bench's two runs: the settling run with a fitted oscillator and divider,
-and the 64-cycle in-lock run with every block as transistors. Every circuit figure comes from the
-schematic with junction areas and estimated wire loads. No block is drawn yet.
+`signoff run signoff/baton.toml`, run by `.ci/run` on a clean clone of commit 02381b1, at the
+typical (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C,
+low R and C) corners. Each value is the worst over the corners and samples that its row names.
+The loop rows come from the loop bench's two runs: the settling run with a fitted oscillator and
+divider, and the 64-cycle in-lock run with every block as transistors. Every circuit figure
+comes from the schematic with junction areas and estimated wire loads. No block of the loop is
+drawn yet.
 
 | Row | Limit | Value | Unit | Where | From | Status | Run |
 |---|---|---|---|---|---|---|---|
@@ -76,13 +76,13 @@ schematic with junction areas and estimated wire loads. No block is drawn yet.
 | fine_step_mismatch | ≤ 0.006 | 0.005573 | % | typical sample 8 | schematic | met | `finedac` bench, signoff run |
 | detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
 | detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
-| lock_typical | ≥ 1 | 0 |  | typical | schematic | unmet | `loop` bench, settling and in-lock runs, signoff run |
-| lock_corners | ≥ 1 | 0 |  | typical | schematic | unmet | `loop` bench, settling and in-lock runs, signoff run |
-| jitter_pp | ≤ 40 | 342.6 | ps | slow | schematic | unmet | `loop` bench, in-lock run, signoff run |
-| reference_spur | ≤ -32 | -42.82 | dBc | slow | schematic | met | `loop` bench, in-lock run, signoff run |
-| reference_spur_stretch (stretch) | ≤ -35 | -42.82 | dBc | slow | schematic | met | `loop` bench, in-lock run, signoff run |
-| power | ≤ 14 | 4.386 | mW | typical | schematic | met | `loop` bench, in-lock run, signoff run |
-| model_agreement | ≥ -20 and ≤ 20 | 12.63 | % | typical | schematic | met | `loop` bench, model against the settling run, signoff run |
+| lock_typical | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, settling and in-lock runs, signoff run |
+| lock_corners | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, settling and in-lock runs, signoff run |
+| jitter_pp | ≤ 40 | 28.13 | ps | fast | schematic | met | `loop` bench, in-lock run, signoff run |
+| reference_spur | ≤ -32 | -67.02 | dBc | fast | schematic | met | `loop` bench, in-lock run, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -67.02 | dBc | fast | schematic | met | `loop` bench, in-lock run, signoff run |
+| power | ≤ 14 | 4.389 | mW | typical | schematic | met | `loop` bench, in-lock run, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | -2.857 | % | fast | schematic | met | `loop` bench, model against the settling run, signoff run |
 | lock_time | ≤ 50 | 43.55 | us | typical | model | met | `model` bench, signoff run |
 | random_jitter | ≤ 12 | not measured | ps | | | pending | |
 | random_jitter_stretch (stretch) | ≤ 9 | not measured | ps | | | pending | |
@@ -95,23 +95,40 @@ schematic with junction areas and estimated wire loads. No block is drawn yet.
 | flow_hold_fast | ≥ 0 | not measured | ns | | | pending | |
 | fine_handover | ≤ 5 | 33.21 | ps | slow | schematic | unmet | `finedac` bench, signoff run |
 
-The verdict of that run was SIGNOFF FAIL, because lock_typical, lock_corners and jitter_pp were
-not yet in `signoff/pending`. They were added after the run with the reasons below, and every
-other failure of the run stands there. No whole run has been made since.
+The verdict of that run was SIGNOFF FAIL for one reason only: lock_typical, lock_corners and
+jitter_pp were met, so their rows in `signoff/pending` had to go. They were removed after the
+run, and every other failure of the run stands in `signoff/pending`. No whole run has been made
+since, and the commits after 02381b1 change only documents, the pending list, Makefile targets
+outside `make test`, and the new ring layout script and its bench.
 
-- The settling run locked at every corner (lock declared 189 to 197 cycles after the 200 ps
-  step, longest run 50 to 55, no loss of lock), and the loop model settled within 12.6% of it.
-- The in-lock run lost its lock at typical and slow and held it at fast only with 513 ps of
-  sampled error. The DCO of this core keeps drifting for over a microsecond after the band
-  preset, so the probe's correction is stale by 6 to 10 LSB when the divider is released
-  (doc/design_notes/loop.md, section 8). The same core with ideal pin sources settles within
-  about 200 ns of that band step, so the cause lies in what the loop deck adds and has not been
-  found. lock_typical, met by the earlier core, is therefore a regression of this core revision
-  and stands in `signoff/pending` until it is mended.
-- The model bench locks every start case at 43.55 µs at each corner, with the acquisition guard
-  of the logic (rtl/README.md, section 4), against the 50 µs limit.
+The loop figures of that run at each corner are given below.
+
+| Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1 | 197 | 1 | 16 to 16 | +1 | -0.62 | +2.2 | 16.2 | -73.4 | 4.39 | -1.9 |
+| slow | 1 | 197 | 1 | 16 to 16 | +1 | +1.34 | -10.5 | 12.7 | -71.7 | 4.42 | +1.8 |
+| fast | 1 | 197 | 1 | 16 to 16 | +1 | +1.56 | -20.3 | 28.1 | -67.0 | 4.47 | -2.9 |
+
+- The settling runs declared lock 197 cycles after the 200 ps step at every corner, with no
+  loss of lock, and the loop model settled within 2.9% of them.
+- The in-lock runs held lock at every corner. Two bench faults had kept them from it in the
+  previous sign-off run: the deck's operating point was solved before the logic had driven its
+  pins, and the start phase ignored the preset's correction (doc/design_notes/loop.md,
+  section 9).
+- The preset error is over the ±1 LSB of finding R2 at slow and fast (+1.34 and +1.56 LSB), and
+  the pull-in from it and from the start error sets most of the 28.1 ps at fast.
+- The model bench locks every start case at 43.55 µs at each corner, against the 50 µs limit.
 - The fine DAC's hand-over kick is 4.8 ps at typical, 33.2 ps at slow and 9.3 ps at fast
   against the project's own 5 ps row.
+
+Runs outside CI (schematic, `signoff sim`, typical): the ten-cycle time-step comparison
+(`make timestep`) gave 5.42 ps p-p at the 33 ps step ceiling and 4.65 ps at 200 steps a DCO
+cycle, and the in-lock run preset 4 LSB below a fine cell boundary (`make handover-lock`) locked
+with 49.0 ps p-p over its pull-in. The whole transistor loop from a 200 ps step
+(`make lock-corners`) has no figures on this core, because the bench's 100-minute time-out ended
+it at every corner on a machine shared with CI. The first drawn part of the core, the ring with
+its supply source, runs at 0.85 to 0.89 of the schematic's frequency at equal current after a
+capacitance-only extraction (`make ring-extraction`, doc/design_notes/extraction.md).
 
 The coarse tuning curves in `doc/dco_tuning.png` and the lock transient in
 `doc/lock_typical.png` are from the previous core and logic, and have not been made again.
@@ -128,18 +145,22 @@ The commands below run from the repository's root.
 |---|---|
 | `make test` | builds the logic, runs the tests of the measurement code and the logic, then `signoff run signoff/baton.toml` |
 | `make lock` | the whole transistor loop from a 200 ps step at typical, and `doc/lock_typical.png` |
-| `make lock-corners` | the whole transistor loop at the three corners, one after another |
+| `make lock-corners` | the whole transistor loop at the three corners, in parallel |
 | `make timestep` | ten in-lock cycles at the loop bench's step ceiling and at 200 steps a DCO cycle |
+| `make handover-lock` | the in-lock run with the target near a fine cell boundary, at typical |
+| `make ring-extraction` | the drawn ring and its supply source against the schematic, at three corners |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make tuning` | the coarse tuning curves of `doc/dco_tuning.png` |
 
 `.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. On a
-clean clone on 8 cores it took 100 minutes of wall time and 366 CPU minutes (user and system, all
-processes), against the specification's aim of 30 minutes. The spec checks took 93 minutes and
-the two planted faults 6 minutes. The loop bench's three corners took 66 to 76 minutes each,
-most of it the transistor probe (648 to 1,070 CPU s) and the in-lock run (1,898 to 2,576 CPU s),
-and it starts about 18 minutes into the run, after the dco, finedac and detector runs. On a
-machine with fewer cores the run takes longer in proportion.
+clean clone on 8 cores, shared through most of the run with three to six other ngspice runs of
+one core each, it took 125 minutes of wall time and 415 CPU minutes (user and system of its own processes),
+against the specification's aim of 30 minutes and CI's limit of 120. The spec checks took 118
+minutes and the two planted faults 6 minutes. The loop bench's three corners took 64 to 90
+minutes each, most of it the transistor probe (762 to 1,156 CPU s) and the in-lock run (2,139 to
+3,192 CPU s), and it started about 28 minutes into the run. The previous clean run, with the
+machine to itself, took 95 minutes. On a machine with fewer cores the run takes longer in
+proportion.
 
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
 Icarus co-simulation, Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last

@@ -338,8 +338,9 @@ pins, bb held high with the proportional unit on, the divider's load) and has no
 The slow node is the split node and the divider stack below it, not the gate lines. The
 co-simulated logic posts its first outputs 10 ps after the operating point, where every bridge
 output is low, so the loop deck solved its operating point with all band pins high and no
-fine cell in split. Three runs of the DCO chain with ideal pin sources (typical, schematic,
-`build/work/owner/bandstep2.py` and `enable.py`, not kept in the repository) show it:
+fine cell in split. Three runs of the DCO chain with ideal pin sources show it (typical,
+schematic, scripts outside the repository, run outside signoff and so without its ngspice
+compatibility mode, which moves the chain's frequency by about 0.08%):
 
 | Start | split at 0 | split at 1.5 µs | Frequency, 400 ns to 1.5 µs |
 |---|---|---|---|

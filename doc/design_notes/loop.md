@@ -228,7 +228,12 @@ Runs of the two-run bench after the reset-level fix and before the start-phase f
 | fast | 1 | 1 | +1.56 | -60.9 | 73.6 | -2.9 | 3282 |
 
 At slow the 64-cycle p-p is the pull-in from the -78 ps start: after cycle 40 the sampled error
-stays within -15 to +11 ps (-9.6 to +0.5 ps at typical, -9.1 to +7.4 ps at fast). The sign-off run with both fixes is the one in the README.
+stays within -15 to +11 ps (-9.6 to +0.5 ps at typical, -9.1 to +7.4 ps at fast).
+
+The sign-off run of commit 02381b1 has both fixes. Its in-lock runs started 2.2, -10.5 and
+-20.3 ps from lock at typical, slow and fast, held lock at every corner with 16 DCO edges in
+every divided period and a correcting sign, and gave 16.2, 12.7 and 28.1 ps p-p over the 64
+cycles (README, section 2).
 
 ## 10. In-lock run near a fine cell boundary
 
