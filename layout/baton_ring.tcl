@@ -42,6 +42,21 @@ proc via {x1 y1 x2 y2 axis} {
     draw via1 $x1 $y1 $x2 $y2
 }
 
+# Source and drain stripes alternate, so even and odd stripes take their vias at
+# different heights: bottom and top of each are given relative to the device row.
+proc stripes {first pitch count row even_bottom even_top odd_bottom odd_top} {
+    for {set i 0} {$i <= $count} {incr i} {
+        set stripe [expr {$first + $i * $pitch}]
+        if {$i % 2 == 0} {
+            via [expr {$stripe - 0.13}] [expr {$row + $even_bottom}] \
+                [expr {$stripe + 0.13}] [expr {$row + $even_top}] y
+        } else {
+            via [expr {$stripe - 0.13}] [expr {$row + $odd_bottom}] \
+                [expr {$stripe + 0.13}] [expr {$row + $odd_top}] y
+        }
+    }
+}
+
 proc port_label {name layer x1 y1 x2 y2 index} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -96,29 +111,11 @@ draw nwell [expr {[lindex $columns 0] - 17.475}] [expr {$pmos_y - 1.92}] \
 # ------------------------------------------------------------------------------
 foreach x $columns {
     # pfet stripes, even to vring and odd to the stage output
-    for {set i 0} {$i <= 52} {incr i} {
-        set stripe [expr {$x + $pmos_first + $i * $pmos_pitch}]
-        if {$i % 2 == 0} {
-            via [expr {$stripe - 0.13}] [expr {$pmos_y + 0.56}] \
-                [expr {$stripe + 0.13}] [expr {$pmos_y + 1.06}] y
-        } else {
-            via [expr {$stripe - 0.13}] [expr {$pmos_y - 0.62}] \
-                [expr {$stripe + 0.13}] [expr {$pmos_y - 0.02}] y
-        }
-    }
+    stripes [expr {$x + $pmos_first}] $pmos_pitch 52 $pmos_y 0.56 1.06 -0.62 -0.02
     draw metal2 [expr {$x - 16.8}] [expr {$pmos_y - 0.72}] [expr {$x + 18.25}] [expr {$pmos_y + 0.05}]
 
     # nfet stripes, even to vss and odd to the stage output
-    for {set i 0} {$i <= 52} {incr i} {
-        set stripe [expr {$x + $nmos_first + $i * $nmos_pitch}]
-        if {$i % 2 == 0} {
-            via [expr {$stripe - 0.13}] [expr {$nmos_y - 0.62}] \
-                [expr {$stripe + 0.13}] [expr {$nmos_y - 0.36}] y
-        } else {
-            via [expr {$stripe - 0.13}] [expr {$nmos_y - 0.07}] \
-                [expr {$stripe + 0.13}] [expr {$nmos_y + 0.28}] y
-        }
-    }
+    stripes [expr {$x + $nmos_first}] $nmos_pitch 52 $nmos_y -0.62 -0.36 -0.07 0.28
     draw metal2 [expr {$x - 15.5}] [expr {$nmos_y - 0.10}] [expr {$x + 18.25}] [expr {$nmos_y + 0.31}]
 
     # stage output
@@ -160,16 +157,7 @@ draw via2 [expr {$last + 17.84}] 1.57 [expr {$last + 18.16}] 1.89
 # ------------------------------------------------------------------------------
 # Ring supply source
 # ------------------------------------------------------------------------------
-for {set i 0} {$i <= 44} {incr i} {
-    set stripe [expr {$source_x + $source_first + $i * $source_pitch}]
-    if {$i % 2 == 0} {
-        via [expr {$stripe - 0.13}] [expr {$source_y + 0.25}] \
-            [expr {$stripe + 0.13}] [expr {$source_y + 1.15}] y
-    } else {
-        via [expr {$stripe - 0.13}] [expr {$source_y - 1.95}] \
-            [expr {$stripe + 0.13}] [expr {$source_y - 1.05}] y
-    }
-}
+stripes [expr {$source_x + $source_first}] $source_pitch 44 $source_y 0.25 1.15 -1.95 -1.05
 for {set offset -16.0} {$offset <= 16.0} {set offset [expr {$offset + 2.0}]} {
     via [expr {$source_x + $offset - 0.3}] [expr {$source_y + 2.525}] \
         [expr {$source_x + $offset + 0.3}] [expr {$source_y + 2.785}] x
