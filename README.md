@@ -128,7 +128,8 @@ with 49.0 ps p-p over its pull-in. The whole transistor loop from a 200 ps step
 (`make lock-corners`) has no figures on this core, because the bench's 100-minute time-out ended
 it at every corner on a machine shared with CI. The first drawn part of the core, the ring with
 its supply source, runs at 0.85 to 0.89 of the schematic's frequency at equal current after a
-capacitance-only extraction (`make ring-extraction`, doc/design_notes/extraction.md).
+capacitance-only extraction (`make ring-extraction`), and in the core it keeps the fine span as a
+fraction of frequency at the same band (doc/design_notes/extraction.md).
 
 The coarse tuning curves in `doc/dco_tuning.png` and the lock transient in
 `doc/lock_typical.png` are from the previous core and logic, and have not been made again.

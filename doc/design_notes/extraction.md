@@ -169,3 +169,24 @@ vring are absent from both netlists except for cw_vring in the schematic. Resist
 extracted, so the figures hold for capacitance alone. The same five vband_p values are used
 at every corner, so the slow corner spans 385 to 777 MHz and the fast corner 538 to 1416 MHz
 in the schematic. No generator failed, and no DRC error was left.
+
+## 7. The drawn ring in the core
+
+bench/ring_in_core.py puts the extraction of the drawn ring in place of the core's ring, supply
+source, capacitor and their wire loads, keeps the fine DAC and proportional switch as schematic,
+and reads the fine curve at one band with the dco bench's own routine, with the header, cells
+and ngspice settings of the sign-off run of commit 02381b1. The bands are the presets of that
+run. The schematic variant gave the sign-off run's fine curves to the last digit.
+
+| Corner | Band | Netlist | f at fine 0 (MHz) | f at fine 512 (MHz) | f at fine 1023 (MHz) | Fine span (%) |
+|---|---|---|---|---|---|---|
+| slow | 244 | schematic | 781.503 | 800.480 | 819.099 | 4.697 |
+| slow | 244 | drawn ring | 691.751 | 708.778 | 725.475 | 4.758 |
+| typical | 215 | schematic | 779.411 | 799.829 | 819.957 | 5.069 |
+| typical | 215 | drawn ring | 675.655 | 693.669 | 711.438 | 5.159 |
+
+The drawn ring runs the core at 0.885 of its schematic frequency at slow and 0.867 at typical
+at the same band, as the ring alone did. The fine span as a fraction of frequency holds (it
+grows by 1% to 2% of itself), so the extraction moves the band that reaches 800 MHz and not the
+fine window. These runs were made from a copy of the script with fixed paths; the committed
+script was run again for the slow schematic row only.
