@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # ring_in_core.py  Fine curve with the drawn ring in the core
 # ------------------------------------------------------------------------------
-# usage: ring_in_core.py CORNER schematic|drawn BAND SIGNOFF_FOLDER
+# usage: ring_in_core.py CORNER schematic|drawn BAND|search SIGNOFF_FOLDER
 # SIGNOFF_FOLDER is the build/signoff/NAME folder of a sign-off run, whose dco
 # corner folder gives the header and cells and whose spice folder gives the
 # ngspice settings. Run make ring-extraction first.
@@ -31,7 +31,11 @@ os.environ.update(SIGNOFF_CORNER=corner, SIGNOFF_VDD=env[0], SIGNOFF_TEMP=env[1]
                   SPICE_USERINIT_DIR=str(signoff / "spice"))
 import baton_bench as bench, baton_dco as dco
 setup = bench.Setup("dco")
-band = int(sys.argv[3])
+if sys.argv[3] == "search":
+    band, searched = dco.find_band(setup, 800e6)
+    print(corner, variant, "band search", {code: round(hz / 1e6, 2) for code, hz in sorted(searched.items())})
+else:
+    band = int(sys.argv[3])
 fine, curve = dco.fine_preset(setup, band, 800e6)
 f = dict(curve)
 print(corner, variant, "band", band, "curve", [(c, round(v / 1e6, 3)) for c, v in curve],

@@ -190,3 +190,10 @@ at the same band, as the ring alone did. The fine span as a fraction of frequenc
 grows by 1% to 2% of itself), so the extraction moves the band that reaches 800 MHz and not the
 fine window. These runs were made from a copy of the script with fixed paths; the committed
 script was run again for the slow schematic row only.
+
+A band search of the core with the drawn ring at slow (the dco bench's own search, run from a
+copy of the script; the committed `search` option was not run) put 800 MHz at band 312 in place
+of 244, where the fine span is 4.731% (fine 0 to 1023 from 781.297 to 819.162 MHz) and the fine
+preset is 500. The searched bands gave 724.23 MHz at 255 and 887.61 MHz at 383, so the coarse
+range at slow still reaches 800 MHz with room. The cold crossing's 880 MHz at code 511 has not
+been run with the drawn ring.
