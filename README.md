@@ -99,7 +99,7 @@ The verdict of that run was SIGNOFF FAIL for one reason only: lock_typical, lock
 jitter_pp were met, so their rows in `signoff/pending` had to go. They were removed after the
 run, and every other failure of the run stands in `signoff/pending`. No whole run has been made
 since, and the commits after 02381b1 change only documents, the pending list, Makefile targets
-outside `make test`, and the new ring layout script and its bench.
+outside `make test`, and the new ring layout script with its two bench scripts.
 
 The loop figures of that run at each corner are given below.
 
