@@ -132,6 +132,12 @@ def initial_conditions(setup, presets):
 
 
 # ---------------------------------------------------------------- monitors
+def fine_codes(waves, vdd, level=None):
+    """The logic's fine code at every saved point, from its ten monitor bits."""
+    level = vdd / 2 if level is None else level
+    return sum((waves[f"v(fc{bit})"] > level).astype(int) << bit for bit in range(10))
+
+
 def loss_of_lock(time_s, waves, vdd):
     """The logic's loss-of-lock count at the end of the run, checked against its sticky flag."""
     count = sum(int(waves[f"v(lc{bit})"][-1] > vdd / 2) << bit for bit in range(8))

@@ -274,8 +274,7 @@ def probe_figures(time_s, waves, vdd, transistor=True):
 
 def fine_set(time_s, waves, vdd, held_at):
     """Time from which the logic's fine code holds the value it has at held_at."""
-    bits = [waves[f"v(fc{bit})"] > vdd / 2 for bit in range(10)]
-    code = sum(level.astype(int) << bit for bit, level in enumerate(bits))
+    code = cosim.fine_codes(waves, vdd)
     if held_at > time_s[-1]:
         raise bench.BenchError("the run ends before the divider is released")
     index = int(np.searchsorted(time_s, held_at, side="right")) - 1

@@ -121,7 +121,7 @@ def boundary_band(band, curve, alpha, reach=4):
     range are not counted, as the loop could not toggle across them.
     """
     codes, freqs = zip(*sorted(curve))
-    best = None
+    found = []
     for candidate in range(band - reach, band + reach + 1):
         scale = ((loop.BASE_UNITS + candidate) / (loop.BASE_UNITS + band)) ** alpha
         wanted = loop.TARGET_HZ / scale
@@ -129,13 +129,12 @@ def boundary_band(band, curve, alpha, reach=4):
             continue
         code = float(np.interp(wanted, freqs, codes))
         boundary = CELL_CODES * round(code / CELL_CODES)
-        if not CELL_CODES <= boundary <= loop.FINE_CODES - CELL_CODES:
-            continue
-        if best is None or abs(code - boundary) < abs(best[1] - CELL_CODES * round(best[1] / CELL_CODES)):
-            best = (candidate, code)
-    if best is None:
+        if CELL_CODES <= boundary <= loop.FINE_CODES - CELL_CODES:
+            found.append((abs(code - boundary), candidate, code))
+    if not found:
         raise bench.BenchError(f"no band within {reach} of {band} puts the target inside the fine range")
-    return best
+    _, candidate, code = min(found)
+    return candidate, code
 
 
 def start_phase(fit, first, fine):
@@ -359,9 +358,10 @@ def handover():
     """The in-lock run preset within a few LSB of a fine cell boundary (finding R1)."""
     setup = bench.Setup("loop")
     runner = Runner(setup)
-    band, _, curve, unit_hz, alpha = characterise(setup)
+    band, fine, curve, unit_hz, alpha = characterise(setup)
     chosen, code = boundary_band(band, curve, alpha)
-    fine, curve = dco.fine_preset(setup, chosen, loop.TARGET_HZ)
+    if chosen != band:
+        fine, curve = dco.fine_preset(setup, chosen, loop.TARGET_HZ)
     if fine is None:
         bench.fail(f"800 MHz lies outside the fine range of band {chosen}: {curve}")
     sys.stderr.write(f"band {chosen} puts the target at fine {fine} (predicted {code:.1f}) "

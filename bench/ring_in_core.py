@@ -25,8 +25,8 @@ if variant == "drawn":
     lines.insert(at, "xring_drawn vdd vss vband_p vring ring_out ring1 ring2 baton_ring")
     cells = "\n".join(lines) + "\n" + (ROOT / "build/layout/ring/baton_ring_pex.spice").read_text()
 (run / "cells.spice").write_text(cells)
-env = {"typical": ("1.8", "27"), "slow": ("1.71", "125"), "fast": ("1.89", "-40")}[corner]
-os.environ.update(SIGNOFF_CORNER=corner, SIGNOFF_VDD=env[0], SIGNOFF_TEMP=env[1], SIGNOFF_DIR=str(run),
+# supply and temperature follow the corner's entry in the bench's own table
+os.environ.update(SIGNOFF_CORNER=corner, SIGNOFF_DIR=str(run),
                   SIGNOFF_HEADER=str(src / "header.spice"), SIGNOFF_NETLIST=str(run / "cells.spice"),
                   SPICE_USERINIT_DIR=str(signoff / "spice"))
 import baton_bench as bench, baton_dco as dco

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import baton_cosim_netlist as cosim
 import baton_measure as measure
 
 import matplotlib
@@ -27,7 +29,7 @@ def main(folder, output, title):
     errors = measure.phase_errors(ref, div)
     times = ref[:len(errors)]
 
-    code = sum((waves[f"v(fc{bit})"] > level) * (1 << bit) for bit in range(10))
+    code = cosim.fine_codes(waves, None, level)
     sample = time_s.searchsorted(times)
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
