@@ -98,8 +98,10 @@ drawn yet.
 The verdict of that run was SIGNOFF FAIL for one reason only: lock_typical, lock_corners and
 jitter_pp were met, so their rows in `signoff/pending` had to go. They were removed after the
 run, and every other failure of the run stands in `signoff/pending`. No whole run has been made
-since, and the commits after 02381b1 change only documents, the pending list, Makefile targets
-outside `make test`, and the new ring layout script with its two bench scripts.
+since. The commits after 02381b1 change documents, the pending list, Makefile targets outside
+`make test` and the new ring layout script with its two bench scripts, and refactor the loop
+bench's fine-code decode and its cell-boundary mode without changing what the two runs compute
+(checked by the unit tests and by reading the slow corner's probe again).
 
 The loop figures of that run at each corner are given below.
 
