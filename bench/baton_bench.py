@@ -127,6 +127,7 @@ def run_deck(setup, name, text, minutes=40):
     deck = setup.dir / f"{name}.sp"
     log = setup.dir / f"{name}.log"
     deck.write_text(text)
+    before = _child_cpu()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, capture_output=True,
                                 text=True, timeout=minutes * 60)
@@ -135,6 +136,9 @@ def run_deck(setup, name, text, minutes=40):
     output = result.stdout + result.stderr
     log.write_text(output)
     cpu = _child_cpu()
+    points = accepted_points(output)
+    sys.stderr.write(f"  {name}: {cpu - before:.1f} s CPU"
+                     + (f", {points:.0f} accepted time points\n" if points is not None else "\n"))
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}; see {log}")
     # gmin and source stepping print 'failed' for a step that a later method recovers
@@ -153,6 +157,15 @@ def run_deck(setup, name, text, minutes=40):
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
     return output, figures, cpu
+
+
+def accepted_points(log):
+    """Accepted time points of the last transient that the log reports, or None."""
+    found = None
+    for line in log.splitlines():
+        if line.strip().lower().startswith("accepted timepoints"):
+            found = float(line.split("=")[-1])
+    return found
 
 
 def _child_cpu():

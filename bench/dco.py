@@ -43,6 +43,16 @@ DIVIDER_TRIALS  = 12
 DIVIDER_SLACK   = 0.2
 EDGE_S          = 40e-12
 
+DIVIDER_DECKS   = 60
+
+# KLU solves the same equations as the default solver in about 0.6 of its CPU.
+# DC currents agree to 3e-11. About two thirds of the transients give the same
+# frequency to 13 digits and the rest move by up to 1e-4, as much as a change of
+# 2e-10 in one load capacitor moves them: that is the resolution of a single
+# transient frequency here. The behavioural stand-ins keep the default solver,
+# since KLU cannot place an .ic on a node that a behavioural source drives.
+KLU   = ".options klu"
+
 RUN   = "schematic, dco bench"
 SAVED = "save dco_clk xcore.vring v_band_supply#branch v_hold_vring#branch"
 
@@ -142,7 +152,9 @@ def divider_top(records, ratios=DIVIDER_RATIOS):
     """Highest trial frequency counted correctly at every ratio, and whether a faster one failed.
 
     records: (frequency, ratio, rises) per transient; rises holds the rising
-    edge times of div_clk, or none when the divider stopped.
+    edge times of div_clk, or none when the divider stopped. A trial whose
+    ratios all passed but that did not run every ratio passes only by a faster
+    trial that ran them all, and counts neither way.
     """
     trials = {}
     for freq, ratio, rises in records:
@@ -152,20 +164,112 @@ def divider_top(records, ratios=DIVIDER_RATIOS):
         if ratio in verdicts:
             raise bench.BenchError(f"divider record repeated at {freq:g} Hz, N = {ratio}")
         verdicts[ratio] = counts_correctly(1 / freq, ratio, rises)
-    passed, failed = [], []
-    for freq, verdicts in trials.items():
-        if all(verdicts.get(ratio) for ratio in ratios):
-            passed.append(freq)
-        elif False in verdicts.values():
-            failed.append(freq)
-        else:
-            raise bench.BenchError(f"divider trial at {freq:g} Hz is missing a ratio")
+    passed = [freq for freq, verdicts in trials.items() if all(verdicts.get(ratio) for ratio in ratios)]
+    failed = [freq for freq, verdicts in trials.items() if False in verdicts.values()]
     if not passed:
         raise bench.BenchError("the divider counted correctly at no tried frequency")
     top = max(passed)
     if failed and min(failed) < top:
         raise bench.BenchError(f"divider fails at {min(failed):g} Hz but passes at {top:g} Hz")
     return top, bool(failed), sorted(trials)
+
+
+# ------------------------------------------------------------------------------
+# Divider search
+# ------------------------------------------------------------------------------
+def trial_text(freq):
+    """A trial frequency as ngspice's $& writes it, six digits."""
+    return f"{freq:.6G}"
+
+
+def first_trial(top_hz):
+    return float(f"{top_hz:.6g}")
+
+
+def next_trial(top_hz, passed, failed):
+    """The trial after the last verdict, or None when the search ends.
+
+    Up to the ceiling while every trial passes, down to the floor while every
+    trial fails, then halving the bracket in log frequency to DIVIDER_RESOLVE.
+    passed and failed are the last passing and failing trials, 0 for none.
+    """
+    if failed == 0:
+        if passed >= float(f"{top_hz * DIVIDER_CEILING * 0.999:.6g}"):
+            return None
+        return float(f"{top_hz * DIVIDER_CEILING:.6g}")
+    if passed == 0:
+        if failed <= float(f"{top_hz * DIVIDER_FLOOR * 1.001:.6g}"):
+            return None
+        return float(f"{top_hz * DIVIDER_FLOOR:.6g}")
+    if failed <= DIVIDER_RESOLVE * passed:
+        return None
+    return float(trial_text(math.sqrt(passed * failed)))
+
+
+def search_path(top_hz, verdict):
+    """The trials of the search and the last that passed, with verdict(freq) for each trial."""
+    trial, passed, failed, path = first_trial(top_hz), 0.0, 0.0, []
+    for _ in range(DIVIDER_TRIALS):
+        path.append(trial)
+        if verdict(trial):
+            passed = trial
+        else:
+            failed = trial
+        trial = next_trial(top_hz, passed, failed)
+        if trial is None:
+            break
+    return path, passed
+
+
+def search_divider(top_hz, run, ratios=DIVIDER_RATIOS, decks=DIVIDER_DECKS):
+    """The search of the divider's top frequency, with each trial's verdict read lazily.
+
+    A trial passes when every ratio counts correctly. The search's path follows
+    from its verdicts alone, and a trial that passes also passes every slower
+    trial (divider_top refuses records that say otherwise). So a trial is first
+    run at one ratio only, the one that failed last, and taken to pass if that
+    ratio passes (a trial met again after another ratio failed is also run at
+    that ratio). Only the search's last passing trial is run at every ratio;
+    if one miscounts there, that trial has failed, and the path is followed
+    again from the start with the verdicts known so far. The path and its last
+    passing trial are those of the search that runs every ratio of each
+    passing trial.
+
+    run(freq, ratios) runs the ratios in order at freq up to the first that
+    miscounts and returns (ratio, verdict) for each ratio it ran.
+    Returns the verdicts, {freq: {ratio: verdict}}.
+    """
+    tested, order, runs = {}, list(ratios), []
+
+    def probe(freq, wanted):
+        nonlocal order
+        runs.append(freq)
+        if len(runs) > decks:
+            raise bench.BenchError(f"the divider search ran past {decks} decks")
+        found = run(freq, wanted)
+        if not found:
+            raise bench.BenchError(f"the divider deck at {freq:g} Hz ran no ratio")
+        for ratio, verdict in found:
+            if ratio not in wanted or ratio in tested.setdefault(freq, {}):
+                raise bench.BenchError(f"the divider deck at {freq:g} Hz ran N = {ratio} out of turn")
+            tested[freq][ratio] = bool(verdict)
+            if not verdict:
+                order = [ratio] + [n for n in order if n != ratio]
+
+    def verdict(freq):
+        known = tested.get(freq, {})
+        if False not in known.values() and order[0] not in known:
+            probe(freq, order[:1])
+        return False not in tested[freq].values()
+
+    while True:
+        _, passed = search_path(top_hz, verdict)
+        if not passed:
+            return tested
+        missing = [ratio for ratio in order if ratio not in tested[passed]]
+        if not missing:
+            return tested
+        probe(passed, missing)
 
 
 # ------------------------------------------------------------------------------
@@ -250,15 +354,9 @@ def tran_lines(name, step, stop, cycles, vdd, vring=False):
 
 
 def coarse_deck(setup):
-    """Band current at every code by DC, then the frequency at the coarse codes."""
+    """The frequency at the coarse codes."""
     pins = Pins(setup.vdd)
     control = [".control", "set num_threads=1", "set numdgt=12", SAVED]
-
-    # band current sweep
-    for code in range(BAND_CODES):
-        control += pins.move(code, FINE_MID, 1, 0)
-        control += ["op", f"let band_current_{code} = i(v_band_supply)", f"print band_current_{code}",
-                    "destroy all"]
 
     # rough frequency at code 0
     control += pins.move(COARSE_CODES[0], FINE_MID, 1, 0)
@@ -271,19 +369,21 @@ def coarse_deck(setup):
 
     # Codes run upwards, so the last frequency bounds the next one from below and
     # the last frequency times the nominal current ratio bounds it from above.
+    # The run stops a cycle of the lower bound after the last edge measured; a
+    # transient's points up to a time do not depend on where it stops.
     previous = COARSE_CODES[0]
     for code in COARSE_CODES:
         ratio = (BASE_UNITS + code) / (BASE_UNITS + previous)
         control += pins.move(code, FINE_MID, 1, 0)
         control += [f"let tstep = 1/({STEPS_PER_CYCLE}*$guess*{ratio:.6f})",
-                    f"let tstop = {SETTLE_S:g} + {CYCLES + 3}/(0.9*$guess)",
+                    f"let tstop = {SETTLE_S:g} + {CYCLES + 2}/(0.97*$guess)",
                     "set step = \"$&tstep\"",
                     "set stop = \"$&tstop\""]
         control += tran_lines(f"coarse_{code}", "$step", "$stop", CYCLES, setup.vdd)[:-1]
         control += [f"set guess = \"$&coarse_{code}\"", "destroy all"]
         previous = code
-    control += [".endc", ".end"]
-    return "\n".join([setup.preamble("* BATON DCO coarse curve"), fixture(setup), *control])
+    control += ["rusage all", ".endc", ".end"]
+    return "\n".join([setup.preamble("* BATON DCO coarse curve"), *solver(setup), fixture(setup), *control])
 
 
 def band_points(curve, bands, top_guess):
@@ -319,6 +419,9 @@ def band_deck(setup, points, bands):
     # fine DAC sweep
     # A fine step is 5e-5 of the vring current, far below the default reltol.
     # ring_out is held at vring so that the ring draws nothing from vring.
+    # One op a code: a DC sweep, as for the band current, gives the same
+    # currents, but at the typical and fast corners it takes 1.7 times the
+    # ops' Newton iterations, which costs more than the ops' setup.
     control += ["option reltol=1e-7 abstol=1e-15 vntol=1e-10",
                 "alter r_hold_vring = 1e-3", "alter r_hold_ring = 1e-3"]
     for name, band in bands.items():
@@ -328,8 +431,81 @@ def band_deck(setup, points, bands):
             control += pins.move(band, code, 1, 0)
             control += ["op", f"let fine{name}_{code} = i(v_hold_vring)", f"print fine{name}_{code}",
                         "destroy all"]
-    control += [".endc", ".end"]
-    return "\n".join([setup.preamble("* BATON DCO bands, fine DAC and top"), fixture(setup), *control])
+    control += ["rusage all", ".endc", ".end"]
+    return "\n".join([setup.preamble("* BATON DCO bands, fine DAC and top"), *solver(setup), fixture(setup),
+                      *control])
+
+
+def band_expression(pin, node):
+    """Level (0 or 1) of a band pin as a function of the code on node, in floor only.
+
+    ngspice's floor can return an integer less a few 1e-15, so no floor here
+    takes an argument within a quarter of an integer: the code gets a quarter
+    added, and 2**bit divides it exactly.
+    """
+    bit = pin[len("band"):]
+    if not pin.startswith("band") or not bit.isdigit():
+        raise ValueError(f"not a band pin: {pin}")
+    code, bit = f"(v({node}) + 0.25)", int(bit)
+    return f"(floor({code}/{2 ** bit}) - 2*floor({code}/{2 ** (bit + 1)}))"
+
+
+def swept_fixture(setup, node):
+    """The fixture with each band pin set by a behavioural source from the code on node.
+
+    The code is a DC source that a DC sweep steps through the band codes.
+    """
+    pins, lines = set(net.band_pins()), []
+    for line in fixture(setup).split("\n"):
+        words = line.split()
+        if len(words) > 1 and words[1] in pins and words[0] == f"v_{words[1]}":
+            pin = words[1]
+            lines.append(f"b_{pin} {pin} 0 v = {setup.vdd:g}*{band_expression(pin, node)}")
+            pins.discard(pin)
+        else:
+            lines.append(line)
+    if pins:
+        raise bench.BenchError(f"the fixture has no source for {sorted(pins)[0]}")
+    return "\n".join(lines + [f"v_{node} {node} 0 dc 0"])
+
+
+# The ngspice settings of the bench (HSPICE compatibility) solve each point of a
+# DC sweep from its own start, as an op does, so a sweep gives what one op a
+# code gives (to 3e-11 here), without the setup of an analysis a code.
+def current_deck(setup):
+    """The band current at every coarse code by a DC sweep, fine code at mid-scale.
+
+    The coarse DAC's supply pin feeds only the band diode, and the core takes
+    only gate voltage from vband_p, so the ring's state does not enter the
+    band current. vring and ring_out are held all the same: free, the ring's
+    DC point takes about 200 Newton iterations a code at the fast corner, and
+    about 30 held, with the same currents to 3e-11.
+    """
+    control = [".control", "set num_threads=1", "set numdgt=12", "save v_band_supply#branch",
+               "alter r_hold_vring = 1e-3", "alter r_hold_ring = 1e-3",
+               f"dc v_band_code 0 {BAND_CODES - 1} 1",
+               "wrdata band_current.txt i(v_band_supply)",
+               "rusage all", ".endc", ".end"]
+    return "\n".join([setup.preamble("* BATON DCO band current by DC"), *solver(setup),
+                      swept_fixture(setup, "band_code"), *control])
+
+
+def swept(setup, file, count):
+    """The values of a DC sweep over codes 0 to count - 1 from the file that wrdata wrote."""
+    path = setup.dir / file
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        codes, values = [round(float(row[0])) for row in rows], [float(row[1]) for row in rows]
+    except (IndexError, ValueError):
+        raise bench.BenchError(f"garbled DC sweep in {path}") from None
+    if codes != list(range(count)):
+        raise bench.BenchError(f"{path}: the DC sweep does not run over codes 0 to {count - 1}")
+    return values
+
+
+def solver(setup):
+    """Solver option lines of the bench's decks."""
+    return [] if setup.behavioural else [KLU]
 
 
 def frequency(figures, name):
@@ -346,12 +522,14 @@ def frequency(figures, name):
 # ------------------------------------------------------------------------------
 # Divider deck
 # ------------------------------------------------------------------------------
-def divider_deck(setup, top_hz):
-    """Search for the highest input frequency counted correctly at every ratio."""
+def divider_deck(setup, freq, ratios):
+    """The divider at one trial frequency, one transient a ratio in the given order, up to the
+    first ratio that it miscounts."""
     vdd = setup.vdd
     half = vdd / 2
     lines = [
         setup.preamble("* BATON divider top frequency"),
+        *solver(setup),
         "* supplies",
         f"v_supply vdd 0 dc {vdd:g}",
         f"v_divider vdd_divider 0 dc {vdd:g}",
@@ -372,11 +550,10 @@ def divider_deck(setup, top_hz):
         "x_detector div_clk 0 0 vdd vdd detector_in sky130_fd_sc_hd__inv_1",
     ]
 
-    order = " ".join(str(ratio) for ratio in DIVIDER_RATIOS)
+    order = " ".join(str(ratio) for ratio in ratios)
     control = [".control", "set num_threads=1", "save dco_clk div_clk",
                f"set order = ( {order} )",
-               f"set trial = {top_hz:.6g}", "set passed = 0", "set failed = 0",
-               f"repeat {DIVIDER_TRIALS}",
+               f"set trial = \"{trial_text(freq)}\"",
                "set trial_ok = 1",
                "let frequency = $trial",
                "let period = 1/frequency",
@@ -434,49 +611,7 @@ def divider_deck(setup, top_hz):
                 "destroy all",
                 "end",
                 "end",
-
-                # The ratio that failed goes first in later trials, so that a
-                # failing trial usually costs one transient.
-                "if $trial_ok = 0",
-                "set reordered = ( $failing )",
-                "foreach n $order",
-                "if $n <> $failing",
-                "set reordered = ( $reordered $n )",
-                "end",
-                "end",
-                "set order = ( $reordered )",
-                "end",
-                ""]
-
-    # next trial: up to the ceiling, down to the floor, then bisect
-    control += ["if $trial_ok = 1",
-                "set passed = $trial",
-                "else",
-                "set failed = $trial",
-                "end",
-                "let passed = $passed",
-                "let failed = $failed",
-                "if failed = 0",
-                f"if passed ge {top_hz * DIVIDER_CEILING * 0.999:.6g}",
-                "break",
-                "end",
-                f"let next = {top_hz * DIVIDER_CEILING:.6g}",
-                "else",
-                "if passed = 0",
-                f"if failed le {top_hz * DIVIDER_FLOOR * 1.001:.6g}",
-                "break",
-                "end",
-                f"let next = {top_hz * DIVIDER_FLOOR:.6g}",
-                "else",
-                f"if failed le {DIVIDER_RESOLVE:g}*passed",
-                "break",
-                "end",
-                "let next = sqrt(passed*failed)",
-                "end",
-                "end",
-                "set trial = \"$&next\"",
-                "destroy all",
-                "end",
+                "rusage all",
                 ".endc",
                 ".end"]
     return "\n".join(lines + control)
@@ -488,9 +623,11 @@ def divider_deck(setup, top_hz):
 def main():
     setup = bench.Setup("dco")
 
-    # coarse curve
+    # coarse curve, with the band current at every code
+    (setup.dir / "band_current.txt").unlink(missing_ok=True)
+    bench.run_deck(setup, "current", current_deck(setup))
+    currents = swept(setup, "band_current.txt", BAND_CODES)
     _, figures, _ = bench.run_deck(setup, "coarse", coarse_deck(setup))
-    currents = [figure(figures, f"band_current_{code}") for code in range(BAND_CODES)]
     measured = {code: frequency(figures, f"coarse_{code}") for code in COARSE_CODES}
     first_curve = interpolate([(currents[code], freq) for code, freq in measured.items()], currents)
     bands = {name: nearest_code(first_curve, target) for name, target in TARGETS.items()}
@@ -528,11 +665,23 @@ def main():
     top = found["top"]
 
     # divider
-    log, _, _ = bench.run_deck(setup, "divider", divider_deck(setup, top))
-    records = divider_records(log)
-    for freq, ratio, rises, verdict in records:
-        if counts_correctly(1 / freq, ratio, rises) != bool(verdict):
-            raise bench.BenchError(f"divider verdict differs from the simulator's at {freq:g} Hz, N = {ratio}")
+    records = []
+
+    def run_divider(freq, ratios):
+        runs.append(freq)
+        name = f"divider_{len(runs)}"
+        log, _, _ = bench.run_deck(setup, name, divider_deck(setup, freq, ratios))
+        read = divider_records(log)
+        for trial, ratio, rises, verdict in read:
+            if trial != freq:
+                raise bench.BenchError(f"{name}: a record at {trial:g} Hz from a deck at {freq:g} Hz")
+            if counts_correctly(1 / trial, ratio, rises) != bool(verdict):
+                raise bench.BenchError(f"divider verdict differs from the simulator's at {trial:g} Hz, N = {ratio}")
+        records.extend(read)
+        return [(ratio, verdict) for _, ratio, _, verdict in read]
+
+    runs = []
+    search_divider(top, run_divider)
     divider, bracketed, trials = divider_top([(f, n, r) for f, n, r, _ in records])
     if not bracketed:
         sys.stderr.write(f"  divider passed every trial, so {divider / 1e6:.1f} MHz is a lower bound\n")

@@ -62,6 +62,17 @@ HANDOVER_KINDS  = {
 }
 HANDOVER_START  = 511
 
+# The static deck keeps only the vectors that it reads.
+SAVED = ("half", "vring", "vfix#branch", "vdd_core#branch") + CHECK_PINS
+
+# In its HSPICE mode (ngbehavior=hsa, as the sign-off tool starts it) ngspice
+# solves every point of a dc sweep from scratch, about 27 Newton iterations a
+# point, where otherwise each point starts from the last, which gives the same
+# curve (within 1e-4 LSB) in a quarter of the CPU. The sweeps leave the mode and
+# return to it. ngspice reads ngbehavior again whenever it reads a file, so the
+# deck sources this empty command script after setting it.
+MODE_SCRIPT = "ngbehavior.cmd"
+
 
 # ------------------------------------------------------------------------------
 # Netlist handling
@@ -220,8 +231,20 @@ def static_deck(setup, unit, probe, control):
         lines.append(f"vp_{pin} {pin} 0 dc {vdd:g}")
     lines.append(wrap("xdut vdd 0 vband_p " + " ".join(control_pins()) + " ring_out vring baton_dco_core_probe"))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set numdgt=12",
-              *control, ".endc", ".end"]
+              "save " + " ".join(SAVED), *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def plain_mode(script):
+    """Control lines that leave ngspice's HSPICE mode, if it is on, for the dc sweeps."""
+    return ["if $?ngbehavior", "set finedac_ngbehavior = \"$ngbehavior\"", "unset ngbehavior",
+            f"source {script}", "end"]
+
+
+def former_mode(script):
+    """Control lines that return to the mode that plain_mode left."""
+    return ["if $?finedac_ngbehavior", "set ngbehavior = \"$finedac_ngbehavior\"", "unset finedac_ngbehavior",
+            f"source {script}", "end"]
 
 
 def set_prop(vdd, pgain, bb):
@@ -252,8 +275,12 @@ def stop_time(settle, periods, target):
     return f"{math.ceil(1e9 * (settle + (periods + 1) * 1.12 / target)):g}n"
 
 
-def band_control(name, vdd, unit):
-    """Search the band code nearest the target, then alpha, span and the proportional unit."""
+def band_control(name, vdd, unit, full=True):
+    """Search the band code nearest the target, then alpha, span and the proportional unit.
+
+    Without full (a mismatch sample), only what the sample rows read: the search,
+    the mid point and the span, each run as in the full deck.
+    """
     target, search, search_stop, step, settle = BANDS[name]
     stop = stop_time(settle, PERIODS, target)
     c = [f"* band {name}", "alter vcode dc=512"]
@@ -281,17 +308,19 @@ def band_control(name, vdd, unit):
         prop_stop = stop_time(settle, PROP_PERIODS, target)
         c += set_prop(vdd, 1, 0)
         c += tran_block(f"{name}_mid", prop_stop, step, settle, PROP_PERIODS)
-        c += set_prop(vdd, 1, 1)
-        c += tran_block(f"{name}_p1", prop_stop, step, settle, PROP_PERIODS)
+        if full:
+            c += set_prop(vdd, 1, 1)
+            c += tran_block(f"{name}_p1", prop_stop, step, settle, PROP_PERIODS)
         c += set_prop(vdd, 0, 0)
     else:
         c += tran_block(f"{name}_mid", stop, step, settle)
 
     # exponent from a current step either side
-    c += [f"let ib_dn = $ib_{name} * {1 - ALPHA_SPREAD:g}", "alter iband dc=$&ib_dn"]
-    c += tran_block(f"{name}_dn", stop, step, settle)
-    c += [f"let ib_up = $ib_{name} * {1 + ALPHA_SPREAD:g}", "alter iband dc=$&ib_up"]
-    c += tran_block(f"{name}_up", stop, step, settle)
+    if full:
+        c += [f"let ib_dn = $ib_{name} * {1 - ALPHA_SPREAD:g}", "alter iband dc=$&ib_dn"]
+        c += tran_block(f"{name}_dn", stop, step, settle)
+        c += [f"let ib_up = $ib_{name} * {1 + ALPHA_SPREAD:g}", "alter iband dc=$&ib_up"]
+        c += tran_block(f"{name}_up", stop, step, settle)
 
     # span
     c += [f"alter iband dc=$ib_{name}", "alter vcode dc=0"]
@@ -307,7 +336,7 @@ def sweep_control(name, vdd, folder):
     # A fine step is 5e-5 of the vring current, far below the default reltol.
     # ring_out is held at vring so that the ring rests in one state, because a
     # ring left at its metastable point adds operating-point noise to i(vfix).
-    c = [f"* sweep {name}", "option reltol=1e-7 abstol=1e-15 vntol=1e-10",
+    c = [f"* sweep {name}", *plain_mode(folder / MODE_SCRIPT), "option reltol=1e-7 abstol=1e-15 vntol=1e-10",
          f"alter iband dc=$ib_{name}", "alter rfix=1e-3", "alter rhold=1e-3",
          f"alter vfix dc=$v_{name}_mid", f"alter vhold dc=$v_{name}_mid",
          f"dc vcode 0 {FINE_CODES - 1} 1",
@@ -327,20 +356,21 @@ def sweep_control(name, vdd, folder):
         c += [f"alter vcode dc={CHECK_CODE}", "op"]
         c += [f"echo \"pin_{pin} = $&v({pin})\"" for pin in CHECK_PINS]
         c += ["destroy all", "alter vcode dc=512"]
-    c += ["alter rfix=1e12", "alter rhold=1e12", "option reltol=1e-3 abstol=1e-12 vntol=1e-6"]
+    c += ["alter rfix=1e12", "alter rhold=1e12", "option reltol=1e-3 abstol=1e-12 vntol=1e-6",
+          *former_mode(folder / MODE_SCRIPT)]
     return c
 
 
 # ------------------------------------------------------------------------------
 # Static results
 # ------------------------------------------------------------------------------
-def transient_tags(name):
+def transient_tags(name, full=True):
     tags = [("a", SEARCH_PERIODS), ("b", SEARCH_PERIODS)]
     if name == PROP_BAND:
-        tags += [("mid", PROP_PERIODS), ("p1", PROP_PERIODS)]
+        tags += [("mid", PROP_PERIODS)] + [("p1", PROP_PERIODS)] * full
     else:
         tags += [("mid", PERIODS)]
-    return tags + [(tag, PERIODS) for tag in ("dn", "up", "f0", "f1023")]
+    return tags + [(tag, PERIODS) for tag in ("dn", "up") * full + ("f0", "f1023")]
 
 
 def read_table(text, columns, rows, label):
@@ -368,12 +398,12 @@ def figure(figures, name):
     return value
 
 
-def parse_static(figures, bands, tables):
+def parse_static(figures, bands, tables, full=True):
     """Band records from the printed figures and the sweep tables; anything missing fails."""
     results = {}
     for name in bands:
         band = {}
-        for tag, periods in transient_tags(name):
+        for tag, periods in transient_tags(name, full):
             key = f"{name}_{tag}"
             start, end = figures.get(f"ta_{key}"), figures.get(f"tb_{key}")
             if start is None or end is None or not start > 0 or not end > start:
@@ -406,11 +436,14 @@ def check_pins(values):
 
 
 def band_figures(band):
-    """Fine steps as % of frequency, shaped by the dc sweep and scaled to the span."""
-    alpha = math.log(band["f_up"] / band["f_dn"]) / math.log((1 + ALPHA_SPREAD) / (1 - ALPHA_SPREAD))
+    """Fine steps as % of frequency, shaped by the dc sweep and scaled to the span.
+
+    alpha and span_dc_pct need the current steps either side, which a mismatch
+    sample does not run.
+    """
     total = band["supply_current"]
-    if total <= 0 or alpha <= 0:
-        raise bench.BenchError(f"non-physical total current {total:g} or alpha {alpha:g}")
+    if total <= 0:
+        raise bench.BenchError(f"non-physical total current {total:g}")
 
     # The sweep holds vring, and the ring source loses current as vring rises,
     # so the frequency span and not alpha converts current steps to frequency.
@@ -423,12 +456,10 @@ def band_figures(band):
     lsb = (current[-1] - current[0]) / (FINE_CODES - 1)
     prop_dc = band["prop"][2] - band["prop"][1]
     figures = {
-        "alpha": alpha,
         "step_min_pct": min(steps) * scale,
         "step_max_pct": max(steps) * scale,
         "lsb_pct": lsb * scale,
         "span_pct": span,
-        "span_dc_pct": 100.0 * alpha * (current[-1] - current[0]) / total,
         "prop_dc_pct": prop_dc * scale,
         "prop_dc_lsb": prop_dc / lsb,
         "f_mid_mhz": band["f_mid"] / 1e6,
@@ -436,6 +467,13 @@ def band_figures(band):
         "code": band["code"],
         "total_ma": total * 1e3,
     }
+
+    if "f_up" in band:
+        alpha = math.log(band["f_up"] / band["f_dn"]) / math.log((1 + ALPHA_SPREAD) / (1 - ALPHA_SPREAD))
+        if alpha <= 0:
+            raise bench.BenchError(f"non-physical alpha {alpha:g}")
+        figures["alpha"] = alpha
+        figures["span_dc_pct"] = 100.0 * alpha * (current[-1] - current[0]) / total
 
     # proportional unit from the frequency with bb toggled, in LSBs of the span
     if "f_p1" in band:
@@ -629,11 +667,14 @@ def main(argv):
     probe = setup.dir / "baton_dco_core_probe.sp"
     probe.write_text(probe_copy(text))
     bands = ("800",) if "--800-only" in argv else ("800", "400")
+    (setup.dir / MODE_SCRIPT).write_text("*ng_script\n* sourced by finedac.sp so that ngspice reads ngbehavior again\n")
 
-    # static curve
+    # Static curve. A mismatch sample runs what its rows read (steps and span);
+    # alpha and the proportional unit are figures of the nominal circuit.
+    full = nominal(setup)
     control = []
     for name in bands:
-        control += band_control(name, setup.vdd, unit)
+        control += band_control(name, setup.vdd, unit, full)
         control += sweep_control(name, setup.vdd, setup.dir)
     for name in bands:
         for kind in ("dc", "prop"):
@@ -644,7 +685,7 @@ def main(argv):
         for kind in ("dc", "prop"):
             path = setup.dir / f"{kind}_{name}.txt"
             tables[f"{kind}_{name}"] = path.read_text() if path.exists() else ""
-    results = parse_static(printed, bands, tables)
+    results = parse_static(printed, bands, tables, full)
     figures = [band_figures(results[name]) for name in bands]
     rows = worst(figures)
 
@@ -652,7 +693,8 @@ def main(argv):
     bench.report("step_max_pct", rows["step_max_pct"], "%", RUN + ", DC sweep")
     bench.report("span_pct", rows["span_pct"], "%", RUN + ", transient")
     bench.report("lsb_pct", figures[0]["lsb_pct"], "%", RUN)
-    bench.report("alpha", figures[0]["alpha"], "", RUN)
+    if "alpha" in figures[0]:
+        bench.report("alpha", figures[0]["alpha"], "", RUN)
     bench.report("step_max_margin_pct", STEP_LIMIT_PCT - rows["step_max_pct"], "%", RUN)
     bench.report("span_margin_pct", rows["span_pct"] - SPAN_LIMIT_PCT, "%", RUN)
     bench.report("devices", devices, "", "baton_dco_core netlist")
@@ -663,7 +705,8 @@ def main(argv):
     for name, fig in zip(bands, figures):
         for key in ("code", "f_mid_mhz", "alpha", "vring_v", "total_ma", "lsb_pct", "span_pct", "span_dc_pct",
                     "step_min_pct", "step_max_pct", "prop_dc_pct", "prop_dc_lsb"):
-            bench.report(f"{key}_{name}", fig[key])
+            if key in fig:
+                bench.report(f"{key}_{name}", fig[key])
 
     # Hand-over transient at the 800 MHz band, on the nominal circuit only,
     # because the kick comes from charge and not from matching.

@@ -29,6 +29,7 @@ PROBE_CYCLES    = 3.6
 START_CYCLES    = 80
 MAX_STEP        = "33p"
 CELL_CODES      = 32
+LOCAL_CODES     = 8
 
 
 # ---------------------------------------------------------------- runs
@@ -45,7 +46,6 @@ class Runner:
         log, figures, _ = bench.run_deck(self.setup, name, text, minutes=minutes)
         self.cpu[name] = _child_cpu() - before
         self.points[name] = loop.timesteps(log)
-        sys.stderr.write(f"  {name}: {self.cpu[name]:.0f} s CPU, {self.points[name]:.0f} accepted time points\n")
         return figures
 
     def waves(self, name, names):
@@ -69,6 +69,7 @@ def characterise(setup):
         fine, curve = dco.fine_preset(setup, band, loop.TARGET_HZ)
     if fine is None:
         bench.fail(f"800 MHz lies outside the fine range near band {band}: {curve}")
+    curve = local_curve(setup, band, fine, curve)
     (high, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_high", "high")
     (low, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_low", "low")
     neighbours = sorted(searched, key=lambda code: abs(code - band))[:2]
@@ -80,6 +81,23 @@ def characterise(setup):
     sys.stderr.write(f"preset band {band}, fine {fine}; fine curve {curve}; unit {(high - low) / 1e3:.1f} kHz; "
                      f"alpha {alpha:.3f}\n")
     return band, fine, curve, high - low, alpha
+
+
+def local_curve(setup, band, fine, curve):
+    """The fine curve with the preset and a code either side of it added.
+
+    Inside a cell the step can differ from the 256-code average by half or more,
+    and the probe's correction moves the preset by a few codes, so the slope it
+    uses is read across LOCAL_CODES on each side.
+    """
+    known = dict(curve)
+    codes = [code for code in (fine - LOCAL_CODES, fine, fine + LOCAL_CODES)
+             if 0 <= code < loop.FINE_CODES and code not in known]
+    if not codes:
+        return sorted(known.items())
+    measured = dco.frequencies(setup, [(band, code, 1) for code in codes], f"fine_local_{band}")
+    known.update((code, freq) for code, (freq, _) in zip(codes, measured))
+    return sorted(known.items())
 
 
 # ---------------------------------------------------------------- probe
@@ -144,14 +162,16 @@ def start_phase(fit, first, fine):
 
 
 # ---------------------------------------------------------------- in-lock run
-def in_lock(runner, band, fine, fit, first, cycles=IN_LOCK_CYCLES, max_step=MAX_STEP, name="in_lock"):
+def in_lock(runner, band, fine, fit, first, cycles=IN_LOCK_CYCLES, max_step=MAX_STEP, name="in_lock",
+            truncation=loop.TRUNCATION):
     """Every block as transistors, started in lock, for 64 reference cycles."""
     setup = runner.setup
     vdd = setup.vdd
     shift_from = first["first_div_s"] + loop.PERIOD / 4
     stop = shift_from + (START_CYCLES + cycles) * loop.PERIOD
     runner.run(name, loop.loop_deck(setup, band, fine, stop, shift_from, start_phase(fit, first, fine), name,
-                                    max_step=max_step, until=("div_clk", cycles + 1.5)), minutes=100)
+                                    max_step=max_step, until=("div_clk", cycles + 1.5), truncation=truncation),
+               minutes=100)
     time_s, waves = runner.waves(name, loop.vectors())
 
     held = loop.probe_figures(time_s, waves, vdd)
@@ -297,10 +317,11 @@ def timestep():
     band, fine, fit, first = preset(setup, runner)
     fine_step = f"{1e12 / (200 * loop.TARGET_HZ):.3g}p"
     coarse = in_lock(runner, band, fine, fit, first, 10, MAX_STEP, "step_coarse")
-    finer = in_lock(runner, band, fine, fit, first, 10, fine_step, "step_fine")
+    finer = in_lock(runner, band, fine, fit, first, 10, fine_step, "step_fine", truncation=1)
     run = f"in-lock run of 10 cycles, {setup.corner}, schematic"
-    bench.report("jitter_pp_coarse_ps", coarse["jitter_pp_ps"], "ps", f"{run}, ceiling {MAX_STEP}")
-    bench.report("jitter_pp_fine_ps", finer["jitter_pp_ps"], "ps", f"{run}, ceiling {fine_step}")
+    bench.report("jitter_pp_coarse_ps", coarse["jitter_pp_ps"], "ps",
+                 f"{run}, ceiling {MAX_STEP}, trtol {loop.TRUNCATION}")
+    bench.report("jitter_pp_fine_ps", finer["jitter_pp_ps"], "ps", f"{run}, ceiling {fine_step}, trtol 1")
     bench.report("jitter_difference_ps", coarse["jitter_pp_ps"] - finer["jitter_pp_ps"], "ps", run)
     for name in ("step_coarse", "step_fine"):
         bench.report(f"{name}_cpu_s", runner.cpu[name], "s", name)
@@ -364,6 +385,7 @@ def handover():
         fine, curve = dco.fine_preset(setup, chosen, loop.TARGET_HZ)
     if fine is None:
         bench.fail(f"800 MHz lies outside the fine range of band {chosen}: {curve}")
+    curve = local_curve(setup, chosen, fine, curve)
     sys.stderr.write(f"band {chosen} puts the target at fine {fine} (predicted {code:.1f}) "
                      f"in place of band {band}\n")
     band, fine, fit, first = corrected_preset(runner, chosen, fine, curve, unit_hz, alpha)

@@ -2,6 +2,7 @@
 # test_finedac.py  Known-answer tests of the fine DAC bench
 # ------------------------------------------------------------------------------
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -38,10 +39,10 @@ def synthetic_band(lsb=1e-8, total=1e-3, alpha=0.8, bump=None):
     }
 
 
-def synthetic_static():
+def synthetic_static(full=True):
     """Printed figures and tables of one band as ngspice writes them."""
     figures = {}
-    for tag, periods in finedac.transient_tags("800"):
+    for tag, periods in finedac.transient_tags("800", full):
         frequency = 6e8 if tag in ("a", "b") else 8e8
         figures[f"ta_800_{tag}"] = 1e-8
         figures[f"tb_800_{tag}"] = 1e-8 + periods / frequency
@@ -63,7 +64,7 @@ def synthetic_edges(kicks, ratios=RATIOS, frequency=F0, stop=finedac.HANDOVER_ST
     """
     holds = finedac.schedule()
     bounds = [time for time, _ in holds[1:]] + [stop]
-    segments, cycles, start = [], 0.3, 0.0
+    segments, cycles = [], 0.3
     for (time, code), end in zip(holds, bounds):
         rate = frequency * ratios[code]
         segments.append((time, end, cycles, rate))
@@ -132,6 +133,73 @@ def test_code_ratios_follow_the_scaled_curve():
     assert ratios[514] == pytest.approx((1 + 2 * lsb) / (1 - lsb), rel=1e-12)
 
 
+def sample_band():
+    band = synthetic_band()
+    for key in ("f_dn", "f_up", "f_p1"):
+        del band[key]
+    return band
+
+
+def test_a_sample_gives_the_same_steps_and_span_without_alpha():
+    full, sample = finedac.band_figures(synthetic_band()), finedac.band_figures(sample_band())
+    assert {key: full[key] for key in sample} == sample
+    assert not {"alpha", "span_dc_pct", "prop_step_pct", "prop_lsb"} & set(sample)
+    assert {"step_min_pct", "step_max_pct", "span_pct", "lsb_pct"} <= set(sample)
+
+
+# ------------------------------------------------------------------------------
+# Static deck
+# ------------------------------------------------------------------------------
+def measured_tags(control, name):
+    return [line.split()[1][len(f"f_{name}_"):] for line in control if line.startswith(f"set f_{name}_")]
+
+
+@pytest.mark.parametrize("name", ["800", "400"])
+@pytest.mark.parametrize("full", [True, False])
+def test_deck_runs_the_transients_that_the_parser_reads(name, full):
+    control = finedac.band_control(name, 1.8, 0.5e-6, full)
+    assert measured_tags(control, name) == [tag for tag, _ in finedac.transient_tags(name, full)]
+
+
+@pytest.mark.parametrize("name", ["800", "400"])
+def test_a_sample_runs_its_transients_as_the_full_deck_does(name):
+    def runs(control):
+        """Each measured transient with the sources as the alters before it left them."""
+        state, found, run = {}, {}, None
+        for line in control:
+            words = line.split()
+            if words[0] == "alter":
+                state[words[1]] = line
+            elif words[0] == "tran":
+                run = (sorted(state.values()), line)
+            elif line.startswith(f"set f_{name}_"):
+                found[words[1]] = run
+        return found
+
+    full, sample = runs(finedac.band_control(name, 1.8, 0.5e-6)), runs(finedac.band_control(name, 1.8, 0.5e-6, False))
+    assert len(sample) >= 5 and all(sample[key] == full[key] for key in sample)
+    assert {f"f_{name}_{tag}" for tag in ("dn", "up", "p1")}.isdisjoint(sample)
+
+
+def test_sweeps_leave_the_hspice_mode_and_return_to_it():
+    control = finedac.sweep_control("800", 1.8, Path("/run"))
+    script = f"source {Path('/run') / finedac.MODE_SCRIPT}"
+    sources = [n for n, line in enumerate(control) if line == script]
+    sweeps = [n for n, line in enumerate(control) if line.startswith(("dc ", "op"))]
+    assert len(sources) == 2 and sources[0] < min(sweeps) and max(sweeps) < sources[1]
+    assert control[sources[0] - 1] == "unset ngbehavior"
+    assert control[sources[1] - 2] == 'set ngbehavior = "$finedac_ngbehavior"'
+
+
+def test_the_static_deck_saves_every_vector_that_it_reads():
+    control = []
+    for name in ("800", "400"):
+        control += finedac.band_control(name, 1.8, 0.5e-6) + finedac.sweep_control(name, 1.8, Path("/run"))
+    text = "\n".join(control)
+    read = set(re.findall(r"\bv\((\w+)\)", text)) | {f"{node}#branch" for node in re.findall(r"\bi\((\w+)\)", text)}
+    assert read and read <= set(finedac.SAVED)
+
+
 # ------------------------------------------------------------------------------
 # Decoder and netlist
 # ------------------------------------------------------------------------------
@@ -188,6 +256,15 @@ def bad_static():
                   (figures, dict(tables, **{key: tables[key].replace("0.0", "zero", 1)})),
                   (figures, dict(tables, **{key: ""}))]
     return cases
+
+
+def test_sample_log_parses_without_alpha_or_the_proportional_step():
+    figures, tables = synthetic_static(full=False)
+    band = finedac.parse_static(figures, ["800"], tables, full=False)["800"]
+    assert band["f_mid"] == pytest.approx(8e8)
+    assert not {"f_dn", "f_up", "f_p1"} & set(band)
+    with pytest.raises(BenchError):
+        finedac.parse_static(figures, ["800"], tables)
 
 
 @pytest.mark.parametrize("figures, tables", bad_static())

@@ -324,3 +324,40 @@ def test_fine_set_fails_past_the_end_of_the_run():
     times = np.array([0, 100e-9])
     with pytest.raises(bench.BenchError):
         loop.fine_set(times, fine_waves([512, 503], times), 1.8, 300e-9)
+
+
+# ---------------------------------------------------------------- local fine curve
+def fake_frequencies(asked):
+    def frequencies(setup, points, name, bb_mode="toggle"):
+        asked.append([code for _, code, _ in points])
+        return [(700e6 + 50e3 * code + (30e3 * (code - 520) if code > 520 else 0), 1e-3) for _, code, _ in points]
+    return frequencies
+
+
+COARSE = [(0, 700e6), (256, 712.8e6), (512, 725.6e6), (768, 746.0e6), (1023, 758.75e6)]
+
+
+def test_local_curve_adds_the_preset_and_its_neighbours(monkeypatch):
+    asked = []
+    monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
+    curve = loop_bench.local_curve(None, 200, 520, COARSE)
+    assert asked == [[520, 528]]
+    assert [code for code, _ in curve] == [0, 256, 512, 520, 528, 768, 1023]
+    fit = loop.Fit(200, curve, 200e3, 0.7, 300e-12, 8)
+    assert fit.lsb_hz(516) == pytest.approx(50e3)
+    assert fit.lsb_hz(524) == pytest.approx(80e3)
+
+
+def test_local_curve_stays_inside_the_code_range(monkeypatch):
+    asked = []
+    monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
+    loop_bench.local_curve(None, 200, 1020, COARSE)
+    assert asked == [[1012, 1020]]
+
+
+def test_local_curve_runs_nothing_when_every_code_is_known(monkeypatch):
+    asked = []
+    monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
+    known = sorted(COARSE + [(504, 725.2e6), (520, 726e6)])
+    assert loop_bench.local_curve(None, 200, 512, known) == known
+    assert asked == []
