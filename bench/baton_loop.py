@@ -16,7 +16,6 @@ LOCK_GEAR      = 3
 RESET_CYCLES   = 2
 EDGE_S         = 150e-12
 SOURCE_OHMS    = 50
-TRUNCATION     = 7
 BASE_UNITS     = 80
 FINE_CODES     = 1024
 
@@ -135,7 +134,7 @@ def fitted_cells(fit, vdd):
 
 # ---------------------------------------------------------------- decks
 def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", fit=None, max_step="33p",
-              until=None, truncation=TRUNCATION):
+              until=None):
     """One loop deck: every block as transistors, or with the fitted stand-ins when fit is given.
 
     With until = (node, cycles), the run ends that many reference cycles after
@@ -207,13 +206,8 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
     # Relaxed tolerance and a 33 ps step ceiling cut the transistor run by 2.3 times. Over a
     # 120 ns window the DCO frequency stayed within 0.01% of a 10 ps, reltol 1e-3 run.
     # A 1 TOhm shunt on every node, the size of gmin, gives the divider's dynamic nodes a dc
-    # path, so the operating point needs 1,077 Newton iterations in place of 2,451 (fast).
+    # path, so the operating point needs 1,005 Newton iterations in place of 2,379 (fast).
     options = ".options reltol=3e-3 rshunt=1e12"
-    # ngspice drops trtol to 1 when a deck holds XSPICE devices. Where the step ceiling
-    # bounds the step anyway, the default of 7 cut Newton iterations by 31% over 150 ns
-    # at fast, and the time-step comparison runs its fine reference at 1.
-    if max_step:
-        options += f" xtrtol={truncation:g}"
     cells = [fitted_cells(fit, vdd)] if fit is not None else []
     return "\n".join([setup.preamble("* BATON loop"), options, *cells, *cosim.header(setup), *analog, *control])
 

@@ -29,7 +29,7 @@ PROBE_CYCLES    = 3.6
 START_CYCLES    = 80
 MAX_STEP        = "33p"
 CELL_CODES      = 32
-LOCAL_CODES     = 8
+LOCAL_CODES     = 32
 
 
 # ---------------------------------------------------------------- runs
@@ -84,11 +84,12 @@ def characterise(setup):
 
 
 def local_curve(setup, band, fine, curve):
-    """The fine curve with the preset and a code either side of it added.
+    """The fine curve with the preset and a cell either side of it added.
 
-    Inside a cell the step can differ from the 256-code average by half or more,
-    and the probe's correction moves the preset by a few codes, so the slope it
-    uses is read across LOCAL_CODES on each side.
+    The probe's correction moves the preset by a few codes, so the slope it uses
+    is read across one cell on each side rather than across 256 codes. A single
+    frequency point carries about 1e-4 of numerical spread, so a narrower span
+    would give the slope no better than the wide one.
     """
     known = dict(curve)
     codes = [code for code in (fine - LOCAL_CODES, fine, fine + LOCAL_CODES)
@@ -162,16 +163,14 @@ def start_phase(fit, first, fine):
 
 
 # ---------------------------------------------------------------- in-lock run
-def in_lock(runner, band, fine, fit, first, cycles=IN_LOCK_CYCLES, max_step=MAX_STEP, name="in_lock",
-            truncation=loop.TRUNCATION):
+def in_lock(runner, band, fine, fit, first, cycles=IN_LOCK_CYCLES, max_step=MAX_STEP, name="in_lock"):
     """Every block as transistors, started in lock, for 64 reference cycles."""
     setup = runner.setup
     vdd = setup.vdd
     shift_from = first["first_div_s"] + loop.PERIOD / 4
     stop = shift_from + (START_CYCLES + cycles) * loop.PERIOD
     runner.run(name, loop.loop_deck(setup, band, fine, stop, shift_from, start_phase(fit, first, fine), name,
-                                    max_step=max_step, until=("div_clk", cycles + 1.5), truncation=truncation),
-               minutes=100)
+                                    max_step=max_step, until=("div_clk", cycles + 1.5)), minutes=100)
     time_s, waves = runner.waves(name, loop.vectors())
 
     held = loop.probe_figures(time_s, waves, vdd)
@@ -317,11 +316,10 @@ def timestep():
     band, fine, fit, first = preset(setup, runner)
     fine_step = f"{1e12 / (200 * loop.TARGET_HZ):.3g}p"
     coarse = in_lock(runner, band, fine, fit, first, 10, MAX_STEP, "step_coarse")
-    finer = in_lock(runner, band, fine, fit, first, 10, fine_step, "step_fine", truncation=1)
+    finer = in_lock(runner, band, fine, fit, first, 10, fine_step, "step_fine")
     run = f"in-lock run of 10 cycles, {setup.corner}, schematic"
-    bench.report("jitter_pp_coarse_ps", coarse["jitter_pp_ps"], "ps",
-                 f"{run}, ceiling {MAX_STEP}, trtol {loop.TRUNCATION}")
-    bench.report("jitter_pp_fine_ps", finer["jitter_pp_ps"], "ps", f"{run}, ceiling {fine_step}, trtol 1")
+    bench.report("jitter_pp_coarse_ps", coarse["jitter_pp_ps"], "ps", f"{run}, ceiling {MAX_STEP}")
+    bench.report("jitter_pp_fine_ps", finer["jitter_pp_ps"], "ps", f"{run}, ceiling {fine_step}")
     bench.report("jitter_difference_ps", coarse["jitter_pp_ps"] - finer["jitter_pp_ps"], "ps", run)
     for name in ("step_coarse", "step_fine"):
         bench.report(f"{name}_cpu_s", runner.cpu[name], "s", name)
@@ -340,7 +338,7 @@ def whole():
     stop = shift_from + WHOLE_CYCLES * loop.PERIOD
     runner.run("loop_run", loop.loop_deck(setup, band, fine, stop, shift_from, start_phase(fit, first, fine) - STEP_S,
                                           "loop_run", max_step=MAX_STEP),
-               minutes=float(os.environ.get("BATON_LOOP_MINUTES", 105)))
+               minutes=float(os.environ.get("BATON_LOOP_MINUTES", 145)))
     time_s, waves = runner.waves("loop_run", loop.vectors())
     ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, shift_from + loop.PERIOD / 2)
     div = loop.edges(time_s, waves["v(div_clk)"], vdd / 2, shift_from)

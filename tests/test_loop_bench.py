@@ -341,23 +341,23 @@ def test_local_curve_adds_the_preset_and_its_neighbours(monkeypatch):
     asked = []
     monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
     curve = loop_bench.local_curve(None, 200, 520, COARSE)
-    assert asked == [[520, 528]]
-    assert [code for code, _ in curve] == [0, 256, 512, 520, 528, 768, 1023]
+    assert asked == [[488, 520, 552]]
+    assert [code for code, _ in curve] == [0, 256, 488, 512, 520, 552, 768, 1023]
     fit = loop.Fit(200, curve, 200e3, 0.7, 300e-12, 8)
     assert fit.lsb_hz(516) == pytest.approx(50e3)
-    assert fit.lsb_hz(524) == pytest.approx(80e3)
+    assert fit.lsb_hz(530) == pytest.approx(80e3)
 
 
 def test_local_curve_stays_inside_the_code_range(monkeypatch):
     asked = []
     monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
     loop_bench.local_curve(None, 200, 1020, COARSE)
-    assert asked == [[1012, 1020]]
+    assert asked == [[988, 1020]]
 
 
 def test_local_curve_runs_nothing_when_every_code_is_known(monkeypatch):
     asked = []
     monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
-    known = sorted(COARSE + [(504, 725.2e6), (520, 726e6)])
+    known = sorted(COARSE + [(480, 724e6), (544, 727.2e6)])
     assert loop_bench.local_curve(None, 200, 512, known) == known
     assert asked == []
