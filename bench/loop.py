@@ -372,6 +372,12 @@ def whole():
     bench.report("timesteps", runner.points["loop_run"], "", run)
     bench.report("wall_s", time.time() - started, "s", run)
 
+    # model last, so that a failure there leaves the transistor figures printed
+    model_figures = compare(setup, band, fine, fit, first, times - times[0], errors,
+                            None if settle is None else settle * 1e9)
+    for name, value in model_figures.items():
+        bench.report(name, value, "", f"loop model against the whole transistor loop, {setup.corner}")
+
 
 def handover():
     """The in-lock run preset within a few LSB of a fine cell boundary (finding R1)."""

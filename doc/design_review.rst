@@ -203,7 +203,9 @@ who had no part in the plan. Each finding is listed below with its test or run.
        with a run at 200 steps a cycle.
      - ``make timestep`` ran both at typical once (schematic): 5.42 ps p-p at the 33 ps
        ceiling (1,052 CPU s, 30,667 points) against 4.65 ps at 6.25 ps (2,964 CPU s,
-       130,893 points), 0.77 ps apart, so the ceiling stays.
+       130,893 points), 0.77 ps apart, so the ceiling stays. A second run with ngspice's
+       trtol raised to 7 gave 13.13 ps against 4.53 ps, so the decks keep trtol 1 (loop
+       design notes, section 11).
    * - R6
      - No row judged the count and sign that the transistor run shows.
      - Serious

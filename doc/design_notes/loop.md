@@ -248,3 +248,42 @@ counts 16, correction sign +1, preset error -0.61 LSB, jitter 49.0 ps p-p over t
 (the pull-in from the 44 ps start), spur -68.7 dBc and 4.38 mW, for 2614 CPU s. The loop did not
 settle into a toggle across the boundary itself, so this run shows the crossing but not a held
 limit cycle that straddles it.
+
+## 11. Solver settings tried for CI time
+
+A clean-clone CI run of commit e9d8782 did not finish within CI's 120 minutes, so each transistor
+deck of the loop was profiled. The figures below come from the fast corner's probe deck, cut to
+150 ns or 60 ns and run directly with the sign-off tool's ngspice init, while four to eight other
+simulations shared the machine. CPU seconds a Newton iteration varied by up to half between runs,
+so iteration counts are compared here.
+
+| Setting | Operating point iterations | Transient iterations (150 ns) | Result |
+|---|---|---|---|
+| as in the bench (trap, reltol 3e-3, trtol 1 set by ngspice for XSPICE) | 2,379 | 36,067 | kept |
+| trtol 7 (`xtrtol=7`) | 2,379 | 24,889 | rejected, see below |
+| trtol 7, abstol 1e-10, vntol 1e-5 | 2,374 | 24,324 | not pursued |
+| Gear, order 2 | | 50,319 | rejected |
+| device bypass | failed gmin stepping | 21,765 | rejected, the ring ran at 266 MHz in place of 916 MHz |
+| no dynamic gmin stepping (`gminsteps=0`) | 1,143 | | not taken, source stepping reported a singular matrix on the way |
+| 1 TOhm shunt on every node (`rshunt=1e12`) | 1,005 | unchanged over 66 ps | kept |
+| 10 GOhm shunt on every node | 429 | | not taken, a hundred times gmin |
+
+The operating point costs 90 to 120 CPU seconds of a loaded run without the shunt. A profile of
+that phase shows half of the time in the sparse matrix's element search during gmin stepping.
+The operating points with and without the shunt differ only on the divider's dynamic nodes,
+which have no dc path and are driven within the first clock cycles, so the shunt stays in every
+loop deck. ngspice's HSPICE mode, which the sign-off tool sets, made no difference to the
+transient's iterations (10,030 either way over 60 ns).
+
+Raising trtol to 7 cut the probe's accepted points by 18% and the ten-cycle in-lock run's CPU by
+a quarter, but `make timestep` at typical then gave 13.13 ps p-p at the 33 ps ceiling against
+4.53 ps at 6.25 ps with trtol 1. The truncation control is what places the extra points on the
+ring's edges, so the decks keep ngspice's trtol of 1.
+
+The preset correction now reads its slope from the preset and a point one cell (32 codes) either
+side, measured in the characterisation deck, in place of the 256-code spacing of the fine curve.
+In the fast corner's sign-off run of commit 02381b1 the probe and the in-lock run, two codes
+apart, differed by 138 kHz where the 256-code slope gives 85 kHz, which left the preset 1.56 LSB
+high. A single frequency point of the characterisation deck carries about 1e-4 of numerical
+spread (dco bench, a 2e-10 change in one load capacitor), so a span narrower than a cell would
+not give a better slope.
