@@ -314,6 +314,11 @@ def correction_sign(times, errors, ring_edges, bb_levels):
     frequency over cycles that follow an early one. Returns +1 when the correction
     opposes the error, -1 when it adds to it, and 0 when the decisions never
     changed, which no locked loop shows.
+
+    The detector's offset and the paths to it put the loop's lock point a few ps
+    off zero (-9.5 ps at slow), so a decision is judged against the sampled error
+    by the mean error of the cycles called late against those called early, and
+    not by the error's sign.
     """
     times = np.asarray(times)
     errors = np.asarray(errors)
@@ -330,8 +335,8 @@ def correction_sign(times, errors, ring_edges, bb_levels):
         (late if bb_levels[index] else early).append(freq)
     if not late or not early:
         return 0
-    agree = np.mean((errors[:-1] > 0) == (bb_levels > 0))
-    if agree < 0.5:
+    sampled = errors[:-1]
+    if not sampled[bb_levels > 0].mean() > sampled[bb_levels == 0].mean():
         return -1
     return 1 if np.mean(late) > np.mean(early) else -1
 

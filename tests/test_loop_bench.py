@@ -172,15 +172,19 @@ def test_edge_counts_show_a_missing_edge():
     assert min(counts) == 15 and counts.count(15) == 1
 
 
-def correction_case(sense=1, bb_agrees=True, cycles=20):
-    """Reference cycles whose DCO runs 0.05% fast after a late sample when sense is 1."""
+def correction_case(sense=1, bb_agrees=True, cycles=20, offset=0.0):
+    """Reference cycles whose DCO runs 0.05% fast after a late sample when sense is 1.
+
+    offset moves every error, as the detector's offset moves the lock point.
+    """
     period = 20e-9
     times = np.arange(cycles + 1) * period
-    errors = np.array([5e-12 if index % 3 else -5e-12 for index in range(cycles + 1)])
-    bits = (errors[:-1] > 0).astype(int) if bb_agrees else (errors[:-1] < 0).astype(int)
+    late_cycles = np.array([index % 3 != 0 for index in range(cycles + 1)])
+    errors = np.where(late_cycles, 5e-12, -5e-12) + offset
+    bits = late_cycles[:-1].astype(int) if bb_agrees else (~late_cycles[:-1]).astype(int)
     ring = []
     for index in range(cycles):
-        late = errors[index] > 0
+        late = late_cycles[index]
         step = 1.25e-9 / (1 + sense * (0.0005 if late else -0.0005))
         ring += list(times[index] + 0.1e-9 + step * np.arange(15))
     return times, errors, np.array(ring), bits
@@ -196,6 +200,13 @@ def test_correction_sign_of_a_swapped_switch():
 
 def test_correction_sign_of_a_swapped_decision():
     assert loop.correction_sign(*correction_case(bb_agrees=False)) == -1
+
+
+def test_correction_sign_about_an_offset_lock_point():
+    assert loop.correction_sign(*correction_case(offset=-9.5e-12)) == 1
+    assert loop.correction_sign(*correction_case(offset=9.5e-12)) == 1
+    assert loop.correction_sign(*correction_case(offset=-9.5e-12, bb_agrees=False)) == -1
+    assert loop.correction_sign(*correction_case(offset=-9.5e-12, sense=-1)) == -1
 
 
 def test_correction_sign_refuses_misaligned_input():

@@ -366,3 +366,33 @@ than 4 µs to settle, and any fine code with its low bits set then takes part of
 recharge from the ring. The band search runs at fine 512 and sees none of it; the loop's
 integral would have to follow the rest. No closed-loop start from a disabled bias has been
 run, so its effect on the lock time is not known (`split-startup` in `signoff/pending`).
+
+## 23. Bench run time
+
+The dco and finedac benches were profiled deck by deck after a CI run overran its limit. The
+figures below are CPU seconds from `signoff sim` runs at one corner (schematic), with other
+simulations sharing the machine, so single runs vary by up to a third. Old and new code were
+run side by side where a figure is given as a pair.
+
+In the sign-off tool's HSPICE mode ngspice solves every point of a DC sweep from its own start,
+at 27 to 40 Newton iterations a point. The finedac bench's two 1024-code sweeps therefore leave
+the mode and return to it afterwards, which gives the same curve to 1e-4 LSB in a quarter of the
+CPU. A mismatch sample now runs only what its rows read (band search, mid point, span and the
+sweeps), so it no longer prints alpha or the proportional unit. A sample took 152 to 174 s
+before and 57 to 63 s after, and a corner run 92 to 140 s, most of it the hand-over transient,
+which keeps its 20 ps step because its figure moves by up to 2 ps between 10 and 40 ps.
+
+The dco bench took 805, 905 and 661 s (slow, typical, fast) before and 518, 563 and 406 s after.
+The band current is read by one DC sweep with the ring held, in place of 512 operating points
+(at fast a free ring took about 200 Newton iterations a code). Coarse runs stop one cycle after
+their last measured edge, the divider search runs a trial's other ratios only once it is the
+search's last pass, and the decks use KLU. Under KLU two thirds of the transient frequencies
+match the default solver to 13 digits and the rest move by up to 1e-4, as much as a change of
+2e-10 in one 5 fF load capacitor moves them, so 1e-4 is the resolution of one frequency point.
+The proportional step at fast carries about 5% of that spread (0.02733% before, 0.02571% after).
+The divider's top frequency and every row's verdict are unchanged.
+
+The loop bench's characterisation uses the same frequency decks. Each run now lasts 34 cycles of
+a lower bound on its frequency taken from the bands already measured, and a run that comes out
+short is repeated at the old length. At slow it took 170 s against 436 s, with the same band,
+fine code and fine curve.

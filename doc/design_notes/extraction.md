@@ -195,5 +195,188 @@ A band search of the core with the drawn ring at slow (the dco bench's own searc
 copy of the script; the committed `search` option was not run) put 800 MHz at band 312 in place
 of 244, where the fine span is 4.731% (fine 0 to 1023 from 781.297 to 819.162 MHz) and the fine
 preset is 500. The searched bands gave 724.23 MHz at 255 and 887.61 MHz at 383, so the coarse
-range at slow still reaches 800 MHz with room. The cold crossing's 880 MHz at code 511 has not
-been run with the drawn ring.
+range at slow still reaches 800 MHz with room. The cold crossing is taken up in section 8.
+
+## 8. Re-centring the core for the drawn ring
+
+### 8.1 Runs
+
+The core is re-centred from the figures of this section, which compare the core with its
+schematic ring against the core with the extraction of the drawn ring. Each row comes from one
+ngspice run (one thread) of the dco bench's own transient points: the fixture, pin moves, time
+step and period count of bench/dco.py, with fine code 512, one proportional unit and bb low
+unless a table says otherwise, 24 periods after 20 ns, and 64 periods for the proportional pair.
+The core's supply was split off through a 0 V source, so that each run also gives the core
+current, the band current and the current of the whole DCO chain (bias, coarse DAC, core, level
+restorer and output buffer into 0.5 pF). The drawn variant replaces the ring, its source, the
+capacitor and their wire loads by the extraction, as in section 7. In both variants the fine
+DAC, the proportional switch and the cell gate line are still schematic with their estimated wire
+loads, and the vring trunk of the drawn variant is absent. The runs were made from a copy of
+bench/ring_in_core.py extended for these points and for the trial sizes of section 8.5, with the
+netlist and ngspice settings of the sign-off tool's dco folder at commit 3d51e43, whose analog
+files are those of 02381b1. The committed script was not run for these figures.
+
+The conditions of the runs are listed below. The crossings slow_cold and fast_hot are those of
+the coarse range targets, and their headers were written from the sign-off slow and fast headers
+with the temperature and supply changed.
+
+| Condition | Transistors | Supply (V) | Temperature (°C) | R and C | Header                          |
+|-----------|-------------|------------|------------------|---------|---------------------------------|
+| typical   | tt          | 1.80       | 27               | nominal | sign-off typical                |
+| slow      | ss          | 1.71       | 125              | high    | sign-off slow                   |
+| slow_cold | ss          | 1.71       | -40              | high    | sign-off slow at -40 °C         |
+| fast_hot  | ff          | 1.71       | 125              | low     | sign-off fast at 1.71 V, 125 °C |
+
+The time step of each point is set from a guessed frequency, as in the bench, but here one
+guess serves a whole run. The schematic rows at slow therefore differ from the dco bench's own
+run at slow by up to 5e-5 of a frequency, and the span at the 800 MHz band reads 4.814% here
+against 4.820% there. Schematic and drawn rows use the same steps and compare directly.
+
+### 8.2 Top and floor of the coarse range
+
+The coarse range at its two crossings and at the slow corner is given below, at fine code 512.
+The core current is the mean over the measured periods.
+
+| Condition | Code | Netlist    | f (MHz) | Drawn / schematic | Core current (mA) | Band current (uA) |
+|-----------|------|------------|---------|-------------------|-------------------|-------------------|
+| slow_cold | 511  | schematic  | 990.2   |                   | 1.238             | 199.4             |
+| slow_cold | 511  | drawn ring | 843.5   | 0.852             | 1.238             | 199.4             |
+| slow      | 511  | schematic  | 1155.5  |                   | 1.968             | 322.5             |
+| slow      | 511  | drawn ring | 1028.1  | 0.890             | 1.968             | 322.5             |
+| fast_hot  | 0    | schematic  | 387.3   |                   | 0.376             | 60.1              |
+| fast_hot  | 0    | drawn ring | 342.6   | 0.885             | 0.376             | 60.1              |
+
+With the drawn ring, code 511 at slow_cold gives 843.5 MHz, which misses the 880 MHz target by
+4.2%. The drawn ring runs slowest against its schematic in the cold, as the ring alone did at
+the fast corner in section 4. The sign-off slow corner still reaches 1028 MHz, so coarse_high
+holds there. At fast_hot the drawn ring brings code 0 from 387.3 MHz, over the 375 MHz target,
+to 342.6 MHz.
+
+### 8.3 Fine span, gain and proportional unit at slow
+
+The fine span and the oscillator gain at the slow corner's two bands are given below. The bands
+are those nearest 400 and 800 MHz at fine code 512: 37 and 244 for the schematic, as in the
+dco bench, and 59 and 312 for the drawn ring. Interpolation puts 400 MHz at code 60.1 with the
+drawn ring, one code above the band that was run. α is taken between codes 8 below and 8
+above the band, with the band currents measured in the same run, which agree with the dco
+bench's DC sweep at slow within 0.01%.
+
+| Band    | Netlist    | Code | f at fine 0 (MHz) | f at fine 1023 (MHz) | Fine span (%) | α     |
+|---------|------------|------|-------------------|----------------------|---------------|-------|
+| 400 MHz | schematic  | 37   | 390.391           | 409.437              | 4.879         | 0.725 |
+| 400 MHz | drawn ring | 59   | 388.096           | 407.213              | 4.926         | 0.722 |
+| 800 MHz | schematic  | 244  | 781.571           | 819.195              | 4.814         | 0.649 |
+| 800 MHz | drawn ring | 312  | 781.398           | 819.273              | 4.847         | 0.639 |
+
+The smallest span with the drawn ring is 4.847%, at the 800 MHz band, against 4.6% (fine_span),
+which leaves 5.4% of the limit in hand. The drawn ring lowers α by 0.4% at 400 MHz and by 1.4%
+at 800 MHz, and the span rises by 1.0% and 0.7% of itself. The fine window therefore does not
+move. The largest fine step was not run with these bands. Scaled from the dco bench's DC sweep at
+slow (0.00486% at 400 MHz, 0.00478% at 800 MHz) by the ratio of the spans, it is about 0.0049%,
+against 0.006% (fine_step). Section 8.6 gives the step measured with the proposed sizes.
+
+The proportional unit at the 800 MHz band (bb high against bb low, 64 periods each) is given
+below.
+
+| Netlist    | f, bb low (MHz) | f, bb high (MHz) | Unit (%) | Unit (fine LSB) |
+|------------|-----------------|------------------|----------|-----------------|
+| schematic  | 800.513         | 800.699          | 0.0232   | 4.94            |
+| drawn ring | 800.492         | 800.680          | 0.0235   | 4.96            |
+
+### 8.4 Current and power at 800 MHz
+
+The currents at 800 MHz at the typical corner are given below, interpolated linearly between
+the two measured codes that bracket 800 MHz (215 and 223 for the schematic, 284 and 292 for the
+drawn ring). α is taken between the codes 8 below and 8 above the middle code of each run (207
+and 223, 276 and 292).
+
+| Netlist    | Band for 800 MHz | Core current (mA) | DCO chain current (mA) | α at 800 MHz |
+|------------|------------------|-------------------|------------------------|--------------|
+| schematic  | 215.1            | 0.946             | 2.312                  | 0.683        |
+| drawn ring | 284.3            | 1.162             | 2.562                  | 0.679        |
+
+The drawn ring needs 22.8% more core current for 800 MHz, and the chain draws 0.250 mA more,
+which is 0.45 mW at 1.80 V. The sign-off run of 02381b1 gave 4.389 mW in lock at typical with
+the schematic core (row power). With the drawn ring the loop would then draw about 4.84 mW,
+against 14 mW. This is an estimate, because the loop bench was not run with the drawn ring. The
+other blocks of the loop draw the same current in both cases.
+
+### 8.5 Band mirror and floor trials
+
+The sizes below were tried in the netlist of the runs only, with the drawn ring. The band diode
+is xmband in baton_coarse_dac (8 fingers of the ring source's unit device), and the always-on
+units are xmu_base and xms_base.
+
+| Condition | Code | Diode fingers | Always-on units | f (MHz) | Core current (mA) | Target             |
+|-----------|------|---------------|-----------------|---------|-------------------|--------------------|
+| slow_cold | 511  | 8             | 80              | 843.5   | 1.238             | at least 880 MHz   |
+| slow_cold | 511  | 7             | 80              | 923.2   | 1.407             | at least 880 MHz   |
+| slow_cold | 511  | 7             | 78              | 921.2   | 1.403             | at least 880 MHz   |
+| slow      | 511  | 7             | 80              | 1110.2  | 2.225             | at most 2.5 mA     |
+| fast_hot  | 0    | 7             | 80              | 377.2   | 0.429             | at most 375 MHz    |
+| fast_hot  | 0    | 7             | 78              | 370.4   | 0.418             | at most 375 MHz    |
+
+From the first two rows, α at code 511 at slow_cold is 0.707, so 880 MHz needs 1.062 times
+the core current, which is a ring mirror ratio of at least 5.84 against today's 5.5. Seven
+diode fingers raise every source on vband_p by 8/7 and give 923.2 MHz. They also raise code 0 at
+fast_hot to 377.2 MHz, and 78 always-on units bring it back to 370.4 MHz.
+
+### 8.6 Proposed sizes in the dco bench
+
+The dco bench was run whole on the core with the drawn ring, seven band diode fingers and 78
+always-on units, at slow and at fast, as `SIGNOFF_CORNER=<corner> SIGNOFF_HEADER=<sign-off
+header> SIGNOFF_NETLIST=<netlist with these sizes> python3 bench/dco.py`. The schematic columns
+are the same bench in the CI run of 3d51e43, whose analog files are those of 02381b1, and the
+drawn columns hold the drawn ring with the proposed sizes. The figures are given below. At fast
+the divider counted every trial up to three times the DCO's top frequency, so its 200% is a
+lower bound in both columns.
+
+| Figure                    | Row         | Limit   | slow, schematic | slow, drawn  | fast, schematic | fast, drawn  |
+|---------------------------|-------------|---------|-----------------|--------------|-----------------|--------------|
+| f at code 0 (MHz)         | coarse_low  | ≤ 400   | 303.1           | 287.7        | 318.7           | 290.9        |
+| f at code 511 (MHz)       | coarse_high | ≥ 800   | 1155.7          | 1108.3       | 1331.9          | 1250.6       |
+| Largest coarse step (%)   | coarse_step | ≤ 1.5   | 0.612           | 0.587        | 0.712           | 0.654        |
+| Fine span (%)             | fine_span   | ≥ 4.6   | 4.820           | 4.858        | 5.541           | 5.640        |
+| Largest fine step (%)     | fine_step   | ≤ 0.006 | 0.00486         | 0.00490      | 0.00565         | 0.00579      |
+| Divider margin (%)        | divider_top | ≥ 0     | 105.6           | 112.8        | 200             | 200          |
+| α at 400 and 800 MHz      |             |         | 0.726, 0.649    | 0.722, 0.641 | 0.773, 0.712    | 0.774, 0.710 |
+| Bands for 400 and 800 MHz |             |         | 37, 244         | 45, 265      | 27, 196         | 40, 225      |
+| Proportional unit (%)     |             |         | 0.0233          | 0.0232       | 0.0257          | 0.0253       |
+| DCO top frequency (MHz)   |             |         | 1187.8          | 1137.7       | 1377.3          | 1294.0       |
+
+### 8.7 Sizes to change before the rest is drawn
+
+The band mirror must change before the fine DAC and the proportional switch are drawn. The fine
+cell and the proportional unit need not, and the current budget is restated below.
+
+- Band mirror. xmband in baton_coarse_dac goes from 8 to 7 fingers, which sets the ring mirror
+  to 1:6.29 and raises the ring source, the cell copy and the proportional sources together by
+  8/7. The drawn ring stays as it is, and the fine and proportional fractions do not move. A
+  larger ring source would need the ring redrawn and would shrink both fractions.
+- Always-on units. xmu_base and xms_base go from 80 to 78 with the mirror, which keeps code 0 at
+  fast_hot at 370.4 MHz, under the 375 MHz target.
+- Fine cell. No change. With the drawn ring the smallest span is 4.858% at slow and the largest
+  step 0.00579% at fast, both inside their rows, and α moves by at most 1.4%. The drawn ring
+  raises span and step by 0.7% to 2.5% of themselves. The window over the crossings (crossings.md,
+  section 5.2) was short before the ring was drawn and is neither mended nor widened by it.
+- Proportional unit. No change. It is 0.0232% at slow with the drawn ring, 4.9 fine LSB, as with
+  the schematic ring.
+- Current budget. The core needs 1.16 mA for 800 MHz at typical with the drawn ring, against
+  0.95 mA with the schematic ring, and the mirror change leaves this as it is, because the band
+  for 800 MHz moves down by the same factor. At the sign-off corners the core draws most at code
+  511 at slow, 2.23 mA with seven diode fingers, within the block's 2.5 mA. At the slow_low_rc
+  crossing the band current at code 511 is 1.61 times that of slow (crossings.md, section 3),
+  which would put the core near 3.6 mA. That crossing was not run here. The loop's power at
+  typical is estimated at 4.84 mW, against 14 mW.
+
+The vring trunk and the wiring of the fine DAC and the proportional switch load vring and split,
+not the ring's stage outputs, and are absent from every figure here. The core is to be run again
+once they are drawn.
+
+### 8.8 Not run
+
+The crossings other than slow_cold and fast_hot, the typical corner with the proposed sizes, the
+fine DAC under mismatch, the cell hand-over, the loop bench and LVS were not run with the drawn
+ring. The largest fine step with today's sizes (section 8.3) is scaled, not run, and the loop's
+power (section 8.4) is estimated from the DCO chain's current. The proposed sizes were tried in
+the netlist of the runs only, and analog/ is unchanged.
