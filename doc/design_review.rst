@@ -180,15 +180,19 @@ who had no part in the plan. Each finding is listed below with its test or run.
      - The preset is corrected from a probe of the very deck that runs.
      - Open at slow and fast. The loop bench prints ``preset_error_lsb`` at every corner:
        -0.62, +1.34 and +1.56 LSB in the sign-off run of commit 02381b1, after the deck's
-       start state was mended (loop design notes, section 9). The rest comes from the fine
-       curve's local step and from the band step's settling, which both runs share.
+       start state was mended (loop design notes, section 9). The correction now reads the
+       fine slope across a cell either side of the preset: +0.13 LSB at slow in the CI run of
+       commit ecdc782, with typical and fast not read at the time of writing
+       (``preset-error`` in ``signoff/pending``).
    * - R3
      - The whole transistor loop costs 55 to 73 CPU minutes a corner.
      - Serious
      - Two runs at every corner: a fitted settling run and a 64-cycle in-lock run.
      - Each run prints its CPU seconds and accepted time points. The README records
        CI's wall time and summed CPU (125 minutes and 415 CPU minutes on a shared machine,
-       over CI's limit of 120 minutes; ``loop-runtime`` in ``signoff/pending``).
+       over CI's limit of 120 minutes). The dco, finedac and model benches were cut to about
+       85 CPU minutes together, but the loop bench still takes 60 to 80 CPU minutes a corner
+       (``loop-runtime`` in ``signoff/pending``; loop design notes, section 11).
    * - R4
      - The fine DAC window is closed before extraction (0.00606% against 0.006%).
      - Serious
@@ -213,8 +217,11 @@ who had no part in the plan. Each finding is listed below with its test or run.
        edge count of every divided period and the correction's sign.
      - The in-lock run prints ``edge_count_min``, ``edge_count_max`` and
        ``correction_sign`` at every corner: 16, 16 and +1 at all three in the sign-off run
-       of commit 02381b1. The planted fault ``circuit_prop_sense``
-       swaps the steering pair and is caught by the model bench.
+       of commit 02381b1. A later run read -1 at slow with the correction right, because
+       the loop held lock 9.5 ps off zero error and the test took the error's sign, so the
+       decisions are now judged about the loop's lock point (loop design notes, section 12).
+       The planted fault ``circuit_prop_sense`` swaps the steering pair and is caught by the
+       model bench.
    * - R7
      - The settling run ended before the logic could declare lock.
      - Serious

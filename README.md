@@ -97,11 +97,11 @@ drawn yet.
 
 The verdict of that run was SIGNOFF FAIL for one reason only: lock_typical, lock_corners and
 jitter_pp were met, so their rows in `signoff/pending` had to go. They were removed after the
-run, and every other failure of the run stands in `signoff/pending`. No whole run has been made
-since. The commits after 02381b1 change documents, the pending list, Makefile targets outside
-`make test` and the new ring layout script with its two bench scripts, and refactor the loop
-bench's fine-code decode and its cell-boundary mode without changing what the two runs compute
-(checked by the unit tests and by reading the slow corner's probe again).
+run, and every other failure of the run stands in `signoff/pending`. That code did not land,
+because CI ran past its 120 minutes. The commits since then cut the benches' CPU time, keep the
+loop decks' operating point from gmin stepping, read the preset's fine slope across a cell, and
+judge the correction sign about the loop's lock point (section 3 and the loop design notes,
+sections 11 and 12). Their clean-clone CI run is described below the loop table.
 
 The loop figures of that run at each corner are given below.
 
@@ -123,15 +123,41 @@ The loop figures of that run at each corner are given below.
 - The fine DAC's hand-over kick is 4.8 ps at typical, 33.2 ps at slow and 9.3 ps at fast
   against the project's own 5 ps row.
 
-Runs outside CI (schematic, `signoff sim`, typical): the ten-cycle time-step comparison
-(`make timestep`) gave 5.42 ps p-p at the 33 ps step ceiling and 4.65 ps at 200 steps a DCO
-cycle, and the in-lock run preset 4 LSB below a fine cell boundary (`make handover-lock`) locked
-with 49.0 ps p-p over its pull-in. The whole transistor loop from a 200 ps step
-(`make lock-corners`) has no figures on this core, because the bench's 100-minute time-out ended
-it at every corner on a machine shared with CI. The first drawn part of the core, the ring with
-its supply source, runs at 0.85 to 0.89 of the schematic's frequency at equal current after a
-capacitance-only extraction (`make ring-extraction`), and in the core it keeps the fine span as a
-fraction of frequency at the same band (doc/design_notes/extraction.md).
+A clean-clone `.ci/run` of commit ecdc782 (empty HOME) was started at 06:41 UTC on 8 cores,
+shared until 07:50 with three whole-loop runs at nice 10. At the time of writing its loop bench
+had finished at slow and was in its in-lock runs at typical and fast, so its verdict, wall time
+and summed CPU are not recorded here. Its loop figures at slow are below.
+
+| Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow | 1 | 197 | 1 | 16 to 16 | +1 | +0.13 | -7.2 | 13.3 | -74.0 | 4.42 | +1.8 |
+
+The dco, finedac (33 runs) and model benches took 26, 38 and 19 CPU minutes in that run, and
+the detector's 33 runs 12 minutes of wall time summed over its runs. In the run of 02381b1, on a
+more loaded machine, the same four benches took 70, 147, 29 and 19 minutes of wall time summed
+over their runs. The loop bench at slow took 3,515 CPU s (probe 692 s,
+settling run 324 s, in-lock run 2,190 s), and the probe at fast 1,093 s. The run before it, of
+commit 3d51e43, was stopped after its slow corner printed `correction_sign = -1` with the
+correction right (loop design notes, section 12).
+
+Runs outside CI (schematic, `signoff sim`):
+
+- `make timestep` (typical): 5.42 ps p-p at the 33 ps step ceiling and 4.65 ps at 200 steps a
+  DCO cycle. A second run with ngspice's trtol raised from 1 to 7 gave 13.13 ps against 4.53 ps,
+  so the decks keep trtol 1.
+- `make handover-lock` (typical): the in-lock run preset 4 LSB below a fine cell boundary
+  locked, with 49.0 ps p-p over its pull-in.
+- `make lock-corners` on commit ecdc782, at nice 10 beside the CI run: at slow the whole
+  transistor loop from a 200 ps step locked, settled in 2,320 ns with no loss of lock, and gave
+  16.2 ps p-p, -62.5 dBc, 4.42 mW and 800.000 MHz, with the loop model within 0.86% of its
+  settling time (6,660 CPU s, 156,980 points). At typical and fast the bench's 150-minute limit
+  ended the run after 95 and 90 CPU minutes, so those corners have no figures.
+- `make ring-extraction`: the drawn ring with its supply source runs at 0.85 to 0.89 of the
+  schematic's frequency at equal current. In the core at ss, 1.71 V, -40 °C, code 511 gives
+  843.5 MHz with the drawn ring against 990.2 MHz with the schematic ring, under the 880 MHz
+  re-centring target, and the fine span at slow holds (4.85% at the 800 MHz band, 4.93% at the
+  400 MHz band). A band diode of 7 fingers with 78 base units is proposed and not yet applied
+  (doc/design_notes/extraction.md, section 8).
 
 The coarse tuning curves in `doc/dco_tuning.png` and the lock transient in
 `doc/lock_typical.png` are from the previous core and logic, and have not been made again.
@@ -156,14 +182,14 @@ The commands below run from the repository's root.
 | `make tuning` | the coarse tuning curves of `doc/dco_tuning.png` |
 
 `.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. On a
-clean clone on 8 cores, shared through most of the run with three to six other ngspice runs of
-one core each, it took 125 minutes of wall time and 415 CPU minutes (user and system of its own processes),
-against the specification's aim of 30 minutes and CI's limit of 120. The spec checks took 118
-minutes and the two planted faults 6 minutes. The loop bench's three corners took 64 to 90
-minutes each, most of it the transistor probe (762 to 1,156 CPU s) and the in-lock run (2,139 to
-3,192 CPU s), and it started about 28 minutes into the run. The previous clean run, with the
-machine to itself, took 95 minutes. On a machine with fewer cores the run takes longer in
-proportion.
+clean clone of commit 02381b1 on 8 cores, shared through most of the run with three to six other
+ngspice runs of one core each, it took 125 minutes of wall time and 415 CPU minutes (user and
+system of its own processes), against the specification's aim of 30 minutes and CI's limit of
+120; that code did not land because CI ran past its limit. Since then the dco, finedac and
+model benches take about 85 CPU minutes together, but the loop bench still takes about 60 to
+80 CPU minutes a corner, and its fast corner (characterisation, probe, settling run and in-lock
+run in series) sets a critical path of about 80 minutes. The wall time of the latest clean run
+is not recorded (section 2), and `loop-runtime` stays in `signoff/pending`.
 
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
 Icarus co-simulation, Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last

@@ -287,3 +287,21 @@ apart, differed by 138 kHz where the 256-code slope gives 85 kHz, which left the
 high. A single frequency point of the characterisation deck carries about 1e-4 of numerical
 spread (dco bench, a 2e-10 change in one load capacitor), so a span narrower than a cell would
 not give a better slope.
+
+## 12. Correction sign read wrong at slow
+
+A clean-clone CI run of commit 3d51e43 ended its in-lock run at slow with edge counts of 16,
+9.4 ps p-p of sampled error and 13.3 ps p-p of output jitter, and yet printed
+`correction_sign = -1`, so `loop.locked` was 0. The preset had landed 0.13 LSB from the target,
+so the run started in lock and never left it. Every sampled error lay between -13.6 and -5.9 ps,
+centred on -9.5 ps, because the detector's offset and the paths from the reference and divided
+edges to it put the loop's lock point there. The sign test compared each decision with the sign
+of the error, found agreement in 48% of the cycles, and called the correction wrong. The
+frequency after cycles called late was 172 kHz above that after cycles called early, close to the
+proportional unit of 182 kHz, so the correction was right.
+
+The test now judges the decisions by the mean sampled error of the cycles called late against
+those called early, which an offset does not move, and keeps the frequency comparison. Read
+again from the saved waveforms, it gives +1 for that run at slow and for the sign-off run of
+commit 02381b1 at all three corners. A swapped decision and a swapped switch still give -1 in
+the tests, with and without an offset of ±9.5 ps.
