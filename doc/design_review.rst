@@ -181,8 +181,8 @@ who had no part in the plan. Each finding is listed below with its test or run.
      - Open at slow and fast. The loop bench prints ``preset_error_lsb`` at every corner:
        -0.62, +1.34 and +1.56 LSB in the sign-off run of commit 02381b1, after the deck's
        start state was mended (loop design notes, section 9). The correction now reads the
-       fine slope across a cell either side of the preset: -0.64 and +0.13 LSB at typical and
-       slow in the CI run of commit ecdc782, with fast not read at the time of writing
+       fine slope across a cell either side of the preset: -0.64, +0.13 and +1.80 LSB at typical,
+       slow and fast in the CI run of commit ecdc782, so fast stays open
        (``preset-error`` in ``signoff/pending``).
    * - R3
      - The whole transistor loop costs 55 to 73 CPU minutes a corner.

@@ -125,20 +125,22 @@ The loop figures of that run at each corner are given below.
 
 A clean-clone `.ci/run` of commit ecdc782 (empty HOME) was started at 06:41 UTC on 8 cores,
 shared until 07:50 with three whole-loop runs at nice 10. At the time of writing its loop bench
-had finished at typical and slow and was in its in-lock run at fast, so its verdict, wall time
-and summed CPU are not recorded here. Its loop figures at typical and slow are below.
+ended its spec checks as OPEN after 5,619 s (19 of 26 items passed, every failure in
+`signoff/pending`) and was running its planted faults at the time of writing, so its verdict,
+wall time and summed CPU are not recorded here. Its loop figures are below.
 
 | Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | typical | 1 | 197 | 1 | 16 to 16 | +1 | -0.64 | +5.8 | 21.7 | -71.6 | 4.39 | -1.9 |
 | slow | 1 | 197 | 1 | 16 to 16 | +1 | +0.13 | -7.2 | 13.3 | -74.0 | 4.42 | +1.8 |
+| fast | 1 | 197 | 1 | 16 to 16 | +1 | +1.80 | -20.9 | 34.8 | -63.3 | 4.47 | -2.0 |
 
 The dco, finedac (33 runs) and model benches took 26, 38 and 19 CPU minutes in that run, and
 the detector's 33 runs 12 minutes of wall time summed over its runs. In the run of 02381b1, on a
 more loaded machine, the same four benches took 70, 147, 29 and 19 minutes of wall time summed
 over their runs. The loop bench took 4,105 CPU s at typical (probe 823 s, settling run 354 s,
 in-lock run 2,604 s) and 3,515 CPU s at slow (probe 692 s, settling run 324 s, in-lock run
-2,190 s), and the probe at fast 1,093 s. The run before it, of
+2,190 s), and 5,036 CPU s at fast (probe 1,093 s, in-lock run 3,174 s). The run before it, of
 commit 3d51e43, was stopped after its slow corner printed `correction_sign = -1` with the
 correction right (loop design notes, section 12).
 
