@@ -125,9 +125,9 @@ The loop figures of that run at each corner are given below.
 
 A clean-clone `.ci/run` of commit ecdc782 (empty HOME) was started at 06:41 UTC on 8 cores,
 shared until 07:50 with three whole-loop runs at nice 10. At the time of writing its loop bench
-ended its spec checks as OPEN after 5,619 s (19 of 26 items passed, every failure in
-`signoff/pending`) and was running its planted faults at the time of writing, so its verdict,
-wall time and summed CPU are not recorded here. Its loop figures are below.
+ended SIGNOFF OPEN: spec checks 5,619 s (19 of 26 items passed, every failure in
+`signoff/pending`) and the two planted faults caught in 401 s. It took 101 minutes of wall time
+and 330 CPU minutes (user and system, /usr/bin/time). Its loop figures are below.
 
 | Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -192,8 +192,8 @@ system of its own processes), against the specification's aim of 30 minutes and 
 120; that code did not land because CI ran past its limit. Since then the dco, finedac and
 model benches take about 85 CPU minutes together, but the loop bench still takes about 60 to
 80 CPU minutes a corner, and its fast corner (characterisation, probe, settling run and in-lock
-run in series) sets a critical path of about 80 minutes. The wall time of the latest clean run
-is not recorded (section 2), and `loop-runtime` stays in `signoff/pending`.
+run in series) sets a critical path of about 80 minutes. The latest clean run took 101 minutes
+and 330 CPU minutes on a shared machine (section 2), and `loop-runtime` stays in `signoff/pending`.
 
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
 Icarus co-simulation, Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
