@@ -127,7 +127,7 @@ def run_deck(setup, name, text, minutes=40):
     deck = setup.dir / f"{name}.sp"
     log = setup.dir / f"{name}.log"
     deck.write_text(text)
-    before = _child_cpu()
+    before = child_cpu()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, capture_output=True,
                                 text=True, timeout=minutes * 60)
@@ -135,7 +135,7 @@ def run_deck(setup, name, text, minutes=40):
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
     output = result.stdout + result.stderr
     log.write_text(output)
-    cpu = _child_cpu()
+    cpu = child_cpu()
     points = accepted_points(output)
     sys.stderr.write(f"  {name}: {cpu - before:.1f} s CPU"
                      + (f", {points:.0f} accepted time points\n" if points is not None else "\n"))
@@ -168,7 +168,7 @@ def accepted_points(log):
     return found
 
 
-def _child_cpu():
+def child_cpu():
     usage = os.times()
     return usage.children_user + usage.children_system
 

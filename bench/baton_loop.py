@@ -222,10 +222,10 @@ def vectors(transistor=True):
 
 # ---------------------------------------------------------------- log figures
 def timesteps(log):
-    for line in log.splitlines():
-        if line.strip().lower().startswith("accepted timepoints"):
-            return float(line.split("=")[-1])
-    raise bench.BenchError("ngspice printed no count of accepted time points")
+    points = bench.accepted_points(log)
+    if points is None:
+        raise bench.BenchError("ngspice printed no count of accepted time points")
+    return points
 
 
 def edges(time_s, wave, level, start=None, stop=None):

@@ -3,7 +3,6 @@
 # dco.py  DCO range, steps and divider headroom
 # ------------------------------------------------------------------------------
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -706,8 +705,7 @@ def main():
         sys.stderr.write(f"  band {name}: fine steps {band['step_min']:.5f} to {band['step_max']:.5f} % "
                          f"(largest at code {band['step_at']}), span {band['span']:.3f} %, "
                          f"fine exponent {band['fine_alpha']:.3f}\n")
-    usage = os.times()
-    bench.report("cpu_s", usage.children_user + usage.children_system, "s", RUN)
+    bench.report("cpu_s", bench.child_cpu(), "s", RUN)
 
     # tuning curve for the datasheet plot
     rows = ["code,band_current_ua,frequency_mhz,measured"]

@@ -728,8 +728,7 @@ def main(argv):
         bench.report("handover_ps", kinds["worst"], "ps", RUN + ", transient, nominal circuit")
     else:
         sys.stderr.write("  hand-over: not run, because it runs on the nominal circuit only\n")
-    usage = os.times()
-    bench.report("cpu_s", usage.children_user + usage.children_system, "s", RUN)
+    bench.report("cpu_s", bench.child_cpu(), "s", RUN)
 
 
 if __name__ == "__main__":

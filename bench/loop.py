@@ -42,19 +42,14 @@ class Runner:
         self.points = {}
 
     def run(self, name, text, minutes=40):
-        before = _child_cpu()
+        before = bench.child_cpu()
         log, figures, _ = bench.run_deck(self.setup, name, text, minutes=minutes)
-        self.cpu[name] = _child_cpu() - before
+        self.cpu[name] = bench.child_cpu() - before
         self.points[name] = loop.timesteps(log)
         return figures
 
     def waves(self, name, names):
         return measure.read_wrdata(self.setup.dir / f"{name}.txt", names)
-
-
-def _child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 # ---------------------------------------------------------------- characterisation
@@ -305,7 +300,7 @@ def two_runs():
                         ("in_lock", "inlock")):
         bench.report(f"{label}_cpu_s", runner.cpu[name], "s", name)
         bench.report(f"{label}_timesteps", runner.points[name], "", name)
-    bench.report("cpu_s", _child_cpu(), "s", "whole bench")
+    bench.report("cpu_s", bench.child_cpu(), "s", "whole bench")
     bench.report("wall_s", time.time() - started, "s", "whole bench")
 
 
@@ -368,7 +363,7 @@ def whole():
     bench.report("loss_of_lock_count", lost, "", run)
     bench.report("preset_band", band, "", run)
     bench.report("preset_fine", fine, "", run)
-    bench.report("cpu_s", _child_cpu(), "s", run)
+    bench.report("cpu_s", bench.child_cpu(), "s", run)
     bench.report("timesteps", runner.points["loop_run"], "", run)
     bench.report("wall_s", time.time() - started, "s", run)
 

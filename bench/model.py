@@ -3,7 +3,6 @@
 # model.py  Loop model bench: characterise, tabulate, sweep
 # ------------------------------------------------------------------------------
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -424,15 +423,10 @@ def manual_start(image, folder, tables_dir, name, band, fine, prop_q, start_erro
     return start, dict(common, shift_ps=f"{shift * 1e12:.4f}", shift_cycle=start, **extra)
 
 
-def child_cpu_s():
-    usage = os.times()
-    return usage.children_user + usage.children_system
-
-
 def main():
     setup = bench.Setup("model")
     tables = characterise(setup)
-    decks_s = child_cpu_s()
+    decks_s = bench.child_cpu()
     tables.notes = [f"{setup.corner} corner, {RUN}"]
     tables_dir = model.write_tables(setup.dir / "tables", tables)
     for band, units, fraction in tables.prop:
@@ -543,7 +537,7 @@ def main():
     bench.report("prop_lsb_q", prop_q, "quarter LSB", run + f", band {band}")
     bench.report("band_800", band, "", run)
     bench.report("fine_800", fine, "", run)
-    cpu_s = child_cpu_s()
+    cpu_s = bench.child_cpu()
     sys.stderr.write(f"  CPU: {decks_s:.1f} s in the transistor decks, {cpu_s - decks_s:.1f} s in the "
                      "model's build and runs in Icarus\n")
     bench.report("cpu_s", cpu_s, "s", run)
