@@ -156,11 +156,15 @@ xcell_next31 split      fine_next_n31  cell31    vdd    sky130_fd_pr__pfet_01v8 
 * Five-bit current divider
 * ------------------------------------------------------------------------------
 * Gates sit at vss and vring stays below the threshold, so every branch is
-* saturated. Dumped current then goes to vss without moving the split ratio.
+* saturated and the split ratio does not depend on where a branch goes.
 * Each weight is a stack of three units, which triples the gate area at the
 * longest length the model bins allow while the branch node keeps the drain of
-* one unit. The dump switches are high-Vt, so a dumped branch node sits near
-* vring and draws little charge from vring when its bit turns on.
+* one unit.
+* Dumped branches go to a node that a native follower holds at vring, so a
+* branch node hardly moves when its bit turns on. At the slow corner the bottom
+* units sit near the edge of saturation and the branch nodes hold about 0.5 pF,
+* so each millivolt between the dump node and vring costs about half a
+* picosecond at a hand-over. The sink sets that offset.
 xdiv4_top      div4_a      vss   split       vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ three units in series per weight, for matching
 xdiv4_mid      div4_b      vss   div4_a      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 xdiv4_bot      branch4     vss   div4_b      vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
@@ -180,15 +184,17 @@ xdiv_term_top  div_term_a  vss   split       vdd    sky130_fd_pr__pfet_01v8     
 xdiv_term_mid  div_term_b  vss   div_term_a  vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
 xdiv_term_bot  vss         vss   div_term_b  vdd    sky130_fd_pr__pfet_01v8     w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
 xlsb_on0   vring      fine_lsb_n0    branch0   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
-xlsb_off0  vss        fine_lsb0      branch0   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
+xlsb_off0  dump       fine_lsb0      branch0   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1 mult=1
 xlsb_on1   vring      fine_lsb_n1    branch1   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
-xlsb_off1  vss        fine_lsb1      branch1   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
+xlsb_off1  dump       fine_lsb1      branch1   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
 xlsb_on2   vring      fine_lsb_n2    branch2   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
-xlsb_off2  vss        fine_lsb2      branch2   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
+xlsb_off2  dump       fine_lsb2      branch2   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
 xlsb_on3   vring      fine_lsb_n3    branch3   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
-xlsb_off3  vss        fine_lsb3      branch3   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
+xlsb_off3  dump       fine_lsb3      branch3   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
 xlsb_on4   vring      fine_lsb_n4    branch4   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
-xlsb_off4  vss        fine_lsb4      branch4   vdd    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
+xlsb_off4  dump       fine_lsb4      branch4   vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
+xdump_follow vdd      vring          dump      vss    sky130_fd_pr__nfet_03v3_nvt w=0.7   l=0.5   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4 mult=4  $ minimum native length gives near zero Vgs, four fingers for matching
+xdump_sink dump       cell_copy      vss       vss    sky130_fd_pr__nfet_01v8     w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9  $ nine cells of current, holds the dump node at vring with the bits dumped
 
 * ------------------------------------------------------------------------------
 * Proportional switch
@@ -217,5 +223,6 @@ cw_split    split     vss  20f   $ 100 um of met1 across the cells and divider a
 cw_vband_p  vband_p   vss  20f   $ 100 um of met2 gate line along the sources at 0.2 fF/um
 cw_prop     prop      vss  2f    $ 10 um of met1 at 0.2 fF/um
 cw_vband_cells vband_cells vss 20f  $ 100 um of met2 gate line along the cells at 0.2 fF/um
+cw_dump     dump      vss  8f    $ 40 um of met1 along the dump switches at 0.2 fF/um
 
 .ends baton_dco_core

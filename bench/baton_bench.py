@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -123,24 +124,23 @@ def behavioural_cells(names):
 
 # ---------------------------------------------------------------- ngspice
 def run_deck(setup, name, text, minutes=40):
-    """Run one deck in the bench folder; return the log and its printed figures."""
+    """Run one deck in the bench folder; return the log, its printed figures and its CPU seconds.
+
+    The CPU is that of the deck's own process, read when it is reaped, so that decks
+    run side by side from threads of one bench each get their own figure.
+    """
     deck = setup.dir / f"{name}.sp"
     log = setup.dir / f"{name}.log"
     deck.write_text(text)
-    before = child_cpu()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, capture_output=True,
-                                text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    cpu = child_cpu()
+    returncode, cpu = run_process(["ngspice", "-b", deck.name], setup.dir, log, minutes * 60)
+    if returncode is None:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes")
+    output = log.read_text(errors="replace")
     points = accepted_points(output)
-    sys.stderr.write(f"  {name}: {cpu - before:.1f} s CPU"
+    sys.stderr.write(f"  {name}: {cpu:.1f} s CPU"
                      + (f", {points:.0f} accepted time points\n" if points is not None else "\n"))
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}; see {log}")
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {returncode}; see {log}")
     # gmin and source stepping print 'failed' for a step that a later method recovers
     bad = [line for line in output.splitlines()
            if re.search(r"^\s*error|timestep too small|simulation\(s\) aborted|could not find|"
@@ -166,6 +166,28 @@ def accepted_points(log):
         if line.strip().lower().startswith("accepted timepoints"):
             found = float(line.split("=")[-1])
     return found
+
+
+def run_process(command, cwd, log, seconds):
+    """Run command with its output in log; return (exit code, CPU seconds of the process).
+
+    The exit code is None when the process ran past seconds of wall time and was killed.
+    """
+    with open(log, "w") as out:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+    deadline = time.monotonic() + seconds
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return None, usage.ru_utime + usage.ru_stime
+        time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def child_cpu():

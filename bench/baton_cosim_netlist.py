@@ -85,49 +85,63 @@ def instance(setup, presets):
 
 
 # ---------------------------------------------------------------- start state
-def reset_levels(setup, presets):
-    """Level (0 or 1) of each analog pin while the logic holds reset, from the logic itself.
+WRITTEN_AT = 14
+HELD_UNTIL = 18
+
+
+def preset_levels(setup, presets, period, release):
+    """Level (0 or 1) of each analog pin once the logic has written its presets.
 
     The co-simulated logic posts its first outputs only after the operating point,
-    where every bridge output is low. A deck started from that point has all band
-    pins high and no fine cell in split, so the core's divider stack (tens of pF at
-    a cell's current) spends microseconds coming back. The deck is therefore solved
-    with its pins at the levels that the logic drives in reset, read here from a run
-    of the logic alone.
+    where every bridge output is low, and the core's divider stack (tens of pF
+    charged by one cell's current) then takes microseconds to reach the state of
+    its codes. The deck is therefore solved with its pins at the levels that the
+    logic drives after its preset writes, read here from a run of the logic alone,
+    so that the DCO starts as after a long time at its preset. The logic still
+    drives its reset codes for the first 11.5 reference cycles of the deck.
     """
     pins = _outputs()
     bridged, logic_nodes = _bridged_logic(presets)
+    vdd = setup.vdd
     deck = "\n".join([
-        "* logic outputs in reset",
+        "* logic outputs after the preset writes",
         *header(setup),
-        f"v_hi hi 0 dc {setup.vdd:g}",
+        f"v_hi hi 0 dc {vdd:g}",
         "v_lo lo 0 dc 0",
-        f"v_rst rst_src 0 dc {setup.vdd:g}",
-        *(f"v_{node} {node} 0 dc 0" for node in ("div_clk", "bb_logic", "ref_clk")),
+        f"v_rst rst_src 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 100e-12:.4e} 0)",
+        f"v_ref_clk ref_clk 0 pulse(0 {vdd:g} {period / 2:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
+        *(f"v_{node} {node} 0 dc 0" for node in ("div_clk", "bb_logic")),
         *bridged,
         *(f"r_{node} {node} 0 1meg" for node in logic_nodes),
         ".control",
-        "tran 10p 1n",
+        f"tran 1n {HELD_UNTIL * period:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata reset_levels.txt " + " ".join(f"v(l_{pin})" for pin in pins),
+        "wrdata preset_levels.txt " + " ".join(f"v(l_{pin})" for pin in pins),
         ".endc",
         ".end",
     ])
-    bench.run_deck(setup, "reset_levels", deck, minutes=2)
-    _, waves = measure.read_wrdata(setup.dir / "reset_levels.txt", [f"v(l_{pin})" for pin in pins])
+    bench.run_deck(setup, "preset_levels", deck, minutes=2)
+    time_s, waves = measure.read_wrdata(setup.dir / "preset_levels.txt", [f"v(l_{pin})" for pin in pins])
+    if time_s[-1] < HELD_UNTIL * period * (1 - 1e-6):
+        raise bench.BenchError(f"the logic run ended at {time_s[-1]:g} s")
+    written = time_s >= WRITTEN_AT * period
     levels = {}
     for pin in pins:
-        value = waves[f"v(l_{pin})"][-1] / setup.vdd
-        if not (value < 0.05 or value > 0.95):
-            raise bench.BenchError(f"the logic drives l_{pin} to {value * setup.vdd:.3f} V in reset")
-        levels[pin] = 0 if value > 0.5 else 1      # each pin is the kit inverter's output
+        held = waves[f"v(l_{pin})"][written] / vdd
+        if not (held.max() < 0.05 or held.min() > 0.95):
+            raise bench.BenchError(f"the logic does not hold l_{pin} steady after its preset writes")
+        levels[pin] = 0 if held[-1] > 0.5 else 1      # each pin is the kit inverter's output
+    expected = {**net.band_levels(presets["band"]), **net.fine_levels(presets["fine"])}
+    wrong = [pin for pin, level in expected.items() if levels[pin] != level]
+    if wrong:
+        raise bench.BenchError(f"after its preset writes the logic drives {wrong[0]} away from the preset")
     return levels
 
 
-def initial_conditions(setup, presets):
-    """One .ic line holding every analog pin at its reset level for the operating point."""
-    levels = reset_levels(setup, presets)
+def initial_conditions(setup, presets, period, release):
+    """One .ic line holding every analog pin at its level after the preset writes."""
+    levels = preset_levels(setup, presets, period, release)
     return ".ic " + " ".join(f"v({pin})={setup.vdd * level:g}" for pin, level in levels.items())
 
 

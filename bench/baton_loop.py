@@ -172,7 +172,7 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
         "xbbbuf bb 0 0 vddd vddd bb_logic sky130_fd_sc_hd__buf_1",
         cosim.instance(setup, presets),
     ]
-    analog.append(cosim.initial_conditions(setup, presets))
+    analog.append(cosim.initial_conditions(setup, presets, PERIOD, reset_release))
     if fit is None:
         analog.append(".ic v(ring_out)=0")
     saved = vectors(fit is None)
@@ -207,7 +207,10 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
     # 120 ns window the DCO frequency stayed within 0.01% of a 10 ps, reltol 1e-3 run.
     # A 1 TOhm shunt on every node, the size of gmin, gives the divider's dynamic nodes a dc
     # path, so the operating point needs 1,005 Newton iterations in place of 2,379 (fast).
-    options = ".options reltol=3e-3 rshunt=1e12"
+    # KLU solves the transistor deck in 0.8 of the default solver's CPU (typical, 200 ns of
+    # the probe deck: 162 s against 202 s, DCO frequency equal to 1e-8, edges within 1.3 ps).
+    # The fitted deck, which was not tried with KLU, keeps the default solver.
+    options = ".options reltol=3e-3 rshunt=1e12" + (" klu" if fit is None else "")
     cells = [fitted_cells(fit, vdd)] if fit is not None else []
     return "\n".join([setup.preamble("* BATON loop"), options, *cells, *cosim.header(setup), *analog, *control])
 

@@ -6,6 +6,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -42,9 +43,7 @@ class Runner:
         self.points = {}
 
     def run(self, name, text, minutes=40):
-        before = bench.child_cpu()
-        log, figures, _ = bench.run_deck(self.setup, name, text, minutes=minutes)
-        self.cpu[name] = bench.child_cpu() - before
+        log, figures, self.cpu[name] = bench.run_deck(self.setup, name, text, minutes=minutes)
         self.points[name] = loop.timesteps(log)
         return figures
 
@@ -268,8 +267,11 @@ def two_runs():
     figures = {}
 
     band, corrected, fit, first = preset(setup, runner)
-    settle, times, errors = settling(runner, band, corrected, fit)
-    inlock = in_lock(runner, band, corrected, fit, first)
+    # The settling run needs only the preset, so it runs beside the in-lock run.
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        settled = beside.submit(settling, runner, band, corrected, fit)
+        inlock = in_lock(runner, band, corrected, fit, first)
+        settle, times, errors = settled.result()
     figures.update(settle)
     figures.update(compare(setup, band, corrected, fit, first, times, errors, settle.get("settle_ns")))
     figures.update(inlock)
@@ -333,7 +335,7 @@ def whole():
     stop = shift_from + WHOLE_CYCLES * loop.PERIOD
     runner.run("loop_run", loop.loop_deck(setup, band, fine, stop, shift_from, start_phase(fit, first, fine) - STEP_S,
                                           "loop_run", max_step=MAX_STEP),
-               minutes=float(os.environ.get("BATON_LOOP_MINUTES", 145)))
+               minutes=float(os.environ.get("BATON_LOOP_MINUTES", 190)))
     time_s, waves = runner.waves("loop_run", loop.vectors())
     ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, shift_from + loop.PERIOD / 2)
     div = loop.edges(time_s, waves["v(div_clk)"], vdd / 2, shift_from)

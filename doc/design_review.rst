@@ -167,23 +167,28 @@ who had no part in the plan. Each finding is listed below with its test or run.
      - A fine cell hand-over kicks the phase by 40 to 50 ps in one reference cycle.
      - Serious
      - The cells take their gate from a line of their own, so an idle cell's charge no
-       longer reaches the ring source. The model carries the kick from its table.
+       longer reaches the ring source. Dumped divider branches drain to a node that a
+       native follower holds at vring (third attempt). The model carries the kick from
+       its table.
      - The ``finedac`` bench prints ``handover_ps`` at every corner, held to 5 ps by
-       the project's row ``fine_handover``: 4.83 ps at typical, 33.2 ps at slow and
-       9.3 ps at fast in the sign-off run (pending). ``make handover-lock`` ran the in-lock
-       run at typical with the preset 4 LSB below a cell boundary: locked, the integral
-       crossed the boundary in the pull-in and held one LSB above it (loop design notes,
-       section 10).
+       the project's row ``fine_handover``: 4.83, 33.2 and 9.3 ps at typical, slow and
+       fast before the follower, 3.52, 4.16 and 3.04 ps after it (bench runs on the
+       schematic, DCO core design notes, section 24). The row runs on the nominal circuit
+       only, and the follower's mismatch leaves a narrow window at slow.
+       ``make handover-lock`` ran the in-lock run at typical with the preset 4 LSB below a
+       cell boundary: locked, the integral crossed the boundary in the pull-in and held one
+       LSB above it (loop design notes, section 10).
    * - R2
      - The preset from other decks was 4 to 6 LSB off at slow and fast.
      - Serious
      - The preset is corrected from a probe of the very deck that runs.
-     - Open at slow and fast. The loop bench prints ``preset_error_lsb`` at every corner:
-       -0.62, +1.34 and +1.56 LSB in the sign-off run of commit 02381b1, after the deck's
-       start state was mended (loop design notes, section 9). The correction now reads the
-       fine slope across a cell either side of the preset: -0.64, +0.13 and +1.80 LSB at typical,
-       slow and fast in the CI run of commit ecdc782, so fast stays open
-       (``preset-error`` in ``signoff/pending``).
+     - The loop bench prints ``preset_error_lsb`` at every corner: -0.62, +1.34 and +1.56
+       LSB in the sign-off run of commit 02381b1, after the deck's start state was mended
+       (loop design notes, section 9), and -0.64, +0.13 and +1.80 LSB in the CI run of commit
+       ecdc782 with the slope read across a cell either side of the preset. Third attempt:
+       every loop deck starts from the pins' levels after the preset writes, so the split
+       node starts at the preset's operating point; +0.12 and -0.65 LSB at slow and fast in a run outside CI
+       (loop design notes, section 13).
    * - R3
      - The whole transistor loop costs 55 to 73 CPU minutes a corner.
      - Serious

@@ -254,25 +254,32 @@ def test_logic_flags_need_the_monitor():
 
 
 # ---------------------------------------------------------------- start state
-def test_reset_levels_are_the_logic_reset_codes(tmp_path, monkeypatch):
-    """The logic holds band 256 and fine 512 in reset, whatever the presets are."""
+PRESETS = {"band": 215, "fine": 516, "gear": 2, "divide": 16, "manual": 1}
+
+
+def test_preset_levels_are_the_written_codes(tmp_path, monkeypatch):
+    """After its writes the logic drives band 215 and fine 516, not its reset codes 256 and 512."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     setup = bench.Setup("loop")
-    presets = {"band": 215, "fine": 516, "gear": 2, "divide": 16, "manual": 1}
-    levels = cosim.reset_levels(setup, presets)
-    expected = {**net.band_levels(256), **net.fine_levels(512)}
+    levels = cosim.preset_levels(setup, PRESETS, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD)
+    expected = {**net.band_levels(215), **net.fine_levels(516)}
     assert {pin: levels[pin] for pin in expected} == expected
     assert set(levels) == set(cosim._outputs())
-    line = cosim.initial_conditions(setup, presets)
-    assert "v(band8)=1.8" in line.split() and "v(band7)=0" in line.split()
+    line = cosim.initial_conditions(setup, PRESETS, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD).split()
+    assert "v(band8)=0" in line and "v(band7)=1.8" in line and "v(fine_lsb2)=1.8" in line
 
 
-def test_reset_levels_fail_without_the_logic(tmp_path, monkeypatch):
+def test_preset_levels_fail_when_the_writes_come_too_late(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        cosim.preset_levels(bench.Setup("loop"), PRESETS, loop.PERIOD, 14 * loop.PERIOD)
+
+
+def test_preset_levels_fail_without_the_logic(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(cosim, "VVP", tmp_path / "missing.vvp")
     with pytest.raises(bench.BenchError):
-        cosim.reset_levels(bench.Setup("loop"), {"band": 215, "fine": 516, "gear": 2, "divide": 16,
-                                                 "manual": 1})
+        cosim.preset_levels(bench.Setup("loop"), PRESETS, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD)
 
 
 # ---------------------------------------------------------------- cell boundary preset

@@ -44,7 +44,7 @@ The blocks are listed in the table below.
 |---|---|---|
 | baton_bias | analog/baton_bias.sp | beta-multiplier with start-up, about 0.5 µA a DAC unit |
 | baton_coarse_dac | analog/baton_coarse_dac.sp | 9-bit binary DAC plus 80 always-on units into the band mirror |
-| baton_dco_core | analog/baton_dco_core.sp | ring, 32-cell fine DAC on its own gate line with a 5-bit MOS divider, proportional switch (147 devices) |
+| baton_dco_core | analog/baton_dco_core.sp | ring, 32-cell fine DAC on its own gate line with a 5-bit MOS divider whose dumped branches a native follower holds at vring, proportional switch (149 devices) |
 | baton_level | analog/baton_level.sp | ring-to-rail level restorer |
 | baton_prescaler | analog/baton_prescaler.sp | TSPC 2/3 prescaler |
 | baton_swallow | analog/baton_swallow.sp | pulse-swallow counter, N = 2P + S |

@@ -396,3 +396,48 @@ The loop bench's characterisation uses the same frequency decks. Each run now la
 a lower bound on its frequency taken from the bands already measured, and a run that comes out
 short is repeated at the old length. At slow it took 170 s against 436 s, with the same band,
 fine code and fine curve.
+
+## 24. Hand-over kick, third attempt
+
+Sections 17 and 20 left the cell hand-over at 33.2 ps at slow and 9.3 ps at fast, from the
+charge that a dumped branch node draws from vring when its bit turns on. Operating points at
+slow showed why that corner is the hard one. The bottom unit of each weight runs at 0.22 V of
+source-drain voltage against a Vdsat of 0.13 V, so it is only just saturated, and the drain of
+the 16-unit branch holds 261 fF with its bit on. In transients with vring held by a source, the
+branch nodes drew about 0.5 fC for each millivolt between a dumped node and vring at slow, 0.1 fC
+at typical and 0.03 fC at fast.
+
+The dump switches are now standard-Vt pfets like the on switches, and they drain to a node of
+their own, `dump`, in place of vss. A native nfet follower with its gate on vring (xdump_follow)
+holds the node up, and a sink of nine cells' current mirrored from cell_copy (xdump_sink) pulls
+it down. The core has 149 devices. With every bit dumped, a branch node now sits 1.0, 9.0 and
+11.7 mV above its bit-on level at slow, typical and fast, where the high-Vt switches left it 78 mV
+below, 25 mV above and 58 mV above. Two trackers were tried first in operating points only and
+dropped: a self-biased low-Vt inverter replica sat 0.2 to 0.57 V above vring, and an nfet diode
+like cell_copy spread by 61 mV between corners.
+
+The runs below are `signoff sim` runs of the finedac bench on the schematic, nominal circuit, in
+a separate work tree. The figures are up, down and toggle, then handover_ps, in ps.
+
+| Core | Typical | Slow | Fast |
+|---|---|---|---|
+| high-Vt dumps to vss (147 devices) | 3.51, -0.67, 4.83 (4.83) | 4.16, -22.77, -33.21 (33.21) | 2.84, 2.77, 9.32 (9.32) |
+| follower of one finger, sink of 3 cells | 3.60, -1.84, 2.95 (3.60) | 4.47, -3.87, -2.63 (4.47) | 3.03, -1.53, 2.98 (3.03) |
+| follower of one finger, sink of 4 cells | | 4.29, -5.86, -5.92 (5.92) | |
+| follower of four fingers, sink of 9 cells, 8 fF of wire (149 devices) | 3.52, -1.94, 3.14 (3.52) | 4.16, -3.41, 2.59 (4.16) | 2.96, -1.52, 3.04 (3.04) |
+| as the last, sink of 10 cells | | 4.17, -6.89, -6.42 (6.89) | |
+
+The largest kind is now the cell hand-over from 511 to 512, which the change does not touch.
+Thirty mismatch samples at typical gave a largest step of 0.005575% (seed 8) and a smallest of
+0.004584%, against 0.00557% and 0.00458% before, and the dco bench met every row at the three
+corners. The coarse step at typical read 0.679 against 0.667 in a run of the old core on the
+same day, because code 31 moved from 399.964 to 400.000 MHz, within the 1e-4 resolution of a
+frequency point, and so entered the 400 to 800 MHz window.
+
+The slow corner leaves a narrow window. A sink of ten cells, about 10 mV lower, gave 6.9 ps, so
+the dump node must stay within about -3.5 to +4 mV of vring there. The follower's threshold
+mismatch is about 9 mV at one sigma by the kit's coefficient for four fingers, and the row
+fine_handover runs on the nominal circuit only, so it does not see that spread. The native
+device's threshold also moves by 35 to 80 mV between l=0.5 and l=0.55. More source-drain
+headroom for the bottom units would widen the window. High-Vt bottom units cut the charge per
+millivolt by about 40% with vring held but raise split by 39 mV; they were not taken further.

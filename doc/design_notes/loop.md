@@ -305,3 +305,52 @@ those called early, which an offset does not move, and keeps the frequency compa
 again from the saved waveforms, it gives +1 for that run at slow and for the sign-off run of
 commit 02381b1 at all three corners. A swapped decision and a swapped switch still give -1 in
 the tests, with and without an offset of ±9.5 ps.
+
+## 13. Preset error at fast: the split node again
+
+In the CI run of commit ecdc782 the in-lock run at fast read its DCO 1.80 LSB above the target,
+after the probe had moved the preset from 520 to 522. The fine slope was not the cause. Every
+loop deck was solved with its pins at the logic's reset codes (section 9), so at the band and
+fine writes the split node of the fine divider started moving towards the preset's operating
+point, and the charge it moved through the branches whose bits were on reached the ring. Code 522
+has one more low bit on than 520, so the two decks drifted differently: two codes apart they
+differed by about 160 kHz in the held window, against 86 kHz on the static curve.
+
+Each loop deck is now solved with its pins at the levels that the logic drives after its preset
+writes, read from a run of the logic alone with the reference running, so that the core starts
+at the preset's own operating point, as after a long time in lock. The logic still posts its
+reset codes for the first 11.5 reference cycles, before its writes land. Two probes at fast
+(codes 520 and 522, band 196, schematic, runs outside CI) then read 799.9781 and 800.0551 MHz,
+77 kHz apart. The run below used that start state with the core before the dump follower (DCO
+core design notes, section 24).
+
+| Corner | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | settle_error_pct | Run |
+|---|---|---|---|---|---|---|
+| slow | +0.12 | +4.3 | 24.1 | -63.5 | +9.3 | `signoff sim signoff/baton.toml loop --corner fast,slow -j 2` |
+| fast | -0.65 | +1.0 | 16.7 | -72.0 | -3.1 | the same run |
+
+Both runs held lock with 16 DCO edges in every divided period and a correcting sign. At slow the
+fine code wandered between 503 and 505 over the 64 cycles, with the sampled error between -16
+and +1 ps, so the jitter is higher than the 13.3 ps of the CI run of ecdc782. The settling run at slow
+settled in 2160 ns against 2360 ns from the model, 9.3% apart, where the CI run of ecdc782 had
+1.8%.
+
+## 14. Run time: KLU and the settling run beside the in-lock run
+
+Two changes cut the loop bench's CPU and its critical path. The transistor decks use KLU,
+which took 162 s in place of 202 s on the first 200 ns of the typical probe deck, with the same
+DCO frequency to 1e-8 and every edge within 1.3 ps. The settling run needs only
+the preset, so it now runs in a second thread beside the in-lock run, and each deck's CPU is read
+from its own process when it is reaped, so that two decks running at once keep separate figures.
+
+| Corner | probe (s) | in-lock (s) | bench (s) | bench wall (s) | Run |
+|---|---|---|---|---|---|
+| slow, CI of ecdc782 | 692 | 2190 | 3515 | | CI |
+| slow | 573 | 1392 | 2564 | 2278 | section 13 |
+| fast, CI of ecdc782 | 1093 | 3174 | 5036 | | CI |
+| fast | 801 | 2068 | 3525 | 3224 | section 13 |
+
+The probe at fast took 27,214 accepted points, as many as before, so the cut is in the CPU of a
+point. It is larger than the fifth that KLU gave in the controlled comparison, and the rest is
+likely the machine's load, which differed between the runs (four to eight other ngspice runs in
+the CI run, four to six here).
