@@ -149,9 +149,20 @@ spread of 1.20), over the architecture's 1.15 budget, and the span falls with it
 
 ### 5.3 Cell hand-over
 
-The finedac bench gives an excess phase of 9.1 to 36.7 ps at the hand-over of the split cell,
+The finedac bench gave an excess phase of 9.1 to 36.7 ps at the hand-over of the split cell,
 worst when the code toggles across a cell boundary, against the architecture's 5 ps budget. This
 is the case of the first loop, and the core was being changed for it when these runs were made.
+
+The finedac bench was run again at the four crossings with the dump follower of the DCO core
+design notes, section 24 (`scripts/crossings.py --bench finedac`, schematic). The hand-over came
+to 3.8, 82.2, 5.3 and 2.8 ps at slow_cold, fast_hot, slow_low_rc and fast_high_rc. At fast_hot
+the kick is a lead of 10.3, 42.4 and 82.2 ps (up, down, toggle). Operating points of the core at
+that crossing, with vring held at its running 0.756 V, put the dump node 159 mV above vring at
+codes 496 to 512, so the native follower's gate-source voltage is about -0.16 V at ff, 1.71 V and
+125 °C, where it is within 12 mV of zero at the three sign-off corners. Its threshold moves with
+process and temperature far more than the slow corner's window of a few millivolts allows, so
+the follower holds the row at the sign-off corners but not across the crossings. The largest step
+in the same runs was 0.00645% at slow_cold (missed, as before), 0.00429%, 0.00464% and 0.00548%.
 
 ### 5.4 Divider margin in the divider bench
 

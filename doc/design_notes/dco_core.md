@@ -441,3 +441,12 @@ fine_handover runs on the nominal circuit only, so it does not see that spread. 
 device's threshold also moves by 35 to 80 mV between l=0.5 and l=0.55. More source-drain
 headroom for the bottom units would widen the window. High-Vt bottom units cut the charge per
 millivolt by about 40% with vring held but raise split by 39 mV; they were not taken further.
+
+The same operating points showed the on switches near their threshold at fast, where a branch
+node sits near 0.8 V with the gate at 0 V at -40 °C and the switch drops 43 mV. No row moved
+with it, but it leaves little room if vring falls at that corner.
+
+The follower does not hold at every crossing. At ff, 1.71 V, 125 °C the dump node sits 159 mV
+above vring and the hand-over reaches 82.2 ps, against 25.9 ps with the high-Vt dumps (crossings
+design notes, section 5.3). A dump node that follows vring over process and temperature needs a
+tracker whose offset does not ride on a single device's threshold.
