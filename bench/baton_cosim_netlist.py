@@ -89,7 +89,7 @@ WRITTEN_AT = 14
 HELD_UNTIL = 18
 
 
-def preset_levels(setup, presets, period, release):
+def preset_levels(setup, presets, period, release, name="preset_levels"):
     """Level (0 or 1) of each analog pin once the logic has written its presets.
 
     The co-simulated logic posts its first outputs only after the operating point,
@@ -98,7 +98,8 @@ def preset_levels(setup, presets, period, release):
     its codes. The deck is therefore solved with its pins at the levels that the
     logic drives after its preset writes, read here from a run of the logic alone,
     so that the DCO starts as after a long time at its preset. The logic still
-    drives its reset codes for the first 11.5 reference cycles of the deck.
+    drives its reset codes for the first 11.5 reference cycles of the deck. Decks
+    built side by side name their own logic run.
     """
     pins = _outputs()
     bridged, logic_nodes = _bridged_logic(presets)
@@ -117,12 +118,12 @@ def preset_levels(setup, presets, period, release):
         f"tran 1n {HELD_UNTIL * period:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata preset_levels.txt " + " ".join(f"v(l_{pin})" for pin in pins),
+        f"wrdata {name}.txt " + " ".join(f"v(l_{pin})" for pin in pins),
         ".endc",
         ".end",
     ])
-    bench.run_deck(setup, "preset_levels", deck, minutes=2)
-    time_s, waves = measure.read_wrdata(setup.dir / "preset_levels.txt", [f"v(l_{pin})" for pin in pins])
+    bench.run_deck(setup, name, deck, minutes=2)
+    time_s, waves = measure.read_wrdata(setup.dir / f"{name}.txt", [f"v(l_{pin})" for pin in pins])
     if time_s[-1] < HELD_UNTIL * period * (1 - 1e-6):
         raise bench.BenchError(f"the logic run ended at {time_s[-1]:g} s")
     written = time_s >= WRITTEN_AT * period
@@ -139,9 +140,9 @@ def preset_levels(setup, presets, period, release):
     return levels
 
 
-def initial_conditions(setup, presets, period, release):
+def initial_conditions(setup, presets, period, release, name="preset_levels"):
     """One .ic line holding every analog pin at its level after the preset writes."""
-    levels = preset_levels(setup, presets, period, release)
+    levels = preset_levels(setup, presets, period, release, name)
     return ".ic " + " ".join(f"v({pin})={setup.vdd * level:g}" for pin, level in levels.items())
 
 

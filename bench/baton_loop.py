@@ -172,7 +172,7 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
         "xbbbuf bb 0 0 vddd vddd bb_logic sky130_fd_sc_hd__buf_1",
         cosim.instance(setup, presets),
     ]
-    analog.append(cosim.initial_conditions(setup, presets, PERIOD, reset_release))
+    analog.append(cosim.initial_conditions(setup, presets, PERIOD, reset_release, f"{name}_levels"))
     if fit is None:
         analog.append(".ic v(ring_out)=0")
     saved = vectors(fit is None)

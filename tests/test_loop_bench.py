@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -267,6 +268,20 @@ def test_preset_levels_are_the_written_codes(tmp_path, monkeypatch):
     assert set(levels) == set(cosim._outputs())
     line = cosim.initial_conditions(setup, PRESETS, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD).split()
     assert "v(band8)=0" in line and "v(band7)=1.8" in line and "v(fine_lsb2)=1.8" in line
+
+
+def test_preset_levels_side_by_side(tmp_path, monkeypatch):
+    """Two decks built at once, as the settling and in-lock runs are, keep their own levels."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    other = {**PRESETS, "band": 196, "fine": 523}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(cosim.preset_levels, setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD,
+                            name) for presets, name in ((PRESETS, "in_lock_levels"), (other, "settle_levels"))]
+        first, second = (run.result() for run in runs)
+    assert first["band8"] == 0 and first["band2"] == 1 and first["fine_lsb2"] == 1
+    assert {pin: second[pin] for pin in net.band_levels(196)} == net.band_levels(196)
+    assert {pin: second[pin] for pin in net.fine_levels(523)} == net.fine_levels(523)
 
 
 def test_preset_levels_fail_when_the_writes_come_too_late(tmp_path, monkeypatch):
