@@ -354,3 +354,11 @@ The probe at fast took 27,214 accepted points, as many as before, so the cut is 
 point. It is larger than the fifth that KLU gave in the controlled comparison, and the rest is
 likely the machine's load, which differed between the runs (four to eight other ngspice runs in
 the CI run, four to six here).
+
+The first clean-clone CI run with the settling run in its own thread (commit c8ed006) lost the
+settling run at typical. Both threads built their decks at once, and each ran the logic-alone
+deck of section 13 under one file name. The settling thread wrote no deck of its own after that,
+which points to it having read the other thread's files and raised, an error that the bench
+reports only when it joins the thread after the in-lock run. That CI run was stopped after 44
+minutes. Each deck now names its own logic run, and a test builds two decks'
+levels at once from two threads.
