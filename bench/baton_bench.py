@@ -172,21 +172,29 @@ def run_process(command, cwd, log, seconds):
     """Run command with its output in log; return (exit code, CPU seconds of the process).
 
     The exit code is None when the process ran past seconds of wall time and was killed.
+    The two streams are caught apart and written out one after the other, because
+    ngspice buffers its standard output and a message on its error stream would
+    otherwise land inside a printed figure.
     """
-    with open(log, "w") as out:
-        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+    log = Path(log)
+    errors = log.with_name(log.name + ".stderr")
+    with open(log, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err)
     deadline = time.monotonic() + seconds
     while True:
         pid, status, usage = os.wait4(process.pid, os.WNOHANG)
         if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
             break
         if time.monotonic() > deadline:
             process.kill()
             _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            return None, usage.ru_utime + usage.ru_stime
+            process.returncode = None
+            break
         time.sleep(0.2)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log, "a") as out:
+        out.write(errors.read_text(errors="replace"))
+    errors.unlink()
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 

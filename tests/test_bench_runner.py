@@ -45,6 +45,20 @@ def test_exit_code_and_output_kept(tmp_path):
     assert "x = 1" in log.read_text()
 
 
+def test_streams_kept_apart(tmp_path):
+    """A message on the error stream never lands inside a line of the output stream."""
+    log = tmp_path / "e.log"
+    script = ("import sys\n"
+              "sys.stdout.write('fine400_308 = ')\n"
+              "sys.stderr.write('Note: Starting dynamic gmin stepping\\n'); sys.stderr.flush()\n"
+              "sys.stdout.write('3.2346e-04\\n')\n")
+    code, _ = bench.run_process([sys.executable, "-c", script], tmp_path, log, 60)
+    lines = log.read_text().splitlines()
+    assert code == 0
+    assert lines == ["fine400_308 = 3.2346e-04", "Note: Starting dynamic gmin stepping"]
+    assert not (tmp_path / "e.log.stderr").exists()
+
+
 def test_time_out_gives_no_exit_code(tmp_path):
     code, _ = bench.run_process([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path,
                                 tmp_path / "c.log", 0.5)
