@@ -187,17 +187,20 @@ who had no part in the plan. Each finding is listed below with its test or run.
        (loop design notes, section 9), and -0.64, +0.13 and +1.80 LSB in the CI run of commit
        ecdc782 with the slope read across a cell either side of the preset. Third attempt:
        every loop deck starts from the pins' levels after the preset writes, so the split
-       node starts at the preset's operating point; +0.12 and -0.65 LSB at slow and fast in a run outside CI
-       (loop design notes, section 13).
+       node starts at the preset's operating point; +0.21, -0.61 and +0.45 LSB at typical,
+       slow and fast in the clean-clone CI run of commit fa51989 (loop design notes, section
+       13). Met.
    * - R3
      - The whole transistor loop costs 55 to 73 CPU minutes a corner.
      - Serious
      - Two runs at every corner: a fitted settling run and a 64-cycle in-lock run.
      - Each run prints its CPU seconds and accepted time points. The README records
-       CI's wall time and summed CPU (125 minutes and 415 CPU minutes on a shared machine,
-       over CI's limit of 120 minutes). The dco, finedac and model benches were cut to about
-       85 CPU minutes together, but the loop bench still takes 60 to 80 CPU minutes a corner
-       (``loop-runtime`` in ``signoff/pending``; loop design notes, section 11).
+       CI's wall time and summed CPU. The transistor decks now use KLU and the settling run
+       runs beside the in-lock run: the loop bench took 3,571, 2,944 and 4,359 CPU s at
+       typical, slow and fast in the clean-clone CI run of commit fa51989, against 4,105,
+       3,515 and 5,036 s in that of ecdc782, and its fast corner took 68 minutes of wall time,
+       still far over CI's 30-minute aim (``loop-runtime`` in ``signoff/pending``; loop design
+       notes, sections 11 and 14).
    * - R4
      - The fine DAC window is closed before extraction (0.00606% against 0.006%).
      - Serious

@@ -123,11 +123,11 @@ The loop figures of that run at each corner are given below.
 - The fine DAC's hand-over kick is 4.8 ps at typical, 33.2 ps at slow and 9.3 ps at fast
   against the project's own 5 ps row.
 
-A clean-clone `.ci/run` of commit ecdc782 (empty HOME) was started at 06:41 UTC on 8 cores,
-shared until 07:50 with three whole-loop runs at nice 10. At the time of writing its loop bench
-ended SIGNOFF OPEN: spec checks 5,619 s (19 of 26 items passed, every failure in
-`signoff/pending`) and the two planted faults caught in 401 s. It took 101 minutes of wall time
-and 330 CPU minutes (user and system, /usr/bin/time). Its loop figures are below.
+A clean-clone `.ci/run` of commit ecdc782 (empty HOME) ended SIGNOFF OPEN: spec checks 5,619 s
+(19 of 26 items passed, every failure in `signoff/pending`) and the two planted faults caught in
+401 s. It took 101 minutes of wall time and 330 CPU minutes (user and system, /usr/bin/time) on
+8 cores, shared for its first hour with three whole-loop runs at nice 10. Its loop figures are
+below.
 
 | Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -136,26 +136,43 @@ and 330 CPU minutes (user and system, /usr/bin/time). Its loop figures are below
 | fast | 1 | 197 | 1 | 16 to 16 | +1 | +1.80 | -20.9 | 34.8 | -63.3 | 4.47 | -2.0 |
 
 The dco, finedac (33 runs) and model benches took 26, 38 and 19 CPU minutes in that run, and
-the detector's 33 runs 12 minutes of wall time summed over its runs. In the run of 02381b1, on a
-more loaded machine, the same four benches took 70, 147, 29 and 19 minutes of wall time summed
-over their runs. The loop bench took 4,105 CPU s at typical (probe 823 s, settling run 354 s,
-in-lock run 2,604 s) and 3,515 CPU s at slow (probe 692 s, settling run 324 s, in-lock run
-2,190 s), and 5,036 CPU s at fast (probe 1,093 s, in-lock run 3,174 s). The run before it, of
-commit 3d51e43, was stopped after its slow corner printed `correction_sign = -1` with the
-correction right (loop design notes, section 12).
+the detector's 33 runs 12 minutes of wall time summed over its runs. The loop bench took 4,105,
+3,515 and 5,036 CPU s at typical, slow and fast.
+
+Since then the fine DAC's dumped branches drain to a node that a native follower holds at vring
+(finding R1, DCO core design notes, section 24), the loop decks start from the pins' levels after
+the preset writes (finding R2, loop design notes, section 13), and the transistor decks use KLU
+with the settling run beside the in-lock run (section 14 there). A clean-clone CI run of commit
+fa51989 with those changes gave the loop figures below, all from the schematic. Its dco and model
+benches stopped on a fault of the new bench runner, which merged ngspice's two output streams
+into one file (mended in commit b5fdd1f), so that run was stopped after its spec checks and gave
+no verdict.
+
+| Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1 | 197 | 1 | 16 to 16 | +1 | +0.21 | -9.2 | 14.1 | -67.8 | 4.42 | +5.1 |
+| slow | 1 | 197 | 1 | 16 to 16 | +1 | -0.61 | +3.3 | 22.5 | -85.4 | 4.46 | +8.3 |
+| fast | 1 | 229 | 1 | 16 to 16 | +1 | +0.45 | +9.1 | 27.8 | -81.1 | 4.50 | -7.6 |
+
+The loop bench took 3,571, 2,944 and 4,359 CPU s there (in-lock run 2,180, 1,763 and 2,658 s),
+and its fast corner 68 minutes of wall time. The finedac bench on the schematic gives a hand-over
+of 3.52, 4.16 and 3.04 ps at typical, slow and fast with the follower (runs outside CI).
 
 Runs outside CI (schematic, `signoff sim`):
 
-- `make timestep` (typical): 5.42 ps p-p at the 33 ps step ceiling and 4.65 ps at 200 steps a
-  DCO cycle. A second run with ngspice's trtol raised from 1 to 7 gave 13.13 ps against 4.53 ps,
-  so the decks keep trtol 1.
-- `make handover-lock` (typical): the in-lock run preset 4 LSB below a fine cell boundary
-  locked, with 49.0 ps p-p over its pull-in.
-- `make lock-corners` on commit ecdc782, at nice 10 beside the CI run: at slow the whole
+- `make timestep` (typical, before the changes above): 5.42 ps p-p at the 33 ps step ceiling and
+  4.65 ps at 200 steps a DCO cycle. A second run with ngspice's trtol raised from 1 to 7 gave
+  13.13 ps against 4.53 ps, so the decks keep trtol 1.
+- `make handover-lock` (typical, before the changes above): the in-lock run preset 4 LSB below a
+  fine cell boundary locked, with 49.0 ps p-p over its pull-in.
+- `make lock-corners` on commit ecdc782, at nice 10 beside a CI run: at slow the whole
   transistor loop from a 200 ps step locked, settled in 2,320 ns with no loss of lock, and gave
   16.2 ps p-p, -62.5 dBc, 4.42 mW and 800.000 MHz, with the loop model within 0.86% of its
   settling time (6,660 CPU s, 156,980 points). At typical and fast the bench's 150-minute limit
-  ended the run after 95 and 90 CPU minutes, so those corners have no figures.
+  ended the run after 95 and 90 CPU minutes, so those corners have no figures from that commit.
+- `scripts/crossings.py --bench finedac` with the dump follower: the hand-over is 3.8, 82.2, 5.3
+  and 2.8 ps at slow_cold, fast_hot, slow_low_rc and fast_high_rc (crossings design notes,
+  section 5.3). At ff, 1.71 V, 125 °C the follower's gate-source voltage falls to -0.16 V.
 - `make ring-extraction`: the drawn ring with its supply source runs at 0.85 to 0.89 of the
   schematic's frequency at equal current. In the core at ss, 1.71 V, -40 °C, code 511 gives
   843.5 MHz with the drawn ring against 990.2 MHz with the schematic ring, under the 880 MHz

@@ -335,6 +335,19 @@ and +1 ps, so the jitter is higher than the 13.3 ps of the CI run of ecdc782. Th
 settled in 2160 ns against 2360 ns from the model, 9.3% apart, where the CI run of ecdc782 had
 1.8%.
 
+The clean-clone CI run of commit fa51989, with the dump follower in the core (DCO core design
+notes, section 24), gave the figures below. Its dco and model benches failed on a fault of the
+bench runner (section 14), so that run did not end in a verdict on them.
+
+| Corner | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
+|---|---|---|---|---|---|---|
+| typical | +0.21 | -9.2 | 14.1 | -67.8 | 4.42 | +5.1 |
+| slow | -0.61 | +3.3 | 22.5 | -85.4 | 4.46 | +8.3 |
+| fast | +0.45 | +9.1 | 27.8 | -81.1 | 4.50 | -7.6 |
+
+Every corner held lock in both runs, with 16 DCO edges in every divided period and a correcting
+sign, so finding R2 is met at the three corners.
+
 ## 14. Run time: KLU and the settling run beside the in-lock run
 
 Two changes cut the loop bench's CPU and its critical path. The transistor decks use KLU,
@@ -349,6 +362,9 @@ from its own process when it is reaped, so that two decks running at once keep s
 | slow | 573 | 1392 | 2564 | 2278 | section 13 |
 | fast, CI of ecdc782 | 1093 | 3174 | 5036 | | CI |
 | fast | 801 | 2068 | 3525 | 3224 | section 13 |
+| typical, CI of fa51989 | 697 | 2180 | 3571 | 3412 | CI |
+| slow, CI of fa51989 | 592 | 1763 | 2944 | 2815 | CI |
+| fast, CI of fa51989 | 849 | 2658 | 4359 | 4086 | CI |
 
 The probe at fast took 27,214 accepted points, as many as before, so the cut is in the CPU of a
 point. It is larger than the fifth that KLU gave in the controlled comparison, and the rest is
@@ -362,3 +378,10 @@ which points to it having read the other thread's files and raised, an error tha
 reports only when it joins the thread after the in-lock run. That CI run was stopped after 44
 minutes. Each deck now names its own logic run, and a test builds two decks'
 levels at once from two threads.
+
+The CI run of fa51989 that followed found a fault in the new runner. It sent ngspice's output and error streams to
+one file, and ngspice buffers its output, so a 'dynamic gmin stepping' note on the error stream
+landed inside the printed line of one band's frequency, and the dco bench stopped with no value
+for it (the model bench likewise at slow). The runner now catches the streams apart and writes
+the error stream after the output, as the earlier runner did, and a test prints a figure around
+an error message.
