@@ -165,11 +165,13 @@ Runs outside CI (schematic, `signoff sim`):
   13.13 ps against 4.53 ps, so the decks keep trtol 1.
 - `make handover-lock` (typical, before the changes above): the in-lock run preset 4 LSB below a
   fine cell boundary locked, with 49.0 ps p-p over its pull-in.
-- `make lock-corners` on commit ecdc782, at nice 10 beside a CI run: at slow the whole
-  transistor loop from a 200 ps step locked, settled in 2,320 ns with no loss of lock, and gave
-  16.2 ps p-p, -62.5 dBc, 4.42 mW and 800.000 MHz, with the loop model within 0.86% of its
-  settling time (6,660 CPU s, 156,980 points). At typical and fast the bench's 150-minute limit
-  ended the run after 95 and 90 CPU minutes, so those corners have no figures from that commit.
+- `make lock-corners` on commit fa51989, beside CI runs: the whole transistor loop from a 200 ps
+  step locked at typical, settled in 1,980 ns with no loss of lock, and gave 14.0 ps p-p,
+  -69.8 dBc, 4.42 mW and 800.000 MHz, with the loop model within 1.0% of its settling time
+  (loop deck 5,092 CPU s, 171,637 points). At slow it settled in 2,520 ns and gave 12.3 ps p-p,
+  -76.0 dBc and 4.46 mW, with the model within 5.6% (4,122 CPU s, 156,980 points). The fast
+  corner was still running when this was written. On commit ecdc782 only the slow corner had
+  finished (2,320 ns, 16.2 ps p-p).
 - `scripts/crossings.py --bench finedac` with the dump follower: the hand-over is 3.8, 82.2, 5.3
   and 2.8 ps at slow_cold, fast_hot, slow_low_rc and fast_high_rc (crossings design notes,
   section 5.3). At ff, 1.71 V, 125 °C the follower's gate-source voltage falls to -0.16 V.
@@ -180,8 +182,9 @@ Runs outside CI (schematic, `signoff sim`):
   400 MHz band). A band diode of 7 fingers with 78 base units is proposed and not yet applied
   (doc/design_notes/extraction.md, section 8).
 
-The coarse tuning curves in `doc/dco_tuning.png` and the lock transient in
-`doc/lock_typical.png` are from the previous core and logic, and have not been made again.
+The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the typical
+run of `make lock-corners` above. The coarse tuning curves in `doc/dco_tuning.png` are from an
+earlier core and have not been made again.
 
 ![Lock transient at typical](doc/lock_typical.png)
 
@@ -206,11 +209,12 @@ The commands below run from the repository's root.
 clean clone of commit 02381b1 on 8 cores, shared through most of the run with three to six other
 ngspice runs of one core each, it took 125 minutes of wall time and 415 CPU minutes (user and
 system of its own processes), against the specification's aim of 30 minutes and CI's limit of
-120; that code did not land because CI ran past its limit. Since then the dco, finedac and
-model benches take about 85 CPU minutes together, but the loop bench still takes about 60 to
-80 CPU minutes a corner, and its fast corner (characterisation, probe, settling run and in-lock
-run in series) sets a critical path of about 80 minutes. The latest clean run took 101 minutes
-and 330 CPU minutes on a shared machine (section 2), and `loop-runtime` stays in `signoff/pending`.
+120. The last clean run that ended in a verdict, of commit ecdc782, took 101 minutes and 330 CPU
+minutes on a shared machine (section 2). Since then the loop bench's transistor decks use KLU and
+its settling run runs beside the in-lock run: in the clean run of fa51989 the loop bench took 49
+to 73 CPU minutes a corner and its fast corner 68 minutes of wall time, starting about ten
+minutes into the spec checks, after the dco, finedac and detector runs that come before it in
+the row order. `loop-runtime` stays in `signoff/pending`.
 
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
 Icarus co-simulation, Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
