@@ -360,6 +360,8 @@ Fix in the bench: each loop deck is solved with every pin at the level that the 
 in reset, read from a short run of the logic alone (`reset_levels` in the co-simulation
 netlist), as `.ic` values on the inverter outputs. A real reset holds those levels for far
 longer than the bench's 40 ns, so this is the state the loop starts from on silicon too.
+The decks now start from the levels after the preset writes instead (loop design notes,
+section 13).
 
 Open in the core: after the bias is enabled (power-up or leaving power-down), split needs more
 than 4 µs to settle, and any fine code with its low bits set then takes part of the
