@@ -172,8 +172,9 @@ Runs outside CI (schematic, `signoff sim`):
   -76.0 dBc and 4.46 mW, with the model within 5.6% (4,122 CPU s, 156,980 points). At fast it
   settled in 1,860 ns and gave 18.0 ps p-p, -69.7 dBc and 4.50 mW (6,415 CPU s, 191,878 points),
   but the loop model settled in 2,340 ns, 25.8% longer, outside the 20% of model_agreement; the
-  fitted settling run of the CI run of fa51989 took 2,380 ns at fast, so the fitted stand-ins
-  miss what speeds the transistor loop there (`lock-corners` in `signoff/pending`). On commit
+  fitted settling run of the CI run of fa51989 took 2,380 ns at fast, so the model and the fitted
+  stand-ins agree with each other there but not with the transistor loop, for a reason not yet
+  found (`lock-corners` in `signoff/pending`). On commit
   ecdc782 only the slow corner had finished (2,320 ns, 16.2 ps p-p).
 - `scripts/crossings.py --bench finedac` with the dump follower: the hand-over is 3.8, 82.2, 5.3
   and 2.8 ps at slow_cold, fast_hot, slow_low_rc and fast_high_rc (crossings design notes,
