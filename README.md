@@ -56,33 +56,24 @@ The blocks are listed in the table below.
 ## 2. Results
 
 The table below was made by `scripts/results_table.py` from the `spec/values.csv` of one
-`signoff run signoff/baton.toml`, run by `.ci/run` on a clean clone of commit 02381b1, at the
-typical (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C,
-low R and C) corners. Each value is the worst over the corners and samples that its row names.
-The loop rows come from the loop bench's two runs: the settling run with a fitted oscillator and
-divider, and the 64-cycle in-lock run with every block as transistors. Every circuit figure
-comes from the schematic with junction areas and estimated wire loads. No block of the loop is
-drawn yet.
+`signoff run signoff/baton.toml`, run by `.ci/run` on a clean clone of commit e746271 with an
+empty HOME, at the typical (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast
+(ff, 1.89 V, -40 °C, low R and C) corners. Each value is the worst over the corners and samples
+that its row names. Every circuit figure comes from the schematic with junction areas and
+estimated wire loads, because no block of the loop is drawn yet. The loop rows come from the loop
+bench's two runs at each corner: a settling run from a 200 ps step with a fitted oscillator and
+divider, and a 64-cycle in-lock run with every block as transistors. The run ended SIGNOFF OPEN
+(20 of 26 spec items passed, every failure in `signoff/pending`, both planted faults caught).
 
 | Row | Limit | Value | Unit | Where | From | Status | Run |
 |---|---|---|---|---|---|---|---|
-| coarse_low | ≤ 400 | 318.6 | MHz | fast | schematic | met | `dco` bench, signoff run |
-| coarse_high | ≥ 800 | 1156 | MHz | slow | schematic | met | `dco` bench, signoff run |
-| coarse_step | ≤ 1.5 | 0.7134 | % | fast | schematic | met | `dco` bench, signoff run |
-| fine_span | ≥ 4.6 | 4.82 | % | slow | schematic | met | `dco` bench, signoff run |
-| fine_step | ≤ 0.006 | 0.005647 | % | fast | schematic | met | `dco` bench, signoff run |
-| divider_top | ≥ 0 | 105.6 | % | slow | schematic | met | `dco` bench, signoff run |
-| fine_monotonic | ≥ 0 | 0.004581 | % | typical sample 15 | schematic | met | `finedac` bench, signoff run |
-| fine_step_mismatch | ≤ 0.006 | 0.005573 | % | typical sample 8 | schematic | met | `finedac` bench, signoff run |
-| detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
-| detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
 | lock_typical | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, settling and in-lock runs, signoff run |
 | lock_corners | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, settling and in-lock runs, signoff run |
-| jitter_pp | ≤ 40 | 28.13 | ps | fast | schematic | met | `loop` bench, in-lock run, signoff run |
-| reference_spur | ≤ -32 | -67.02 | dBc | fast | schematic | met | `loop` bench, in-lock run, signoff run |
-| reference_spur_stretch (stretch) | ≤ -35 | -67.02 | dBc | fast | schematic | met | `loop` bench, in-lock run, signoff run |
-| power | ≤ 14 | 4.389 | mW | typical | schematic | met | `loop` bench, in-lock run, signoff run |
-| model_agreement | ≥ -20 and ≤ 20 | -2.857 | % | fast | schematic | met | `loop` bench, model against the settling run, signoff run |
+| jitter_pp | ≤ 40 | 27.81 | ps | fast | schematic | met | `loop` bench, in-lock run, signoff run |
+| reference_spur | ≤ -32 | -67.81 | dBc | typical | schematic | met | `loop` bench, in-lock run, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -67.81 | dBc | typical | schematic | met | `loop` bench, in-lock run, signoff run |
+| power | ≤ 14 | 4.418 | mW | typical | schematic | met | `loop` bench, in-lock run, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | 8.257 | % | slow | schematic | met | `loop` bench, model against the settling run, signoff run |
 | lock_time | ≤ 50 | 43.55 | us | typical | model | met | `model` bench, signoff run |
 | random_jitter | ≤ 12 | not measured | ps | | | pending | |
 | random_jitter_stretch (stretch) | ≤ 9 | not measured | ps | | | pending | |
@@ -93,60 +84,21 @@ drawn yet.
 | flow_hold_slow | ≥ 0 | not measured | ns | | | pending | |
 | flow_setup_fast | ≥ 0 | not measured | ns | | | pending | |
 | flow_hold_fast | ≥ 0 | not measured | ns | | | pending | |
-| fine_handover | ≤ 5 | 33.21 | ps | slow | schematic | unmet | `finedac` bench, signoff run |
+| coarse_low | ≤ 400 | 318.7 | MHz | fast | schematic | met | `dco` bench, signoff run |
+| coarse_high | ≥ 800 | 1156 | MHz | slow | schematic | met | `dco` bench, signoff run |
+| coarse_step | ≤ 1.5 | 0.7125 | % | fast | schematic | met | `dco` bench, signoff run |
+| fine_span | ≥ 4.6 | 4.824 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_step | ≤ 0.006 | 0.005651 | % | fast | schematic | met | `dco` bench, signoff run |
+| divider_top | ≥ 0 | 105.6 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_monotonic | ≥ 0 | 0.004584 | % | typical sample 15 | schematic | met | `finedac` bench, signoff run |
+| fine_step_mismatch | ≤ 0.006 | 0.005575 | % | typical sample 8 | schematic | met | `finedac` bench, signoff run |
+| detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
+| detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
+| fine_handover | ≤ 5 | 4.164 | ps | slow | schematic | met | `finedac` bench, signoff run |
 
-The verdict of that run was SIGNOFF FAIL for one reason only: lock_typical, lock_corners and
-jitter_pp were met, so their rows in `signoff/pending` had to go. They were removed after the
-run, and every other failure of the run stands in `signoff/pending`. That code did not land,
-because CI ran past its 120 minutes. The commits since then cut the benches' CPU time, keep the
-loop decks' operating point from gmin stepping, read the preset's fine slope across a cell, and
-judge the correction sign about the loop's lock point (section 3 and the loop design notes,
-sections 11 and 12). Their clean-clone CI run is described below the loop table.
-
-The loop figures of that run at each corner are given below.
-
-| Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1 | 197 | 1 | 16 to 16 | +1 | -0.62 | +2.2 | 16.2 | -73.4 | 4.39 | -1.9 |
-| slow | 1 | 197 | 1 | 16 to 16 | +1 | +1.34 | -10.5 | 12.7 | -71.7 | 4.42 | +1.8 |
-| fast | 1 | 197 | 1 | 16 to 16 | +1 | +1.56 | -20.3 | 28.1 | -67.0 | 4.47 | -2.9 |
-
-- The settling runs declared lock 197 cycles after the 200 ps step at every corner, with no
-  loss of lock, and the loop model settled within 2.9% of them.
-- The in-lock runs held lock at every corner. Two bench faults had kept them from it in the
-  previous sign-off run: the deck's operating point was solved before the logic had driven its
-  pins, and the start phase ignored the preset's correction (doc/design_notes/loop.md,
-  section 9).
-- The preset error is over the ±1 LSB of finding R2 at slow and fast (+1.34 and +1.56 LSB), and
-  the pull-in from it and from the start error sets most of the 28.1 ps at fast.
-- The model bench locks every start case at 43.55 µs at each corner, against the 50 µs limit.
-- The fine DAC's hand-over kick is 4.8 ps at typical, 33.2 ps at slow and 9.3 ps at fast
-  against the project's own 5 ps row.
-
-A clean-clone `.ci/run` of commit ecdc782 (empty HOME) ended SIGNOFF OPEN: spec checks 5,619 s
-(19 of 26 items passed, every failure in `signoff/pending`) and the two planted faults caught in
-401 s. It took 101 minutes of wall time and 330 CPU minutes (user and system, /usr/bin/time) on
-8 cores, shared for its first hour with three whole-loop runs at nice 10. Its loop figures are
-below.
-
-| Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1 | 197 | 1 | 16 to 16 | +1 | -0.64 | +5.8 | 21.7 | -71.6 | 4.39 | -1.9 |
-| slow | 1 | 197 | 1 | 16 to 16 | +1 | +0.13 | -7.2 | 13.3 | -74.0 | 4.42 | +1.8 |
-| fast | 1 | 197 | 1 | 16 to 16 | +1 | +1.80 | -20.9 | 34.8 | -63.3 | 4.47 | -2.0 |
-
-The dco, finedac (33 runs) and model benches took 26, 38 and 19 CPU minutes in that run, and
-the detector's 33 runs 12 minutes of wall time summed over its runs. The loop bench took 4,105,
-3,515 and 5,036 CPU s at typical, slow and fast.
-
-Since then the fine DAC's dumped branches drain to a node that a native follower holds at vring
-(finding R1, DCO core design notes, section 24), the loop decks start from the pins' levels after
-the preset writes (finding R2, loop design notes, section 13), and the transistor decks use KLU
-with the settling run beside the in-lock run (section 14 there). A clean-clone CI run of commit
-fa51989 with those changes gave the loop figures below, all from the schematic. Its dco and model
-benches stopped on a fault of the new bench runner, which merged ngspice's two output streams
-into one file (mended in commit b5fdd1f), so that run was stopped after its spec checks and gave
-no verdict.
+The loop bench's figures at each corner are given below. The settling run declares lock through
+the logic and holds it 128 cycles more, and the in-lock run counts DCO edges in each divided
+period and judges the correction's sign about the loop's lock point.
 
 | Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -154,41 +106,21 @@ no verdict.
 | slow | 1 | 197 | 1 | 16 to 16 | +1 | -0.61 | +3.3 | 22.5 | -85.4 | 4.46 | +8.3 |
 | fast | 1 | 229 | 1 | 16 to 16 | +1 | +0.45 | +9.1 | 27.8 | -81.1 | 4.50 | -7.6 |
 
-The loop bench took 3,571, 2,944 and 4,359 CPU s there (in-lock run 2,180, 1,763 and 2,658 s),
-and its fast corner 68 minutes of wall time. The finedac bench on the schematic gives a hand-over
-of 3.52, 4.16 and 3.04 ps at typical, slow and fast with the follower (runs outside CI).
+The model agreement above compares the loop model with the fitted settling run, whose
+oscillator comes from the same tables as the model. Against the whole transistor loop
+(`make lock-corners` on commit fa51989, the same circuits) the model settled 1.0% and 5.6% off
+at typical and slow and 25.8% off at fast, outside the specification's 20%
+(`lock-corners` in `signoff/pending`, doc/design_notes/signoff_runs.md).
 
-Runs outside CI (schematic, `signoff sim`):
+The run took 64.7 minutes of wall time and 226 CPU minutes (user and system of its own
+processes, /usr/bin/time) on 8 cores, which three other workers' ngspice runs shared with it
+throughout. The spec checks took 3,549 s and the planted faults 282 s. The loop bench took
+2,747, 2,349 and 3,338 CPU s at typical, slow and fast, the dco bench 408, 374 and 391 s, the
+finedac bench 111, 104 and 132 s at the corners, and the model bench 240, 233 and 263 s.
 
-- `make timestep` (typical, before the changes above): 5.42 ps p-p at the 33 ps step ceiling and
-  4.65 ps at 200 steps a DCO cycle. A second run with ngspice's trtol raised from 1 to 7 gave
-  13.13 ps against 4.53 ps, so the decks keep trtol 1.
-- `make handover-lock` (typical, before the changes above): the in-lock run preset 4 LSB below a
-  fine cell boundary locked, with 49.0 ps p-p over its pull-in.
-- `make lock-corners` on commit fa51989, beside CI runs: the whole transistor loop from a 200 ps
-  step locked at typical, settled in 1,980 ns with no loss of lock, and gave 14.0 ps p-p,
-  -69.8 dBc, 4.42 mW and 800.000 MHz, with the loop model within 1.0% of its settling time
-  (loop deck 5,092 CPU s, 171,637 points). At slow it settled in 2,520 ns and gave 12.3 ps p-p,
-  -76.0 dBc and 4.46 mW, with the model within 5.6% (4,122 CPU s, 156,980 points). At fast it
-  settled in 1,860 ns and gave 18.0 ps p-p, -69.7 dBc and 4.50 mW (6,415 CPU s, 191,878 points),
-  but the loop model settled in 2,340 ns, 25.8% longer, outside the 20% of model_agreement; the
-  fitted settling run of the CI run of fa51989 took 2,380 ns at fast, so the model and the fitted
-  stand-ins agree with each other there but not with the transistor loop, for a reason not yet
-  found (`lock-corners` in `signoff/pending`). On commit
-  ecdc782 only the slow corner had finished (2,320 ns, 16.2 ps p-p).
-- `scripts/crossings.py --bench finedac` with the dump follower: the hand-over is 3.8, 82.2, 5.3
-  and 2.8 ps at slow_cold, fast_hot, slow_low_rc and fast_high_rc (crossings design notes,
-  section 5.3). At ff, 1.71 V, 125 °C the follower's gate-source voltage falls to -0.16 V.
-- `make ring-extraction`: the drawn ring with its supply source runs at 0.85 to 0.89 of the
-  schematic's frequency at equal current. In the core at ss, 1.71 V, -40 °C, code 511 gives
-  843.5 MHz with the drawn ring against 990.2 MHz with the schematic ring, under the 880 MHz
-  re-centring target, and the fine span at slow holds (4.85% at the 800 MHz band, 4.93% at the
-  400 MHz band). A band diode of 7 fingers with 78 base units is proposed and not yet applied
-  (doc/design_notes/extraction.md, section 8).
-
-The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the typical
-run of `make lock-corners` above. The coarse tuning curves in `doc/dco_tuning.png` are from an
-earlier core and have not been made again.
+The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the
+typical run of `make lock-corners` on commit fa51989. The coarse tuning curves in
+`doc/dco_tuning.png` are from an earlier core and have not been made again.
 
 ![Lock transient at typical](doc/lock_typical.png)
 
@@ -209,16 +141,11 @@ The commands below run from the repository's root.
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make tuning` | the coarse tuning curves of `doc/dco_tuning.png` |
 
-`.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. On a
-clean clone of commit 02381b1 on 8 cores, shared through most of the run with three to six other
-ngspice runs of one core each, it took 125 minutes of wall time and 415 CPU minutes (user and
-system of its own processes), against the specification's aim of 30 minutes and CI's limit of
-120. The last clean run that ended in a verdict, of commit ecdc782, took 101 minutes and 330 CPU
-minutes on a shared machine (section 2). Since then the loop bench's transistor decks use KLU and
-its settling run runs beside the in-lock run: in the clean run of fa51989 the loop bench took 49
-to 73 CPU minutes a corner and its fast corner 68 minutes of wall time, starting about ten
-minutes into the spec checks, after the dco, finedac and detector runs that come before it in
-the row order. `loop-runtime` stays in `signoff/pending`.
+`.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. Its
+clean-clone run of commit e746271 took 65 minutes of wall time and 226 CPU minutes on 8 cores
+(section 2), against the specification's aim of 30 minutes and CI's limit of 120, so
+`loop-runtime` stays in `signoff/pending`. Earlier runs are listed in
+doc/design_notes/signoff_runs.md.
 
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
 Icarus co-simulation, Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
