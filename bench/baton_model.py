@@ -20,6 +20,7 @@ PERIOD_S = 1 / REFERENCE_HZ
 LOCK_GEAR = 3
 RUN_LIMIT_S = 600
 SHIFT_TOLERANCE_S = 0.5e-12
+KICK_LIMIT_S = 1e-9
 LOG_COLUMNS = ("cycle", "error_ps", "paired", "bb", "fine_code", "pgain", "band", "locked",
                "loss_of_lock", "mean_hz")
 
@@ -39,14 +40,24 @@ class Tables:
     fine:    (band, code, Hz) with the switch off, two codes or more a band
     prop:    (band, units, fraction) signed step of frequency with bb high
     divider: (N, release cycles, delay s, high time in DCO periods)
+    kick_s:  delay of the DCO phase when the split cell changes, one value
+             for both ways or (up, down), up being a move to a higher cell
     """
     coarse: list
     fine: list
     prop: list
     divider: list
     offset_s: float = 0.0
-    kick_s: float = 0.0
+    kick_s: object = 0.0
     notes: list = field(default_factory=list)
+
+    def kicks(self):
+        """Hand-over kick (up, down) in seconds."""
+        try:
+            up, down = self.kick_s if isinstance(self.kick_s, (tuple, list)) else (self.kick_s, self.kick_s)
+            return float(up), float(down)
+        except (TypeError, ValueError):
+            raise ModelError(f"hand-over kick {self.kick_s!r} is neither a number nor a pair") from None
 
     def check(self):
         if not self.coarse or not self.fine or not self.prop or not self.divider:
@@ -59,9 +70,11 @@ class Tables:
         for ratio, cycles, delay, high in self.divider:
             if not 8 <= ratio <= 16 or cycles < 1 or delay < 0 or not 0 < high < ratio:
                 raise ModelError(f"divider row out of range: {(ratio, cycles, delay, high)}")
-        for value in (self.offset_s, self.kick_s):
+        for value in (self.offset_s, *self.kicks()):
             if not math.isfinite(value):
                 raise ModelError("non-finite offset or hand-over kick")
+        if any(abs(kick) > KICK_LIMIT_S for kick in self.kicks()):
+            raise ModelError(f"hand-over kick {self.kicks()} beyond {KICK_LIMIT_S:g} s")
 
 
 def write_tables(folder, tables):
@@ -77,8 +90,8 @@ def write_tables(folder, tables):
         + [f"{band:d} {code:d} {freq:.9g}" for band, code, freq in sorted(tables.fine)],
         "dco_prop.txt": ["# band units fraction, signed step of frequency with bb high"]
         + [f"{band:d} {units:d} {fraction:.6e}" for band, units, fraction in sorted(tables.prop)],
-        "dco_handover.txt": ["# kick_ps, phase added to the DCO when the split cell changes"]
-        + [f"{tables.kick_s * 1e12:.4f}"],
+        "dco_handover.txt": ["# kick_up_ps kick_down_ps, delay of the DCO phase when the split cell moves up or down"]
+        + ["{:.4f} {:.4f}".format(*(kick * 1e12 for kick in tables.kicks()))],
         "divider.txt": ["# ratio release_cycles delay_ps high_cycles"]
         + [f"{ratio:d} {cycles:d} {delay * 1e12:.3f} {high:.4f}"
            for ratio, cycles, delay, high in sorted(tables.divider)],
@@ -113,15 +126,57 @@ def loop_tables(band, fine_points, prop_unit_hz, divider_delay_s, ratio=16, togg
 # ------------------------------------------------------------------------------
 # Table arithmetic, as the model does it
 # ------------------------------------------------------------------------------
+def segment(x, codes, values):
+    """Piecewise-linear value at x, the end segments continued beyond the ends."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    index = int(np.clip(np.searchsorted(codes, x) - 1, 0, len(codes) - 2))
+    slope = (values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
+    return float(values[index] + slope * (x - codes[index]))
+
+
 def fine_curve(tables, band):
-    """(codes, Hz) of the measured fine curve nearest the band, scaled to the band."""
+    """(codes, Hz) of the fine curve at the band, as the model builds it.
+
+    Each measured curve is taken relative to its own code 512, the ratio is
+    linear in band between the nearest measured bands either side (held
+    beyond them), and the coarse table sets code 512.
+    """
     curves = {}
     for row_band, code, freq in tables.fine:
         curves.setdefault(row_band, []).append((code, freq))
-    nearest = min(curves, key=lambda b: abs(b - band))
-    codes, freqs = zip(*sorted(curves[nearest]))
-    scale = coarse_hz(tables, band) / float(np.interp(512, codes, freqs))
-    return np.array(codes, dtype=float), np.array(freqs) * scale
+    bands = sorted(curves)
+    below = [b for b in bands if b <= band]
+    above = [b for b in bands if b > band]
+    low = below[-1] if below else bands[0]
+    high = above[0] if below and above else low
+    weight = 0.0 if high == low else (band - low) / (high - low)
+    codes = sorted({code for b in (low, high) for code, _ in curves[b]})
+
+    def ratios(b):
+        points = sorted(curves[b])
+        xs, ys = [code for code, _ in points], [freq for _, freq in points]
+        if len(points) < 2:
+            raise ModelError(f"the fine curve of band {b} has fewer than two codes")
+        return np.array([segment(code, xs, ys) for code in codes]) / segment(512, xs, ys)
+
+    ratio = (1 - weight) * ratios(low) + weight * ratios(high)
+    return np.array(codes, dtype=float), ratio * coarse_hz(tables, band)
+
+
+def fine_hz(tables, band, code):
+    """Frequency at a fine code with the switch off, as the model gives it."""
+    codes, freqs = fine_curve(tables, band)
+    return segment(code, codes, freqs)
+
+
+def preset_scale(tables, band, fine, error_lsb):
+    """Factor on the DCO that leaves it error_lsb fine codes fast at the preset.
+
+    The DCO then runs at the table's frequency of code fine + error_lsb, so a
+    preset error measured in codes of the fine curve is carried as such.
+    """
+    return fine_hz(tables, band, fine + error_lsb) / fine_hz(tables, band, fine)
 
 
 def coarse_hz(tables, band):
@@ -299,12 +354,25 @@ def settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offs
 
     The model starts at the preset band and fine code, and the reference is
     shifted so that the first compared edge after the shift has the given
-    error. offset_lsb moves the DCO by that many fine LSB (a preset error),
-    detector_offset_s replaces the detector offset of the tables. tables is
-    a Tables or a folder of table files. Returns one error in seconds
-    (positive when the divided clock is late) for each of cycles reference
-    edges from the shifted one on.
+    error. offset_lsb is the preset error in codes of the table's fine curve,
+    positive when the DCO runs fast at the preset: the DCO is given the
+    frequency of code fine + offset_lsb, so the integral settles that many
+    codes below the preset. detector_offset_s replaces the detector offset of
+    the tables. tables is a Tables or a folder of table files. Returns one
+    error in seconds (positive when the divided clock is late) for each of
+    cycles reference edges from the shifted one on.
     """
+    result, start = settle_run(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb,
+                               detector_offset_s, prop_lsb_q, image)
+    found = errors(result, start)[:cycles]
+    if len(found) < cycles:
+        raise ModelError(f"{len(found)} compared cycles, {cycles} asked for")
+    return found
+
+
+def settle_run(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb=0.0,
+               detector_offset_s=None, prop_lsb_q=20, image=None):
+    """The run behind settle_errors and the cycle of its shifted edge."""
     folder = Path(folder)
     if isinstance(tables, Tables):
         if detector_offset_s is not None:
@@ -316,12 +384,14 @@ def settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offs
         model_tables = None
         if detector_offset_s is not None:
             raise ModelError("detector_offset_s needs Tables, not a folder")
+    if not math.isfinite(offset_lsb) or not math.isfinite(start_error_s):
+        raise ModelError(f"start error {start_error_s!r} or preset error {offset_lsb!r} is not a number")
     image = image or build(folder)
     fscale = 1.0
     if offset_lsb:
         if model_tables is None:
             raise ModelError("offset_lsb needs Tables, not a folder")
-        fscale = 1 + offset_lsb * lsb_hz(model_tables, band) / coarse_hz(model_tables, band)
+        fscale = preset_scale(model_tables, band, fine, offset_lsb)
     common = dict(ratio=ratio, manual=1, band=band, fine=fine, gear=LOCK_GEAR, prop_q=prop_lsb_q,
                   fscale=f"{fscale:.12g}")
 
@@ -339,7 +409,4 @@ def settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offs
         if abs(miss) < SHIFT_TOLERANCE_S or not 0 <= shift + miss < PERIOD_S:
             break
         shift += miss
-    found = errors(result, start)[:cycles]
-    if len(found) < cycles:
-        raise ModelError(f"{len(found)} compared cycles, {cycles} asked for")
-    return found
+    return result, start

@@ -31,7 +31,8 @@ module baton_dco_model (
   int  coarse_first, coarse_last;
   int  fine_first, fine_last;
   int  prop_first, prop_last;
-  real kick_s;
+  real kick_up_s;
+  real kick_down_s;
   real fscale;
   real fstep;
   real fstep_at_ns;
@@ -102,7 +103,8 @@ module baton_dco_model (
     add_row(215, 31, 7.553629e-03);
     prop_last = rows - 1;
 
-    kick_s = 0.0;
+    kick_up_s   = 0.0;
+    kick_down_s = 0.0;
   endtask
 
   // Rows rise in x within a curve and in band from curve to curve
@@ -140,9 +142,12 @@ module baton_dco_model (
       read_table({folder, "/dco_coarse.txt"}, 2, coarse_first, coarse_last);
       read_table({folder, "/dco_fine.txt"}, 3, fine_first, fine_last);
       read_table({folder, "/dco_prop.txt"}, 3, prop_first, prop_last);
-      read_table({folder, "/dco_handover.txt"}, 1, kick_first, kick_last);
+      read_table({folder, "/dco_handover.txt"}, 2, kick_first, kick_last);
       if (kick_last != kick_first) $fatal(1, "baton_dco_model: dco_handover.txt must hold one row");
-      kick_s = curve_y[kick_first] * 1e-12;
+      kick_up_s   = curve_x[kick_first] * 1e-12;
+      kick_down_s = curve_y[kick_first] * 1e-12;
+      if (kick_up_s > 1e-9 || kick_up_s < -1e-9 || kick_down_s > 1e-9 || kick_down_s < -1e-9)
+        $fatal(1, "baton_dco_model: a hand-over kick beyond 1 ns");
     end else begin
       builtin_tables();
     end
@@ -177,10 +182,17 @@ module baton_dco_model (
     if (x >= curve_x[last])
       return curve_y[last] + (curve_y[last] - curve_y[last - 1]) * (x - curve_x[last])
                              / (curve_x[last] - curve_x[last - 1]);
-    for (int i = first; i < last; i++)
-      if (x <= curve_x[i + 1])
-        return curve_y[i] + (curve_y[i + 1] - curve_y[i]) * (x - curve_x[i]) / (curve_x[i + 1] - curve_x[i]);
-    return curve_y[last];
+    begin
+      int low, high, middle;
+      low  = first;
+      high = last;
+      while (high - low > 1) begin
+        middle = (low + high) / 2;
+        if (curve_x[middle] < x) low = middle;
+        else high = middle;
+      end
+      return curve_y[low] + (curve_y[high] - curve_y[low]) * (x - curve_x[low]) / (curve_x[high] - curve_x[low]);
+    end
   endfunction
 
   function automatic real coarse(input real code);
@@ -252,7 +264,7 @@ module baton_dco_model (
     prop_hz = pgain == 0 ? 0.0 : base * by_band(band, pgain, prop_first, prop_last, 0);
     freq_hz = bias_en ? base + (bb ? prop_hz : 0.0) : 0.0;
     if (split_cell() != split) begin
-      if (split != -1) kick_due_s += kick_s;
+      if (split != -1) kick_due_s += split_cell() > split ? kick_up_s : kick_down_s;
       split = split_cell();
     end
     end
@@ -283,6 +295,13 @@ module baton_dco_model (
         rate       = 2.0e-9 * freq_hz;
         remaining += kick_due_s * 1e9 * rate;
         kick_due_s = 0.0;
+
+        // A kick that advances the phase past the coming edge gives that edge
+        // now, because a negative delay would stall the ring.
+        while (remaining * 1e3 / rate < 0.501) begin
+          dco_clk   = ~dco_clk;
+          remaining += 1.0;
+        end
         started_ns = $realtime;
         fork : half_period
           begin #(remaining / rate); end

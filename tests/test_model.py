@@ -25,14 +25,21 @@ F512 = 800e6
 FRACTION = 7.75e-3
 
 
-def known_tables(prop=FRACTION, kick_s=0.0, offset_s=0.0):
+def known_tables(prop=FRACTION, kick_s=0.0, offset_s=0.0, fine=None):
     """A DCO with 800 MHz at band 376, fine 512, and a fine curve of +-2.4%."""
     return model.Tables(
         coarse=[(0, 330e6), (BAND, F512), (511, 1100e6)],
-        fine=[(BAND, 0, F512 * 0.976), (BAND, 512, F512), (BAND, 1023, F512 * 1.024)],
+        fine=fine or [(BAND, 0, F512 * 0.976), (BAND, 512, F512), (BAND, 1023, F512 * 1.024)],
         prop=[(BAND, 1, prop / 31), (BAND, 31, prop)],
         divider=[(ratio, 4, 150e-12, ratio // 2) for ratio in range(8, 17)],
         offset_s=offset_s, kick_s=kick_s)
+
+
+# From code 480 to 560 the slope is a third of the curve's mean, so a preset
+# error read in mean LSB would land a factor of three off.
+LOCAL_LSB = 12.5e3
+KINKED = [(BAND, 0, F512 * 0.976), (BAND, 480, F512 - 32 * LOCAL_LSB), (BAND, 512, F512),
+          (BAND, 560, F512 + 48 * LOCAL_LSB), (BAND, 1023, F512 * 1.024)]
 
 
 # ------------------------------------------------------------------------------
@@ -111,6 +118,38 @@ def test_scale_plusarg_multiplies_every_frequency(case_image, tmp_path):
     assert frequency(case_image, tables, band=BAND, fine=512, fscale=0.4) == pytest.approx(0.4 * F512, rel=2e-5)
 
 
+@pytest.mark.parametrize("error_lsb", [2.0, -2.0])
+def test_preset_error_is_read_on_the_fine_curve(case_image, tmp_path, error_lsb):
+    tables = known_tables(fine=KINKED)
+    folder = model.write_tables(tmp_path / "tables", tables)
+    scale = model.preset_scale(tables, BAND, 530, error_lsb)
+    assert model.fine_hz(tables, BAND, 530) == pytest.approx(F512 + 18 * LOCAL_LSB, rel=1e-9)
+    moved = frequency(case_image, folder, band=BAND, fine=530, fscale=f"{scale:.12g}", window_ns=4000)
+    still = frequency(case_image, folder, band=BAND, fine=530, window_ns=4000)
+    assert moved - still == pytest.approx(error_lsb * LOCAL_LSB, rel=0.03)
+
+
+@pytest.mark.parametrize("kick_up, kick_down", [(40e-12, -25e-12), (-30e-12, 10e-12)])
+def test_handover_kick_follows_the_way_the_split_cell_moves(case_image, tmp_path, kick_up, kick_down):
+    still = model.write_tables(tmp_path / "still", known_tables())
+    kicked = model.write_tables(tmp_path / "kicked", known_tables(kick_s=(kick_up, kick_down)))
+    for start, moved, kick in [(511, 512, kick_up), (512, 511, kick_down), (512, 513, 0.0), (560, 520, kick_down)]:
+        edges = []
+        for folder in (still, kicked):
+            code, output = run_case(case_image, folder, band=BAND, fine=start, moved_fine=moved, move_ns=300,
+                                    probe_ns=600, window_ns=1000)
+            assert code == 0, output
+            edges.append(float([line for line in output.splitlines() if line.startswith("edge_ps")][0].split("=")[1]))
+        assert edges[1] - edges[0] == pytest.approx(kick * 1e12, abs=1.5), (start, moved)
+
+
+def test_kick_tables_hold_both_ways(tmp_path):
+    folder = model.write_tables(tmp_path / "pair", known_tables(kick_s=(3.5e-12, -1.9e-12)))
+    assert (folder / "dco_handover.txt").read_text().splitlines()[-1] == "3.5000 -1.9000"
+    folder = model.write_tables(tmp_path / "one", known_tables(kick_s=2e-12))
+    assert (folder / "dco_handover.txt").read_text().splitlines()[-1] == "2.0000 2.0000"
+
+
 def test_built_in_tables_run_without_the_plusarg(case_image):
     assert 300e6 < frequency(case_image, None, band=BAND, fine=512) < 1500e6
 
@@ -172,6 +211,34 @@ def test_settle_errors_start_from_the_given_error(loop_image, tmp_path):
         assert np.ptp(errors[-64:]) < 40e-12
 
 
+def mean_code(result, start, cycles=64):
+    codes = result.column("fine_code")[result.column("cycle") >= start]
+    return float(codes[-cycles:].mean())
+
+
+def test_settle_run_takes_a_preset_error_off_the_integral(loop_image, tmp_path):
+    # The loop must settle the preset error's codes below the preset, on the
+    # curve's local slope, with the sign of the error.
+    tables = known_tables(fine=KINKED)
+    fine = model.fine_for(tables, BAND, 800e6)
+    assert 490 < fine < 550
+    codes = {}
+    for error in (0.0, 2.0, -2.0):
+        result, start = model.settle_run(tmp_path / f"e{error:+g}", tables, BAND, fine, 16, 0.0, 400,
+                                         offset_lsb=error, image=loop_image)
+        codes[error] = mean_code(result, start)
+    assert codes[2.0] - codes[0.0] == pytest.approx(-2.0, abs=0.4)
+    assert codes[-2.0] - codes[0.0] == pytest.approx(2.0, abs=0.4)
+
+
+def test_settle_run_refuses_a_missing_start(loop_image, tmp_path):
+    with pytest.raises(model.ModelError):
+        model.settle_run(tmp_path, known_tables(), BAND, 512, 16, float("nan"), 100, image=loop_image)
+    with pytest.raises(model.ModelError):
+        model.settle_run(tmp_path, known_tables(), BAND, 512, 16, 0.0, 100, offset_lsb=float("nan"),
+                         image=loop_image)
+
+
 def test_automatic_mode_locks_and_a_swapped_switch_does_not(loop_image, tmp_path):
     good = model.write_tables(tmp_path / "good", known_tables())
     result = model.run(loop_image, tmp_path, "good", good, ratio=16, manual=0, prop_q=21,
@@ -202,7 +269,9 @@ def test_automatic_mode_locks_and_a_swapped_switch_does_not(loop_image, tmp_path
     ("dco_fine.txt", "376 0 780e6\n"),
     ("dco_fine.txt", "376 0 780e6 1\n376 1023 820e6\n"),
     ("dco_prop.txt", "376 40 0.01\n"),
-    ("dco_handover.txt", "1\n2\n"),
+    ("dco_handover.txt", "1 1\n2 2\n"),
+    ("dco_handover.txt", "3\n"),
+    ("dco_handover.txt", "3 2000\n"),
     ("divider.txt", "16 4 150 8\n16 4 150 8\n"),
     ("divider.txt", "8 4 150 4\n"),
     ("divider.txt", "16 four 150 8\n"),
@@ -225,6 +294,9 @@ def test_missing_or_garbled_table_fails(loop_image, tmp_path, name, text):
     dict(divider=[(17, 4, 150e-12, 8)]),
     dict(divider=[(16, 4, 150e-12, 16)]),
     dict(offset_s=float("inf")),
+    dict(kick_s=(1e-12, float("nan"))),
+    dict(kick_s=("up", 1e-12)),
+    dict(kick_s=2e-9),
 ])
 def test_garbled_tables_are_refused_before_writing(tmp_path, change):
     tables = model.Tables(**{**known_tables().__dict__, **change})

@@ -18,6 +18,9 @@ module model_dco_tb;
   int  cells_extra = 0;
   int  loop        = 0;
   int  cycles      = 40;
+  int  moved_fine  = -1;
+  int  move_ns     = 0;
+  int  probe_ns    = 0;
 
   initial begin
     void'($value$plusargs("band=%d", band_code));
@@ -28,6 +31,15 @@ module model_dco_tb;
     void'($value$plusargs("extra_cell=%d", cells_extra));
     void'($value$plusargs("loop=%d", loop));
     void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("moved_fine=%d", moved_fine));
+    void'($value$plusargs("move_ns=%d", move_ns));
+    void'($value$plusargs("probe_ns=%d", probe_ns));
+  end
+
+  // fine code moved once, for the hand-over kick
+  initial begin
+    #0;
+    if (moved_fine >= 0) #(move_ns) fine_code = moved_fine;
   end
 
   // ===========================================================================
@@ -71,7 +83,13 @@ module model_dco_tb;
   real first_ns = -1.0;
   real last_ns;
 
+  bit probed = 0;
+
   always @(posedge dco_clk) begin
+    if (probe_ns > 0 && !probed && $realtime >= probe_ns) begin
+      $display("edge_ps = %.3f", $realtime * 1e3);
+      probed = 1;
+    end
     if ($realtime >= 100.0 && $realtime < 100.0 + window_ns) begin
       if (first_ns < 0) first_ns = $realtime;
       last_ns = $realtime;
