@@ -2,9 +2,19 @@
 # baton_dco.py  DCO characterisation runs at one corner
 # ------------------------------------------------------------------------------
 import math
+import sys
+from pathlib import Path
 
-import baton_bench as bench
-import baton_netlist as net
+import numpy as np
+
+SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
+if str(SCRIPTS) not in sys.path:
+    sys.path.append(str(SCRIPTS))
+
+import baton_bench as bench                                          # noqa: E402
+import baton_measure as measure                                      # noqa: E402
+import baton_netlist as net                                          # noqa: E402
+import finedac                                                       # noqa: E402
 
 REFERENCE_HZ = 50e6
 SETTLE_S = 30e-9
@@ -29,8 +39,12 @@ _measured = {}
 
 
 # ---------------------------------------------------------------- deck
-def chain(setup, bb_mode):
-    """Bias, coarse DAC, core, level restorer and output buffer with bench-held pins."""
+def chain(setup, bb_mode, sequence=None):
+    """Bias, coarse DAC, core, level restorer and output buffer with bench-held pins.
+
+    bb_mode "detector" drives bb from the detector through the sequence of
+    bb levels, one a reference period (proportional unit).
+    """
     vdd = setup.vdd
     levels = {**net.band_levels(256), **net.fine_levels(512), **net.pgain_levels(1)}
     lines = [
@@ -42,7 +56,9 @@ def chain(setup, bb_mode):
         "* prescaler input stands in as a gate load",
         "cpre dco_clk 0 5f",
     ]
-    if bb_mode == "toggle":
+    if bb_mode == "detector":
+        lines += detector_drive(vdd, sequence)
+    elif bb_mode == "toggle":
         period = 1 / REFERENCE_HZ
         lines += [f"v_bb bb 0 pulse(0 {vdd:g} 0 100p 100p {period / 2 - 100e-12:.4g} {period:.4g})",
                   f"v_bb_n bb_n 0 pulse({vdd:g} 0 0 100p 100p {period / 2 - 100e-12:.4g} {period:.4g})"]
@@ -163,3 +179,235 @@ def fine_preset(setup, band, target_hz, pgain=1, codes=(0, 256, 512, 768, 1023))
         if freq_a <= target_hz <= freq_b:
             return round(code_a + (target_hz - freq_a) * (code_b - code_a) / (freq_b - freq_a)), curve
     return None, curve
+
+
+# ---------------------------------------------------------------- proportional unit
+# In lock one unit is switched at every reference edge, and each change moves the
+# charge of the unit's own nodes as well as its current. bb is therefore driven as
+# in the loop, by the detector's retiming flop with the logic's kit buffer on it,
+# from the reference through the loop's kit inverters and a divided clock whose
+# level at each reference edge sets the next period's bb.
+#
+# One transient a point holds bb low, toggles it, holds it high, toggles it and
+# holds it low again, so that each state's windows are centred on the same time
+# and a drift of the ring cancels. A window is one bb period (two reference
+# periods) after a guard of 15 ns. Edge times at 50 steps a DCO cycle carry
+# about 0.4 ps of numerical spread, as much as the unit moves the phase in 40 ns,
+# and a whole number of steps a cycle beats slowly with the ring, so the runs
+# take 100.5.
+UNIT_FIRST_S   = 2e-9
+UNIT_SETTLE    = 2
+UNIT_SEGMENT   = 3
+UNIT_WINDOW    = 2
+UNIT_STARTS    = 8
+UNIT_SPREAD_S  = 5e-9
+UNIT_STEPS     = 100.5
+UNIT_GUESS_HZ  = 800e6
+UNIT_EDGE_S    = 150e-12
+UNIT_STATES    = "LTHTL"
+SOURCE_OHMS    = 50
+PERIOD_S       = 1 / REFERENCE_HZ
+
+
+def unit_sequence(states=UNIT_STATES):
+    """bb of each reference period from the first decision on, and each window as (state, period).
+
+    Period j runs from reference edge j, and its window starts UNIT_SPREAD_S
+    before edge j. A toggling segment starts with the level that the one
+    before it does not end with.
+    """
+    if not states or any(state not in "LHT" for state in states) or "L" not in states or "T" not in states:
+        raise bench.BenchError(f"unit states {states!r} need L and T, and only L, H and T")
+    levels = [0] * UNIT_SETTLE
+    windows = []
+    for state in states:
+        last = levels[-1]
+        segment = {"L": [0] * UNIT_SEGMENT, "H": [1] * UNIT_SEGMENT,
+                   "T": [(1 - last) if k % 2 == 0 else last for k in range(UNIT_SEGMENT)]}[state]
+        windows.append((state, len(levels) + 2))
+        levels += segment
+    return levels, windows
+
+
+def edge_time(period):
+    """Reference edge that starts a period of bb (period 1 follows the first decision)."""
+    return UNIT_FIRST_S + period * PERIOD_S
+
+
+def unit_stop(states=UNIT_STATES):
+    levels, _ = unit_sequence(states)
+    return edge_time(len(levels) + 1) + 1e-9
+
+
+def divided_pwl(vdd, levels):
+    """Source of the divided clock's inverter: high (divided clock low, late) for each bb of 1.
+
+    The level for period j is held over the half periods either side of the
+    reference edge before it, where the detector decides.
+    """
+    points = [f"0 {vdd * levels[0]:g}"]
+    for period, (before, after) in enumerate(zip(levels, levels[1:]), start=1):
+        if after != before:
+            change = edge_time(period) - PERIOD_S / 2
+            points += [f"{change:.6g} {vdd * before:g}", f"{change + UNIT_EDGE_S:.6g} {vdd * after:g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def detector_drive(vdd, levels):
+    """Reference and divided clock into the detector, which drives bb and bb_n."""
+    width = PERIOD_S / 2 - UNIT_EDGE_S
+    return [
+        f"vddd vddd 0 dc {vdd:g}",
+        "* reference through its source impedance and the loop's kit inverters",
+        f"v_refsrc refsrc 0 pulse(0 {vdd:g} {UNIT_FIRST_S:.6g} {UNIT_EDGE_S:g} {UNIT_EDGE_S:g} {width:.6g} "
+        f"{PERIOD_S:.6g})",
+        f"r_ref refsrc refin {SOURCE_OHMS}",
+        "xref1 refin 0 0 vddd vddd ref_b sky130_fd_sc_hd__inv_2",
+        "xref2 ref_b 0 0 vddd vddd ref_clk sky130_fd_sc_hd__inv_4",
+        "* divided clock, the complement of its source",
+        f"v_divsrc divsrc 0 {divided_pwl(vdd, levels)}",
+        f"r_div divsrc divin {SOURCE_OHMS}",
+        "xdivdrive divin 0 0 vddd vddd div_clk sky130_fd_sc_hd__inv_2",
+        "* detector, and the logic's buffer as the load on bb",
+        "xpd vdda 0 ref_clk div_clk bb bb_n baton_bbpd",
+        "xbbbuf bb 0 0 vddd vddd bb_logic sky130_fd_sc_hd__buf_1",
+    ]
+
+
+def unit_deck(setup, points, name, guesses=None, states=UNIT_STATES):
+    """One transient at each (band, fine) point with one unit on and bb through the states.
+
+    guesses: a frequency near each point's, which sets its time step.
+    """
+    vdd = setup.vdd
+    guesses = guesses or [UNIT_GUESS_HZ] * len(points)
+    levels, _ = unit_sequence(states)
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               "save dco_clk bb"]
+    for index, ((band, fine), guess) in enumerate(zip(points, guesses)):
+        step = f"{1 / (UNIT_STEPS * guess):.5g}"
+        control += [net.alter_lines({**net.band_levels(band), **net.fine_levels(fine)}, vdd),
+                    f"tran {step} {unit_stop(states):.6g} 0 {step}",
+                    f"wrdata {name}_{index}.txt v(dco_clk) v(bb)",
+                    "destroy all"]
+    control += ["rusage all", ".endc", ".end"]
+    solver = [] if setup.behavioural else [KLU]
+    return "\n".join([setup.preamble("* BATON proportional unit, bb held and toggling"), *solver,
+                      chain(setup, "detector", levels), *control])
+
+
+def phase_at(edges, times):
+    """DCO cycles run by each time, interpolated linearly between rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise bench.BenchError("DCO edges are too few or out of order")
+    if times.min() < edges[0] or times.max() > edges[-1]:
+        raise bench.BenchError(f"a window reaches beyond the DCO edges ({edges[0]:g} to {edges[-1]:g} s)")
+    return np.interp(times, edges, np.arange(len(edges), dtype=float))
+
+
+def mean_frequency(edges, start, length=UNIT_WINDOW * PERIOD_S, starts=UNIT_STARTS, spread=UNIT_SPREAD_S):
+    """Mean frequency over windows of whole bb periods, averaged over starts spread a few DCO cycles.
+
+    A window of whole bb periods reads the mean of a toggling switch whatever
+    its phase, and the spread of starts averages the edges' numerical error.
+    """
+    begins = start + spread * np.arange(starts) / starts
+    return float(np.mean((phase_at(edges, begins + length) - phase_at(edges, begins)) / length))
+
+
+def check_switch(time_s, bb, vdd, levels):
+    """bb at mid-period equal to the sequence in every period."""
+    middles = np.array([edge_time(period) + PERIOD_S / 2 for period in range(1, len(levels) + 1)])
+    if middles[-1] > time_s[-1]:
+        raise bench.BenchError("the run ends before the last period of bb")
+    found = (np.interp(middles, time_s, bb) > vdd / 2).astype(int)
+    wrong = np.flatnonzero(found != np.asarray(levels))
+    if len(wrong):
+        raise bench.BenchError(f"bb is {found[wrong[0]]} in period {wrong[0] + 1}, {levels[wrong[0]]} expected")
+
+
+def unit_from_run(time_s, clock, bb, vdd, states=UNIT_STATES):
+    """Mean frequency of each state and the unit, static and toggled, in Hz.
+
+    The static unit is the frequency with bb held high less that with bb held
+    low. The toggled unit is twice the mean frequency with bb toggling less
+    that with bb held low, the step that an on/off switch needs to give the
+    toggling mean, so every charge that a change of bb moves counts as the
+    loop sees it.
+    """
+    time_s, clock, bb = (np.asarray(wave, dtype=float) for wave in (time_s, clock, bb))
+    levels, windows = unit_sequence(states)
+    check_switch(time_s, bb, vdd, levels)
+    edges = measure.crossings(time_s, clock, vdd / 2, "rise")
+    means = {}
+    for state, period in windows:
+        means.setdefault(state, []).append(mean_frequency(edges, edge_time(period) - UNIT_SPREAD_S))
+    found = {f"{name}_hz": float(np.mean(means[state])) for state, name in
+             (("L", "low"), ("H", "high"), ("T", "toggle")) if state in means}
+    if "high_hz" in found:
+        found["static_hz"] = found["high_hz"] - found["low_hz"]
+    found["toggled_hz"] = 2 * (found["toggle_hz"] - found["low_hz"])
+    return found
+
+
+def unit_figures(setup, points, name="prop_unit", guesses=None, states=UNIT_STATES):
+    """The proportional unit at each (band, fine) point, from one ngspice run."""
+    for index in range(len(points)):
+        (setup.dir / f"{name}_{index}.txt").unlink(missing_ok=True)
+    bench.run_deck(setup, name, unit_deck(setup, points, name, guesses, states))
+    result = []
+    for index in range(len(points)):
+        try:
+            time_s, waves = measure.read_wrdata(setup.dir / f"{name}_{index}.txt", ["v(dco_clk)", "v(bb)"])
+        except measure.MeasureError as error:
+            raise bench.BenchError(str(error)) from None
+        result.append(unit_from_run(time_s, waves["v(dco_clk)"], waves["v(bb)"], setup.vdd, states))
+    return result
+
+
+def proportional_unit(setup, band, fine):
+    """One proportional unit at a band and fine code near 800 MHz: (static_hz, toggled_hz)."""
+    figures, = unit_figures(setup, [(band, fine)], f"prop_unit_{band}_{fine}")
+    return figures["static_hz"], figures["toggled_hz"]
+
+
+# ---------------------------------------------------------------- hand-over kick
+def handover_kick(setup):
+    """Hand-over kick of the fine DAC at the 800 MHz band, by the finedac bench's runs.
+
+    The finedac bench's static curve (its search, mid point, span and DC sweep)
+    gives the band current, vring and the code ratios, and its hand-over
+    transient gives the excess phase of each kind, counted positive as a lead.
+    Returns each kind's kick as a delay of the DCO phase in seconds, the
+    model's sign: {"up": 511 to 512, "down": 512 to 511, "toggle": 510 and
+    514 alternating}.
+    """
+    name = finedac.PROP_BAND
+    unit = finedac.unit_current(setup)
+    probe = setup.dir / "baton_dco_core_probe.sp"
+    probe.write_text(finedac.probe_copy(setup.netlist.read_text()))
+    (setup.dir / finedac.MODE_SCRIPT).write_text("*ng_script\n* sourced by the static deck so that ngspice "
+                                                 "reads ngbehavior again\n")
+    files = {f"{kind}_{name}": setup.dir / f"{kind}_{name}.txt" for kind in ("dc", "prop")}
+    for path in files.values():
+        path.unlink(missing_ok=True)
+    control = (finedac.band_control(name, setup.vdd, unit, full=False)
+               + finedac.sweep_control(name, setup.vdd, setup.dir))
+    _, printed, _ = bench.run_deck(setup, "handover_static", finedac.static_deck(setup, unit, probe, control))
+    tables = {key: path.read_text() if path.exists() else "" for key, path in files.items()}
+    band = finedac.parse_static(printed, (name,), tables, full=False)[name]
+
+    codes = [finedac.HANDOVER_START] + sorted({code for _, code in finedac.schedule()} - {finedac.HANDOVER_START})
+    ratios = finedac.code_ratios(band, codes)
+    trace = setup.dir / "handover.txt"
+    trace.unlink(missing_ok=True)
+    bench.run_deck(setup, "handover", finedac.handover_deck(setup, probe, band["band_current"], band["v_mid"], trace))
+    try:
+        time_s, data = measure.read_wrdata(trace, ["v(half)"])
+        edges = measure.crossings(time_s, data["v(half)"], 0.0, "rise")
+    except measure.MeasureError as error:
+        raise bench.BenchError(str(error)) from None
+    kinds = finedac.handover(list(edges), ratios)
+    return {kind: -kinds[kind] * 1e-12 for kind in finedac.HANDOVER_KINDS}

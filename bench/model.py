@@ -12,10 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import baton_bench as bench
+import baton_dco
 import baton_measure as measure
 import baton_model as model
 import baton_netlist as net
 import dco
+import finedac
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -26,14 +28,8 @@ FINE_CODES      = (0, 512, 1023)
 CURVE_CYCLES    = 16
 CURVE_STEPS     = 50
 STOP_MARGIN     = 0.7
-PROP_UNITS      = (31,)
-PROP_SETTLE_S   = 20e-9
-PROP_TOGGLES    = 3
-PROP_MARGIN_S   = 2e-9
-PROP_STEPS      = 50
 GUESS_TOP_HZ    = 1.3e9
 GUESS_ALPHA     = 0.7
-HANDOVER_KICK_S = 0.0
 DIVIDER_RATIOS  = (8, 11, 16)
 DIVIDER_STEPS   = 40
 DIVIDER_LEAD    = 7
@@ -53,7 +49,8 @@ PRESET_LSB      = 5
 STEP_CYCLES     = 300
 JITTER_SETTLE   = 100
 JITTER_CYCLES   = 1000
-JITTER_SHORT    = 64
+JITTER_WINDOW   = 64
+BOUNDARY_CODE   = 511.5
 FLAG_AFTER      = 800
 FLAG_PCT        = 3.0
 FLAG_LIMIT      = 1024
@@ -64,80 +61,41 @@ RUN = "schematic, model bench"
 
 
 # ------------------------------------------------------------------------------
-# DCO curves and proportional step
+# DCO curves
 # ------------------------------------------------------------------------------
-def dco_fixture(setup):
-    """The dco bench's fixture with bb toggling at the reference rate."""
-    text = dco.fixture(setup)
-    vdd, period = setup.vdd, 1 / model.REFERENCE_HZ
-    width = period / 2 - 100e-12
-    static = ["v_bb bb 0 dc 0", f"v_bb_n bb_n 0 dc {vdd:g}"]
-    if any(line not in text for line in static):
-        raise bench.BenchError("the dco fixture no longer holds bb with dc sources")
-    return (text.replace(static[0], f"v_bb bb 0 pulse(0 {vdd:g} 0 100p 100p {width:.4g} {period:.4g})")
-                .replace(static[1], f"v_bb_n bb_n 0 pulse({vdd:g} 0 0 100p 100p {width:.4g} {period:.4g})"))
-
-
-def curve_deck(setup, coarse_codes, fine_points, prop_points):
-    """Band current by DC, then frequency transients and the switch toggling.
-
-    The frequency points run with no proportional units, so bb toggling moves
-    nothing and the figures are those of the switch off.
-    """
+def curve_deck(setup, coarse_codes, fine_points):
+    """Frequency transients with the switch off, at coarse codes and at fine codes of two bands."""
     pins = dco.Pins(setup.vdd)
     vdd = setup.vdd
     control = [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale",
-               "set wr_vecnames", "option numdgt=12", dco.SAVED + " bb"]
-
-    # band current sweep
-    for code in range(dco.BAND_CODES):
-        control += pins.move(code, dco.FINE_MID, 0, 0)
-        control += ["op", f"let band_current_{code} = i(v_band_supply)", f"print band_current_{code}",
-                    "destroy all"]
-
-    # frequency points
+               "set wr_vecnames", "option numdgt=12", dco.SAVED]
     for name, band, fine, guess in [(f"coarse_{code}", code, dco.FINE_MID, guess)
                                     for code, guess in coarse_codes] + fine_points:
         step = 1 / (CURVE_STEPS * 1.1 * guess)
         stop = dco.SETTLE_S + (CURVE_CYCLES + 2) / (STOP_MARGIN * guess)
         control += pins.move(band, fine, 0, 0)
         control += dco.tran_lines(name, f"{step:.4g}", f"{stop:.4g}", CURVE_CYCLES, vdd)
-
-    # switch toggling
-    stop = PROP_SETTLE_S + PROP_TOGGLES / model.REFERENCE_HZ
-    for index, (band, units, guess) in enumerate(prop_points):
-        step = 1 / (PROP_STEPS * guess)
-        control += pins.move(band, dco.FINE_MID, units, 0)
-        control += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                    f"wrdata prop_{index}.txt v(dco_clk) v(bb)",
-                    "destroy all"]
     control += [".endc", ".end"]
-    return "\n".join([setup.preamble("* BATON model curves and proportional step"), dco_fixture(setup),
+    return "\n".join([setup.preamble("* BATON model curves"), *dco.solver(setup), dco.fixture(setup),
                       *control])
 
 
-def prop_fraction(time_s, clock, switch, level, start, margin=PROP_MARGIN_S):
-    """Signed step of frequency with bb high against bb low, as a fraction.
+def current_deck(setup):
+    """Band current at every coarse code by one DC sweep, as the dco bench takes it.
 
-    Each half period of bb gives one mean period from the DCO edges that lie
-    wholly inside it, margin after its edge, so the switch's own settling is
-    left out. Positive means bb high raises the frequency.
+    The sweep leaves ngspice's HSPICE mode, as the finedac bench's sweeps do,
+    so that each code starts from the last one's solution.
     """
-    edges = measure.crossings(time_s, clock, level, "rise")
-    turns = measure.crossings(time_s, switch, level, "rise")
-    falls = measure.crossings(time_s, switch, level, "fall")
-    bounds = sorted([(t, 1) for t in turns if t >= start] + [(t, 0) for t in falls if t >= start])
-    periods = {0: [], 1: []}
-    for (begin, state), (end, _) in zip(bounds, bounds[1:]):
-        inside = edges[(edges >= begin + margin) & (edges <= end)]
-        if len(inside) < 2:
-            raise bench.BenchError(f"only {len(inside)} DCO edges in a bb half period at {begin:g} s")
-        periods[state].append((inside[-1] - inside[0]) / (len(inside) - 1))
-    if len(periods[0]) < 2 or len(periods[1]) < 2:
-        raise bench.BenchError("too few bb half periods to measure the proportional step")
-    high = sum(periods[1]) / len(periods[1])
-    low = sum(periods[0]) / len(periods[0])
-    return low / high - 1
+    control = [".control", "set num_threads=1", "set numdgt=12", "save v_band_supply#branch",
+               *finedac.plain_mode(setup.dir / finedac.MODE_SCRIPT),
+               "alter r_hold_vring = 1e-3", "alter r_hold_ring = 1e-3",
+               f"dc v_band_code 0 {dco.BAND_CODES - 1} 1",
+               "wrdata band_current.txt i(v_band_supply)",
+               *finedac.former_mode(setup.dir / finedac.MODE_SCRIPT),
+               "rusage all", ".endc", ".end"]
+    (setup.dir / finedac.MODE_SCRIPT).write_text("*ng_script\n* sourced so that ngspice reads ngbehavior again\n")
+    return "\n".join([setup.preamble("* BATON band current by DC"), *dco.solver(setup),
+                      dco.swept_fixture(setup, "band_code"), *control])
 
 
 # ------------------------------------------------------------------------------
@@ -273,7 +231,7 @@ def detector_offset(setup):
 # Characterisation
 # ------------------------------------------------------------------------------
 def characterise(setup):
-    """Every table of the model at the setup's corner, on transistors."""
+    """Every table of the model at the setup's corner, on transistors, and the unit and kick figures."""
 
     # The bands and time steps come from a guess of the curve, set high so that
     # the fast corner still gets the dco bench's steps a cycle.
@@ -282,11 +240,11 @@ def characterise(setup):
     coarse_codes = [(code, guess[code]) for code in COARSE_CODES]
     bands = {name: min(range(512), key=lambda code: abs(guess[code] - target)) for name, target in TARGETS.items()}
     fine_points = [(f"fine_{band}_{code}", band, code, guess[band]) for band in bands.values() for code in FINE_CODES]
-    prop_points = [(band, units, guess[band]) for band in bands.values() for units in PROP_UNITS]
-    _, figures, _ = bench.run_deck(setup, "curves", curve_deck(setup, coarse_codes, fine_points, prop_points))
+    _, figures, _ = bench.run_deck(setup, "curves", curve_deck(setup, coarse_codes, fine_points))
+    bench.run_deck(setup, "current", current_deck(setup))
+    currents = dco.swept(setup, "band_current.txt", dco.BAND_CODES)
 
     # coarse curve, log f against log I between measured transients
-    currents = [dco.figure(figures, f"band_current_{code}") for code in range(dco.BAND_CODES)]
     measured = {code: dco.frequency(figures, f"coarse_{code}") for code in COARSE_CODES}
     for name, band, code, _ in fine_points:
         if code == dco.FINE_MID:
@@ -294,15 +252,19 @@ def characterise(setup):
     curve = dco.interpolate([(currents[code], freq) for code, freq in measured.items()], currents)
     fine = [(band, code, dco.frequency(figures, name)) for name, band, code, _ in fine_points]
 
-    prop = []
-    for index, (band, units, _) in enumerate(prop_points):
-        time_s, waves = measure.read_wrdata(setup.dir / f"prop_{index}.txt", ["v(dco_clk)", "v(bb)"])
-        prop.append((band, units, prop_fraction(time_s, waves["v(dco_clk)"], waves["v(bb)"],
-                                                setup.vdd / 2, PROP_SETTLE_S)))
+    # one proportional unit at mid-scale of each band, static and toggled
+    points = [(band, dco.FINE_MID) for band in bands.values()]
+    measured_units = baton_dco.unit_figures(setup, points, "prop_unit", [measured[band] for band, _ in points])
+    units = dict(zip(bands, measured_units))
+    prop = [(band, 1, unit["toggled_hz"] / unit["low_hz"]) for (band, _), unit in zip(points, measured_units)]
+
     divider = divider_table(setup)
     offset = detector_offset(setup)
-    return model.Tables(coarse=list(enumerate(curve)), fine=fine, prop=prop, divider=divider,
-                        offset_s=offset, kick_s=HANDOVER_KICK_S)
+    kicks = baton_dco.handover_kick(setup)
+    tables = model.Tables(coarse=list(enumerate(curve)), fine=fine, prop=prop, divider=divider,
+                          offset_s=offset, kick_s=(kicks["up"], kicks["down"]))
+    found = {"units": units, "bands": bands, "kicks": kicks}
+    return tables, found
 
 
 # ------------------------------------------------------------------------------
@@ -349,6 +311,55 @@ def gear_steps(result, tables):
             integral = GEAR_STEP_LSB[change] * (1 if bb[cycle - 1] else -1)
             steps.setdefault(change, []).append((mean[cycle] - mean[cycle - 1]) / lsb - integral)
     return steps
+
+
+def ideal_tie(edges, period):
+    """Time-interval error of each edge against an ideal clock of the given period, mean removed."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 3 or np.any(np.diff(edges) <= 0) or not period > 0:
+        raise bench.BenchError("too few edges, edges out of order or no period for the jitter")
+    error = edges - period * np.arange(len(edges))
+    return error - error.mean()
+
+
+def running_pp(edges, period, edges_per_window, stride):
+    """p-p time-interval error over every window of edges_per_window edges, stepped by stride edges."""
+    error = ideal_tie(edges, period)
+    if len(error) < edges_per_window:
+        raise bench.BenchError(f"{len(error)} edges, a window needs {edges_per_window}")
+    windows = np.lib.stride_tricks.sliding_window_view(error, edges_per_window)[::stride]
+    return np.ptp(windows, axis=1)
+
+
+def limit_cycle_period(errors, longest=None):
+    """Period of the limit cycle in reference cycles, from the largest line of its spectrum.
+
+    The sampled phase error, its mean removed, is windowed and padded, and the
+    period is the reciprocal of the frequency of the largest line, up to half
+    the record (or longest). None when the error never moves.
+    """
+    values = np.asarray(errors, dtype=float)
+    if len(values) < 8 or not np.all(np.isfinite(values)):
+        raise bench.BenchError("too few or non-finite phase errors for the limit cycle")
+    values = values - values.mean()
+    if not np.ptp(values) > 0:
+        return None
+    longest = longest or len(values) / 2
+    points = 16 * len(values)
+    spectrum = np.abs(np.fft.rfft(values * np.hanning(len(values)), points))
+    freqs = np.fft.rfftfreq(points)
+    allowed = np.flatnonzero(freqs >= 1 / longest)
+    peak = allowed[np.argmax(spectrum[allowed])]
+    return float(1 / freqs[peak])
+
+
+def repeat_fraction(bits, period):
+    """Fraction of the decisions equal to the one a whole period earlier."""
+    bits = np.asarray(bits)
+    lag = int(round(period))
+    if not 1 <= lag < len(bits):
+        raise bench.BenchError(f"no lag of {lag} cycles in {len(bits)} decisions")
+    return float(np.mean(bits[lag:] == bits[:-lag]))
 
 
 def longest_after(result, start):
@@ -414,9 +425,39 @@ def lock_sweep(image, folder, tables, tables_dir):
     return cases
 
 
-def manual_start(image, folder, tables_dir, name, band, fine, prop_q, start_error_ps, **extra):
+def lock_jitter(image, folder, tables_dir, name, band, fine, prop_q, **extra):
+    """Limit cycle of the lock gear over JITTER_CYCLES cycles after JITTER_SETTLE."""
+    start, settings = manual_start(image, folder, tables_dir, name, band, fine, prop_q, 0.0, **extra)
+    first = start + JITTER_SETTLE
+    settings.update(cycles=first + JITTER_CYCLES + 1, edges_from=first, edges_cycles=JITTER_CYCLES)
+    result = model.run(image, folder, name, tables_dir, **settings)
+    period = model.PERIOD_S / 16
+    edges = result.edges_s
+    if len(edges) < 16 * JITTER_CYCLES - 1:
+        raise bench.BenchError(f"{name}: {len(edges)} DCO edges in {JITTER_CYCLES} reference cycles")
+    window = result.column("cycle") >= first
+    errors = model.errors(result, first)[:JITTER_CYCLES]
+    bits = result.column("bb")[window][:JITTER_CYCLES]
+    codes = result.column("fine_code")[window][:JITTER_CYCLES]
+    cycle = limit_cycle_period(errors)
+    return {
+        "pp": float(np.ptp(ideal_tie(edges, period))),
+        "running": running_pp(edges, period, 16 * JITTER_WINDOW, 16),
+        "period": cycle,
+        "repeat": None if cycle is None else repeat_fraction(bits, cycle),
+        "handovers": handovers(codes),
+    }
+
+
+def handovers(codes):
+    """Changes of the split cell in a run of fine codes."""
+    cells = np.asarray(codes, dtype=int) // 32
+    return int(np.count_nonzero(np.diff(cells)))
+
+
+def manual_start(image, folder, tables_dir, name, band, fine, prop_q, start_error_ps, fscale=1.0, **extra):
     """Manual lock-gear run whose first compared edge after the shift has the given error."""
-    common = dict(ratio=16, manual=1, band=band, fine=fine, gear=3, prop_q=prop_q)
+    common = dict(ratio=16, manual=1, band=band, fine=fine, gear=3, prop_q=prop_q, fscale=f"{fscale:.12g}")
     probe = model.run(image, folder, f"{name}_probe", tables_dir, cycles=64, **common)
     start = model.first_compare_cycle(probe) + 1
     shift = model.reference_shift_s(*model.natural_errors(probe, start), start_error_ps * 1e-12)
@@ -425,7 +466,7 @@ def manual_start(image, folder, tables_dir, name, band, fine, prop_q, start_erro
 
 def main():
     setup = bench.Setup("model")
-    tables = characterise(setup)
+    tables, characterised = characterise(setup)
     decks_s = bench.child_cpu()
     tables.notes = [f"{setup.corner} corner, {RUN}"]
     tables_dir = model.write_tables(setup.dir / "tables", tables)
@@ -489,14 +530,12 @@ def main():
             result = model.run(image, setup.dir, name, tables_dir, **settings)
             longest = max(longest, longest_after(result, start))
 
-    # jitter in lock
-    start, settings = manual_start(image, setup.dir, tables_dir, "jitter", band, fine, prop_q, 0.0)
-    settings.update(cycles=start + JITTER_SETTLE + JITTER_CYCLES + 1, edges_from=start + JITTER_SETTLE,
-                    edges_cycles=JITTER_CYCLES)
-    result = model.run(image, setup.dir, "jitter", tables_dir, **settings)
-    jitter, _ = measure.tie_pp(result.edges_s)
-    short_stop = result.edges_s[0] + JITTER_SHORT * model.PERIOD_S
-    jitter_short, _ = measure.tie_pp(result.edges_s, stop=short_stop)
+    # jitter in lock, at the preset and with the lock point on a cell boundary
+    jitter = lock_jitter(image, setup.dir, tables_dir, "jitter", band, fine, prop_q)
+    boundary_scale = 16 * model.REFERENCE_HZ / (model.fine_hz(tables, band, BOUNDARY_CODE)
+                                                 + model.prop_unit_lsb(tables, band) * model.lsb_hz(tables, band) / 2)
+    boundary = lock_jitter(image, setup.dir, tables_dir, "jitter_boundary", band, int(BOUNDARY_CODE + 0.5),
+                           prop_q, fscale=boundary_scale)
 
     # 3% step in lock
     start, settings = manual_start(image, setup.dir, tables_dir, "flag", band, fine, prop_q, 0.0)
@@ -525,8 +564,20 @@ def main():
     bench.report("rail_events", rails, "", run)
     bench.report("longest_run", longest, "", run + ", +-200 ps steps, +-5 LSB presets")
     bench.report("flag_cycles", flagged, "", run + ", 3% step in lock")
-    bench.report("jitter_pp_ps", jitter * 1e12, "ps", run + f", {JITTER_CYCLES} cycles in lock")
-    bench.report("jitter_pp_64_ps", jitter_short * 1e12, "ps", run + f", first {JITTER_SHORT} cycles")
+    cycles = f", {JITTER_CYCLES} cycles in lock, ideal period"
+    windows = f", every {JITTER_WINDOW} cycles of the {JITTER_CYCLES}"
+    bench.report("jitter_pp_ps", jitter["pp"] * 1e12, "ps", run + cycles)
+    bench.report("jitter_pp_64_min_ps", jitter["running"].min() * 1e12, "ps", run + windows)
+    bench.report("jitter_pp_64_mean_ps", jitter["running"].mean() * 1e12, "ps", run + windows)
+    bench.report("jitter_pp_64_max_ps", jitter["running"].max() * 1e12, "ps", run + windows)
+    if jitter["period"] is None:
+        missing.append("the sampled error in lock never moved, so the limit cycle has no period")
+    else:
+        bench.report("limit_cycle_period", jitter["period"], "cycles", run + ", largest line of the sampled error")
+        bench.report("limit_cycle_repeat", jitter["repeat"], "", run + ", decisions equal to those a period earlier")
+    bench.report("jitter_pp_boundary_ps", boundary["pp"] * 1e12, "ps",
+                 run + cycles + f", lock point at fine code {BOUNDARY_CODE:g}")
+    bench.report("boundary_handovers", boundary["handovers"], "", run + ", split-cell changes in those cycles")
     for change, label in enumerate(("01", "12", "23")):
         values = steps.get(change)
         if values:
@@ -534,6 +585,16 @@ def main():
                          run + f", largest of {len(values)} changes off the rails, mean {np.mean(values):+.2f}")
         else:
             missing.append(f"no gear change {label} off the rails in the sweep")
+    for name, unit in characterised["units"].items():
+        suffix = "" if name == "800" else f"_{name}"
+        where = f"schematic, model bench at {setup.corner}, band {characterised['bands'][name]}, fine 512, one unit"
+        bench.report(f"prop_unit_static_hz{suffix}", unit["static_hz"], "Hz", where + ", bb held high and low")
+        bench.report(f"prop_unit_toggled_hz{suffix}", unit["toggled_hz"], "Hz",
+                     where + ", bb changing every reference period")
+        bench.report(f"prop_unit_ratio{suffix}", unit["toggled_hz"] / unit["static_hz"], "", where)
+    for kind, kick in characterised["kicks"].items():
+        bench.report(f"kick_{kind}_ps", kick * 1e12, "ps",
+                     f"schematic, finedac bench's hand-over run at {setup.corner}, delay of the DCO phase")
     bench.report("prop_lsb_q", prop_q, "quarter LSB", run + f", band {band}")
     bench.report("band_800", band, "", run)
     bench.report("fine_800", fine, "", run)

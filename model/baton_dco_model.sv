@@ -303,11 +303,9 @@ module baton_dco_model (
           remaining += 1.0;
         end
         started_ns = $realtime;
-        fork : half_period
-          begin #(remaining / rate); end
-          begin @(retune); end
-        join_any
-        disable half_period;
+        begin : half_period
+          #(remaining / rate);
+        end
         remaining -= ($realtime - started_ns) * rate;
         if (remaining * 1e3 / rate < 0.501) begin
           dco_clk   = ~dco_clk;
@@ -316,5 +314,8 @@ module baton_dco_model (
       end
     end
   end
+
+  // A retune ends the wait for the coming edge, which is then timed again.
+  always @(retune) disable half_period;
 
 endmodule

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import baton_dco                                                    # noqa: E402
 import baton_model                                                  # noqa: E402
 import model                                                        # noqa: E402
 from baton_bench import BenchError                                  # noqa: E402
@@ -30,32 +32,125 @@ def square(edges, stop, width):
 
 
 # ------------------------------------------------------------------------------
-# Proportional step
+# Proportional unit
 # ------------------------------------------------------------------------------
-def clock_with_switch(low_hz, high_hz, toggles=6, period=20e-9):
-    """DCO edges whose frequency follows a bb square wave of the given period."""
-    edges, t = [], 0.0
-    while t < toggles * period:
-        high = (t % period) < period / 2
-        t += 1 / (high_hz if high else low_hz)
-        edges.append(t)
-    stop = toggles * period
-    time_s, clock = square(edges, stop, 0.4 / high_hz)
-    switch = ((time_s % period) < period / 2).astype(float)
-    return time_s, clock, switch
+REFERENCE = 20e-9
+SAMPLE = 2e-12
 
 
-@pytest.mark.parametrize("low, high", [(800e6, 806e6), (806e6, 800e6), (400e6, 403.1e6)])
-def test_prop_fraction_is_signed(low, high):
-    time_s, clock, switch = clock_with_switch(low, high)
-    fraction = model.prop_fraction(time_s, clock, switch, 0.5, 10e-9)
-    assert fraction == pytest.approx(high / low - 1, rel=0.03)
+def unit_run(low_hz, unit_hz, loss_s=0.0, lag_s=0.0, levels=None, states=baton_dco.UNIT_STATES, drift=0.0):
+    """A DCO whose frequency follows bb through the unit's sequence, as a sine sampled every 2 ps.
+
+    bb takes each period's level 0.3 ns after its reference edge. The switch
+    acts lag_s after bb, and each time it turns on it loses loss_s of its
+    step, as a node charged from the unit would take it. drift moves the
+    whole frequency linearly, in Hz a second.
+    """
+    if levels is None:
+        levels, _ = baton_dco.unit_sequence(states)
+    stop = baton_dco.unit_stop(states) + 2e-9
+    time_s = np.arange(0, stop, SAMPLE)
+    period = np.floor((time_s - baton_dco.UNIT_FIRST_S - 0.3e-9) / REFERENCE).astype(int)
+    inside = (period >= 1) & (period <= len(levels))
+    high = np.zeros(len(time_s), dtype=bool)
+    high[inside] = np.asarray(levels)[period[inside] - 1] > 0
+    switch = np.roll(high, int(round(lag_s / SAMPLE)))
+    if loss_s:
+        for index in np.flatnonzero(switch[1:] & ~switch[:-1]) + 1:
+            switch[index:index + int(round(loss_s / SAMPLE))] = False
+    freq = low_hz + unit_hz * switch + drift * time_s
+    phase = np.cumsum(freq) * SAMPLE
+    clock = 0.5 - 0.5 * np.cos(2 * np.pi * phase)
+    return time_s, clock, high.astype(float)
 
 
-def test_prop_fraction_needs_half_periods():
-    time_s, clock, switch = clock_with_switch(800e6, 806e6, toggles=1)
+@pytest.mark.parametrize("low, unit, loss, lag", [
+    (800e6, 200e3, 1.4e-9, 0.0),
+    (800e6, 200e3, 1.4e-9, 0.8e-9),
+    (800e6, -200e3, 0.0, 0.0),
+    (400e6, 100e3, 4e-9, 0.3e-9),
+])
+def test_unit_static_and_toggled_known_answer(low, unit, loss, lag):
+    # A toggling unit turns on once in each bb period, so it loses loss_s of
+    # every 40 ns, while the held run turns on before its window.
+    found = baton_dco.unit_from_run(*unit_run(low, unit, loss_s=loss, lag_s=lag), 1.0)
+    assert found["low_hz"] == pytest.approx(low, abs=300)
+    assert found["static_hz"] == pytest.approx(unit, abs=600)
+    assert found["toggled_hz"] == pytest.approx(unit * (1 - loss / REFERENCE), abs=600)
+
+
+def test_unit_cancels_a_linear_drift():
+    found = baton_dco.unit_from_run(*unit_run(800e6, 200e3, drift=2e5 / 40e-9), 1.0)
+    assert found["static_hz"] == pytest.approx(200e3, abs=600)
+    assert found["toggled_hz"] == pytest.approx(200e3, abs=600)
+
+
+def test_unit_without_the_held_high_state():
+    found = baton_dco.unit_from_run(*unit_run(400e6, 100e3, loss_s=2e-9, states="LTL"), 1.0, "LTL")
+    assert "static_hz" not in found
+    assert found["toggled_hz"] == pytest.approx(90e3, abs=600)
+
+
+def test_unit_refuses_bb_that_differs_from_the_sequence():
+    levels, _ = baton_dco.unit_sequence()
+    # a swapped detector, and a switch that changes twice a period
+    for wrong in ([1 - level for level in levels], [0] * len(levels)):
+        with pytest.raises(BenchError):
+            baton_dco.unit_from_run(*unit_run(800e6, 200e3, levels=wrong), 1.0)
+    time_s, clock, switch = unit_run(800e6, 200e3)
+    fast = ((time_s % 10e-9) < 5e-9).astype(float)
     with pytest.raises(BenchError):
-        model.prop_fraction(time_s, clock, switch, 0.5, 10e-9)
+        baton_dco.unit_from_run(time_s, clock, fast, 1.0)
+
+
+def test_unit_needs_the_whole_run():
+    time_s, clock, switch = unit_run(800e6, 200e3)
+    short = time_s < baton_dco.unit_stop() - 30e-9
+    with pytest.raises(BenchError):
+        baton_dco.unit_from_run(time_s[short], clock[short], switch[short], 1.0)
+
+
+@pytest.mark.parametrize("states", ["", "LHL", "TT", "LXT"])
+def test_unit_sequence_refuses_bad_states(states):
+    with pytest.raises(BenchError):
+        baton_dco.unit_sequence(states)
+
+
+def test_unit_sequence_centres_each_state():
+    levels, windows = baton_dco.unit_sequence("LTHTL")
+    centres = {}
+    for state, period in windows:
+        centres.setdefault(state, []).append(period)
+        assert levels[period - 2] == levels[period] or state == "T"
+        pattern = levels[period - 1:period + 1]
+        assert pattern in ([0, 0], [1, 1]) if state != "T" else sorted(pattern) == [0, 1]
+    assert {state: np.mean(periods) for state, periods in centres.items()} == {"L": 10, "T": 10, "H": 10}
+
+
+def test_divided_clock_source_follows_the_sequence():
+    # the inverter's source is high (the divided clock low, read late) half a
+    # period before each reference edge that decides a bb of 1
+    text = baton_dco.divided_pwl(1.8, [0, 0, 1, 0])
+    assert text == "pwl(0 0 3.2e-08 0 3.215e-08 1.8 5.2e-08 1.8 5.215e-08 0)"
+
+
+def test_unit_deck_drives_bb_from_the_detector(tmp_path):
+    setup = SimpleNamespace(vdd=1.8, behavioural=[], dir=tmp_path, preamble=lambda title: title + "\n")
+    text = baton_dco.unit_deck(setup, [(215, 512), (30, 512)], "unit", [800e6, 400e6])
+    lines = text.split("\n")
+    levels, _ = baton_dco.unit_sequence()
+    assert "xpd vdda 0 ref_clk div_clk bb bb_n baton_bbpd" in lines
+    assert f"v_divsrc divsrc 0 {baton_dco.divided_pwl(1.8, levels)}" in lines
+    assert not any(line.startswith(("v_bb ", "v_bb_n ")) for line in lines)
+    assert "v_pgain_n0 pgain_n0 0 dc 0" in lines
+    steps = [line.split()[1] for line in lines if line.startswith("tran ")]
+    assert [1 / (float(step) * freq) for step, freq in zip(steps, (800e6, 400e6))] == \
+        [pytest.approx(baton_dco.UNIT_STEPS, rel=1e-4)] * 2
+
+
+def test_mean_frequency_reads_a_steady_clock():
+    edges = 1e-9 + np.arange(400) / 799.9e6
+    assert baton_dco.mean_frequency(edges, 50e-9) == pytest.approx(799.9e6, rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -143,6 +238,79 @@ def test_longest_run_after_start():
     run = fake_run([1] * len(bb), [0.0] * len(bb), bb=bb)
     assert model.longest_after(run, 40) == 12
     assert model.longest_after(run, 0) == 40
+
+
+# ------------------------------------------------------------------------------
+# Jitter in lock and the limit cycle
+# ------------------------------------------------------------------------------
+DCO_PERIOD = 1.25e-9
+
+
+def modulated_edges(cycles, amplitude, period_cycles, shape="sine", period=DCO_PERIOD):
+    """DCO edges, 16 a reference cycle, moved by a periodic error of the given peak."""
+    count = np.arange(16 * cycles)
+    where = count / 16 / period_cycles
+    if shape == "sine":
+        error = amplitude * np.sin(2 * np.pi * where)
+    else:
+        error = amplitude * (4 * np.abs(where % 1 - 0.5) - 1)
+    return 3e-9 + period * count + error
+
+
+def test_ideal_tie_reads_the_peak_to_peak():
+    edges = modulated_edges(1000, 5e-12, 14, "triangle")
+    assert np.ptp(model.ideal_tie(edges, DCO_PERIOD)) == pytest.approx(10e-12, rel=0.01)
+
+
+def test_ideal_tie_counts_a_frequency_error():
+    # 1e-5 off the ideal period walks 20 ps in 1000 reference cycles
+    edges = modulated_edges(1000, 0.0, 14, period=DCO_PERIOD * (1 + 1e-5))
+    assert np.ptp(model.ideal_tie(edges, DCO_PERIOD)) == pytest.approx(200e-12, rel=0.01)
+
+
+def test_running_pp_reads_a_slow_cycle_low():
+    edges = modulated_edges(1000, 5e-12, 500)
+    running = model.running_pp(edges, DCO_PERIOD, 16 * 64, 16)
+    assert len(running) == 1000 - 64 + 1
+    assert running.max() == pytest.approx(10e-12 * np.sin(np.pi * 64 / 500), rel=0.02)
+    assert running.min() < 0.5 * running.max()
+
+    fast = model.running_pp(modulated_edges(1000, 5e-12, 14, "triangle"), DCO_PERIOD, 16 * 64, 16)
+    assert fast.min() == pytest.approx(10e-12, rel=0.02)
+
+
+def test_running_pp_needs_a_whole_window():
+    with pytest.raises(BenchError):
+        model.running_pp(modulated_edges(50, 5e-12, 14), DCO_PERIOD, 16 * 64, 16)
+
+
+@pytest.mark.parametrize("period", [6, 14, 37, 180])
+def test_limit_cycle_period_known_answer(period):
+    cycles = np.arange(1000)
+    errors = 4e-12 * (4 * np.abs((cycles / period) % 1 - 0.5) - 1) + 2e-12
+    assert model.limit_cycle_period(errors) == pytest.approx(period, rel=0.02)
+
+
+def test_limit_cycle_period_of_a_still_error_and_of_garbage():
+    assert model.limit_cycle_period(np.full(1000, 3e-12)) is None
+    with pytest.raises(BenchError):
+        model.limit_cycle_period([1e-12, 2e-12])
+    with pytest.raises(BenchError):
+        model.limit_cycle_period(np.r_[np.zeros(100), np.nan])
+
+
+def test_repeat_fraction():
+    bits = np.tile([0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1], 70)
+    assert model.repeat_fraction(bits, 14.0) == 1.0
+    assert model.repeat_fraction(bits, 13.8) == 1.0
+    assert model.repeat_fraction(bits, 7) < 0.9
+    with pytest.raises(BenchError):
+        model.repeat_fraction(bits, 0.2)
+
+
+def test_handovers_count_changes_of_the_split_cell():
+    assert model.handovers([511, 512, 511, 513, 545, 545, 544]) == 4
+    assert model.handovers([513, 514, 513, 520]) == 0
 
 
 # ------------------------------------------------------------------------------
