@@ -196,7 +196,7 @@ def fine_preset(setup, band, target_hz, pgain=1, codes=(0, 256, 512, 768, 1023))
 # and a whole number of steps a cycle beats slowly with the ring, so the runs
 # take 100.5.
 UNIT_FIRST_S   = 2e-9
-UNIT_SETTLE    = 2
+UNIT_SETTLE    = 1
 UNIT_SEGMENT   = 3
 UNIT_WINDOW    = 2
 UNIT_STARTS    = 8
@@ -235,8 +235,9 @@ def edge_time(period):
 
 
 def unit_stop(states=UNIT_STATES):
+    """End of a run: the last period, and room for the DCO edge after the last window at 200 MHz."""
     levels, _ = unit_sequence(states)
-    return edge_time(len(levels) + 1) + 1e-9
+    return edge_time(len(levels) + 1) + 5e-9
 
 
 def divided_pwl(vdd, levels):

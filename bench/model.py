@@ -30,8 +30,9 @@ CURVE_STEPS     = 50
 STOP_MARGIN     = 0.7
 GUESS_TOP_HZ    = 1.3e9
 GUESS_ALPHA     = 0.7
+UNIT_STATES     = {"800": "LTHTL", "400": "LTL"}
 DIVIDER_RATIOS  = (8, 11, 16)
-DIVIDER_STEPS   = 40
+DIVIDER_STEPS   = 30
 DIVIDER_LEAD    = 7
 DIVIDER_EDGES   = 3
 DETECTOR_DECK   = Path(__file__).resolve().parent / "detector.sp"
@@ -252,11 +253,12 @@ def characterise(setup):
     curve = dco.interpolate([(currents[code], freq) for code, freq in measured.items()], currents)
     fine = [(band, code, dco.frequency(figures, name)) for name, band, code, _ in fine_points]
 
-    # one proportional unit at mid-scale of each band, static and toggled
-    points = [(band, dco.FINE_MID) for band in bands.values()]
-    measured_units = baton_dco.unit_figures(setup, points, "prop_unit", [measured[band] for band, _ in points])
-    units = dict(zip(bands, measured_units))
-    prop = [(band, 1, unit["toggled_hz"] / unit["low_hz"]) for (band, _), unit in zip(points, measured_units)]
+    # One proportional unit at mid-scale of each band. The lock band's run also
+    # holds bb high for the static unit, and the other band's gives the toggled
+    # unit alone, which is all that the model takes.
+    units = {name: baton_dco.unit_figures(setup, [(bands[name], dco.FINE_MID)], f"prop_unit_{name}",
+                                          [measured[bands[name]]], UNIT_STATES[name])[0] for name in bands}
+    prop = [(bands[name], 1, unit["toggled_hz"] / unit["low_hz"]) for name, unit in units.items()]
 
     divider = divider_table(setup)
     offset = detector_offset(setup)
@@ -588,10 +590,12 @@ def main():
     for name, unit in characterised["units"].items():
         suffix = "" if name == "800" else f"_{name}"
         where = f"schematic, model bench at {setup.corner}, band {characterised['bands'][name]}, fine 512, one unit"
-        bench.report(f"prop_unit_static_hz{suffix}", unit["static_hz"], "Hz", where + ", bb held high and low")
+        if "static_hz" in unit:
+            bench.report(f"prop_unit_static_hz{suffix}", unit["static_hz"], "Hz", where + ", bb held high and low")
         bench.report(f"prop_unit_toggled_hz{suffix}", unit["toggled_hz"], "Hz",
                      where + ", bb changing every reference period")
-        bench.report(f"prop_unit_ratio{suffix}", unit["toggled_hz"] / unit["static_hz"], "", where)
+        if "static_hz" in unit:
+            bench.report(f"prop_unit_ratio{suffix}", unit["toggled_hz"] / unit["static_hz"], "", where)
     for kind, kick in characterised["kicks"].items():
         bench.report(f"kick_{kind}_ps", kick * 1e12, "ps",
                      f"schematic, finedac bench's hand-over run at {setup.corner}, delay of the DCO phase")

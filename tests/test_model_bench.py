@@ -124,7 +124,9 @@ def test_unit_sequence_centres_each_state():
         assert levels[period - 2] == levels[period] or state == "T"
         pattern = levels[period - 1:period + 1]
         assert pattern in ([0, 0], [1, 1]) if state != "T" else sorted(pattern) == [0, 1]
-    assert {state: np.mean(periods) for state, periods in centres.items()} == {"L": 10, "T": 10, "H": 10}
+    middle = {state: np.mean(periods) for state, periods in centres.items()}
+    assert sorted(middle) == ["H", "L", "T"] and middle["L"] == middle["T"] == middle["H"]
+    assert len(levels) == baton_dco.UNIT_SETTLE + 5 * baton_dco.UNIT_SEGMENT
 
 
 def test_divided_clock_source_follows_the_sequence():
