@@ -191,22 +191,24 @@ def fine_preset(setup, band, target_hz, pgain=1, codes=(0, 256, 512, 768, 1023))
 # One transient a point holds bb low, toggles it, holds it high, toggles it and
 # holds it low again, so that each state's windows are centred on the same time
 # and a drift of the ring cancels. A window is one bb period (two reference
-# periods) after a guard of 15 ns. Edge times at 50 steps a DCO cycle carry
-# about 0.4 ps of numerical spread, as much as the unit moves the phase in 40 ns,
-# and a whole number of steps a cycle beats slowly with the ring, so the runs
-# take 100.5.
+# periods) after a guard of 15 ns. The edges are read where ring_out crosses
+# half of vring, because the level restorer's output edges, a few time steps
+# long, carry 0.1 to 0.4 ps of numerical spread, as much as the unit moves the
+# phase in 40 ns. A whole number of steps a cycle beats slowly with the ring,
+# so the runs take 60.5.
 UNIT_FIRST_S   = 2e-9
 UNIT_SETTLE    = 1
 UNIT_SEGMENT   = 3
 UNIT_WINDOW    = 2
 UNIT_STARTS    = 8
 UNIT_SPREAD_S  = 5e-9
-UNIT_STEPS     = 100.5
+UNIT_STEPS     = 60.5
 UNIT_GUESS_HZ  = 800e6
 UNIT_EDGE_S    = 150e-12
 UNIT_STATES    = "LTHTL"
 SOURCE_OHMS    = 50
 PERIOD_S       = 1 / REFERENCE_HZ
+UNIT_VECTORS   = ("v(ring_out)", "v(xcore.vring)", "v(bb)")
 
 
 def unit_sequence(states=UNIT_STATES):
@@ -284,12 +286,12 @@ def unit_deck(setup, points, name, guesses=None, states=UNIT_STATES):
     guesses = guesses or [UNIT_GUESS_HZ] * len(points)
     levels, _ = unit_sequence(states)
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-               "save dco_clk bb"]
+               "save ring_out xcore.vring bb"]
     for index, ((band, fine), guess) in enumerate(zip(points, guesses)):
         step = f"{1 / (UNIT_STEPS * guess):.5g}"
         control += [net.alter_lines({**net.band_levels(band), **net.fine_levels(fine)}, vdd),
                     f"tran {step} {unit_stop(states):.6g} 0 {step}",
-                    f"wrdata {name}_{index}.txt v(dco_clk) v(bb)",
+                    f"wrdata {name}_{index}.txt {' '.join(UNIT_VECTORS)}",
                     "destroy all"]
     control += ["rusage all", ".endc", ".end"]
     solver = [] if setup.behavioural else [KLU]
@@ -329,7 +331,7 @@ def check_switch(time_s, bb, vdd, levels):
         raise bench.BenchError(f"bb is {found[wrong[0]]} in period {wrong[0] + 1}, {levels[wrong[0]]} expected")
 
 
-def unit_from_run(time_s, clock, bb, vdd, states=UNIT_STATES):
+def unit_from_run(time_s, ring, vring, bb, vdd, states=UNIT_STATES):
     """Mean frequency of each state and the unit, static and toggled, in Hz.
 
     The static unit is the frequency with bb held high less that with bb held
@@ -338,10 +340,10 @@ def unit_from_run(time_s, clock, bb, vdd, states=UNIT_STATES):
     toggling mean, so every charge that a change of bb moves counts as the
     loop sees it.
     """
-    time_s, clock, bb = (np.asarray(wave, dtype=float) for wave in (time_s, clock, bb))
+    time_s, ring, vring, bb = (np.asarray(wave, dtype=float) for wave in (time_s, ring, vring, bb))
     levels, windows = unit_sequence(states)
     check_switch(time_s, bb, vdd, levels)
-    edges = measure.crossings(time_s, clock, vdd / 2, "rise")
+    edges = measure.crossings(time_s, ring - vring / 2, 0.0, "rise")
     means = {}
     for state, period in windows:
         means.setdefault(state, []).append(mean_frequency(edges, edge_time(period) - UNIT_SPREAD_S))
@@ -361,10 +363,10 @@ def unit_figures(setup, points, name="prop_unit", guesses=None, states=UNIT_STAT
     result = []
     for index in range(len(points)):
         try:
-            time_s, waves = measure.read_wrdata(setup.dir / f"{name}_{index}.txt", ["v(dco_clk)", "v(bb)"])
+            time_s, waves = measure.read_wrdata(setup.dir / f"{name}_{index}.txt", list(UNIT_VECTORS))
         except measure.MeasureError as error:
             raise bench.BenchError(str(error)) from None
-        result.append(unit_from_run(time_s, waves["v(dco_clk)"], waves["v(bb)"], setup.vdd, states))
+        result.append(unit_from_run(time_s, *(waves[vector] for vector in UNIT_VECTORS), setup.vdd, states))
     return result
 
 

@@ -30,7 +30,6 @@ CURVE_STEPS     = 50
 STOP_MARGIN     = 0.7
 GUESS_TOP_HZ    = 1.3e9
 GUESS_ALPHA     = 0.7
-UNIT_STATES     = {"800": "LTHTL", "400": "LTL"}
 DIVIDER_RATIOS  = (8, 11, 16)
 DIVIDER_STEPS   = 30
 DIVIDER_LEAD    = 7
@@ -253,12 +252,11 @@ def characterise(setup):
     curve = dco.interpolate([(currents[code], freq) for code, freq in measured.items()], currents)
     fine = [(band, code, dco.frequency(figures, name)) for name, band, code, _ in fine_points]
 
-    # One proportional unit at mid-scale of each band. The lock band's run also
-    # holds bb high for the static unit, and the other band's gives the toggled
-    # unit alone, which is all that the model takes.
-    units = {name: baton_dco.unit_figures(setup, [(bands[name], dco.FINE_MID)], f"prop_unit_{name}",
-                                          [measured[bands[name]]], UNIT_STATES[name])[0] for name in bands}
-    prop = [(bands[name], 1, unit["toggled_hz"] / unit["low_hz"]) for name, unit in units.items()]
+    # one proportional unit at mid-scale of each band, static and toggled
+    points = [(band, dco.FINE_MID) for band in bands.values()]
+    measured_units = baton_dco.unit_figures(setup, points, "prop_unit", [measured[band] for band, _ in points])
+    units = dict(zip(bands, measured_units))
+    prop = [(band, 1, unit["toggled_hz"] / unit["low_hz"]) for (band, _), unit in zip(points, measured_units)]
 
     divider = divider_table(setup)
     offset = detector_offset(setup)
@@ -435,16 +433,20 @@ def lock_jitter(image, folder, tables_dir, name, band, fine, prop_q, **extra):
     result = model.run(image, folder, name, tables_dir, **settings)
     period = model.PERIOD_S / 16
     edges = result.edges_s
-    if len(edges) < 16 * JITTER_CYCLES - 1:
-        raise bench.BenchError(f"{name}: {len(edges)} DCO edges in {JITTER_CYCLES} reference cycles")
     window = result.column("cycle") >= first
-    errors = model.errors(result, first)[:JITTER_CYCLES]
+    paired = bool(result.column("paired")[window].all())
     bits = result.column("bb")[window][:JITTER_CYCLES]
     codes = result.column("fine_code")[window][:JITTER_CYCLES]
-    cycle = limit_cycle_period(errors)
+
+    # A loop that slips (a planted fault) still gives its jitter against the
+    # ideal period, but its sampled error has no limit cycle to read.
+    cycle = limit_cycle_period(model.errors(result, first)[:JITTER_CYCLES]) if paired else None
+    if not paired:
+        sys.stderr.write(f"  {name}: the divided clock slipped against the reference, so no limit cycle is read\n")
     return {
         "pp": float(np.ptp(ideal_tie(edges, period))),
         "running": running_pp(edges, period, 16 * JITTER_WINDOW, 16),
+        "paired": paired,
         "period": cycle,
         "repeat": None if cycle is None else repeat_fraction(bits, cycle),
         "handovers": handovers(codes),
@@ -572,9 +574,9 @@ def main():
     bench.report("jitter_pp_64_min_ps", jitter["running"].min() * 1e12, "ps", run + windows)
     bench.report("jitter_pp_64_mean_ps", jitter["running"].mean() * 1e12, "ps", run + windows)
     bench.report("jitter_pp_64_max_ps", jitter["running"].max() * 1e12, "ps", run + windows)
-    if jitter["period"] is None:
+    if jitter["paired"] and jitter["period"] is None:
         missing.append("the sampled error in lock never moved, so the limit cycle has no period")
-    else:
+    elif jitter["period"] is not None:
         bench.report("limit_cycle_period", jitter["period"], "cycles", run + ", largest line of the sampled error")
         bench.report("limit_cycle_repeat", jitter["repeat"], "", run + ", decisions equal to those a period earlier")
     bench.report("jitter_pp_boundary_ps", boundary["pp"] * 1e12, "ps",
@@ -590,12 +592,10 @@ def main():
     for name, unit in characterised["units"].items():
         suffix = "" if name == "800" else f"_{name}"
         where = f"schematic, model bench at {setup.corner}, band {characterised['bands'][name]}, fine 512, one unit"
-        if "static_hz" in unit:
-            bench.report(f"prop_unit_static_hz{suffix}", unit["static_hz"], "Hz", where + ", bb held high and low")
+        bench.report(f"prop_unit_static_hz{suffix}", unit["static_hz"], "Hz", where + ", bb held high and low")
         bench.report(f"prop_unit_toggled_hz{suffix}", unit["toggled_hz"], "Hz",
                      where + ", bb changing every reference period")
-        if "static_hz" in unit:
-            bench.report(f"prop_unit_ratio{suffix}", unit["toggled_hz"] / unit["static_hz"], "", where)
+        bench.report(f"prop_unit_ratio{suffix}", unit["toggled_hz"] / unit["static_hz"], "", where)
     for kind, kick in characterised["kicks"].items():
         bench.report(f"kick_{kind}_ps", kick * 1e12, "ps",
                      f"schematic, finedac bench's hand-over run at {setup.corner}, delay of the DCO phase")

@@ -39,7 +39,7 @@ SAMPLE = 2e-12
 
 
 def unit_run(low_hz, unit_hz, loss_s=0.0, lag_s=0.0, levels=None, states=baton_dco.UNIT_STATES, drift=0.0):
-    """A DCO whose frequency follows bb through the unit's sequence, as a sine sampled every 2 ps.
+    """ring_out and vring of a DCO whose frequency follows bb through the unit's sequence, every 2 ps.
 
     bb takes each period's level 0.3 ns after its reference edge. The switch
     acts lag_s after bb, and each time it turns on it loses loss_s of its
@@ -60,8 +60,9 @@ def unit_run(low_hz, unit_hz, loss_s=0.0, lag_s=0.0, levels=None, states=baton_d
             switch[index:index + int(round(loss_s / SAMPLE))] = False
     freq = low_hz + unit_hz * switch + drift * time_s
     phase = np.cumsum(freq) * SAMPLE
-    clock = 0.5 - 0.5 * np.cos(2 * np.pi * phase)
-    return time_s, clock, high.astype(float)
+    vring = 0.8 + 0.01 * np.sin(2 * np.pi * 3 * phase)
+    ring = vring * (0.5 - 0.5 * np.cos(2 * np.pi * phase))
+    return time_s, ring, vring, high.astype(float)
 
 
 @pytest.mark.parametrize("low, unit, loss, lag", [
@@ -97,17 +98,17 @@ def test_unit_refuses_bb_that_differs_from_the_sequence():
     for wrong in ([1 - level for level in levels], [0] * len(levels)):
         with pytest.raises(BenchError):
             baton_dco.unit_from_run(*unit_run(800e6, 200e3, levels=wrong), 1.0)
-    time_s, clock, switch = unit_run(800e6, 200e3)
+    time_s, ring, vring, switch = unit_run(800e6, 200e3)
     fast = ((time_s % 10e-9) < 5e-9).astype(float)
     with pytest.raises(BenchError):
-        baton_dco.unit_from_run(time_s, clock, fast, 1.0)
+        baton_dco.unit_from_run(time_s, ring, vring, fast, 1.0)
 
 
 def test_unit_needs_the_whole_run():
-    time_s, clock, switch = unit_run(800e6, 200e3)
-    short = time_s < baton_dco.unit_stop() - 30e-9
+    waves = unit_run(800e6, 200e3)
+    short = waves[0] < baton_dco.unit_stop() - 30e-9
     with pytest.raises(BenchError):
-        baton_dco.unit_from_run(time_s[short], clock[short], switch[short], 1.0)
+        baton_dco.unit_from_run(*(wave[short] for wave in waves), 1.0)
 
 
 @pytest.mark.parametrize("states", ["", "LHL", "TT", "LXT"])
@@ -145,9 +146,24 @@ def test_unit_deck_drives_bb_from_the_detector(tmp_path):
     assert f"v_divsrc divsrc 0 {baton_dco.divided_pwl(1.8, levels)}" in lines
     assert not any(line.startswith(("v_bb ", "v_bb_n ")) for line in lines)
     assert "v_pgain_n0 pgain_n0 0 dc 0" in lines
+    assert "save ring_out xcore.vring bb" in lines
     steps = [line.split()[1] for line in lines if line.startswith("tran ")]
     assert [1 / (float(step) * freq) for step, freq in zip(steps, (800e6, 400e6))] == \
         [pytest.approx(baton_dco.UNIT_STEPS, rel=1e-4)] * 2
+
+
+@pytest.mark.parametrize("text", [None, "time v(ring_out) v(bb)\n0 0 0\n", "garbled\n"])
+def test_unit_figures_fail_on_a_missing_or_garbled_trace(tmp_path, monkeypatch, text):
+    setup = SimpleNamespace(vdd=1.8, behavioural=[], dir=tmp_path, preamble=lambda title: title + "\n")
+
+    def run_deck(setup, name, deck):
+        if text is not None:
+            (tmp_path / f"{name}_0.txt").write_text(text)
+        return "", {}, 0.0
+
+    monkeypatch.setattr(baton_dco.bench, "run_deck", run_deck)
+    with pytest.raises(BenchError):
+        baton_dco.unit_figures(setup, [(215, 512)], "unit")
 
 
 def test_mean_frequency_reads_a_steady_clock():
