@@ -349,6 +349,7 @@ def unit_from_run(time_s, ring, vring, bb, vdd, states=UNIT_STATES):
         means.setdefault(state, []).append(mean_frequency(edges, edge_time(period) - UNIT_SPREAD_S))
     found = {f"{name}_hz": float(np.mean(means[state])) for state, name in
              (("L", "low"), ("H", "high"), ("T", "toggle")) if state in means}
+    found["low_drift_hz"] = float(means["L"][-1] - means["L"][0])
     if "high_hz" in found:
         found["static_hz"] = found["high_hz"] - found["low_hz"]
     found["toggled_hz"] = 2 * (found["toggle_hz"] - found["low_hz"])

@@ -596,6 +596,8 @@ def main():
         bench.report(f"prop_unit_toggled_hz{suffix}", unit["toggled_hz"], "Hz",
                      where + ", bb changing every reference period")
         bench.report(f"prop_unit_ratio{suffix}", unit["toggled_hz"] / unit["static_hz"], "", where)
+        sys.stderr.write(f"  band {characterised['bands'][name]}: the first and last held-low readings differ by "
+                         f"{unit['low_drift_hz'] / 1e3:+.1f} kHz\n")
     for kind, kick in characterised["kicks"].items():
         bench.report(f"kick_{kind}_ps", kick * 1e12, "ps",
                      f"schematic, finedac bench's hand-over run at {setup.corner}, delay of the DCO phase")

@@ -82,29 +82,29 @@ module baton_dco_model (
   // Typical corner, schematic, model bench run (BATON loop model, section 6)
   task automatic builtin_tables();
     coarse_first = rows;
-    add_row(0,   0, 3.123959e+08); add_row(0,  32, 4.025230e+08); add_row(0,  64, 4.829779e+08); add_row(0,  96, 5.585324e+08);
-    add_row(0, 128, 6.289002e+08); add_row(0, 160, 6.940283e+08); add_row(0, 192, 7.564365e+08); add_row(0, 224, 8.159328e+08);
-    add_row(0, 256, 8.718505e+08); add_row(0, 288, 9.259458e+08); add_row(0, 320, 9.771602e+08); add_row(0, 352, 1.026132e+09);
-    add_row(0, 384, 1.073756e+09); add_row(0, 416, 1.120154e+09); add_row(0, 448, 1.165431e+09); add_row(0, 480, 1.209676e+09);
-    add_row(0, 511, 1.251627e+09);
+    add_row(0,   0, 3.124335e+08); add_row(0,  32, 4.025517e+08); add_row(0,  64, 4.830063e+08); add_row(0,  96, 5.585597e+08);
+    add_row(0, 128, 6.289269e+08); add_row(0, 160, 6.940559e+08); add_row(0, 192, 7.564648e+08); add_row(0, 224, 8.159666e+08);
+    add_row(0, 256, 8.719026e+08); add_row(0, 288, 9.260164e+08); add_row(0, 320, 9.772356e+08); add_row(0, 352, 1.026203e+09);
+    add_row(0, 384, 1.073823e+09); add_row(0, 416, 1.120217e+09); add_row(0, 448, 1.165490e+09); add_row(0, 480, 1.209730e+09);
+    add_row(0, 511, 1.251675e+09);
     coarse_last = rows - 1;
 
     fine_first = rows;
-    add_row( 30,    0, 3.870085e+08);
-    add_row( 30,  512, 3.972954e+08);
-    add_row( 30, 1023, 4.074203e+08);
-    add_row(215,    0, 7.793758e+08);
-    add_row(215,  512, 7.998440e+08);
-    add_row(215, 1023, 8.199368e+08);
+    add_row( 30,    0, 3.869935e+08);
+    add_row( 30,  512, 3.973241e+08);
+    add_row( 30, 1023, 4.074603e+08);
+    add_row(215,    0, 7.793837e+08);
+    add_row(215,  512, 7.998728e+08);
+    add_row(215, 1023, 8.199863e+08);
     fine_last = rows - 1;
 
     prop_first = rows;
-    add_row( 30, 31, 7.759502e-03);
-    add_row(215, 31, 7.553629e-03);
+    add_row( 30, 1, 2.521188e-04);
+    add_row(215, 1, 2.251647e-04);
     prop_last = rows - 1;
 
-    kick_up_s   = 0.0;
-    kick_down_s = 0.0;
+    kick_up_s   = -3.5189e-12;
+    kick_down_s = 1.9391e-12;
   endtask
 
   // Rows rise in x within a curve and in band from curve to curve

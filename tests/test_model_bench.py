@@ -82,6 +82,9 @@ def test_unit_static_and_toggled_known_answer(low, unit, loss, lag):
 
 def test_unit_cancels_a_linear_drift():
     found = baton_dco.unit_from_run(*unit_run(800e6, 200e3, drift=2e5 / 40e-9), 1.0)
+    levels, windows = baton_dco.unit_sequence()
+    apart = (windows[-1][1] - windows[0][1]) * REFERENCE
+    assert found["low_drift_hz"] == pytest.approx(2e5 / 40e-9 * apart, rel=0.01)
     assert found["static_hz"] == pytest.approx(200e3, abs=600)
     assert found["toggled_hz"] == pytest.approx(200e3, abs=600)
 

@@ -30,13 +30,17 @@ f = f0 · (1 + bb · P(band, pgain)), with f0 = C(band) · F(band, code) / F(ban
 where step is the +fstep_pct step once it applies, C is the coarse table (log f linear between listed bands), F the fine table (linear
 between listed codes, the ratio taken on each measured band and linear in band between the
 nearest measured bands, held beyond them), and P the proportional table (a signed fraction of
-frequency, linear in units through zero). The switch is on or off with bb.
+frequency, linear in units through zero). The switch is on or off with bb, and P is the unit
+measured with bb changing at every reference edge, which carries the charge that each change of
+bb moves on the unit's own nodes.
 
 The ring keeps its phase in half periods. A change of any line retunes the half period in
 progress from the phase already run, so a step of the fine code or of bb within a DCO cycle is
 carried exactly, and edges fall on the 1 ps grid of the timescale without drift. When the split
-cell (the one-hot fine_next) changes, the phase of the next edge is delayed by the hand-over
-kick of the table (negative values advance it). The ring stops while bias_en is low.
+cell (the one-hot fine_next) moves to a higher cell, the phase of the next edge is delayed by the
+table's upward hand-over kick, and when it moves to a lower cell by the downward kick (negative
+values advance it). A kick that advances the phase past the coming edge gives that edge at once.
+The ring stops while bias_en is low.
 
 ### 2.2 Divider
 
@@ -67,7 +71,7 @@ with `$fatal`. The files are given in the table below.
 | dco_coarse.txt | band, frequency (Hz) | fine code 512, switch off, bands rising, one row or more |
 | dco_fine.txt | band, code, frequency (Hz) | switch off, bands then codes rising, two codes or more a band |
 | dco_prop.txt | band, units, fraction | signed step of frequency with bb high, units 1 to 31 rising within a band |
-| dco_handover.txt | kick (ps) | one row, phase added when the split cell changes |
+| dco_handover.txt | upward kick (ps), downward kick (ps) | one row, delay of the DCO phase when the split cell moves, each within ±1,000 ps |
 | divider.txt | N, release cycles, delay (ps), high time (DCO periods) | one row a ratio, 8 to 16 |
 | bbpd.txt | offset (ps) | one row, the skew (divided minus reference) at which the decision turns |
 
@@ -121,7 +125,13 @@ table below.
 | rail_events | entries of the fine code into a rail, summed over the sweep |
 | longest_run | manual lock gear at 800 MHz, preset fine code ±5 LSB, phase steps of ±200 ps |
 | flag_cycles | cycles from a 3% frequency step in manual lock to the loss-of-lock flag |
-| jitter_pp_ps, jitter_pp_64_ps | p-p time-interval error of the DCO over 1,000 cycles in lock, and over its first 64 |
+| jitter_pp_ps | p-p time-interval error of the DCO against the ideal period over 1,000 cycles in lock (manual lock gear at 800 MHz) |
+| jitter_pp_64_min_ps, _mean_ps, _max_ps | the same over every window of 64 reference cycles within those 1,000, stepped by one cycle |
+| limit_cycle_period | reciprocal of the frequency of the largest line in the spectrum of the sampled error over the 1,000 cycles (Hann window, mean removed), in reference cycles, up to 500 |
+| limit_cycle_repeat | fraction of the decisions equal to the one a rounded period earlier |
+| jitter_pp_boundary_ps, boundary_handovers | jitter_pp_ps with the lock point moved to fine code 511.5 by the frequency scale, and the changes of the split cell in those cycles |
+| prop_unit_static_hz, prop_unit_toggled_hz, prop_unit_ratio | one proportional unit at fine code 512 of the band nearest 800 MHz, with bb held and with bb changing at every reference edge (the model takes the toggled unit), and their ratio; the same with suffix _400 at the band nearest 400 MHz |
+| kick_up_ps, kick_down_ps, kick_toggle_ps | the finedac bench's hand-over at 511 to 512, 512 to 511 and 510/514, as a delay of the DCO phase |
 | gear_step_lsb_01, _12, _23 | step of the mean frequency (switch at half its units) at each gear change less that cycle's integral step, in mean fine LSB of the band, largest over the cases that locked, changes at a rail left out |
 
 The divider is simulated at N = 8, 11 and 16, and the delay and high time of the other ratios
@@ -135,49 +145,73 @@ The functions of bench/baton_model.py that other benches use are given in the ta
 
 | Function | Use |
 |---|---|
-| `Tables(coarse, fine, prop, divider, offset_s, kick_s)` | tables in the units of section 3, times in seconds |
+| `Tables(coarse, fine, prop, divider, offset_s, kick_s)` | tables in the units of section 3, times in seconds; kick_s is one kick for both ways or (up, down) |
 | `write_tables(folder, tables)` | checks and writes the table files |
 | `loop_tables(band, fine_points, prop_unit_hz, divider_delay_s, ratio, toggled_units, release_cycles, high_cycles, offset_s, kick_s)` | one-band tables from a loop bench's figures, with half of the toggled switch taken off the fine points |
 | `build(folder)` | compiles the model, the testbench and rtl/*.sv (except the co-simulation wrapper) |
 | `run(image, folder, name, tables, **plusargs)` | one run, returning its records and DCO edges |
-| `settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb, detector_offset_s, prop_lsb_q)` | manual lock-gear run from a first error, returning one sampled error (s) a reference edge |
+| `settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb, detector_offset_s, prop_lsb_q)` | manual lock-gear run from a first error and a preset error, returning one sampled error (s) a reference edge |
+| `settle_run(...)` | the same run and the cycle of its first compared edge, for its fine codes |
+| `fine_hz(tables, band, code)`, `preset_scale(tables, band, fine, error_lsb)` | the fine curve as the model builds it, and the frequency scale that leaves the DCO error_lsb codes fast at a preset |
 
 settle_errors runs a probe for the natural error, then delays the reference from the next
 compared edge so that edge has the given error. The delay also moves the switch, so the run is
 repeated once with the delay corrected, which brings the first error within 0.5 ps. An advance
-is made as a delay of one period less the advance, against the next divided edge. offset_lsb
-moves the DCO by that many fine LSB and detector_offset_s replaces the table's offset.
+is made as a delay of one period less the advance, against the next divided edge.
+detector_offset_s replaces the table's offset. offset_lsb is the preset error in codes of the
+table's fine curve, positive when the DCO runs fast at the preset: the DCO runs at the frequency
+of code fine + offset_lsb, so the integral settles offset_lsb codes below the preset. A loop
+bench that measures its preset error as the final mean fine code less the preset passes the
+negative of that figure.
+
+The functions of bench/baton_dco.py that the model and loop benches share for the DCO are given
+in the table below.
+
+| Function | Use |
+|---|---|
+| `proportional_unit(setup, band, fine)` | one unit near 800 MHz, bb driven by the detector: (static_hz, toggled_hz) |
+| `unit_figures(setup, points, name, guesses, states)` | the same at several (band, fine) points, with every state's frequency |
+| `handover_kick(setup)` | the finedac bench's hand-over run at the corner, each kind as a delay in seconds |
 
 ## 6. Runs
 
 The figures below come from the model with tables from the schematic, made by
-`SIGNOFF_CORNER=<corner> python3 bench/model.py` run directly (not through signoff) with gear
-lengths of 300 cycles. The built-in tables are the typical run's, with the coarse curve kept
-every 32 codes. CPU time includes about 12 s a deck for reading the kit's library, which a
-signoff run avoids.
+`signoff sim signoff/baton.toml model --corner <corner>` on commit 90dcc79, two corners at a
+time beside other simulations, with gear lengths of 300 cycles. The units are measured at bands
+30 and 215, fine code 512, at every corner (397.3 and 799.8 MHz at typical, 382.6 and 753.7 MHz
+at slow, 407.5 and 837.6 MHz at fast). The built-in tables are the typical run's, with the
+coarse curve kept every 32 codes.
 
 | Figure | Typical | Slow | Fast | Aim |
 |---|---|---|---|---|
-| lock_time_us | 60 (run length) | 60 (run length) | 60 (run length) | ≤ 50 (target 45) |
-| lock time of the cases that locked (µs) | 43.55 | 43.55 | 43.55 | |
-| cases that never locked | 6 of 54 | 6 of 54 | 6 of 54 | 0 |
-| gear2_pp_ps | 24 | 23 | 25 | ≤ 30 |
-| rail_events | 284 | 262 | 322 | |
-| longest_run | 70 | 76 | 67 | < 128 |
-| flag_cycles | 189 | 61 | 189 | ≤ 512 |
-| jitter_pp_ps | 11.02 | 8.03 | 11.04 | |
-| jitter_pp_64_ps | 11.07 | 8.23 | 10.09 | |
-| gear_step_lsb_01 | 2.24 | -9.82 | -3.00 | |
-| gear_step_lsb_12 | 0.68 | -2.60 | -0.95 | |
-| gear_step_lsb_23 | 0.65 | 0.62 | 0.66 | |
-| prop_lsb_q (GAINS) | 20 | 16 | 20 | |
-| cpu_s | 414 | 415 | 489 | about 480 |
+| lock_time_us | 43.55 | 43.55 | 43.55 | ≤ 50 (target 45) |
+| cases that never locked | 0 of 54 | 0 of 54 | 0 of 54 | 0 |
+| gear2_pp_ps | 24 | 23 | 26 | ≤ 30 |
+| rail_events | 18 | 32 | 18 | |
+| longest_run | 71 | 77 | 71 | < 128 |
+| flag_cycles | 61 | 61 | 61 | ≤ 512 |
+| jitter_pp_ps | 9 | 9 | 9 | |
+| jitter_pp_64_min_ps, _mean_ps, _max_ps | 9, 9, 9 | 9, 9, 9 | 6, 7.53, 9 | |
+| limit_cycle_period (cycles) | 6.77 | 11.00 | 6.06 | |
+| limit_cycle_repeat | 0.82 | 0.59 | 0.98 | |
+| jitter_pp_boundary_ps | 12 | 13 | 12 | |
+| boundary_handovers | 292 | 239 | 264 | |
+| gear_step_lsb_01 | -4.62 | 3.54 | 2.38 | |
+| gear_step_lsb_12 | 0.92 | 0.76 | 0.83 | |
+| gear_step_lsb_23 | 0.70 | -0.94 | -0.20 | |
+| prop_unit_static_hz | 195,420 | 175,410 | 211,310 | |
+| prop_unit_toggled_hz | 180,100 | 137,930 | 191,640 | |
+| prop_unit_ratio | 0.922 | 0.786 | 0.907 | |
+| prop_unit_static_hz_400 | 104,770 | 91,049 | 99,567 | |
+| prop_unit_toggled_hz_400 | 100,150 | 65,383 | 84,586 | |
+| prop_unit_ratio_400 | 0.956 | 0.718 | 0.850 | |
+| kick_up_ps, kick_down_ps | -3.52, 1.94 | -4.16, 3.41 | -2.96, 1.52 | |
+| kick_toggle_ps | -3.14 | -2.59 | -3.04 | |
+| prop_lsb_q (GAINS) | 18 | 16 | 17 | |
+| band_800, fine_800 | 215, 513 | 244, 505 | 197, 486 | |
+| cpu_s | 330.0 | 309.4 | 354.8 | ≤ 480 |
 
-Every case that never locked had a residual of +1.5% at N = 8 to 10, at each corner. Those
-cases gave 272 of the rail events at typical and 244 at slow. Each of the others came from a
-case at ±1.5% at N = 11 to 16 that touched a rail once in gear 0 and then locked. The cause is
-in the loop model design notes. These runs were made before the logic's acquisition guard
-(rtl/README.md section 4). On the same tables with the guard, every one of the 54 cases locked
-at 43.55 µs at each corner, with gear-2 p-p of 24, 24 and 25 ps (sweep runs recorded in the
-acquisition design notes); the sign-off run's figures are in the project README. The divider's interpolation was checked against an
-earlier typical run that simulated all nine ratios.
+The CPU of the transistor decks was 266, 252 and 299 s, of which the unit deck took 119, 107 and
+115 s and the finedac bench's two decks 51, 52 and 61 s, and the model's runs in Icarus took 64,
+57 and 56 s. The 400 MHz band's units are known to a few kHz only (Loop model design
+notes, section 3).
