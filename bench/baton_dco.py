@@ -193,9 +193,9 @@ def fine_preset(setup, band, target_hz, pgain=1, codes=(0, 256, 512, 768, 1023))
 # and a drift of the ring cancels. A window is one bb period (two reference
 # periods) after a guard of 15 ns. The edges are read where ring_out crosses
 # half of vring, because the level restorer's output edges, a few time steps
-# long, carry 0.1 to 0.4 ps of numerical spread, as much as the unit moves the
-# phase in 40 ns. A whole number of steps a cycle beats slowly with the ring,
-# so the runs take 60.5.
+# long, carry 0.1 to 0.4 ps of numerical spread, several kHz over a window. A
+# whole number of steps a cycle beats slowly with the ring, so the runs take
+# 60.5.
 UNIT_FIRST_S   = 2e-9
 UNIT_SETTLE    = 1
 UNIT_SEGMENT   = 3
@@ -413,5 +413,15 @@ def handover_kick(setup):
         edges = measure.crossings(time_s, data["v(half)"], 0.0, "rise")
     except measure.MeasureError as error:
         raise bench.BenchError(str(error)) from None
-    kinds = finedac.handover(list(edges), ratios)
-    return {kind: -kinds[kind] * 1e-12 for kind in finedac.HANDOVER_KINDS}
+    return kick_delays(finedac.handover(list(edges), ratios))
+
+
+def kick_delays(kinds):
+    """The finedac bench's excess phase of each kind (ps, a lead positive) as delays in seconds."""
+    delays = {}
+    for kind in finedac.HANDOVER_KINDS:
+        value = kinds.get(kind)
+        if value is None or not math.isfinite(value):
+            raise bench.BenchError(f"the hand-over run gave no {kind} kick")
+        delays[kind] = -value * 1e-12
+    return delays

@@ -169,6 +169,24 @@ def test_unit_figures_fail_on_a_missing_or_garbled_trace(tmp_path, monkeypatch, 
         baton_dco.unit_figures(setup, [(215, 512)], "unit")
 
 
+def test_band_current_sweep_leaves_the_hspice_mode(tmp_path):
+    setup = SimpleNamespace(vdd=1.8, behavioural=[], dir=tmp_path, preamble=lambda title: title + "\n")
+    lines = model.current_deck(setup).split("\n")
+    sweep = lines.index("dc v_band_code 0 511 1")
+    assert lines.index("unset ngbehavior") < sweep < lines.index("set ngbehavior = \"$finedac_ngbehavior\"")
+    assert "alter r_hold_vring = 1e-3" in lines[:sweep]
+    assert (tmp_path / "ngbehavior.cmd").read_text().startswith("*ng_script")
+
+
+def test_kick_delays_turn_the_lead_into_a_delay():
+    delays = baton_dco.kick_delays({"up": 3.5, "down": -1.9, "toggle": 3.1, "worst": 3.5})
+    assert delays == {"up": pytest.approx(-3.5e-12), "down": pytest.approx(1.9e-12),
+                      "toggle": pytest.approx(-3.1e-12)}
+    for kinds in ({"up": 3.5, "down": -1.9}, {"up": 3.5, "down": float("nan"), "toggle": 1.0}):
+        with pytest.raises(BenchError):
+            baton_dco.kick_delays(kinds)
+
+
 def test_mean_frequency_reads_a_steady_clock():
     edges = 1e-9 + np.arange(400) / 799.9e6
     assert baton_dco.mean_frequency(edges, 50e-9) == pytest.approx(799.9e6, rel=1e-9)

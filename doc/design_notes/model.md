@@ -100,10 +100,16 @@ fall on a 1 ps grid, which rounds these figures. With the lock point moved onto 
 kicks raise the p-p to 12 ps at typical and fast and 13 ps at slow.
 
 The planted fault tests/faults/circuit_prop_sense.patch (bb and bb_n swapped at the steering
-pair) was run on a patched copy of the tree at typical, commit 90dcc79. The unit read
--201.1 kHz static and -220.6 kHz toggled, none of the 54 cases of the sweep locked, longest_run
-rose to 156 and model.lock_time_us read 60 µs against the limit of 50 (336 CPU seconds), so the
-row catches the fault.
+pair) was run with `signoff sim` on patched copies of the tree, at typical on commit 90dcc79 and
+at slow and fast on commit 27fa16e, whose bench differs only in a line of stderr. The results
+are given in the table below. At every corner none of the 54 cases of the sweep locked and
+model.lock_time_us read 60 µs against the limit of 50, so the row catches the fault.
+
+| Corner | Static unit (kHz) | Toggled unit (kHz) | longest_run | lock_time_us | CPU (s) |
+|---|---|---|---|---|---|
+| typical | -201.1 | -220.6 | 156 | 60 | 336 |
+| slow | -176.3 | -212.2 | 166 | 60 | 296 |
+| fast | -222.2 | -232.5 | 151 | 60 | 352 |
 
 ## 4. Failures
 
