@@ -214,4 +214,4 @@ coarse curve kept every 32 codes.
 The CPU of the transistor decks was 266, 252 and 299 s, of which the unit deck took 119, 107 and
 115 s and the finedac bench's two decks 51, 52 and 61 s, and the model's runs in Icarus took 64,
 57 and 56 s. The 400 MHz band's units are known to a few kHz only (Loop model design
-notes, section 3).
+notes, section 3). A rerun at typical on commit 0da7390 gave the same figures in 330.9 CPU s.
