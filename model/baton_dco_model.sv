@@ -31,7 +31,8 @@ module baton_dco_model (
   int  coarse_first, coarse_last;
   int  fine_first, fine_last;
   int  prop_first, prop_last;
-  real kick_s;
+  real kick_up_s;
+  real kick_down_s;
   real fscale;
   real fstep;
   real fstep_at_ns;
@@ -81,28 +82,29 @@ module baton_dco_model (
   // Typical corner, schematic, model bench run (BATON loop model, section 6)
   task automatic builtin_tables();
     coarse_first = rows;
-    add_row(0,   0, 3.123959e+08); add_row(0,  32, 4.025230e+08); add_row(0,  64, 4.829779e+08); add_row(0,  96, 5.585324e+08);
-    add_row(0, 128, 6.289002e+08); add_row(0, 160, 6.940283e+08); add_row(0, 192, 7.564365e+08); add_row(0, 224, 8.159328e+08);
-    add_row(0, 256, 8.718505e+08); add_row(0, 288, 9.259458e+08); add_row(0, 320, 9.771602e+08); add_row(0, 352, 1.026132e+09);
-    add_row(0, 384, 1.073756e+09); add_row(0, 416, 1.120154e+09); add_row(0, 448, 1.165431e+09); add_row(0, 480, 1.209676e+09);
-    add_row(0, 511, 1.251627e+09);
+    add_row(0,   0, 3.124335e+08); add_row(0,  32, 4.025517e+08); add_row(0,  64, 4.830063e+08); add_row(0,  96, 5.585597e+08);
+    add_row(0, 128, 6.289269e+08); add_row(0, 160, 6.940559e+08); add_row(0, 192, 7.564648e+08); add_row(0, 224, 8.159666e+08);
+    add_row(0, 256, 8.719026e+08); add_row(0, 288, 9.260164e+08); add_row(0, 320, 9.772356e+08); add_row(0, 352, 1.026203e+09);
+    add_row(0, 384, 1.073823e+09); add_row(0, 416, 1.120217e+09); add_row(0, 448, 1.165490e+09); add_row(0, 480, 1.209730e+09);
+    add_row(0, 511, 1.251675e+09);
     coarse_last = rows - 1;
 
     fine_first = rows;
-    add_row( 30,    0, 3.870085e+08);
-    add_row( 30,  512, 3.972954e+08);
-    add_row( 30, 1023, 4.074203e+08);
-    add_row(215,    0, 7.793758e+08);
-    add_row(215,  512, 7.998440e+08);
-    add_row(215, 1023, 8.199368e+08);
+    add_row( 30,    0, 3.869935e+08);
+    add_row( 30,  512, 3.973241e+08);
+    add_row( 30, 1023, 4.074603e+08);
+    add_row(215,    0, 7.793837e+08);
+    add_row(215,  512, 7.998728e+08);
+    add_row(215, 1023, 8.199863e+08);
     fine_last = rows - 1;
 
     prop_first = rows;
-    add_row( 30, 31, 7.759502e-03);
-    add_row(215, 31, 7.553629e-03);
+    add_row( 30, 1, 2.521188e-04);
+    add_row(215, 1, 2.251647e-04);
     prop_last = rows - 1;
 
-    kick_s = 0.0;
+    kick_up_s   = -3.5189e-12;
+    kick_down_s = 1.9391e-12;
   endtask
 
   // Rows rise in x within a curve and in band from curve to curve
@@ -140,9 +142,12 @@ module baton_dco_model (
       read_table({folder, "/dco_coarse.txt"}, 2, coarse_first, coarse_last);
       read_table({folder, "/dco_fine.txt"}, 3, fine_first, fine_last);
       read_table({folder, "/dco_prop.txt"}, 3, prop_first, prop_last);
-      read_table({folder, "/dco_handover.txt"}, 1, kick_first, kick_last);
+      read_table({folder, "/dco_handover.txt"}, 2, kick_first, kick_last);
       if (kick_last != kick_first) $fatal(1, "baton_dco_model: dco_handover.txt must hold one row");
-      kick_s = curve_y[kick_first] * 1e-12;
+      kick_up_s   = curve_x[kick_first] * 1e-12;
+      kick_down_s = curve_y[kick_first] * 1e-12;
+      if (kick_up_s > 1e-9 || kick_up_s < -1e-9 || kick_down_s > 1e-9 || kick_down_s < -1e-9)
+        $fatal(1, "baton_dco_model: a hand-over kick beyond 1 ns");
     end else begin
       builtin_tables();
     end
@@ -177,10 +182,17 @@ module baton_dco_model (
     if (x >= curve_x[last])
       return curve_y[last] + (curve_y[last] - curve_y[last - 1]) * (x - curve_x[last])
                              / (curve_x[last] - curve_x[last - 1]);
-    for (int i = first; i < last; i++)
-      if (x <= curve_x[i + 1])
-        return curve_y[i] + (curve_y[i + 1] - curve_y[i]) * (x - curve_x[i]) / (curve_x[i + 1] - curve_x[i]);
-    return curve_y[last];
+    begin
+      int low, high, middle;
+      low  = first;
+      high = last;
+      while (high - low > 1) begin
+        middle = (low + high) / 2;
+        if (curve_x[middle] < x) low = middle;
+        else high = middle;
+      end
+      return curve_y[low] + (curve_y[high] - curve_y[low]) * (x - curve_x[low]) / (curve_x[high] - curve_x[low]);
+    end
   endfunction
 
   function automatic real coarse(input real code);
@@ -252,7 +264,7 @@ module baton_dco_model (
     prop_hz = pgain == 0 ? 0.0 : base * by_band(band, pgain, prop_first, prop_last, 0);
     freq_hz = bias_en ? base + (bb ? prop_hz : 0.0) : 0.0;
     if (split_cell() != split) begin
-      if (split != -1) kick_due_s += kick_s;
+      if (split != -1) kick_due_s += split_cell() > split ? kick_up_s : kick_down_s;
       split = split_cell();
     end
     end
@@ -283,12 +295,17 @@ module baton_dco_model (
         rate       = 2.0e-9 * freq_hz;
         remaining += kick_due_s * 1e9 * rate;
         kick_due_s = 0.0;
+
+        // A kick that advances the phase past the coming edge gives that edge
+        // now, because a negative delay would stall the ring.
+        while (remaining * 1e3 / rate < 0.501) begin
+          dco_clk   = ~dco_clk;
+          remaining += 1.0;
+        end
         started_ns = $realtime;
-        fork : half_period
-          begin #(remaining / rate); end
-          begin @(retune); end
-        join_any
-        disable half_period;
+        begin : half_period
+          #(remaining / rate);
+        end
         remaining -= ($realtime - started_ns) * rate;
         if (remaining * 1e3 / rate < 0.501) begin
           dco_clk   = ~dco_clk;
@@ -297,5 +314,8 @@ module baton_dco_model (
       end
     end
   end
+
+  // A retune ends the wait for the coming edge, which is then timed again.
+  always @(retune) disable half_period;
 
 endmodule
