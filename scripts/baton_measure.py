@@ -145,6 +145,30 @@ def tie_pp(edges, start=None, stop=None):
     return float(error.max() - error.min()), float(period)
 
 
+def tie_pp_ideal(edges, period, start=None, stop=None):
+    """Peak-to-peak time-interval error against an ideal clock of the given period.
+
+    Only the phase is fitted (the mean), so a frequency error shows as a ramp
+    across the window.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not period > 0:
+        raise MeasureError(f"ideal period {period:g} s is not positive")
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} edges in the window, at least 3 needed")
+    steps = np.diff(edges)
+    if np.any(steps <= 0):
+        raise MeasureError("edge times do not increase")
+    if np.any(np.abs(steps / period - 1) > 0.5):
+        raise MeasureError(f"an edge interval lies more than half a period from {period:g} s")
+    error = edges - period * np.arange(len(edges))
+    return float(error.max() - error.min())
+
+
 # --- Reference spur -----------------------------------------------------------
 
 def spur_dbc(t, v, f_ref, start, cycles, offset, ratio=None):
@@ -236,11 +260,13 @@ def phase_errors(ref_edges, div_edges):
     return errors
 
 
-def settling_time(times, errors, tol=15e-12, hold=32, tail=64):
+def settling_time(times, errors, tol=40e-12, hold=32, tail=64):
     """Time from times[0] until the error stays within tol of its final mean.
 
     The final mean is taken over the last `tail` samples, so a detector
-    offset does not count as error. Returns None when the loop never settles.
+    offset does not count as error. The band is twice the limit-cycle budget,
+    so that the limit cycle's swing does not decide the last exit. Returns
+    None when the loop never settles.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)

@@ -163,6 +163,35 @@ def test_tie_window():
         measure.tie_pp(edges, start=edges[-2])
 
 
+def test_tie_ideal_period_keeps_a_frequency_error():
+    count = np.arange(257)
+    edges = 3e-9 + (T_DCO + 0.1 * PS) * count
+    assert measure.tie_pp_ideal(edges, T_DCO) == pytest.approx(25.6 * PS, rel=1e-6)
+    assert measure.tie_pp_ideal(edges, T_DCO + 0.1 * PS) < 1e-3 * PS
+    assert measure.tie_pp(edges)[0] < 1e-3 * PS
+
+
+def test_tie_ideal_period_of_an_alternating_error():
+    count = np.arange(257)
+    edges = 3e-9 + T_DCO * count + 10 * PS * (-1.0) ** count
+    assert measure.tie_pp_ideal(edges, T_DCO) == pytest.approx(20 * PS, abs=0.01 * PS)
+    assert measure.tie_pp_ideal(edges, T_DCO, start=edges[10], stop=edges[12]) == pytest.approx(20 * PS, abs=0.01 * PS)
+
+
+def test_tie_ideal_period_refuses_bad_input():
+    edges = 3e-9 + T_DCO * np.arange(20)
+    with pytest.raises(MeasureError):
+        measure.tie_pp_ideal(edges[:2], T_DCO)
+    with pytest.raises(MeasureError):
+        measure.tie_pp_ideal(edges, 0.0)
+    with pytest.raises(MeasureError):
+        measure.tie_pp_ideal(edges[::-1], T_DCO)
+    with pytest.raises(MeasureError):
+        measure.tie_pp_ideal(np.delete(edges, 5), T_DCO)
+    with pytest.raises(MeasureError):
+        measure.tie_pp_ideal(edges, 2 * T_DCO)
+
+
 # --- Reference spur -----------------------------------------------------------
 
 def modulated_carrier(beta, f_mod=F_REF, shape=np.sin, cycles=70):
@@ -234,13 +263,19 @@ def decaying_error(offset, step, count=270):
 
 
 @pytest.mark.parametrize("offset", [12 * PS, -12 * PS, 0.0])
-@pytest.mark.parametrize("step", [200 * PS, -200 * PS])
-def test_settling_about_own_mean(offset, step):
-    # The last sample outside +-15 ps of the mean is index 58 or 59.
+@pytest.mark.parametrize("step, last_out", [(200 * PS, 34), (-200 * PS, 33)])
+def test_settling_about_own_mean(offset, step, last_out):
+    # The decay crosses 40 ps near index 34.9, and the 5 ps alternation decides
+    # which of the samples around it is the last outside.
     times, errors = decaying_error(offset, step)
     settle = measure.settling_time(times, errors)
-    assert settle is not None
-    assert abs(settle - 59 * T_REF) <= 1.01 * T_REF
+    assert settle == pytest.approx((last_out + 1) * T_REF)
+
+
+def test_settling_band_is_a_parameter():
+    times, errors = decaying_error(12 * PS, 200 * PS)
+    assert measure.settling_time(times, errors, tol=15 * PS) == pytest.approx(59 * T_REF)
+    assert measure.settling_time(times, errors, tol=80 * PS) == pytest.approx(19 * T_REF)
 
 
 def test_settling_needs_final_run():
