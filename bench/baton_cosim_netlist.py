@@ -1,11 +1,17 @@
 # ------------------------------------------------------------------------------
 # baton_cosim_netlist.py  Logic instance and bridges for loop decks
 # ------------------------------------------------------------------------------
+import numpy as np
+
 import baton_bench as bench
 import baton_measure as measure
 import baton_netlist as net
 
 VVP = bench.ROOT / "build" / "rtl" / "baton_cosim.vvp"
+
+# A bridged pin sits behind a small resistor, so that its .ic can hold it at the
+# operating point; an .ic on a node that a bridge drives directly is ignored.
+STATIC_OHMS = 100
 
 
 # ---------------------------------------------------------------- vectors
@@ -58,27 +64,64 @@ def header(setup):
     ]
 
 
-def _bridged_logic(presets):
-    """Bridges into the logic, the logic and bridges out to the l_ nodes that drive the pins."""
+def pin_class(pin):
+    """Group of an analog pin."""
+    for prefix, group in (("band", "band"), ("fine_th_n", "fine_th"), ("fine_next_n", "fine_next"),
+                          ("fine_lsb", "fine_lsb"), ("pgain_n", "pgain")):
+        if pin.startswith(prefix):
+            return group
+    if pin in ("p0", "p1", "p2", "p3", "s", "div_rst"):
+        return "divide"
+    raise bench.BenchError(f"no pin {pin!r} among the logic's outputs")
+
+
+def _bridged_logic(presets, bridged=()):
+    """Bridges into the logic, the logic and bridges out.
+
+    A pin in bridged is driven by a bridge with its own kit cell's measured
+    edge; every other pin gets an l_ node that a kit inverter drives the pin from.
+    """
     inputs = _inputs(presets)
     digital_in = [f"d_{node}" for node in inputs]
     logic_nodes = lock_nodes() + count_nodes() + [f"l_{pin}" for pin in _outputs()] + flag_nodes()
     digital_out = [f"q_{node.removeprefix('l_')}" for node in logic_nodes]
-    return [
+    kept = [(digital, node) for digital, node in zip(digital_out, logic_nodes)
+            if node.removeprefix("l_") not in bridged]
+    lines = [
         "a_in [" + " ".join(dict.fromkeys(inputs)) + "] [" + " ".join(dict.fromkeys(digital_in)) + "] to_logic",
         "a_logic [" + " ".join(digital_in) + "] [" + " ".join(digital_out) + "] logic",
-        "a_out [" + " ".join(digital_out) + "] [" + " ".join(logic_nodes) + "] from_logic",
-    ], logic_nodes
+        "a_out [" + " ".join(digital for digital, _ in kept) + "] [" + " ".join(node for _, node in kept)
+        + "] from_logic",
+    ]
+    for pin in _outputs():
+        if pin in bridged:
+            lines += [f"a_static_{pin} [q_{pin}] [s_{pin}] static_{pin}", f"r_static_{pin} s_{pin} {pin} {STATIC_OHMS}"]
+    return lines, logic_nodes
 
 
-def instance(setup, presets):
-    bridged, _ = _bridged_logic(presets)
-    pins = _outputs()
+def static_models(setup, edges):
+    """Inverting bridge models, one a pin, with the pin's measured kit-cell edge.
+
+    edges maps a pin to its (rise, fall) in seconds, full swing. The bridge
+    gives the pin the logic bit's complement, as the kit inverter does, so its
+    rise time is the pin's fall.
+    """
+    return [f".model static_{pin} dac_bridge(out_low={setup.vdd:g} out_high=0 out_undef={setup.vdd / 2:g} "
+            f"t_rise={fall:.4e} t_fall={rise:.4e} input_load=1f)" for pin, (rise, fall) in sorted(edges.items())]
+
+
+def instance(setup, presets, bridged=(), edges=None):
+    bridged = set(bridged)
+    if bridged and not edges:
+        raise bench.BenchError("bridged lines need the kit cell's measured edges")
+    lines, _ = _bridged_logic(presets, bridged)
+    pins = [pin for pin in _outputs() if pin not in bridged]
     lines = [
         f"v_hi hi 0 dc {setup.vdd:g}",
         "v_lo lo 0 dc 0",
         "xinv_en lo 0 0 vddd vddd en sky130_fd_sc_hd__inv_1",
-        *bridged,
+        *(static_models(setup, {pin: edges[pin] for pin in bridged}) if bridged else []),
+        *lines,
         net.inverter_drivers(zip([f"l_{pin}" for pin in pins], pins)),
     ]
     return "\n".join(lines)
@@ -87,10 +130,12 @@ def instance(setup, presets):
 # ---------------------------------------------------------------- start state
 WRITTEN_AT = 14
 HELD_UNTIL = 18
+POSTED_S   = 1e-9
 
 
-def preset_levels(setup, presets, period, release, name="preset_levels"):
-    """Level (0 or 1) of each analog pin once the logic has written its presets.
+def logic_start(setup, presets, period, release, name="preset_levels"):
+    """Level (0 or 1) of each analog pin once the logic has written its presets, and the
+    pins that change level on the way there.
 
     The co-simulated logic posts its first outputs only after the operating point,
     where every bridge output is low, and the core's divider stack (tens of pF
@@ -98,11 +143,11 @@ def preset_levels(setup, presets, period, release, name="preset_levels"):
     its codes. The deck is therefore solved with its pins at the levels that the
     logic drives after its preset writes, read here from a run of the logic alone,
     so that the DCO starts as after a long time at its preset. The logic still
-    drives its reset codes for the first 11.5 reference cycles of the deck. Decks
-    built side by side name their own logic run.
+    drives its reset codes for the first 11.5 reference cycles of the deck, and
+    those pins count as changed. Decks built side by side name their own logic run.
     """
     pins = _outputs()
-    bridged, logic_nodes = _bridged_logic(presets)
+    lines, logic_nodes = _bridged_logic(presets)
     vdd = setup.vdd
     deck = "\n".join([
         "* logic outputs after the preset writes",
@@ -112,7 +157,7 @@ def preset_levels(setup, presets, period, release, name="preset_levels"):
         f"v_rst rst_src 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 100e-12:.4e} 0)",
         f"v_ref_clk ref_clk 0 pulse(0 {vdd:g} {period / 2:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
         *(f"v_{node} {node} 0 dc 0" for node in ("div_clk", "bb_logic")),
-        *bridged,
+        *lines,
         *(f"r_{node} {node} 0 1meg" for node in logic_nodes),
         ".control",
         f"tran 1n {HELD_UNTIL * period:.4e}",
@@ -127,22 +172,32 @@ def preset_levels(setup, presets, period, release, name="preset_levels"):
     if time_s[-1] < HELD_UNTIL * period * (1 - 1e-6):
         raise bench.BenchError(f"the logic run ended at {time_s[-1]:g} s")
     written = time_s >= WRITTEN_AT * period
-    levels = {}
+    posted = time_s >= POSTED_S
+    levels, changed = {}, set()
     for pin in pins:
-        held = waves[f"v(l_{pin})"][written] / vdd
+        level = waves[f"v(l_{pin})"] / vdd
+        held = level[written]
         if not (held.max() < 0.05 or held.min() > 0.95):
             raise bench.BenchError(f"the logic does not hold l_{pin} steady after its preset writes")
         levels[pin] = 0 if held[-1] > 0.5 else 1      # each pin is the kit inverter's output
+        high = level[posted] > 0.5
+        if high.any() and not high.all():
+            changed.add(pin)
     expected = {**net.band_levels(presets["band"]), **net.fine_levels(presets["fine"])}
     wrong = [pin for pin, level in expected.items() if levels[pin] != level]
     if wrong:
         raise bench.BenchError(f"after its preset writes the logic drives {wrong[0]} away from the preset")
-    return levels
+    return levels, changed
 
 
-def initial_conditions(setup, presets, period, release, name="preset_levels"):
+def preset_levels(setup, presets, period, release, name="preset_levels"):
+    """Level (0 or 1) of each analog pin once the logic has written its presets."""
+    return logic_start(setup, presets, period, release, name)[0]
+
+
+def initial_conditions(setup, presets, period, release, name="preset_levels", levels=None):
     """One .ic line holding every analog pin at its level after the preset writes."""
-    levels = preset_levels(setup, presets, period, release, name)
+    levels = levels or preset_levels(setup, presets, period, release, name)
     return ".ic " + " ".join(f"v({pin})={setup.vdd * level:g}" for pin, level in levels.items())
 
 
