@@ -8,7 +8,8 @@ RTL     := $(wildcard rtl/*.sv)
 LOOP    := build/signoff/baton.sim.loop/spec/loop
 CORNERS := typical slow fast
 
-.PHONY: all build python unit signoff test lock lock-corners timestep handover-lock ring-extraction tuning crossings clean
+.PHONY: all build python unit signoff test lock lock-corners lock-fitted lock-bridges timestep handover-lock \
+        ring-extraction tuning crossings clean
 
 all: build
 
@@ -33,25 +34,37 @@ signoff: build
 test: python unit signoff
 
 # ---------------------------------------------------------------- main runs
-# The whole transistor loop from a 200 ps step, 70 to 100 CPU minutes a corner
+# The loop bench as CI runs it: the whole transistor loop from a 200 ps step
 lock: python build
-	BATON_LOOP=whole signoff sim $(CONFIG) loop --corner typical
+	signoff sim $(CONFIG) loop --corner typical
 	mkdir -p build/lock && cp -r $(LOOP)/typical build/lock/
 	$(PYTHON) scripts/plot_lock.py build/lock/typical doc/lock_typical.png \
 	  "BATON transistor loop, typical corner, N = 16, 800 MHz (schematic)"
 
 lock-corners: python build
-	BATON_LOOP=whole signoff sim $(CONFIG) loop -j 3 --out build/lock-corners \
+	signoff sim $(CONFIG) loop -j 3 --out build/lock-corners \
 	  2>&1 | tee build/lock-corners.log
+
+# The earlier pair of runs: fitted oscillator and divider to lock, and 64 cycles in lock on transistors
+lock-fitted: python build
+	BATON_LOOP=two signoff sim $(CONFIG) loop --corner typical --out build/lock-fitted \
+	  2>&1 | tee build/lock-fitted.log
+
+# The same 96 cycles from the step with the static control lines bridged and on kit cells
+lock-bridges: python build
+	BATON_LOOP=bridges signoff sim $(CONFIG) loop --corner typical --out build/lock-bridges \
+	  2>&1 | tee build/lock-bridges.log
 
 # The in-lock run's step ceiling against 200 steps a DCO cycle, ten cycles each
 timestep: python build
 	BATON_LOOP=timestep signoff sim $(CONFIG) loop --corner typical --out build/timestep \
 	  2>&1 | tee build/timestep.log
 
-# The in-lock run preset within a few LSB of a fine cell boundary
+# The whole run preset within a few LSB of a fine cell boundary, at the corner of the largest hand-over
+HANDOVER_CORNER ?= typical
+
 handover-lock: python build
-	BATON_LOOP=handover signoff sim $(CONFIG) loop --corner typical --out build/handover \
+	BATON_LOOP=handover signoff sim $(CONFIG) loop --corner $(HANDOVER_CORNER) --out build/handover \
 	  2>&1 | tee build/handover.log
 
 # The drawn ring and its supply source against the schematic (first step of the layout)

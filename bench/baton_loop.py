@@ -18,6 +18,17 @@ EDGE_S         = 150e-12
 SOURCE_OHMS    = 50
 BASE_UNITS     = 80
 FINE_CODES     = 1024
+STEP_S         = 200e-12
+RUN_CYCLES     = 200
+LOCK_CYCLES    = 64
+SETTLE_CYCLES  = 136
+FINE_MOVE_LSB  = 3
+SPREAD_S       = 20e-12
+SPREAD_CYCLES  = 32
+DECIDE_CYCLES  = 16
+HELD_EDGES     = 100
+RELEASE_BOUND  = 60
+FINE_REACH     = 48
 
 
 class Fit:
@@ -133,16 +144,10 @@ def fitted_cells(fit, vdd):
 
 
 # ---------------------------------------------------------------- decks
-def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", fit=None, max_step="33p",
-              until=None):
-    """One loop deck: every block as transistors, or with the fitted stand-ins when fit is given.
-
-    With until = (node, cycles), the run ends that many reference cycles after
-    the node first rises, or at stop if it never does.
-    """
+def _analog(setup, presets, reference, name, fit=None, bridged=(), edges=None, levels=None):
+    """Supplies, reference, blocks, logic and start state of one loop deck."""
     vdd = setup.vdd
     reset_release = RESET_CYCLES * PERIOD
-    presets = {"band": band, "fine": fine, "gear": LOCK_GEAR, "divide": RATIO, "manual": 1}
     if fit is None:
         chain = [*net.dco_instances(), "xdiv vdda 0 div_rst dco_clk p0 p1 p2 p3 s div_clk baton_divider"]
     else:
@@ -155,7 +160,7 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
         f"vddd vddd 0 dc {vdd:g}",
         "",
         "* reference through its source impedance",
-        reference_pwl(vdd, stop, shift_from, shift),
+        reference,
         f"r_ref refsrc refin {SOURCE_OHMS}",
         "xref1 refin 0 0 vddd vddd ref_b sky130_fd_sc_hd__inv_2",
         "xref2 ref_b 0 0 vddd vddd ref_clk sky130_fd_sc_hd__inv_4",
@@ -170,11 +175,51 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
         "* logic",
         f"v_rst rst_src 0 pwl(0 {vdd:g} {reset_release:.4e} {vdd:g} {reset_release + 100e-12:.4e} 0)",
         "xbbbuf bb 0 0 vddd vddd bb_logic sky130_fd_sc_hd__buf_1",
-        cosim.instance(setup, presets),
+        cosim.instance(setup, presets, bridged, edges),
+        cosim.initial_conditions(setup, presets, PERIOD, reset_release, f"{name}_levels", levels),
     ]
-    analog.append(cosim.initial_conditions(setup, presets, PERIOD, reset_release, f"{name}_levels"))
     if fit is None:
         analog.append(".ic v(ring_out)=0")
+    return analog
+
+
+def _options(fit=None):
+    # Relaxed tolerance and a 33 ps step ceiling cut the transistor run by 2.3 times. Over a
+    # 120 ns window the DCO frequency stayed within 0.01% of a 10 ps, reltol 1e-3 run.
+    # A 1 TOhm shunt on every node, the size of gmin, gives the divider's dynamic nodes a dc
+    # path, so the operating point needs 1,005 Newton iterations in place of 2,379 (fast).
+    # KLU solves the transistor deck in 0.8 of the default solver's CPU (typical, 200 ns of
+    # the probe deck: 162 s against 202 s, DCO frequency equal to 1e-8, edges within 1.3 ps).
+    # The fitted deck, which was not tried with KLU, keeps the default solver.
+    return ".options reltol=3e-3 rshunt=1e12" + (" klu" if fit is None else "")
+
+
+def _write(name, saved):
+    return [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {name}.txt " + " ".join(saved),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+
+
+def _saves(saved):
+    return "save " + " ".join(vector[2:-1].replace("vdda", "vdda#branch") for vector in saved)
+
+
+def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", fit=None, max_step="33p",
+              until=None, bridged=(), edges=None, levels=None):
+    """One loop deck: every block as transistors, or with the fitted stand-ins when fit is given.
+
+    With until = (node, cycles), the run ends that many reference cycles after
+    the node first rises, or at stop if it never does.
+    """
+    vdd = setup.vdd
+    presets = {"band": band, "fine": fine, "gear": LOCK_GEAR, "divide": RATIO, "manual": 1}
+    analog = _analog(setup, presets, reference_pwl(vdd, stop, shift_from, shift), name, fit, bridged, edges, levels)
     saved = vectors(fit is None)
     step = f"tran {max_step} {stop:.6e} 0 {max_step}" if max_step else f"tran 1n {stop:.6e} 0 2n"
     # The first breakpoint is set before the saves, so it is breakpoint 1.
@@ -188,31 +233,171 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
         "  resume",
         "end",
     ] if until else []
+    control = [".control", "set num_threads=1", *early, _saves(saved), step, *late, *_write(name, saved)]
+    cells = [fitted_cells(fit, vdd)] if fit is not None else []
+    return "\n".join([setup.preamble("* BATON loop"), _options(fit), *cells, *cosim.header(setup), *analog,
+                      *control])
+
+
+def step_deck(setup, band, fine, name="loop_run", cycles=RUN_CYCLES, step_s=STEP_S, max_step="33p",
+              bridged=(), edges=None, levels=None):
+    """The whole transistor loop from a phase step at the divider's release.
+
+    The run pauses at the first divided edge, reads the DCO period over held
+    cycles before the release, and predicts the next divided edge from it.
+    The reference pulse is then moved, while both it and its moved copy are
+    low, so that the reference edge paired with that divided edge comes step_s
+    before it. The run ends cycles reference periods and a quarter after the
+    first divided edge. The control section prints step_set = 1 once the step
+    is placed; a run that never releases its divider prints nothing.
+    """
+    vdd = setup.vdd
+    half = vdd / 2
+    presets = {"band": band, "fine": fine, "gear": LOCK_GEAR, "divide": RATIO, "manual": 1}
+    width = PERIOD / 2 - EDGE_S
+    reference = f"v_refsrc refsrc 0 pulse(0 {vdd:g} {PERIOD / 2:.6e} {EDGE_S:.4e} {EDGE_S:.4e} {width:.6e} {PERIOD:.6e})"
+    analog = _analog(setup, presets, reference, name, bridged=bridged, edges=edges, levels=levels)
+    saved = vectors()
+    kept = saved + [f"v({pin})" for pin in sorted(bridged)]
+    bound = (RELEASE_BOUND + cycles + 1) * PERIOD
     control = [
         ".control",
         "set num_threads=1",
-        *early,
-        "save " + " ".join(vector[2:-1].replace("vdda", "vdda#branch") for vector in saved),
-        step,
-        *late,
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"wrdata {name}.txt " + " ".join(saved),
-        "rusage all",
-        ".endc",
-        ".end",
+        f"stop when v(div_clk) > {half:g}",
+        _saves(kept),
+        f"tran {max_step} {bound:.6e} 0 {max_step}",
+        "let paused = time[length(time) - 1]",
+        f"if paused < {bound * (1 - 1e-6):.6e}",
+        "",
+        "  * next divided edge from the held DCO period",
+        f"  meas tran div_first when v(div_clk)={half:g} rise=1",
+        f"  let held_from = div_first - 8 * {PERIOD:g}",
+        f"  meas tran held_a when v(dco_clk)={half:g} rise=1 td=$&held_from",
+        f"  meas tran held_b when v(dco_clk)={half:g} rise={HELD_EDGES + 1} td=$&held_from",
+        f"  meas tran ref_last when v(ref_clk)={half:g} rise=last",
+        f"  let predicted = div_first + {RATIO} * (held_b - held_a) / {HELD_EDGES}",
+        f"  let ref_next = ref_last + {PERIOD:g} * floor((predicted - ref_last) / {PERIOD:g} + 0.5)",
+        "  let natural = predicted - ref_next",
+        f"  let shift = natural - {step_s:g}",
+        "",
+        "  * a moment at which the pulse and its moved copy are both low",
+        f"  let rise_at = (floor(ref_next / {PERIOD:g} - 0.5) + 0.5) * {PERIOD:g}",
+        f"  let low_from = rise_at - {width:.6e}",
+        "  let low_to = rise_at",
+        "  if shift > 0",
+        "    let low_from = low_from + shift",
+        "  else",
+        "    let low_to = low_to + shift",
+        "  end",
+        "  let alter_at = (low_from + low_to) / 2",
+        f"  let delay = {PERIOD / 2:g} + shift",
+        f"  let delay = delay - {PERIOD:g} * floor(delay / {PERIOD:g})",
+        f"  let finish = div_first + {cycles + 0.25:g} * {PERIOD:g}",
+        '  echo "step_natural_s = $&natural"',
+        '  echo "step_shift_s = $&shift"',
+        '  echo "step_alter_s = $&alter_at"',
+        '  echo "div_first_s = $&div_first"',
+        "  if (low_to - low_from > 1e-9) & (alter_at > paused)",
+        "    delete all",
+        "    stop when time > $&alter_at",
+        "    resume",
+        f"    alter @v_refsrc[pulse] = [ 0 {vdd:g} $&delay {EDGE_S:.4e} {EDGE_S:.4e} {width:.6e} {PERIOD:.6e} ]",
+        "    delete all",
+        "    stop when time > $&finish",
+        "    resume",
+        '    echo "step_set = 1"',
+        "  end",
+        "end",
+        *_static_checks(bridged, vdd),
+        *_write(name, saved),
     ]
-    # Relaxed tolerance and a 33 ps step ceiling cut the transistor run by 2.3 times. Over a
-    # 120 ns window the DCO frequency stayed within 0.01% of a 10 ps, reltol 1e-3 run.
-    # A 1 TOhm shunt on every node, the size of gmin, gives the divider's dynamic nodes a dc
-    # path, so the operating point needs 1,005 Newton iterations in place of 2,379 (fast).
-    # KLU solves the transistor deck in 0.8 of the default solver's CPU (typical, 200 ns of
-    # the probe deck: 162 s against 202 s, DCO frequency equal to 1e-8, edges within 1.3 ps).
-    # The fitted deck, which was not tried with KLU, keeps the default solver.
-    options = ".options reltol=3e-3 rshunt=1e12" + (" klu" if fit is None else "")
-    cells = [fitted_cells(fit, vdd)] if fit is not None else []
-    return "\n".join([setup.preamble("* BATON loop"), options, *cells, *cosim.header(setup), *analog, *control])
+    return "\n".join([setup.preamble("* BATON whole transistor loop"), _options(), *cosim.header(setup),
+                      *analog, *control])
+
+
+def _static_checks(bridged, vdd):
+    """Largest swing of any bridged pin after the logic's first outputs, printed as a figure."""
+    if not bridged:
+        return []
+    lines = ["let static_swing = 0"]
+    for pin in sorted(bridged):
+        lines += [f"meas tran lo_{pin} min v({pin}) from=1n",
+                  f"meas tran hi_{pin} max v({pin}) from=1n",
+                  f"if hi_{pin} - lo_{pin} > static_swing",
+                  f"  let static_swing = hi_{pin} - lo_{pin}",
+                  "end"]
+    return lines + ['echo "static_swing_v = $&static_swing"']
+
+
+def edge_deck(setup, levels, pins, name="kit_edges"):
+    """The kit inverter's edges at each of pins, driving its own pin of the loop's blocks.
+
+    Every listed pin is driven by a kit inverter whose input swings with the
+    logic bridge's 50 ps edges, away from the preset's level and back. The other
+    pins are held at their levels by sources. Each pin's 10-90% rise and fall
+    times are printed as rise_PIN and fall_PIN.
+    """
+    vdd = setup.vdd
+    first, second, stop = 0.3e-9, 3.3e-9, 6.3e-9
+    lines = [
+        setup.preamble("* BATON kit-cell edges at the loop's pins"),
+        ".options reltol=3e-3 rshunt=1e12 klu",
+        f"vdda vdda 0 dc {vdd:g}",
+        f"vddd vddd 0 dc {vdd:g}",
+        f"v_en en 0 dc {vdd:g}",
+        "v_ref_clk ref_clk 0 dc 0",
+        "v_bb_logic bb_logic 0 dc 0",
+        *net.dco_instances(),
+        "xdiv vdda 0 div_rst dco_clk p0 p1 p2 p3 s div_clk baton_divider",
+        "xpd vdda 0 ref_clk div_clk bb bb_n baton_bbpd",
+        net.pin_sources({pin: level for pin, level in levels.items() if pin not in pins}, vdd),
+    ]
+    for pin in pins:
+        start = 0 if levels[pin] else vdd        # the inverter's input is the pin's complement
+        other = vdd - start
+        lines.append(f"v_in_{pin} in_{pin} 0 pwl(0 {start:g} {first:.4e} {start:g} {first + 50e-12:.4e} {other:g} "
+                     f"{second:.4e} {other:g} {second + 50e-12:.4e} {start:g})")
+    lines.append(net.inverter_drivers((f"in_{pin}", pin) for pin in pins))
+    lines += [".ic v(ring_out)=0", ".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 5p"]
+    for pin in pins:
+        lines += [f"meas tran rise_{pin} trig v({pin}) val={0.1 * vdd:g} rise=1 targ v({pin}) val={0.9 * vdd:g} rise=1",
+                  f"meas tran fall_{pin} trig v({pin}) val={0.9 * vdd:g} fall=1 targ v({pin}) val={0.1 * vdd:g} fall=1",
+                  f'echo "rise_{pin} = $&rise_{pin}"', f'echo "fall_{pin} = $&fall_{pin}"']
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def pin_edges(figures, pins):
+    """Full-swing rise and fall of each pin, from the 10-90% times that edge_deck prints."""
+    found = {}
+    for pin in pins:
+        times = []
+        for edge in ("rise", "fall"):
+            value = figures.get(f"{edge}_{pin}".lower())
+            if value is None or not 0 < value < 2.5e-9:
+                raise bench.BenchError(f"no {edge} time measured at {pin}")
+            times.append(value / 0.8)
+        found[pin] = tuple(times)
+    return found
+
+
+def static_lines(changed, fine, reach=FINE_REACH):
+    """Pins that hold one level through the whole run, which a bridge may drive.
+
+    changed are the pins that the logic moves before its preset writes. The
+    divider's restart line falls at the release, and a fine line must hold
+    its level for every code within reach of the preset.
+    """
+    low, high = max(0, fine - reach), min(FINE_CODES - 1, fine + reach)
+    ends = [net.fine_levels(code) for code in range(low, high + 1)]
+    found = []
+    for pin in cosim._outputs():
+        if pin in changed or pin == "div_rst":
+            continue
+        if cosim.pin_class(pin).startswith("fine") and len({levels[pin] for levels in ends}) > 1:
+            continue
+        found.append(pin)
+    return found
 
 
 def vectors(transistor=True):
@@ -260,9 +445,21 @@ def probe_figures(time_s, waves, vdd, transistor=True):
                "high_cycles": int(round((falls[0] - div[1]) / (div[2] - div[1]) * RATIO))}
     if not transistor:
         return figures
+    all_ring = edges(time_s, waves["v(dco_clk)"], vdd / 2)
+    figures.update(held_figures(time_s, waves, vdd))
+    figures["divider_delay_s"] = div[1] - all_ring[all_ring < div[1]][-1]
+    return figures
 
-    # The fine DAC's split node needs about 150 ns after the presets, so only the
-    # last seven held cycles are read.
+
+def held_figures(time_s, waves, vdd):
+    """DCO frequency and bb level over held cycles before the divider's first edge.
+
+    The fine DAC's split node needs about 150 ns after the presets, so only the
+    last seven held cycles are read.
+    """
+    div = edges(time_s, waves["v(div_clk)"], vdd / 2)
+    if not len(div):
+        raise bench.BenchError("the divider was never released")
     window = (div[0] - 8 * PERIOD, div[0] - PERIOD)
     ring = edges(time_s, waves["v(dco_clk)"], vdd / 2, *window)
     if len(ring) < 32:
@@ -271,10 +468,24 @@ def probe_figures(time_s, waves, vdd, transistor=True):
     bb_mean = float((waves["v(bb)"][inside] > vdd / 2).mean())
     if 0.02 < bb_mean < 0.98:
         raise bench.BenchError(f"bb toggled while the divider was held (high {100 * bb_mean:.0f}% of the window)")
-    all_ring = edges(time_s, waves["v(dco_clk)"], vdd / 2)
-    figures.update({"held_hz": (len(ring) - 1) / (ring[-1] - ring[0]), "bb_held": int(bb_mean > 0.5),
-                    "divider_delay_s": div[1] - all_ring[all_ring < div[1]][-1]})
-    return figures
+    return {"held_hz": (len(ring) - 1) / (ring[-1] - ring[0]), "bb_held": int(bb_mean > 0.5),
+            "first_div_s": float(div[0])}
+
+
+def corrected_code(curve, fine, mean_hz, target_hz=TARGET_HZ):
+    """Fine code for the target once the fine curve is moved to pass through mean_hz at fine.
+
+    Returns the code and the DCO's error at fine in LSB of the local slope.
+    """
+    codes, freqs = (np.array(column, dtype=float) for column in zip(*sorted(curve)))
+    if np.any(np.diff(freqs) <= 0):
+        raise bench.BenchError(f"fine curve does not rise: {curve}")
+    offset = mean_hz - float(np.interp(fine, codes, freqs))
+    wanted = target_hz - offset
+    if not freqs[0] <= wanted <= freqs[-1]:
+        raise bench.BenchError(f"{target_hz / 1e6:g} MHz lies outside the moved fine range")
+    exact = float(np.interp(wanted, freqs, codes))
+    return int(round(exact)), fine - exact
 
 
 def fine_set(time_s, waves, vdd, held_at):
@@ -364,3 +575,82 @@ def logic_flags(time_s, waves, vdd):
     declared = float(time_s[rises[0]]) if len(rises) else (float(time_s[0]) if high[0] else None)
     dropped = bool(declared is not None and len(falls) and time_s[falls[-1]] > declared)
     return declared, dropped, cosim.loss_of_lock(time_s, waves, vdd)
+
+
+# ---------------------------------------------------------------- whole-run figures
+def codes_at(time_s, codes, times):
+    """The logic's fine code half a reference period after each of times."""
+    index = np.maximum(time_s.searchsorted(np.asarray(times) + PERIOD / 2, side="right") - 1, 0)
+    return np.asarray(codes)[index]
+
+
+def lock_figures(ref, errors, ring, bits, codes, preset, ratio=RATIO):
+    """Settling and lock figures of a run from its phase step on.
+
+    ref are the reference edges from the step on, errors the sampled error at
+    each, bits the decision and codes the fine code in the cycle that each
+    starts, and ring the DCO's rising edges. locked is 1 only when the error
+    settles within SETTLE_CYCLES, the fine code moves FINE_MOVE_LSB from the
+    preset, and over the last LOCK_CYCLES the DCO edges number ratio in every
+    reference period and ratio a period in all (each within one), the error
+    stays within SPREAD_S of its mean over the last SPREAD_CYCLES, both
+    decisions appear in the last DECIDE_CYCLES and the proportional correction
+    opposes the error.
+    """
+    ref = np.asarray(ref, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    bits = np.asarray(bits).astype(int)
+    codes = np.asarray(codes, dtype=float)
+    if not len(ref) == len(errors) == len(bits) == len(codes):
+        raise measure.MeasureError("reference edges, errors, decisions and codes do not line up")
+    if len(ref) < LOCK_CYCLES + SPREAD_CYCLES:
+        raise measure.MeasureError(f"{len(ref)} cycles from the step, at least {LOCK_CYCLES + SPREAD_CYCLES} needed")
+
+    settle = measure.settling_time(ref - ref[0], errors)
+    tail = slice(len(ref) - LOCK_CYCLES - 1, len(ref))
+    counts = edge_counts(ring, ref[tail])
+    spread = float(np.abs(errors[-SPREAD_CYCLES:] - errors[-SPREAD_CYCLES:].mean()).max())
+    seen = len(set(bits[-DECIDE_CYCLES:].tolist()))
+    sign = correction_sign(ref[tail], errors[tail], ring, bits[tail][:-1])
+    move = float(np.abs(codes - preset).max())
+    settle_cycles = None if settle is None else settle / PERIOD
+    figures = {
+        "settle_ns": None if settle is None else settle * 1e9,
+        "settle_cycles": settle_cycles,
+        "start_error_ps": errors[0] * 1e12,
+        "preset_error_lsb": preset - float(codes[-LOCK_CYCLES:].mean()),
+        "fine_move_lsb": move,
+        "edge_count_min": min(counts),
+        "edge_count_max": max(counts),
+        "edge_count_total": sum(counts),
+        "error_spread_ps": spread * 1e12,
+        "decisions_seen": seen,
+        "correction_sign": sign,
+    }
+    figures["locked"] = int(settle_cycles is not None and settle_cycles <= SETTLE_CYCLES
+                            and move >= FINE_MOVE_LSB
+                            and abs(figures["edge_count_total"] - LOCK_CYCLES * ratio) <= 1
+                            and ratio - 1 <= figures["edge_count_min"] and figures["edge_count_max"] <= ratio + 1
+                            and spread <= SPREAD_S and seen == 2 and sign > 0)
+    return figures
+
+
+def profile(log):
+    """Step, iteration and time figures of the last analysis in an ngspice log."""
+    names = {"accepted timepoints": "accepted", "rejected timepoints": "rejected",
+             "transient iterations": "iterations", "transient analysis time": "analysis_s",
+             "transient load time": "load_s", "transient factor time": "factor_s",
+             "transient solve time": "solve_s", "transient trunc time": "trunc_s"}
+    found = {}
+    for line in log.splitlines():
+        key, _, value = line.partition("=")
+        key = key.strip().lower()
+        if key in names:
+            try:
+                found[names[key]] = float(value)
+            except ValueError:
+                raise bench.BenchError(f"unreadable rusage line: {line.strip()}") from None
+    missing = sorted(set(names.values()) - set(found))
+    if missing:
+        raise bench.BenchError(f"ngspice printed no {', '.join(missing)}")
+    return found

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py  Loop bench: settling run, in-lock run, figures
+# loop.py  Loop bench: whole transistor run and model comparison
 # ------------------------------------------------------------------------------
 import math
 import os
 import sys
 import time
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,17 +21,21 @@ import baton_loop as loop
 import baton_measure as measure
 import baton_model as model
 
-STEP_S          = 200e-12
+STEP_S          = loop.STEP_S
 SETTLE_CYCLES   = 520
 LOCK_HOLD       = 128
 IN_LOCK_CYCLES  = 64
-WHOLE_CYCLES    = 200
-TAIL_CYCLES     = 64
+WHOLE_CYCLES    = loop.RUN_CYCLES
+TAIL_CYCLES     = loop.LOCK_CYCLES
 PROBE_CYCLES    = 3.6
 START_CYCLES    = 80
 MAX_STEP        = "33p"
 CELL_CODES      = 32
 LOCAL_CODES     = 32
+RUN_MINUTES     = 110
+
+
+Corner = namedtuple("Corner", "band fine curve unit_hz alpha static_hz")
 
 
 # ---------------------------------------------------------------- runs
@@ -41,10 +46,12 @@ class Runner:
         self.setup = setup
         self.cpu = {}
         self.points = {}
+        self.profiles = {}
 
     def run(self, name, text, minutes=40):
         log, figures, self.cpu[name] = bench.run_deck(self.setup, name, text, minutes=minutes)
         self.points[name] = loop.timesteps(log)
+        self.profiles[name] = loop.profile(log)
         return figures
 
     def waves(self, name, names):
@@ -64,17 +71,27 @@ def characterise(setup):
     if fine is None:
         bench.fail(f"800 MHz lies outside the fine range near band {band}: {curve}")
     curve = local_curve(setup, band, fine, curve)
-    (high, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_high", "high")
-    (low, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_low", "low")
+
+    # The static unit stands in for the unit measured with bb toggling at the
+    # reference rate until that measure is in baton_dco
+    static_hz = unit_hz = static_unit(setup, band, fine)
+
     neighbours = sorted(searched, key=lambda code: abs(code - band))[:2]
     if len(neighbours) < 2 or neighbours[0] == neighbours[1]:
         raise bench.BenchError("the band search left no two codes for alpha")
     code_a, code_b = sorted(neighbours)
     alpha = math.log(searched[code_b] / searched[code_a]) / math.log(
         (loop.BASE_UNITS + code_b) / (loop.BASE_UNITS + code_a))
-    sys.stderr.write(f"preset band {band}, fine {fine}; fine curve {curve}; unit {(high - low) / 1e3:.1f} kHz; "
+    sys.stderr.write(f"preset band {band}, fine {fine}; fine curve {curve}; unit {unit_hz / 1e3:.1f} kHz; "
                      f"alpha {alpha:.3f}\n")
-    return band, fine, curve, high - low, alpha
+    return Corner(band, fine, curve, unit_hz, alpha, static_hz)
+
+
+def static_unit(setup, band, fine):
+    """One proportional unit in Hz, from the DCO with bb held high and then low."""
+    (high, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_high", "high")
+    (low, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_low", "low")
+    return high - low
 
 
 def local_curve(setup, band, fine, curve):
@@ -109,8 +126,8 @@ def probe(runner, band, fine, fit=None, name="probe"):
 # ---------------------------------------------------------------- preset
 def preset(setup, runner):
     """Band and fine code from the characterisation, corrected by a probe of the very deck that runs."""
-    band, fine, curve, unit_hz, alpha = characterise(setup)
-    return corrected_preset(runner, band, fine, curve, unit_hz, alpha)
+    found = characterise(setup)
+    return corrected_preset(runner, found.band, found.fine, found.curve, found.unit_hz, found.alpha)
 
 
 def corrected_preset(runner, band, fine, curve, unit_hz, alpha):
@@ -323,90 +340,263 @@ def timestep():
         bench.report(f"{name}_timesteps", runner.points[name], "", name)
 
 
+# ---------------------------------------------------------------- whole transistor run
+def bridge_plan(runner, presets, name, edges=None):
+    """Start levels, the static lines that a bridge drives, and their kit-cell edges.
+
+    Edges already measured at the same band are kept; the others are measured.
+    """
+    setup = runner.setup
+    levels, changed = loop.cosim.logic_start(setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD,
+                                             f"{name}_levels")
+    bridged = loop.static_lines(changed, presets["fine"])
+    edges = dict(edges or {})
+    missing = [pin for pin in bridged if pin not in edges]
+    if missing:
+        figures = runner.run(f"{name}_edges", loop.edge_deck(setup, levels, missing, f"{name}_edges"), minutes=10)
+        edges.update(loop.pin_edges(figures, missing))
+    edges = {pin: edges[pin] for pin in bridged}
+    times = [time for pair in edges.values() for time in pair]
+    sys.stderr.write(f"{len(bridged)} static lines bridged, kit-cell edges of {min(times) * 1e12:.0f} to "
+                     f"{max(times) * 1e12:.0f} ps full swing\n")
+    return levels, bridged, edges
+
+
+def held_probe(runner, found):
+    """The characterisation's preset moved by the DCO frequency that the run's own deck holds.
+
+    The probe is the run's deck up to the divider's release. Returns the moved
+    preset, the DCO's error at the characterisation's preset in LSB, and the
+    kit-cell edges measured on the way.
+    """
+    setup = runner.setup
+    presets = {"band": found.band, "fine": found.fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
+    levels, bridged, edges = bridge_plan(runner, presets, "probe")
+    runner.run("probe", loop.loop_deck(setup, found.band, found.fine, START_CYCLES * loop.PERIOD, name="probe",
+                                       max_step=MAX_STEP, until=("div_clk", 0.25), bridged=bridged, edges=edges,
+                                       levels=levels))
+    time_s, waves = runner.waves("probe", loop.vectors())
+    held = loop.held_figures(time_s, waves, setup.vdd)
+    mean_hz = held["held_hz"] - (held["bb_held"] - 0.5) * found.unit_hz
+    fine, error = loop.corrected_code(found.curve, found.fine, mean_hz)
+    sys.stderr.write(f"probe: {held['held_hz'] / 1e6:.4f} MHz held with bb {held['bb_held']}, fine {found.fine} "
+                     f"moved to {fine}\n")
+    return found._replace(fine=fine), error, edges
+
+
+def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, bridge=True):
+    """Every block as transistors from a 200 ps step at the release, with its figures.
+
+    Returns the figures, the sampled errors from the step on and the run's
+    divider figures for the model. With bridge False every control line keeps
+    its kit cell.
+    """
+    setup = runner.setup
+    vdd = setup.vdd
+    band, fine = found.band, found.fine
+    presets = {"band": band, "fine": fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
+    if bridge:
+        levels, bridged, edges = bridge_plan(runner, presets, name, edges)
+    else:
+        levels, bridged, edges = loop.cosim.preset_levels(setup, presets, loop.PERIOD,
+                                                          loop.RESET_CYCLES * loop.PERIOD, f"{name}_levels"), (), None
+    figures = runner.run(name, loop.step_deck(setup, band, fine, name, cycles, bridged=bridged, edges=edges,
+                                              levels=levels), minutes=RUN_MINUTES)
+    if figures.get("step_set") != 1:
+        raise bench.BenchError(f"{name}: the phase step was not placed (divider never released, or no "
+                               f"moment to move the reference): {figures}")
+    if bridged and not figures.get("static_swing_v", vdd) < 0.1 * vdd:
+        raise bench.BenchError(f"{name}: a bridged line moved by {figures.get('static_swing_v')} V")
+    time_s, waves = runner.waves(name, loop.vectors())
+    finish = figures["div_first_s"] + (cycles + 0.25) * loop.PERIOD
+    if time_s[-1] < finish - loop.PERIOD / 4:
+        raise bench.BenchError(f"{name}: the run ended at {time_s[-1]:g} s, before {finish:g} s")
+
+    # samples from the step on
+    div = loop.edges(time_s, waves["v(div_clk)"], vdd / 2)
+    ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, figures["step_alter_s"], time_s[-1] - loop.PERIOD / 2)
+    errors = measure.phase_errors(ref, div)
+    bits = loop.decisions(time_s, waves["v(bb)"], ref, vdd)
+    codes = loop.codes_at(time_s, loop.cosim.fine_codes(waves, vdd), ref)
+    ring = loop.edges(time_s, waves["v(dco_clk)"], vdd / 2)
+    result = loop.lock_figures(ref, errors, ring, bits, codes, fine)
+
+    # in lock: the last 64 reference periods
+    tail_start = time_s[-1] - TAIL_CYCLES * loop.PERIOD
+    out = loop.edges(time_s, waves["v(clk_out)"], vdd / 2, tail_start)
+    result["jitter_pp_ps"] = measure.tie_pp_ideal(out, 1 / loop.TARGET_HZ) * 1e12
+    result["output_mhz"] = (len(out) - 1) / (out[-1] - out[0]) / 1e6
+    result["spur_dbc"] = measure.spur_dbc(time_s, waves["v(clk_out)"], loop.REFERENCE_HZ, tail_start,
+                                          TAIL_CYCLES, loop.REFERENCE_HZ)
+    window = time_s >= tail_start
+    result["power_mw"] = -vdd * loop.trapezoid(waves["i(vdda)"][window], time_s[window]) / (
+        time_s[-1] - tail_start) * 1e3
+    result["longest_run"] = measure.longest_run(bits)
+    result["loss_of_lock_count"] = loop.cosim.loss_of_lock(time_s, waves, vdd)
+
+    # the hold before the release, as the probe read it
+    held = loop.probe_figures(time_s, waves, vdd)
+    fit = loop.Fit(band, found.curve, found.unit_hz, found.alpha, held["divider_delay_s"], held["high_cycles"])
+    mean_hz = held["held_hz"] - (held["bb_held"] - 0.5) * found.unit_hz
+    result["held_error_lsb"] = (mean_hz - loop.TARGET_HZ) / fit.lsb_hz(fine)
+    result["bridged_lines"] = len(bridged)
+    return result, ref - ref[0], errors, held
+
+
+def model_figures(setup, found, band, fine, held, times, errors, figures):
+    """The loop model from the run's start error and preset error, settled by the same measure."""
+    tables = model.loop_tables(band, found.curve, found.unit_hz, held["divider_delay_s"], ratio=loop.RATIO,
+                               toggled_units=1, high_cycles=held["high_cycles"])
+    offset = model_offset_lsb(tables, band, fine - figures["preset_error_lsb"])
+    found_errors = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]),
+                                       len(errors), offset_lsb=offset)
+    settle_model = measure.settling_time(times, np.asarray(found_errors))
+    result = {"model_offset_lsb": offset}
+    if settle_model is not None:
+        result["model_settle_ns"] = settle_model * 1e9
+    if settle_model is not None and figures.get("settle_ns") is not None:
+        result["settle_error_pct"] = measure.settle_error_pct(settle_model, figures["settle_ns"] * 1e-9)
+    else:
+        sys.stderr.write("  a settling time is undefined, so no settle_error_pct is printed\n")
+    return result
+
+
+def model_offset_lsb(tables, band, code):
+    """The model's DCO offset, in its own LSB, that puts its lock point at the given fine code.
+
+    The model scales its DCO by 1 + offset * lsb / coarse, and its mean frequency
+    with the switch at half is the toggled fine curve of the tables.
+    """
+    codes, freqs = model.fine_curve(tables, band)
+    unit = model.prop_unit_lsb(tables, band) * model.lsb_hz(tables, band)
+    mean_hz = float(np.interp(code, codes, freqs)) + unit / 2
+    scale = loop.TARGET_HZ / mean_hz
+    return (scale - 1) * model.coarse_hz(tables, band) / model.lsb_hz(tables, band)
+
+
+RUNS = {
+    "settle_error_pct": "loop model against the whole transistor loop",
+    "model_settle_ns": "loop model from the whole transistor loop's start and preset errors",
+    "model_offset_lsb": "loop model from the whole transistor loop's start and preset errors",
+    "prop_unit_static_hz": "characterisation, bb held high and low",
+    "preset_band": "characterisation",
+    "preset_fine": "characterisation and probe",
+    "characterised_fine": "characterisation",
+    "probe_error_lsb": "probe of the run's deck to the release",
+}
+
+ORDER = ["locked", "settle_ns", "settle_cycles", "model_settle_ns", "settle_error_pct", "model_offset_lsb",
+         "start_error_ps", "preset_error_lsb", "held_error_lsb", "fine_move_lsb", "edge_count_min",
+         "edge_count_max", "edge_count_total", "error_spread_ps", "decisions_seen", "correction_sign",
+         "longest_run", "loss_of_lock_count", "jitter_pp_ps", "spur_dbc", "power_mw", "output_mhz",
+         "bridged_lines", "preset_band", "preset_fine", "characterised_fine", "probe_error_lsb",
+         "prop_unit_static_hz"]
+
+UNITS = {"settle_ns": "ns", "model_settle_ns": "ns", "settle_error_pct": "%", "start_error_ps": "ps",
+         "preset_error_lsb": "LSB", "held_error_lsb": "LSB", "fine_move_lsb": "LSB", "error_spread_ps": "ps",
+         "jitter_pp_ps": "ps", "spur_dbc": "dBc", "power_mw": "mW", "output_mhz": "MHz",
+         "model_offset_lsb": "LSB", "prop_unit_static_hz": "Hz", "settle_cycles": "cycles",
+         "probe_error_lsb": "LSB"}
+
+
+def report(figures, run, setup):
+    for name in ORDER:
+        if figures.get(name) is not None:
+            where = RUNS.get(name, run)
+            bench.report(name, figures[name], UNITS.get(name, ""), f"{where}, {setup.corner}, schematic")
+    if figures.get("settle_ns") is None:
+        sys.stderr.write("  the phase error never settled, so no settle_ns is printed\n")
+
+
+def report_cpu(runner, started, main=None):
+    for name in runner.cpu:
+        bench.report(f"{name}_cpu_s", runner.cpu[name], "s", name)
+        if runner.points.get(name) is not None:
+            bench.report(f"{name}_timesteps", runner.points[name], "", name)
+        shown = runner.profiles.get(name)
+        if shown:
+            sys.stderr.write(f"  {name}: {shown['accepted']:.0f} accepted and {shown['rejected']:.0f} rejected "
+                             f"points, {shown['iterations'] / (shown['accepted'] + shown['rejected']):.2f} "
+                             f"iterations a point, {shown['analysis_s']:.0f} s of analysis, {shown['load_s']:.0f} s "
+                             f"of device load, {1e3 * shown['analysis_s'] / shown['accepted']:.1f} ms an accepted "
+                             f"point\n")
+    if main is not None:
+        bench.report("timesteps", runner.points[main], "", main)
+    bench.report("cpu_s", bench.child_cpu(), "s", "whole bench")
+    bench.report("wall_s", time.time() - started, "s", "whole bench")
+
+
 def whole():
-    """Every block as transistors from a 200 ps step, for the main lock run."""
+    """The loop bench's run: the whole transistor loop from a 200 ps step, and the model against it."""
     started = time.time()
     setup = bench.Setup("loop")
     runner = Runner(setup)
-    vdd = setup.vdd
-    band, fine, fit, first = preset(setup, runner)
-
-    shift_from = first["first_div_s"] + loop.PERIOD / 4
-    stop = shift_from + WHOLE_CYCLES * loop.PERIOD
-    runner.run("loop_run", loop.loop_deck(setup, band, fine, stop, shift_from, start_phase(fit, first, fine) - STEP_S,
-                                          "loop_run", max_step=MAX_STEP),
-               minutes=float(os.environ.get("BATON_LOOP_MINUTES", 190)))
-    time_s, waves = runner.waves("loop_run", loop.vectors())
-    ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, shift_from + loop.PERIOD / 2)
-    div = loop.edges(time_s, waves["v(div_clk)"], vdd / 2, shift_from)
-    errors = measure.phase_errors(ref, div)
-    times = ref[:len(errors)]
-    settle = measure.settling_time(times - times[0], errors)
-    bits = loop.decisions(time_s, waves["v(bb)"], ref[:-1], vdd)
-    tail_start = time_s[-1] - TAIL_CYCLES * loop.PERIOD
-    out = loop.edges(time_s, waves["v(clk_out)"], vdd / 2, tail_start)
-    jitter, period = measure.tie_pp(out)
-    spur = measure.spur_dbc(time_s, waves["v(clk_out)"], loop.REFERENCE_HZ, tail_start, TAIL_CYCLES,
-                            loop.REFERENCE_HZ)
-    window = time_s >= tail_start
-    power = -vdd * loop.trapezoid(waves["i(vdda)"][window], time_s[window]) / (time_s[-1] - tail_start)
-    lost = loop.cosim.loss_of_lock(time_s, waves, vdd)
-    on_frequency = abs(1 / period - loop.TARGET_HZ) <= loop.TARGET_HZ / (TAIL_CYCLES * loop.RATIO)
-    run = f"whole transistor loop, {setup.corner}, schematic"
-    bench.report("locked", int(settle is not None and lost == 0 and on_frequency), "", run)
-    if settle is not None:
-        bench.report("settle_ns", settle * 1e9, "ns", run)
-    bench.report("initial_error_ps", errors[0] * 1e12, "ps", run)
-    bench.report("jitter_pp_ps", jitter * 1e12, "ps", run)
-    bench.report("spur_dbc", spur, "dBc", run)
-    bench.report("power_mw", power * 1e3, "mW", run)
-    bench.report("output_mhz", 1e-6 / period, "MHz", run)
-    bench.report("longest_run", measure.longest_run(bits), "", run)
-    bench.report("loss_of_lock_count", lost, "", run)
-    bench.report("preset_band", band, "", run)
-    bench.report("preset_fine", fine, "", run)
-    bench.report("cpu_s", bench.child_cpu(), "s", run)
-    bench.report("timesteps", runner.points["loop_run"], "", run)
-    bench.report("wall_s", time.time() - started, "s", run)
+    characterised = characterise(setup)
+    found, probe_error, edges = held_probe(runner, characterised)
+    figures, times, errors, held = whole_run(runner, found, edges=edges)
+    figures.update({"preset_band": found.band, "preset_fine": found.fine, "characterised_fine": characterised.fine,
+                    "probe_error_lsb": probe_error, "prop_unit_static_hz": found.static_hz})
+    report(figures, "whole transistor loop", setup)
+    report_cpu(runner, started, "loop_run")
 
     # model last, so that a failure there leaves the transistor figures printed
-    model_figures = compare(setup, band, fine, fit, first, times - times[0], errors,
-                            None if settle is None else settle * 1e9)
-    for name, value in model_figures.items():
-        bench.report(name, value, "", f"loop model against the whole transistor loop, {setup.corner}")
+    compared = model_figures(setup, found, found.band, found.fine, held, times, errors, figures)
+    report(compared, "whole transistor loop", setup)
 
 
 def handover():
-    """The in-lock run preset within a few LSB of a fine cell boundary (finding R1)."""
+    """The whole run preset within a few LSB of a fine cell boundary (finding R1)."""
+    started = time.time()
     setup = bench.Setup("loop")
     runner = Runner(setup)
-    band, fine, curve, unit_hz, alpha = characterise(setup)
-    chosen, code = boundary_band(band, curve, alpha)
-    if chosen != band:
+    found = characterise(setup)
+    chosen, code = boundary_band(found.band, found.curve, found.alpha)
+    fine, curve = found.fine, found.curve
+    if chosen != found.band:
         fine, curve = dco.fine_preset(setup, chosen, loop.TARGET_HZ)
-    if fine is None:
-        bench.fail(f"800 MHz lies outside the fine range of band {chosen}: {curve}")
-    curve = local_curve(setup, chosen, fine, curve)
+        if fine is None:
+            bench.fail(f"800 MHz lies outside the fine range of band {chosen}: {curve}")
+        curve = local_curve(setup, chosen, fine, curve)
     sys.stderr.write(f"band {chosen} puts the target at fine {fine} (predicted {code:.1f}) "
-                     f"in place of band {band}\n")
-    band, fine, fit, first = corrected_preset(runner, chosen, fine, curve, unit_hz, alpha)
-    figures = in_lock(runner, band, fine, fit, first, name="handover")
-    run = f"in-lock run preset near a cell boundary, {setup.corner}, schematic"
-    bench.report("boundary_distance_lsb", fine - CELL_CODES * round(fine / CELL_CODES), "LSB", run)
-    for name, value in figures.items():
-        bench.report(name, value, "", run)
-    bench.report("preset_band", band, "", run)
-    bench.report("preset_fine", fine, "", run)
-    bench.report("handover_cpu_s", runner.cpu["handover"], "s", "handover")
-    bench.report("handover_timesteps", runner.points["handover"], "", "handover")
+                     f"in place of band {found.band}\n")
+    found, probe_error, edges = held_probe(runner, found._replace(band=chosen, fine=fine, curve=curve))
+    figures, _, _, _ = whole_run(runner, found, name="handover", edges=edges)
+    figures.update({"preset_band": chosen, "preset_fine": found.fine, "characterised_fine": fine,
+                    "probe_error_lsb": probe_error})
+    fine = found.fine
+    bench.report("boundary_distance_lsb", fine - CELL_CODES * round(fine / CELL_CODES), "LSB",
+                 f"whole transistor loop preset near a cell boundary, {setup.corner}, schematic")
+    report(figures, "whole transistor loop preset near a cell boundary", setup)
+    report_cpu(runner, started, "handover")
 
+
+def bridges():
+    """The whole run with the static lines bridged and with every line on its kit cell, from one probe."""
+    started = time.time()
+    setup = bench.Setup("loop")
+    runner = Runner(setup)
+    found, _, edges = held_probe(runner, characterise(setup))
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        kit = beside.submit(whole_run, runner, found, "kit_lines", bridge=False)
+        bridged, _, bridged_errors, _ = whole_run(runner, found, "loop_run", edges=edges)
+        kit, _, kit_errors, _ = kit.result()
+    report(bridged, "whole transistor loop, static lines bridged", setup)
+    run = f"whole transistor loop, every line on its kit cell, {setup.corner}, schematic"
+    for name in ORDER:
+        if kit.get(name) is not None:
+            bench.report(f"kit_{name}", kit[name], UNITS.get(name, ""), run)
+    count = min(len(kit_errors), len(bridged_errors))
+    bench.report("error_difference_ps", np.abs(bridged_errors[:count] - kit_errors[:count]).max() * 1e12, "ps",
+                 f"bridged against kit cells, largest over {count} samples, {setup.corner}, schematic")
+    report_cpu(runner, started, "loop_run")
 
 if __name__ == "__main__":
     try:
-        form = os.environ.get("BATON_LOOP", "whole" if "--whole" in sys.argv[1:] else "two")
-        forms = {"two": two_runs, "whole": whole, "timestep": timestep, "handover": handover}
+        form = os.environ.get("BATON_LOOP", "whole")
+        forms = {"whole": whole, "two": two_runs, "timestep": timestep, "handover": handover,
+                 "bridges": bridges}
         if form not in forms:
             bench.fail(f"BATON_LOOP must be one of {', '.join(forms)}, not {form!r}")
         forms[form]()
-    except (bench.BenchError, measure.MeasureError) as error:
+    except (bench.BenchError, measure.MeasureError, model.ModelError) as error:
         bench.fail(str(error))

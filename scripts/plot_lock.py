@@ -24,8 +24,11 @@ def main(folder, output, title):
     level = waves["v(ref_clk)"].max() / 2
     ref = measure.crossings(time_s, waves["v(ref_clk)"], level, "rise")
     div = measure.crossings(time_s, waves["v(div_clk)"], level, "rise")
-    start = div[1] + 5e-9
-    ref = ref[ref > start]
+
+    # The reference moves at the first divided edge, so the samples from the step
+    # on start half a period after it.
+    period = float(np.median(np.diff(ref)))
+    ref = ref[(ref > div[0] + period / 2) & (ref < time_s[-1] - period / 2)]
     errors = measure.phase_errors(ref, div)
     times = ref[:len(errors)]
 

@@ -15,6 +15,7 @@ import baton_bench as bench
 import baton_cosim_netlist as cosim
 import baton_netlist as net
 import baton_loop as loop
+import baton_measure as measure
 import loop as loop_bench
 
 
@@ -394,3 +395,134 @@ def test_local_curve_runs_nothing_when_every_code_is_known(monkeypatch):
     known = sorted(COARSE + [(480, 724e6), (544, 727.2e6)])
     assert loop_bench.local_curve(None, 200, 512, known) == known
     assert asked == []
+
+
+# ---------------------------------------------------------------- lock figures of a whole run
+def loop_recurrence(cycles=200, preset_error=2.0, step=200e-12, prop_sense=1, integral_sense=1, rail=None,
+                    offset=0.0, preset=520):
+    """Edges of a bang-bang loop in the lock gear: one unit of 5 ps, a quarter LSB of 0.98 ps.
+
+    The switch acts in the cycle after its decision and the integral in the one
+    after that. preset_error is how many LSB the DCO runs fast at the preset,
+    rail the fine codes that the integral cannot leave, and offset the lock
+    point that the detector's offset sets. Each divided edge comes 0.4 ns after
+    a DCO edge. Returns reference edges, sampled errors, DCO edges, decisions
+    and fine codes from the step on.
+    """
+    period = loop.PERIOD
+    unit, lsb = 5e-12 / period, 0.98e-12 / period
+    errors, bits, codes = [], [], []
+    error, quarters = step, 0
+    for _ in range(cycles + 1):
+        code = preset + quarters // 4
+        bit = int(error > offset)
+        errors.append(error)
+        bits.append(bit)
+        codes.append(code)
+        fast = (preset_error + code - preset) * lsb + (bit - 0.5) * unit * prop_sense
+        quarters += integral_sense * (1 if bit else -1)
+        if rail is not None:
+            quarters = min(max(quarters, 4 * (rail[0] - preset)), 4 * (rail[1] - preset))
+        error -= fast * period
+    ref = np.arange(cycles + 1) * period
+    div = ref + np.array(errors)
+    ring = np.concatenate([div[k] - 0.4e-9 + np.arange(16) * (div[k + 1] - div[k]) / 16 for k in range(cycles)])
+    return ref[:-1], np.array(errors[:-1]), ring, np.array(bits[:-1]), np.array(codes[:-1])
+
+
+def lock_figures(**case):
+    ref, errors, ring, bits, codes = loop_recurrence(**case)
+    return loop.lock_figures(ref, errors, ring, bits, codes, case.get("preset", 520))
+
+
+@pytest.mark.parametrize("case", [dict(), dict(preset_error=0.0), dict(preset_error=-3.0),
+                                  dict(offset=12e-12), dict(offset=-12e-12)])
+def test_a_held_lock_prints_locked(case):
+    figures = lock_figures(**case)
+    assert figures["locked"] == 1
+    assert figures["edge_count_total"] == 1024 and figures["decisions_seen"] == 2
+    assert figures["correction_sign"] == 1 and figures["fine_move_lsb"] >= 6
+    assert figures["preset_error_lsb"] == pytest.approx(case.get("preset_error", 2.0), abs=0.5)
+    assert 60 <= figures["settle_cycles"] <= 90
+    assert figures["start_error_ps"] == pytest.approx(200)
+
+
+def test_a_drifting_phase_prints_unlocked():
+    """A dead integral with the DCO 3.5 LSB fast, under one unit: the phase walks about 0.9 ps a cycle."""
+    figures = lock_figures(integral_sense=0, preset_error=3.5)
+    assert figures["locked"] == 0
+    assert figures["decisions_seen"] == 1 and figures["correction_sign"] == 0
+    assert figures["edge_count_total"] == 1024
+
+
+def test_a_frequency_error_of_a_tenth_of_a_unit_prints_unlocked():
+    """The fine code moves 4 LSB to a rail and leaves the DCO 0.6 unit fast, 0.1 unit more than the switch holds."""
+    ref, errors, ring, bits, codes = loop_recurrence(preset_error=4 + 3.0 / 0.98, rail=(516, 600))
+    figures = loop.lock_figures(ref, errors, ring, bits, codes, 520)
+    assert figures["locked"] == 0
+    assert figures["fine_move_lsb"] == 4
+    assert figures["decisions_seen"] == 1 and figures["correction_sign"] == 0
+    assert figures["edge_count_total"] == 1024 and figures["error_spread_ps"] < 20
+    tail = ring[ring >= ref[-64]]
+    drift = 64 * 0.5e-12
+    assert measure.tie_pp_ideal(tail, loop.PERIOD / 16) == pytest.approx(drift, rel=0.15)
+    assert measure.tie_pp(tail)[0] < 2e-12
+
+
+def test_a_fine_code_that_never_moves_prints_unlocked():
+    """A dead integral with the DCO 1 LSB fast: the switch alone holds the phase."""
+    figures = lock_figures(integral_sense=0, preset_error=1.0)
+    assert figures["locked"] == 0
+    assert figures["fine_move_lsb"] == 0
+    assert figures["settle_cycles"] <= 136 and figures["decisions_seen"] == 2
+    assert figures["correction_sign"] == 1 and abs(figures["edge_count_total"] - 1024) <= 1
+
+
+def test_a_swapped_switch_prints_unlocked():
+    figures = lock_figures(prop_sense=-1)
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("kick", [60e-12, -60e-12])
+def test_a_late_excursion_is_settling_past_136_cycles(kick):
+    ref, errors, ring, bits, codes = loop_recurrence()
+    errors = errors.copy()
+    errors[140] += kick
+    figures = loop.lock_figures(ref, errors, ring, bits, codes, 520)
+    assert figures["settle_cycles"] == pytest.approx(141)
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("kick", [25e-12, -25e-12])
+def test_the_spread_over_the_last_32_cycles(kick):
+    ref, errors, ring, bits, codes = loop_recurrence()
+    errors = errors.copy()
+    errors[-10] += kick
+    figures = loop.lock_figures(ref, errors, ring, bits, codes, 520)
+    assert figures["error_spread_ps"] == pytest.approx(abs(kick) * 31 / 32 * 1e12, abs=1.5)
+    assert figures["settle_cycles"] <= 136
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("where, count", [(-300, 15), (-600, 17)])
+def test_a_missing_or_extra_dco_edge_in_the_last_64_cycles(where, count):
+    ref, errors, ring, bits, codes = loop_recurrence()
+    ring = np.delete(ring, len(ring) + where) if count == 15 else np.sort(np.append(ring, ring[where] + 1e-12))
+    figures = loop.lock_figures(ref, errors, ring, bits, codes, 520)
+    assert figures["edge_count_total"] == 64 * 16 + count - 16
+    assert figures["locked"] == 1
+    ring = np.delete(ring, [len(ring) - 300, len(ring) - 600, len(ring) - 900])
+    assert loop.lock_figures(ref, errors, ring, bits, codes, 520)["locked"] == 0
+
+
+def test_lock_figures_refuse_misaligned_or_short_input():
+    ref, errors, ring, bits, codes = loop_recurrence()
+    with pytest.raises(measure.MeasureError):
+        loop.lock_figures(ref, errors, ring, bits[:-1], codes, 520)
+    with pytest.raises(measure.MeasureError):
+        loop.lock_figures(ref[:90], errors[:90], ring, bits[:90], codes[:90], 520)
+
+
+def test_codes_at_read_the_code_of_each_cycle():
+    time_s = np.array([0, 5e-9, 21e-9, 45e-9, 70e-9])
+    assert list(loop.codes_at(time_s, [512, 512, 513, 514, 514], [0, 20e-9, 40e-9])) == [512, 513, 514]
