@@ -526,3 +526,125 @@ def test_lock_figures_refuse_misaligned_or_short_input():
 def test_codes_at_read_the_code_of_each_cycle():
     time_s = np.array([0, 5e-9, 21e-9, 45e-9, 70e-9])
     assert list(loop.codes_at(time_s, [512, 512, 513, 514, 514], [0, 20e-9, 40e-9])) == [512, 513, 514]
+
+
+# ---------------------------------------------------------------- bridged static lines
+def test_static_lines_leave_out_what_moves():
+    changed = {"band0", "band8", "pgain_n0", "fine_lsb3"}
+    found = loop.static_lines(changed, 520)
+    assert "div_rst" not in found and "band0" not in found and "pgain_n0" not in found
+    assert "band3" in found and "pgain_n4" in found and "p3" in found and "s" in found
+    # codes 472 to 568 split cells 14 to 17, whose lines may move
+    for cell in (14, 15, 16, 17):
+        assert f"fine_next_n{cell}" not in found
+    assert "fine_th_n13" in found and "fine_th_n14" not in found and "fine_th_n16" not in found
+    assert "fine_th_n17" in found and "fine_next_n18" in found and "fine_next_n13" in found
+    assert not any(pin.startswith("fine_lsb") for pin in found)
+
+
+def test_static_lines_at_the_end_of_the_range():
+    found = loop.static_lines(set(), 1000)
+    assert "fine_th_n29" not in found and "fine_th_n30" not in found and "fine_next_n31" not in found
+    assert "fine_th_n28" in found and "fine_next_n28" in found
+
+
+def test_pin_edges_are_full_swing_and_refuse_a_missing_one():
+    figures = {"rise_band3": 80e-12, "fall_band3": 40e-12}
+    assert loop.pin_edges(figures, ["band3"]) == {"band3": pytest.approx((100e-12, 50e-12))}
+    with pytest.raises(bench.BenchError):
+        loop.pin_edges(figures, ["band3", "band5"])
+    with pytest.raises(bench.BenchError):
+        loop.pin_edges({"rise_band3": 80e-12, "fall_band3": -1.0}, ["band3"])
+
+
+def test_bridged_pins_lose_their_inverters():
+    setup = type("Setup", (), {"vdd": 1.8})()
+    presets = {"band": 215, "fine": 520, "gear": 3, "divide": 16, "manual": 1}
+    text = cosim.instance(setup, presets, ["band3", "fine_th_n30"],
+                          {"band3": (100e-12, 50e-12), "fine_th_n30": (200e-12, 90e-12)})
+    assert "xinv_band3 " not in text and "xinv_band4 " in text
+    assert "a_static_band3 [q_band3] [s_band3] static_band3" in text
+    assert "r_static_band3 s_band3 band3 100" in text
+    assert "static_fine_th_n30 dac_bridge(out_low=1.8 out_high=0" in text and "t_rise=9.0000e-11" in text
+    assert "l_band3" not in text.split("from_logic")[0].split("a_out")[1]
+    with pytest.raises(bench.BenchError):
+        cosim.instance(setup, presets, ["band3"])
+
+
+# ---------------------------------------------------------------- probe and model start
+def test_corrected_code_follows_the_held_frequency():
+    curve = [(0, 780e6), (512, 800e6), (1023, 820e6)]
+    lsb = 20e6 / 512
+    code, error = loop.corrected_code(curve, 512, 800e6 - 3 * lsb)
+    assert code == 515 and error == pytest.approx(-3, rel=1e-2)
+    code, error = loop.corrected_code(curve, 512, 800e6 + 2.4 * lsb)
+    assert code == 510 and error == pytest.approx(2.4, rel=1e-2)
+    with pytest.raises(bench.BenchError):
+        loop.corrected_code(curve, 512, 830e6)
+
+
+def held_waves(freq_hz=800.1e6, bb=1.0, first_div=600e-9, step=20e-12):
+    time_s = np.arange(0, first_div + 5e-9, step)
+    return time_s, {"v(dco_clk)": 0.9 + 0.9 * np.sin(2 * np.pi * freq_hz * time_s),
+                    "v(div_clk)": np.where(time_s > first_div, 1.8, 0.0),
+                    "v(bb)": np.full(len(time_s), 1.8 * bb)}
+
+
+def test_held_figures_read_the_last_held_cycles():
+    held = loop.held_figures(*held_waves(), 1.8)
+    assert held["held_hz"] == pytest.approx(800.1e6, rel=2e-5)
+    assert held["bb_held"] == 1 and held["first_div_s"] == pytest.approx(600e-9, abs=20e-12)
+    assert loop.held_figures(*held_waves(bb=0.0), 1.8)["bb_held"] == 0
+
+
+def test_held_figures_refuse_a_toggling_bb_or_no_release():
+    time_s, waves = held_waves()
+    waves["v(bb)"] = np.where(np.sin(2 * np.pi * 25e6 * time_s) > 0, 1.8, 0.0)
+    with pytest.raises(bench.BenchError):
+        loop.held_figures(time_s, waves, 1.8)
+    time_s, waves = held_waves()
+    waves["v(div_clk)"] = np.zeros(len(time_s))
+    with pytest.raises(bench.BenchError):
+        loop.held_figures(time_s, waves, 1.8)
+
+
+def test_model_offset_puts_the_model_lock_code_on_the_run():
+    import baton_model as model
+    curve = [(0, 780e6), (512, 800e6), (1023, 820e6)]
+    tables = model.loop_tables(215, curve, 200e3, 300e-12, toggled_units=1, high_cycles=8)
+    for code in (515.0, 509.5):
+        offset = loop_bench.model_offset_lsb(tables, 215, code)
+        scale = 1 + offset * model.lsb_hz(tables, 215) / model.coarse_hz(tables, 215)
+        codes, freqs = model.fine_curve(tables, 215)
+        mean = np.interp(code, codes, freqs) + model.prop_unit_lsb(tables, 215) * model.lsb_hz(tables, 215) / 2
+        assert mean * scale == pytest.approx(loop.TARGET_HZ, rel=1e-9)
+    assert loop_bench.model_offset_lsb(tables, 215, 515.0) < 0 < loop_bench.model_offset_lsb(tables, 215, 509.5)
+
+
+# ---------------------------------------------------------------- profile
+def test_profile_reads_the_rusage_lines():
+    log = ("Transient iterations = 124098\nTransient timepoints = 30025\nAccepted timepoints = 24563\n"
+           "Rejected timepoints = 5462\nTransient analysis time = 426.811\nTransient load time = 328.056\n"
+           "Transient factor time = 20.1\nTransient solve time = 9.5\nTransient trunc time = 14.2\n")
+    found = loop.profile(log)
+    assert found["accepted"] == 24563 and found["rejected"] == 5462 and found["iterations"] == 124098
+    assert found["load_s"] == pytest.approx(328.056)
+    with pytest.raises(bench.BenchError):
+        loop.profile(log.replace("Rejected timepoints = 5462\n", ""))
+    with pytest.raises(bench.BenchError):
+        loop.profile(log.replace("= 328.056", "= nan x"))
+
+
+# ---------------------------------------------------------------- step deck
+def test_step_deck_moves_the_reference_at_the_first_divided_edge(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    levels = {pin: 1 for pin in cosim._outputs()}
+    text = loop.step_deck(setup, 215, 520, "run", 200, bridged=["band3"], edges={"band3": (1e-10, 5e-11)},
+                          levels=levels)
+    control = text.split(".control")[1]
+    assert control.index("stop when v(div_clk) > 0.9") < control.index("tran 33p")
+    assert "pulse(0 1.8 1.000000e-08 1.5000e-10" in text
+    assert "alter @v_refsrc[pulse]" in control and "let shift = natural - 2e-10" in control
+    assert "200.25 * 2e-08" in control and " band3\n" in control.split("tran")[0]
+    assert "meas tran lo_band3 min v(band3) from=1n" in control
