@@ -32,7 +32,7 @@ START_CYCLES    = 80
 MAX_STEP        = "33p"
 CELL_CODES      = 32
 LOCAL_CODES     = 32
-RUN_MINUTES     = 110
+RUN_MINUTES     = 80
 
 
 Corner = namedtuple("Corner", "band fine curve unit_hz alpha static_hz")
