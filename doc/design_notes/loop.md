@@ -85,8 +85,9 @@ decks and the loop deck, and the split node's settling at a cell boundary.
 
 ## 5. Two runs in place of the whole loop
 
-The whole transistor loop from a 200 ps step costs 55 to 73 CPU minutes a corner, so the loop
-bench makes two runs at every corner, and each figure names the run that made it.
+The whole transistor loop from a 200 ps step cost 55 to 73 CPU minutes a corner, so the loop
+bench made two runs at every corner, and each figure named the run that made it. Section 15
+replaces them with one run.
 
 The settling run replaces the bias, coarse DAC, core, level restorer and divider by one fitted
 stand-in (`baton_fit_chain`, written by bench/baton_loop.py into the deck). It decodes the same
@@ -385,3 +386,172 @@ landed inside the printed line of one band's frequency, and the dco bench stoppe
 for it (the model bench likewise at slow). The runner now catches the streams apart and writes
 the error stream after the output, as the earlier runner did, and a test prints a figure around
 an error message.
+
+## 15. One whole transistor run
+
+The two runs of sections 5 to 14 compared the model with a settling run whose oscillator came from
+the model's own tables, so model_agreement held by construction, and the in-lock run's count of
+DCO edges a divided period could not see a loop that drifts. The loop bench now makes one run at
+each corner, the whole transistor loop from a 200 ps step, and reads every loop figure from it.
+The two-run form is kept as `make lock-fitted` and no longer runs in CI.
+
+The bench first characterises the corner as before (band search, fine curve with bb toggling,
+the local slope a cell either side of the preset, the static proportional unit). A probe of the
+run's own deck then runs to the divider's release, reads the DCO over the last seven held cycles
+and moves the fine preset by the error it finds (finding R2). The probe costs about 30 reference cycles
+and moved the preset by 2.7 to 3.5 LSB at the three corners, so it stays (section 17).
+
+The run itself starts with its pins at the levels after the preset writes (section 13). The logic
+drives its reset codes for 11.5 reference cycles, writes its presets and releases the divider 16
+cycles after the last write, about 29 cycles (585 ns) after the start. This start is set by the
+logic's sequence, and the bench has nothing to cut there. START_CYCLES (80 cycles) only bounds the
+probe deck. The run pauses at the first divided edge, reads the DCO period over 100 held edges and
+predicts the next divided edge from it. It then moves the reference pulse, by an `alter` of its
+delay at a moment when the pulse and its moved copy are both low, so that the reference edge
+paired with that divided edge comes 200 ps before it. The step is therefore placed from the run's
+own divider, with no phase carried over from another deck. The run ends 200.25 reference cycles
+after the first divided edge and is measured afterwards, with no early stop.
+
+The figures that the run prints are given in the table below. Every in-lock figure is read over
+the last 64 reference periods of the run.
+
+| Figure | Reading |
+|---|---|
+| `settle_ns` | last time the sampled error leaves ±40 ps about the mean of the last 64 samples |
+| `start_error_ps` | first sampled error after the step |
+| `preset_error_lsb` | preset less the mean fine code of the last 64 cycles (positive when the DCO runs fast at the preset) |
+| `fine_move_lsb` | largest distance of the fine code from the preset after the step |
+| `edge_count_min`, `edge_count_max`, `edge_count_total` | DCO edges in each reference period and in all 64 |
+| `error_spread_ps` | largest distance of the sampled error from its mean over the last 32 cycles |
+| `decisions_seen` | distinct decisions in the last 16 cycles |
+| `correction_sign` | section 12, over the last 64 cycles |
+| `jitter_pp_ps` | p-p of the output edges against the ideal period 1/(16 × 50 MHz), phase fitted, period not |
+| `spur_dbc`, `power_mw` | last 64 whole reference cycles |
+| `longest_run`, `loss_of_lock_count` | decisions from the step on, and the logic's count |
+| `held_error_lsb` | DCO error over the held cycles of the run, as the probe reads it |
+| `locked` | 1 when the error settles within 136 cycles, the fine code moves at least 3 LSB, every count is 16 ± 1 and the total 1024 ± 1, the spread is within 20 ps, both decisions appear and the correction sign is +1 |
+
+The model is started from the run's first sampled error, at the run's preset, with a DCO offset
+(`model_offset_lsb`) that puts its lock code at the run's final mean fine code in the model's own
+table terms, so that the rounding of the characterisation's preset is not counted twice. Its
+tables come from the characterisation and from the run's divider delay and high time, and it is
+settled by the same measure (`settle_error_pct`). The proportional unit is the static one, bb held
+high and then low, printed as `prop_unit_static_hz`, until a unit measured with bb toggling at the
+reference rate replaces it in one call of `characterise()`.
+
+Tests of the measurement code run a small recurrence of the lock gear (one unit of 5 ps, a quarter
+LSB of 0.98 ps, latencies 1 and 2). A held lock prints 1 with presets 2, 0 and -3 LSB off and with
+detector offsets of ±12 ps. A dead integral with the DCO 3.5 LSB fast (a drifting phase, under one
+unit), a fine code stopped at a rail 0.1 unit beyond what the switch holds (a frequency error of
+a tenth of a unit), a fine code that never moves, a swapped switch, a late excursion, a spread of
+25 ps in either sign and three missing DCO edges each print 0.
+
+## 16. Bridged control lines
+
+A control line that holds one level through the whole run is driven by the co-simulation's bridge
+in place of its kit inverter. A line qualifies when the logic-alone run (section 13) never moves it
+after its first outputs, which leaves out the band and gain bits that the reset codes change, when
+it is not the divider's restart, and, for a fine line, when it holds its level for every fine code
+within 48 of the preset. That gives 67 to 70 of the 94 lines at the three corners, mostly fine
+cell lines. The bridge gives the pin the complement of the logic bit, as the inverter did, with
+the full-swing rise and fall that the pin's own kit inverter shows into its load, measured per pin
+in a 6 ns deck of the loop's blocks (13 to 279 ps at the three corners). Each bridge drives its pin through 100 Ohm,
+because an `.ic` on a node that a bridge drives directly is ignored at the operating point. The run
+saves every bridged pin and fails when any of them moves by more than a tenth of vdd after its
+first nanosecond (`static_swing_v`).
+
+The comparison was made once at typical, both runs side by side from one probe (`make
+lock-bridges`, commit fa2e044, schematic). Its figures are given in the table below.
+
+| Figure | Bridged lines | Every line on its kit cell |
+|---|---|---|
+| lines bridged | 67 | 0 |
+| `locked` | 1 | 1 |
+| `settle_ns` | 1520 | 1520 |
+| `start_error_ps` | 196.5 | 197.0 |
+| `preset_error_lsb` | +1.19 | +1.11 |
+| `jitter_pp_ps` | 15.04 | 14.78 |
+| `spur_dbc` | -70.4 | -68.4 |
+| `power_mw` | 4.418 | 4.418 |
+| run CPU (s) | 2,401 | 3,085 |
+| accepted and rejected points | 171,644 and 39,905 | 171,607 and 40,053 |
+| device load (s) | 1,844 | 2,427 |
+
+The jitter moved by 0.26 ps and the settling time not at all, inside the 1 ps and 2% that the
+bridges must keep, so every loop deck bridges its static lines. The two runs made the same
+decisions for the first 109 cycles after the step, with their sampled errors within 5.9 ps of
+each other. At cycle 110 the sampled error was -2.3 ps and one decision differed,
+after which the two limit cycles follow their own sequences, up to 11.1 ps apart. The bridges cut
+the run's CPU by 22% at the same time points, all of it in device load.
+
+## 17. Run time
+
+The whole run of the corners' build, its probe to the third divided edge and the release with
+200 cycles after it, took 6,415 CPU s at fast in CI. Each cut below was measured on the runs of
+section 18 or on the comparison of section 16, with four to nine simulations sharing the eight
+cores.
+
+| Attempt | Measured on | CPU (s) |
+|---|---|---|
+| 1. probe ends at the release, the step is placed from the run's own first divided edge, and the divider's delay and high time come from the run | probe at fast | 355, against 849 for the probe to the third divided edge in the CI run of fa51989 |
+| 2. static lines bridged (section 16) | run at typical, 229 cycles | 2,401, against 3,085 on kit cells |
+| 3. probe left out | bench at typical | would save the probe's 305 of 2,664, not taken (below) |
+
+The start before the release cannot be cut by the bench. The release comes about 29 reference
+cycles into each deck (2 cycles of reset, 2 of the logic's synchroniser, 5 preset writes and the
+16 cycles that the logic waits after the last write), and START_CYCLES only bounds the probe.
+
+The run without the probe (typical, own header, schematic) locked and settled in 1,700 ns, with
+the fine code settling 1.8 LSB above the characterisation's preset, and the model agreed within
+2.4%. The probe moved the preset by 2.7 LSB at typical, 3.5 LSB at slow and 3.4 LSB at fast, so
+without it the slow and fast runs would start 3 to 4 LSB from their lock points, where the rings
+of the first loops came from (section 4). It costs about 30 reference cycles, 11 to 12% of the
+bench, and every corner fits its budget with it, so it stays.
+
+A profile of the run at fast, from ngspice's own counters, gave the figures below.
+
+| Deck | Accepted points | Rejected points | Newton iterations a point | Analysis (s) | Device load (s) | ms an accepted point |
+|---|---|---|---|---|---|---|
+| probe | 24,432 | 8,093 | 4.25 | 354 | 266 | 14.5 |
+| run | 192,003 | 65,493 | 4.41 | 2,715 | 2,062 | 14.1 |
+
+Device load is three quarters of the analysis time, and the bridged kit cells were the part of it
+that the bench could remove. A quarter of the attempted points are rejected at fast (a fifth at
+typical), the run accepts about 52 points a DCO cycle (47 at typical), and each point takes over
+four Newton iterations. The step ceiling and trtol that decide both stay as the step comparison
+of finding R5 and section 11 left them, so nothing further was cut.
+
+## 18. The three corners
+
+The whole run was made once at each corner on commit fa2e044 (`signoff sim signoff/baton.toml
+loop --corner CORNER`, schematic, outside CI, the three corners side by side with up to six other
+simulations on the machine). Every figure below comes from the whole transistor loop at that
+corner, except `settle_error_pct`, which compares the loop model with it.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `locked` | 1 | 1 | 1 |
+| `settle_ns` | 1520 | 1760 | 1420 |
+| model settling (ns) | 1560 | 1700 | 1600 |
+| `settle_error_pct` | +2.6 | -3.4 | +12.7 |
+| `start_error_ps` | 196.5 | 194.8 | 204.3 |
+| `preset_error_lsb` | +1.19 | -0.69 | -0.19 |
+| `fine_move_lsb` | 8 | 10 | 8 |
+| edge counts (min, max, total) | 16, 16, 1024 | 16, 16, 1024 | 16, 16, 1024 |
+| `error_spread_ps` | 5.6 | 4.5 | 9.2 |
+| decisions in the last 16, correction sign | 2, +1 | 2, +1 | 2, +1 |
+| longest run, loss-of-lock count | 52, 0 | 57, 0 | 47, 0 |
+| `jitter_pp_ps` | 15.0 | 13.4 | 22.8 |
+| `spur_dbc` | -70.4 | -74.8 | -73.5 |
+| `power_mw` | 4.42 | 4.46 | 4.50 |
+| preset band, fine (characterised, run) | 215, 516, 519 | 244, 499, 502 | 196, 520, 523 |
+| lines bridged | 67 | 68 | 70 |
+| run CPU (s) and accepted points | 2,139 and 171,644 | 2,002 and 156,964 | 2,709 and 192,003 |
+| bench CPU (s) and wall time (s) | 2,664 and 2,690 | 2,482 and 2,514 | 3,276 and 3,317 |
+
+Every corner locked, and the model agreed within 12.7%, where the whole run of the corners' build
+at fast was 25.8% from it with a band of ±15 ps. The typical run repeated the bridged run of
+section 16 point for point. The preset error at typical is 1.2 LSB, outside the ±1 LSB that
+finding R2 asked of the probe, because the held cycles read the DCO 0.6 LSB fast, and the lock
+point settled 0.6 LSB further down. The fast corner, the longest, took 55 minutes of the 75 that
+the bench may spend, so no corner falls back to the in-lock run of section 5.
