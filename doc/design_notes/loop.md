@@ -393,7 +393,9 @@ The two runs of sections 5 to 14 compared the model with a settling run whose os
 the model's own tables, so model_agreement held by construction, and the in-lock run's count of
 DCO edges a divided period could not see a loop that drifts. The loop bench now makes one run at
 each corner, the whole transistor loop from a 200 ps step, and reads every loop figure from it.
-The two-run form is kept as `make lock-fitted` and no longer runs in CI.
+The two-run form is kept as `make lock-fitted` and no longer runs in CI. `make handover-lock`
+makes the same whole run with the preset within a few LSB of a fine cell boundary (section 10),
+at the corner that `HANDOVER_CORNER` names. It has not been run in this form.
 
 The bench first characterises the corner as before (band search, fine curve with bb toggling,
 the local slope a cell either side of the preset, the static proportional unit). A probe of the
