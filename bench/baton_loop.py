@@ -472,6 +472,17 @@ def held_figures(time_s, waves, vdd):
             "first_div_s": float(div[0])}
 
 
+def toggling_mean(held_hz, bb_held, static_hz, toggled_hz):
+    """Mean frequency with bb toggling at the reference rate, from one held at bb_held.
+
+    The held reading sits bb_held static units above the switch-off frequency,
+    and toggling adds half a toggled unit to that.
+    """
+    if bb_held not in (0, 1):
+        raise bench.BenchError(f"bb held at {bb_held!r}, neither 0 nor 1")
+    return held_hz - bb_held * static_hz + toggled_hz / 2
+
+
 def corrected_code(curve, fine, mean_hz, target_hz=TARGET_HZ):
     """Fine code for the target once the fine curve is moved to pass through mean_hz at fine.
 

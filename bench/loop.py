@@ -35,7 +35,7 @@ LOCAL_CODES     = 32
 RUN_MINUTES     = 80
 
 
-Corner = namedtuple("Corner", "band fine curve unit_hz alpha static_hz")
+Corner = namedtuple("Corner", "band fine curve unit_hz alpha static_hz kick")
 
 
 # ---------------------------------------------------------------- runs
@@ -72,9 +72,8 @@ def characterise(setup):
         bench.fail(f"800 MHz lies outside the fine range near band {band}: {curve}")
     curve = local_curve(setup, band, fine, curve)
 
-    # The static unit stands in for the unit measured with bb toggling at the
-    # reference rate until that measure is in baton_dco
-    static_hz = unit_hz = static_unit(setup, band, fine)
+    static_hz, unit_hz = dco.proportional_unit(setup, band, fine)
+    kick = dco.handover_kick(setup)
 
     neighbours = sorted(searched, key=lambda code: abs(code - band))[:2]
     if len(neighbours) < 2 or neighbours[0] == neighbours[1]:
@@ -84,14 +83,7 @@ def characterise(setup):
         (loop.BASE_UNITS + code_b) / (loop.BASE_UNITS + code_a))
     sys.stderr.write(f"preset band {band}, fine {fine}; fine curve {curve}; unit {unit_hz / 1e3:.1f} kHz; "
                      f"alpha {alpha:.3f}\n")
-    return Corner(band, fine, curve, unit_hz, alpha, static_hz)
-
-
-def static_unit(setup, band, fine):
-    """One proportional unit in Hz, from the DCO with bb held high and then low."""
-    (high, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_high", "high")
-    (low, _), = dco.frequencies(setup, [(band, fine, 1)], "prop_low", "low")
-    return high - low
+    return Corner(band, fine, curve, unit_hz, alpha, static_hz, kick)
 
 
 def local_curve(setup, band, fine, curve):
@@ -377,7 +369,7 @@ def held_probe(runner, found):
                                        levels=levels))
     time_s, waves = runner.waves("probe", loop.vectors())
     held = loop.held_figures(time_s, waves, setup.vdd)
-    mean_hz = held["held_hz"] - (held["bb_held"] - 0.5) * found.unit_hz
+    mean_hz = loop.toggling_mean(held["held_hz"], held["bb_held"], found.static_hz, found.unit_hz)
     fine, error = loop.corrected_code(found.curve, found.fine, mean_hz)
     sys.stderr.write(f"probe: {held['held_hz'] / 1e6:.4f} MHz held with bb {held['bb_held']}, fine {found.fine} "
                      f"moved to {fine}\n")
@@ -437,7 +429,7 @@ def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, b
     # the hold before the release, as the probe read it
     held = loop.probe_figures(time_s, waves, vdd)
     fit = loop.Fit(band, found.curve, found.unit_hz, found.alpha, held["divider_delay_s"], held["high_cycles"])
-    mean_hz = held["held_hz"] - (held["bb_held"] - 0.5) * found.unit_hz
+    mean_hz = loop.toggling_mean(held["held_hz"], held["bb_held"], found.static_hz, found.unit_hz)
     result["held_error_lsb"] = (mean_hz - loop.TARGET_HZ) / fit.lsb_hz(fine)
     result["bridged_lines"] = len(bridged)
     return result, ref - ref[0], errors, held
@@ -446,8 +438,9 @@ def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, b
 def model_figures(setup, found, band, fine, held, times, errors, figures):
     """The loop model from the run's start error and preset error, settled by the same measure."""
     tables = model.loop_tables(band, found.curve, found.unit_hz, held["divider_delay_s"], ratio=loop.RATIO,
-                               toggled_units=1, high_cycles=held["high_cycles"])
-    offset = model_offset_lsb(tables, band, fine - figures["preset_error_lsb"])
+                               toggled_units=1, high_cycles=held["high_cycles"],
+                               kick_s=(found.kick["up"], found.kick["down"]))
+    offset = model_offset_lsb(tables, band, fine, fine - figures["preset_error_lsb"])
     found_errors = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]),
                                        len(errors), offset_lsb=offset)
     settle_model = measure.settling_time(times, np.asarray(found_errors))
@@ -461,17 +454,17 @@ def model_figures(setup, found, band, fine, held, times, errors, figures):
     return result
 
 
-def model_offset_lsb(tables, band, code):
-    """The model's DCO offset, in its own LSB, that puts its lock point at the given fine code.
+def model_offset_lsb(tables, band, fine, code):
+    """The model's preset error, in codes of its fine curve, that puts its lock point at the given code.
 
-    The model scales its DCO by 1 + offset * lsb / coarse, and its mean frequency
-    with the switch at half is the toggled fine curve of the tables.
+    The model runs its DCO at the table's frequency of fine + offset when preset
+    at fine, and its mean frequency with the switch at half is the fine curve
+    of the tables plus half a unit.
     """
     codes, freqs = model.fine_curve(tables, band)
     unit = model.prop_unit_lsb(tables, band) * model.lsb_hz(tables, band)
-    mean_hz = float(np.interp(code, codes, freqs)) + unit / 2
-    scale = loop.TARGET_HZ / mean_hz
-    return (scale - 1) * model.coarse_hz(tables, band) / model.lsb_hz(tables, band)
+    scale = loop.TARGET_HZ / (model.fine_hz(tables, band, code) + unit / 2)
+    return float(np.interp(scale * model.fine_hz(tables, band, fine), freqs, codes)) - fine
 
 
 RUNS = {
@@ -479,6 +472,9 @@ RUNS = {
     "model_settle_ns": "loop model from the whole transistor loop's start and preset errors",
     "model_offset_lsb": "loop model from the whole transistor loop's start and preset errors",
     "prop_unit_static_hz": "characterisation, bb held high and low",
+    "prop_unit_toggled_hz": "characterisation, bb toggling at the reference rate",
+    "kick_up_ps": "characterisation, finedac hand-over 511 to 512",
+    "kick_down_ps": "characterisation, finedac hand-over 512 to 511",
     "preset_band": "characterisation",
     "preset_fine": "characterisation and probe",
     "characterised_fine": "characterisation",
@@ -490,12 +486,13 @@ ORDER = ["locked", "settle_ns", "settle_cycles", "model_settle_ns", "settle_erro
          "edge_count_max", "edge_count_total", "error_spread_ps", "decisions_seen", "correction_sign",
          "longest_run", "loss_of_lock_count", "jitter_pp_ps", "spur_dbc", "power_mw", "output_mhz",
          "bridged_lines", "preset_band", "preset_fine", "characterised_fine", "probe_error_lsb",
-         "prop_unit_static_hz"]
+         "prop_unit_static_hz", "prop_unit_toggled_hz", "kick_up_ps", "kick_down_ps"]
 
 UNITS = {"settle_ns": "ns", "model_settle_ns": "ns", "settle_error_pct": "%", "start_error_ps": "ps",
          "preset_error_lsb": "LSB", "held_error_lsb": "LSB", "fine_move_lsb": "LSB", "error_spread_ps": "ps",
          "jitter_pp_ps": "ps", "spur_dbc": "dBc", "power_mw": "mW", "output_mhz": "MHz",
-         "model_offset_lsb": "LSB", "prop_unit_static_hz": "Hz", "settle_cycles": "cycles",
+         "model_offset_lsb": "LSB", "prop_unit_static_hz": "Hz", "prop_unit_toggled_hz": "Hz",
+         "kick_up_ps": "ps", "kick_down_ps": "ps", "settle_cycles": "cycles",
          "probe_error_lsb": "LSB"}
 
 
@@ -535,7 +532,9 @@ def whole():
     found, probe_error, edges = held_probe(runner, characterised)
     figures, times, errors, held = whole_run(runner, found, edges=edges)
     figures.update({"preset_band": found.band, "preset_fine": found.fine, "characterised_fine": characterised.fine,
-                    "probe_error_lsb": probe_error, "prop_unit_static_hz": found.static_hz})
+                    "probe_error_lsb": probe_error, "prop_unit_static_hz": found.static_hz,
+                    "prop_unit_toggled_hz": found.unit_hz, "kick_up_ps": found.kick["up"] * 1e12,
+                    "kick_down_ps": found.kick["down"] * 1e12})
     report(figures, "whole transistor loop", setup)
     report_cpu(runner, started, "loop_run")
 

@@ -610,15 +610,23 @@ def test_held_figures_refuse_a_toggling_bb_or_no_release():
 
 def test_model_offset_puts_the_model_lock_code_on_the_run():
     import baton_model as model
-    curve = [(0, 780e6), (512, 800e6), (1023, 820e6)]
+    curve = [(0, 780e6), (512, 800e6), (1023, 830e6)]
     tables = model.loop_tables(215, curve, 200e3, 300e-12, toggled_units=1, high_cycles=8)
+    unit = model.prop_unit_lsb(tables, 215) * model.lsb_hz(tables, 215)
     for code in (515.0, 509.5):
-        offset = loop_bench.model_offset_lsb(tables, 215, code)
-        scale = 1 + offset * model.lsb_hz(tables, 215) / model.coarse_hz(tables, 215)
-        codes, freqs = model.fine_curve(tables, 215)
-        mean = np.interp(code, codes, freqs) + model.prop_unit_lsb(tables, 215) * model.lsb_hz(tables, 215) / 2
+        offset = loop_bench.model_offset_lsb(tables, 215, 512, code)
+        scale = model.preset_scale(tables, 215, 512, offset)
+        mean = model.fine_hz(tables, 215, code) + unit / 2
         assert mean * scale == pytest.approx(loop.TARGET_HZ, rel=1e-9)
-    assert loop_bench.model_offset_lsb(tables, 215, 515.0) < 0 < loop_bench.model_offset_lsb(tables, 215, 509.5)
+    assert loop_bench.model_offset_lsb(tables, 215, 512, 515.0) < 0 < loop_bench.model_offset_lsb(tables, 215, 512, 509.5)
+
+
+def test_toggling_mean_takes_the_static_unit_off_and_half_the_toggled_unit_on():
+    assert loop.toggling_mean(800.1e6, 1, 200e3, 180e3) == pytest.approx(799.99e6, abs=1)
+    assert loop.toggling_mean(799.9e6, 0, 200e3, 180e3) == pytest.approx(799.99e6, abs=1)
+    assert loop.toggling_mean(800.1e6, 1, 180e3, 200e3) != pytest.approx(799.99e6, abs=1e3)
+    with pytest.raises(bench.BenchError):
+        loop.toggling_mean(800e6, 0.5, 200e3, 180e3)
 
 
 # ---------------------------------------------------------------- profile
