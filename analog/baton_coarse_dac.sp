@@ -7,15 +7,15 @@
 * ------------------------------------------------------------------------------
 * Band mirror
 * ------------------------------------------------------------------------------
-xmband    vband_p  vband_p  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=8    $ unit device shared with the DCO band mirror
+xmband    vband_p  vband_p  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=7 mult=7  $ unit device of the DCO band mirror, 1:6.29 into the ring
 
 * ------------------------------------------------------------------------------
 * Always-on units
 * ------------------------------------------------------------------------------
 * The always-on group keeps a switch tied on, so that every unit sees the same
 * drain voltage and the fixed group stays matched to the binary bits.
-xmu_base  base     ibias_n  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=80   $ 80 units set the lowest band, 40 uA
-xms_base  vband_p  vdd      base vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42  m=80   $ one switch per unit, as in the bits
+xmu_base  base     ibias_n  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  m=78   $ 78 units set the lowest band, 39 uA
+xms_base  vband_p  vdd      base vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12   as=0.12   pd=1.42  ps=1.42  m=78   $ one switch per unit, as in the bits
 
 * ------------------------------------------------------------------------------
 * Binary bits

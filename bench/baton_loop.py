@@ -16,7 +16,7 @@ LOCK_GEAR      = 3
 RESET_CYCLES   = 2
 EDGE_S         = 150e-12
 SOURCE_OHMS    = 50
-BASE_UNITS     = 80
+BASE_UNITS     = 78
 FINE_CODES     = 1024
 
 
