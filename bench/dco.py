@@ -21,7 +21,7 @@ TARGETS         = {"400": 400e6, "800": 800e6}
 BAND_CODES      = 512
 FINE_CODES      = 1024
 FINE_MID        = 512
-BASE_UNITS      = 80
+BASE_UNITS      = 78
 COARSE_CODES    = (0, 20, 45, 76, 115, 163, 224, 300, 394, 511)
 ALPHA_OFFSET    = 8
 SETTLE_S        = 20e-9
@@ -115,6 +115,12 @@ def exponent(freq_low, freq_high, current_low, current_high):
     if current_high == current_low:
         raise bench.BenchError("exponent points share one current")
     return math.log(freq_high / freq_low) / math.log(current_high / current_low)
+
+
+def prop_lsb(prop, span):
+    """The proportional unit in fine LSBs of a band whose span is given, both in %."""
+    prop, span = _positive([prop, span], "proportional unit and span")
+    return prop * (FINE_CODES - 1) / span
 
 
 def span_pct(freq_first, freq_last):
@@ -698,6 +704,7 @@ def main():
     bench.report("band_400", low_band["band"], "", RUN + ", interpolated")
     bench.report("band_800", high_band["band"], "", RUN + ", interpolated")
     bench.report("prop_step_pct", prop, "%", RUN + ", transient")
+    bench.report("prop_lsb", prop_lsb(prop, high_band["span"]), "LSB", RUN + ", over the 800 MHz band's span")
     bench.report("f_top_mhz", top / 1e6, "MHz", RUN + ", transient")
     bench.report("divider_fmax_mhz", divider / 1e6, "MHz", RUN + f", {len(trials)} trial frequencies")
     bench.report("coarse_points", len(measured), "", RUN)

@@ -18,7 +18,8 @@ import baton_netlist as net                                          # noqa: E40
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-BAND_OFFSET    = 80
+BAND_OFFSET    = 78
+BAND_DIODE     = 7
 BAND_CODES     = 512
 FINE_CODES     = 1024
 STEP_LIMIT_PCT = 0.006
@@ -63,7 +64,13 @@ HANDOVER_KINDS  = {
 HANDOVER_START  = 511
 
 # The static deck keeps only the vectors that it reads.
-SAVED = ("half", "vring", "vfix#branch", "vdd_core#branch") + CHECK_PINS
+SAVED = ("half", "vring", "dump", "vfix#branch", "vdd_core#branch") + CHECK_PINS
+
+# The dump node's offset from vring is read at code 512, where every divider
+# branch is dumped, as at the hand-overs of the transient run.
+OFFSET_CODE    = 512
+TRIM_DEVICE    = "xamp_ref"
+TRIM_NODE      = "amp_trim"
 
 # In its HSPICE mode (ngbehavior=hsa, as the sign-off tool starts it) ngspice
 # solves every point of a dc sweep from scratch, about 27 Newton iterations a
@@ -125,15 +132,35 @@ def count_devices(text, name="baton_dco_core"):
     return count
 
 
-def probe_copy(text):
-    """Copy of baton_dco_core with vring brought out as a last port."""
+def probe_copy(text, trim_mv=None):
+    """Copy of baton_dco_core with vring and dump brought out as last ports.
+
+    With trim_mv, the dump amplifier's reference input sits that far above
+    vring, which moves the dump node by the same amount.
+    """
     body = subckt_body(text, "baton_dco_core")
     if body[0].split()[2:] != core_ports():
         raise bench.BenchError("baton_dco_core ports differ from the interface")
-    if not any(re.search(r"\bvring\b", line) for line in body[1:]):
-        raise bench.BenchError("baton_dco_core has no vring node")
-    header = ".subckt baton_dco_core_probe " + " ".join(core_ports() + ["vring"])
+    for node in ("vring", "dump"):
+        if not any(re.search(rf"\b{node}\b", line) for line in body[1:]):
+            raise bench.BenchError(f"baton_dco_core has no {node} node")
+    if trim_mv is not None:
+        body = trimmed(body, trim_mv)
+    header = ".subckt baton_dco_core_probe " + " ".join(core_ports() + ["vring", "dump"])
     return "\n".join(wrap(line) for line in [header] + body[1:]) + "\n"
+
+
+def trimmed(body, trim_mv):
+    """Subcircuit lines with a source in series with the amplifier's vring input."""
+    found = [n for n, line in enumerate(body) if line.split()[0].lower() == TRIM_DEVICE]
+    if len(found) != 1:
+        raise bench.BenchError(f"baton_dco_core has {len(found)} instances {TRIM_DEVICE}, not one")
+    words = body[found[0]].split()
+    if words[2] != "vring":
+        raise bench.BenchError(f"{TRIM_DEVICE} has its gate on {words[2]}, not on vring")
+    words[2] = TRIM_NODE
+    source = f"vdump_trim {TRIM_NODE} vring dc {trim_mv / 1e3:.6g}"
+    return body[:found[0]] + [" ".join(words), source] + body[found[0] + 1:]
 
 
 def wrap(line, width=100):
@@ -201,7 +228,7 @@ def fixture(vdd, band_amps):
         f"vdd_fixture vdd_fixture 0 {vdd:g}",
         f"iband vband_p 0 dc {band_amps:.6g}",
         "xdiode vband_p vband_p vdd_fixture vdd_fixture sky130_fd_pr__pfet_01v8 w=4 l=0.5 "
-        "ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8",
+        f"ad=1.16 as=1.16 pd=8.58 ps=8.58 m={BAND_DIODE} mult={BAND_DIODE}",
         "cw_fixture vband_p 0 30f",
         "ikick 0 ring_out pulse(0 50u 0.3n 50p 50p 0.2n 1)",
         "bhalf half 0 v=v(ring_out)-0.5*v(vring)",
@@ -229,7 +256,7 @@ def static_deck(setup, unit, probe, control):
         lines.append(f"bp_{pin} {pin} 0 v={rule_expression(pin_rule(pin), vdd)}")
     for pin in net.pgain_pins():
         lines.append(f"vp_{pin} {pin} 0 dc {vdd:g}")
-    lines.append(wrap("xdut vdd 0 vband_p " + " ".join(control_pins()) + " ring_out vring baton_dco_core_probe"))
+    lines.append(wrap("xdut vdd 0 vband_p " + " ".join(control_pins()) + " ring_out vring dump baton_dco_core_probe"))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set numdgt=12",
               "save " + " ".join(SAVED), *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -342,7 +369,8 @@ def sweep_control(name, vdd, folder):
          f"dc vcode 0 {FINE_CODES - 1} 1",
          "let i_fix = i(vfix) - i(vfix)[0]",
          "let i_core = -i(vdd_core)",
-         f"wrdata {folder / ('dc_' + name + '.txt')} i_fix i_core",
+         "let offset = v(dump) - v(vring)",
+         f"wrdata {folder / ('dc_' + name + '.txt')} i_fix i_core offset",
          "destroy all"]
     c += ["alter vcode dc=512"] + set_prop(vdd, 1, 0)
     c += [f"dc vp_bb 0 {vdd:g} {vdd:g}",
@@ -412,11 +440,12 @@ def parse_static(figures, bands, tables, full=True):
             band["v_" + tag] = figure(figures, f"vmean_{key}")
         band["code"] = int(round(figure(figures, f"code_{name}")))
         band["band_current"] = figure(figures, f"iband_{name}")
-        sweep = read_table(tables.get("dc_" + name, ""), 2, FINE_CODES, f"sweep {name}")
+        sweep = read_table(tables.get("dc_" + name, ""), 3, FINE_CODES, f"sweep {name}")
         if [int(round(row[0])) for row in sweep] != list(range(FINE_CODES)):
             raise bench.BenchError(f"sweep {name} does not walk every code")
         band["fixture_current"] = [row[1] for row in sweep]
         band["supply_current"] = sweep[FINE_CODES // 2][2]
+        band["dump_offset"] = [row[3] for row in sweep]
         prop = read_table(tables.get("prop_" + name, ""), 1, 2, f"proportional {name}")
         band["prop"] = [0.0, prop[0][1], prop[1][1]]
         results[name] = band
@@ -466,6 +495,8 @@ def band_figures(band):
         "vring_v": band["v_mid"],
         "code": band["code"],
         "total_ma": total * 1e3,
+        "dump_offset_mv": 1e3 * band["dump_offset"][OFFSET_CODE],
+        "dump_offset_range_mv": 1e3 * max(band["dump_offset"], key=abs),
     }
 
     if "f_up" in band:
@@ -489,6 +520,7 @@ def worst(figures):
         "step_min_pct": min(f["step_min_pct"] for f in figures),
         "step_max_pct": max(f["step_max_pct"] for f in figures),
         "span_pct": min(f["span_pct"] for f in figures),
+        "dump_offset_range_mv": max((f["dump_offset_range_mv"] for f in figures), key=abs),
     }
 
 
@@ -546,7 +578,7 @@ def handover_deck(setup, probe, band_amps, vring_volts, trace):
     for pin in net.pgain_pins():
         lines.append(f"vp_{pin} {pin} 0 dc {vdd:g}")
     lines += ["vp_bb bb 0 dc 0", f"vp_bb_n bb_n 0 dc {vdd:g}",
-              wrap("xdut vdd 0 vband_p " + " ".join(control_pins()) + " ring_out vring baton_dco_core_probe")]
+              wrap("xdut vdd 0 vband_p " + " ".join(control_pins()) + " ring_out vring dump baton_dco_core_probe")]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save half",
               f"tran {HANDOVER_STEP:g} {HANDOVER_STOP:g} 0 {HANDOVER_STEP:g}",
               f"wrdata {trace} v(half)",
@@ -657,15 +689,27 @@ def nominal(setup):
     return setup.seed in (None, "", "0")
 
 
+def trim_option(argv):
+    """The --dump-trim-mv value, or None; a characterisation option, never used in sign-off."""
+    if "--dump-trim-mv" not in argv:
+        return None
+    at = argv.index("--dump-trim-mv")
+    try:
+        return float(argv[at + 1])
+    except (IndexError, ValueError):
+        raise bench.BenchError("--dump-trim-mv needs a value in mV") from None
+
+
 def main(argv):
     setup = bench.Setup("finedac")
+    trim_mv = trim_option(argv)
     if not nominal(setup) and "SIGNOFF_HEADER" not in os.environ:
         setup.header = bench.sample_header(setup)
     unit = unit_current(setup)
     text = setup.netlist.read_text()
     devices = count_devices(text)
     probe = setup.dir / "baton_dco_core_probe.sp"
-    probe.write_text(probe_copy(text))
+    probe.write_text(probe_copy(text, trim_mv))
     bands = ("800",) if "--800-only" in argv else ("800", "400")
     (setup.dir / MODE_SCRIPT).write_text("*ng_script\n* sourced by finedac.sp so that ngspice reads ngbehavior again\n")
 
@@ -698,13 +742,17 @@ def main(argv):
     bench.report("step_max_margin_pct", STEP_LIMIT_PCT - rows["step_max_pct"], "%", RUN)
     bench.report("span_margin_pct", rows["span_pct"] - SPAN_LIMIT_PCT, "%", RUN)
     bench.report("devices", devices, "", "baton_dco_core netlist")
+    bench.report("dump_offset_mv", figures[0]["dump_offset_mv"], "mV", RUN + f", DC sweep, code {OFFSET_CODE}")
+    bench.report("dump_offset_range_mv", rows["dump_offset_range_mv"], "mV", RUN + ", DC sweep, largest over the codes")
+    if trim_mv is not None:
+        bench.report("dump_trim_mv", trim_mv, "mV", "amplifier input shifted for a sensitivity run")
     for fig in figures:
         if "prop_step_pct" in fig:
             bench.report("prop_step_pct", fig["prop_step_pct"], "%", RUN + ", transient")
             bench.report("prop_lsb", fig["prop_lsb"], "LSB", RUN + ", transient")
     for name, fig in zip(bands, figures):
         for key in ("code", "f_mid_mhz", "alpha", "vring_v", "total_ma", "lsb_pct", "span_pct", "span_dc_pct",
-                    "step_min_pct", "step_max_pct", "prop_dc_pct", "prop_dc_lsb"):
+                    "step_min_pct", "step_max_pct", "prop_dc_pct", "prop_dc_lsb", "dump_offset_mv"):
             if key in fig:
                 bench.report(f"{key}_{name}", fig[key])
 

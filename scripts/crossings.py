@@ -125,9 +125,10 @@ BENCHES = [
     Bench("dco", "DCO", "bench/dco.py",
           ("f_min_mhz", "f_max_mhz", "coarse_step_pct", "fine_span_pct", "fine_step_pct",
            "divider_margin_pct", "alpha_400", "alpha_800", "band_400", "band_800",
-           "prop_step_pct", "f_top_mhz", "divider_fmax_mhz"), command=True),
+           "prop_step_pct", "prop_lsb", "f_top_mhz", "divider_fmax_mhz"), command=True),
     Bench("finedac", "fine DAC", "bench/finedac.py",
-          ("step_min_pct", "step_max_pct", "span_pct", "lsb_pct", "alpha", "prop_step_pct"),
+          ("step_min_pct", "step_max_pct", "span_pct", "lsb_pct", "alpha", "prop_step_pct", "prop_lsb",
+           "dump_offset_mv", "dump_offset_range_mv"),
           command=True, optional=("handover_ps",)),
 ]
 BENCH_NAMES = [bench.name for bench in BENCHES]

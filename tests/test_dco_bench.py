@@ -117,6 +117,14 @@ def test_span():
     assert dco.span_pct(840e6, 800e6) < 0
 
 
+def test_proportional_unit_in_lsb():
+    assert dco.prop_lsb(0.025, 5.115) == pytest.approx(5.0)
+    assert dco.prop_lsb(0.05, 5.115) == pytest.approx(10.0)
+    for garbled in ((0.025, 0.0), (-0.025, 5.0), (float("nan"), 5.0)):
+        with pytest.raises(BenchError):
+            dco.prop_lsb(*garbled)
+
+
 def fine_currents(lsb, wide_code=None, wide=1.0):
     currents, total = [], 1e-3
     for code in range(1024):

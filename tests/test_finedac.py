@@ -9,8 +9,10 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import baton_netlist as net                                         # noqa: E402
+import fine_mismatch                                                # noqa: E402
 import finedac                                                      # noqa: E402
 from baton_bench import BenchError                                  # noqa: E402
 
@@ -23,17 +25,18 @@ RATIOS = {511: 1.0, 512: 1 + LSB, 510: 1 - LSB, 514: 1 + 3 * LSB}
 # ------------------------------------------------------------------------------
 # Synthetic records
 # ------------------------------------------------------------------------------
-def synthetic_band(lsb=1e-8, total=1e-3, alpha=0.8, bump=None):
+def synthetic_band(lsb=1e-8, total=1e-3, alpha=0.8, bump=None, offset=None):
     """Band record with known answers, built the way the deck reports it."""
     current = [i * lsb for i in range(finedac.FINE_CODES)]
     if bump:
         for i in range(bump[0], finedac.FINE_CODES):
             current[i] += bump[1]
+    offset = offset or [0.4e-3 if i % 32 else -0.7e-3 for i in range(finedac.FINE_CODES)]
     ratio = (1 + finedac.ALPHA_SPREAD) / (1 - finedac.ALPHA_SPREAD)
     return {
         "f_dn": 8e8, "f_up": 8e8 * ratio ** alpha, "f_mid": 8e8,
         "f_f0": 8e8, "f_f1023": 8e8 * 1.05, "v_mid": 0.8, "code": 230,
-        "supply_current": total, "fixture_current": current,
+        "supply_current": total, "fixture_current": current, "dump_offset": offset,
         "prop": [0.0, 0.0, 5.1 * lsb],
         "f_p1": 8e8 * 1.00025,
     }
@@ -52,7 +55,8 @@ def synthetic_static(full=True):
     levels = net.fine_levels(finedac.CHECK_CODE)
     for pin in finedac.CHECK_PINS:
         figures[f"pin_{pin}"] = 1.8 * levels[pin]
-    dc = "\n".join(f" {code:.8e}  {code * 1e-8:.8e}  {8.5e-4:.8e}" for code in range(finedac.FINE_CODES))
+    dc = "\n".join(f" {code:.8e}  {code * 1e-8:.8e}  {8.5e-4:.8e}  {(code - 500) * 1e-6:.8e}"
+                   for code in range(finedac.FINE_CODES))
     prop = " 0.00000000e+00  0.00000000e+00\n 1.80000000e+00  5.10000000e-08"
     return figures, {"dc_800": dc, "prop_800": prop}
 
@@ -107,6 +111,14 @@ def test_band_figures_known_answer():
     assert fig["prop_lsb"] == pytest.approx(0.025 * 1023 / 5.0, abs=1e-9)
 
 
+def test_dump_offset_at_the_dumped_code_and_its_largest_magnitude():
+    offset = [1e-4] * finedac.FINE_CODES
+    offset[finedac.OFFSET_CODE], offset[7], offset[900] = -2.5e-3, 3e-3, -3.5e-3
+    fig = finedac.band_figures(synthetic_band(offset=offset))
+    assert fig["dump_offset_mv"] == pytest.approx(-2.5, abs=1e-9)
+    assert fig["dump_offset_range_mv"] == pytest.approx(-3.5, abs=1e-9)
+
+
 def test_swapped_bb_gives_a_negative_unit():
     band = synthetic_band()
     band["f_mid"], band["f_p1"] = band["f_p1"], band["f_mid"]
@@ -120,9 +132,10 @@ def test_dip_shows_as_a_negative_step():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_over_bands_in_either_order(order):
-    low = {"step_min_pct": -1, "step_max_pct": 2, "span_pct": 4}
-    high = {"step_min_pct": 1, "step_max_pct": 3, "span_pct": 5}
-    assert finedac.worst([low, high][::order]) == {"step_min_pct": -1, "step_max_pct": 3, "span_pct": 4}
+    low = {"step_min_pct": -1, "step_max_pct": 2, "span_pct": 4, "dump_offset_range_mv": -2.0}
+    high = {"step_min_pct": 1, "step_max_pct": 3, "span_pct": 5, "dump_offset_range_mv": 1.5}
+    assert finedac.worst([low, high][::order]) == {"step_min_pct": -1, "step_max_pct": 3, "span_pct": 4,
+                                                   "dump_offset_range_mv": -2.0}
 
 
 def test_code_ratios_follow_the_scaled_curve():
@@ -211,24 +224,72 @@ def test_decoder_matches_the_pin_map_at_every_code():
 
 
 def test_band_current():
-    assert finedac.band_current(0, 0.5e-6) == pytest.approx(40e-6)
-    assert finedac.band_current(511, 0.5e-6) == pytest.approx(295.5e-6)
+    assert finedac.band_current(0, 0.5e-6) == pytest.approx(39e-6)
+    assert finedac.band_current(511, 0.5e-6) == pytest.approx(294.5e-6)
 
 
 def netlist(ports=None):
     ports = ports or " ".join(finedac.core_ports())
     return (f".subckt baton_dco_core {ports}\nxa vring a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n"
+            "xamp_ref amp_mirror vring amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=4\n"
+            "xb dump b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
             "cw_vring vring vss 1f\n.ends\n")
 
 
 def test_device_count_leaves_out_wire_loads():
-    assert finedac.count_devices(netlist()) == 1
+    assert finedac.count_devices(netlist()) == 3
 
 
-@pytest.mark.parametrize("text", [netlist().replace("ring_out", "ring"), netlist().replace("vring", "vr"), ""])
+@pytest.mark.parametrize("text", [netlist().replace("ring_out", "ring"), netlist().replace("vring", "vr"),
+                                  netlist().replace("dump", "dmp"), ""])
 def test_probe_refuses_a_wrong_core(text):
     with pytest.raises(BenchError):
         finedac.probe_copy(text)
+
+
+def test_probe_brings_out_vring_and_dump():
+    header = finedac.logical_lines(finedac.probe_copy(netlist()))[0]
+    assert header.split()[-2:] == ["vring", "dump"]
+
+
+def test_trim_moves_only_the_amplifier_reference_gate():
+    plain, trimmed = finedac.probe_copy(netlist()), finedac.probe_copy(netlist(), 2.5)
+    added = set(trimmed.splitlines()) - set(plain.splitlines())
+    assert added == {"xamp_ref amp_mirror amp_trim amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=4",
+                     "vdump_trim amp_trim vring dc 0.0025"}
+    assert "xa vring a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1" in trimmed
+
+
+@pytest.mark.parametrize("text", [netlist().replace("xamp_ref", "xamp_other"),
+                                  netlist().replace("xamp_ref amp_mirror vring", "xamp_ref amp_mirror dump")])
+def test_trim_refuses_a_core_without_its_reference_input(text):
+    with pytest.raises(BenchError):
+        finedac.probe_copy(text, 1.0)
+
+
+@pytest.mark.parametrize("argv, value", [([], None), (["--dump-trim-mv", "-3"], -3.0), (["--800-only", "--dump-trim-mv", "2.5"], 2.5)])
+def test_trim_option(argv, value):
+    assert finedac.trim_option(argv) == value
+
+
+@pytest.mark.parametrize("argv", [["--dump-trim-mv"], ["--dump-trim-mv", "three"]])
+def test_trim_option_refuses_a_missing_value(argv):
+    with pytest.raises(BenchError):
+        finedac.trim_option(argv)
+
+
+def fingers(path, name):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == name:
+            return int(next(word for word in words if word.startswith("m="))[2:])
+    raise AssertionError(f"{name} not in {path}")
+
+
+def test_fixture_copies_the_band_mirror_of_the_coarse_dac():
+    coarse = Path(__file__).resolve().parent.parent / "analog" / "baton_coarse_dac.sp"
+    assert fingers(coarse, "xmband") == finedac.BAND_DIODE
+    assert fingers(coarse, "xmu_base") == finedac.BAND_OFFSET == fingers(coarse, "xms_base")
 
 
 # ------------------------------------------------------------------------------
@@ -240,6 +301,7 @@ def test_static_log_parses():
     assert band["f_mid"] == pytest.approx(8e8)
     assert band["f_a"] == pytest.approx(6e8)
     assert band["fixture_current"][1023] == pytest.approx(1023e-8, abs=1e-15)
+    assert band["dump_offset"][512] == pytest.approx(12e-6, abs=1e-15)
     assert band["code"] == 221
 
 
@@ -335,3 +397,73 @@ def test_handover_refuses_missing_or_garbled_edges(edges):
 def test_handover_refuses_a_missing_ratio():
     with pytest.raises(BenchError):
         finedac.handover(synthetic_edges([]), {511: 1.0, 512: 1 + LSB})
+
+
+# ------------------------------------------------------------------------------
+# Worst corner under mismatch
+# ------------------------------------------------------------------------------
+def log(**values):
+    return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n  a note: 1\n"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_estimate_adds_the_largest_rise_to_the_worst_corner(order):
+    nominal = dict(list({"typical": 0.0053, "slow": 0.0051, "fast": 0.0055}.items())[::order])
+    samples = [0.0052, 0.0057, 0.0054][::order]
+    value, corner, rise = fine_mismatch.step_estimate(nominal, 0.0053, samples)
+    assert corner == "fast"
+    assert rise == pytest.approx(0.0004, abs=1e-12)
+    assert value == pytest.approx(0.0059, abs=1e-12)
+
+
+def test_step_estimate_does_not_fall_below_the_worst_nominal():
+    value, _, rise = fine_mismatch.step_estimate({"typical": 0.005, "fast": 0.0055}, 0.005, [0.0049, 0.0048])
+    assert rise == 0 and value == pytest.approx(0.0055)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_handover_estimate_takes_the_spread_of_either_sign(order):
+    offsets = [-1.0, -3.5, 0.5][::order]
+    value, corner, spread = fine_mismatch.handover_estimate({"typical": 2.0, "slow": 3.0}, -1.5, offsets, 0.5)
+    assert corner == "slow"
+    assert spread == pytest.approx(2.0)
+    assert value == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("args", [({}, 0.0, [1.0], 0.5), ({"slow": 1.0}, 0.0, [], 0.5), ({"slow": 1.0}, 0.0, [1.0], 0.0)])
+def test_handover_estimate_refuses_missing_input(args):
+    with pytest.raises(fine_mismatch.MismatchError):
+        fine_mismatch.handover_estimate(*args)
+
+
+def test_sensitivity_is_the_largest_kind_per_millivolt():
+    plus = {"handover_up_ps": 3.0, "handover_down_ps": -1.0, "handover_toggle_ps": 5.0, "dump_trim_mv": 3.0}
+    minus = {"handover_up_ps": 3.1, "handover_down_ps": -4.0, "handover_toggle_ps": 2.0, "dump_trim_mv": -3.0}
+    assert fine_mismatch.sensitivity(plus, minus) == pytest.approx(0.5)
+    with pytest.raises(fine_mismatch.MismatchError):
+        fine_mismatch.sensitivity(minus, plus)
+
+
+@pytest.mark.parametrize("text", [log(step_max_pct=0.005), log(step_max_pct="nan", dump_offset_mv=1),
+                                  log(step_max_pct="x", dump_offset_mv=1), log(step_max_pct=0.005, dump_offset_mv=1) + "dump_offset_mv = 2\n"])
+def test_log_figures_refuse_missing_or_garbled_values(text):
+    with pytest.raises(fine_mismatch.MismatchError):
+        fine_mismatch.figures(text, ("step_max_pct", "dump_offset_mv"), "log")
+
+
+def test_estimate_from_logs(tmp_path, capsys):
+    paths = {}
+    for corner, step, kick in (("typical", 0.0053, 2.4), ("slow", 0.0052, 3.4), ("fast", 0.0055, 2.0)):
+        paths[corner] = tmp_path / f"{corner}.log"
+        paths[corner].write_text(log(step_max_pct=step, dump_offset_mv=-1.5, handover_ps=kick))
+    samples = []
+    for n, (step, offset) in enumerate(((0.0054, -0.5), (0.0056, -3.0))):
+        samples.append(tmp_path / f"sample{n}.log")
+        samples[-1].write_text(log(step_max_pct=step, dump_offset_mv=offset))
+    argv = ["estimate", *[f"--{c}={paths[c]}" for c in paths], "--samples", *map(str, samples), "--ps-per-mv", "0.6"]
+    assert fine_mismatch.main(argv) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["step_worst_corner_pct"]) == pytest.approx(0.0058)
+    assert float(printed["handover_worst_corner_ps"]) == pytest.approx(3.4 + 1.5 * 0.6)
+    samples[1].write_text(log(step_max_pct=0.0056))
+    assert fine_mismatch.main(argv) == 1
