@@ -39,14 +39,18 @@ xring_n3   ring_out   ring2          vss       vss    sky130_fd_pr__nfet_01v8_lv
 * ------------------------------------------------------------------------------
 * Cell gate line
 * ------------------------------------------------------------------------------
-* Every copy of the band current is counted in fingers of one device. Two band
-* units on vband_p feed an nfet mirror, whose output is the diode of the cells'
-* own gate line. The charge that an idle cell releases when it becomes the split
-* cell lands on this line, and the full cells pass on the share that their
-* fingers hold against the diode's, so the diode carries eighty cells.
-xcell_copy     cell_copy    vband_p        vdd        vdd    sky130_fd_pr__pfet_01v8    w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ band unit device, two units
-xcopy_in       cell_copy    cell_copy      vss        vss    sky130_fd_pr__nfet_01v8    w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 mult=20  $ one cell a finger
-xcopy_out      vband_cells  cell_copy      vss        vss    sky130_fd_pr__nfet_01v8    w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=82 mult=82  $ 82 fingers set the span, see the notes
+* Every copy of the band current is counted in fingers of one device. Eight
+* stacks of two band units on vband_p feed an nfet mirror, whose output is the
+* diode of the cells' own gate line. The stacks give the copy the gate area of
+* sixteen units at the current of about four, because a copy of two units let
+* the span spread by 3% at one sigma. The charge that an idle cell releases when
+* it becomes the split cell lands on this line, and the full cells pass on the
+* share that their fingers hold against the diode's, so the diode carries
+* eighty cells.
+xcell_copy_top copy_mid     vband_p        vdd        vdd    sky130_fd_pr__pfet_01v8    w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8  $ band unit device, two in series
+xcell_copy_bot cell_copy    vband_p        copy_mid   vdd    sky130_fd_pr__pfet_01v8    w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xcopy_in       cell_copy    cell_copy      vss        vss    sky130_fd_pr__nfet_01v8    w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=36 mult=36  $ about one cell a finger
+xcopy_out      vband_cells  cell_copy      vss        vss    sky130_fd_pr__nfet_01v8    w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=81 mult=81  $ 81 fingers set the span, see the notes
 xcell_diode    vband_cells  vband_cells    vdd        vdd    sky130_fd_pr__pfet_01v8    w=0.7   l=4.1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=480 mult=480  $ eighty cells of six fingers
 
 * ------------------------------------------------------------------------------
