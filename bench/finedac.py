@@ -18,6 +18,7 @@ import baton_netlist as net                                          # noqa: E40
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
+# The fixture's band diode and always-on units follow baton_coarse_dac.
 BAND_OFFSET    = 78
 BAND_DIODE     = 7
 BAND_CODES     = 512

@@ -73,19 +73,19 @@ def step_estimate(nominal, typical, samples):
     return nominal[corner] + rise, corner, rise
 
 
-def handover_estimate(nominal, typical_offset, offsets, ps_per_mv):
-    """Worst nominal hand-over plus the largest offset spread times the sensitivity.
+def handover_estimate(typical, typical_offset, offsets, ps_per_mv):
+    """Nominal hand-over at typical plus the samples' offset spread times the sensitivity.
 
-    nominal: {corner: hand-over in ps}; offsets: the dump node's offset in mV of
-    every sample; ps_per_mv: the largest sensitivity over the corners.
+    typical: hand-over of the nominal typical run in ps; offsets: the dump node's
+    offset in mV of every sample at typical; ps_per_mv: the largest sensitivity
+    over the corners, which is about five times the typical one at slow.
     """
-    if not nominal or not offsets:
-        raise MismatchError("no nominal corner or no sample")
+    if not offsets:
+        raise MismatchError("no sample")
     if not ps_per_mv > 0:
         raise MismatchError(f"sensitivity {ps_per_mv} ps/mV is not positive")
     spread = max(abs(offset - typical_offset) for offset in offsets)
-    corner = max(nominal, key=nominal.get)
-    return nominal[corner] + spread * ps_per_mv, corner, spread
+    return typical + spread * ps_per_mv, spread
 
 
 def sensitivity(plus, minus):
@@ -100,7 +100,7 @@ def sensitivity(plus, minus):
 # Main
 # ------------------------------------------------------------------------------
 def main(argv):
-    parser = argparse.ArgumentParser(description="Fine DAC step and hand-over under mismatch at the worst corner")
+    parser = argparse.ArgumentParser(description="Fine DAC step at the worst corner and hand-over under mismatch")
     sub = parser.add_subparsers(dest="mode", required=True)
     est = sub.add_parser("estimate", help="estimates from nominal corner logs and sample logs")
     for corner in CORNERS:
@@ -123,9 +123,8 @@ def main(argv):
         samples = [read(path, (STEP, OFFSET)) for path in options.samples]
         step, step_corner, rise = step_estimate({c: f[STEP] for c, f in corner_logs.items()},
                                                 corner_logs["typical"][STEP], [s[STEP] for s in samples])
-        kick, kick_corner, spread = handover_estimate({c: f[HANDOVER] for c, f in corner_logs.items()},
-                                                      corner_logs["typical"][OFFSET], [s[OFFSET] for s in samples],
-                                                      options.ps_per_mv)
+        kick, spread = handover_estimate(corner_logs["typical"][HANDOVER], corner_logs["typical"][OFFSET],
+                                         [s[OFFSET] for s in samples], options.ps_per_mv)
     except MismatchError as error:
         sys.stderr.write(f"fine_mismatch: {error}\n")
         return 1
@@ -134,9 +133,9 @@ def main(argv):
     print(f"step_worst_corner_pct = {step:.6g}")
     print(f"step_margin_pct = {STEP_MAX - step:.6g}")
     print(f"offset_spread_mv = {spread:.6g}")
-    print(f"handover_worst_corner_ps = {kick:.6g}")
+    print(f"handover_mismatch_ps = {kick:.6g}")
     print(f"handover_margin_ps = {HANDOVER_MAX - kick:.6g}")
-    sys.stderr.write(f"  largest nominal step at {step_corner}, largest nominal hand-over at {kick_corner}\n")
+    sys.stderr.write(f"  largest nominal step at {step_corner}\n")
     return 0
 
 

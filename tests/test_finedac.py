@@ -424,13 +424,12 @@ def test_step_estimate_does_not_fall_below_the_worst_nominal():
 @pytest.mark.parametrize("order", [1, -1])
 def test_handover_estimate_takes_the_spread_of_either_sign(order):
     offsets = [-1.0, -3.5, 0.5][::order]
-    value, corner, spread = fine_mismatch.handover_estimate({"typical": 2.0, "slow": 3.0}, -1.5, offsets, 0.5)
-    assert corner == "slow"
+    value, spread = fine_mismatch.handover_estimate(2.0, -1.5, offsets, 0.5)
     assert spread == pytest.approx(2.0)
-    assert value == pytest.approx(4.0)
+    assert value == pytest.approx(3.0)
 
 
-@pytest.mark.parametrize("args", [({}, 0.0, [1.0], 0.5), ({"slow": 1.0}, 0.0, [], 0.5), ({"slow": 1.0}, 0.0, [1.0], 0.0)])
+@pytest.mark.parametrize("args", [(2.0, 0.0, [], 0.5), (2.0, 0.0, [1.0], 0.0), (2.0, 0.0, [1.0], -1.0)])
 def test_handover_estimate_refuses_missing_input(args):
     with pytest.raises(fine_mismatch.MismatchError):
         fine_mismatch.handover_estimate(*args)
@@ -464,6 +463,6 @@ def test_estimate_from_logs(tmp_path, capsys):
     assert fine_mismatch.main(argv) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["step_worst_corner_pct"]) == pytest.approx(0.0058)
-    assert float(printed["handover_worst_corner_ps"]) == pytest.approx(3.4 + 1.5 * 0.6)
+    assert float(printed["handover_mismatch_ps"]) == pytest.approx(2.4 + 1.5 * 0.6)
     samples[1].write_text(log(step_max_pct=0.0056))
     assert fine_mismatch.main(argv) == 1
