@@ -176,3 +176,54 @@ accepts a period within 20% of a cycle over two divided periods, where the divid
 
 Mismatch samples, the loop bench and the model were not run at the crossings. The detector and
 fine DAC were run on the nominal circuit only.
+
+## 7. The repaired core at the crossings
+
+The dco and finedac benches were run again at every crossing on commit 50bce19, with the core of
+the DCO core design notes, sections 25 to 30, and the band mirror of seven fingers and 78
+always-on units (`python3 scripts/crossings.py --bench finedac --crossing <crossing>` and the
+same with `--bench dco`, one crossing a call, schematic with junction areas and estimated wire
+loads). Every run finished and printed every figure. The figures are given below.
+
+| Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
+|---|---|---|---|---|---|
+| f(0), dco bench (MHz)                 | 242.1   | 420.5 (missed) | 467.7 (missed) | 251.8 | ≤ 400 (coarse_low), ≤ 375 at fast_hot (architecture) |
+| f(511), dco bench (MHz)               | 1075.6  | 1539.6  | 1582.7  | 1107.2 | ≥ 800 (coarse_high), ≥ 880 at slow_cold (architecture) |
+| largest coarse step, dco bench (%)    | 0.522   | 0.913   | 0.894   | 0.541 | ≤ 1.5 (coarse_step) |
+| fine span, dco bench (%)              | 5.063   | 4.819   | 4.756   | 5.043 | ≥ 4.6 (fine_span) |
+| largest fine step, dco bench (%)      | 0.00552 | 0.00534 | 0.00522 | 0.00545 | ≤ 0.006 (fine_step) |
+| divider margin, dco bench (%)         | 112.8   | 128.0   | 51.0    | 200 (every trial passed) | ≥ 0 (divider_top) |
+| α at 400 and 800 MHz, dco bench       | 0.777, 0.707 | 0.720, 0.660 | 0.705, 0.647 | 0.770, 0.711 | |
+| proportional unit, dco bench (LSB)    | 4.94    | 5.12    | 5.19    | 5.22 | |
+| DCO top frequency (MHz)               | 1108.8  | 1578.1  | 1605.5  | 1141.5 | |
+| smallest fine step, finedac bench (%) | 0.00482 | 0.00367 | 0.00374 | 0.00480 | ≥ 0 (fine_monotonic) |
+| largest fine step, finedac bench (%)  | 0.00537 | 0.00514 | 0.00516 | 0.00528 | ≤ 0.006 (fine_step_mismatch) |
+| dump offset, finedac bench (mV)       | -3.77   | +0.01   | -2.00   | -0.88   | |
+| cell hand-over, finedac bench (ps)    | 7.35 (missed) | 7.15 (missed) | 3.15 | 2.83 | ≤ 5 (architecture) |
+
+The runs took 372, 255, 233 and 290 s of CPU for the dco bench and 83, 48, 48 and 128 s for the
+finedac bench, in the order of the table. The fine window holds at every crossing. The span and step over the crossings run from 4.756% to
+5.063% and from 0.00522% to 0.00552% in the dco bench, where section 5.2 had 4.278% to 6.104%,
+because the copies are now counted in fingers of one device and only the exponent moves the span.
+
+The hand-over misses 5 ps at slow_cold and fast_hot. Its kinds are 1.04, 4.41 and 7.35 ps (up,
+down, toggle) at slow_cold and 7.15, -2.25 and 3.97 ps at fast_hot. At these two crossings the
+excess phase also drifts by about 0.04 to 0.05 ps/ns between the changes, so the ideal DCO's
+period, fitted over 30 to 60 ns, is not the period that the run settles to, and every kind picks
+up about 3 to 4 ps over its four reference cycles. The core of commit e746271 drifted by a
+similar amount with the opposite sign in the same bench (6.9 ps at slow_cold, trial run). An
+output capacitor of 0.2 pF with a tail of two cells (trial netlist on commit dec0643) brought
+slow_cold to 4.57, 3.94 and 5.16 ps, and the terminal unit on vss in place of the dump node made
+it worse (7.57 ps). Neither trial was run at the other crossings or corners, and the source of
+the drift is not found. At fast_hot the dump node now sits within 0.01 mV of vring at code 512,
+where the plain follower left it 159 mV above.
+
+The floor of the coarse range rises with the mirror of seven fingers. With the schematic ring,
+f(0) is 420.5 MHz at fast_hot and 467.7 MHz at slow_low_rc, against 387.4 and 432.3 MHz in
+section 4. With the drawn ring in the core, f(0) at fast_hot is 372.2 MHz (extraction notes,
+section 9.2); slow_low_rc was not run with the drawn ring.
+
+The DCO's top frequency at slow_low_rc is 1605.5 MHz with the schematic ring, 0.9% under the
+1620 MHz that the divider bench counts at every N there (section 5.4), against the plan's 10%
+margin. The drawn ring runs at 0.85 to 0.89 of the schematic's frequency at equal current, which
+would put the top near 1400 MHz and the margin near 15%, but that was not run.

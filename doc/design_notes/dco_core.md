@@ -452,3 +452,272 @@ The follower does not hold at every crossing. At ff, 1.71 V, 125 °C the dump no
 above vring and the hand-over reaches 82.2 ps, against 25.9 ps with the high-Vt dumps (crossings
 design notes, section 5.3). A dump node that follows vring over process and temperature needs a
 tracker whose offset does not ride on a single device's threshold.
+
+
+## 25. Copies counted in fingers of one device
+
+The corners' build fed the cells from a copy of length 4.1 um on the band's gate line (length
+0.5 um) and made the proportional units 7.8 um long on vband_p, so the cell and proportional
+currents moved against the ring source with the threshold and mobility of other lengths. Every
+copy is now a count of one device at each mirror, as listed below.
+
+| Mirror | Device | Diode | Copies |
+|---|---|---|---|
+| band (vband_p) | pfet w=4 l=0.5 | xmband, 7 fingers (baton_coarse_dac) | ring source 44, cell copy 8 stacks of 2 |
+| nfet (cell_copy) | nfet w=2 l=8 | xcopy_in, 36 fingers | cell line 81, dump sink 18, amplifier tail 1 |
+| cells (vband_cells) | pfet w=0.7 l=4.1 | xcell_diode, 480 fingers | cells 6 each, proportional units 1 to 16 |
+
+A cell is six fingers of w=0.7, the same gate area and W/L as the three fingers of w=1.4 that
+it replaces, so that one finger is a sixth of a cell and serves as the proportional unit. The
+unit is then 32/6 = 5.33 fine LSB by construction, against about 5.1 before.
+
+The first copy was two band units in parallel. Thirty mismatch samples at typical (`signoff sim
+signoff/baton.toml finedac --corner typical` on commit dec0643, schematic) then read spans at the
+400 MHz band from -5.7% to +7.5% of the nominal, and the largest step reached 0.00607% (sample
+20) against the 0.006% of fine_step_mismatch, a row that the corners' build met at 0.00557%.
+A unit of w=4 l=0.5 carries about 7 uA at the typical 400 MHz band, near its threshold, where
+its 2 um2 of gate leave a threshold mismatch of some percent of its current. Operating points of
+twenty samples (tt with the kit's mismatch models, vring held, 400 MHz band, trial netlists)
+gave the spread of the fine current against the ring current below.
+
+| Copy | Gate area (band units) | Current (band units) | One sigma | Largest of twenty |
+|---|---|---|---|---|
+| 2 units in parallel | 2 | 2 | 3.05% | +7.1% |
+| 8 units in parallel | 8 | 8 | 1.85% | +4.4% |
+| 4 stacks of 2 | 8 | 1.8 | 1.92% | +3.6% |
+| 8 stacks of 2 | 16 | 3.6 | 1.50% | +3.1% |
+| corners' build (24 fingers of w=1.4 l=4.1) | | | 1.22% | +3.1% |
+
+The copy is now eight stacks of two units, which costs one device (section 27). A stack is not
+exactly half a unit, because its lower device sits above its own bulk, and the span over alpha
+moves by 3.6% between the slow and fast corners with it (section 28), against 1% with the
+parallel copy. xcopy_out has 81 fingers against 36 on xcopy_in, which centres the fine window.
+A larger nfet mirror (twice the fingers on both sides) did not reduce the spread.
+
+## 26. Dump node amplifier
+
+Section 24 left the dump node at a native follower's threshold from vring, which moved from
+-107 mV to +148 mV over the crossings. The follower stays as the low-impedance path for the
+dumped current, and a five-transistor amplifier now drives its gate: an nfet pair (w=8 l=4, two
+fingers each side) compares vring with the dump node over a pfet mirror (w=8 l=8), a tail of one
+cell from the nfet mirror biases it, and an nfet of w=10 l=10 on the output (about 0.8 pF) sets
+the loop's dominant pole. The sink carries eighteen cells, so that the dumped current (up to one
+cell) moves the follower's gate-source voltage by little during a hand-over, before the loop
+takes the step out. The terminal unit of the divider drains to the dump node as well, which keeps
+at least 1/32 of a cell on it and gives every divider unit the same drain voltage.
+
+The offset left is the pair's mismatch and a systematic part, because the output sits at
+vring plus the follower's gate-source voltage and not at the mirror's diode voltage, against a
+loop gain of a few hundred. Operating points with vring held at its running level (trial
+netlist of the amplifier's final sizes, schematic) give the systematic part below, at fine
+code 512.
+
+| Condition | 800 MHz band (mV) | 400 MHz band (mV) |
+|---|---|---|
+| typical | -1.44 | +0.31 |
+| slow | -2.04 | +0.54 |
+| fast | -0.85 | +0.47 |
+| ss, 1.71 V, -40 C | -3.80 | -1.82 |
+| ff, 1.71 V, 125 C | +0.75 | +3.66 |
+
+The finedac bench now prints the offset at code 512 (dump_offset_mv) and its largest value over
+the codes (dump_offset_range_mv) from its DC sweep, in every run including the mismatch
+samples. Its option `--dump-trim-mv X` puts a source of X mV in series with the amplifier's vring
+input, which moves the dump node by X, so that a pair of runs gives the hand-over's sensitivity.
+The option is for characterisation and is never used in sign-off.
+
+The sensitivities below are from the finedac bench with the trim at +3 and -3 mV (800 MHz band,
+schematic, nominal circuit, commit 50bce19, run directly as `python3 bench/finedac.py --800-only
+--dump-trim-mv 3` and `-3` with the headers, cells and ngspice settings of the sign-off runs of
+section 29), in ps of excess phase per mV of dump offset, and the largest as scripts/fine_mismatch.py
+takes it from the two logs.
+
+| Corner | up | down | toggle | Largest (ps/mV) |
+|---|---|---|---|---|
+| typical | 0.002 | 0.119 | 0.192 | 0.192 |
+| slow | 0.003 | 0.529 | 1.067 | 1.067 |
+| fast | 0.003 | 0.047 | 0.089 | 0.089 |
+
+At slow the toggle is not linear in the offset: from -5.0 to -2.0 mV it moves by 1.52 ps/mV and
+from -2.0 to +1.0 mV by 0.61 ps/mV. The up kind does not move, because it is
+the cell hand-over of section 17 and every branch goes from vring to the dump node there.
+
+Several trackers failed before this one, each in a trial netlist run through the finedac bench
+at slow (schematic, nominal circuit) unless stated.
+
+- An amplifier with an input pair of w=20 l=8 gave 4.34, -4.20 and 5.70 ps (up, down, toggle)
+  against 4.40, -1.26 and 3.12 ps with the plain follower and the same core. The pair's gate
+  sits on vring, and the pair's source follows the dump node whenever a hand-over moves it, so
+  charge went into vring until the loop settled. A pair of w=4 l=4 gave 4.22, -2.79 and 4.58 ps.
+- Without the output capacitor the loop oscillated, and the toggle read 914 ps.
+- A pfet follower that sinks the dumped current needed over 1 V of source-gate voltage for
+  35 uA (w=4 l=1, four fingers, typical), because the standard pfet's threshold is near -0.9 V
+  at these currents, and the amplifier's output railed at vss.
+- A low-Vt nfet follower needs its gate near 1.6 V at ss, 1.71 V, -40 C, where the mirror left
+  saturation, and the offset reached -6 to -19 mV there (operating points only).
+- A replica pair of 5 V natives (one diode-connected into vring, one follower, no loop) held the
+  dump node within -1.0 to +2.7 mV at every corner and crossing, but its follower of 20 fingers
+  coupled each move of the dump node into the replica's gate and through it into vring. Up read
+  4.12 ps at slow.
+- A two-stage amplifier with a pfet pull-up matched to its mirror held the offset under 0.25 mV
+  everywhere (operating points), but the pull-up's gate capacitance against the Miller capacitor
+  left the dump node at a high impedance during a hand-over, and the toggle read 15.6 ps.
+
+A cell diode of forty cells left the up kind at 4.3 ps at slow with the amplifier. The charge
+that an idle cell releases when it turns into the split cell is about 20 fC at slow, and the
+full cells pass on their share of it against the diode, so the diode now carries eighty cells,
+which brought the up kind to 2.7 ps at slow. Note that this share grows with the number of full
+cells, so a hand-over near the top of the fine range kicks about twice as hard as the one at 511
+to 512 that the bench measures. No hand-over above code 512 has been run.
+
+Every working loop on the dump node costs Newton iterations in the DC sweeps: with the branches
+on the node, the finedac sweep of sixteen codes at the fast corner's 400 MHz band took 4926
+iterations, and 305 with the branches moved to a separate node held at vring (trial decks).
+Tighter or looser tolerances, KLU, gmin and the solver's iteration limits did not change this.
+The finedac bench's static deck takes 83, 39 and 158 s of CPU at typical, slow and fast, against
+48, 42 and 69 s for the corners' build in runs of the same day (finedac bench through `signoff
+sim`, schematic).
+
+## 27. Device ledger
+
+The core holds 150 devices, counted as instances of the subcircuit with m counting once. The
+ledger below gives them by function before and after the changes of sections 25 and 26.
+
+| Function | Corners' build | This build |
+|---|---|---|
+| Ring supply (source, vring capacitor) | 2 | 2 |
+| Ring | 6 | 6 |
+| Cell gate line (copy, nfet diode and output, cell diode) | 4 | 5 |
+| Unary cells (32 sources, 31 full switches, 32 next switches) | 95 | 95 |
+| Divider units | 18 | 12 |
+| Divider switches | 10 | 10 |
+| Dump node (follower and sink, then amplifier) | 2 | 8 |
+| Proportional switch (5 sources, 5 enables, steering pair) | 12 | 12 |
+| Total | 149 | 150 |
+
+The six devices of the amplifier (tail, pair, mirror, output capacitor) are paid for by the
+divider, whose stacks of three units of w=4 l=20 became stacks of two units of w=6 l=20. The gate
+area of every weight, and with it the matching in weak inversion, is unchanged, the bottom unit
+of each branch has 1.5 times the drain area, and split sits about 65 mV lower at slow. With the
+same amplifier the two divider forms gave 4.34, -4.20, 5.70 ps and 4.42, -4.76, 6.15 ps at slow
+(trial netlists). The second device of the cell copy's stack takes the one device that the
+corners' build left free, so the drawn core has none in hand. The proportional units moved from
+five sources of their own length to fingers of the cell device at no cost in count.
+
+## 28. Fine window and proportional unit
+
+With counted copies the span follows alpha, and the fine current is set for the window of the
+plan: the smallest span is at the slow corner's 800 MHz band and the largest step at the fast
+corner's 400 MHz band. The terminal unit on the dump node took the step into a new cell from
+3.1% to 1.1% of an LSB above the others at fast (trial netlists). Span over alpha, in % of
+frequency, reads 7.05, 7.18 and 6.91 at the 800 MHz band and 7.11, 7.25 and 6.93 at the 400 MHz
+band at typical, slow and fast (finedac bench, section 29), so the stacked copy gives the fast
+corner about 4% less fine current than the slow one. The smallest span is then 4.652% at slow,
+1.1% inside fine_span, and the largest nominal step 0.00526% at fast, 12% inside fine_step. The
+step keeps the larger share because it must also hold the samples' spread (section 30).
+
+The proportional unit is one finger of the cell device: 5.29, 5.33 and 5.23 LSB at typical, slow
+and fast by the finedac bench, and 5.23, 5.22 and 5.01 LSB by the dco bench, where it is now printed
+as prop_lsb beside prop_step_pct (section 29). The loop's gains take the
+unit from the characterisation, so the change from about 5.1 LSB needs no other edit.
+
+## 29. Results of the repaired core
+
+The fine DAC figures below are from one `signoff sim signoff/baton.toml finedac --corner
+<corner> --samples 0` run at each corner on commit 50bce19 (schematic, nominal circuit), with
+the band diode of seven fingers and 78 always-on units (extraction notes, section 9).
+
+| Corner | Band code, 800 / 400 MHz | alpha, 800 / 400 MHz | Span, 800 / 400 MHz (%) | Step, min / max (%) | Proportional unit (LSB) | Dump offset (mV) |
+|---|---|---|---|---|---|---|
+| typical | 186 / 22 | 0.681 / 0.749 | 4.800 / 5.324 | 0.00469 / 0.00525 | 5.29 | -1.44 |
+| slow    | 156 / 7  | 0.648 / 0.724 | 4.652 / 5.250 | 0.00375 / 0.00518 | 5.33 | -2.02 |
+| fast    | 232 / 44 | 0.709 / 0.769 | 4.901 / 5.328 | 0.00479 / 0.00526 | 5.23 | -0.84 |
+
+The hand-over figures of the same runs are given below, in ps, with a lead counted positive.
+
+| Corner | 511 to 512 | 512 to 511 | 510/514 toggle | handover_ps (row fine_handover, at most 5) |
+|---|---|---|---|---|
+| typical | 1.05 | -1.92 | -2.25 | 2.25 |
+| slow    | 2.65 | -2.76 | 1.94  | 2.76 |
+| fast    | 1.13 | -1.55 | -2.35 | 2.35 |
+
+The dco bench was run once at each corner in the same way (`signoff sim signoff/baton.toml dco
+--corner <corner>`, commit 50bce19, schematic), and every row of the DCO holds, as given below.
+
+| Corner | f(0) (MHz) | f(511) (MHz) | Coarse step (%) | Fine span (%) | Fine step (%) | Divider margin (%) | Proportional unit (%, LSB) |
+|---|---|---|---|---|---|---|---|
+| typical | 339.7 | 1352.1 | 0.764 | 4.925 | 0.00543 | 135.9 | 0.0252, 5.23 |
+| slow    | 329.3 | 1243.3 | 0.701 | 4.762 | 0.00538 | 92.0  | 0.0243, 5.22 |
+| fast    | 346.4 | 1442.4 | 0.811 | 5.033 | 0.00544 | 189.9 | 0.0246, 5.01 |
+
+The coarse step is larger than before (0.667% at typical), because the band for 400 MHz now lies
+at a lower code, 19 at typical, where one unit is a larger share of the band current. The dco
+bench's fine step is the step over the frequency at its own code, so its largest lies at the
+first cell boundary, and it reads above the finedac bench's step, which is taken over the
+band's middle frequency. The fine DAC with the copy of two parallel units (commit dec0643) gave
+hand-overs of 2.41, 3.41 and 2.56 ps and the same rows within 0.2% of the span, so the figures of
+section 26 that were taken on that commit hold for this one too.
+
+## 30. Mismatch at typical and the worst corner
+
+The thirty mismatch samples of `signoff sim signoff/baton.toml finedac --corner typical -j 1`
+(commit 50bce19, schematic, the tool's own seeds) gave the figures below.
+
+| Figure | Least | Greatest | Sample | Row |
+|---|---|---|---|---|
+| Largest step (%) | 0.005297 | 0.005713 | 12 | fine_step_mismatch, at most 0.006 |
+| Smallest step (%) | 0.004245 | 0.004654 | 10 | fine_monotonic, at least 0 |
+| Span at the 400 MHz band (%) | 5.202 | 5.503 | | |
+| Dump offset at code 512 (mV) | -3.197 | +0.045 | | |
+
+The span's spread is 1.48% at one sigma and the dump offset's 0.82 mV, about a mean of -1.33 mV
+against the nominal -1.44 mV.
+
+The samples run at typical, where the step has most room, so the worst corner under mismatch is
+estimated by scripts/fine_mismatch.py from the logs of the nominal runs of section 29 and of the
+thirty samples, and recorded here rather than printed by the bench, because benches share no
+results and the bench would otherwise run three nominal corners in every sample. The estimate is
+the worst corner's nominal largest step plus the samples' largest rise over the typical nominal
+(a sample below the nominal does not lower it). For the hand-over, the samples' largest offset
+from the nominal offset is multiplied by the largest sensitivity over the corners (section 26)
+and added to the nominal hand-over at typical. The command was
+
+```
+python3 scripts/fine_mismatch.py estimate --typical <typical log> --slow <slow log> \
+  --fast <fast log> --samples <thirty sample logs> --ps-per-mv <largest sensitivity>
+```
+
+The figures below came out, with 1.067 ps/mV as the largest sensitivity.
+
+| Figure | Value | Limit | Margin |
+|---|---|---|---|
+| Samples' largest rise of the step over the typical nominal (%) | 0.000460 | | |
+| Largest step at the worst corner (fast) under mismatch (%) | 0.005725 | 0.006 | 0.000275 |
+| Samples' largest offset from the nominal (mV) | 1.76 | | |
+| Hand-over under mismatch at typical (ps) | 4.13 | 5 | 0.87 |
+
+The hand-over estimate uses the slow corner's sensitivity with the typical spread, which is
+about five times the typical one, so it is pessimistic at typical. At slow itself the samples'
+spread would move the toggle by at most about 2.7 ps on the steep side (1.76 mV at 1.52 ps/mV),
+from the nominal 1.94 ps to -0.7 ps, and the down kind by 0.9 ps to -3.7 ps. No transient was
+run on a mismatch sample.
+
+## 31. Crossings and bench run time
+
+The repaired core holds the fine window at all four crossings, and the cell hand-over misses
+5 ps at slow_cold (7.35 ps) and fast_hot (7.15 ps), where the excess phase drifts between the
+changes (crossings notes, section 7). Both misses stand in `signoff/pending` as
+crossing-handover.
+
+The CPU seconds of the runs of sections 29 and 30 are given below (`signoff sim`, one ngspice
+thread a run, other simulations sharing the machine).
+
+| Bench | typical | slow | fast | Aim |
+|---|---|---|---|---|
+| finedac, nominal (static deck and hand-over) | 123 (83 + 40) | 82 (39 + 43) | 193 (158 + 35) | about 60 |
+| finedac, mismatch sample at typical (mean of 30, range) | 59 (38 to 85) | | | about 60 |
+| dco | 372 | 265 | 418 | 360 |
+
+The thirty samples took 1760 s of CPU together. The finedac bench's static deck is the part
+that grew, through the dump amplifier's iterations in the DC sweeps (section 26), most at the
+fast corner.

@@ -380,3 +380,78 @@ fine DAC under mismatch, the cell hand-over, the loop bench and LVS were not run
 ring. The largest fine step with today's sizes (section 8.3) is scaled, not run, and the loop's
 power (section 8.4) is estimated from the DCO chain's current. The proposed sizes were tried in
 the netlist of the runs only, and analog/ is unchanged.
+
+## 9. Re-centring applied
+
+The band diode xmband in baton_coarse_dac now has seven fingers of the unit device and the
+always-on units are 78, as proposed in section 8.7, so the ring source copies the band current
+1:6.29. The fine DAC bench's fixture diode and band offset, and BASE_UNITS of bench/dco.py and
+bench/baton_loop.py, follow the coarse DAC. The ring is not redrawn. The core itself was repaired
+at the same time (DCO core design notes, sections 25 to 30), so the figures after the change hold
+for the repaired core with the new mirror.
+
+### 9.1 Drawn ring
+
+`RING_POINTS=0.57 make ring-extraction` was run again on commit dec0643, whose ring lines are
+those of every later commit. Magic's drc(full) style reported 0 errors, and the point at
+vband_p = 0.57 V gave the following figures, the same as in section 4 to the last printed digit,
+since the ring's lines are unchanged.
+
+| Corner | Schematic (MHz) | Extraction (MHz) | Ring current, both (mA) | Ratio |
+|---|---|---|---|---|
+| tt | 842.0  | 730.7  | 0.910 | 0.868 |
+| ss | 675.9  | 602.1  | 0.886 | 0.891 |
+| ff | 1184.0 | 1018.1 | 1.276 | 0.860 |
+
+### 9.2 Range at the crossings
+
+bench/ring_in_core.py now takes a crossing of scripts/crossings.py as its condition and a list
+of band and fine codes, and prints the frequency and the current of the whole DCO chain (bias,
+coarse DAC, core, level restorer and output buffer into 0.5 pF) at each point. The runs below use
+the cells and ngspice settings of the sign-off dco run at typical of section 29 of the DCO core
+notes (commit 50bce19, `python3 bench/ring_in_core.py CONDITION drawn|schematic CODE:512
+build/runs/dco2_typical`). The rows before the change use the core and coarse DAC of commit
+e746271 in the same cells file.
+
+| Condition | Code | Netlist | Mirror | f (MHz) | Chain current (mA) | Target |
+|---|---|---|---|---|---|---|
+| slow_cold | 511 | drawn ring | 8 fingers, 80 units, core of e746271 | 844.4 | 2.634 | at least 880 MHz |
+| slow_cold | 511 | drawn ring | 7 fingers, 78 units, repaired core   | 918.0 | 3.067 | at least 880 MHz |
+| slow_cold | 511 | schematic  | 7 fingers, 78 units, repaired core   | 1075.6 | 3.279 | |
+| fast_hot  | 0   | drawn ring | 8 fingers, 80 units, core of e746271 | 342.9 | 1.052 | at most 375 MHz |
+| fast_hot  | 0   | drawn ring | 7 fingers, 78 units, repaired core   | 372.2 | 1.211 | at most 375 MHz |
+| fast_hot  | 0   | schematic  | 7 fingers, 78 units, repaired core   | 420.6 | 1.277 | |
+
+With the drawn ring, code 511 at slow_cold reaches 918.0 MHz, 4.3% over the target, and code 0
+at fast_hot stays at 372.2 MHz, under its target. The core with the cell copy of two parallel
+units (commit dec0643) gave 918.3 and 372.3 MHz. The committed script gives 844.4 MHz for the
+old core where the copy of section 8 gave 843.5 MHz. The schematic ring at fast_hot puts code 0
+at 420.6 MHz, over the specification's 400 MHz of coarse_low, which the sign-off rows do not
+judge at that crossing and which the drawn ring brings back under the target (crossings notes,
+section 7).
+
+### 9.3 DCO bench and current
+
+The dco bench's figures before and after the change are given below (schematic, whole DCO
+chain). Before is section 20 of the DCO core notes, the core of 147 devices and the mirror of
+eight fingers; after is section 29 of the same notes.
+
+| Figure | Row | typical, before | typical, after | slow, before | slow, after | fast, before | fast, after |
+|---|---|---|---|---|---|---|---|
+| f(0) (MHz) | coarse_low, at most 400 | 312.5 | 339.7 | 303.0 | 329.3 | 318.6 | 346.4 |
+| f(511) (MHz) | coarse_high, at least 800 | 1251.6 | 1352.1 | 1155.7 | 1243.3 | 1331.9 | 1442.4 |
+| Coarse step (%) | coarse_step, at most 1.5 | 0.667 | 0.764 | 0.612 | 0.701 | 0.713 | 0.811 |
+| Fine span (%) | fine_span, at least 4.6 | 5.21 | 4.925 | 4.82 | 4.762 | 5.54 | 5.033 |
+| Fine step (%) | fine_step, at most 0.006 | 0.00538 | 0.00543 | 0.00486 | 0.00538 | 0.00565 | 0.00544 |
+| Divider margin (%) | divider_top, at least 0 | 152.7 | 135.9 | 105.6 | 92.0 | 200 | 189.9 |
+
+The core draws 1.103, 1.293 and 0.977 mA at its 800 MHz band at typical, slow and fast (finedac
+bench, section 29 of the DCO core notes), against 0.964, 1.130 and 0.860 mA for the corners'
+build in runs of the same day. The 0.139 mA more at typical is the cell line's copy and diode
+and the amplifier's sink, about 0.25 mW at 1.80 V. Operating points with vring held at 1.05 V
+(finedac fixture, scaled to the coarse DAC's 322.5 uA at code 511 at slow) put the core at about
+2.59 mA at code 511 at slow, against about 2.26 mA for the old core with the same mirror. The
+core's budget is therefore restated as 2.6 mA at code 511 at the slow corner. The loop was not
+run with the repaired core. From the 4.42 mW of the whole transistor loop at typical on commit
+fa51989 (loop notes), the loop is estimated at 4.67 mW with the schematic ring and about 5.1 mW
+with the drawn one (section 8.4), against the specification's 14 mW.
