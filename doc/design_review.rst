@@ -201,6 +201,8 @@ who had no part in the plan. Each finding is listed below with its test or run.
        3,515 and 5,036 s in that of ecdc782, and its fast corner took 68 minutes of wall time,
        still far over CI's 30-minute aim (``loop-runtime`` in ``signoff/pending``; loop design
        notes, sections 11 and 14).
+       The two-run form has since left CI: the loop bench makes one whole transistor run
+       a corner (R21).
    * - R4
      - The fine DAC window is closed before extraction (0.00606% against 0.006%).
      - Serious
@@ -230,6 +232,8 @@ who had no part in the plan. Each finding is listed below with its test or run.
        decisions are now judged about the loop's lock point (loop design notes, section 12).
        The planted fault ``circuit_prop_sense`` swaps the steering pair and is caught by the
        model bench.
+       The in-lock run has since left CI. The whole transistor run judges the edge count
+       over 64 cycles and in each period, and the correction sign, with the rest of R16.
    * - R7
      - The settling run ended before the logic could declare lock.
      - Serious
@@ -237,11 +241,19 @@ who had no part in the plan. Each finding is listed below with its test or run.
      - The settling run prints ``lock_cycle``, ``held_cycles`` and
        ``loss_of_lock_count`` at every corner: lock at cycle 197, 130 cycles held and no
        loss of lock at all three in the sign-off run of commit 02381b1.
+       The settling run with the logic declaring lock has since left CI (R21), and stays as
+       ``make lock-fitted``. The logic's lock declaration is judged by the logic bench and
+       the model.
    * - R8
      - The coarse range does not cover the extraction's slowdown.
      - Serious
-     - Nothing to draw yet. f(511) at the cold crossing is printed for the re-centring.
-     - ``make crossings`` (doc/design_notes/crossings.md).
+     - After the ring was drawn and extracted alone, the band diode went from 8 to 7
+       fingers and the always-on units from 80 to 78.
+     - ``make crossings`` (doc/design_notes/crossings.md). With the drawn ring in the
+       core (``bench/ring_in_core.py``) code 511 gives 918.0 MHz at ss, 1.71 V, -40 °C
+       against the target of at least 880 MHz (844.4 MHz before), and code 0 gives
+       372.2 MHz at ff, 1.71 V, 125 °C against at most 375 MHz (extraction notes,
+       section 9). The rows are read again after the whole core is drawn.
    * - R9
      - The search never measures its end codes.
      - Moderate
@@ -270,3 +282,136 @@ who had no part in the plan. Each finding is listed below with its test or run.
      - Moderate
      - GAINS holds the unit in quarter LSB, set from the characterisation.
      - The model bench prints ``gear_step_lsb_01``, ``_12`` and ``_23``.
+
+4. Review of the corners
+========================
+
+The build that held lock at the three corners was read whole, and one reviewer who had no part
+in the plan read the same files and ran a DC deck of the copy chain and the dump follower at five
+points of process, supply and temperature. Each finding is listed below with its test or run.
+Unless a row says otherwise, its figures come from the schematic, in runs of the code of commit
+29fc160 made outside CI (DCO core notes, sections 25 to 31; loop notes, section 19; model notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R14
+     - The native follower's offset is a threshold (-107 to +148 mV over the crossings,
+       9 mV of mismatch), so the hand-over reached 82.2 ps at ff, 1.71 V, 125 °C.
+     - Serious
+     - The follower's gate is driven by a five-transistor amplifier whose offset is its
+       input pair's (w=8 l=4, two fingers a side), and the divider's terminal unit drains
+       to the dump node too. The dump offset is -2.0 to -0.8 mV at the corners.
+     - ``handover_ps`` 2.25, 2.76 and 2.35 ps at typical, slow and fast (row
+       ``fine_handover``). Under mismatch at typical the offsets' spread over the 30
+       samples times the slow corner's 1.07 ps/mV gives 4.13 ps. At the crossings 7.35 ps
+       at ss, 1.71 V, -40 °C and 7.15 ps at ff, 1.71 V, 125 °C miss the 5 ps, after three
+       recorded attempts (own gate line, follower, amplifier), so ``crossing-handover``
+       stands in ``signoff/pending``. The in-lock run preset at a cell boundary at slow,
+       the corner with the largest hand-over, is recorded in the loop notes, section 20.
+   * - R15
+     - The cells and proportional units were copies of other lengths, so the span moved
+       1.43:1 over the crossings and fine_span and fine_step failed there.
+     - Serious
+     - Every copy is counted in fingers or stacks of its mirror's diode device. The
+       proportional unit is one finger of the cell device on the cells' own line.
+     - Span 4.652 to 4.901% and largest step 0.00518 to 0.00526% over the corners
+       (finedac bench), and 4.756 to 5.063% and 0.00522 to 0.00552% over the four
+       crossings, so ``crossing-fine-window`` left ``signoff/pending``. The proportional
+       unit is 5.29, 5.33 and 5.23 LSB at typical, slow and fast.
+   * - R16
+     - The in-lock run counted N edges a divided period for any working divider and took
+       jitter about a fitted period, so a drifting loop printed locked = 1.
+     - Serious
+     - ``locked`` needs settling within 136 cycles, a fine move of at least 3 LSB, 64·N ± 1
+       edges over the last 64 cycles and N ± 1 in each, an error within ±20 ps of its mean
+       over the last 32, both decisions in the last 16 and a correcting switch. Jitter is
+       taken against the ideal period.
+     - Tests in ``tests/test_loop_bench.py``: a drifting phase, a tenth of a unit of
+       frequency error and a fine code that never moves each print 0, a held lock prints 1.
+       The whole run printed locked = 1 at every corner, with 1024 edges, a fine move of
+       8 LSB and a spread of 5.3 to 8.4 ps.
+   * - R17
+     - model_agreement compared the model with the fitted settling run, built from the
+       same tables, while the whole transistor loop at fast settled 25.8% apart.
+     - Serious
+     - One whole transistor run a corner. The model starts from its measured start and
+       preset errors.
+     - ``settle_error_pct`` +12.5, +1.3 and -1.3% at typical, slow and fast against the
+       whole transistor run (row ``model_agreement``).
+   * - R18
+     - The model's proportional unit was a static step.
+     - Moderate
+     - The characterisation measures the unit with bb toggling at the reference rate,
+       driven by the detector, and the model takes it and the measured kick.
+     - The loop bench prints the unit static and toggled: 204.3 and 195.1 kHz at
+       typical, 207.0 and 185.3 kHz at slow, 212.4 and 223.4 kHz at fast. The model bench
+       prints both at its two bands.
+   * - R19
+     - CI's longest run started ten minutes late, and CI would not fit fewer cores.
+     - Moderate
+     - The locked rows stand longest run first, and the loop bench has a budget of 75 CPU
+       minutes a corner.
+     - The loop bench took 1,456, 1,159 and 1,751 CPU s at typical, slow and fast. CI's
+       wall time and summed CPU are in the README.
+   * - R20
+     - Mismatch is sampled at typical only, where the step has most room.
+     - Moderate
+     - ``scripts/fine_mismatch.py estimate`` adds the samples' largest deviation from the
+       typical nominal to the worst corner's nominal step.
+     - 0.005725% at fast, 0.000275% inside fine_step_mismatch (DCO core notes, section 30).
+
+5. The revised plan, reviewed
+=============================
+
+One reviewer read the specification, the revised plan and the findings above, and worked cases
+with small loop recurrences of the lock gear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R21
+     - A transistor settling run beside the in-lock run would cost 130 to 172 CPU minutes
+       at fast.
+     - Serious
+     - One whole transistor run a corner, the release and 200 cycles. Static control lines
+       are driven by the bridge with their kit cell's measured edge, after a one-off
+       comparison (jitter 15.04 against 14.78 ps, settling 1520 ns in both).
+     - Bench CPU 1,456, 1,159 and 1,751 s against the 75-minute budget, so no corner falls
+       back to the in-lock run (loop notes, sections 16 to 19).
+   * - R22
+     - A run that stops when settled cannot measure its settling.
+     - Serious
+     - The run has a fixed length and is measured after it ends.
+     - ``settle_ns`` 1440, 1600 and 1560 ns at typical, slow and fast.
+   * - R23
+     - A ±15 ps band let the limit cycle decide the settling time, so a faithful model
+       missed 20% in about one CI run in four.
+     - Serious
+     - Settling is the last exit from ±40 ps about the mean of the last 64 cycles.
+     - Tests keep a decay into ±40 ps and the ±12 ps offset cases; ``settle_error_pct``
+       at every corner (R17).
+   * - R24
+     - A dead integral path still printed locked = 1.
+     - Serious
+     - ``locked`` needs the fine code to move at least 3 LSB from the preset.
+     - The test with a fine code that never moves prints 0. The runs moved 8 LSB.
+   * - R25
+     - The amplifier of R14 had no room in 150 devices.
+     - Serious
+     - The divider's stacks of three units became stacks of two of the same gate area,
+       which pays for the amplifier. The core holds 150 devices, with a ledger in the DCO
+       core notes, section 27.
+     - The finedac bench counts the core's devices: 150.

@@ -557,3 +557,46 @@ section 16 point for point. The preset error at typical is 1.2 LSB, outside the 
 finding R2 asked of the probe, because the held cycles read the DCO 0.6 LSB fast, and the lock
 point settled 0.6 LSB further down. The fast corner, the longest, took 55 minutes of the 75 that
 the bench may spend, so no corner falls back to the in-lock run of section 5.
+
+## 19. The repaired core
+
+The repaired DCO core (counted copies, dump node amplifier, DCO core notes sections 25 to 31)
+changes the proportional unit and the band codes, so the whole run was made again at each corner
+on the code of commit 29fc160 (`signoff sim signoff/baton.toml loop --corner CORNER`, schematic,
+outside CI, the three corners side by side with up to three other simulations on the machine).
+The characterisation now measures the proportional unit with bb toggling at the reference rate
+and the hand-over kick (model notes, sections 2.1 and 2.2), and the model comparison takes both.
+The probe's held reading is turned into the toggling mean by taking off the static unit at the
+level bb holds and adding half the toggled unit. The figures are given below.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `locked` | 1 | 1 | 1 |
+| `settle_ns` | 1440 | 1600 | 1560 |
+| model settling (ns) | 1620 | 1620 | 1540 |
+| `settle_error_pct` | +12.5 | +1.3 | -1.3 |
+| `start_error_ps` | 199.6 | 196.2 | 205.1 |
+| `preset_error_lsb` | +0.28 | +1.44 | -0.25 |
+| `fine_move_lsb` | 8 | 8 | 8 |
+| edge counts (min, max, total) | 16, 16, 1024 | 16, 16, 1024 | 16, 16, 1024 |
+| `error_spread_ps` | 7.2 | 5.3 | 8.4 |
+| decisions in the last 16, correction sign | 2, +1 | 2, +1 | 2, +1 |
+| longest run, loss-of-lock count | 49, 0 | 57, 0 | 51, 0 |
+| `jitter_pp_ps` | 17.4 | 14.2 | 17.5 |
+| `spur_dbc` | -70.6 | -75.1 | -67.9 |
+| `power_mw` | 4.63 | 4.71 | 4.69 |
+| proportional unit, static and toggled (kHz) | 204.3, 195.1 | 207.0, 185.3 | 212.4, 223.4 |
+| kick, up and down (ps of delay) | -1.05, +1.92 | -2.65, +2.76 | -1.13, +1.55 |
+| preset band, fine (characterised, run) | 181, 496, 499 | 205, 529, 534 | 165, 483, 487 |
+| lines bridged | 68 | 68 | 69 |
+| run CPU (s) and accepted points | 1,135 and 171,658 | 880 and 157,063 | 1,342 and 192,155 |
+| bench CPU (s) and wall time (s) | 1,456 and 1,466 | 1,159 and 1,168 | 1,751 and 1,762 |
+
+Every corner locked, and the model agreed within 12.5%. The accepted points match those of
+section 18 within 0.1%, while the CPU seconds fell by about half. The earlier runs shared the
+eight cores with up to six other simulations, these with up to three, so the CPU seconds of a
+run depend on the machine's load and the accepted points are the figure to compare runs by. The
+preset error at slow is 1.4 LSB, outside the ±1 LSB of finding R2: the held cycles read the DCO
+1.1 LSB fast after the probe's correction, so the probe still misses the run's own operating
+point by about a proportional unit's fifth. The integral takes it up in the settling, which the
+run's fine code shows moving 8 LSB.
