@@ -50,7 +50,7 @@ lock-fitted: python build
 	BATON_LOOP=two signoff sim $(CONFIG) loop --corner typical --out build/lock-fitted \
 	  2>&1 | tee build/lock-fitted.log
 
-# The same 96 cycles from the step with the static control lines bridged and on kit cells
+# The whole run with the static control lines bridged and on their kit cells, from one probe
 lock-bridges: python build
 	BATON_LOOP=bridges signoff sim $(CONFIG) loop --corner typical --out build/lock-bridges \
 	  2>&1 | tee build/lock-bridges.log

@@ -8,8 +8,9 @@ chip. It multiplies a 50 MHz reference by N = 8 to 16 to give 400 to 800 MHz ove
 
 The DCO is a three-stage inverter ring whose supply node is fed by current. A 9-bit coarse DAC
 sets the band current, which a PMOS mirror copies into the ring, into a 10-bit segmented fine
-DAC and into a proportional current switch. The fine and proportional steps are therefore fixed
-fractions of the band current. The detector is a sampling flop and a retiming flop, and the
+DAC and into a proportional current switch. Every copy is counted in fingers or stacks of its
+mirror's diode device, so the fine and proportional steps stay fixed fractions of the band
+current over process, supply and temperature. The detector is a sampling flop and a retiming flop, and the
 retimed decision `bb` switches the proportional current directly, so the proportional path has
 a latency of one reference cycle. The same decision drives an integral accumulator in the
 logic, whose fine code reaches the DAC one cycle later.
@@ -43,8 +44,8 @@ The blocks are listed in the table below.
 | Block | File | Function |
 |---|---|---|
 | baton_bias | analog/baton_bias.sp | beta-multiplier with start-up, about 0.5 µA a DAC unit |
-| baton_coarse_dac | analog/baton_coarse_dac.sp | 9-bit binary DAC plus 80 always-on units into the band mirror |
-| baton_dco_core | analog/baton_dco_core.sp | ring, 32-cell fine DAC on its own gate line with a 5-bit MOS divider whose dumped branches a native follower holds at vring, proportional switch (149 devices) |
+| baton_coarse_dac | analog/baton_coarse_dac.sp | 9-bit binary DAC plus 78 always-on units into the band mirror (diode of 7 fingers) |
+| baton_dco_core | analog/baton_dco_core.sp | ring, 32-cell fine DAC on its own gate line with a 5-bit MOS divider whose dumped branches an amplifier-driven follower holds at vring, proportional switch of cell fingers (150 devices) |
 | baton_level | analog/baton_level.sp | ring-to-rail level restorer |
 | baton_prescaler | analog/baton_prescaler.sp | TSPC 2/3 prescaler |
 | baton_swallow | analog/baton_swallow.sp | pulse-swallow counter, N = 2P + S |
@@ -136,7 +137,9 @@ The commands below run from the repository's root.
 | `make lock` | the whole transistor loop from a 200 ps step at typical, and `doc/lock_typical.png` |
 | `make lock-corners` | the whole transistor loop at the three corners, in parallel |
 | `make timestep` | ten in-lock cycles at the loop bench's step ceiling and at 200 steps a DCO cycle |
-| `make handover-lock` | the in-lock run with the target near a fine cell boundary, at typical |
+| `make handover-lock` | the whole run with the target near a fine cell boundary (`HANDOVER_CORNER`, typical by default) |
+| `make lock-bridges` | the whole run at typical with the static control lines bridged and on their kit cells |
+| `make lock-fitted` | the earlier pair of runs, a fitted settling run and 64 in-lock cycles on transistors |
 | `make ring-extraction` | the drawn ring and its supply source against the schematic, at three corners |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make tuning` | the coarse tuning curves of `doc/dco_tuning.png` |
