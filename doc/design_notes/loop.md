@@ -600,3 +600,16 @@ preset error at slow is 1.4 LSB, outside the ±1 LSB of finding R2: the held cyc
 1.1 LSB fast after the probe's correction, so the probe still misses the run's own operating
 point by about a proportional unit's fifth. The integral takes it up in the settling, which the
 run's fine code shows moving 8 LSB.
+
+## 20. Run near a fine cell boundary on the repaired core
+
+`make handover-lock HANDOVER_CORNER=slow` ran the whole run at the slow corner, where the finedac
+bench reads the largest hand-over (2.76 ps), on the code of commit 29fc160 (schematic, outside
+CI). Band 206 puts the target 4 LSB above the boundary at code 480 (preset fine 484 after the
+probe). The run locked: settling 1640 ns, 11.7 ps p-p, -73.3 dBc, 4.71 mW, preset error
++1.11 LSB, 8 LSB of fine move and 1024 DCO edges in the last 64 cycles. The fine code crossed
+the boundary twice in the pull-in and held at 482 and 483 over the last 64 cycles, so the run
+shows no hand-over in lock. The model places its lock point on the boundary (code 511.5) and
+reads 13 ps p-p at slow with the measured kicks, against 9 ps away from it (model notes,
+section 5). The bench printed no `settle_error_pct` in this form, because the boundary form does
+not run the model.

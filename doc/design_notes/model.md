@@ -182,3 +182,27 @@ and the row read "not measured". The jitter is now taken against the ideal perio
 edges there are, and the limit cycle is left out, with a note on stderr, when the divided clock
 slips against the reference. The fault then reads 60 µs (section 3).
 
+
+## 5. The repaired core
+
+The model bench was run once at each corner on the code of commit 29fc160, with the repaired DCO
+core (counted copies, proportional units as fingers of the cell device, dump node amplifier;
+`signoff sim signoff/baton.toml model --corner CORNER`, schematic characterisation, outside CI).
+Its figures are given below.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `lock_time_us` | 43.55 | 43.55 | 43.55 |
+| unit at the 800 MHz band, static and toggled (kHz) | 210.2, 204.9 | 208.7, 184.2 | 217.7, 229.2 |
+| toggled over static, 800 and 400 MHz bands | 0.975, 0.972 | 0.883, 0.719 | 1.053, 0.821 |
+| kick up and down (ps of delay) | -1.05, +1.92 | -2.65, +2.76 | -1.13, +1.55 |
+| `jitter_pp_ps` over 1,000 cycles | 10 | 9 | 10 |
+| 64-cycle windows, least to most (ps) | 10 to 10 | 9 to 9 | 9 to 10 |
+| `limit_cycle_period` (cycles) | 6.85 | 7.60 | 7.94 |
+| `jitter_pp_boundary_ps` (hand-overs in 1,000 cycles) | 14 (208) | 13 (215) | 11 (265) |
+| `cpu_s` | 206 | 192 | 246 |
+
+With the units on the cells' own line the toggled unit at the 800 MHz band comes within 3% of the
+static one at typical and 12% at slow, against 8% and 21% with the old units. At fast it reads
+5% above the static one. At the 400 MHz band the slow corner's ratio is still 0.72, with the
+drift of section 3 in the reading.
