@@ -11,12 +11,12 @@ SOURCES = {"loop": "schematic", "dco": "schematic", "finedac": "schematic",
            "detector": "schematic", "model": "model", "noise": "model",
            "logic": "RTL", "flow": "routed logic"}
 
-# The loop bench makes two runs, so its figures name the one that made them
-RUNS = {"loop.locked":            "settling and in-lock runs",
-        "loop.jitter_pp_ps":      "in-lock run",
-        "loop.spur_dbc":          "in-lock run",
-        "loop.power_mw":          "in-lock run",
-        "loop.settle_error_pct":  "model against the settling run"}
+# The loop figures come from one whole transistor run a corner
+RUNS = {"loop.locked":            "whole transistor run",
+        "loop.jitter_pp_ps":      "whole transistor run, last 64 cycles",
+        "loop.spur_dbc":          "whole transistor run, last 64 cycles",
+        "loop.power_mw":          "whole transistor run, last 64 cycles",
+        "loop.settle_error_pct":  "model against the whole transistor run"}
 
 
 def worst(row, values):

@@ -1,8 +1,10 @@
 # Sign-off runs
 
-Earlier sign-off runs of the loop and their figures, kept as the README showed them
-before the clean-clone run of commit e746271 replaced its results table. Every figure
-below comes from the schematic with junction areas and estimated wire loads.
+Earlier sign-off runs of the loop and their figures, kept as the README showed them before a
+later clean-clone run replaced its results table. Every figure below comes from the schematic
+with junction areas and estimated wire loads. Section 1 covers the runs of the two-run loop bench
+up to commit fa51989, and section 2 the last run of that bench, on commit e746271, before the
+loop bench became one whole transistor run a corner and the DCO core was repaired.
 
 ## 1. Runs of commits 02381b1 to fa51989
 
@@ -141,3 +143,72 @@ Runs outside CI (schematic, `signoff sim`):
 The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the typical
 run of `make lock-corners` above. The coarse tuning curves in `doc/dco_tuning.png` are from an
 earlier core and have not been made again.
+
+## 2. Run of commit e746271
+
+The table below was made by `scripts/results_table.py` from the `spec/values.csv` of one
+`signoff run signoff/baton.toml`, run by `.ci/run` on a clean clone of commit e746271 with an
+empty HOME, at the typical (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast
+(ff, 1.89 V, -40 °C, low R and C) corners. Each value is the worst over the corners and samples
+that its row names. Every circuit figure comes from the schematic with junction areas and
+estimated wire loads, because no block of the loop is drawn yet. The loop rows come from the loop
+bench's two runs at each corner: a settling run from a 200 ps step with a fitted oscillator and
+divider, and a 64-cycle in-lock run with every block as transistors. The run ended SIGNOFF OPEN
+(20 of 26 spec items passed, every failure in `signoff/pending`, both planted faults caught).
+
+| Row | Limit | Value | Unit | Where | From | Status | Run |
+|---|---|---|---|---|---|---|---|
+| lock_typical | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, settling and in-lock runs, signoff run |
+| lock_corners | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, settling and in-lock runs, signoff run |
+| jitter_pp | ≤ 40 | 27.81 | ps | fast | schematic | met | `loop` bench, in-lock run, signoff run |
+| reference_spur | ≤ -32 | -67.81 | dBc | typical | schematic | met | `loop` bench, in-lock run, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -67.81 | dBc | typical | schematic | met | `loop` bench, in-lock run, signoff run |
+| power | ≤ 14 | 4.418 | mW | typical | schematic | met | `loop` bench, in-lock run, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | 8.257 | % | slow | schematic | met | `loop` bench, model against the settling run, signoff run |
+| lock_time | ≤ 50 | 43.55 | us | typical | model | met | `model` bench, signoff run |
+| random_jitter | ≤ 12 | not measured | ps | | | pending | |
+| random_jitter_stretch (stretch) | ≤ 9 | not measured | ps | | | pending | |
+| logic_bench | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| logic_reset | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| flow_violations | ≤ 0 | not measured |  | | | pending | |
+| flow_setup_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_setup_fast | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_fast | ≥ 0 | not measured | ns | | | pending | |
+| coarse_low | ≤ 400 | 318.7 | MHz | fast | schematic | met | `dco` bench, signoff run |
+| coarse_high | ≥ 800 | 1156 | MHz | slow | schematic | met | `dco` bench, signoff run |
+| coarse_step | ≤ 1.5 | 0.7125 | % | fast | schematic | met | `dco` bench, signoff run |
+| fine_span | ≥ 4.6 | 4.824 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_step | ≤ 0.006 | 0.005651 | % | fast | schematic | met | `dco` bench, signoff run |
+| divider_top | ≥ 0 | 105.6 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_monotonic | ≥ 0 | 0.004584 | % | typical sample 15 | schematic | met | `finedac` bench, signoff run |
+| fine_step_mismatch | ≤ 0.006 | 0.005575 | % | typical sample 8 | schematic | met | `finedac` bench, signoff run |
+| detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
+| detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
+| fine_handover | ≤ 5 | 4.164 | ps | slow | schematic | met | `finedac` bench, signoff run |
+
+The loop bench's figures at each corner are given below. The settling run declares lock through
+the logic and holds it 128 cycles more, and the in-lock run counts DCO edges in each divided
+period and judges the correction's sign about the loop's lock point.
+
+| Corner | settle_locked | lock_cycle | inlock_locked | edge counts | correction_sign | preset_error_lsb | start_error_ps | jitter_pp_ps | spur_dbc | power_mw | settle_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1 | 197 | 1 | 16 to 16 | +1 | +0.21 | -9.2 | 14.1 | -67.8 | 4.42 | +5.1 |
+| slow | 1 | 197 | 1 | 16 to 16 | +1 | -0.61 | +3.3 | 22.5 | -85.4 | 4.46 | +8.3 |
+| fast | 1 | 229 | 1 | 16 to 16 | +1 | +0.45 | +9.1 | 27.8 | -81.1 | 4.50 | -7.6 |
+
+The model agreement above compares the loop model with the fitted settling run, whose
+oscillator comes from the same tables as the model. Against the whole transistor loop
+(`make lock-corners` on commit fa51989, the same circuits) the model settled 1.0% and 5.6% off
+at typical and slow and 25.8% off at fast, outside the specification's 20%
+(`lock-corners` in `signoff/pending`, doc/design_notes/signoff_runs.md).
+
+The run took 64.7 minutes of wall time and 226 CPU minutes (user and system of its own
+processes, /usr/bin/time) on 8 cores, which three other workers' ngspice runs shared with it
+throughout. The spec checks took 3,549 s and the planted faults 282 s. The loop bench took
+2,747, 2,349 and 3,338 CPU s at typical, slow and fast, the dco bench 408, 374 and 391 s, the
+finedac bench 111, 104 and 132 s at the corners, and the model bench 240, 233 and 263 s.
+
+The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the
+typical run of `make lock-corners` on commit fa51989. The coarse tuning curves in
+`doc/dco_tuning.png` are from an earlier core and have not been made again.
