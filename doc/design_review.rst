@@ -189,7 +189,9 @@ who had no part in the plan. Each finding is listed below with its test or run.
        every loop deck starts from the pins' levels after the preset writes, so the split
        node starts at the preset's operating point; +0.21, -0.61 and +0.45 LSB at typical,
        slow and fast in the clean-clone CI run of commit fa51989 (loop design notes, section
-       13). Met.
+       13). Met then. The whole run of the clean-clone CI run of commit 918f08f, on the
+       repaired core, read +0.28, +1.44 and -0.25 LSB, so ``preset-error`` stands in
+       ``signoff/pending`` again.
    * - R3
      - The whole transistor loop costs 55 to 73 CPU minutes a corner.
      - Serious
@@ -358,8 +360,10 @@ Unless a row says otherwise, its figures come from the schematic, in runs of the
      - Moderate
      - The locked rows stand longest run first, and the loop bench has a budget of 75 CPU
        minutes a corner.
-     - The loop bench took 1,456, 1,159 and 1,751 CPU s at typical, slow and fast. CI's
-       wall time and summed CPU are in the README.
+     - The loop bench took 1,359, 1,173 and 1,710 CPU s at typical, slow and fast in the
+       clean-clone CI run of commit 918f08f, which took 34 minutes of wall time and 148 CPU
+       minutes on 8 cores (README, section 2). ``loop-runtime`` stays in
+       ``signoff/pending`` against the specification's aim of 30 minutes.
    * - R20
      - Mismatch is sampled at typical only, where the step has most room.
      - Moderate
