@@ -123,12 +123,8 @@ def frequency(t, v, level, start, stop):
 
 # --- Jitter -------------------------------------------------------------------
 
-def tie_pp(edges, start=None, stop=None):
-    """Peak-to-peak time-interval error against a fitted ideal clock.
-
-    Returns (pp, period) in seconds. Period and phase are fitted by least
-    squares over the window, so a static frequency offset is not counted.
-    """
+def _window(edges, start, stop):
+    """Edges within start .. stop, at least three and rising."""
     edges = np.asarray(edges, dtype=float)
     if start is not None:
         edges = edges[edges >= start]
@@ -138,7 +134,16 @@ def tie_pp(edges, start=None, stop=None):
         raise MeasureError(f"{len(edges)} edges in the window, at least 3 needed")
     if np.any(np.diff(edges) <= 0):
         raise MeasureError("edge times do not increase")
+    return edges
 
+
+def tie_pp(edges, start=None, stop=None):
+    """Peak-to-peak time-interval error against a fitted ideal clock.
+
+    Returns (pp, period) in seconds. Period and phase are fitted by least
+    squares over the window, so a static frequency offset is not counted.
+    """
+    edges = _window(edges, start, stop)
     count = np.arange(len(edges), dtype=float)
     period, phase = np.polyfit(count, edges, 1)
     error = edges - (phase + period * count)
@@ -151,19 +156,10 @@ def tie_pp_ideal(edges, period, start=None, stop=None):
     Only the phase is fitted (the mean), so a frequency error shows as a ramp
     across the window.
     """
-    edges = np.asarray(edges, dtype=float)
     if not period > 0:
         raise MeasureError(f"ideal period {period:g} s is not positive")
-    if start is not None:
-        edges = edges[edges >= start]
-    if stop is not None:
-        edges = edges[edges <= stop]
-    if len(edges) < 3:
-        raise MeasureError(f"{len(edges)} edges in the window, at least 3 needed")
-    steps = np.diff(edges)
-    if np.any(steps <= 0):
-        raise MeasureError("edge times do not increase")
-    if np.any(np.abs(steps / period - 1) > 0.5):
+    edges = _window(edges, start, stop)
+    if np.any(np.abs(np.diff(edges) / period - 1) > 0.5):
         raise MeasureError(f"an edge interval lies more than half a period from {period:g} s")
     error = edges - period * np.arange(len(edges))
     return float(error.max() - error.min())
