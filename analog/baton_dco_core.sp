@@ -221,18 +221,4 @@ xprop_en4      prop         pgain_n4       prop_src4  vdd    sky130_fd_pr__pfet_
 xprop_on       vring        bb_n           prop       vdd    sky130_fd_pr__pfet_01v8    w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xprop_off      vss          bb             prop       vdd    sky130_fd_pr__pfet_01v8    w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_vring    vring     vss  16f   $ 80 um of met2 trunk over the cells and divider at 0.2 fF/um
-cw_ring1    ring1     vss  3f    $ 15 um of met1 between stages at 0.2 fF/um
-cw_ring2    ring2     vss  3f    $ 15 um of met1 between stages at 0.2 fF/um
-cw_ring_out ring_out  vss  5f    $ 25 um of met1 including the tap to the level restorer
-cw_split    split     vss  20f   $ 100 um of met1 across the cells and divider at 0.2 fF/um
-cw_vband_p  vband_p   vss  20f   $ 100 um of met2 gate line along the sources at 0.2 fF/um
-cw_prop     prop      vss  2f    $ 10 um of met1 at 0.2 fF/um
-cw_vband_cells vband_cells vss 20f  $ 100 um of met2 gate line along the cells at 0.2 fF/um
-cw_dump     dump      vss  8f    $ 40 um of met1 along the dump switches at 0.2 fF/um
-cw_amp_out  amp_out   vss  4f    $ 20 um of met1 from the amplifier to the follower at 0.2 fF/um
-
 .ends baton_dco_core
