@@ -9,7 +9,7 @@ LOOP    := build/signoff/baton.sim.loop/spec/loop
 CORNERS := typical slow fast
 
 .PHONY: all build python unit signoff test lock lock-corners lock-fitted lock-bridges timestep handover-lock \
-        ring-extraction tuning crossings clean
+        layout ring-extraction tuning crossings clean
 
 all: build
 
@@ -66,6 +66,16 @@ HANDOVER_CORNER ?= typical
 handover-lock: python build
 	BATON_LOOP=handover signoff sim $(CONFIG) loop --corner $(HANDOVER_CORNER) --out build/handover \
 	  2>&1 | tee build/handover.log
+
+# The drawn core: .mag files and GDS in build/layout/baton_dco_core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout/baton_dco_core
+	rm -f build/layout/baton_dco_core/baton_dco_core.gds
+	cd build/layout/baton_dco_core && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/baton_dco_core.tcl < /dev/null > draw.log 2>&1
+	test -s build/layout/baton_dco_core/baton_dco_core.gds
 
 # The drawn ring and its supply source against the schematic (first step of the layout)
 ring-extraction:
