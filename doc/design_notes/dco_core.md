@@ -721,3 +721,56 @@ thread a run, other simulations sharing the machine).
 The thirty samples took 1760 s of CPU together. The finedac bench's static deck is the part
 that grew, through the dump amplifier's iterations in the DC sweeps (section 26), most at the
 fast corner.
+
+## 32. Core bench for the drawn block
+
+The drawn core is judged alone by the `core` bench (`bench/core.py`) of the configuration
+`signoff/baton_dco_core.toml`, which prints `fine_span_pct` for the row core_fine_span. The bench
+takes baton_dco_core only from the netlist that the sign-off tool hands it, which is the
+schematic until the layout key is set and the capacitance extraction afterwards. It fails when
+that netlist is missing or its ports differ from the interface.
+
+The core is placed in the fixture described below.
+
+| Part | Fixture |
+|---|---|
+| vband_p | band diode of seven fingers of the band unit device, as in baton_coarse_dac, fed by an nfet copy (64 coarse DAC units, 1:1) of a current set by the bench, with a 30 fF kit capacitor for the wire |
+| Band current | (78 + code) times the coarse DAC unit of the corner (0.504, 0.667 and 0.380 uA at typical, slow and fast), codes 0 to 511 |
+| Fine, proportional and bb pins | each driven by a kit inverter (sky130_fd_sc_hd__inv_1) from the logic supply, proportional gain 0 and bb low |
+| ring_out | baton_level, whose output carries 40 fF of kit capacitor for the prescaler and buffer gates |
+| Start | ring_out at 0 V and vring at the level last measured, released after the operating point |
+
+The band is searched at fine code 512 by a secant of log frequency against log band current,
+starting at band code 200, until two adjacent codes bracket 800 MHz, and the nearer one is kept.
+The search stops with a failure after six points, or when 800 MHz lies beyond the frequency of
+code 0 or code 511. Each point is one transient, with a 10 ps step ceiling, and its frequency is
+read from eight periods of ring_out rising through half of vring after 15 ns. Fine codes 0 and
+1023 are then run at the chosen band, and the span is 100 (f(1023) - f(0)) / f(512).
+
+The step ceiling was chosen from trial runs of the bench's decks at the slow corner (band code
+158, schematic, the bench of commit b43ded9 with the step and window changed), whose spans are
+given below.
+
+| Step ceiling | 15 ns and 8 periods | 30 ns and 32 periods |
+|---|---|---|
+| 25 ps | 4.6445% | 4.6446% |
+| 10 ps | 4.6499% | 4.6499% |
+| 5 ps  | 4.6508% | |
+
+The window is therefore long enough, and 10 ps reads within 0.001 points of 5 ps. The nfet copy
+delivers 0.6 to 0.8% less than the set current, because its drain sits at vband_p and not at its
+gate, so the search lands one or two codes above the finedac bench's.
+
+The results below are from the schematic with wire loads, one `signoff sim
+signoff/baton_dco_core.toml core --corner <corner>` run at each corner on commit b43ded9.
+
+| Corner | Band code | Fixture current (uA) | f(0) / f(512) / f(1023) (MHz) | fine_span_pct (%) | Margin to 4.6% | Search points | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typical | 187 | 132.48 | 779.88 / 799.23 / 818.27 | 4.8038 | 0.204 | 3 | 36.2 |
+| slow    | 158 | 156.46 | 781.58 / 800.36 / 818.81 | 4.6524 | 0.052 | 4 | 43.3 |
+| fast    | 234 | 117.67 | 780.67 / 800.47 / 819.95 | 4.9063 | 0.306 | 3 | 34.2 |
+
+These agree within 0.005 points with the finedac bench's spans at the 800 MHz band (section 29),
+which has no level restorer on ring_out and ideal pin sources. The slow corner holds only 1.1% of
+its value in hand, so the extraction's change to alpha decides the row. The figures after
+extraction are not yet measured, because the layout does not exist yet.
