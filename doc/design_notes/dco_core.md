@@ -764,7 +764,7 @@ gate, so the search lands one or two codes above the finedac bench's.
 The results below are from the schematic with wire loads, one `signoff sim
 signoff/baton_dco_core.toml core --corner <corner>` run at each corner on commit b43ded9.
 
-| Corner | Band code | Fixture current (uA) | f(0) / f(512) / f(1023) (MHz) | fine_span_pct (%) | Margin to 4.6% | Search points | CPU (s) |
+| Corner | Band code | Fixture current (uA) | f(0) / f(512) / f(1023) (MHz) | fine_span_pct (%) | Margin to core_fine_span (at least 4.6%) | Search points | CPU (s) |
 |---|---|---|---|---|---|---|---|
 | typical | 187 | 132.48 | 779.88 / 799.23 / 818.27 | 4.8038 | 0.204 | 3 | 36.2 |
 | slow    | 158 | 156.46 | 781.58 / 800.36 / 818.81 | 4.6524 | 0.052 | 4 | 43.3 |
