@@ -9,7 +9,7 @@ LOOP    := build/signoff/baton.sim.loop/spec/loop
 CORNERS := typical slow fast
 
 .PHONY: all build python unit signoff test lock lock-corners lock-fitted lock-bridges timestep handover-lock \
-        layout ring-extraction tuning crossings clean
+        layout extracted layout-png ring-extraction tuning crossings clean
 
 all: build
 
@@ -28,8 +28,11 @@ unit: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	bash tests/rtl/run.sh
 
-signoff: build
-	signoff run $(CONFIG)
+# Every configuration under signoff/ is run whole, and the first failure is kept.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: build extracted
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 test: python unit signoff
 
@@ -76,6 +79,18 @@ layout:
 	cd build/layout/baton_dco_core && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/baton_dco_core.tcl < /dev/null > draw.log 2>&1
 	test -s build/layout/baton_dco_core/baton_dco_core.gds
+
+# Magic's extraction of the core (taken with merged set empty), then its fingers
+# merged so that the benches run the core's 150 devices, not 1,400
+MERGED := build/layout/baton_dco_core/baton_dco_core.spice
+
+extracted: layout
+	signoff extract -D merged= signoff/baton_dco_core.toml baton_dco_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/baton_dco_core.spice $(MERGED)
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/baton_dco_core/baton_dco_core.gds baton_dco_core \
+	  doc/layout_dco_core.png 900
 
 # The drawn ring and its supply source against the schematic (first step of the layout)
 ring-extraction:
