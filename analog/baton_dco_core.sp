@@ -49,8 +49,8 @@ xring_n3   ring_out   ring2          vss       vss    sky130_fd_pr__nfet_01v8_lv
 * eighty cells.
 xcell_copy_top copy_mid     vband_p        vdd        vdd    sky130_fd_pr__pfet_01v8    w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8  $ band unit device, two in series
 xcell_copy_bot cell_copy    vband_p        copy_mid   vdd    sky130_fd_pr__pfet_01v8    w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-xcopy_in       cell_copy    cell_copy      vss        vss    sky130_fd_pr__nfet_01v8    w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=36 mult=36  $ about one cell a finger
-xcopy_out      vband_cells  cell_copy      vss        vss    sky130_fd_pr__nfet_01v8    w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=81 mult=81  $ 81 fingers set the span, see the notes
+xcopy_in       cell_copy    cell_copy      vss        vss    sky130_fd_pr__nfet_01v8    w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=35 mult=35  $ 35 against 81 centres the fine window after extraction
+xcopy_out      vband_cells  cell_copy      vss        vss    sky130_fd_pr__nfet_01v8    w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=81 mult=81  $ the cell line, see the notes
 xcell_diode    vband_cells  vband_cells    vdd        vdd    sky130_fd_pr__pfet_01v8    w=0.7   l=4.1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=480 mult=480  $ eighty cells of six fingers
 
 * ------------------------------------------------------------------------------

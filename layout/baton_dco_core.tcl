@@ -591,7 +591,7 @@ drop xdump_sink $vss3_y even
 drop xdump_sink $low1_y odd
 foreach i [picked xdump_sink even] {tie [stripe xdump_sink $i] $vss3_y}
 
-mos nfet_01v8 xcopy_in $mx 62.8 2 8 6 6
+mos nfet_01v8 xcopy_in $mx 62.8 2 8 7 5
 gate xcopy_in top
 diode_bridge xcopy_in top odd
 cols xcopy_in $dev(xdump_sink,ct) odd
@@ -694,7 +694,7 @@ v2 $vx $vdd3_y
 v2 $vx $vdd_amp_y
 
 # substrate ties over the mirror, within the latch-up distance of its top rows
-set vss_top_y [expr {$dev(xcopy_in,top) + 0.75}]
+set vss_top_y [expr {max($dev(xcopy_in,top), $dev(xcopy_out,top)) + 0.75}]
 tap p $x1 [expr {$vss_top_y - 0.3}] [expr {$dev(xamp_tail,right) + 0.3}] [expr {$vss_top_y + 0.3}]
 hwire metal2 [expr {$vss_x - 0.5}] [expr {$dev(xamp_tail,right) + 0.3}] $vss_top_y 0.5
 for {set x [expr {$x0 + 2.0}]} {$x < $dev(xamp_tail,right)} {set x [expr {$x + 8.0}]} {
