@@ -356,8 +356,9 @@ def test_handovers_count_changes_of_the_split_cell():
 # Planted circuit fault
 # ------------------------------------------------------------------------------
 def test_circuit_fault_swaps_the_steering_pair(tmp_path):
-    (tmp_path / "analog").mkdir()
-    shutil.copy(ROOT / "analog" / "baton_dco_core.sp", tmp_path / "analog")
+    for folder, name in (("analog", "baton_dco_core.sp"), ("layout", "baton_dco_core.tcl")):
+        (tmp_path / folder).mkdir()
+        shutil.copy(ROOT / folder / name, tmp_path / folder)
     patch = ROOT / "tests" / "faults" / "circuit_prop_sense.patch"
     assert patch.read_text().lower().startswith("deliberate test bug")
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
@@ -367,6 +368,8 @@ def test_circuit_fault_swaps_the_steering_pair(tmp_path):
         if words[:1] in (["xprop_on"], ["xprop_off"]):
             gates[words[0]] = words[2]
     assert gates == {"xprop_on": "bb", "xprop_off": "bb_n"}
+    script = (tmp_path / "layout" / "baton_dco_core.tcl").read_text()
+    assert "signal {pgain_n0 pgain_n1 pgain_n2 pgain_n3 pgain_n4 bb bb_n}" in script
 
 
 def test_divider_rows_are_interpolated_in_ratio():
