@@ -67,6 +67,7 @@ class Setup:
         for path in (self.header, self.netlist, STDCELLS):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
+        self.source = netlist_source(self.netlist)
 
     def _own_header(self, default):
         process, _, _, rescap = default
@@ -102,6 +103,14 @@ class Setup:
             f".include {STDCELLS}",
             ".options method=trap",
             ""])
+
+
+def netlist_source(path):
+    """'extracted core' where the cells hold the DCO core's extraction, else 'schematic'."""
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("* baton_dco_core, extracted by"):
+            return "extracted core"
+    return "schematic"
 
 
 def behavioural_cells(names):

@@ -52,7 +52,7 @@ DIVIDER_DECKS   = 60
 # since KLU cannot place an .ic on a node that a behavioural source drives.
 KLU   = ".options klu"
 
-RUN   = "schematic, dco bench"
+RUN   = "dco bench"
 SAVED = "save dco_clk xcore.vring v_band_supply#branch v_hold_vring#branch"
 
 
@@ -627,6 +627,7 @@ def divider_deck(setup, freq, ratios):
 # ------------------------------------------------------------------------------
 def main():
     setup = bench.Setup("dco")
+    run = f"{setup.source}, {RUN}"
 
     # coarse curve, with the band current at every code
     (setup.dir / "band_current.txt").unlink(missing_ok=True)
@@ -693,26 +694,26 @@ def main():
 
     # figures
     low_band, high_band = results["400"], results["800"]
-    bench.report("f_min_mhz", measured[0] / 1e6, "MHz", RUN + ", coarse 0, fine 512, transient")
-    bench.report("f_max_mhz", measured[BAND_CODES - 1] / 1e6, "MHz", RUN + ", coarse 511, fine 512, transient")
-    bench.report("coarse_step_pct", step, "%", RUN + f", code {step_code} to {step_code + 1}, interpolated")
-    bench.report("fine_span_pct", min(low_band["span"], high_band["span"]), "%", RUN + ", transient")
-    bench.report("fine_step_pct", max(low_band["step_max"], high_band["step_max"]), "%", RUN + ", DC sweep")
-    bench.report("divider_margin_pct", 100 * divider / top - 100, "%", RUN + ", transient")
-    bench.report("alpha_400", low_band["alpha"], "", RUN + ", DC current and transients")
-    bench.report("alpha_800", high_band["alpha"], "", RUN + ", DC current and transients")
-    bench.report("band_400", low_band["band"], "", RUN + ", interpolated")
-    bench.report("band_800", high_band["band"], "", RUN + ", interpolated")
-    bench.report("prop_step_pct", prop, "%", RUN + ", transient")
-    bench.report("prop_lsb", prop_lsb(prop, high_band["span"]), "LSB", RUN + ", over the 800 MHz band's span")
-    bench.report("f_top_mhz", top / 1e6, "MHz", RUN + ", transient")
-    bench.report("divider_fmax_mhz", divider / 1e6, "MHz", RUN + f", {len(trials)} trial frequencies")
-    bench.report("coarse_points", len(measured), "", RUN)
+    bench.report("f_min_mhz", measured[0] / 1e6, "MHz", run + ", coarse 0, fine 512, transient")
+    bench.report("f_max_mhz", measured[BAND_CODES - 1] / 1e6, "MHz", run + ", coarse 511, fine 512, transient")
+    bench.report("coarse_step_pct", step, "%", run + f", code {step_code} to {step_code + 1}, interpolated")
+    bench.report("fine_span_pct", min(low_band["span"], high_band["span"]), "%", run + ", transient")
+    bench.report("fine_step_pct", max(low_band["step_max"], high_band["step_max"]), "%", run + ", DC sweep")
+    bench.report("divider_margin_pct", 100 * divider / top - 100, "%", run + ", transient")
+    bench.report("alpha_400", low_band["alpha"], "", run + ", DC current and transients")
+    bench.report("alpha_800", high_band["alpha"], "", run + ", DC current and transients")
+    bench.report("band_400", low_band["band"], "", run + ", interpolated")
+    bench.report("band_800", high_band["band"], "", run + ", interpolated")
+    bench.report("prop_step_pct", prop, "%", run + ", transient")
+    bench.report("prop_lsb", prop_lsb(prop, high_band["span"]), "LSB", run + ", over the 800 MHz band's span")
+    bench.report("f_top_mhz", top / 1e6, "MHz", run + ", transient")
+    bench.report("divider_fmax_mhz", divider / 1e6, "MHz", run + f", {len(trials)} trial frequencies")
+    bench.report("coarse_points", len(measured), "", run)
     for name, band in results.items():
         sys.stderr.write(f"  band {name}: fine steps {band['step_min']:.5f} to {band['step_max']:.5f} % "
                          f"(largest at code {band['step_at']}), span {band['span']:.3f} %, "
                          f"fine exponent {band['fine_alpha']:.3f}\n")
-    bench.report("cpu_s", bench.child_cpu(), "s", RUN)
+    bench.report("cpu_s", bench.child_cpu(), "s", run)
 
     # tuning curve for the datasheet plot
     rows = ["code,band_current_ua,frequency_mhz,measured"]

@@ -33,7 +33,7 @@ PROP_PERIODS   = 32
 CHECK_CODE     = 33
 CHECK_PINS     = ("fine_th_n0", "fine_th_n1", "fine_next_n0", "fine_next_n1",
                   "fine_lsb0", "fine_lsb_n0", "fine_lsb1", "fine_lsb_n1")
-RUN            = "schematic, finedac bench"
+RUN            = "finedac bench"
 
 # The fixture takes the coarse DAC's unit current at each corner, so that band
 # codes land where the loop will find them.
@@ -703,6 +703,7 @@ def trim_option(argv):
 
 def main(argv):
     setup = bench.Setup("finedac")
+    run = f"{setup.source}, {RUN}"
     trim_mv = trim_option(argv)
     if not nominal(setup) and "SIGNOFF_HEADER" not in os.environ:
         setup.header = bench.sample_header(setup)
@@ -734,23 +735,23 @@ def main(argv):
     figures = [band_figures(results[name]) for name in bands]
     rows = worst(figures)
 
-    bench.report("step_min_pct", rows["step_min_pct"], "%", RUN + ", DC sweep")
-    bench.report("step_max_pct", rows["step_max_pct"], "%", RUN + ", DC sweep")
-    bench.report("span_pct", rows["span_pct"], "%", RUN + ", transient")
-    bench.report("lsb_pct", figures[0]["lsb_pct"], "%", RUN)
+    bench.report("step_min_pct", rows["step_min_pct"], "%", run + ", DC sweep")
+    bench.report("step_max_pct", rows["step_max_pct"], "%", run + ", DC sweep")
+    bench.report("span_pct", rows["span_pct"], "%", run + ", transient")
+    bench.report("lsb_pct", figures[0]["lsb_pct"], "%", run)
     if "alpha" in figures[0]:
-        bench.report("alpha", figures[0]["alpha"], "", RUN)
-    bench.report("step_max_margin_pct", STEP_LIMIT_PCT - rows["step_max_pct"], "%", RUN)
-    bench.report("span_margin_pct", rows["span_pct"] - SPAN_LIMIT_PCT, "%", RUN)
+        bench.report("alpha", figures[0]["alpha"], "", run)
+    bench.report("step_max_margin_pct", STEP_LIMIT_PCT - rows["step_max_pct"], "%", run)
+    bench.report("span_margin_pct", rows["span_pct"] - SPAN_LIMIT_PCT, "%", run)
     bench.report("devices", devices, "", "baton_dco_core netlist")
-    bench.report("dump_offset_mv", figures[0]["dump_offset_mv"], "mV", RUN + f", DC sweep, code {OFFSET_CODE}")
-    bench.report("dump_offset_range_mv", rows["dump_offset_range_mv"], "mV", RUN + ", DC sweep, largest over the codes")
+    bench.report("dump_offset_mv", figures[0]["dump_offset_mv"], "mV", run + f", DC sweep, code {OFFSET_CODE}")
+    bench.report("dump_offset_range_mv", rows["dump_offset_range_mv"], "mV", run + ", DC sweep, largest over the codes")
     if trim_mv is not None:
         bench.report("dump_trim_mv", trim_mv, "mV", "amplifier input shifted for a sensitivity run")
     for fig in figures:
         if "prop_step_pct" in fig:
-            bench.report("prop_step_pct", fig["prop_step_pct"], "%", RUN + ", transient")
-            bench.report("prop_lsb", fig["prop_lsb"], "LSB", RUN + ", transient")
+            bench.report("prop_step_pct", fig["prop_step_pct"], "%", run + ", transient")
+            bench.report("prop_lsb", fig["prop_lsb"], "LSB", run + ", transient")
     for name, fig in zip(bands, figures):
         for key in ("code", "f_mid_mhz", "alpha", "vring_v", "total_ma", "lsb_pct", "span_pct", "span_dc_pct",
                     "step_min_pct", "step_max_pct", "prop_dc_pct", "prop_dc_lsb", "dump_offset_mv"):
@@ -773,11 +774,11 @@ def main(argv):
             raise bench.BenchError(str(error)) from None
         kinds = handover(list(edges), ratios)
         for kind in HANDOVER_KINDS:
-            bench.report(f"handover_{kind}_ps", kinds[kind], "ps", RUN + ", transient, nominal circuit")
-        bench.report("handover_ps", kinds["worst"], "ps", RUN + ", transient, nominal circuit")
+            bench.report(f"handover_{kind}_ps", kinds[kind], "ps", run + ", transient, nominal circuit")
+        bench.report("handover_ps", kinds["worst"], "ps", run + ", transient, nominal circuit")
     else:
         sys.stderr.write("  hand-over: not run, because it runs on the nominal circuit only\n")
-    bench.report("cpu_s", bench.child_cpu(), "s", RUN)
+    bench.report("cpu_s", bench.child_cpu(), "s", run)
 
 
 if __name__ == "__main__":

@@ -293,8 +293,8 @@ def two_runs():
         "model_settle_ns": "loop model from the settling run's first error",
         "settle_error_pct": "loop model against the settling run",
     }
-    transistor = f"in-lock run, {setup.corner}, schematic"
-    fitted = f"settling run (fitted oscillator and divider), {setup.corner}, schematic"
+    transistor = f"in-lock run, {setup.corner}, {setup.source}"
+    fitted = f"settling run (fitted oscillator and divider), {setup.corner}, {setup.source}"
     order = ["locked", "settle_locked", "inlock_locked", "settle_ns", "model_settle_ns", "settle_error_pct", "lock_cycle", "held_cycles", "longest_run",
              "loss_of_lock_count", "initial_error_ps", "edge_count_min", "edge_count_max", "correction_sign",
              "preset_error_lsb", "start_error_ps", "jitter_pp_ps", "inlock_error_pp_ps", "spur_dbc", "power_mw", "output_mhz"]
@@ -323,7 +323,7 @@ def timestep():
     fine_step = f"{1e12 / (200 * loop.TARGET_HZ):.3g}p"
     coarse = in_lock(runner, band, fine, fit, first, 10, MAX_STEP, "step_coarse")
     finer = in_lock(runner, band, fine, fit, first, 10, fine_step, "step_fine")
-    run = f"in-lock run of 10 cycles, {setup.corner}, schematic"
+    run = f"in-lock run of 10 cycles, {setup.corner}, {setup.source}"
     bench.report("jitter_pp_coarse_ps", coarse["jitter_pp_ps"], "ps", f"{run}, ceiling {MAX_STEP}")
     bench.report("jitter_pp_fine_ps", finer["jitter_pp_ps"], "ps", f"{run}, ceiling {fine_step}")
     bench.report("jitter_difference_ps", coarse["jitter_pp_ps"] - finer["jitter_pp_ps"], "ps", run)
@@ -496,12 +496,12 @@ UNITS = {"settle_ns": "ns", "model_settle_ns": "ns", "settle_error_pct": "%", "s
          "probe_error_lsb": "LSB"}
 
 
-def report(figures, run, setup):
+def report(figures, run, setup, settling=True):
     for name in ORDER:
         if figures.get(name) is not None:
             where = RUNS.get(name, run)
-            bench.report(name, figures[name], UNITS.get(name, ""), f"{where}, {setup.corner}, schematic")
-    if figures.get("settle_ns") is None:
+            bench.report(name, figures[name], UNITS.get(name, ""), f"{where}, {setup.corner}, {setup.source}")
+    if settling and figures.get("settle_ns") is None:
         sys.stderr.write("  the phase error never settled, so no settle_ns is printed\n")
 
 
@@ -540,7 +540,7 @@ def whole():
 
     # model last, so that a failure there leaves the transistor figures printed
     compared = model_figures(setup, found, found.band, found.fine, held, times, errors, figures)
-    report(compared, "whole transistor loop", setup)
+    report(compared, "whole transistor loop", setup, settling=False)
 
 
 def handover():
@@ -564,7 +564,7 @@ def handover():
                     "probe_error_lsb": probe_error})
     fine = found.fine
     bench.report("boundary_distance_lsb", fine - CELL_CODES * round(fine / CELL_CODES), "LSB",
-                 f"whole transistor loop preset near a cell boundary, {setup.corner}, schematic")
+                 f"whole transistor loop preset near a cell boundary, {setup.corner}, {setup.source}")
     report(figures, "whole transistor loop preset near a cell boundary", setup)
     report_cpu(runner, started, "handover")
 
@@ -580,13 +580,13 @@ def bridges():
         bridged, _, bridged_errors, _ = whole_run(runner, found, "loop_run", edges=edges)
         kit, _, kit_errors, _ = kit.result()
     report(bridged, "whole transistor loop, static lines bridged", setup)
-    run = f"whole transistor loop, every line on its kit cell, {setup.corner}, schematic"
+    run = f"whole transistor loop, every line on its kit cell, {setup.corner}, {setup.source}"
     for name in ORDER:
         if kit.get(name) is not None:
             bench.report(f"kit_{name}", kit[name], UNITS.get(name, ""), run)
     count = min(len(kit_errors), len(bridged_errors))
     bench.report("error_difference_ps", np.abs(bridged_errors[:count] - kit_errors[:count]).max() * 1e12, "ps",
-                 f"bridged against kit cells, largest over {count} samples, {setup.corner}, schematic")
+                 f"bridged against kit cells, largest over {count} samples, {setup.corner}, {setup.source}")
     report_cpu(runner, started, "loop_run")
 
 if __name__ == "__main__":

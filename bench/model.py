@@ -57,7 +57,7 @@ FLAG_LIMIT      = 1024
 FLAG_WINDOW     = 512
 RESET_CYCLES    = 2
 
-RUN = "schematic, model bench"
+RUN = "model bench"
 
 
 # ------------------------------------------------------------------------------
@@ -472,14 +472,14 @@ def main():
     setup = bench.Setup("model")
     tables, characterised = characterise(setup)
     decks_s = bench.child_cpu()
-    tables.notes = [f"{setup.corner} corner, {RUN}"]
+    tables.notes = [f"{setup.corner} corner, {setup.source}, {RUN}"]
     tables_dir = model.write_tables(setup.dir / "tables", tables)
     for band, units, fraction in tables.prop:
         if fraction <= 0:
             sys.stderr.write(f"  the proportional step at band {band}, {units} units is {100 * fraction:+.4f}%: "
                              "bb high slows the DCO\n")
     image = model.build(setup.dir, defines=[("GEAR_LENGTH", GEAR_LENGTH)])
-    run = f"model, tables from the {RUN} at {setup.corner}"
+    run = f"model, tables from the {setup.source}, {RUN} at {setup.corner}"
 
     # lock from reset
     cases = lock_sweep(image, setup.dir, tables, tables_dir)
@@ -591,7 +591,7 @@ def main():
             missing.append(f"no gear change {label} off the rails in the sweep")
     for name, unit in characterised["units"].items():
         suffix = "" if name == "800" else f"_{name}"
-        where = f"schematic, model bench at {setup.corner}, band {characterised['bands'][name]}, fine 512, one unit"
+        where = f"{setup.source}, model bench at {setup.corner}, band {characterised['bands'][name]}, fine 512, one unit"
         bench.report(f"prop_unit_static_hz{suffix}", unit["static_hz"], "Hz", where + ", bb held high and low")
         bench.report(f"prop_unit_toggled_hz{suffix}", unit["toggled_hz"], "Hz",
                      where + ", bb changing every reference period")
@@ -600,7 +600,7 @@ def main():
                          f"{unit['low_drift_hz'] / 1e3:+.1f} kHz\n")
     for kind, kick in characterised["kicks"].items():
         bench.report(f"kick_{kind}_ps", kick * 1e12, "ps",
-                     f"schematic, finedac bench's hand-over run at {setup.corner}, delay of the DCO phase")
+                     f"{setup.source}, finedac bench's hand-over run at {setup.corner}, delay of the DCO phase")
     bench.report("prop_lsb_q", prop_q, "quarter LSB", run + f", band {band}")
     bench.report("band_800", band, "", run)
     bench.report("fine_800", fine, "", run)
