@@ -212,6 +212,9 @@ who had no part in the plan. Each finding is listed below with its test or run.
        most significant branch (third recorded attempt).
      - The 30-sample ``finedac`` run. The dco bench reads the span at the slow
        corner's 400 MHz band (4.88% in a direct run).
+       After the whole core was drawn, the core bench read 4.614% at slow on the
+       extraction, so the nfet copy's input went from 36 to 35 fingers and the span rose
+       to 4.738% there (extraction notes, sections 10.5 and 10.6).
    * - R5
      - The jitter figure came from about 38 time steps a DCO cycle.
      - Serious
@@ -255,7 +258,9 @@ who had no part in the plan. Each finding is listed below with its test or run.
        core (``bench/ring_in_core.py``) code 511 gives 918.0 MHz at ss, 1.71 V, -40 °C
        against the target of at least 880 MHz (844.4 MHz before), and code 0 gives
        372.2 MHz at ff, 1.71 V, 125 °C against at most 375 MHz (extraction notes,
-       section 9). The rows are read again after the whole core is drawn.
+       section 9). With the whole core drawn and extracted, the dco bench at slow reads
+       1118.3 MHz at code 511 and puts 800 MHz at band 259 (extraction notes, section
+       10.5). The crossings were not run again on the extracted core.
    * - R9
      - The search never measures its end codes.
      - Moderate

@@ -7,9 +7,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-SOURCES = {"loop": "schematic", "dco": "schematic", "finedac": "schematic",
-           "detector": "schematic", "model": "model", "noise": "model",
-           "logic": "RTL", "flow": "routed logic"}
+# The DCO core is simulated as its extracted layout, every other block as its schematic
+SOURCES = {"loop": "extracted core, schematic", "dco": "extracted core, schematic",
+           "finedac": "extracted core", "core": "extracted core", "detector": "schematic",
+           "model": "model of the extracted core", "noise": "model", "logic": "RTL",
+           "flow": "routed logic"}
 
 # The loop figures come from one whole transistor run a corner
 RUNS = {"loop.locked":            "whole transistor run",
@@ -52,13 +54,14 @@ def table(limits_path, values_path):
     for path in str(limits_path).split(","):
         rows += tomllib.loads(Path(path).read_text()).get("spec", [])
     measured = {}
-    with open(values_path, newline="") as stream:
-        for record in csv.DictReader(stream):
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise ValueError(f"unreadable value {record['value']!r} for row {record['row']}") from None
-            measured.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
+    for path in str(values_path).split(","):
+        with open(path, newline="") as stream:
+            for record in csv.DictReader(stream):
+                try:
+                    value = float(record["value"])
+                except ValueError:
+                    raise ValueError(f"unreadable value {record['value']!r} for row {record['row']}") from None
+                measured.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
 
     lines = ["| Row | Limit | Value | Unit | Where | From | Status | Run |",
              "|---|---|---|---|---|---|---|---|"]
@@ -80,5 +83,5 @@ def table(limits_path, values_path):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: results_table.py LIMITS.toml[,MORE.toml] VALUES.csv")
+        sys.exit("usage: results_table.py LIMITS.toml[,MORE.toml] VALUES.csv[,MORE.csv]")
     print(table(*sys.argv[1:]))

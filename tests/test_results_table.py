@@ -46,9 +46,9 @@ def test_table_and_garbled_value(tmp_path):
     limits.write_text(LIMITS)
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\npower,typical,4.2,mW,schematic\n")
-    assert "| power | ≤ 14 | 4.2 | mW | typical | schematic | met |" in results_table.table(limits, values)
+    assert "| power | ≤ 14 | 4.2 | mW | typical | extracted core, schematic | met |" in results_table.table(limits, values)
     values.write_text("row,where,value,unit,netlist\npower,slow,15,mW,schematic\n")
-    assert "| power | ≤ 14 | 15 | mW | slow | schematic | unmet |" in results_table.table(limits, values)
+    assert "| power | ≤ 14 | 15 | mW | slow | extracted core, schematic | unmet |" in results_table.table(limits, values)
     values.write_text("row,where,value,unit,netlist\npower,typical,four,mW,schematic\n")
     with pytest.raises(ValueError):
         results_table.table(limits, values)
@@ -59,3 +59,13 @@ def test_missing_values_file_raises(tmp_path):
     limits.write_text(LIMITS)
     with pytest.raises(FileNotFoundError):
         results_table.table(limits, tmp_path / "absent.csv")
+
+
+def test_worst_over_two_values_files_in_both_orders(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    low, high = tmp_path / "low.csv", tmp_path / "high.csv"
+    low.write_text("row,where,value,unit,netlist\npower,typical,4.2,mW,layout\n")
+    high.write_text("row,where,value,unit,netlist\npower,fast,9.5,mW,layout\n")
+    for paths in (f"{low},{high}", f"{high},{low}"):
+        assert "| power | ≤ 14 | 9.5 | mW | fast |" in results_table.table(limits, paths)

@@ -26,7 +26,9 @@ logic, whose fine code reaches the DAC one cycle later.
 ```
 
 Every analog block is a hand-written SPICE subcircuit of kit devices with junction areas and
-estimated wire loads (`cw_*`). Every control line from the logic reaches its analog pin through a
+estimated wire loads (`cw_*`). The DCO core is drawn in Magic (`layout/baton_dco_core.tcl`,
+`doc/layout_dco_core.png`), and every bench simulates its capacitance-only extraction in place
+of its schematic. Every control line from the logic reaches its analog pin through a
 kit inverter (`sky130_fd_sc_hd__inv_1`) taken as transistors. The logic is synthesisable
 SystemVerilog, run inside ngspice through `d_cosim` and Icarus, and around the real-number loop
 model in Icarus.
@@ -136,13 +138,16 @@ The commands below run from the repository's root.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the logic, runs the tests of the measurement code and the logic, then `signoff run signoff/baton.toml` |
+| `make test` | builds the logic and the core's layout, runs the tests of the measurement code and the logic, then `signoff run` on every configuration under signoff/ |
 | `make lock` | the whole transistor loop from a 200 ps step at typical, and `doc/lock_typical.png` |
 | `make lock-corners` | the whole transistor loop at the three corners, in parallel |
 | `make timestep` | ten in-lock cycles at the loop bench's step ceiling and at 200 steps a DCO cycle |
 | `make handover-lock` | the whole run with the target near a fine cell boundary (`HANDOVER_CORNER`, typical by default) |
 | `make lock-bridges` | the whole run at typical with the static control lines bridged and on their kit cells |
 | `make lock-fitted` | the earlier pair of runs, a fitted settling run and 64 in-lock cycles on transistors |
+| `make layout` | draws the DCO core in Magic and writes its GDS under build/layout/ |
+| `make extracted` | Magic's extraction of the core, with parallel fingers merged, for the benches |
+| `make layout-png` | `doc/layout_dco_core.png` from the core's GDS |
 | `make ring-extraction` | the drawn ring and its supply source against the schematic, at three corners |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make tuning` | the coarse tuning curves of `doc/dco_tuning.png` |
@@ -154,7 +159,8 @@ clean-clone run of commit 918f08f took 34 minutes of wall time and 148 CPU minut
 doc/design_notes/signoff_runs.md.
 
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
-Icarus co-simulation, Icarus Verilog, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
+Icarus co-simulation, Icarus Verilog, Magic, Netgen, KLayout, and the SKY130 PDK under
+`$PDK_ROOT`. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which CI prints.
 
@@ -163,10 +169,11 @@ line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 | Path | Contents |
 |---|---|
 | analog/ | one subcircuit a file, the leaf blocks and the divider parent |
+| layout/ | Magic scripts of the drawn DCO core and of its ring alone |
 | rtl/ | logic and the `d_cosim` wrapper |
 | model/ | real-number loop model |
 | bench/ | ngspice decks and the command benches; behavioural bring-up blocks in bench/behavioural/ |
 | scripts/ | measurement code, crossing runs and plots |
 | tests/ | tests of the measurement code, the logic and the model; self-written inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations of the PLL and of the drawn core, the locked limits and the pending list |
 | doc/ | review table, design notes and plots |

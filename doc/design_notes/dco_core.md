@@ -774,3 +774,12 @@ These agree within 0.005 points with the finedac bench's spans at the 800 MHz ba
 which has no level restorer on ring_out and ideal pin sources. The slow corner holds only 1.1% of
 its value in hand, so the extraction's change to alpha decides the row. The figures after
 extraction are not yet measured, because the layout does not exist yet.
+
+## 33. Cell copy after extraction
+
+The extracted core read a fine span of 4.614% at slow in the core bench (extraction notes,
+section 10.5), 0.3% over core_fine_span, while the step under mismatch kept about 5% of its
+limit. The cause is the 1% fall of α that the layout's capacitance brings at the 800 MHz band.
+The nfet copy's input went from 36 to 35 fingers, so the cell line's 81 fingers carry 2.9%
+more current, and the span rose to 4.738% at slow (extraction notes, section 10.6). The dump
+sink, the amplifier tail and the proportional units follow the same line and rose with it.

@@ -1,4 +1,4 @@
-# Ring layout and extraction notes
+# Layout and extraction notes
 
 ## 1. Design
 
@@ -455,3 +455,150 @@ core's budget is therefore restated as 2.6 mA at code 511 at the slow corner. Th
 run with the repaired core. From the 4.42 mW of the whole transistor loop at typical on commit
 fa51989 (loop notes), the loop is estimated at 4.67 mW with the schematic ring and about 5.1 mW
 with the drawn one (section 8.4), against the specification's 14 mW.
+
+## 10. The whole core drawn
+
+### 10.1 Floorplan
+
+layout/baton_dco_core.tcl draws the whole of baton_dco_core with the kit's Magic device
+generators, one generator call for each device of the schematic, and writes
+build/layout/baton_dco_core/baton_dco_core.gds (`make layout`, 5 s). The block measures about
+190 um by 175 um (33,098 um2 by the sign-off's area figure) and holds the 150 devices of the
+schematic. The floorplan from the bottom edge is given below.
+
+| Rows (from the bottom) | Contents | Order |
+|---|---|---|
+| 32 slices along the bottom edge | unary cells with their full and next switches, switch gates to pins on the edge | common-centroid: cell k in slot 15 - k/2 for even k and 16 + k/2 for odd k |
+| above the cells | cell diode (480 fingers) on the array's centre line, proportional units and enables beside it | diode centred on the cells |
+| middle | nfet mirror (copy in 35, cell line 81), dump sink and amplifier tail, dump amplifier, compensation device, native follower | mirror devices side by side |
+| upper | five-bit divider of stacks of two units, with its switch columns on the right | common-centroid by stacks: each weight's top and bottom units mirrored through the array centre |
+| top | ring of three 52-finger stages, ring source (44 fingers), vring capacitor, cell copy stacks | stages side by side, not interleaved |
+
+vring runs up the right edge on a 3 um metal4 trunk, and the power lines run on metal3 along
+the left edge. Every port is labelled on metal in the top cell.
+
+### 10.2 Checks
+
+`signoff run signoff/baton_dco_core.toml --only drc,lvs,pex` on the drawn core (commit of this
+section) gave no violation in either DRC deck, an LVS match of 150 devices and 84 ports, and
+4,815 fF of wiring capacitance. The planted fault layout_copy_via (the via2 on the cell copy's
+drain left out of the script) splits cell_copy in two, and LVS reports it (145 nets against 144,
+run on a patched copy).
+
+### 10.3 Capacitance on the main nets
+
+The table below gives each net's wiring capacitance in Magic's extraction, summed over all its
+coupling terms, against the estimated wire load of the schematic that it replaces.
+
+| Net | Extraction (fF) | To vss (fF) | Estimate cw_* (fF) |
+|---|---|---|---|
+| vring | 371.5 | 116.9 | 16 |
+| ring1 | 77.9 | 25.4 | 3 |
+| ring2 | 77.8 | 25.5 | 3 |
+| ring_out | 87.0 | 30.6 | 5 |
+| split | 162.7 | 42.5 | 20 |
+| dump | 57.0 | 23.3 | 8 |
+| vband_cells | 532.5 | 13.3 | 20 |
+| vband_p | 43.2 | 2.3 | 20 |
+| prop | 5.4 | 0.8 | 2 |
+| amp_out | 16.5 | 8.8 | 4 |
+
+The ring nodes carry about 34 fF each to vring, from the stripes of the stage above the pfet
+sources, as in section 5. vring and vband_cells are large but quiet nets, each with its own
+capacitor or diode.
+
+### 10.4 Simulating the extraction
+
+Magic writes each finger as its own instance, so the extraction holds 1,417 transistors against
+the schematic's 149 and a transient of the loop ran about ten times slower (a band run of the
+loop bench at slow took 50 to 57 CPU s against 5 to 6 s). scripts/merge_fingers.py writes
+fingers that share all four nets, model, width and length as one device with m and mult equal
+to their count, with junction areas and perimeters averaged so that their sums hold, and keeps
+every capacitor. `make extracted` takes Magic's extraction through `signoff extract` and merges
+it, and both configurations name the merged netlist as the core's own extraction, which the
+sign-off matches against the schematic and whose capacitance it compares with Magic's. The core
+bench at slow gave the same figures on both netlists (794.765 MHz at band 200 and a fine span
+of 4.61373%) in 8.4 against 54.3 CPU s for its first search step.
+
+### 10.5 Effect of the extraction
+
+The figures below compare the schematic with estimated wire loads (clean-clone CI run of commit
+918f08f) with the extracted core before the fine window was moved (dco and finedac benches at
+slow, `signoff sim ... --corner slow --samples 0`, extracted core of 36 copy fingers).
+
+| Figure (slow) | Schematic | Extracted |
+|---|---|---|
+| f at code 0 (MHz) | 329.3 | 291.8 |
+| f at code 511 (MHz) | 1243.3 | 1117.7 |
+| band for 800 MHz | 205 | 259 |
+| largest coarse step (%) | 0.701 | 0.651 |
+| α at 400 / 800 MHz | 0.724 / 0.648 | 0.719 / 0.640 |
+| fine span, dco bench (%) | 4.762 | 4.719 |
+| fine span at 800 MHz, finedac bench (%) | 4.652 | 4.616 |
+| fine span, core bench (%) | 4.652 | 4.614 |
+| largest fine step (%) | 0.00538 | 0.00531 |
+| proportional unit, finedac static (LSB) | 5.33 | 5.29 |
+| cell hand-over (ps) | 2.76 | 3.77 |
+| divider margin (%) | 92.0 | 112.8 |
+
+The ring runs at 0.90 of its schematic frequency at code 511, so 800 MHz moves from band 205 to
+259 and the range keeps its room. α falls by about 1%, and the fine span as a fraction of
+frequency by about 1% with it. The core bench then met core_fine_span by 0.3% of its limit
+(4.614% against 4.6%) at slow, the corner of lowest α, while the largest step under mismatch
+had about 5% in hand (0.005713% at typical, schematic).
+
+### 10.6 Fine window after extraction
+
+The fine window must leave equal room on the span at the lowest α and on the step under
+mismatch at the highest. The nfet copy that feeds the cells went from 36 to 35 input fingers
+against 81 on the cell line, which raises the cell current, the proportional unit, the dump sink
+and the amplifier tail by 2.9%. The layout draws the copy as 7 fingers by 5 rows in place of 6
+by 6, and the substrate ties above the mirror follow the taller of its two devices. DRC and LVS
+passed again at the first run. The core bench at slow then gave a span of 4.738% (3.0% in hand),
+and the step under mismatch is expected at about 0.00588% (2% in hand).
+Thirty mismatch samples at typical on the extraction (`signoff sim signoff/baton.toml finedac
+--corner typical`, commit 4fddd5d) gave a largest step of 0.005877% (sample 22) against the
+0.006% of fine_step_mismatch, and a smallest step of 0.004423%.
+
+### 10.7 The loop on the extracted core
+
+The table below gives the whole transistor run of the loop bench on the extracted core, one
+`signoff sim signoff/baton.toml loop --corner <corner> --samples 0` at each corner on commit
+4fddd5d, against the schematic's clean-clone CI run of commit 918f08f.
+
+| Figure | typical, schematic | typical, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
+|---|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| preset band | 181 | 237 | 205 | 259 | 165 | 222 |
+| settle (ns) | 1440 | 1540 | 1600 | 1760 | 1560 | 1320 |
+| model settle (ns) | 1620 | 1740 | 1620 | 2420 | 1540 | 1720 |
+| preset error (LSB) | +0.28 | +0.14 | +1.44 | +1.34 | -0.25 | -1.02 |
+| unit toggled / static (kHz) | 195.1 / 204.3 | 169.5 / 185.5 | 185.3 / 207.0 | 152.2 / 194.8 | 223.4 / 212.4 | 182.5 / 193.6 |
+| jitter p-p (ps) | 17.4 | 15.8 | 14.2 | 13.6 | 17.5 | 13.7 |
+| spur (dBc) | -70.6 | -68.9 | -75.1 | -75.3 | -67.9 | -73.3 |
+| power (mW) | 4.63 | 5.11 | 4.71 | 5.17 | 4.69 | 5.18 |
+| bench CPU (s) | 1,359 | 1,424 | 1,173 | 1,173 | 1,710 | 1,704 |
+
+The loop locks at every corner, and its jitter, spur and power rows hold with room. The core
+draws about 0.5 mW more, because the slower ring needs a band code some 55 higher for 800 MHz.
+The proportional unit measured with bb toggling falls to 0.78 of the static step at slow
+(0.89 on the schematic), because the extraction's 371 fF on vring slows the step's response.
+
+The loop model no longer agrees with the transistor run at slow and fast (model_agreement, at
+most 20%). At slow the model follows the transistor's error within 10 ps through its first
+swing (196 ps down to -117 ps), and the transistor then swings back by 35 ps about its mean of
+-10 ps against 44 ps in the model, so the model's last exit from the 40 ps band comes one
+half-swing later. At fast the transistor is damped from the first swing on (undershoot 57 ps,
+model 98 ps). The model was run again from the same tables, outside the bench, to find the
+cause. With the static unit in place of the toggled one it settles in 1520 ns at slow and
+1620 ns at fast, but its first swing at slow then undershoots by 84 ps against the transistor's
+117 ps. With its preset error moved by 1.5 or 3 LSB either way it keeps the late second swing.
+Neither form follows the transistor run, so the extra damping of the extracted core is not yet
+explained. One candidate, not measured, is a phase kick at every LSB change of the divider,
+whose split and dump nodes now carry 163 and 57 fF. The row stands in signoff/pending.
+
+### 10.8 Not run
+
+The crossings (`make crossings`) and `make lock-corners` were not run on the extracted core.
+Resistance was not extracted. The other blocks of the loop are still schematics with wire
+loads.
