@@ -191,7 +191,8 @@ who had no part in the plan. Each finding is listed below with its test or run.
        slow and fast in the clean-clone CI run of commit fa51989 (loop design notes, section
        13). Met then. The whole run of the clean-clone CI run of commit 918f08f, on the
        repaired core, read +0.28, +1.44 and -0.25 LSB, so ``preset-error`` stands in
-       ``signoff/pending`` again.
+       ``signoff/pending`` again. On the extracted core: +0.14, +1.34 and -1.02 LSB
+       (extraction notes, section 10.7).
    * - R3
      - The whole transistor loop costs 55 to 73 CPU minutes a corner.
      - Serious
@@ -351,7 +352,10 @@ Unless a row says otherwise, its figures come from the schematic, in runs of the
      - One whole transistor run a corner. The model starts from its measured start and
        preset errors.
      - ``settle_error_pct`` +12.5, +1.3 and -1.3% at typical, slow and fast against the
-       whole transistor run (row ``model_agreement``).
+       whole transistor run (row ``model_agreement``). On the extracted core the model
+       settles 13.0, 37.5 and 30.3% later, because the transistor run is more damped
+       after its first swing, so the row stands in ``signoff/pending`` (extraction notes,
+       section 10.7).
    * - R18
      - The model's proportional unit was a static step.
      - Moderate
@@ -359,7 +363,9 @@ Unless a row says otherwise, its figures come from the schematic, in runs of the
        driven by the detector, and the model takes it and the measured kick.
      - The loop bench prints the unit static and toggled: 204.3 and 195.1 kHz at
        typical, 207.0 and 185.3 kHz at slow, 212.4 and 223.4 kHz at fast. The model bench
-       prints both at its two bands.
+       prints both at its two bands. On the extracted core the toggled unit falls to 0.78
+       of the static step at slow (152.2 against 194.8 kHz), likely because vring carries
+       371 fF of wiring against an estimate of 16 fF (not measured apart).
    * - R19
      - CI's longest run started ten minutes late, and CI would not fit fewer cores.
      - Moderate

@@ -582,7 +582,8 @@ The table below gives the whole transistor run of the loop bench on the extracte
 The loop locks at every corner, and its jitter, spur and power rows hold with room. The core
 draws about 0.5 mW more, because the slower ring needs a band code some 55 higher for 800 MHz.
 The proportional unit measured with bb toggling falls to 0.78 of the static step at slow
-(0.89 on the schematic), because the extraction's 371 fF on vring slows the step's response.
+(0.89 on the schematic). The 371 fF of wiring on vring (16 fF estimated) is the likely cause,
+because it slows the step's response, but that was not measured apart.
 
 The loop model no longer agrees with the transistor run at slow and fast (model_agreement, at
 most 20%). At slow the model follows the transistor's error within 10 ps through its first
