@@ -595,8 +595,13 @@ cause. With the static unit in place of the toggled one it settles in 1520 ns at
 1620 ns at fast, but its first swing at slow then undershoots by 84 ps against the transistor's
 117 ps. With its preset error moved by 1.5 or 3 LSB either way it keeps the late second swing.
 Neither form follows the transistor run, so the extra damping of the extracted core is not yet
-explained. One candidate, not measured, is a phase kick at every LSB change of the divider,
-whose split and dump nodes now carry 163 and 57 fF. The row stands in signoff/pending.
+explained. The lock points agree (the model's last 64 codes average 525.08 at slow and 505.03 at
+fast, the transistor's 524.66 and 505.02), but at fast the transistor's error falls by 13 ps
+over the first six cycles against 5 ps in the model, as if its DCO ran about 1.3 LSB faster
+just after the release than in lock. A slow settling of vring, split or dump after the hold
+with bb high, and a phase kick at every LSB change of the divider, whose split and dump nodes
+now carry 163 and 57 fF, are candidates that were not measured. The row stands in
+signoff/pending.
 
 ### 10.8 Not run
 
