@@ -58,27 +58,30 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The table below was made by `scripts/results_table.py` from the `spec/values.csv` of one
-`signoff run signoff/baton.toml`, run by `.ci/run` on a clean clone of commit 918f08f with an
-empty HOME, at the typical (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast
-(ff, 1.89 V, -40 °C, low R and C) corners. Each value is the worst over the corners and samples
-that its row names. Every circuit figure comes from the schematic with junction areas and
-estimated wire loads, because no block of the loop is drawn yet. The loop rows come from one
-whole transistor run at each corner, every analog block as transistors, from a 200 ps phase step
-at the divider's release through 200 reference cycles, with the in-lock figures read over the
-last 64. The run ended SIGNOFF OPEN (20 of 26 spec items passed, every failure in
-`signoff/pending`, both planted faults caught).
+The table below was made by `scripts/results_table.py` from the `spec/values.csv` of the two
+sign-off runs that `.ci/run` made on a clean clone of commit f72dde3 with an empty HOME,
+`signoff run signoff/baton.toml` and `signoff run signoff/baton_dco_core.toml`, at the typical
+(tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
+and C) corners. Each value is the worst over the corners and samples that its row names. The
+column "From" says what was simulated. The DCO core is its drawn layout's capacitance-only
+extraction in every bench (parallel fingers merged, `make extracted`), and every other analog
+block is its schematic with junction areas and estimated wire loads. The loop rows come from one
+whole transistor run at each corner, from a 200 ps phase step at the divider's release through
+200 reference cycles, with the in-lock figures read over the last 64. The PLL's run ended
+SIGNOFF OPEN (19 of 26 spec items passed, every failure in `signoff/pending`, both planted faults
+caught), and the drawn core's run SIGNOFF PASS (DRC clean in both decks, LVS match of 150
+devices, core_fine_span met at every corner, the planted layout fault caught by LVS).
 
 | Row | Limit | Value | Unit | Where | From | Status | Run |
 |---|---|---|---|---|---|---|---|
-| lock_typical | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, whole transistor run, signoff run |
-| lock_corners | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, whole transistor run, signoff run |
-| jitter_pp | ≤ 40 | 17.52 | ps | fast | schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
-| reference_spur | ≤ -32 | -67.87 | dBc | fast | schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
-| reference_spur_stretch (stretch) | ≤ -35 | -67.87 | dBc | fast | schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
-| power | ≤ 14 | 4.634 | mW | typical | schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
-| model_agreement | ≥ -20 and ≤ 20 | 12.5 | % | typical | schematic | met | `loop` bench, model against the whole transistor run, signoff run |
-| lock_time | ≤ 50 | 43.55 | us | typical | model | met | `model` bench, signoff run |
+| lock_typical | ≥ 1 | 1 |  | typical | extracted core, schematic | met | `loop` bench, whole transistor run, signoff run |
+| lock_corners | ≥ 1 | 1 |  | typical | extracted core, schematic | met | `loop` bench, whole transistor run, signoff run |
+| jitter_pp | ≤ 40 | 15.8 | ps | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur | ≤ -32 | -68.89 | dBc | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -68.89 | dBc | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| power | ≤ 14 | 5.11 | mW | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | 37.5 | % | slow | extracted core, schematic | unmet | `loop` bench, model against the whole transistor run, signoff run |
+| lock_time | ≤ 50 | 43.55 | us | typical | model of the extracted core | met | `model` bench, signoff run |
 | random_jitter | ≤ 12 | not measured | ps | | | pending | |
 | random_jitter_stretch (stretch) | ≤ 9 | not measured | ps | | | pending | |
 | logic_bench | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
@@ -88,17 +91,18 @@ last 64. The run ended SIGNOFF OPEN (20 of 26 spec items passed, every failure i
 | flow_hold_slow | ≥ 0 | not measured | ns | | | pending | |
 | flow_setup_fast | ≥ 0 | not measured | ns | | | pending | |
 | flow_hold_fast | ≥ 0 | not measured | ns | | | pending | |
-| coarse_low | ≤ 400 | 346.4 | MHz | fast | schematic | met | `dco` bench, signoff run |
-| coarse_high | ≥ 800 | 1243 | MHz | slow | schematic | met | `dco` bench, signoff run |
-| coarse_step | ≤ 1.5 | 0.811 | % | fast | schematic | met | `dco` bench, signoff run |
-| fine_span | ≥ 4.6 | 4.762 | % | slow | schematic | met | `dco` bench, signoff run |
-| fine_step | ≤ 0.006 | 0.00544 | % | fast | schematic | met | `dco` bench, signoff run |
-| divider_top | ≥ 0 | 92 | % | slow | schematic | met | `dco` bench, signoff run |
-| fine_monotonic | ≥ 0 | 0.004245 | % | typical sample 10 | schematic | met | `finedac` bench, signoff run |
-| fine_step_mismatch | ≤ 0.006 | 0.005713 | % | typical sample 12 | schematic | met | `finedac` bench, signoff run |
+| coarse_low | ≤ 400 | 293.7 | MHz | fast | extracted core, schematic | met | `dco` bench, signoff run |
+| coarse_high | ≥ 800 | 1118 | MHz | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| coarse_step | ≤ 1.5 | 0.6566 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_span | ≥ 4.6 | 4.854 | % | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_step | ≤ 0.006 | 0.005608 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
+| divider_top | ≥ 0 | 112.8 | % | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_monotonic | ≥ 0 | 0.004423 | % | typical sample 14 | extracted core | met | `finedac` bench, signoff run |
+| fine_step_mismatch | ≤ 0.006 | 0.005877 | % | typical sample 22 | extracted core | met | `finedac` bench, signoff run |
 | detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
 | detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
-| fine_handover | ≤ 5 | 2.76 | ps | slow | schematic | met | `finedac` bench, signoff run |
+| fine_handover | ≤ 5 | 3.929 | ps | slow | extracted core | met | `finedac` bench, signoff run |
+| core_fine_span | ≥ 4.6 | 4.738 | % | slow | extracted core | met | `core` bench, signoff run |
 
 The loop bench's figures at each corner are given below. `locked` is 1 only when the error
 settles within 136 cycles, the fine code moves at least 3 LSB, the last 64 cycles hold 64·N ± 1
@@ -107,26 +111,33 @@ both decisions appear in the last 16 and the switch's correction opposes the err
 the last exit from ±40 ps about the mean of the last 64 cycles, and the model starts from the
 run's measured start and preset errors. Jitter is taken against the ideal period.
 
-| Corner | locked | settle_ns | model (ns) | settle_error_pct | preset_error_lsb | fine move (LSB) | edges | spread (ps) | jitter_pp_ps | spur_dbc | power_mw | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1 | 1440 | 1620 | +12.5 | +0.28 | 8 | 1024 | 7.2 | 17.4 | -70.6 | 4.63 | 1,359 |
-| slow | 1 | 1600 | 1620 | +1.3 | +1.44 | 8 | 1024 | 5.3 | 14.2 | -75.1 | 4.71 | 1,173 |
-| fast | 1 | 1560 | 1540 | -1.3 | -0.25 | 8 | 1024 | 8.4 | 17.5 | -67.9 | 4.69 | 1,710 |
+| Corner | locked | preset band | settle_ns | model (ns) | settle_error_pct | preset_error_lsb | fine move (LSB) | edges | spread (ps) | jitter_pp_ps | spur_dbc | power_mw | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1 | 237 | 1540 | 1740 | +13.0 | +0.14 | 9 | 1024 | 7.4 | 15.8 | -68.9 | 5.11 | 1,501 |
+| slow | 1 | 259 | 1760 | 2420 | +37.5 | +1.34 | 8 | 1024 | 4.3 | 13.6 | -75.3 | 5.17 | 1,210 |
+| fast | 1 | 222 | 1320 | 1720 | +30.3 | -1.02 | 8 | 1024 | 7.6 | 13.7 | -73.3 | 5.18 | 1,859 |
 
-The proportional unit measured with bb toggling at the reference rate was 195.1, 185.3 and
-223.4 kHz at typical, slow and fast (static 204.3, 207.0 and 212.4 kHz), and the finedac bench's
-cell hand-over 2.25, 2.76 and 2.35 ps. The preset error at slow (+1.44 LSB) is over the ±1 LSB
-of design review finding R2 (`preset-error` in `signoff/pending`).
+The loop locks at every corner on the extracted core. The loop model settles later than the
+transistor run at slow and fast, outside model_agreement's 20%, because the transistor run is
+more damped after its first swing (layout and extraction notes, section 10.7), and the preset
+error is over the ±1 LSB of design review finding R2 at slow and fast (`preset-error`). The
+proportional unit measured with bb toggling at the reference rate was 169.5, 152.2 and 182.5 kHz
+at typical, slow and fast (static 185.5, 194.8 and 193.6 kHz), and the finedac bench's cell
+hand-over 2.69, 3.93 and 3.19 ps.
 
-The run took 33.8 minutes of wall time and 148 CPU minutes (user and system of its own
-processes, /usr/bin/time) on 8 cores, which up to two other workers' runs shared with it. The
-spec checks took 1,731 s and the planted faults 269 s. The loop bench took 1,359, 1,173 and
-1,710 CPU s at typical, slow and fast, the dco bench 298, 244 and 425 s, the finedac bench 80, 54
-and 139 s at the corners and 1,686 s over its 30 samples, and the model bench 195, 179 and 246 s.
+The CI run took 37.0 minutes of wall time and 150.5 CPU minutes (user and system of its own
+processes, /usr/bin/time) on 8 cores, which no other run shared. The PLL's spec checks took
+1,874 s and its planted faults 247 s, and the drawn core's checks about 80 s. The loop bench took
+1,501, 1,210 and 1,859 CPU s at typical, slow and fast, the dco bench 278, 240 and 344 s, the
+finedac bench 87, 60 and 144 s at the corners and 1,487 s over its 30 samples, the model bench
+201, 190 and 230 s, and the core bench 44, 35 and 42 s.
 
-The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the whole
-run at typical of commit fa2e044, before the DCO core's repair. The coarse tuning curves in
-`doc/dco_tuning.png` are from an earlier core and have not been made again.
+The layout of the drawn core is shown below (`make layout-png`). The lock transient in
+`doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the whole run at typical of
+commit fa2e044, on the schematic before the DCO core's repair. The coarse tuning curves in
+`doc/dco_tuning.png` are from an earlier schematic core and have not been made again.
+
+![Layout of baton_dco_core](doc/layout_dco_core.png)
 
 ![Lock transient at typical](doc/lock_typical.png)
 
@@ -153,16 +164,15 @@ The commands below run from the repository's root.
 | `make tuning` | the coarse tuning curves of `doc/dco_tuning.png` |
 
 `.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. Its
-clean-clone run of commit 918f08f took 34 minutes of wall time and 148 CPU minutes on 8 cores
+clean-clone run of commit f72dde3 took 37 minutes of wall time and 151 CPU minutes on 8 cores
 (section 2), against the specification's aim of 30 minutes and CI's limit of 120, so
 `loop-runtime` stays in `signoff/pending`. Earlier runs are listed in
 doc/design_notes/signoff_runs.md.
 
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
 Icarus co-simulation, Icarus Verilog, Magic, Netgen, KLayout, and the SKY130 PDK under
-`$PDK_ROOT`. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which CI prints.
+`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, which CI prints.
 
 ## 4. Layout of the repository
 

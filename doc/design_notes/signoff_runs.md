@@ -212,3 +212,76 @@ finedac bench 111, 104 and 132 s at the corners, and the model bench 240, 233 an
 The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the
 typical run of `make lock-corners` on commit fa51989. The coarse tuning curves in
 `doc/dco_tuning.png` are from an earlier core and have not been made again.
+
+## 3. Run of commit 918f08f
+
+
+The table below was made by `scripts/results_table.py` from the `spec/values.csv` of one
+`signoff run signoff/baton.toml`, run by `.ci/run` on a clean clone of commit 918f08f with an
+empty HOME, at the typical (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast
+(ff, 1.89 V, -40 °C, low R and C) corners. Each value is the worst over the corners and samples
+that its row names. Every circuit figure comes from the schematic with junction areas and
+estimated wire loads, because no block of the loop is drawn yet. The loop rows come from one
+whole transistor run at each corner, every analog block as transistors, from a 200 ps phase step
+at the divider's release through 200 reference cycles, with the in-lock figures read over the
+last 64. The run ended SIGNOFF OPEN (20 of 26 spec items passed, every failure in
+`signoff/pending`, both planted faults caught).
+
+| Row | Limit | Value | Unit | Where | From | Status | Run |
+|---|---|---|---|---|---|---|---|
+| lock_typical | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, whole transistor run, signoff run |
+| lock_corners | ≥ 1 | 1 |  | typical | schematic | met | `loop` bench, whole transistor run, signoff run |
+| jitter_pp | ≤ 40 | 17.52 | ps | fast | schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur | ≤ -32 | -67.87 | dBc | fast | schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -67.87 | dBc | fast | schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| power | ≤ 14 | 4.634 | mW | typical | schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | 12.5 | % | typical | schematic | met | `loop` bench, model against the whole transistor run, signoff run |
+| lock_time | ≤ 50 | 43.55 | us | typical | model | met | `model` bench, signoff run |
+| random_jitter | ≤ 12 | not measured | ps | | | pending | |
+| random_jitter_stretch (stretch) | ≤ 9 | not measured | ps | | | pending | |
+| logic_bench | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| logic_reset | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| flow_violations | ≤ 0 | not measured |  | | | pending | |
+| flow_setup_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_setup_fast | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_fast | ≥ 0 | not measured | ns | | | pending | |
+| coarse_low | ≤ 400 | 346.4 | MHz | fast | schematic | met | `dco` bench, signoff run |
+| coarse_high | ≥ 800 | 1243 | MHz | slow | schematic | met | `dco` bench, signoff run |
+| coarse_step | ≤ 1.5 | 0.811 | % | fast | schematic | met | `dco` bench, signoff run |
+| fine_span | ≥ 4.6 | 4.762 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_step | ≤ 0.006 | 0.00544 | % | fast | schematic | met | `dco` bench, signoff run |
+| divider_top | ≥ 0 | 92 | % | slow | schematic | met | `dco` bench, signoff run |
+| fine_monotonic | ≥ 0 | 0.004245 | % | typical sample 10 | schematic | met | `finedac` bench, signoff run |
+| fine_step_mismatch | ≤ 0.006 | 0.005713 | % | typical sample 12 | schematic | met | `finedac` bench, signoff run |
+| detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
+| detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
+| fine_handover | ≤ 5 | 2.76 | ps | slow | schematic | met | `finedac` bench, signoff run |
+
+The loop bench's figures at each corner are given below. `locked` is 1 only when the error
+settles within 136 cycles, the fine code moves at least 3 LSB, the last 64 cycles hold 64·N ± 1
+DCO edges and N ± 1 in each period, the error stays within ±20 ps of its mean over the last 32,
+both decisions appear in the last 16 and the switch's correction opposes the error. Settling is
+the last exit from ±40 ps about the mean of the last 64 cycles, and the model starts from the
+run's measured start and preset errors. Jitter is taken against the ideal period.
+
+| Corner | locked | settle_ns | model (ns) | settle_error_pct | preset_error_lsb | fine move (LSB) | edges | spread (ps) | jitter_pp_ps | spur_dbc | power_mw | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1 | 1440 | 1620 | +12.5 | +0.28 | 8 | 1024 | 7.2 | 17.4 | -70.6 | 4.63 | 1,359 |
+| slow | 1 | 1600 | 1620 | +1.3 | +1.44 | 8 | 1024 | 5.3 | 14.2 | -75.1 | 4.71 | 1,173 |
+| fast | 1 | 1560 | 1540 | -1.3 | -0.25 | 8 | 1024 | 8.4 | 17.5 | -67.9 | 4.69 | 1,710 |
+
+The proportional unit measured with bb toggling at the reference rate was 195.1, 185.3 and
+223.4 kHz at typical, slow and fast (static 204.3, 207.0 and 212.4 kHz), and the finedac bench's
+cell hand-over 2.25, 2.76 and 2.35 ps. The preset error at slow (+1.44 LSB) is over the ±1 LSB
+of design review finding R2 (`preset-error` in `signoff/pending`).
+
+The run took 33.8 minutes of wall time and 148 CPU minutes (user and system of its own
+processes, /usr/bin/time) on 8 cores, which up to two other workers' runs shared with it. The
+spec checks took 1,731 s and the planted faults 269 s. The loop bench took 1,359, 1,173 and
+1,710 CPU s at typical, slow and fast, the dco bench 298, 244 and 425 s, the finedac bench 80, 54
+and 139 s at the corners and 1,686 s over its 30 samples, and the model bench 195, 179 and 246 s.
+
+The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the whole
+run at typical of commit fa2e044, before the DCO core's repair. The coarse tuning curves in
+`doc/dco_tuning.png` are from an earlier core and have not been made again.
