@@ -600,8 +600,17 @@ fast, the transistor's 524.66 and 505.02), but at fast the transistor's error fa
 over the first six cycles against 5 ps in the model, as if its DCO ran about 1.3 LSB faster
 just after the release than in lock. A slow settling of vring, split or dump after the hold
 with bb high, and a phase kick at every LSB change of the divider, whose split and dump nodes
-now carry 163 and 57 fF, are candidates that were not measured. The row stands in
-signoff/pending.
+now carry 163 and 57 fF, are candidates that were not measured.
+
+A least-squares fit of the transistor run's DCO frequency in each reference cycle at slow gives
+36.2 kHz a code, 157.3 kHz for bb in that cycle and 37.9 kHz for bb in the cycle before (12.8 kHz
+rms residual), so part of the proportional step arrives one cycle late. A trial form of the
+model, run outside the bench from a copy, took the static unit and a phase kick at every change
+of bb that restores the toggled unit ((static - toggled) times 20 ns over 800 MHz, 1.06, 0.40 and
+0.28 ps at slow, typical and fast). It settled in 1520, 1640 and 1620 ns at slow, typical and
+fast against 1760, 1540 and 1320 ns, so it met 20% at slow and typical and missed at fast, where
+the transistor's first undershoot (57 ps) stays well under the model's (84 ps). The form was not
+taken into the model. The row stands in signoff/pending.
 
 ### 10.8 Not run
 
