@@ -603,8 +603,9 @@ with bb high, and a phase kick at every LSB change of the divider, whose split a
 now carry 163 and 57 fF, are candidates that were not measured.
 
 A least-squares fit of the transistor run's DCO frequency in each reference cycle at slow gives
-36.2 kHz a code, 157.3 kHz for bb in that cycle and 37.9 kHz for bb in the cycle before (12.8 kHz
-rms residual), so part of the proportional step arrives one cycle late. A trial form of the
+36.2 kHz a code, 157.3 kHz for bb in that cycle, 37.9 kHz for bb in the cycle before and
+-8.8 kHz for bb two cycles before (12.8 kHz rms residual), so part of the proportional step
+arrives one cycle late. A trial form of the
 model, run outside the bench from a copy, took the static unit and a phase kick at every change
 of bb that restores the toggled unit ((static - toggled) times 20 ns over 800 MHz, 1.06, 0.40 and
 0.28 ps at slow, typical and fast). It settled in 1520, 1640 and 1620 ns at slow, typical and
