@@ -13,8 +13,9 @@ mkdir -p "$layout" "$work"
 # ------------------------------------------------------------------------------
 # Draw, check, extract
 # ------------------------------------------------------------------------------
+# The core's script writes the ring as its own cell, with its own ports.
 cd "$layout"
-magic -dnull -noconsole -rcfile "$magicrc" "$root/layout/baton_ring.tcl" < /dev/null > draw.log 2>&1
+magic -dnull -noconsole -rcfile "$magicrc" "$root/layout/baton_dco_core.tcl" < /dev/null > draw.log 2>&1
 magic -dnull -noconsole -rcfile "$magicrc" > drc.log 2>&1 <<'TCL'
 load baton_ring
 select top cell

@@ -196,7 +196,7 @@ proc diode_bridge {name end pick} {
 # Ring, its supply source and the vring capacitor
 # ------------------------------------------------------------------------------
 # The ring is its own cell, drawn as it was first extracted alone, so that
-# make ring-extraction still measures it. Its labels name nets but are not
+# make ring-extraction still measures it. Its ports are the cell's own, not
 # ports of the core.
 proc ring_device {gencell name left bottom args} {
     box values ${left}um ${bottom}um ${left}um ${bottom}um
@@ -229,9 +229,12 @@ proc stripes {first pitch count row even_bottom even_top odd_bottom odd_top} {
     }
 }
 
+# Ports of the ring cell, numbered in the order that make ring-extraction instantiates
 proc ring_label {name layer x1 y1 x2 y2} {
+    set order {vdd vss vband_p vring ring_out ring1 ring2}
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
+    port make [expr {[lsearch $order $name] + 1}]
 }
 
 proc draw_ring {} {

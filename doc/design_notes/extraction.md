@@ -6,7 +6,8 @@ The cell baton_ring is the first drawn part of baton_dco_core. It holds the thre
 low-Vt ring, the ring supply source and the vring decoupling capacitor, with the sizes and
 device types of the schematic. The fine DAC, the proportional switch and the vring trunk that
 cw_vring stands for are not drawn yet. Every device comes from the kit's Magic device
-generators, and the wiring is placed by the script layout/baton_ring.tcl at fixed coordinates.
+generators, and the wiring is placed at fixed coordinates. The ring was first drawn by a script
+of its own, which the core's script (section 10) has since taken in as its procedure draw_ring.
 
 Each ring stage is one shared-diffusion device of 52 fingers, with its pfet above its nfet, and
 the three stages sit side by side. Source and drain stripes alternate along each device, so
@@ -42,9 +43,9 @@ are 44 source fingers, 156 ring pfet fingers, 156 ring nfet fingers and the capa
 
 ## 2. Verification
 
-`make ring-extraction` runs bench/ring_extraction.sh, which draws the cell with
-layout/baton_ring.tcl in Magic with the kit's magicrc, checks it, extracts it and runs the
-testbench below. The .mag files, baton_ring.gds and the extraction are written to
+`make ring-extraction` runs bench/ring_extraction.sh, which draws the core with
+layout/baton_dco_core.tcl in Magic with the kit's magicrc, then checks and extracts its cell
+baton_ring alone and runs the testbench below. The .mag files and the extraction are written to
 build/layout/ring. Magic's drc(full) style reports 0 errors on the hierarchical cell. In the first
 run of the script, the GDS read back and flattened also gave 0 errors in Magic, and the kit's
 KLayout deck with the FEOL, BEOL and off-grid groups reported 0 items on the same GDS. Those two
@@ -618,3 +619,11 @@ taken into the model. The row stands in signoff/pending.
 The crossings (`make crossings`) and `make lock-corners` were not run on the extracted core.
 Resistance was not extracted. The other blocks of the loop are still schematics with wire
 loads.
+
+### 10.9 One script for the ring
+
+The ring's own script was retired once the core's script drew the same cell, and
+`make ring-extraction` now draws the core and extracts its ring cell, whose labels the core's
+script makes ports of that cell. Run with one vband_p point (0.61 V), it gave 0 DRC errors and
+extracted-to-schematic frequency ratios of 0.857, 0.883 and 0.849 at tt, ss and ff, as in
+section 4.
