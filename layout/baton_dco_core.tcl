@@ -745,34 +745,23 @@ set div3_a_x    8.75
 
 proc track {base i} {return [expr {$base + 0.63 + $i * 0.56}]}
 
-# sixteen and eight: columns into the channel between their rows
-mos pfet_01v8 xdiv4_top $x8 $r01_y 6 20 8 2
-gate xdiv4_top bottom
-cols xdiv4_top [expr {[track $c12 0] + 0.2}] even
-cols xdiv4_top [expr {[track $c12 1] + 0.2}] odd
-drop xdiv4_top [track $c12 0] even
-drop xdiv4_top [track $c12 1] odd
+# sixteen and eight: columns into the channel between their rows, from the
+# side away from the gate bar
+proc divider_row {name y m end even odd} {
+    global x8
+    set side [expr {$end == "bottom" ? 0.2 : -0.2}]
+    mos pfet_01v8 $name $x8 $y 6 20 8 $m
+    gate $name $end
+    cols $name [expr {$even + $side}] even
+    cols $name [expr {$odd + $side}] odd
+    drop $name $even even
+    drop $name $odd odd
+}
 
-mos pfet_01v8 xdiv3_top $x8 $r2_y 6 20 8 1
-gate xdiv3_top top
-cols xdiv3_top [expr {[track $c12 0] - 0.2}] even
-cols xdiv3_top [expr {[track $c12 2] - 0.2}] odd
-drop xdiv3_top [track $c12 0] even
-drop xdiv3_top [track $c12 2] odd
-
-mos pfet_01v8 xdiv3_bot $x8 $r5_y 6 20 8 1
-gate xdiv3_bot bottom
-cols xdiv3_bot [expr {[track $c56 0] + 0.2}] even
-cols xdiv3_bot [expr {[track $c56 1] + 0.2}] odd
-drop xdiv3_bot [track $c56 0] even
-drop xdiv3_bot [track $c56 1] odd
-
-mos pfet_01v8 xdiv4_bot $x8 $r67_y 6 20 8 2
-gate xdiv4_bot top
-cols xdiv4_bot [expr {[track $c56 2] - 0.2}] even
-cols xdiv4_bot [expr {[track $c56 3] - 0.2}] odd
-drop xdiv4_bot [track $c56 2] even
-drop xdiv4_bot [track $c56 3] odd
+divider_row xdiv4_top $r01_y 2 bottom [track $c12 0] [track $c12 1]
+divider_row xdiv3_top $r2_y  1 top    [track $c12 0] [track $c12 2]
+divider_row xdiv3_bot $r5_y  1 bottom [track $c56 0] [track $c56 1]
+divider_row xdiv4_bot $r67_y 2 top    [track $c56 2] [track $c56 3]
 
 # small rows: tops with columns up, bottoms with columns down, into one channel
 # of nine tracks: split, the four middle nodes, then branch2 to branch0 and dump
