@@ -575,24 +575,24 @@ set inner_vss_y 62.2
 hwire metal2 [expr {$vss_x - 0.5}] 186.0 $vss3_y 0.5
 tap p $x1 [expr {$vss3_y - 0.3}] 183.0 [expr {$vss3_y + 0.3}]
 
-# nfet mirror: the output copy beside the input, the sink under the input
-mos nfet_01v8 xcopy_out $x0 $row3_y 2 8 9 9
-gate xcopy_out top
-cols xcopy_out [expr {$vss3_y - 0.2}] even
-cols xcopy_out [expr {$low1_y - 0.2}] odd
-drop xcopy_out $vss3_y even
-drop xcopy_out $low1_y odd
-foreach i [picked xcopy_out even] {tie [stripe xcopy_out $i] $vss3_y}
+# nfet mirror: the output copy beside the input, the sink under the input, both
+# with sources down to vss and drains to the track under the row
+proc mirror_row {name x nf m} {
+    global row3_y vss3_y low1_y
+    mos nfet_01v8 $name $x $row3_y 2 8 $nf $m
+    gate $name top
+    cols $name [expr {$vss3_y - 0.2}] even
+    cols $name [expr {$low1_y - 0.2}] odd
+    drop $name $vss3_y even
+    drop $name $low1_y odd
+    foreach i [picked $name even] {tie [stripe $name $i] $vss3_y}
+}
+
+mirror_row xcopy_out $x0 9 9
 hwire metal2 [expr {[stripe xcopy_out 1] - 0.13}] [expr {[stripe xcopy_out end] + 0.13}] $low1_y 0.36
 
 set mx [expr {$dev(xcopy_out,right) + 2.1}]
-mos nfet_01v8 xdump_sink $mx $row3_y 2 8 6 3
-gate xdump_sink top
-cols xdump_sink [expr {$vss3_y - 0.2}] even
-cols xdump_sink [expr {$low1_y - 0.2}] odd
-drop xdump_sink $vss3_y even
-drop xdump_sink $low1_y odd
-foreach i [picked xdump_sink even] {tie [stripe xdump_sink $i] $vss3_y}
+mirror_row xdump_sink $mx 6 3
 
 mos nfet_01v8 xcopy_in $mx 62.8 2 8 7 5
 gate xcopy_in top

@@ -179,7 +179,7 @@ everything that failed stands in `signoff/pending`, which CI prints.
 | Path | Contents |
 |---|---|
 | analog/ | one subcircuit a file, the leaf blocks and the divider parent |
-| layout/ | Magic scripts of the drawn DCO core and of its ring alone |
+| layout/ | Magic script of the drawn DCO core |
 | rtl/ | logic and the `d_cosim` wrapper |
 | model/ | real-number loop model |
 | bench/ | ngspice decks and the command benches; behavioural bring-up blocks in bench/behavioural/ |
