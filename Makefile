@@ -28,7 +28,7 @@ unit: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	bash tests/rtl/run.sh
 
-# Every configuration under signoff/ is run whole, and the first failure is kept.
+# Every configuration under signoff/ is run whole, and a failure of any fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: build extracted

@@ -59,7 +59,7 @@ The blocks are listed in the table below.
 ## 2. Results
 
 The table below was made by `scripts/results_table.py` from the `spec/values.csv` of the two
-sign-off runs that `.ci/run` made on a clean clone of commit f72dde3 with an empty HOME,
+sign-off runs that `.ci/run` made on a clean clone of commit 4914efb with an empty HOME,
 `signoff run signoff/baton.toml` and `signoff run signoff/baton_dco_core.toml`, at the typical
 (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
 and C) corners. Each value is the worst over the corners and samples that its row names. The
@@ -113,9 +113,9 @@ run's measured start and preset errors. Jitter is taken against the ideal period
 
 | Corner | locked | preset band | settle_ns | model (ns) | settle_error_pct | preset_error_lsb | fine move (LSB) | edges | spread (ps) | jitter_pp_ps | spur_dbc | power_mw | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1 | 237 | 1540 | 1740 | +13.0 | +0.14 | 9 | 1024 | 7.4 | 15.8 | -68.9 | 5.11 | 1,501 |
-| slow | 1 | 259 | 1760 | 2420 | +37.5 | +1.34 | 8 | 1024 | 4.3 | 13.6 | -75.3 | 5.17 | 1,210 |
-| fast | 1 | 222 | 1320 | 1720 | +30.3 | -1.02 | 8 | 1024 | 7.6 | 13.7 | -73.3 | 5.18 | 1,859 |
+| typical | 1 | 237 | 1540 | 1740 | +13.0 | +0.14 | 9 | 1024 | 7.4 | 15.8 | -68.9 | 5.11 | 1,417 |
+| slow | 1 | 259 | 1760 | 2420 | +37.5 | +1.34 | 8 | 1024 | 4.3 | 13.6 | -75.3 | 5.17 | 1,163 |
+| fast | 1 | 222 | 1320 | 1720 | +30.3 | -1.02 | 8 | 1024 | 7.6 | 13.7 | -73.3 | 5.18 | 1,707 |
 
 The loop locks at every corner on the extracted core. The loop model settles later than the
 transistor run at slow and fast, outside model_agreement's 20%, because the transistor run is
@@ -125,12 +125,12 @@ proportional unit measured with bb toggling at the reference rate was 169.5, 152
 at typical, slow and fast (static 185.5, 194.8 and 193.6 kHz), and the finedac bench's cell
 hand-over 2.69, 3.93 and 3.19 ps.
 
-The CI run took 37.0 minutes of wall time and 150.5 CPU minutes (user and system of its own
+The CI run took 34.5 minutes of wall time and 143.5 CPU minutes (user and system of its own
 processes, /usr/bin/time) on 8 cores, which no other run shared. The PLL's spec checks took
-1,874 s and its planted faults 247 s, and the drawn core's checks about 80 s. The loop bench took
-1,501, 1,210 and 1,859 CPU s at typical, slow and fast, the dco bench 278, 240 and 344 s, the
-finedac bench 87, 60 and 144 s at the corners and 1,487 s over its 30 samples, the model bench
-201, 190 and 230 s, and the core bench 44, 35 and 42 s.
+1,722 s and its planted faults 254 s, and the drawn core's checks about 80 s. The loop bench took
+1,417, 1,163 and 1,707 CPU s at typical, slow and fast, the dco bench 277, 244 and 318 s, the
+finedac bench 84, 61 and 142 s at the corners and 1,366 s over its 30 samples, the model bench
+201, 192 and 233 s, and the core bench 43, 35 and 41 s.
 
 The layout of the drawn core is shown below (`make layout-png`). The lock transient in
 `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the whole run at typical of
@@ -164,7 +164,7 @@ The commands below run from the repository's root.
 | `make tuning` | the coarse tuning curves of `doc/dco_tuning.png` |
 
 `.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. Its
-clean-clone run of commit f72dde3 took 37 minutes of wall time and 151 CPU minutes on 8 cores
+clean-clone run of commit 4914efb took 35 minutes of wall time and 144 CPU minutes on 8 cores
 (section 2), against the specification's aim of 30 minutes and CI's limit of 120, so
 `loop-runtime` stays in `signoff/pending`. Earlier runs are listed in
 doc/design_notes/signoff_runs.md.

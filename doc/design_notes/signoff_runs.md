@@ -285,3 +285,13 @@ and 139 s at the corners and 1,686 s over its 30 samples, and the model bench 19
 The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py` from the whole
 run at typical of commit fa2e044, before the DCO core's repair. The coarse tuning curves in
 `doc/dco_tuning.png` are from an earlier core and have not been made again.
+
+## 4. Runs of commits f72dde3 and 4914efb
+
+These were the first clean-clone CI runs with the DCO core extracted in every bench. The run of
+commit f72dde3 took 37.0 minutes of wall time and 150.5 CPU minutes, with baton SIGNOFF OPEN
+(19 of 26 spec items, both faults caught) and baton_dco_core SIGNOFF PASS. Commit 4914efb
+changed only the layout script's form (two procedures for repeated rows, with the same extracted
+netlist) and the ring's extraction script, and its run gave the same results table to the last
+digit in 34.5 minutes and 143.5 CPU minutes. README section 2 is made from the second.
+
