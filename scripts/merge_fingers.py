@@ -43,7 +43,7 @@ def parse_device(line):
 
 def merge(lines):
     """The netlist's lines with parallel fingers merged."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         device = parse_device(line)
         if device is None:
@@ -59,7 +59,6 @@ def merge(lines):
         key = (model, drain, gate, source, bulk, rest)
         if key not in groups:
             groups[key] = [name, []]
-            order.append(key)
             out.append(key)
         groups[key][1].append(values)
 
