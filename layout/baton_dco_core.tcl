@@ -78,11 +78,13 @@ foreach name {fine_lsb fine_lsb_n} {for {set i 0} {$i < 5} {incr i} {lappend por
 for {set i 0} {$i < 5} {incr i} {lappend ports pgain_n$i}
 lappend ports bb bb_n ring_out
 
-proc pin {name layer x1 y1 x2 y2} {
+# A labelled port, numbered by its place in order (the core's ports unless given)
+proc pin {name layer x1 y1 x2 y2 {order ""}} {
     global ports
+    if {$order == ""} {set order $ports}
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
+    port make [expr {[lsearch -exact $order $name] + 1}]
 }
 
 # Every MOS device shares its poly contacts between rows (poverlap) and has no
@@ -229,14 +231,6 @@ proc stripes {first pitch count row even_bottom even_top odd_bottom odd_top} {
     }
 }
 
-# Ports of the ring cell, numbered in the order that make ring-extraction instantiates
-proc ring_label {name layer x1 y1 x2 y2} {
-    set order {vdd vss vband_p vring ring_out ring1 ring2}
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make [expr {[lsearch $order $name] + 1}]
-}
-
 proc draw_ring {} {
     set columns      {18.0 54.0 90.0}
     set nmos_y       0.0
@@ -355,18 +349,19 @@ proc draw_ring {} {
     draw via2 109.7 [expr {$pmos_y + 0.6}] 110.4 [expr {$pmos_y + 1.6}]
     draw via2 133.8 [expr {$nmos_y - 1.25}] 134.6 [expr {$nmos_y - 0.40}]
 
-    # ports
-    ring_label vdd      metal2 [expr {$source_x - 1.0}] [expr {$source_y + 2.3}] \
-        [expr {$source_x + 1.0}] [expr {$source_y + 2.8}]
-    ring_label vss      metal2 [expr {$first - 15.0}] -1.2 [expr {$first - 13.0}] -0.9
-    ring_label vband_p  metal1 [expr {$source_x - 19.5}] [expr {$source_y + 2.05}] \
-        [expr {$source_x - 18.5}] [expr {$source_y + 2.23}]
-    ring_label vring    metal2 [expr {$first - 15.0}] [expr {$pmos_y + 1.2}] \
-        [expr {$first - 13.0}] [expr {$pmos_y + 1.5}]
-    ring_label ring_out metal2 [expr {$last + 17.8}] 0.6 [expr {$last + 18.2}] 1.2
-    ring_label ring1    metal2 [expr {$first + 17.8}] 0.6 [expr {$first + 18.2}] 1.2
-    ring_label ring2    metal2 [expr {[lindex $columns 1] + 17.8}] 0.6 \
-        [expr {[lindex $columns 1] + 18.2}] 1.2
+    # ports, in the order that make ring-extraction instantiates
+    set order {vdd vss vband_p vring ring_out ring1 ring2}
+    pin vdd      metal2 [expr {$source_x - 1.0}] [expr {$source_y + 2.3}] \
+        [expr {$source_x + 1.0}] [expr {$source_y + 2.8}] $order
+    pin vss      metal2 [expr {$first - 15.0}] -1.2 [expr {$first - 13.0}] -0.9 $order
+    pin vband_p  metal1 [expr {$source_x - 19.5}] [expr {$source_y + 2.05}] \
+        [expr {$source_x - 18.5}] [expr {$source_y + 2.23}] $order
+    pin vring    metal2 [expr {$first - 15.0}] [expr {$pmos_y + 1.2}] \
+        [expr {$first - 13.0}] [expr {$pmos_y + 1.5}] $order
+    pin ring_out metal2 [expr {$last + 17.8}] 0.6 [expr {$last + 18.2}] 1.2 $order
+    pin ring1    metal2 [expr {$first + 17.8}] 0.6 [expr {$first + 18.2}] 1.2 $order
+    pin ring2    metal2 [expr {[lindex $columns 1] + 17.8}] 0.6 \
+        [expr {[lindex $columns 1] + 18.2}] 1.2 $order
 }
 
 # ------------------------------------------------------------------------------
