@@ -286,7 +286,7 @@ The lock transient in `doc/lock_typical.png` was drawn by `scripts/plot_lock.py`
 run at typical of commit fa2e044, before the DCO core's repair. The coarse tuning curves in
 `doc/dco_tuning.png` are from an earlier core and have not been made again.
 
-## 4. Runs of commits f72dde3 and 4914efb
+## 4. Runs of commits f72dde3, 4914efb and de395ce
 
 These were the first clean-clone CI runs with the DCO core extracted in every bench. The run of
 commit f72dde3 took 37.0 minutes of wall time and 150.5 CPU minutes, with baton SIGNOFF OPEN
@@ -294,4 +294,7 @@ commit f72dde3 took 37.0 minutes of wall time and 150.5 CPU minutes, with baton 
 changed only the layout script's form (two procedures for repeated rows, with the same extracted
 netlist) and the ring's extraction script, and its run gave the same results table to the last
 digit in 34.5 minutes and 143.5 CPU minutes. README section 2 is made from the second.
-
+Commit de395ce changed only the form of the layout script's port labels (the ring's ports drawn
+by the core's pin procedure, with the same extracted netlist). Its clean-clone run gave the same
+results table in 34.9 minutes of wall time and 141.7 CPU minutes, with baton SIGNOFF OPEN and
+baton_dco_core SIGNOFF PASS.
