@@ -69,3 +69,23 @@ and printed no offset.
    with the late bound below the early one. The skew is now the source delay plus
    the pin shift averaged over all 14 runs, so the final bracket is exactly
    the search step.
+
+## 4. Planted circuit fault
+
+The planted fault circuit_arbiter_stack is a slip in the arbiter's nfet stack. On the divided
+side the input and the cross-coupled feedback are swapped, so div_clk drives the device next to
+ground while ref_clk still drives the device next to the output on its own side. The netlist is
+still a valid NAND latch, and only the balance of the two sides is lost. The detector bench
+catches it through the row detector_offset_corners. The table below gives the nominal offset of
+the patched copy, one `signoff sim signoff/baton.toml detector --corner C --samples 0` at each
+corner (schematic, on the commit that added the fault).
+
+| Corner | Offset, patched (ps) | Limit (ps) |
+|---|---|---|
+| typical | -17.87 | ±15 |
+| slow | -25.02 | ±15 |
+| fast | -13.75 | ±15 |
+
+The fault misses the limit at typical and slow and stays inside it at fast. At typical the
+30 mismatch samples of the patched copy ran from -21.59 to -14.31 ps, so the row detector_offset
+fails under the fault too.
