@@ -9,7 +9,7 @@ LOOP    := build/signoff/baton.sim.loop/spec/loop
 CORNERS := typical slow fast
 
 .PHONY: all build python unit signoff test lock lock-corners lock-fitted lock-bridges timestep handover-lock \
-        layout extracted layout-png ring-extraction tuning crossings clean
+        layout extracted layout-png ring-extraction tuning noise crossings clean
 
 all: build
 
@@ -106,6 +106,14 @@ tuning: python build
 	signoff sim $(CONFIG) dco
 	$(PYTHON) scripts/plot_tuning.py doc/dco_tuning.png \
 	  $(foreach corner,$(CORNERS),$(corner)=$(DCO_DIR)/$(corner)/coarse_curve.csv)
+
+# The random-jitter budget at the slow corner and its plot of phase noise by source
+NOISE_DIR := build/signoff/baton.sim.noise/spec/noise/slow
+
+noise: python build
+	signoff sim $(CONFIG) noise --corner slow
+	$(PYTHON) scripts/plot_phase_noise.py $(NOISE_DIR)/phase_noise.csv doc/phase_noise_slow.png \
+	  "BATON phase noise by source, slow corner, N = 16, 800 MHz (extracted core, noise bench, commit $$(git rev-parse --short HEAD))"
 
 clean:
 	rm -rf build
