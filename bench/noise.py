@@ -63,8 +63,7 @@ def budget(loop, grid, rates, limit_s):
     densities = output_density(grid, rates, residual)
     rj, parts = jitter(grid, densities)
     return {"sigma": sigma, "random": random_s, "steps": steps, "solved": solved, "gain": gain, "rj": rj,
-            "parts": parts,
-            "densities": densities, "residual": residual}
+            "parts": parts, "densities": densities}
 
 
 def bias_pole(loop, grid, rates, limit_s, target_s):
