@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import csv
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -47,8 +48,9 @@ def main(table, output, title):
     figure, axes = plt.subplots(figsize=(7.5, 4.6))
     for name, values in columns.items():
         source = name[:-len("_dbc")]
-        style = {"total": dict(color="black", linewidth=2.2),
-                 "free_running": dict(color="grey", linestyle="--", linewidth=1.2)}.get(source, dict(linewidth=1.1))
+        style = {"total": dict(color="black", linewidth=2.6, zorder=1),
+                 "free_running": dict(color="grey", linestyle="--", linewidth=1.2, zorder=1)}.get(
+                     source, dict(linewidth=1.1, zorder=2))
         axes.semilogx(offsets, values, label=LABELS.get(source, source), **style)
     axes.axvline(crossover, color="tab:red", linewidth=0.8, linestyle=":")
     axes.text(crossover, axes.get_ylim()[1], f" crossover {crossover / 1e6:.3g} MHz", color="tab:red",
@@ -56,7 +58,7 @@ def main(table, output, title):
     axes.set_xlim(offsets[0], offsets[-1])
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
