@@ -98,7 +98,7 @@ Each kick falls a further fraction of a cycle on, so the kicks of a node spread 
 edges are where ring_out rises through half of vring, in each chain. A kick's delay is the lag of
 the kicked chain behind the free one at the last edge before the next kick, less its lag at the
 last edge before the kick, and its phase is read from the free chain's edges. The bench fails when
-the kicks of a node leave more than two of their spacings of the cycle unsampled, or when the
+two neighbouring phases of a node's n kicks lie more than 2/n of a cycle apart, or when the
 kicked chain gains or loses an edge. The largest change of the lag between the last two edges
 read is printed as `isf_residue_ps`.
 
