@@ -33,7 +33,7 @@ def main(output, runs):
         axes.axhline(target, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("coarse code (fine code 512)")
     axes.set_ylabel("DCO frequency (MHz)")
-    axes.set_title("BATON coarse tuning, schematic (dots: transients, line: DC current interpolation)")
+    axes.set_title("BATON coarse tuning, extracted core (dots: transients, line: DC current interpolation)")
     axes.title.set_fontsize(9)
     axes.legend()
     figure.tight_layout()
