@@ -119,7 +119,12 @@ whose test needs a part that is not built yet says so, and that part stands in
      - The limit cycle is taken from the model and the noise script solves the
        detector gain against its own jitter.
      - The model bench prints ``jitter_pp_ps`` over 1,000 cycles and its value at 64
-       cycles. The noise script is not built (``noise`` in ``signoff/pending``).
+       cycles. The noise bench solves the detector's sigma against the random part
+       and the limit cycle in quadrature and prints the crossover and the peaking;
+       ``tests/test_noise.py`` holds the known answer (12 ps rms and a 5 ps step give
+       2.65 MHz) with a factor of 2 in sigma and in the step. The bench's first run
+       at slow found no sigma that holds, because of the bias's flicker noise
+       (``random_jitter`` in ``signoff/pending``).
 
 2. Second review
 ================
