@@ -435,3 +435,79 @@ with small loop recurrences of the lock gear.
        which pays for the amplifier. The core holds 150 devices, with a ledger in the DCO
        core notes, section 27.
      - The finedac bench counts the core's devices: 150.
+
+6. Review of the fine DAC's dither
+==================================
+
+The specification's later work, a delta-sigma dither of the fine DAC's two fractional bits, was
+planned as a register-selected mode (GAINS[10], off at reset). A first-order or MASH 1-1
+modulator at the reference rate would add its carry to the fine code in the lock gear, so that
+the DAC's mean code follows the accumulator to a quarter LSB, and the mode would be judged in
+the model. The plan was reviewed before any design, with a cycle-accurate recurrence of the lock
+gear (proportional switch one cycle after the decision, DAC one cycle after that, one LSB about
+0.98 ps a cycle) that gave the model's 9 to 10 ps peak-to-peak and a limit cycle of 6 to 8
+cycles. Its findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DD1
+     - In the lock gear the accumulator already swings four to five counts, a whole
+       LSB, in every limit cycle, so the fine code toggles across the carry and its mean
+       already resolves a quarter LSB. Over lock points a sixteenth of an LSB apart and
+       units of 4.5 to 5.3 LSB, first-order dither moved the mean peak-to-peak by -0.3
+       to +0.3 ps, raised the worst by up to 0.25 ps, and doubled the code changes (250
+       to 512 in 1,000 cycles).
+     - Moderate
+     - The dither is not built. The gain it was planned for is already given by the
+       limit cycle.
+     - Not built; ``dither`` stands in ``signoff/pending``.
+   * - DD2
+     - The model places DCO edges on a 1 ps grid and prints whole picoseconds, so an
+       effect of 0.3 ps cannot show. At a cell boundary, with the slow corner's
+       hand-over kicks, the recurrence's worst peak-to-peak rose from 13.6 to 15.6 ps
+       under dither. Code changes inside a cell carry no kick in the model.
+     - Moderate
+     - A dither would first need the model's jitter to 0.1 ps and kicks for changes
+       inside a cell, measured by the finedac bench.
+     - Not built.
+   * - DD3
+     - The jitter and spur rows bind on transistor runs, which would keep the mode off,
+       so a user could select a mode that no binding run covers.
+     - Serious
+     - A transistor lock run with the mode on, at a cell boundary, would be needed
+       before the mode is offered.
+     - Not built.
+   * - DD4
+     - MASH 1-1 with a two-bit input still gives tones (6.25 MHz), a larger phase
+       excursion (1.0 to 1.5 ps), 756 code changes in 1,000 cycles, and clips at code
+       1022 without a loss of lock.
+     - Minor
+     - First order only.
+     - Not built.
+   * - DD5
+     - GAINS[10] would not be read back, so the reset test could not see it.
+     - Minor
+     - Read the bit back and test it.
+     - Not built.
+   * - DD6
+     - FAILED would keep dithering a frozen fraction, a 25 MHz line on the output.
+     - Minor
+     - Hold the modulator at zero while frozen.
+     - Not built.
+   * - DD7
+     - A mean-code check passes a modulator that acts one cycle late or is never
+       cleared.
+     - Minor
+     - Check the code cycle by cycle against a reference modulator.
+     - Not built.
+
+The review found the first-order modulator's own tones sound: about -61 dBc at 12.5 MHz for a
+fraction of 1/4 or 3/4 and -66 dBc at 25 MHz for 1/2, none at 50 MHz, and under the limit cycle's
+own lines of about -40 dBc in lock.
