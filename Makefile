@@ -9,7 +9,7 @@ LOOP    := build/signoff/baton.sim.loop/spec/loop
 CORNERS := typical slow fast
 
 .PHONY: all build python unit signoff test lock lock-corners lock-fitted lock-bridges timestep handover-lock \
-        layout extracted layout-png ring-extraction tuning crossings clean
+        layout extracted layout-png flow flow-png ring-extraction tuning crossings clean
 
 all: build
 
@@ -91,6 +91,14 @@ extracted: layout
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/baton_dco_core/baton_dco_core.gds baton_dco_core \
 	  doc/layout_dco_core.png 900
+
+# The logic through OpenROAD-flow-scripts into build/flow, and its routed figures
+flow:
+	$(PYTHON) bench/flow.py
+
+flow-png: flow
+	$(PYTHON_EXE) scripts/flow_png.py build/flow/orfs/results/sky130hd/baton_ctrl/base/6_final.gds baton_ctrl \
+	  doc/flow_baton_ctrl.png 800
 
 # The drawn ring and its supply source against the schematic (first step of the layout)
 ring-extraction:
