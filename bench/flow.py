@@ -207,6 +207,9 @@ def time_corner(work, folder, corner):
 
 
 def main():
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     work = folder / "orfs"

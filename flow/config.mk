@@ -29,7 +29,7 @@ export ADDER_MAP_FILE :=
 export BATON_SDC          = $(BATON_FLOW)/baton_ctrl.sdc
 
 # ---------------------------------------------------------------- corners
-# Bounds of 1.71 to 1.89 V and -40 to 125 C (flow design notes, section 2)
+# Bounds of 1.71 to 1.89 V and -40 to 125 C (baton_ctrl flow notes, section 2)
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
