@@ -38,6 +38,11 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
+# Tie cells kept apart at every legalisation
+export PRE_DETAIL_PLACE_TCL = $(BATON_FLOW)/tie_padding.tcl
+export PRE_CTS_TCL          = $(BATON_FLOW)/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(BATON_FLOW)/tie_padding.tcl
+
 # ---------------------------------------------------------------- timing repair
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(BATON_FLOW)/post_cts.tcl
