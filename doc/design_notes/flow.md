@@ -12,6 +12,7 @@ in the folder given as its first argument, and every run starts from empty resul
 | flow/config.mk | design configuration: sources, corners, floorplan, repair settings |
 | flow/baton_ctrl.sdc | clocks, derates, port budgets and the crossing exceptions |
 | flow/post_cts.tcl | reads the SDC again once the tree is built, then repairs timing |
+| flow/tie_padding.tcl | pads the tie cells before each legalisation |
 | flow/run.sh | runs the flow |
 | flow/corner_timing.tcl | times the routed block at one corner with its own extraction |
 | bench/flow.py | command bench `flow` (`make flow`) |
@@ -27,6 +28,7 @@ The main settings are given in the table below.
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port budgets count from the built tree |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns, 0.05 ns | |
+| PRE_DETAIL_PLACE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL | flow/tie_padding.tcl | a free site either side of each conb_1, which otherwise breaks the kit's npc.2 rule beside some cells |
 | NUM_CORES | 1 | a command bench holds one core |
 
 The routed block is shown in doc/flow_baton_ctrl.png (metal 1 to 5 and cell outlines).
@@ -45,15 +47,15 @@ taken to cover the 25 °C above it. At the fast end, ff_n40C_1v95 is at the rang
 and 0.06 V over its top, the nearest view that bounds it.
 
 The candidates were timed once, each file alone with the RC rules of its side, by
-flow/corner_timing.tcl on a routed block identical to that of section 4 (same ODB checksums,
-RCX extraction). The results are given in the table below.
+flow/corner_timing.tcl on the routed block of section 4 (RCX extraction). The results are given
+in the table below.
 
 | Liberty | RC rules | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|---|
-| ss_n40C_1v60 (chosen) | max | 0.514 | 0.468 |
-| ss_100C_1v60 | max | 0.806 | 0.490 |
-| ff_n40C_1v95 (chosen) | min | 3.547 | 0.106 |
-| ff_100C_1v95 | min | 3.506 | 0.121 |
+| ss_n40C_1v60 (chosen) | max | 0.488 | 0.092 |
+| ss_100C_1v60 | max | 0.790 | 0.259 |
+| ff_n40C_1v95 (chosen) | min | 3.543 | 0.087 |
+| ff_100C_1v95 | min | 3.504 | 0.119 |
 
 The chosen files give the least setup slack at slow and the least hold slack at fast.
 
@@ -96,26 +98,30 @@ crossing leaves count[11]. One bit still changes on each divided edge.
 
 ## 4. Results
 
-The figures are from `signoff sim signoff/baton.toml flow` on commit 9525f85 (no corners, the
-flow times its own), on the routed layout with RCX extraction. The flow took 540 CPU seconds and
-the bench 548, with 9 min 8 s of wall time. The results are given in the table below.
+The figures are from `signoff sim signoff/baton.toml flow` on commit 2dd43bf (no corners, the
+flow times its own), on the routed layout with RCX extraction. The flow took 680 CPU seconds and
+the bench 688, with 11 min 28 s of wall time. The results are given in the table below.
 
 | Figure | Value | Row |
 |---|---|---|
 | routing DRC and antenna violations | 0 | flow_violations |
-| setup slack at slow (ns) | 0.514 | flow_setup_slow |
-| hold slack at slow (ns) | 0.468 | flow_hold_slow |
-| setup slack at fast (ns) | 3.547 | flow_setup_fast |
-| hold slack at fast (ns) | 0.106 | flow_hold_fast |
-| cells, without 5,222 fill and 765 taps | 2,892 (401 flip-flops) | |
-| cell area (µm²) | 27,106 | |
+| setup slack at slow (ns) | 0.488 | flow_setup_slow |
+| hold slack at slow (ns) | 0.092 | flow_hold_slow |
+| setup slack at fast (ns) | 3.543 | flow_setup_fast |
+| hold slack at fast (ns) | 0.087 | flow_hold_fast |
+| cells, without 5,222 fill and 765 taps | 2,893 (401 flip-flops) | |
+| cell area (µm²) | 27,088 | |
 | core (µm) | 240.6 × 239.4 | |
 | die (µm) | 243.2 × 243.2 | |
 
 The worst setup path at slow is the divided-edge counter from count[0] to count[11]. The worst
-hold path at both corners is the synchroniser from gray_meta[11] to gray_sync[11]. The flow's
-own final report, with both corners in one session and the platform's extraction rules, gives
-0.56 ns setup slack at slow and 0.10 ns hold slack at fast.
+hold slack at both corners is a removal check, from reset_sync[1] through one clkinv_8 to the
+reset pins of the reference-domain flops (band_search.window_start[0] at slow,
+lock_detector.window_counts[12] at fast). The removal time of dfrtp_1 is 0.96 ns at
+ss_n40C_1v60. The worst data hold path is the synchroniser from gray_meta[11] to gray_sync[11],
+with 0.485 ns at slow and 0.110 ns at fast. The flow's own final report, with both corners in
+one session and the platform's extraction rules, gives 0.53 ns setup slack at slow and 0.08 ns
+hold slack at fast. Every tie cell has fill cells on both sides in the final layout.
 
 The slacks are measured by flow/corner_timing.tcl in one openroad session for each corner. The
 session reads the final ODB and the corner's Liberty file alone, extracts with OpenRCX and the
@@ -136,8 +142,8 @@ setup slack on the divided-edge counter. Timed at ss_n40C_1v60, the same counter
 larger. Synthesis had mapped the 12-bit increment onto a chain of half adders (ha_4), each about
 0.3 ns at ss_100C_1v60. With ADDER_MAP_FILE empty, ABC builds the increment from gates with a
 carry tree. The counter path from count[0] to count[11] then takes 3.91 ns from the clock pin
-through seven gates, with 0.514 ns of slack at ss_n40C_1v60. The synthesised netlist grew from
-2,007 to 2,639 cells.
+through seven gates, with 0.514 ns of slack at ss_n40C_1v60 (flow bench on commit 9525f85).
+The synthesised netlist grew from 2,007 to 2,639 cells.
 
 ### 5.2 Extraction not seen by the timer
 
@@ -152,3 +158,12 @@ loads and the unused half of a tie cell).
 ORFS takes ABC's clock period from the first `-period` word in the SDC's text. The SDC names the
 period by a variable, so the text gave none and ABC ran without a period. ABC_CLOCK_PERIOD_IN_PS
 is set in flow/config.mk.
+
+### 5.4 Less reset margin after the tie padding
+
+The tie padding of commit 2dd43bf changed the placement from detailed placement on. The worst
+removal slack at slow fell from 1.159 to 0.092 ns, and at fast from 0.441 to 0.087 ns (flow
+bench on commits 9525f85 and 2dd43bf), while the setup slacks moved by less than 30 ps. The
+cause in the new placement was not traced. Both removal slacks stay positive, and the flow's
+own report agrees within 10 ps at fast. Detailed routing took 525 s against 388 s, and the
+flow's CPU time rose from 540 to 680 s, against the bench's budget of 900 s.
