@@ -165,5 +165,5 @@ The tie padding of commit 2dd43bf changed the placement from detailed placement 
 removal slack at slow fell from 1.159 to 0.092 ns, and at fast from 0.441 to 0.087 ns (flow
 bench on commits 9525f85 and 2dd43bf), while the setup slacks moved by less than 30 ps. The
 cause in the new placement was not traced. Both removal slacks stay positive, and the flow's
-own report agrees within 10 ps at fast. Detailed routing took 525 s against 388 s, and the
+own report gives 0.08 ns at fast. Detailed routing took 525 s against 388 s, and the
 flow's CPU time rose from 540 to 680 s, against the bench's budget of 900 s.
