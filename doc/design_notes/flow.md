@@ -85,6 +85,9 @@ below. They count from the mean clock arrival at the registers (`at_mean_arrival
 | bb (in) | retiming flop of the detector, beside the block | 3.0 | 0.3 |
 | bias_en, band, fine_th, fine_next, fine_lsb, fine_lsb_n, pgain, p, s, div_rst (out) | control lines of the DCO, bias and divider, beside the block | 3.0 | 0.0 |
 
+div_rst leaves a flop on the falling reference edge, so its path to the divider is timed over
+half a period (10 ns) less its output budget, with no exception.
+
 The exceptions are given in the table below. Each keeps a bound on its path.
 
 | From | To | Constraint | Reason |
