@@ -163,35 +163,9 @@ the count are cleared by reset and by CTRL.restart.
 
 ## 6. Registers
 
-The registers sit on a synchronous port in the reference domain. A write takes effect on the
-reference edge where reg_write is high, and reg_rdata follows reg_addr without a clock. The
-port accepts writes from the third reference edge after rst falls. The map is given in the
-table below.
-
-| Address | Register | Bits | Reset | Function |
-|---|---|---|---|---|
-| 0 | CTRL | [0] enable | 1 | 0 holds the PLL in OFF |
-| | | [1] manual | 0 | manual mode, read at the end of SETTLE |
-| | | [2] restart | | write 1 to restart at SETTLE, reads 0 |
-| 1 | DIVIDE | [4:0] N | 16 | 8 to 16, any other value of the whole word is refused |
-| 2 | BAND | [8:0] | 256 | writes the manual preset, reads the band in use |
-| 3 | FINE | [9:0] | 512 | writes the manual preset, reads fine_code |
-| 4 | GAINS | [5:0] prop_lsb_q | 20 | proportional unit in quarter LSB, for gear compensation |
-| | | [9:8] preset gear | 3 | gear held in manual mode |
-| 5 | STATUS | [0] locked | 0 | read only |
-| | | [1] searching | 0 | RATIO or SEARCH |
-| | | [2] calibration failed | 0 | search end code out of reach, or three timeouts |
-| | | [3] refused write | 0 | last DIVIDE write refused, cleared by an accepted one |
-| | | [4] loss of lock | 0 | sticky flag |
-| | | [15:8] loss-of-lock count | 0 | saturates at 255 |
-| | | [19:16] search attempts | 0 | searches since the last restart, DIVIDE write or loss of lock |
-| | | [21:20] gear | 0 | gear in use |
-| | | [24:22] state | 1 | 0 OFF, 1 SETTLE, 2 RATIO, 3 SEARCH, 4 RESTART, 5 TRACK, 6 FAILED |
-
-A refused DIVIDE write leaves the register unchanged and sets the refused flag. An accepted
-DIVIDE write in automatic mode after SETTLE restarts the sequence at RATIO and the search. In
-manual mode it takes effect at the next divider restart (CTRL.restart), and the presets are
-kept. A write to BAND, FINE or GAINS in manual mode also takes effect at the next restart.
+The register map, with its reset values and the rules for refused and deferred writes, is
+given in section 3 of the datasheet. A write takes effect on the reference
+edge where reg_write is high, and reg_rdata follows reg_addr without a clock.
 
 ## 7. Co-simulation bit map
 
