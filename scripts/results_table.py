@@ -10,7 +10,8 @@ from pathlib import Path
 # The DCO core is simulated as its extracted layout, every other block as its schematic
 SOURCES = {"loop": "extracted core, schematic", "dco": "extracted core, schematic",
            "finedac": "extracted core", "core": "extracted core", "detector": "schematic",
-           "model": "model of the extracted core", "noise": "model", "logic": "RTL",
+           "model": "model of the extracted core",
+           "noise": "estimate from device noise, extracted core, schematic", "logic": "RTL",
            "flow": "routed logic"}
 
 # The loop figures come from one whole transistor run a corner
