@@ -38,10 +38,12 @@ class Tables:
 
     coarse:  (band, Hz) at fine code 512 with the switch off
     fine:    (band, code, Hz) with the switch off, two codes or more a band
-    prop:    (band, units, fraction) signed step of frequency with bb high
+    prop:    (band, units, fraction) signed step of frequency with bb held high
     divider: (N, release cycles, delay s, high time in DCO periods)
     kick_s:  delay of the DCO phase when the split cell changes, one value
              for both ways or (up, down), up being a move to a higher cell
+    switch:  (band, s) delay of the DCO phase at each rise of bb, linear in
+             band and held beyond the listed bands
     """
     coarse: list
     fine: list
@@ -49,6 +51,7 @@ class Tables:
     divider: list
     offset_s: float = 0.0
     kick_s: object = 0.0
+    switch: list = field(default_factory=lambda: [(0, 0.0)])
     notes: list = field(default_factory=list)
 
     def kicks(self):
@@ -60,9 +63,9 @@ class Tables:
             raise ModelError(f"hand-over kick {self.kick_s!r} is neither a number nor a pair") from None
 
     def check(self):
-        if not self.coarse or not self.fine or not self.prop or not self.divider:
+        if not self.coarse or not self.fine or not self.prop or not self.divider or not self.switch:
             raise ModelError("a table is empty")
-        for row in [*self.coarse, *self.fine, *self.prop, *self.divider]:
+        for row in [*self.coarse, *self.fine, *self.prop, *self.divider, *self.switch]:
             if not all(math.isfinite(float(value)) for value in row):
                 raise ModelError(f"non-finite table row {row}")
         if any(freq <= 0 for _, freq in self.coarse) or any(freq <= 0 for *_, freq in self.fine):
@@ -75,6 +78,11 @@ class Tables:
                 raise ModelError("non-finite offset or hand-over kick")
         if any(abs(kick) > KICK_LIMIT_S for kick in self.kicks()):
             raise ModelError(f"hand-over kick {self.kicks()} beyond {KICK_LIMIT_S:g} s")
+        bands = [band for band, _ in self.switch]
+        if bands != sorted(set(bands)) or not all(0 <= band <= 511 for band in bands):
+            raise ModelError(f"switch kick bands {bands} are not rising within 0 to 511")
+        if any(abs(kick) > KICK_LIMIT_S for _, kick in self.switch):
+            raise ModelError(f"switch kick beyond {KICK_LIMIT_S:g} s: {self.switch}")
 
 
 def write_tables(folder, tables):
@@ -88,8 +96,10 @@ def write_tables(folder, tables):
         + [f"{band:d} {freq:.9g}" for band, freq in sorted(tables.coarse)],
         "dco_fine.txt": ["# band code frequency_hz, switch off"]
         + [f"{band:d} {code:d} {freq:.9g}" for band, code, freq in sorted(tables.fine)],
-        "dco_prop.txt": ["# band units fraction, signed step of frequency with bb high"]
+        "dco_prop.txt": ["# band units fraction, signed step of frequency with bb held high"]
         + [f"{band:d} {units:d} {fraction:.6e}" for band, units, fraction in sorted(tables.prop)],
+        "dco_switch.txt": ["# band kick_ps, delay of the DCO phase at each rise of bb"]
+        + [f"{band:d} {kick * 1e12:.4f}" for band, kick in tables.switch],
         "dco_handover.txt": ["# kick_up_ps kick_down_ps, delay of the DCO phase when the split cell moves up or down"]
         + ["{:.4f} {:.4f}".format(*(kick * 1e12 for kick in tables.kicks()))],
         "divider.txt": ["# ratio release_cycles delay_ps high_cycles"]
@@ -103,24 +113,40 @@ def write_tables(folder, tables):
 
 
 def loop_tables(band, fine_points, prop_unit_hz, divider_delay_s, ratio=16, toggled_units=1,
-                release_cycles=4, high_cycles=None, offset_s=0.0, kick_s=0.0):
+                release_cycles=4, high_cycles=None, offset_s=0.0, kick_s=0.0, static_hz=None):
     """Tables for a run at one band from the loop bench's figures.
 
+    prop_unit_hz is one unit with bb toggling at the reference rate.
     fine_points are (code, Hz) at the band, measured with the switch toggling
     at toggled_units (0 when measured with the switch off), so half of that
-    proportional current is taken off. The coarse table is the band's own
-    code 512. The high time defaults to half of N when not given.
+    proportional current is taken off. With static_hz, the unit with bb held,
+    the switch adds the static unit and each rise of bb takes the kick that
+    leaves the toggled unit as the mean; without it the toggled unit is held.
+    The coarse table is the band's own code 512. The high time defaults to
+    half of N when not given.
     """
     points = sorted((int(code), float(freq)) for code, freq in fine_points)
     if len(points) < 2 or prop_unit_hz == 0 or not math.isfinite(prop_unit_hz):
         raise ModelError("loop tables need two fine points and a non-zero proportional unit")
+    if static_hz is not None and (static_hz == 0 or not math.isfinite(static_hz)):
+        raise ModelError(f"static unit {static_hz!r} is zero or not a number")
     offset = toggled_units * prop_unit_hz / 2
     fine = [(band, code, freq - offset) for code, freq in points]
     centre = float(np.interp(512, [c for c, _ in points], [f for _, f in points])) - offset
-    return Tables(coarse=[(band, centre)], fine=fine, prop=[(band, 1, prop_unit_hz / centre)],
+    held = prop_unit_hz if static_hz is None else static_hz
+    return Tables(coarse=[(band, centre)], fine=fine, prop=[(band, 1, held / centre)],
                   divider=[(ratio, release_cycles, divider_delay_s,
                             ratio / 2 if high_cycles is None else high_cycles)],
-                  offset_s=offset_s, kick_s=kick_s)
+                  offset_s=offset_s, kick_s=kick_s,
+                  switch=[(band, switch_kick_s(held, prop_unit_hz, centre))])
+
+
+def switch_kick_s(static_hz, toggled_hz, freq_hz):
+    """Delay of the DCO phase at each rise of bb that gives a switch toggling at
+    the reference rate the toggled unit as its mean, where it holds the static one."""
+    if not freq_hz > 0:
+        raise ModelError(f"no frequency for the switch kick: {freq_hz!r}")
+    return (static_hz - toggled_hz) * PERIOD_S / freq_hz
 
 
 # ------------------------------------------------------------------------------
@@ -190,11 +216,20 @@ def lsb_hz(tables, band):
     return float((freqs[-1] - freqs[0]) / (codes[-1] - codes[0]))
 
 
+def switch_kick_at(tables, band):
+    """Switch kick at a band, linear between the listed bands and held beyond them."""
+    bands, kicks = zip(*tables.switch)
+    return float(np.interp(band, bands, kicks))
+
+
 def prop_unit_lsb(tables, band):
-    """One proportional unit in fine LSB at the band, from the largest measured gain."""
+    """One proportional unit in fine LSB at the band, from the largest measured gain, as the mean
+    of a switch toggling at the reference rate: the held step less a switch kick every two periods."""
     rows = sorted((abs(row_band - band), -units, fraction) for row_band, units, fraction in tables.prop)
     _, units, fraction = rows[0]
-    return fraction / -units * coarse_hz(tables, band) / lsb_hz(tables, band)
+    freq = coarse_hz(tables, band)
+    held = fraction / -units * freq
+    return (held - switch_kick_at(tables, band) * freq / (-units * PERIOD_S)) / lsb_hz(tables, band)
 
 
 def fine_for(tables, band, target_hz):

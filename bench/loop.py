@@ -439,7 +439,7 @@ def model_figures(setup, found, band, fine, held, times, errors, figures):
     """The loop model from the run's start error and preset error, settled by the same measure."""
     tables = model.loop_tables(band, found.curve, found.unit_hz, held["divider_delay_s"], ratio=loop.RATIO,
                                toggled_units=1, high_cycles=held["high_cycles"],
-                               kick_s=(found.kick["up"], found.kick["down"]))
+                               kick_s=(found.kick["up"], found.kick["down"]), static_hz=found.static_hz)
     offset = model_offset_lsb(tables, band, fine, fine - figures["preset_error_lsb"])
     found_errors = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]),
                                        len(errors), offset_lsb=offset)

@@ -252,17 +252,20 @@ def characterise(setup):
     curve = dco.interpolate([(currents[code], freq) for code, freq in measured.items()], currents)
     fine = [(band, code, dco.frequency(figures, name)) for name, band, code, _ in fine_points]
 
-    # one proportional unit at mid-scale of each band, static and toggled
+    # one proportional unit at mid-scale of each band: the held step, and the
+    # kick at each rise of bb that leaves the toggled unit as the mean
     points = [(band, dco.FINE_MID) for band in bands.values()]
     measured_units = baton_dco.unit_figures(setup, points, "prop_unit", [measured[band] for band, _ in points])
     units = dict(zip(bands, measured_units))
-    prop = [(band, 1, unit["toggled_hz"] / unit["low_hz"]) for (band, _), unit in zip(points, measured_units)]
+    prop = [(band, 1, unit["static_hz"] / unit["low_hz"]) for (band, _), unit in zip(points, measured_units)]
+    switch = sorted((band, model.switch_kick_s(unit["static_hz"], unit["toggled_hz"], unit["low_hz"]))
+                    for (band, _), unit in zip(points, measured_units))
 
     divider = divider_table(setup)
     offset = detector_offset(setup)
     kicks = baton_dco.handover_kick(setup)
     tables = model.Tables(coarse=list(enumerate(curve)), fine=fine, prop=prop, divider=divider,
-                          offset_s=offset, kick_s=(kicks["up"], kicks["down"]))
+                          offset_s=offset, kick_s=(kicks["up"], kicks["down"]), switch=switch)
     found = {"units": units, "bands": bands, "kicks": kicks}
     return tables, found
 
@@ -596,6 +599,9 @@ def main():
         bench.report(f"prop_unit_toggled_hz{suffix}", unit["toggled_hz"], "Hz",
                      where + ", bb changing every reference period")
         bench.report(f"prop_unit_ratio{suffix}", unit["toggled_hz"] / unit["static_hz"], "", where)
+        bench.report(f"switch_kick_ps{suffix}",
+                     model.switch_kick_s(unit["static_hz"], unit["toggled_hz"], unit["low_hz"]) * 1e12, "ps",
+                     where + ", delay of the DCO phase at each rise of bb")
         sys.stderr.write(f"  band {characterised['bands'][name]}: the first and last held-low readings differ by "
                          f"{unit['low_drift_hz'] / 1e3:+.1f} kHz\n")
     for kind, kick in characterised["kicks"].items():

@@ -31,6 +31,7 @@ module baton_dco_model (
   int  coarse_first, coarse_last;
   int  fine_first, fine_last;
   int  prop_first, prop_last;
+  int  switch_first, switch_last;
   real kick_up_s;
   real kick_down_s;
   real fscale;
@@ -99,9 +100,14 @@ module baton_dco_model (
     fine_last = rows - 1;
 
     prop_first = rows;
-    add_row( 30, 1, 2.521188e-04);
-    add_row(215, 1, 2.251647e-04);
+    add_row( 30, 1, 2.637516e-04);
+    add_row(215, 1, 2.443176e-04);
     prop_last = rows - 1;
+
+    switch_first = rows;
+    add_row(0,  30, 0.2326);
+    add_row(0, 215, 0.3831);
+    switch_last = rows - 1;
 
     kick_up_s   = -3.5189e-12;
     kick_down_s = 1.9391e-12;
@@ -120,7 +126,8 @@ module baton_dco_model (
   function automatic bit check_tables();
     check_tables = ordered(coarse_first, coarse_last, 0, 511)
                 && ordered(fine_first, fine_last, 0, 1023)
-                && ordered(prop_first, prop_last, 1, 31);
+                && ordered(prop_first, prop_last, 1, 31)
+                && ordered(switch_first, switch_last, 0, 511);
     for (int i = coarse_first; i <= coarse_last; i++) if (curve_y[i] <= 0) check_tables = 0;
     for (int i = fine_first; i <= fine_last; i++) begin
       if (curve_y[i] <= 0 || curve_band[i] < 0 || curve_band[i] > 511) check_tables = 0;
@@ -130,6 +137,8 @@ module baton_dco_model (
     end
     for (int i = prop_first; i <= prop_last; i++)
       if (curve_y[i] > 0.5 || curve_y[i] < -0.5 || curve_band[i] < 0 || curve_band[i] > 511) check_tables = 0;
+    for (int i = switch_first; i <= switch_last; i++)
+      if (curve_y[i] > 1000.0 || curve_y[i] < -1000.0) check_tables = 0;
   endfunction
 
   initial begin
@@ -142,6 +151,7 @@ module baton_dco_model (
       read_table({folder, "/dco_coarse.txt"}, 2, coarse_first, coarse_last);
       read_table({folder, "/dco_fine.txt"}, 3, fine_first, fine_last);
       read_table({folder, "/dco_prop.txt"}, 3, prop_first, prop_last);
+      read_table({folder, "/dco_switch.txt"}, 2, switch_first, switch_last);
       read_table({folder, "/dco_handover.txt"}, 2, kick_first, kick_last);
       if (kick_last != kick_first) $fatal(1, "baton_dco_model: dco_handover.txt must hold one row");
       kick_up_s   = curve_x[kick_first] * 1e-12;
@@ -199,6 +209,13 @@ module baton_dco_model (
     return $exp(lookup(code, coarse_first, coarse_last, 0));
   endfunction
 
+  // Linear in band between the listed bands, held beyond them
+  function automatic real switch_kick(input real at_band);
+    if (at_band <= curve_x[switch_first]) return curve_y[switch_first] * 1e-12;
+    if (at_band >= curve_x[switch_last]) return curve_y[switch_last] * 1e-12;
+    return lookup(at_band, switch_first, switch_last, 0) * 1e-12;
+  endfunction
+
   // A fine curve relative to its code 512, or a proportional curve, linear in
   // band between the nearest curves either side and held beyond them
   function automatic real by_band(input real at_band, input real x, input int first_row,
@@ -248,11 +265,15 @@ module baton_dco_model (
 
   real  freq_off_hz;
   real  prop_hz;
+  real  switch_kick_s;
   real  freq_hz;
   real  kick_due_s;
   int   split;
+  bit   switched;
   event retune;
 
+  // The unit's steering node charges from the unit before it feeds the ring,
+  // so each rise of bb delays the phase by the measured switch kick.
   always @(bias_en or band or fine_th or fine_next or fine_lsb or pgain or bb or fstep_on or ready) begin
     real base;
     if (!ready) begin
@@ -262,7 +283,10 @@ module baton_dco_model (
          * fscale * (fstep_on ? 1.0 + fstep / 100.0 : 1.0);
     freq_off_hz = base;
     prop_hz = pgain == 0 ? 0.0 : base * by_band(band, pgain, prop_first, prop_last, 0);
+    switch_kick_s = pgain == 0 ? 0.0 : switch_kick(band);
     freq_hz = bias_en ? base + (bb ? prop_hz : 0.0) : 0.0;
+    if (bb === 1'b1 && !switched && bias_en) kick_due_s += switch_kick_s;
+    switched = bb === 1'b1;
     if (split_cell() != split) begin
       if (split != -1) kick_due_s += split_cell() > split ? kick_up_s : kick_down_s;
       split = split_cell();

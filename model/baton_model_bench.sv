@@ -171,7 +171,9 @@ module baton_model_bench #(
   // ===========================================================================
 
   // One line a reference cycle, written half a period after its edge, when
-  // the divided edge that pairs with it has come
+  // the divided edge that pairs with it has come. The mean frequency is that
+  // of a switch toggling at the reference rate, which loses one switch kick
+  // every two periods.
   int log_file   = 0;
   int edges_file = 0;
   int locked_at  = -1;
@@ -193,7 +195,8 @@ module baton_model_bench #(
     if (log_file != 0)
       $fdisplay(log_file, "%0d %.4f %0d %0d %0d %0d %0d %0d %0d %.3f", cycle,
                 phase_error_s * 1e12, analog.detector.paired, bb, fine_code, pgain, band, locked,
-                loss_of_lock, analog.dco.freq_off_hz + analog.dco.prop_hz / 2);
+                loss_of_lock, analog.dco.freq_off_hz + analog.dco.prop_hz / 2
+                - analog.dco.switch_kick_s * analog.dco.freq_off_hz / (2e-9 * PERIOD_NS));
     if (locked && locked_at < 0) locked_at = cycle;
     if (cycle + 1 >= cycles || (lock_tail >= 0 && locked_at >= 0 && cycle >= locked_at + lock_tail)) begin
       $display("cycles = %0d", cycle + 1);

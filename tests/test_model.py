@@ -25,14 +25,14 @@ F512 = 800e6
 FRACTION = 7.75e-3
 
 
-def known_tables(prop=FRACTION, kick_s=0.0, offset_s=0.0, fine=None):
+def known_tables(prop=FRACTION, kick_s=0.0, offset_s=0.0, fine=None, switch=None):
     """A DCO with 800 MHz at band 376, fine 512, and a fine curve of +-2.4%."""
     return model.Tables(
         coarse=[(0, 330e6), (BAND, F512), (511, 1100e6)],
         fine=fine or [(BAND, 0, F512 * 0.976), (BAND, 512, F512), (BAND, 1023, F512 * 1.024)],
         prop=[(BAND, 1, prop / 31), (BAND, 31, prop)],
         divider=[(ratio, 4, 150e-12, ratio // 2) for ratio in range(8, 17)],
-        offset_s=offset_s, kick_s=kick_s)
+        offset_s=offset_s, kick_s=kick_s, switch=switch or [(0, 0.0)])
 
 
 # From code 480 to 560 the slope is a third of the curve's mean, so a preset
@@ -141,6 +141,47 @@ def test_handover_kick_follows_the_way_the_split_cell_moves(case_image, tmp_path
             assert code == 0, output
             edges.append(float([line for line in output.splitlines() if line.startswith("edge_ps")][0].split("=")[1]))
         assert edges[1] - edges[0] == pytest.approx(kick * 1e12, abs=1.5), (start, moved)
+
+
+def edge_after(image, folder, **settings):
+    code, output = run_case(image, folder, **settings)
+    assert code == 0, output
+    return float([line for line in output.splitlines() if line.startswith("edge_ps")][0].split("=")[1])
+
+
+@pytest.mark.parametrize("kick", [1.5e-12, -0.8e-12])
+def test_switch_kick_delays_the_phase_at_a_rise_of_bb_only(case_image, tmp_path, kick):
+    still = model.write_tables(tmp_path / "still", known_tables())
+    kicked = model.write_tables(tmp_path / "kicked", known_tables(switch=[(BAND - 100, 3 * kick), (BAND, kick)]))
+    # bb set high by the plusarg rises at time 0, so the run that falls later holds that one kick
+    for start, moved, units, expected in [(0, 1, 1, kick), (1, 0, 1, kick), (0, 1, 31, kick), (0, 1, 0, 0.0)]:
+        edges = [edge_after(case_image, folder, band=BAND, fine=512, pgain=units, bb=start, moved_bb=moved,
+                            move_ns=300, probe_ns=600, window_ns=1000) for folder in (still, kicked)]
+        assert edges[1] - edges[0] == pytest.approx(expected * 1e12, abs=0.5), (start, moved, units)
+
+
+def test_switch_kick_is_linear_in_band_and_held_beyond(case_image, tmp_path):
+    kicked = model.write_tables(tmp_path / "kicked", known_tables(switch=[(300, 2e-12), (400, 6e-12)]))
+    still = model.write_tables(tmp_path / "still", known_tables())
+    for band, expected in [(350, 4.0), (BAND, 5.04), (200, 2.0), (480, 6.0)]:
+        edges = [edge_after(case_image, folder, band=band, fine=512, pgain=31, bb=0, moved_bb=1,
+                            move_ns=300, probe_ns=600, window_ns=1000) for folder in (still, kicked)]
+        assert edges[1] - edges[0] == pytest.approx(expected, abs=0.5), band
+
+
+@pytest.mark.parametrize("kick", [1e-12, -1e-12])
+def test_toggling_switch_gives_the_toggled_unit(case_image, tmp_path, kick):
+    # bb changes every 20 ns, so one kick falls in every 40 ns and the mean is
+    # the held unit less the kick's share, as prop_unit_lsb gives it.
+    tables = model.Tables(**{**known_tables(switch=[(BAND, kick)]).__dict__, "prop": [(BAND, 1, FRACTION / 31)]})
+    folder = model.write_tables(tmp_path / "tables", tables)
+    off = frequency(case_image, folder, band=BAND, fine=512, pgain=1, bb=0, window_ns=4000)
+    held = frequency(case_image, folder, band=BAND, fine=512, pgain=1, bb=1, window_ns=4000)
+    toggled = frequency(case_image, folder, band=BAND, fine=512, pgain=1, toggle_ns=20, window_ns=4000)
+    assert held - off == pytest.approx(F512 * FRACTION / 31, rel=0.01)
+    unit = held - off - kick * F512 / 20e-9
+    assert 2 * (toggled - off) == pytest.approx(unit, abs=2e3)
+    assert model.prop_unit_lsb(tables, BAND) * model.lsb_hz(tables, BAND) == pytest.approx(unit, rel=1e-3)
 
 
 def test_kick_tables_hold_both_ways(tmp_path):
@@ -261,6 +302,7 @@ def test_automatic_mode_locks_and_a_swapped_switch_does_not(loop_image, tmp_path
     ("divider.txt", None),
     ("bbpd.txt", None),
     ("dco_handover.txt", None),
+    ("dco_switch.txt", None),
     ("dco_coarse.txt", "0 330e6\n511 abc\n"),
     ("dco_coarse.txt", "0 330e6\n511\n"),
     ("dco_coarse.txt", "511 1100e6\n0 330e6\n"),
@@ -272,6 +314,10 @@ def test_automatic_mode_locks_and_a_swapped_switch_does_not(loop_image, tmp_path
     ("dco_handover.txt", "1 1\n2 2\n"),
     ("dco_handover.txt", "3\n"),
     ("dco_handover.txt", "3 2000\n"),
+    ("dco_switch.txt", "300 1\n200 1\n"),
+    ("dco_switch.txt", "300 5000\n"),
+    ("dco_switch.txt", "300\n"),
+    ("dco_switch.txt", "# empty\n"),
     ("divider.txt", "16 4 150 8\n16 4 150 8\n"),
     ("divider.txt", "8 4 150 4\n"),
     ("divider.txt", "16 four 150 8\n"),
@@ -297,6 +343,11 @@ def test_missing_or_garbled_table_fails(loop_image, tmp_path, name, text):
     dict(kick_s=(1e-12, float("nan"))),
     dict(kick_s=("up", 1e-12)),
     dict(kick_s=2e-9),
+    dict(switch=[]),
+    dict(switch=[(0, float("nan"))]),
+    dict(switch=[(300, 1e-12), (200, 1e-12)]),
+    dict(switch=[(600, 1e-12)]),
+    dict(switch=[(300, 2e-9)]),
 ])
 def test_garbled_tables_are_refused_before_writing(tmp_path, change):
     tables = model.Tables(**{**known_tables().__dict__, **change})
@@ -321,5 +372,39 @@ def test_loop_tables_take_off_half_the_toggled_step():
     assert tables.coarse == [(300, pytest.approx(centre))]
     assert tables.prop[0][2] == pytest.approx(200e3 / centre)
     assert tables.divider == [(16, 4, 150e-12, 8.0)]
+    assert tables.switch == [(300, 0.0)]
     with pytest.raises(model.ModelError):
         model.loop_tables(300, [(0, 781e6)], 200e3, 150e-12)
+
+
+@pytest.mark.parametrize("static, toggled", [(220e3, 180e3), (180e3, 220e3)])
+def test_loop_tables_hold_the_static_unit_and_kick_to_the_toggled_one(static, toggled):
+    tables = model.loop_tables(300, [(0, 781e6), (1023, 819e6)], toggled, 150e-12, static_hz=static)
+    centre = 781e6 + 38e6 * 512 / 1023 - toggled / 2
+    assert tables.fine[0][2] == pytest.approx(781e6 - toggled / 2)
+    assert tables.prop[0][2] == pytest.approx(static / centre)
+    assert tables.switch == [(300, pytest.approx((static - toggled) * 20e-9 / centre))]
+    unit = model.prop_unit_lsb(tables, 300) * model.lsb_hz(tables, 300)
+    assert unit == pytest.approx(toggled, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.loop_tables(300, [(0, 781e6), (1023, 819e6)], toggled, 150e-12, static_hz=float("nan"))
+
+
+def test_switch_kick_known_answer():
+    assert model.switch_kick_s(200e3, 180e3, 800e6) == pytest.approx(0.5e-12)
+    assert model.switch_kick_s(180e3, 200e3, 800e6) == pytest.approx(-0.5e-12)
+    with pytest.raises(model.ModelError):
+        model.switch_kick_s(200e3, 180e3, 0.0)
+
+
+def test_logged_mean_takes_the_switch_kick(loop_image, tmp_path):
+    # The preset holds the fine code for the first cycles of the lock gear, so
+    # the two runs differ there by the kick's share of a switch toggling at 50 MHz.
+    means = []
+    for kick in (0.0, 2e-12):
+        folder = model.write_tables(tmp_path / f"t{kick:g}", known_tables(switch=[(BAND, kick)]))
+        result = model.run(loop_image, tmp_path, f"mean{kick:g}", folder, ratio=16, manual=1, band=BAND,
+                           fine=512, cycles=24)
+        assert result.column("pgain")[20] == 1 and result.column("fine_code")[20] == 512
+        means.append(result.column("mean_hz")[20])
+    assert means[0] - means[1] == pytest.approx(2e-12 * F512 / 40e-9, rel=0.01)

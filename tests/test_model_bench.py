@@ -38,13 +38,15 @@ REFERENCE = 20e-9
 SAMPLE = 2e-12
 
 
-def unit_run(low_hz, unit_hz, loss_s=0.0, lag_s=0.0, levels=None, states=baton_dco.UNIT_STATES, drift=0.0):
+def unit_run(low_hz, unit_hz, loss_s=0.0, lag_s=0.0, levels=None, states=baton_dco.UNIT_STATES, drift=0.0,
+             start_hz=0.0):
     """ring_out and vring of a DCO whose frequency follows bb through the unit's sequence, every 2 ps.
 
     bb takes each period's level 0.3 ns after its reference edge. The switch
     acts lag_s after bb, and each time it turns on it loses loss_s of its
     step, as a node charged from the unit would take it. drift moves the
-    whole frequency linearly, in Hz a second.
+    whole frequency linearly, in Hz a second, and start_hz adds a start-up
+    offset that decays with a time constant of 80 ns.
     """
     if levels is None:
         levels, _ = baton_dco.unit_sequence(states)
@@ -58,7 +60,7 @@ def unit_run(low_hz, unit_hz, loss_s=0.0, lag_s=0.0, levels=None, states=baton_d
     if loss_s:
         for index in np.flatnonzero(switch[1:] & ~switch[:-1]) + 1:
             switch[index:index + int(round(loss_s / SAMPLE))] = False
-    freq = low_hz + unit_hz * switch + drift * time_s
+    freq = low_hz + unit_hz * switch + drift * time_s + start_hz * np.exp(-time_s / 80e-9)
     phase = np.cumsum(freq) * SAMPLE
     vring = 0.8 + 0.01 * np.sin(2 * np.pi * 3 * phase)
     ring = vring * (0.5 - 0.5 * np.cos(2 * np.pi * phase))
@@ -87,6 +89,17 @@ def test_unit_cancels_a_linear_drift():
     assert found["low_drift_hz"] == pytest.approx(2e5 / 40e-9 * apart, rel=0.01)
     assert found["static_hz"] == pytest.approx(200e3, abs=600)
     assert found["toggled_hz"] == pytest.approx(200e3, abs=600)
+
+
+@pytest.mark.parametrize("start", [50e3, -50e3])
+def test_unit_waits_for_the_start_of_the_ring(start):
+    # The bench's ring runs some 50 kHz off for its first 300 ns; read inside
+    # that, the held-low state before the toggling one would sit apart.
+    found = baton_dco.unit_from_run(*unit_run(800e6, 200e3, loss_s=1.4e-9, start_hz=start), 1.0)
+    assert found["static_hz"] == pytest.approx(200e3, abs=600)
+    assert found["toggled_hz"] == pytest.approx(200e3 * (1 - 1.4e-9 / REFERENCE), abs=600)
+    _, windows = baton_dco.unit_sequence()
+    assert baton_dco.edge_time(windows[0][1]) - baton_dco.UNIT_SPREAD_S > 300e-9
 
 
 def test_unit_without_the_held_high_state():

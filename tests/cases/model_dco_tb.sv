@@ -19,8 +19,10 @@ module model_dco_tb;
   int  loop        = 0;
   int  cycles      = 40;
   int  moved_fine  = -1;
+  int  moved_bb    = -1;
   int  move_ns     = 0;
   int  probe_ns    = 0;
+  int  toggle_ns   = 0;
 
   initial begin
     void'($value$plusargs("band=%d", band_code));
@@ -32,14 +34,30 @@ module model_dco_tb;
     void'($value$plusargs("loop=%d", loop));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("moved_fine=%d", moved_fine));
+    void'($value$plusargs("moved_bb=%d", moved_bb));
+    void'($value$plusargs("toggle_ns=%d", toggle_ns));
     void'($value$plusargs("move_ns=%d", move_ns));
     void'($value$plusargs("probe_ns=%d", probe_ns));
   end
 
-  // fine code moved once, for the hand-over kick
+  // fine code or bb moved once, for the hand-over and switch kicks
   initial begin
     #0;
     if (moved_fine >= 0) #(move_ns) fine_code = moved_fine;
+  end
+
+  initial begin
+    #0;
+    if (moved_bb >= 0) #(move_ns) switch_on = moved_bb;
+  end
+
+  // bb toggling from 50 ns on, for the mean of the switch
+  initial begin
+    #0;
+    if (toggle_ns > 0) begin
+      #50;
+      forever #(toggle_ns) switch_on = 1 - switch_on;
+    end
   end
 
   // ===========================================================================
