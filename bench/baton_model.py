@@ -42,8 +42,8 @@ class Tables:
     divider: (N, release cycles, delay s, high time in DCO periods)
     kick_s:  delay of the DCO phase when the split cell changes, one value
              for both ways or (up, down), up being a move to a higher cell
-    switch:  (band, s) delay of the DCO phase at each rise of bb, linear in
-             band and held beyond the listed bands
+    switch:  (band, s) delay of the DCO phase at each rise of bb for one unit,
+             linear in units, linear in band and held beyond the listed bands
     """
     coarse: list
     fine: list
@@ -228,8 +228,7 @@ def prop_unit_lsb(tables, band):
     rows = sorted((abs(row_band - band), -units, fraction) for row_band, units, fraction in tables.prop)
     _, units, fraction = rows[0]
     freq = coarse_hz(tables, band)
-    held = fraction / -units * freq
-    return (held - switch_kick_at(tables, band) * freq / (-units * PERIOD_S)) / lsb_hz(tables, band)
+    return (fraction / -units - switch_kick_at(tables, band) / PERIOD_S) * freq / lsb_hz(tables, band)
 
 
 def fine_for(tables, band, target_hz):

@@ -273,7 +273,8 @@ module baton_dco_model (
   event retune;
 
   // The unit's steering node charges from the unit before it feeds the ring,
-  // so each rise of bb delays the phase by the measured switch kick.
+  // so each rise of bb delays the phase by the switch kick of one unit times
+  // the units, and a toggling switch keeps the toggled unit at every gain.
   always @(bias_en or band or fine_th or fine_next or fine_lsb or pgain or bb or fstep_on or ready) begin
     real base;
     if (!ready) begin
@@ -283,7 +284,7 @@ module baton_dco_model (
          * fscale * (fstep_on ? 1.0 + fstep / 100.0 : 1.0);
     freq_off_hz = base;
     prop_hz = pgain == 0 ? 0.0 : base * by_band(band, pgain, prop_first, prop_last, 0);
-    switch_kick_s = pgain == 0 ? 0.0 : switch_kick(band);
+    switch_kick_s = pgain * switch_kick(band);
     freq_hz = bias_en ? base + (bb ? prop_hz : 0.0) : 0.0;
     if (bb === 1'b1 && !switched && bias_en) kick_due_s += switch_kick_s;
     switched = bb === 1'b1;

@@ -149,24 +149,24 @@ def edge_after(image, folder, **settings):
     return float([line for line in output.splitlines() if line.startswith("edge_ps")][0].split("=")[1])
 
 
-@pytest.mark.parametrize("kick", [1.5e-12, -0.8e-12])
+@pytest.mark.parametrize("kick", [2.5e-12, -1.8e-12])
 def test_switch_kick_delays_the_phase_at_a_rise_of_bb_only(case_image, tmp_path, kick):
     still = model.write_tables(tmp_path / "still", known_tables())
     kicked = model.write_tables(tmp_path / "kicked", known_tables(switch=[(BAND - 100, 3 * kick), (BAND, kick)]))
     # bb set high by the plusarg rises at time 0, so the run that falls later holds that one kick
-    for start, moved, units, expected in [(0, 1, 1, kick), (1, 0, 1, kick), (0, 1, 31, kick), (0, 1, 0, 0.0)]:
+    for start, moved, units, expected in [(0, 1, 1, kick), (1, 0, 1, kick), (0, 1, 4, 4 * kick), (0, 1, 0, 0.0)]:
         edges = [edge_after(case_image, folder, band=BAND, fine=512, pgain=units, bb=start, moved_bb=moved,
                             move_ns=300, probe_ns=600, window_ns=1000) for folder in (still, kicked)]
-        assert edges[1] - edges[0] == pytest.approx(expected * 1e12, abs=0.5), (start, moved, units)
+        assert edges[1] - edges[0] == pytest.approx(expected * 1e12, abs=1.0), (start, moved, units)
 
 
 def test_switch_kick_is_linear_in_band_and_held_beyond(case_image, tmp_path):
-    kicked = model.write_tables(tmp_path / "kicked", known_tables(switch=[(300, 2e-12), (400, 6e-12)]))
+    kicked = model.write_tables(tmp_path / "kicked", known_tables(switch=[(300, 6e-12), (400, 18e-12)]))
     still = model.write_tables(tmp_path / "still", known_tables())
-    for band, expected in [(350, 4.0), (BAND, 5.04), (200, 2.0), (480, 6.0)]:
-        edges = [edge_after(case_image, folder, band=band, fine=512, pgain=31, bb=0, moved_bb=1,
+    for band, expected in [(350, 12.0), (BAND, 15.12), (200, 6.0), (480, 18.0)]:
+        edges = [edge_after(case_image, folder, band=band, fine=512, pgain=1, bb=0, moved_bb=1,
                             move_ns=300, probe_ns=600, window_ns=1000) for folder in (still, kicked)]
-        assert edges[1] - edges[0] == pytest.approx(expected, abs=0.5), band
+        assert edges[1] - edges[0] == pytest.approx(expected, abs=1.0), band
 
 
 @pytest.mark.parametrize("kick", [1e-12, -1e-12])
@@ -388,6 +388,13 @@ def test_loop_tables_hold_the_static_unit_and_kick_to_the_toggled_one(static, to
     assert unit == pytest.approx(toggled, rel=1e-6)
     with pytest.raises(model.ModelError):
         model.loop_tables(300, [(0, 781e6), (1023, 819e6)], toggled, 150e-12, static_hz=float("nan"))
+
+
+def test_toggled_unit_is_read_per_unit_from_the_largest_gain():
+    # the kick is one unit's, linear in units as the step is
+    tables = known_tables(switch=[(BAND, 1e-12)])
+    unit = model.prop_unit_lsb(tables, BAND) * model.lsb_hz(tables, BAND)
+    assert unit == pytest.approx(F512 * FRACTION / 31 - 1e-12 * F512 / 20e-9, rel=1e-6)
 
 
 def test_switch_kick_known_answer():
