@@ -197,10 +197,10 @@ def fine_preset(setup, band, target_hz, pgain=1, codes=(0, 256, 512, 768, 1023))
 # whole number of steps a cycle beats slowly with the ring, so the runs take
 # 60.5.
 #
-# The ring starts from the deck's operating point and runs some 50 kHz fast for
-# its first 300 ns, until the bias lines settle, so bb is held low for 16
-# periods before the first window. Read during that settling, the units at
-# the loop bench's points were up to 9% off.
+# The ring runs up to 50 kHz fast for its first 300 ns while it settles from
+# the deck's operating point, so bb is held low for 16 periods before the
+# first window. Read during that settling, the units at the loop bench's
+# points were up to 9% off.
 UNIT_FIRST_S   = 2e-9
 UNIT_SETTLE    = 16
 UNIT_SEGMENT   = 3

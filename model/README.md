@@ -30,9 +30,14 @@ f = f0 · (1 + bb · P(band, pgain)), with f0 = C(band) · F(band, code) / F(ban
 where step is the +fstep_pct step once it applies, C is the coarse table (log f linear between listed bands), F the fine table (linear
 between listed codes, the ratio taken on each measured band and linear in band between the
 nearest measured bands, held beyond them), and P the proportional table (a signed fraction of
-frequency, linear in units through zero). The switch is on or off with bb, and P is the unit
-measured with bb changing at every reference edge, which carries the charge that each change of
-bb moves on the unit's own nodes.
+frequency, linear in units through zero). The switch is on or off with bb, and P is the step
+measured with bb held. Each rise of bb (with pgain not zero) delays the phase by the switch
+kick of the table at the band, because the unit's steering node must charge from the unit
+before the unit feeds the ring. A switch toggling at the reference rate then gives the unit
+measured with bb changing at every reference edge as its mean, while a run of equal decisions
+gives the held step. The kick is measured at one unit and taken linear in units, as the step is,
+so the mean of a toggling switch is the toggled unit times the units at every gain and the gear
+compensation of GAINS holds.
 
 The ring keeps its phase in half periods. A change of any line retunes the half period in
 progress from the phase already run, so a step of the fine code or of bb within a DCO cycle is
@@ -70,7 +75,8 @@ with `$fatal`. The files are given in the table below.
 |---|---|---|
 | dco_coarse.txt | band, frequency (Hz) | fine code 512, switch off, bands rising, one row or more |
 | dco_fine.txt | band, code, frequency (Hz) | switch off, bands then codes rising, two codes or more a band |
-| dco_prop.txt | band, units, fraction | signed step of frequency with bb high, units 1 to 31 rising within a band |
+| dco_prop.txt | band, units, fraction | signed step of frequency with bb held high, units 1 to 31 rising within a band |
+| dco_switch.txt | band, kick (ps) | delay of the DCO phase at each rise of bb for one unit, bands rising, each within ±1,000 ps, linear in band and held beyond |
 | dco_handover.txt | upward kick (ps), downward kick (ps) | one row, delay of the DCO phase when the split cell moves, each within ±1,000 ps |
 | divider.txt | N, release cycles, delay (ps), high time (DCO periods) | one row a ratio, 8 to 16 |
 | bbpd.txt | offset (ps) | one row, the skew (divided minus reference) at which the decision turns |
@@ -80,7 +86,9 @@ band. The model bench writes the tables with bench/baton_model.py (`write_tables
 loop bench builds a one-band set with `loop_tables` from its own figures.
 
 Without `+tables` the model uses built-in tables of the typical corner, which come from the
-schematic through the typical run of `python3 bench/model.py` in section 6.
+schematic through the typical run of `python3 bench/model.py` in section 6. Their proportional
+rows hold that run's static units, and their switch kicks are taken from its static and toggled
+units.
 
 ## 4. Plusargs
 
@@ -130,7 +138,8 @@ table below.
 | limit_cycle_period | reciprocal of the frequency of the largest line in the spectrum of the sampled error over the 1,000 cycles (Hann window, mean removed), in reference cycles, up to 500 |
 | limit_cycle_repeat | fraction of the decisions equal to the one a rounded period earlier |
 | jitter_pp_boundary_ps, boundary_handovers | jitter_pp_ps with the lock point moved to fine code 511.5 by the frequency scale, and the changes of the split cell in those cycles |
-| prop_unit_static_hz, prop_unit_toggled_hz, prop_unit_ratio | one proportional unit at fine code 512 of the band nearest 800 MHz, with bb held and with bb changing at every reference edge (the model takes the toggled unit), and their ratio; the same with suffix _400 at the band nearest 400 MHz |
+| prop_unit_static_hz, prop_unit_toggled_hz, prop_unit_ratio | one proportional unit at fine code 512 of the band nearest 800 MHz, with bb held and with bb changing at every reference edge, and their ratio; the same with suffix _400 at the band nearest 400 MHz |
+| switch_kick_ps, switch_kick_ps_400 | the switch kick that the model takes at each band, (static - toggled) times the reference period over the frequency |
 | kick_up_ps, kick_down_ps, kick_toggle_ps | the finedac bench's hand-over at 511 to 512, 512 to 511 and 510/514, as a delay of the DCO phase |
 | gear_step_lsb_01, _12, _23 | step of the mean frequency (switch at half its units) at each gear change less that cycle's integral step, in mean fine LSB of the band, largest over the cases that locked, changes at a rail left out |
 
@@ -145,9 +154,11 @@ The functions of bench/baton_model.py that other benches use are given in the ta
 
 | Function | Use |
 |---|---|
-| `Tables(coarse, fine, prop, divider, offset_s, kick_s)` | tables in the units of section 3, times in seconds; kick_s is one kick for both ways or (up, down) |
+| `Tables(coarse, fine, prop, divider, offset_s, kick_s, switch)` | tables in the units of section 3, times in seconds; kick_s is one kick for both ways or (up, down), switch the (band, kick) rows of one unit |
 | `write_tables(folder, tables)` | checks and writes the table files |
-| `loop_tables(band, fine_points, prop_unit_hz, divider_delay_s, ratio, toggled_units, release_cycles, high_cycles, offset_s, kick_s)` | one-band tables from a loop bench's figures, with half of the toggled switch taken off the fine points |
+| `loop_tables(band, fine_points, prop_unit_hz, divider_delay_s, ratio, toggled_units, release_cycles, high_cycles, offset_s, kick_s, static_hz)` | one-band tables from a loop bench's figures, with half of the toggled unit (prop_unit_hz) taken off the fine points; with static_hz the switch holds the static unit and takes the switch kick that leaves the toggled unit as its mean |
+| `switch_kick_s(static_hz, toggled_hz, freq_hz)` | that kick, in seconds |
+| `prop_unit_lsb(tables, band)` | one unit in fine LSB as a switch toggling at the reference rate gives it, from the row of the largest gain |
 | `build(folder)` | compiles the model, the testbench and rtl/*.sv (except the co-simulation wrapper) |
 | `run(image, folder, name, tables, **plusargs)` | one run, returning its records and DCO edges |
 | `settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb, detector_offset_s, prop_lsb_q)` | manual lock-gear run from a first error and a preset error, returning one sampled error (s) a reference edge |
@@ -175,43 +186,47 @@ in the table below.
 
 ## 6. Runs
 
-The figures below come from the model with tables from the schematic, made by
-`signoff sim signoff/baton.toml model --corner <corner>` on commit 90dcc79, two corners at a
-time beside other simulations, with gear lengths of 300 cycles. The units are measured at bands
-30 and 215, fine code 512, at every corner (397.3 and 799.8 MHz at typical, 382.6 and 753.7 MHz
-at slow, 407.5 and 837.6 MHz at fast). The built-in tables are the typical run's, with the
-coarse curve kept every 32 codes.
+The figures below come from the model with tables from the extracted core, made by
+`signoff sim signoff/baton.toml model --corner <corner>` on commit 39ac03f, three corners at
+once, with gear lengths of 300 cycles. The units are measured at bands 31 and 216, fine code 512,
+at every corner.
 
 | Figure | Typical | Slow | Fast | Aim |
 |---|---|---|---|---|
 | lock_time_us | 43.55 | 43.55 | 43.55 | ≤ 50 (target 45) |
 | cases that never locked | 0 of 54 | 0 of 54 | 0 of 54 | 0 |
-| gear2_pp_ps | 24 | 23 | 26 | ≤ 30 |
-| rail_events | 18 | 32 | 18 | |
-| longest_run | 71 | 77 | 71 | < 128 |
-| flag_cycles | 61 | 61 | 61 | ≤ 512 |
-| jitter_pp_ps | 9 | 9 | 9 | |
-| jitter_pp_64_min_ps, _mean_ps, _max_ps | 9, 9, 9 | 9, 9, 9 | 6, 7.53, 9 | |
-| limit_cycle_period (cycles) | 6.77 | 11.00 | 6.06 | |
-| limit_cycle_repeat | 0.82 | 0.59 | 0.98 | |
-| jitter_pp_boundary_ps | 12 | 13 | 12 | |
-| boundary_handovers | 292 | 239 | 264 | |
-| gear_step_lsb_01 | -4.62 | 3.54 | 2.38 | |
-| gear_step_lsb_12 | 0.92 | 0.76 | 0.83 | |
-| gear_step_lsb_23 | 0.70 | -0.94 | -0.20 | |
-| prop_unit_static_hz | 195,420 | 175,410 | 211,310 | |
-| prop_unit_toggled_hz | 180,100 | 137,930 | 191,640 | |
-| prop_unit_ratio | 0.922 | 0.786 | 0.907 | |
-| prop_unit_static_hz_400 | 104,770 | 91,049 | 99,567 | |
-| prop_unit_toggled_hz_400 | 100,150 | 65,383 | 84,586 | |
-| prop_unit_ratio_400 | 0.956 | 0.718 | 0.850 | |
-| kick_up_ps, kick_down_ps | -3.52, 1.94 | -4.16, 3.41 | -2.96, 1.52 | |
-| kick_toggle_ps | -3.14 | -2.59 | -3.04 | |
-| prop_lsb_q (GAINS) | 18 | 16 | 17 | |
-| band_800, fine_800 | 215, 513 | 244, 505 | 197, 486 | |
-| cpu_s | 330.0 | 309.4 | 354.8 | ≤ 480 |
+| gear2_pp_ps | 28 | 32 | 30 | ≤ 30 |
+| rail_events | 18 | 18 | 18 | |
+| longest_run | 66 | 70 | 67 | < 128 |
+| flag_cycles | 61 | 61 | 189 | ≤ 512 |
+| jitter_pp_ps | 11 | 11 | 11 | |
+| jitter_pp_64_min_ps, _mean_ps, _max_ps | 11, 11, 11 | 7, 8.53, 11 | 11, 11, 11 | |
+| limit_cycle_period (cycles) | 7.25 | 6.04 | 6.75 | |
+| limit_cycle_repeat | 0.83 | 0.99 | 0.82 | |
+| jitter_pp_boundary_ps | 16 | 14 | 15 | |
+| boundary_handovers | 247 | 302 | 228 | |
+| gear_step_lsb_01 | -3.82 | 4.18 | -4.13 | |
+| gear_step_lsb_12 | 1.68 | -1.47 | 1.73 | |
+| gear_step_lsb_23 | 0.79 | 0.38 | -0.33 | |
+| prop_unit_static_hz | 202,620 | 184,882 | 202,724 | |
+| prop_unit_toggled_hz | 174,005 | 134,128 | 180,437 | |
+| prop_unit_ratio | 0.859 | 0.725 | 0.890 | |
+| switch_kick_ps | 0.748 | 1.384 | 0.565 | |
+| prop_unit_static_hz_400 | 106,539 | 103,317 | 108,891 | |
+| prop_unit_toggled_hz_400 | 81,462 | 65,892 | 78,474 | |
+| prop_unit_ratio_400 | 0.765 | 0.638 | 0.721 | |
+| switch_kick_ps_400 | 1.327 | 2.009 | 1.597 | |
+| kick_up_ps, kick_down_ps | -1.36, 2.69 | -2.36, 3.93 | -0.99, 2.28 | |
+| kick_toggle_ps | 1.93 | -3.02 | 3.19 | |
+| prop_lsb_q (GAINS) | 19 | 16 | 18 | |
+| band_800, fine_800 | 237, 497 | 259, 525 | 222, 503 | |
+| cpu_s | 250.7 | 234.2 | 282.0 | ≤ 480 |
 
-The CPU of the transistor decks was 266, 252 and 299 s, of which the unit deck took 119, 107 and
-115 s and the finedac bench's two decks 51, 52 and 61 s, and the model's runs in Icarus took 64,
-57 and 56 s. The 400 MHz band's units are known to a few kHz only (Loop model design
-notes, section 3). A rerun at typical on commit 0da7390 gave the same figures in 330.9 CPU s.
+The CPU of the transistor decks was 217, 200 and 247 s, and the model's runs in Icarus took 34,
+34 and 35 s. gear2_pp_ps at slow is 2 ps over its aim of 30 ps; the held unit makes the swings
+of gear 2 larger than the toggled one did (23 to 26 ps on the schematic with the toggled unit).
+
+The built-in tables come from the typical run of commit 90dcc79 on the schematic, with the
+coarse curve kept every 32 codes. Its units at bands 30 and 215 (397.3 and 799.8 MHz) were
+104,770 and 195,420 Hz with bb held and 100,150 and 180,100 Hz with bb toggling, and its
+detector offset -0.08 ps.

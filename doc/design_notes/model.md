@@ -51,10 +51,14 @@ so a drift of the ring that is linear in time cancels. The figures are defined a
   toggling run's mean frequency, so every charge that a change of bb moves counts as the loop
   sees it.
 
-The model takes the toggled unit as a fraction of f(low), linear in units, at each band. The
-edges are read where ring_out crosses half of vring, at 60.5 time steps a DCO cycle
-(section 4.4). `proportional_unit(setup, band, fine)` in bench/baton_dco.py runs the same
-transient at one point near 800 MHz for the loop bench and returns (static, toggled) in Hz.
+The model takes the static unit as a fraction of f(low), linear in units, at each band, and
+delays its phase at each rise of bb by the switch kick, (static - toggled) times the reference
+period over f(low) for one unit, so that a switch toggling at the reference rate gives the
+toggled unit as its mean (section 6.2). The deck holds bb low for 16 periods before its first
+window, while the ring settles from the deck's operating point. The edges are read where
+ring_out crosses half of vring, at 60.5 time steps a DCO cycle (section 4.4).
+`proportional_unit(setup, band, fine)` in bench/baton_dco.py runs the same transient at one
+point near 800 MHz for the loop bench and returns (static, toggled) in Hz.
 
 ### 2.2 Hand-over kick
 
@@ -206,3 +210,150 @@ With the units on the cells' own line the toggled unit at the 800 MHz band comes
 static one at typical and 12% at slow, against 8% and 21% with the old units. At fast it reads
 5% above the static one. At the 400 MHz band the slow corner's ratio is still 0.72, with the
 drift of section 3 in the reading.
+
+## 6. Agreement with the transistor loop on the extracted core
+
+### 6.1 Cause
+
+With the extracted core the model settled 13.0%, 37.5% and 30.3% later than the whole transistor
+loop at typical, slow and fast (loop bench, commit 4fddd5d), against a limit of 20%. The stored
+runs of that commit were read again outside the bench: the transistor run's DCO frequency in
+each reference period, the model from the same tables, and decks of the DCO chain run alone at
+each corner on the same extracted netlist.
+
+The model held the unit measured with bb toggling (152.2 kHz at slow) for every decision, while
+a run of equal decisions gets the step with bb held (194.8 kHz). The first slew after the step
+holds bb for 34 to 36 cycles, and the swings after it hold it for 30 to 60. At slow the model
+followed the transistor error within 10 ps through the first swing, but where bb rose after
+60 cycles low the transistor's error slope changed by about 5 ps a cycle against 3.8 ps in the
+model, so the model's second swing reached 44 ps against 25 ps and its last exit from the 40 ps
+band came 33 cycles later.
+
+In the transistor run the first period after a rise of bb is short of the held step by 57 to
+86 kHz (averaged over the lock region), and the first period after a fall lies 18 to 41 kHz
+above the held-low level. Decks of the unit with bb held for eight periods between changes gave
+the same picture on the core alone: each rise of bb delays the phase by 0.7 to 0.8 ps at typical
+and fast and by 1.5 ps at slow, and a fall advances it by less than 0.4 ps. The steering node
+(prop) swings from 0.66 to 0.93 V at slow and must charge from the unit before the unit feeds
+vring, so that charge is lost at each rise. A switch that holds the static step and takes a
+delay at each rise gives the toggled unit as its mean and the static step in a run of equal
+decisions.
+
+The unit deck also read its states while the ring still settled from the deck's operating
+point. With bb held low throughout, the ring at fast ran up to 50 kHz fast for its first
+300 ns, and the deck's windows all lay within 350 ns of its start. The units read with a lead of
+16 periods are given in the table below, beside the readings of the loop bench on commit 4fddd5d
+(DCO chain with the extracted core, 60.5 time steps a DCO cycle, the loop bench's band and fine
+code).
+
+| Corner | Static, 1 period lead (kHz) | Static, 16 periods lead (kHz) | Toggled, 1 period lead (kHz) | Toggled, 16 periods lead (kHz) |
+|---|---|---|---|---|
+| typical | 185.5 | 203.5 | 169.5 | 178.1 |
+| slow | 194.8 | 198.0 | 152.2 | 146.5 |
+| fast | 193.6 | 203.4 | 182.5 | 189.7 |
+
+### 6.2 Attempt 1: held unit, switch kick and a settled unit deck
+
+The model's switch now adds the static unit whenever bb is high, and each rise of bb delays the
+DCO phase by the switch kick times the units, the kick of one unit being (static - toggled)
+times the reference period over the frequency (table dco_switch.txt). A switch toggling at the
+reference rate then gives the toggled unit as its mean, so the lock point, the preset scale and
+the gains (prop_unit_lsb) are those of before. The unit deck holds bb low for 16 periods before
+its first window. The loop bench passes its static unit to `loop_tables` (bench/loop.py,
+`model_figures`), and the model bench tabulates the static unit and the kick at both bands.
+
+Before the bench was run, the form was checked outside it against the stored runs of commit
+4fddd5d, with the units of a unit deck of 16 periods lead run on their netlists. The model then
+settled in 1520, 1600 and 1560 ns against 1540, 1760 and 1320 ns (-1.3%, -9.1% and +18.2% at
+typical, slow and fast). Each change alone fell short, as the table below shows (same stored
+runs and code path, model settling time against the transistor's).
+
+| Form | typical | slow | fast |
+|---|---|---|---|
+| toggled unit held, 1-period lead (as before) | +13.0% | +37.5% | +30.3% |
+| toggled unit held, 16-period lead | +6.5% | +45.5% | +21.2% |
+| static unit and kick, 1-period lead | +3.9% | -10.2% | +25.8% |
+| static unit and kick, 16-period lead | -1.3% | -9.1% | +18.2% |
+
+The loop bench was then run at each corner on commit 3fe024d
+(`signoff sim signoff/baton.toml loop --corner <corner>`, three corners at once). Its figures
+are given in the table below. The whole transistor run, the characterisation and the model all
+use the extracted core.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| static and toggled unit (kHz) | 203.5, 178.1 | 198.0, 146.5 | 203.4, 189.7 |
+| switch kick (ps) | 0.634 | 1.288 | 0.343 |
+| preset fine code | 496 | 526 | 505 |
+| preset error (LSB) | +0.14 | +1.34 | -0.03 |
+| start error (ps) | 199.9 | 196.1 | 196.8 |
+| transistor settle (ns) | 1540 | 1760 | 1360 |
+| model settle (ns) | 1520 | 1600 | 1560 |
+| `settle_error_pct` | -1.3 | -9.1 | +14.7 |
+| bench CPU (s) | 1,431 | 1,187 | 1,753 |
+
+The probe's correction of the preset takes the held unit and the toggled one, so at fast the
+new units moved the preset from 504 to 505, and the transistor run differs from the stored one
+there (1360 against 1320 ns, preset error -0.03 against -1.02 LSB). At typical and slow the run
+is that of commit 4fddd5d. The unit deck takes 73, 66 and 76 s of CPU against 40 s before.
+
+The model bench, run next on commit 3fe024d, took the kick as one value for any gain. Every
+case of the sweep still locked at 43.55 µs, but the gear compensation of GAINS, which holds the
+toggled unit, then missed the mean step at the change from gear 0 to gear 1 by 15 to 22 LSB
+(gear_step_lsb_01), against about 4 LSB before. The kick is therefore one unit's and scales with
+the units, as the step does (commit 39ac03f), so a toggling switch keeps the toggled unit per
+unit at every gain. The lock gear runs one unit, so the comparison does not move: from the loop
+bench's own transistor run at fast the model of commit 39ac03f settles in the same 1560 ns, and
+from the stored runs in the same 1520, 1600 and 1560 ns.
+
+The model bench was then run once at each corner on commit 39ac03f
+(`signoff sim signoff/baton.toml model --corner <corner>`, extracted core). Its main figures are
+given in the table below, and the whole set is in the loop model's document (BATON loop model,
+section 6).
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `lock_time_us` (cases that never locked) | 43.55 (0 of 54) | 43.55 (0 of 54) | 43.55 (0 of 54) |
+| `gear2_pp_ps` | 28 | 32 | 30 |
+| `gear_step_lsb_01` | -3.82 | +4.18 | -4.13 |
+| unit at band 216, static and toggled (kHz) | 202.6, 174.0 | 184.9, 134.1 | 202.7, 180.4 |
+| `switch_kick_ps` at bands 216 and 31 | 0.75, 1.33 | 1.38, 2.01 | 0.56, 1.60 |
+| `jitter_pp_ps` | 11 | 11 | 11 |
+| `cpu_s` | 250.7 | 234.2 | 282.0 |
+
+gear2_pp_ps reads 32 ps at slow against the aim of 30 ps (23 to 26 ps on the schematic with
+the toggled unit), because the held unit makes the swings of gear 2 larger.
+
+The planted fault tests/faults/circuit_prop_sense.patch was applied to a copy of the tree at
+commit 39ac03f, the core extracted again (`make extracted`) and the model bench run at typical.
+The units read -200.3 kHz static and -223.4 kHz toggled, none of the 54 cases locked, and
+model.lock_time_us read 60 µs against the limit of 50 (261 s of CPU), so the row still catches
+the fault. The logic bench, which runs the model's built-in tables, passed its 12 cases and the
+reset test on commit 39ac03f (`signoff sim signoff/baton.toml logic`).
+
+Every corner meets the limit of 20%, so the row model_agreement leaves the pending list. The
+fast corner has the least room, and section 6.3 gives the cause that remains there.
+
+### 6.3 What the model still leaves out
+
+The transistor run starts with the logic's reset values on the band and fine lines (band 256,
+fine 512) and writes the preset 230 ns after the start, 370 ns before the phase step. A deck of
+the DCO chain with that sequence (its operating point at the reset values) and bb held high,
+run outside the bench at fast, shows the ring 105 kHz fast 170 ns after the write, still 80 kHz
+fast at the step, and settling with a time constant of about 0.6 µs (band 256 to 222). At slow,
+where the band moves from 256 to 259, the ring runs 12 kHz slow at the step. A trial model that
+adds that decaying offset from the step (80 kHz and 0.63 µs at fast) settled in 1360 ns against
+the stored run's 1320 ns (+3.0%, +18.2% without it), and at slow the measured offset moved the
+model by 20 ns. The trial was not taken into the model, so the DCO's settling after a change of
+band is not modelled.
+
+The unit also depends on the time step by several percent. At fast, the unit deck with a
+16-period lead read a static unit of 221.0 kHz at the loop deck's 33 ps step, 203.4 kHz at 60.5
+steps a cycle and 211.0 kHz at 100.5 steps a cycle, and the toggled unit 201.7, 189.7 and
+186.2 kHz. The model takes the deck at 60.5 steps a cycle.
+
+The transistor run's sampled error settles about a mean of -9.4, -5.3 and -1.7 ps at slow,
+typical and fast (stored runs of commit 4fddd5d), where the model settles within 1 ps of zero.
+The detector bench's threshold search gives an offset within 0.1 ps at each corner on the same
+netlists, so the shift comes from the loop deck's edges rather than the detector, and the model
+does not carry it.
