@@ -611,8 +611,11 @@ model, run outside the bench from a copy, took the static unit and a phase kick 
 of bb that restores the toggled unit ((static - toggled) times 20 ns over 800 MHz, 1.06, 0.40 and
 0.28 ps at slow, typical and fast). It settled in 1520, 1640 and 1620 ns at slow, typical and
 fast against 1760, 1540 and 1320 ns, so it met 20% at slow and typical and missed at fast, where
-the transistor's first undershoot (57 ps) stays well under the model's (84 ps). The form was not
-taken into the model. The row stands in signoff/pending.
+the transistor's first undershoot (57 ps) stays well under the model's (84 ps). That trial was
+not taken into the model as it stood. The model now adds the held unit while bb is high and a
+switch kick at each rise of bb, both from the unit deck at the same corner, and its settling
+came within -1.3%, -9.1% and +14.7% of the transistor run at typical, slow and fast (model notes,
+section 6).
 
 ### 10.8 Not run
 
