@@ -358,9 +358,9 @@ Unless a row says otherwise, its figures come from the schematic, in runs of the
        preset errors.
      - ``settle_error_pct`` +12.5, +1.3 and -1.3% at typical, slow and fast against the
        whole transistor run (row ``model_agreement``). On the extracted core the model
-       settles 13.0, 37.5 and 30.3% later, because the transistor run is more damped
-       after its first swing, so the row stands in ``signoff/pending`` (extraction notes,
-       section 10.7).
+       first settled 13.0, 37.5 and 30.3% later. With the held unit and the switch kick
+       of R18 it settles -1.3, -9.1 and +14.7% from the transistor run (model notes,
+       section 6).
    * - R18
      - The model's proportional unit was a static step.
      - Moderate
@@ -369,8 +369,10 @@ Unless a row says otherwise, its figures come from the schematic, in runs of the
      - The loop bench prints the unit static and toggled: 204.3 and 195.1 kHz at
        typical, 207.0 and 185.3 kHz at slow, 212.4 and 223.4 kHz at fast. The model bench
        prints both at its two bands. On the extracted core the toggled unit falls to 0.78
-       of the static step at slow (152.2 against 194.8 kHz), likely because vring carries
-       371 fF of wiring against an estimate of 16 fF (not measured apart).
+       of the static step at slow (152.2 against 194.8 kHz). The loss is charge taken by
+       the steering node at each rise of bb, so the model now adds the held unit while bb
+       is high and a phase kick at each rise, (held - toggled) times 20 ns over the
+       output frequency, both from the unit deck at the corner (model notes, section 6).
    * - R19
      - CI's longest run started ten minutes late, and CI would not fit fewer cores.
      - Moderate
