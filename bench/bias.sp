@@ -1,6 +1,6 @@
 BATON bias start-up bench
 * ------------------------------------------------------------------------------
-* bias.sp  Bias start-up from a supply ramp
+* bias.sp  Bias start-up, restart and gate-line settling
 * ------------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -15,17 +15,20 @@ BATON bias start-up bench
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vdd       vdd       0  pwl(0 0 5u {vdd})
-vdd_bias  vdd_bias  0  pwl(0 0 5u {vdd})
-vdd_dac   vdd_dac   0  pwl(0 0 5u {vdd})
+* The dc values give the enabled operating point that the settling is read
+* against. The transient starts from the pwl values at t = 0.
+vdd       vdd       0  dc {vdd} pwl(0 0 5u {vdd})
+vdd_bias  vdd_bias  0  dc {vdd} pwl(0 0 5u {vdd})
+vdd_dac   vdd_dac   0  dc {vdd} pwl(0 0 5u {vdd})
 
 * ------------------------------------------------------------------------------
 * Enable through a kit inverter
 * ------------------------------------------------------------------------------
 * The inverter runs from the ramping supply with its input low, so en rises with
 * vdd and the bias must start while its own supply is still coming up. It is
-* then disabled from 15 to 20 us and must start again at full supply.
-ven_in    en_in  0  pwl(0 0 15u 0 15.05u {vdd} 20u {vdd} 20.05u 0)
+* then disabled from 50 to 55 us and must start again at full supply, where the
+* gate line's settling and the bypass timer are read.
+ven_in    en_in  0  dc 0 pwl(0 0 50u 0 50.05u {vdd} 55u {vdd} 55.05u 0)
 xen       en_in  0 0 vdd vdd en  sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
@@ -37,7 +40,7 @@ xdac      vdd_dac 0 ibias_n band_lo band_lo band_lo band_lo band_lo band_lo band
 xband_hi  code_hi_n 0 0 vdd vdd band_hi  sky130_fd_sc_hd__inv_1
 xband_lo  code_lo_n 0 0 vdd vdd band_lo  sky130_fd_sc_hd__inv_1
 vcode_hi  code_hi_n  0  0
-vcode_lo  code_lo_n  0  pwl(0 0 5u {vdd})
+vcode_lo  code_lo_n  0  dc {vdd} pwl(0 0 5u {vdd})
 
 * ------------------------------------------------------------------------------
 * Output current probe
@@ -50,11 +53,16 @@ xsense   sense  ibias_n  0  0  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.tran 5n 30u
-
 .control
 set num_threads=1
-run
+
+* Enabled operating point: the gate line's final voltage and a unit's gm/Id there
+op
+let line_final = v(ibias_n)
+let gm_id      = @m.xsense.msky130_fd_pr__nfet_01v8[gm] / @m.xsense.msky130_fd_pr__nfet_01v8[id]
+print line_final gm_id
+
+tran 5n 110u
 
 * Sentinels catch a measure that fails and keeps no value. An average over a
 * window past the end of the run gives 0 with no error, so the run length is checked too.
@@ -67,22 +75,37 @@ let iout_on     = missing
 let iband_on    = missing
 let kick_on     = missing
 let supply_end  = missing
+let en_rise     = missing
+let open_at     = missing
+let last_out    = missing
+let worst_late  = missing
 
-meas tran ibias_pre  avg i(vdd_bias)       from=11u to=12u
-meas tran ibias_on   avg i(vdd_bias)       from=13u to=15u
-meas tran iout_on    avg i(esense)          from=13u to=15u
-meas tran iband_on   avg i(vdd_dac)        from=13u to=15u
-meas tran kick_on    avg v(xbias.kick)     from=13u to=15u
-meas tran ibias_off  avg i(vdd_bias)       from=19u to=20u
-meas tran ibias_back avg i(vdd_bias)       from=28u to=30u
-meas tran supply_end avg v(vdd_bias)       from=28u to=30u
+meas tran ibias_pre  avg i(vdd_bias)       from=45u to=47u
+meas tran ibias_on   avg i(vdd_bias)       from=48u to=50u
+meas tran iout_on    avg i(esense)          from=48u to=50u
+meas tran iband_on   avg i(vdd_dac)        from=48u to=50u
+meas tran kick_on    avg v(xbias.kick)     from=48u to=50u
+meas tran ibias_off  avg i(vdd_bias)       from=54u to=55u
+meas tran ibias_back avg i(vdd_bias)       from=105u to=110u
+meas tran supply_end avg v(vdd_bias)       from=105u to=110u
+
+* Gate-line error after the restart, as the relative current of a DAC unit. A
+* unit copy's own current is not used, because in ngspice it drifts by up to
+* 0.2% over tens of microseconds with its terminal voltages held.
+let line_error = abs(op1.gm_id * (v(ibias_n) - op1.line_final))
+meas tran en_rise    when v(en)=0.9       rise=1 td=54u
+meas tran open_at    when v(xbias.hold)=0.9 fall=1 td=55u
+meas tran last_out   when line_error=0.002 fall=last
+meas tran worst_late max line_error       from=55.8u to=110u
 
 * Checks
 let measured   = (ibias_on lt missing) and (ibias_pre lt missing) and (ibias_off lt missing) and (ibias_back lt missing)
 let measured   = measured and (iout_on lt missing) and (iband_on lt missing) and (kick_on lt missing) and (supply_end lt missing)
-let measured   = measured and (vecmax(time) ge 29.99u)
+let measured   = measured and (en_rise lt missing) and (open_at lt missing) and (last_out lt missing) and (worst_late lt missing)
+let measured   = measured and (vecmax(time) ge 109.99u)
 let startup_ok = 0
 let disable_ok = 0
+let settle_ok  = 0
 
 * Figures (code 256 plus the 80 always-on units is 336 units)
 if measured
@@ -92,10 +115,20 @@ if measured
   let off_ua     = -ibias_off * 1e6
   let settle     = abs(ibias_pre / ibias_on - 1)
   let restart    = abs(ibias_back / ibias_on - 1)
+  let settle_ns  = (last_out - en_rise) * 1e9
+  let open_us    = (open_at - en_rise) * 1e6
+  let line_error_pct = worst_late * 100
+
+* The first count of the band search opens 38 reference cycles (760 ns) after
+* bias_en rises. The bypass must stay closed until the ninth search step (22.4 us)
+* and open before the lock gear (43.4 us), and the run must reach 10 us past it.
+  let settle_ok  = (settle_ns gt 0) and (settle_ns lt 760) and (worst_late lt 0.002)
+  let settle_ok  = settle_ok and (open_us gt 22.4) and (open_us lt 43.4) and (open_at lt 100u)
   let startup_ok = (ibias_ua gt 20) and (ibias_ua lt 150) and (kick_on lt 0.1) and (settle lt 0.01) and (restart lt 0.01)
+  let startup_ok = startup_ok and settle_ok
   let disable_ok = off_ua lt 0.1
-  print ibias_ua iunit_ua power_uw off_ua kick_on
+  print ibias_ua iunit_ua power_uw off_ua kick_on settle_ns open_us line_error_pct
 end
-print startup_ok disable_ok
+print startup_ok disable_ok settle_ok
 .endc
 .end
