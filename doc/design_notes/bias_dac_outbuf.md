@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The bias (baton_bias) is a beta-multiplier with a K = 4 NMOS pair and a kit high-resistance poly resistor (sky130_fd_pr__res_high_po_0p35, l = 8.3 um, about 9.2 kohm with its heads). The core runs at about 10 uA per branch at typical. A PMOS copy six times the core drives a diode of 120 coarse DAC units, whose gate is ibias_n, so each unit carries about 0.5 uA. A NOR of vn and the inverted enable drives the start-up device, which pulls the PMOS gate line down until vn passes the NMOS threshold. When en is low, the PMOS gate line is pulled to vdd, the NMOS gates and ibias_n to vss, and the start-up is held off.
+The bias (baton_bias) is a beta-multiplier with a K = 4 NMOS pair and a kit high-resistance poly resistor (sky130_fd_pr__res_high_po_0p35, l = 8.3 um, about 9.2 kohm with its heads). The core runs at about 10 uA per branch at typical. A PMOS copy six times the core drives a diode of 120 coarse DAC units, whose gate reaches ibias_n through a low-pass with a timed bypass (section 4), so each unit carries about 0.5 uA. A NOR of vn and the inverted enable drives the start-up device, which pulls the PMOS gate line down until vn passes the NMOS threshold. When en is low, the PMOS gate line is pulled to vdd, the NMOS gates and ibias_n to vss, and the start-up is held off.
 
 The coarse DAC (baton_coarse_dac) holds 80 always-on units and 511 binary units (nfet_01v8 w=2 l=2) mirrored from ibias_n. Every unit has its own minimum switch on the drain side, including a switch tied on for the always-on group, so all units see the same drain voltage at every code. The sum flows into the band mirror diode (pfet_01v8 w=4 l=0.5 m=8), whose gate is vband_p. Note that this diode drops vband_p to 0.32 V at the top code at ss, 1.71 V, -40 C, so the units are kept in weak inversion, where they saturate above about 0.15 V.
 
@@ -20,7 +20,7 @@ The figures below are from the schematic benches bench/bias.sp, bench/coarse_dac
 | ss, 1.71 V, -40 C | 0.404 | 33.5, 240.2 | 0.978, 1.027 | 0.32 | 117 | passes |
 | ff, 1.71 V, 125 C | 0.566 | 46.8, 336.2 | 0.982, 1.023 | 0.50 | 156 | passes |
 
-The step between codes 255 and 256 is 0.999 units at typical. The steps fall smoothly from 1.02 units at code 0 to 0.98 units at code 511, because the unit drain voltage falls as vband_p drops. The coarse DAC adds no current beyond the band current. With en low the bias draws under 1 nA, and after en returns high ibias_n reaches 99% of its final current in 163 ns at typical and 205 ns at ss, 1.71 V, -40 C.
+The step between codes 255 and 256 is 0.999 units at typical. The steps fall smoothly from 1.02 units at code 0 to 0.98 units at code 511, because the unit drain voltage falls as vband_p drops. The coarse DAC adds no current beyond the band current. With en low the bias draws under 1 nA. The settling of the gate line after en rises is given in section 4.4.
 
 The output buffer drives 0.5 pF at 800 MHz from a dco_clk shaped by two kit inverters, as the table shows.
 
@@ -59,3 +59,111 @@ In a control section, `<` and `>` are taken as file redirection, so a comparison
 ### 3.6 Averages past the end of a run
 
 A `meas avg` whose window lies past the end of the transient returns 0 with no error, so a shortened run still passed the check for a failed measure. The transient benches now also require the last time point to reach the end of their windows, and a shortened run reports startup_ok = 0 and outbuf_ok = 0.
+
+## 4. Gate-line filter
+
+### 4.1 Cause
+
+The noise bench found the random jitter at the slow corner far over its limit, 5193 ps against the specification's 12 ps (random-jitter budget design notes, section 7, noise bench on commit 07401e7, extracted core). 99.5% of it was the flicker noise of the beta multiplier, whose 1 um by 1 um devices set a current that the coarse DAC and the band mirror copy into every current of the DCO core without filtering. The output diode and its PMOS copy added their own flicker on the same path. Larger core devices cannot close a gap of this size, so the noise is filtered on the DAC's gate line, after the output diode.
+
+### 4.2 Design
+
+The output diode drives ibias_n through a resistor, and a MOS capacitor holds the line together with the gate of the DAC's 589 units (about 12 pF). A bypass switch shorts the resistor from the moment en rises until an on-chip timer expires, so the line settles within the sequencer's wait and the first band search sees a low-impedance line. The added devices are listed in the table below.
+
+| Device | Size | Function |
+|---|---|---|
+| xres_filter | res_high_po, 0.35 um by 1000 um, 1.0 Mohm | filter resistor between the diode and ibias_n |
+| xcap_filter | nfet_01v8, 40 of 5 um by 5 um, 6.4 pF | filter capacitor, with the DAC's gate about 18 pF in all |
+| xbypass | nfet_01v8, w=2 l=0.15 | shorts the resistor while hold is high |
+| xdummy | nfet_01v8, w=1 l=0.15, drain and source on ibias_n | takes back the bypass's channel charge, driven by hold_b |
+| xres_timer, xmtim_on | res_xhigh_po, 0.35 um by 700 um, about 5 Mohm, switched by en | discharges the timer from vdd |
+| xcap_timer, xcap_tmos | MIM 40 um by 40 um to vdd (3.2 pF), nfet_01v8 16 of 5 um by 5 um (3.2 pF) | timer capacitance |
+| xmtim_rst | pfet_01v8, w=0.42 l=1 | holds the timer at vdd while en is low |
+| xmdet_n, xmdet_p | nfet w=1 l=1 against a pfet w=0.42 l=8 | detector with its threshold near Vtn |
+| xminv1 to xminv3 | three inverters | hold for the bypass and hold_b for the dummy, one inverter apart |
+
+The pole sits near 9 kHz at typical and 7.5 kHz at slow, where the resistor is 1.19 Mohm by the kit's sheet resistance, and the line's time constant is about 21 us. Above the pole the resistor's thermal noise at the gates falls as 1/(R C^2), so the resistor and the capacitor were sized together, with the capacitor the cheaper of the two in area. The filter resistor is high-resistance poly because the kit models the body of the extra-high-resistance poly as a voltage-dependent expression, which ngspice treats as noiseless in .noise. The timer uses the extra-high-resistance poly, whose noise does not matter there and which is six times shorter.
+
+The bypass must stay closed through the first band search. With the bypass open, every switch of the coarse DAC that changes state couples charge through its unit into the gate line, and the line keeps it for the filter's 21 us. A transient of the bias and the coarse DAC at ss, 1.71 V, 125 C (schematic, commit d9bd3ee, run outside the benches) moved the open line by 10.3 mV for the change from code 256 to 128, and by 20.8 mV for 128 to 384, which is 81 uV a unit, or 0.125% of the unit current a unit at gm/Id = 15.5. A model of the binary search with this error and time constant, over every target from code 0 to 511, moves the search's result by up to 73 codes when the bypass opens before the search, 6 codes when it opens before the sixth step, one code before the ninth step and none before the tenth. The bypass therefore opens between the start of the ninth step of the first search (31 + 8 x 136 reference cycles after bias_en, 22.4 us) and the start of the lock gear (31 + 9 x 136 + 16 + 3 x 300 cycles, 43.4 us), where the loop needs the filtered noise. As the bypass opens, the line moves by at most 0.08% of the unit current for a few tens of nanoseconds, and the charge left on it moves the current by at most 0.02%, which decays with the filter.
+
+The timer runs from vdd towards vss through the resistor and trips near the NMOS threshold. Its resistor has a temperature coefficient of about -2.5e-3/K, and the threshold falls with temperature, which raises ln(vdd/Vtn), so the two largely cancel. Half the timer capacitance is a MIM capacitor to vdd, so that the timer rises with the supply when en rises with it, and half is a MOS capacitor, which does not follow the MIM corner. The timer is reset while en is low.
+
+### 4.3 Attempts
+
+One attempt was made, with the filter, bypass and timer of section 4.2 (commit d9bd3ee). Its sizes came from the device-noise deck of the noise bench, run again outside the bench with candidate biases against the sensitivities, lock point and loop steps of a run on commit 4075b52 (extracted core, slow corner), with the resistors' thermal noise counted (section 4.5). The table below gives those estimates.
+
+| Filter resistor length (um) | Capacitor fingers | rj (ps) | Bias part (ps) |
+|---|---|---|---|
+| 250 | 40 | 10.25 | 4.78 |
+| 500 | 40 | 9.10 | 2.77 |
+| 1000 | 40 | 8.72 | 1.78 |
+| 1000 | 80 | 8.64 | 1.34 |
+| 2000 | 40 | 8.57 | 1.19 |
+
+`signoff sim signoff/baton.toml noise --corner slow --out build/noise_1` on commit d9bd3ee gave no figure. The bench stopped with "the band search did not settle in 3 tries": 800 MHz fell within 0.01 of a code of the midpoint between bands 259 and 260 (799.244 and 800.748 MHz at fine code 512), and the band choice went from one to the other on each try. The bench's own code was then run outside the sign-off tool, in the same folder's netlist, header and ngspice settings, with the band choice stopped at the first band measured twice and the band nearest 800 MHz kept (band 260, fine code 492). Its figures are given below (extracted core, slow corner, 221 CPU s), with the same run's densities recomputed with the resistors' thermal noise beside them.
+
+| Figure | Bench as written | Resistors counted |
+|---|---|---|
+| rj_ps | 8.55 | 8.80 |
+| Detector sigma (ps) | 9.04 | 9.27 |
+| Random part, limit cycle (ps) | 8.66, 2.58 | |
+| Crossover (MHz) | 1.753 | 1.716 |
+| Peaking, reference and DCO to output (dB) | 3.27, 3.10 | |
+| rj_recurrence_ps, slips | 9.75, none | |
+| bias (ps) | 0.64 | 1.78 |
+| coarse DAC (ps) | 7.48 | 7.55 |
+| band mirror (ps) | 3.88 | 3.93 |
+| ring, thermal (ps) | 1.23 | 1.24 |
+| fine DAC (ps) | 0.39 | 0.39 |
+| ring, flicker (ps) | 0.12 | 0.12 |
+| proportional source (ps) | 0.02 | 0.02 |
+
+The verdict is that the bias meets the row, 8.55 ps against 12 ps by the bench's arithmetic and 8.80 ps with the resistors, under the 10.5 ps aimed at. The bias no longer dominates, and the coarse DAC and the band mirror make 97% of the total. The sign-off row stays open until the bench's band choice can settle between two bands that both hold 800 MHz.
+
+### 4.4 Start-up and settling
+
+bench/bias.sp reads the enabled operating point first, then starts the bias with en rising with the supply, disables it from 50 to 55 us and enables it again at full supply with the coarse DAC at code 256 as its load. After the restart it reads the gate line's error as gm/Id of a unit times the line's distance from its operating-point voltage, which is the relative error of every unit's current. A unit copy's own current is not read, because in ngspice it drifts by up to 0.2% over tens of microseconds with its terminal voltages held. The bench prints the settling time to 0.2%, the time at which the bypass opens and the largest error from 760 ns after en to the end of the run. startup_ok and settle_ok are 0 when the line settles after 760 ns (38 reference cycles, the first count of the band search), when the error later passes 0.2%, or when the bypass opens outside 22.4 to 43.4 us. tests/test_bias_bench.py checks these readings on stand-ins with known waveforms.
+
+The bench was run once at each sign-off corner and at each crossing, with the deck's model line, temperature and supply replaced by the kit section of the condition (schematic, commit d9bd3ee, about 5.3 CPU s each). The results are given below.
+
+| Condition | Settling (ns) | Bypass opens (us) | Largest later error (%) | ibias_ua | Bias power (uW) | Current with en low (nA) |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 396 | 31.5 | 0.033 | 61.7 | 148.1 | 0.07 |
+| ss, 1.71 V, 125 C, R and C high | 464 | 39.3 | 0.095 | 65.9 | 150.3 | 1.1 |
+| ff, 1.89 V, -40 C, R and C low | 328 | 25.1 | 0.084 | 58.3 | 146.9 | 0.07 |
+| ss, 1.71 V, -40 C, R and C high | 595 | 33.9 | 0.028 | 42.5 | 97.0 | 0.09 |
+| ff, 1.71 V, 125 C, R and C low | 347 | 26.9 | 0.075 | 88.6 | 202.3 | 1.0 |
+| ss, 1.71 V, 125 C, R and C low | 422 | 25.8 | 0.067 | 108.0 | 246.1 | 0.9 |
+| ff, 1.89 V, -40 C, R and C high | 414 | 38.3 | 0.022 | 38.8 | 97.8 | 0.07 |
+
+At 125 C the junction leakage of the bypass and the dummy, about 45 pA, holds the open line 53 uV below the diode, so the units carry 0.08% less than with the bypass closed. This is most of the largest later error at the hot conditions. With en rising with the supply, the MIM half of the timer lifts it to 0.87 to 1.04 V, the bypass stays closed for 14 to 19 us and the line is within 0.2% at the end of the 5 us ramp (typical, ss, 1.71 V, -40 C and ff, 1.71 V, 125 C, run outside the bench). The coarse DAC bench at typical gave 40.6 to 297.2 uA and steps of 0.979 to 1.026 units, with dac_ok = 1.
+
+`signoff sim signoff/baton.toml dco --corner typical` on commit d9bd3ee (extracted core, 397 CPU s) passed every row, with the figures below.
+
+| Figure | Value |
+|---|---|
+| f(0), f(511) | 293.66 MHz, 1196.3 MHz |
+| Largest coarse step | 0.633% |
+| Fine span, largest fine step | 5.059%, 0.00557% |
+| Bands for 400 and 800 MHz | 40, 237 |
+| alpha at 400 and 800 MHz | 0.748, 0.679 |
+| Divider margin | 166.0% |
+
+### 4.5 Resistor noise in the budget
+
+The noise bench reads only the contributions named onoise.DEVICE from ngspice's tables, and ngspice names the contributions of resistors onoise_r.DEVICE, so no resistor's thermal noise reaches the budget, the beta multiplier's own 9.2 kohm included. The figures of section 4.3 with the resistors counted add each resistor's columns to its block's source, exactly as the bench adds a transistor's. The filter resistor is then most of the bias's 1.78 ps.
+
+### 4.6 Failures met during the repair
+
+- A timer charged by a copy of the bias current opened between 18.8 and 57.2 us over the crossings, because the current follows the resistor corner and temperature. It was replaced by the RC timer.
+- A timer charged upwards from vss, with a PMOS detector near vdd - |Vtp|, opened between 4.7 and 16.6 us, with the cold conditions earliest. Falling from vdd to an NMOS threshold lets the resistor's temperature coefficient and the threshold cancel instead.
+- With the whole timer capacitance in MIM, the cap corner widened the opening times to 24.1 to 43.1 us, against the window's 43.4 us. Half of it is now a MOS capacitor.
+- With a MOS capacitor alone, a timer whose en rose with the supply started at vss and never closed the bypass, so the line settled through the filter's 21 us. The MIM half now lifts it.
+- The dummy, first driven from the detector's slow output, switched microseconds after the bypass and left up to 0.15% on the line. The three inverters make hold and hold_b change one inverter apart.
+- Minimum-length PMOS devices in the inverters that drive the switches leaked 93 nA with en low at ff, 1.71 V, 125 C, against the bench's limit of 100 nA. They are now 0.5 um long, and the bias draws about 1 nA there.
+
+### 4.7 Open points
+
+- A new search after a loss of lock or a DIVIDE write runs with the bypass open, and by the model of section 4.2 its result can then be off by up to 73 codes. Either the sequencer drives the bypass, closed outside TRACK, through a new port, or the coarse DAC steers each unit between vband_p and a dump node instead of switching it off, so that no unit changes its gate charge. Dropping bias_en for a new search would also close the bypass, but the bias then needs the SETTLE wait again. The row bias-filter-research in signoff/pending holds this.
+- The timer opens the bypass 25 to 40 us after en rises, and the margins to the window are 2.7 us and 4.1 us. Mismatch and a slower supply ramp were not run.
+- The stretch row of 9 ps is met by the estimate of section 4.3 with 0.2 to 0.45 ps to spare, and the coarse DAC and the band mirror alone give 8.43 ps. For 8 ps the two parts must come down to about 7.7 ps together, for example the coarse DAC to 6.6 ps and the band mirror to 3.5 ps, which their flicker would give with about 1.3 times the gate area of each unit and of the mirror, or with a low-pass on vband_p ahead of the ring source. Neither was built.
