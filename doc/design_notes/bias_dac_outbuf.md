@@ -118,7 +118,7 @@ One attempt was made, with the filter, bypass and timer of section 4.2 (commit d
 | ring, flicker (ps) | 0.12 | 0.12 |
 | proportional source (ps) | 0.02 | 0.02 |
 
-The verdict is that the bias meets the row, 8.55 ps against 12 ps by the bench's arithmetic and 8.80 ps with the resistors, under the 10.5 ps aimed at. The bias no longer dominates, and the coarse DAC and the band mirror make 97% of the total. The sign-off row stays open until the bench's band choice can settle between two bands that both hold 800 MHz.
+The same code kept to band 259 (fine code 533) gave 8.35 ps, sigma 8.87 ps and a crossover of 1.817 MHz, and 8.58 ps with the resistors (218 CPU s), so the estimate does not hang on which of the two bands is taken. The verdict is that the bias meets the row, 8.55 ps against 12 ps by the bench's arithmetic and 8.80 ps with the resistors, under the 10.5 ps aimed at. The bias no longer dominates, and the coarse DAC and the band mirror make 97% of the total. The sign-off row stays open until the bench's band choice can settle between two bands that both hold 800 MHz.
 
 ### 4.4 Start-up and settling
 
