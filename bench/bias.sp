@@ -91,7 +91,7 @@ meas tran supply_end avg v(vdd_bias)       from=105u to=110u
 
 * Gate-line error after the restart, as the relative current of a DAC unit. A
 * unit copy's own current is not used, because in ngspice it drifts by up to
-* 0.2% over tens of microseconds with its terminal voltages held.
+* 0.7% over tens of microseconds with its terminal voltages held.
 let line_error = abs(op1.gm_id * (v(ibias_n) - op1.line_final))
 meas tran en_rise    when v(en)=0.9       rise=1 td=54u
 meas tran open_at    when v(xbias.hold)=0.9 fall=1 td=55u

@@ -122,7 +122,7 @@ The same code kept to band 259 (fine code 533) gave 8.35 ps, sigma 8.87 ps and a
 
 ### 4.4 Start-up and settling
 
-bench/bias.sp reads the enabled operating point first, then starts the bias with en rising with the supply, disables it from 50 to 55 us and enables it again at full supply with the coarse DAC at code 256 as its load. After the restart it reads the gate line's error as gm/Id of a unit times the line's distance from its operating-point voltage, which is the relative error of every unit's current. A unit copy's own current is not read, because in ngspice it drifts by up to 0.2% over tens of microseconds with its terminal voltages held. The bench prints the settling time to 0.2%, the time at which the bypass opens and the largest error from 760 ns after en to the end of the run. startup_ok and settle_ok are 0 when the line settles after 760 ns (38 reference cycles, the first count of the band search), when the error later passes 0.2%, or when the bypass opens outside 22.4 to 43.4 us. tests/test_bias_bench.py checks these readings on stand-ins with known waveforms.
+bench/bias.sp reads the enabled operating point first, then starts the bias with en rising with the supply, disables it from 50 to 55 us and enables it again at full supply with the coarse DAC at code 256 as its load. After the restart it reads the gate line's error as gm/Id of a unit times the line's distance from its operating-point voltage, which is the relative error of every unit's current. A unit copy's own current is not read, because in ngspice it drifts by up to 0.7% over tens of microseconds with its terminal voltages held (0.2% with its drain held at a fixed 0.5 V). The bench prints the settling time to 0.2%, the time at which the bypass opens and the largest error from 760 ns after en to the end of the run. startup_ok and settle_ok are 0 when the line settles after 760 ns (38 reference cycles, the first count of the band search), when the error later passes 0.2%, or when the bypass opens outside 22.4 to 43.4 us. tests/test_bias_bench.py checks these readings on stand-ins with known waveforms.
 
 The bench was run once at each sign-off corner and at each crossing, with the deck's model line, temperature and supply replaced by the kit section of the condition (schematic, commit d9bd3ee, about 5.3 CPU s each). The results are given below.
 
