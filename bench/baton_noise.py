@@ -129,21 +129,32 @@ def lock_point(setup, target=TARGET_HZ):
     """Band nearest the target at fine code 512 and the fine code for it, bb toggling as in lock."""
     first = baton_dco.frequencies(setup, [(code, 512, 1) for code in SEARCH_CODES], "band_search", "toggle")
     band, alpha = band_estimate(SEARCH_CODES, [freq for freq, _ in first], target)
+    curves = {}
     for _ in range(BAND_TRIES):
         measured = baton_dco.frequencies(setup, [(band, code, 1) for code in FINE_POINTS], f"fine_{band}", "toggle")
-        freqs = [freq for freq, _ in measured]
-        middle = freqs[FINE_POINTS.index(512)]
+        curves[band] = [freq for freq, _ in measured]
+        middle = curves[band][FINE_POINTS.index(512)]
         per_code = alpha * math.log((BASE_UNITS + band + 1) / (BASE_UNITS + band))
-        nearest = band + round(math.log(target / middle) / per_code)
-        nearest = min(511, max(0, nearest))
-        if nearest == band:
-            code, lsb = fine_code(FINE_POINTS, freqs, target)
-            if code is None:
-                raise bench.BenchError(f"{target / 1e6:g} MHz lies outside the fine range of band {band}")
-            return {"band": band, "fine": int(round(code)), "fine_exact": code, "lsb_hz": lsb,
-                    "alpha": alpha, "curve": list(zip(FINE_POINTS, freqs))}
+        nearest = min(511, max(0, band + round(math.log(target / middle) / per_code)))
+        if nearest == band or nearest in curves:
+            return band_point(curves, target, alpha)
         band = nearest
     raise bench.BenchError(f"the band search did not settle in {BAND_TRIES} tries")
+
+
+def band_point(curves, target, alpha):
+    """Of the bands measured, the one whose middle code lies nearest the target, with its fine code.
+
+    Where the target lies near the midpoint of two bands, the estimate from
+    either band points at the other, so the choice is made on measured curves.
+    """
+    middle = FINE_POINTS.index(512)
+    band = min(curves, key=lambda code: (abs(math.log(curves[code][middle] / target)), code))
+    code, lsb = fine_code(FINE_POINTS, curves[band], target)
+    if code is None:
+        raise bench.BenchError(f"{target / 1e6:g} MHz lies outside the fine range of band {band}")
+    return {"band": band, "fine": int(round(code)), "fine_exact": code, "lsb_hz": lsb,
+            "alpha": alpha, "curve": list(zip(FINE_POINTS, curves[band]))}
 
 
 # ------------------------------------------------------------------------------
@@ -504,11 +515,29 @@ def read_noise_table(path):
     freqs = data[:, 0]
     if np.any(~np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
         raise bench.BenchError(f"{path}: frequencies are not positive and rising")
-    columns = {name[len("onoise."):]: data[:, index] for index, name in enumerate(header)
-               if name.startswith("onoise.")}
+    columns = {}
+    for index, name in enumerate(header):
+        key = resistor_key(name) if name.startswith("onoise_r.") else None
+        if name.startswith("onoise."):
+            key = name[len("onoise."):]
+        if key is not None:
+            columns[key] = data[:, index]
     if not columns:
         raise bench.BenchError(f"{path}: no device contributions")
     return freqs, columns
+
+
+def resistor_key(name):
+    """A resistor's column (onoise_r.PATH, its parts _1overf and _thermal) in the devices' form.
+
+    ngspice names a resistor's contributions apart from the devices', so they
+    take the prefix r. and their parts the devices' dotted form.
+    """
+    key = "r." + name[len("onoise_r."):]
+    for part in ("_1overf", "_thermal"):
+        if key.endswith(part):
+            return key[:-len(part)] + "." + part[1:]
+    return key
 
 
 def device_densities(columns):

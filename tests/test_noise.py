@@ -350,3 +350,34 @@ def test_band_and_fine_code_of_a_known_curve():
     assert noise.fine_code((0, 512, 1023), (790e6, 800e6, 810e6), 811e6) == (None, None)
     with pytest.raises(BenchError):
         noise.fine_code((0, 512, 1023), (790e6, 780e6, 810e6), 805e6)
+
+
+def test_resistor_noise_is_counted_under_its_block():
+    freqs, columns = noise.read_noise_table(CASES / "supply_resistor.txt")
+    devices = noise.device_densities(columns)
+    assert sorted(devices) == ["m.xbias.xmn_diode.msky130_fd_pr__nfet_01v8", "r.xbias.xres_filter.x0.rbody"]
+    total, flicker = devices["r.xbias.xres_filter.x0.rbody"]
+    assert total == pytest.approx([9e-20] * 3)
+    assert flicker == pytest.approx([0.0] * 3)
+    assert noise.classify("r.xbias.xres_filter.x0.rbody", {}) == "bias"
+    assert noise.resistor_key("onoise_r.xbias.xres.x0.rhead_thermal") == "r.xbias.xres.x0.rhead.thermal"
+
+
+# ------------------------------------------------------------------------------
+# Band choice
+# ------------------------------------------------------------------------------
+def test_band_point_takes_the_measured_band_nearest_the_target():
+    # band 259 reads 799.2 MHz at code 512, band 260 800.7 MHz; 800 MHz is nearer 260
+    low = [780e6, 799.2e6, 818e6]
+    high = [781.5e6, 800.7e6, 819.5e6]
+    for curves in ({259: low, 260: high}, {260: high, 259: low}):
+        point = noise.band_point(curves, 800e6, 0.7)
+        assert point["band"] == 260
+        assert point["fine"] < 512
+    point = noise.band_point({259: low, 260: high}, 799.5e6, 0.7)
+    assert point["band"] == 259 and point["fine"] > 512
+
+
+def test_band_point_fails_outside_the_fine_range():
+    with pytest.raises(BenchError):
+        noise.band_point({259: [780e6, 799.2e6, 818e6]}, 830e6, 0.7)
