@@ -60,7 +60,7 @@ def main(table, output, title):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, ncol=2, loc="lower left")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

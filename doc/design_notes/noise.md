@@ -189,7 +189,7 @@ periods with seeded noise of the same densities, shaped in frequency, and once w
 noiseless run's jitter is taken out of the noisy run's in quadrature, and the rest is printed as
 `rj_recurrence_ps`. `recurrence_slips` is 1 when the error passes half a reference period.
 
-## 6. Results at the slow corner
+## 6. First run at the slow corner
 
 The figures below are from `signoff sim signoff/baton.toml noise --corner slow` on commit 07401e7,
 with the DCO core extracted and the other blocks schematic. Its lock point and steps come first.
@@ -298,3 +298,51 @@ gives the decks' CPU, with other simulations sharing the machine.
 | prop_unit | 26.9 |
 | isf | 125.2 |
 | device_noise | 1.3 |
+
+## 10. Run with the filtered bias
+
+The bias now carries a low-pass of about 8 kHz on the coarse DAC's gate line (bias, coarse DAC
+and output buffer notes, section 4). With it, 800 MHz at the slow corner lies within 0.01 code of
+the midpoint between bands 259 and 260, the estimate from either band pointed at the other, and
+the band search stopped after three tries without a figure. The bench now stops when it reaches a
+band already measured and takes, of the bands measured, the one whose middle code lies nearest
+800 MHz. The noise tables also held the resistors' contributions under the names
+`onoise_r.PATH`, which the bench had not read, so no resistor's thermal noise was counted. They
+are now read and given to the block that holds them. Both are covered by tests.
+
+The figures below are from `signoff sim signoff/baton.toml noise --corner slow` on commit
+d2d59c6, with the DCO core extracted and the other blocks schematic. The proportional unit is the
+unit deck's toggled unit after its 16-period lead (model notes, section 6), 144.8 kHz against
+190.95 kHz in the first run.
+
+| Figure | Value |
+|---|---|
+| Band, fine code | 260, 492 |
+| Toggled unit, step a decision | 144.8 kHz, 1.81 ps |
+| LSB, integral step a decision | 37.34 kHz, 0.233 ps |
+| rj_ps | 11.39 ps |
+| σ (random part, limit cycle) | 11.64 ps (11.47, 1.95) |
+| Crossover, peaking to the output, peaking from the DCO | 1.24 MHz, 5.4 dB, 4.5 dB |
+| rj_recurrence_ps | 13.75 ps, no slips |
+| CPU | 266 s |
+
+The parts of rj_ps are given below.
+
+| Source | Part (ps) | Share (%) |
+|---|---|---|
+| coarse DAC | 9.66 | 72.0 |
+| band mirror | 5.16 | 20.5 |
+| bias (filter resistor included) | 2.64 | 5.4 |
+| ring, thermal | 1.56 | 1.9 |
+| fine DAC | 0.51 | 0.2 |
+| ring, flicker | 0.18 | 0.03 |
+| proportional source | 0.02 | 0.0004 |
+
+The row random_jitter is met by the linearised estimate with 0.6 ps in hand, and the stretch row
+of 9 ps is missed. The bang-bang recurrence with the same noise gives 13.75 ps, 21% above the
+linearised figure, because its decisions' residue adds to the error at the detector (section 8).
+The specification takes the linearised loop as the basis of the estimate, so rj_ps stays the
+linearised figure, and the recurrence is printed beside it. The coarse DAC's units and the band
+mirror now set the budget. Their flicker falls with gate area, and a low-pass on vband_p would
+take both, but it would have to be bypassed through every band search as the bias's filter is.
+
