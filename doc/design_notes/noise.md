@@ -343,6 +343,15 @@ of 9 ps is missed. The bang-bang recurrence with the same noise gives 13.75 ps, 
 linearised figure, because its decisions' residue adds to the error at the detector (section 8).
 The specification takes the linearised loop as the basis of the estimate, so rj_ps stays the
 linearised figure, and the recurrence is printed beside it. The coarse DAC's units and the band
-mirror now set the budget. Their flicker falls with gate area, and a low-pass on vband_p would
-take both, but it would have to be bypassed through every band search as the bias's filter is.
+mirror now set the budget. At 1 MHz the largest contributions are the units of bit 8 (56% of the
+chain's density), the band diode (19%), the always-on units (17%) and the filter resistor (6%),
+and the units' density falls by only a factor of 1.8 from 100 kHz to 1 MHz, so their part is
+mostly the white noise of devices in weak inversion, which is set by the DAC's current and not by
+its area. A trial outside the committed design, with the units and the bias's output diode at
+twice the length and half the filter capacitor (same netlist otherwise, noise bench at slow),
+gave 10.56 ps, the coarse DAC's part falling only from 9.66 to 9.16 ps, while the bias bench's
+first start at ss, 1.71 V, 125 °C settled in 721 ns against its 700 ns deadline. It was not taken.
+The stretch row needs the DAC's noise filtered, by a low-pass on vband_p that is bypassed through
+every band search as the bias's filter is, or a larger DAC current with a smaller band mirror
+ratio, at some cost in power.
 
