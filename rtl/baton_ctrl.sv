@@ -36,16 +36,17 @@ module baton_ctrl #(
   // Constants
   // ===========================================================================
 
-  localparam logic [8:0]  START_BAND     = 9'd256;
-  localparam logic [9:0]  START_FINE     = 10'd512;
-  localparam logic [4:0]  START_DIVIDE   = 5'd16;
-  localparam logic [5:0]  START_PROP_LSB = 6'd20;
-  localparam logic [1:0]  LOCK_GEAR      = 2'd3;
-  localparam logic [5:0]  RATIO_CYCLES   = 6'd4;
-  localparam logic [5:0]  RESTART_CYCLES = 6'd16;
-  localparam logic [4:0]  PRESET_CYCLES  = 5'd16;
-  localparam logic [9:0]  TIMEOUT_LAST   = 10'd1023;
-  localparam logic [3:0]  ATTEMPTS       = 4'd3;
+  localparam logic [8:0]  START_BAND      = 9'd256;
+  localparam logic [9:0]  START_FINE      = 10'd512;
+  localparam logic [4:0]  START_DIVIDE    = 5'd16;
+  localparam logic [5:0]  START_PROP_LSB  = 6'd20;
+  localparam logic [1:0]  LOCK_GEAR       = 2'd3;
+  localparam logic [5:0]  RATIO_CYCLES    = SETTLE_CYCLES;
+  localparam logic [5:0]  BIAS_OFF_CYCLES = 6'd4;
+  localparam logic [5:0]  RESTART_CYCLES  = 6'd16;
+  localparam logic [4:0]  PRESET_CYCLES   = 5'd16;
+  localparam logic [9:0]  TIMEOUT_LAST    = 10'd1023;
+  localparam logic [3:0]  ATTEMPTS        = 4'd3;
 
   // Gears 3 (lock) down to 0
   localparam logic [19:0] PROP_UNITS     = {5'd1, 5'd2, 5'd8, 5'd31};
@@ -89,6 +90,8 @@ module baton_ctrl #(
   state_t      state;
   state_t      state_next;
   logic [5:0]  state_cycles;
+  logic [5:0]  state_cycles_next;
+  logic        bias_off;
   logic [9:0]  timeout;
   logic [3:0]  attempts;
   logic [3:0]  attempts_next;
@@ -277,6 +280,24 @@ module baton_ctrl #(
     end
   end
 
+  always_comb begin
+    if (state_next != state || restart || retune) begin
+      state_cycles_next = '0;
+    end else if (state_cycles != '1) begin
+      state_cycles_next = state_cycles + 6'd1;
+    end else begin
+      state_cycles_next = state_cycles;
+    end
+  end
+
+  // The bias is switched off for the first cycles of SETTLE and RATIO, so that
+  // every search starts from a freshly enabled bias, whose own timer keeps the
+  // gate-line filter bypassed through the search. bias_en is taken from the
+  // next state, so that it is low in exactly those cycles.
+  assign bias_off = state_next == OFF
+                 || ((state_next == SETTLE || state_next == RATIO)
+                     && state_cycles_next < BIAS_OFF_CYCLES);
+
   always_ff @(posedge clk or posedge rst_core) begin
     if (rst_core) begin
       state              <= SETTLE;
@@ -289,11 +310,7 @@ module baton_ctrl #(
       state    <= state_next;
       attempts <= attempts_next;
 
-      if (state_next != state || restart || retune) begin
-        state_cycles <= '0;
-      end else if (state_cycles != '1) begin
-        state_cycles <= state_cycles + 6'd1;
-      end
+      state_cycles <= state_cycles_next;
 
       if (state == TRACK && !manual_mode && gear == LOCK_GEAR && !locked && state_next == TRACK) begin
         timeout <= timeout + 10'd1;
@@ -329,7 +346,7 @@ module baton_ctrl #(
       p            <= START_DIVIDE[4:1];
       s            <= START_DIVIDE[0];
     end else begin
-      bias_en      <= state != OFF;
+      bias_en      <= !bias_off;
       restart_hold <= state == OFF || state == SETTLE || state == RATIO || state == RESTART;
 
       case (state)

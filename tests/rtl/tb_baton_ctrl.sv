@@ -23,6 +23,14 @@ module tb_baton_ctrl;
   localparam logic [2:0]  GAINS         = 3'd4;
   localparam logic [2:0]  STATUS        = 3'd5;
 
+  // Sequencer states and the bias's off time
+  localparam int          OFF           = 0;
+  localparam int          SETTLE        = 1;
+  localparam int          RATIO         = 2;
+  localparam int          SEARCH        = 3;
+  localparam int          BIAS_OFF      = 4;
+  localparam int          SETTLE_LENGTH = 32;
+
   int passed = 0;
   int failed = 0;
 
@@ -172,6 +180,94 @@ module tb_baton_ctrl;
       #(div_period / 2);
     end
   end
+
+  // ===========================================================================
+  // Bias enable and sequencer monitor
+  // ===========================================================================
+
+  // Sampled half a nanosecond after each reference edge, before the inputs move. bias_errors counts
+  // the cycles where bias_en breaks its rule (low in OFF and in the first four
+  // cycles of SETTLE and RATIO, high otherwise). The other counters cover whole
+  // runs: bias_en low, RATIO, and bias_en high before each search.
+  int bias_errors     = 0;
+  int bias_low        = 0;
+  int bias_high       = 0;
+  bit low_in_off      = 1'b0;
+  int bias_runs       = 0;
+  int bias_runs_wrong = 0;
+  int last_bias_run   = 0;
+  int ratio_length    = 0;
+  int ratio_runs      = 0;
+  int ratio_wrong     = 0;
+  int searches        = 0;
+  int search_lead     = 0;
+  int lead_wrong      = 0;
+  int since_reset     = 0;
+  int bias_rise_at    = 0;
+  int last_state      = SETTLE;
+  bit monitoring      = 1'b0;
+
+  always @(posedge clk) begin
+    #0.5;
+    if (monitoring) begin
+      if (bias_en !== !(int'(ctrl.state) == OFF
+                        || ((int'(ctrl.state) == SETTLE || int'(ctrl.state) == RATIO)
+                            && int'(ctrl.state_cycles) < BIAS_OFF))) begin
+        bias_errors++;
+      end
+
+      // Edges since rst fell, and the one where bias_en first rose
+      if (rst) begin
+        since_reset  = 0;
+        bias_rise_at = 0;
+      end else begin
+        since_reset++;
+        if (bias_en === 1'b1 && bias_rise_at == 0) bias_rise_at = since_reset;
+      end
+
+      // A run that holds OFF is as long as the disable, and one that holds
+      // reset starts before the sequencer
+      if (bias_en === 1'b0) begin
+        if (int'(ctrl.state) == OFF || rst) low_in_off = 1'b1;
+        bias_low++;
+        bias_high = 0;
+      end else begin
+        if (bias_low != 0) begin
+          bias_runs++;
+          last_bias_run = bias_low;
+          if (bias_low != BIAS_OFF && !low_in_off) bias_runs_wrong++;
+        end
+        bias_low   = 0;
+        low_in_off = 1'b0;
+        bias_high++;
+      end
+
+      if (int'(ctrl.state) == RATIO) begin
+        ratio_length++;
+      end else if (ratio_length != 0) begin
+        ratio_runs++;
+        if (ratio_length != SETTLE_LENGTH) ratio_wrong++;
+        ratio_length = 0;
+      end
+
+      // bias_high already counts the first cycle of the search
+      if (int'(ctrl.state) == SEARCH && last_state != SEARCH) begin
+        searches++;
+        search_lead = bias_high - 1;
+        if (search_lead != SETTLE_LENGTH - BIAS_OFF) lead_wrong++;
+      end
+      last_state = int'(ctrl.state);
+    end
+  end
+
+  task automatic clear_runs();
+    bias_runs       = 0;
+    bias_runs_wrong = 0;
+    ratio_runs      = 0;
+    ratio_wrong     = 0;
+    searches        = 0;
+    lead_wrong      = 0;
+  endtask
 
   // ===========================================================================
   // Helpers
@@ -427,6 +523,7 @@ module tb_baton_ctrl;
     check(filter_pgain == 5'd8 && quarters() == 2048, "held gear 1 for 1000 cycles");
 
     // Control, asynchronous reset assertion
+    monitoring = 1'b1;
     rst = 1'b1;
     #1;
     check(div_rst && fine_code == 10'd512 && band == 9'd256 && !loss_of_lock && !locked
@@ -449,6 +546,8 @@ module tb_baton_ctrl;
     check(edges >= 34 && edges <= 40, $sformatf("divider held in restart for %0d edges", edges));
     check(releases_off_edge == 0, "div_rst is released on a falling reference edge");
     check(bias_en, "bias enabled");
+    check(bias_rise_at == 6, $sformatf("bias_en rises %0d edges after rst falls, after four cycles of SETTLE",
+                                        bias_rise_at));
     check_known("after the restart");
 
     // Control, manual presets
@@ -559,6 +658,9 @@ module tb_baton_ctrl;
           $sformatf("search ends after %0d cycles, ten steps", edges));
     check(band == 9'd0 && (reg_rdata & 32'h4) == 0,
           "a count of 128 at every step ends at code 0, counted and accepted");
+    check(last_bias_run == BIAS_OFF && search_lead == SETTLE_LENGTH - BIAS_OFF,
+          $sformatf("CTRL.restart drops bias_en for %0d cycles, search %0d cycles after it rises",
+                    last_bias_run, search_lead));
 
     // Automatic gears at 300 cycles
     wait (div_rst == 1'b1);
@@ -597,17 +699,22 @@ module tb_baton_ctrl;
     write(DIVIDE, 32'd9);
     tick(2);
     check(!locked && (reg_rdata & 32'h2) != 0 && div_rst, "automatic DIVIDE write restarts the search");
+    check(!bias_en, "automatic DIVIDE write drops bias_en");
     tick(6);
     check(p == 4'd4 && s == 1'b1, "new ratio reaches the divider during the search restart");
+    check(bias_en, "bias_en high again eight cycles into RATIO");
 
     // Search on a linear DCO
     linear_dco = 1'b1;
     write(DIVIDE, 32'd16);
     for (int i = 0; i < 1300 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
     check(band >= 9'd206 && band <= 9'd210, $sformatf("linear DCO search ends at band %0d", band));
+    check(last_bias_run == BIAS_OFF && search_lead == SETTLE_LENGTH - BIAS_OFF,
+          "DIVIDE write in RATIO starts RATIO and the bias again");
     linear_dco = 1'b0;
 
     // Calibration failure at both ends
+    clear_runs();
     div_period = 40.0;
     write(DIVIDE, 32'd16);
     for (int i = 0; i < 1500 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
@@ -623,8 +730,14 @@ module tb_baton_ctrl;
     for (int i = 0; i < 1500 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
     check(band == 9'd0 && (reg_rdata & 32'h4) == 0, "a count of 130 or 131 at code 0 is within 3 and accepted");
     div_period = 20.0;
+    check(ratio_runs == 3 && ratio_wrong == 0,
+          $sformatf("RATIO lasts %0d cycles, as SETTLE, in %0d of 3 DIVIDE writes",
+                    SETTLE_LENGTH, ratio_runs - ratio_wrong));
+    check(bias_runs == 3 && bias_runs_wrong == 0 && searches == 3 && lead_wrong == 0,
+          "bias_en low for four cycles at the start of each RATIO, search 28 cycles after it rises");
 
     // Timeout and three searches
+    clear_runs();
     write(CTRL, 32'd5);
     errors[0] = 0;
     errors[1] = 0;
@@ -636,12 +749,34 @@ module tb_baton_ctrl;
     end
     check((reg_rdata & 32'h000f_0007) == 32'h0003_0004 && errors[0] == 0,
           "stuck decision: three searches, calibration failure, never locked");
-    check(edges >= 32 + 3 * (9 * 136 + 16 + 900 + 1024) && edges <= 32 + 3 * (10 * 136 + 16 + 900 + 1024) + 20,
+    // A count of 128 at every step ends each search at code 0, in ten steps
+    check(edges >= 3 * 32 + 3 * (10 * 136 + 16 + 900 + 1024)
+          && edges <= 3 * 32 + 3 * (10 * 136 + 16 + 900 + 1024) + 20,
           $sformatf("calibration failure after %0d cycles", edges));
+    check(ratio_runs == 2 && ratio_wrong == 0, "each timeout retry waits 32 cycles in RATIO");
+    check(bias_runs == 3 && bias_runs_wrong == 0 && searches == 3 && lead_wrong == 0,
+          "CTRL.restart and each retry drop bias_en for four cycles, search 28 cycles after it rises");
     start = int'(fine_code);
     ctrl_run(1'b0, 500);
     check(int'(fine_code) == start && pgain == 5'd0 && (reg_rdata & 32'h4) != 0,
           "calibration failure holds its state");
+
+    // Disable and enable again
+    write(CTRL, 32'd0);
+    tick(10);
+    check(int'(ctrl.state) == OFF && !bias_en && div_rst, "CTRL.enable = 0 holds OFF with bias_en low");
+    clear_runs();
+    write(CTRL, 32'd1);
+    edges = 0;
+    while (searches == 0 && edges < 100) begin
+      tick();
+      edges++;
+    end
+    check(searches == 1 && search_lead == SETTLE_LENGTH - BIAS_OFF,
+          $sformatf("after OFF the search starts %0d cycles after bias_en rises", search_lead));
+    check(bias_errors == 0,
+          $sformatf("bias_en low in OFF and the first four cycles of SETTLE and RATIO, %0d cycles wrong",
+                    bias_errors));
     check_known("at the end");
 
     $display("%0d passed, %0d failed", passed, failed);
