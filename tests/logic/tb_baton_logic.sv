@@ -338,7 +338,7 @@ module tb_baton_logic;
     check(lost >= 0 && lost <= 700, $sformatf("loss of lock %0d cycles after the step", lost));
     note($sformatf("loss of lock %0d cycles after the step", lost));
     check(lol_count == 8'd1 && loss_of_lock, "loss of lock counted once");
-    tick(10);
+    tick(10 + int'(ctrl.RATIO_CYCLES));
     check(search_starts == 2, "the search repeats");
     wait_lock(5000, cycles);
     check(cycles >= 0, "locked again after the step");
