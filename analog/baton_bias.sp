@@ -34,10 +34,11 @@ xmn_out   diode diode vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 a
 xres_filter diode ibias_n vss    sky130_fd_pr__res_high_po_0p35 l=1000 mult=1                              $ 1.0 Mohm, a plain resistor body, so .noise holds its thermal noise
 xcap_filter vss ibias_n vss vss  sky130_fd_pr__nfet_01v8 w=5    l=5    ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40 $ 6.4 pF at the gate line's 0.53 to 0.66 V
 
-* The bypass holds the gate line on the diode through start-up and the first
-* band search. With the bypass open, each DAC switch leaves the charge that it
-* couples in on the line for the filter's 20 us, which would move a search by up
-* to 60 codes.
+* The bypass holds the gate line on the diode through start-up and the band
+* search that follows. The sequencer drops en for four reference cycles before
+* every search, so each search runs with the bypass closed. With the bypass
+* open, each DAC switch leaves the charge that it couples in on the line for the
+* filter's 21 us, which would move a search by up to 73 codes.
 xbypass   diode hold  ibias_n vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1   $ line within 0.2% 0.6 us after en with the DAC's load
 xdummy    ibias_n hold_b ibias_n vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1   $ half the bypass, takes back its channel charge
 
@@ -45,12 +46,13 @@ xdummy    ibias_n hold_b ibias_n vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29
 * Bypass timer
 * ------------------------------------------------------------------------------
 * The bypass opens 25 to 40 us after en rises, after the ninth step of the
-* first search (22.4 us) and before the lock gear (43.4 us). The resistor's
+* search (22.4 us) and before the lock gear (43.36 us). The resistor's
 * negative temperature coefficient offsets the detector's threshold near Vtn,
 * which falls with temperature. A timer fed from the bias current spread 3:1
-* over the crossings. The timer is reset while en is low, and its MIM part lifts
-* it with the supply when en rises with the supply.
-xmtim_rst timer en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1   $ long, so that its leakage is far below the resistor's current
+* over the crossings. The timer is reset while en is low, within the four
+* reference cycles that the sequencer holds it low, and its MIM part lifts it
+* with the supply when en rises with the supply.
+xmtim_rst timer en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ resets the timer within the sequencer's 80 ns off time (58 ns at ss, -40 C); l=0.5 leaks under 0.1 nA at ff, 125 C
 xres_timer timer tim_tail vss    sky130_fd_pr__res_xhigh_po_0p35 l=700 mult=1                               $ about 5 Mohm
 xmtim_on  tim_tail en vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1   $ no current while disabled
 xcap_timer timer vdd              sky130_fd_pr__cap_mim_m3_1 w=40 l=40 m=1                                    $ 3.2 pF to vdd
