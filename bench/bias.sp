@@ -68,41 +68,41 @@ tran 5n 165u
 
 * Sentinels catch a measure that fails and keeps no value. An average over a
 * window past the end of the run gives 0 with no error, so the run length is checked too.
-let missing      = 1e99
-let ibias_on     = missing
-let ibias_pre    = missing
-let ibias_off    = missing
-let ibias_back   = missing
-let ibias_again  = missing
-let iout_on      = missing
-let iband_on     = missing
-let kick_on      = missing
-let supply_end   = missing
-let en_rise      = missing
-let open_at      = missing
-let last_out     = missing
-let worst_late   = missing
-let hold_pre     = missing
-let en_fall      = missing
+let missing       = 1e99
+let ibias_on      = missing
+let ibias_pre     = missing
+let ibias_off     = missing
+let ibias_back    = missing
+let ibias_again   = missing
+let iout_on       = missing
+let iband_on      = missing
+let kick_on       = missing
+let supply_end    = missing
+let en_rise       = missing
+let open_at       = missing
+let last_out      = missing
+let worst_late    = missing
+let hold_pre      = missing
+let en_fall       = missing
 let en_rise_again = missing
-let close_at     = missing
-let open_again   = missing
-let last_again   = missing
-let peak_again   = missing
-let worst_again  = missing
-let timer_v      = missing
-let reset_at     = missing
+let close_at      = missing
+let open_again    = missing
+let last_again    = missing
+let peak_again    = missing
+let worst_again   = missing
+let timer_v       = missing
+let reset_at      = missing
 
-meas tran ibias_pre   avg i(vdd_bias)       from=45u to=47u
-meas tran ibias_on    avg i(vdd_bias)       from=48u to=50u
-meas tran iout_on     avg i(esense)          from=48u to=50u
-meas tran iband_on    avg i(vdd_dac)        from=48u to=50u
-meas tran kick_on     avg v(xbias.kick)     from=48u to=50u
-meas tran ibias_off   avg i(vdd_bias)       from=54u to=55u
-meas tran ibias_back  avg i(vdd_bias)       from=105u to=110u
-meas tran hold_pre    avg v(xbias.hold)     from=105u to=110u
-meas tran ibias_again avg i(vdd_bias)       from=160u to=165u
-meas tran supply_end  avg v(vdd_bias)       from=160u to=165u
+meas tran ibias_pre     avg  i(vdd_bias)           from=45u to=47u
+meas tran ibias_on      avg  i(vdd_bias)           from=48u to=50u
+meas tran iout_on       avg  i(esense)             from=48u to=50u
+meas tran iband_on      avg  i(vdd_dac)            from=48u to=50u
+meas tran kick_on       avg  v(xbias.kick)         from=48u to=50u
+meas tran ibias_off     avg  i(vdd_bias)           from=54u to=55u
+meas tran ibias_back    avg  i(vdd_bias)           from=105u to=110u
+meas tran hold_pre      avg  v(xbias.hold)         from=105u to=110u
+meas tran ibias_again   avg  i(vdd_bias)           from=160u to=165u
+meas tran supply_end    avg  v(vdd_bias)           from=160u to=165u
 
 * Gate-line error, as the relative current of a DAC unit. A unit copy's own
 * current is not used, because in ngspice it drifts by up to 0.7% over tens of
@@ -113,22 +113,22 @@ let error_first = line_error * (time lt 110e-6)
 let error_again = line_error * (time gt 110e-6)
 
 * Restart after 5 us off
-meas tran en_rise    when v(en)=0.9          rise=1 td=54u
-meas tran open_at    when v(xbias.hold)=0.9  fall=1 td=55u
-meas tran last_out   when error_first=0.002 fall=last
-meas tran worst_late max line_error          from=55.725u to=110u
+meas tran en_rise       when v(en)=0.9             rise=1 td=54u
+meas tran open_at       when v(xbias.hold)=0.9     fall=1 td=55u
+meas tran last_out      when error_first=0.002     fall=last
+meas tran worst_late    max  line_error            from=55.725u to=110u
 
 * Restart after 80 ns off, with the filter in
-meas tran en_fall       when v(en)=0.9          fall=1 td=109.9u
-meas tran en_rise_again when v(en)=0.9          rise=1 td=109.9u
-meas tran close_at      when v(xbias.hold)=0.9  rise=1 td=109.9u
-meas tran open_again    when v(xbias.hold)=0.9  fall=1 td=109.9u
-meas tran timer_v       find v(xbias.timer)     when v(en)=0.9 rise=1 td=109.9u
+meas tran en_fall       when v(en)=0.9             fall=1 td=109.9u
+meas tran en_rise_again when v(en)=0.9             rise=1 td=109.9u
+meas tran close_at      when v(xbias.hold)=0.9     rise=1 td=109.9u
+meas tran open_again    when v(xbias.hold)=0.9     fall=1 td=109.9u
+meas tran timer_v       find v(xbias.timer)        when v(en)=0.9 rise=1 td=109.9u
 let timer_left = v(vdd_bias) - v(xbias.timer)
-meas tran reset_at      when timer_left=0.018   fall=1 td=109.9u
-meas tran peak_again    max error_again         from=110u to=165u
-meas tran last_again    when error_again=0.002  fall=last
-meas tran worst_again   max line_error          from=110.78u to=165u
+meas tran reset_at      when timer_left=0.018      fall=1 td=109.9u
+meas tran peak_again    max  error_again           from=110u to=165u
+meas tran last_again    when error_again=0.002     fall=last
+meas tran worst_again   max  line_error            from=110.78u to=165u
 
 * A line that never leaves 0.2% has settled when en rises
 if (peak_again lt 0.002) and (en_rise_again lt missing)
