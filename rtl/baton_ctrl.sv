@@ -90,7 +90,6 @@ module baton_ctrl #(
   state_t      state;
   state_t      state_next;
   logic [5:0]  state_cycles;
-  logic [5:0]  state_cycles_next;
   logic        bias_off;
   logic [9:0]  timeout;
   logic [3:0]  attempts;
@@ -280,23 +279,15 @@ module baton_ctrl #(
     end
   end
 
-  always_comb begin
-    if (state_next != state || restart || retune) begin
-      state_cycles_next = '0;
-    end else if (state_cycles != '1) begin
-      state_cycles_next = state_cycles + 6'd1;
-    end else begin
-      state_cycles_next = state_cycles;
-    end
-  end
-
-  // The bias is switched off for the first cycles of SETTLE and RATIO, so that
-  // every search starts from a freshly enabled bias, whose own timer keeps the
-  // gate-line filter bypassed through the search. bias_en is taken from the
-  // next state, so that it is low in exactly those cycles.
-  assign bias_off = state_next == OFF
-                 || ((state_next == SETTLE || state_next == RATIO)
-                     && state_cycles_next < BIAS_OFF_CYCLES);
+  // The bias is off for the first cycles of SETTLE and RATIO, so that every
+  // search starts from a freshly enabled bias, whose own timer keeps its
+  // gate-line filter bypassed through the search. bias_off looks one cycle
+  // ahead (every entry into OFF, SETTLE or RATIO, and the first cycles spent in
+  // SETTLE or RATIO), so bias_en is low in exactly those cycles. It needs
+  // SETTLE_CYCLES above BIAS_OFF_CYCLES.
+  assign bias_off = !enable || restart || retune || state == OFF
+                 || (state == TRACK && state_next == RATIO)
+                 || ((state == SETTLE || state == RATIO) && state_cycles < BIAS_OFF_CYCLES - 6'd1);
 
   always_ff @(posedge clk or posedge rst_core) begin
     if (rst_core) begin
@@ -310,7 +301,11 @@ module baton_ctrl #(
       state    <= state_next;
       attempts <= attempts_next;
 
-      state_cycles <= state_cycles_next;
+      if (state_next != state || restart || retune) begin
+        state_cycles <= '0;
+      end else if (state_cycles != '1) begin
+        state_cycles <= state_cycles + 6'd1;
+      end
 
       if (state == TRACK && !manual_mode && gear == LOCK_GEAR && !locked && state_next == TRACK) begin
         timeout <= timeout + 10'd1;
