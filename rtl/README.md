@@ -31,7 +31,7 @@ bias wait of the SETTLE state is the parameter SETTLE_CYCLES, 32 by default.
 | div_clk | in | divided clock, clocks the divided-edge counter only |
 | reg_addr[2:0], reg_wdata[31:0], reg_write | in | register port, synchronous to clk |
 | reg_rdata[31:0] | out | register read data, combinational from reg_addr |
-| bias_en | out | bias enable |
+| bias_en | out | bias enable, low in OFF and in the first 4 cycles of SETTLE and RATIO |
 | band[8:0] | out | coarse code |
 | fine_th[30:0], fine_next[31:0], fine_lsb[4:0], fine_lsb_n[4:0] | out | fine DAC lines |
 | pgain[4:0] | out | proportional units |
@@ -50,15 +50,26 @@ bottom. The divider is held in restart from the cycle after the state enters OFF
 RATIO or RESTART, and is released on the falling reference edge half a cycle after the state
 leaves them (section 3 gives the reason).
 
-| State | Cycles | Divider | Band | Integral | Next |
-|---|---|---|---|---|---|
-| OFF | while CTRL.enable = 0 | restart | 256 | 512, no proportional current | SETTLE |
-| SETTLE | 32 | restart | 256, or BAND in manual mode | 512 and gear 0, or FINE and the preset gear | SEARCH, or TRACK in manual mode |
-| RATIO | 4 | restart | 256 | 512, no proportional current | SEARCH |
-| SEARCH | 9 × 136, or 10 × 136 | running | trial code | 512, no proportional current | RESTART, or FAILED |
-| RESTART | 16 | restart | searched | 512, gear 0 | TRACK |
-| TRACK | until lock is lost or times out | running | held | gears 0 to 3, or the held preset gear | RATIO, or FAILED |
-| FAILED | until a restart | running | held | frozen, no proportional current | |
+| State | Cycles | Bias | Divider | Band | Integral | Next |
+|---|---|---|---|---|---|---|
+| OFF | while CTRL.enable = 0 | off | restart | 256 | 512, no proportional current | SETTLE |
+| SETTLE | 32 | off for 4 cycles, then on | restart | 256, or BAND in manual mode | 512 and gear 0, or FINE and the preset gear | SEARCH, or TRACK in manual mode |
+| RATIO | 32 | off for 4 cycles, then on | restart | 256 | 512, no proportional current | SEARCH |
+| SEARCH | 9 × 136, or 10 × 136 | on | running | trial code | 512, no proportional current | RESTART, or FAILED |
+| RESTART | 16 | on | restart | searched | 512, gear 0 | TRACK |
+| TRACK | until lock is lost or times out | on | running | held | gears 0 to 3, or the held preset gear | RATIO, or FAILED |
+| FAILED | until a restart | on | running | held | frozen, no proportional current | |
+
+Every band search starts from a freshly enabled bias. bias_en is low in OFF and in exactly the
+first 4 cycles of SETTLE and of RATIO (BIAS_OFF_CYCLES), and high otherwise. Its flop is set
+from the entries into OFF, SETTLE and RATIO and the cycle count, so it changes on the same
+reference edge as the state. RATIO lasts as long as SETTLE (SETTLE_CYCLES), so the bias is on
+for 28 cycles (560 ns) before every search, and the search's first count opens 35 cycles (700
+ns) after bias_en rises. The 4 cycles off restart the bias's timer, which bypasses its
+gate-line filter through the search (Bias, coarse DAC and output buffer notes, section 4.8).
+CTRL.restart, and a DIVIDE write accepted during RATIO, start the state's cycle count again,
+and with it the 4 cycles off. In manual mode the bias is restarted in the same way, and its
+filter's bypass opens 25 to 40 µs later, in TRACK.
 
 The divider ratio reaches p and s only in OFF, SETTLE and RATIO, while the divider is held in
 restart. In manual mode SETTLE also waits until 16 cycles have passed since the last write to
@@ -210,11 +221,12 @@ drives the complement of the pin level. The output bits are given in the table b
 | [10] | loss_of_lock | monitor, no inverter |
 | [9:0] | fine_code[9:0] | monitor, no inverter |
 
-The wrapper parameters PROP_LSB_Q (20), GEAR_LENGTH (300) and SETTLE (12) can be set when
-the .vvp is built, for example `-P baton_cosim.PROP_LSB_Q=21`. The deck ties the bias on from
-time zero, so bias_en is not carried and the wrapper cuts the bias wait to SETTLE cycles. SETTLE
-must outlast the writer's five writes, because the sequencer reads CTRL.manual when the wait
-ends. In the loop deck the divider is then released about 26 cycles after reset instead of 37.
+The wrapper parameters PROP_LSB_Q (20), GEAR_LENGTH (300) and SETTLE (12) can be set when the
+.vvp is built, for example `-P baton_cosim.PROP_LSB_Q=21`. The deck ties the bias on from time
+zero, so bias_en is not carried and the wrapper cuts the bias wait to SETTLE cycles, which
+RATIO follows. SETTLE must outlast the writer's five writes, because the sequencer reads
+CTRL.manual when the wait ends. In the loop deck the divider is then released about 26 cycles
+after reset instead of 37.
 
 ## 8. Build and run
 
@@ -241,17 +253,19 @@ prints `unknown_outputs = 0`. `python3 bench/logic.py` builds the logic bench ar
 ## 9. Verification
 
 The runs made on this logic are given in the table below. All are from the RTL, and the logic
-bench uses the model's built-in tables (typical corner, schematic).
+bench uses the model's built-in tables (typical corner, schematic). The testbench, the reset
+test, the logic bench with and without its fault, the lint, the synthesis and the co-simulation
+smoke deck were run on commit ffb4a3f, and the other rows on earlier commits.
 
 | Run | Result |
 |---|---|
-| tests/rtl/run.sh (Icarus 13.0), testbench | 119 passed, 0 failed |
+| tests/rtl/run.sh (Icarus 13.0), testbench | 131 passed, 0 failed |
 | tests/rtl/run.sh (Icarus 13.0), reset test | unknown_outputs = 0 |
-| python3 bench/logic.py | failures = 0, unknown_outputs = 0, 65 s CPU |
-| bench/logic.py with tests/faults/logic_gray_as_binary.patch | failures = 11 |
+| python3 bench/logic.py | failures = 0, unknown_outputs = 0, 16 s CPU |
+| bench/logic.py with tests/faults/logic_gray_as_binary.patch | failures = 10 (11 on commit e597b3b, where end_code_0_fails also missed) |
 | verilator --lint-only -Wall, tops baton_ctrl and baton_cosim | no warnings |
 | yosys read_slang and synth -top baton_ctrl | 0 errors, 0 warnings, 401 flip-flops (one on the falling edge) |
-| bench/behavioural/cosim_smoke.sp (ngspice-45, ivlng) | fine code 512 at 300 ns, 544 at 1.99 µs, divider released at 0.740 µs, locked at 3.91 µs |
+| bench/behavioural/cosim_smoke.sp (ngspice-45, ivlng) | fine code 512 at 300 ns, 548 at 1.99 µs, divider released at 0.580 µs, locked at 3.27 µs |
 | behavioural loop deck (bench/baton_loop.py loop_deck, dco, divider, bbpd and outbuf behavioural, typical, manual, band 185, fine 496, lock gear, reference shifted for a 200 ps start), 7 µs | divider released at 0.740 µs, locked at 4.56 µs and held, no loss of lock, 1184 s CPU |
 | cold_start_n8, n12, n16 at fscale 0.970 to 1.030 in steps of 0.005 | 39 of 39 lock (38 of 39 with the release on the rising edge, N = 8 at fscale 0.990 failing) |
 
@@ -260,12 +274,15 @@ compensation of each gear, the register map with refused DIVIDE writes (0, 7, 17
 the manual presets and restarts for N = 8 to 16, the release on a reference edge, loss of
 lock on a run of 128 and on a 1% frequency error, the search on a linear DCO, calibration
 failure at both end codes, acceptance of a count of 130 or 131 at code 0, and the timeout
-with three searches. The reset test samples every output bit, and reg_rdata at all eight
+with three searches. A monitor checks bias_en against the sequencer's state in every cycle,
+and the testbench checks the 4 cycles off at the cold start, at CTRL.restart, at each DIVIDE
+write and timeout retry and after OFF, RATIO's 32 cycles, and the 28 cycles from the rise of
+bias_en to each search. The reset test samples every output bit, and reg_rdata at all eight
 addresses, before the first clock edge, in reset and for 120 cycles after release.
 
 The logic bench results are given in the table below (`python3 bench/logic.py`, model
 built-in tables). A first run of the bench measures the model's DCO at bands 0 and 511
-(312.47 and 1252.34 MHz at fine code 512), and the end-code cases scale the model's frequency
+(312.52 and 1251.98 MHz at fine code 512), and the end-code cases scale the model's frequency
 from those figures.
 
 | Case | Result |
@@ -277,14 +294,16 @@ from those figures.
 | end_code_0_locks (code 0 0.5% over 400 MHz, N = 8) | search ends at band 0, counted, lock 46.76 µs after reset |
 | end_code_511_locks (code 511 1.5% under 800 MHz) | search ends at band 511, lock 43.56 µs after reset |
 | end_code_0_fails (code 0 5% over 400 MHz, N = 8) | calibration failure at band 0, 27.9 µs after reset, no lock |
-| divide_16_to_15 | relock 44.62 µs after the write, 750.0 MHz |
+| divide_16_to_15 | relock 43.98 µs after the write, 750.0 MHz |
 | frequency_step (3% at 70 µs) | loss of lock 86 cycles after the step, relock 45.26 µs after it |
-| timeout_retries (bb stuck at 1) | three lock gears of 1024 cycles, calibration failure at 190.8 µs, no lock |
+| timeout_retries (bb stuck at 1) | three lock gears of 1024 cycles, calibration failure at 191.9 µs, no lock |
 | refused_divide (7 and 17) | DIVIDE unchanged, refused flag set, lock kept |
-| manual_presets | presets read back, gear held, lock 2726 cycles after the release |
+| manual_presets | presets read back, gear held, lock 2790 cycles after the release |
 
 The cold-start lock time is the sum of 2 cycles of synchroniser, 32 of SETTLE, 9 search steps
 of 136, 16 of RESTART, 900 of gears and the lock decision, which leaves about 6 µs to the
-specification's 50 µs. A search ending at code 0 adds a tenth step of 2.7 µs. In manual mode
+specification's 50 µs. A search ending at code 0 adds a tenth step of 2.7 µs. A search through
+RATIO waits the same 32 cycles, so a relock after a DIVIDE write or a loss of lock takes about
+as long as the cold start, counted from the write or from the loss of lock. In manual mode
 the loop starts about 4.5 ns from zero phase at N = 16, and the lock gear alone takes about
 2700 cycles to remove it.

@@ -68,7 +68,7 @@ The noise bench found the random jitter at the slow corner far over its limit, 5
 
 ### 4.2 Design
 
-The output diode drives ibias_n through a resistor, and a MOS capacitor holds the line together with the gate of the DAC's 589 units (about 12 pF). A bypass switch shorts the resistor from the moment en rises until an on-chip timer expires, so the line settles within the sequencer's wait and the first band search sees a low-impedance line. The added devices are listed in the table below.
+The output diode drives ibias_n through a resistor, and a MOS capacitor holds the line together with the gate of the DAC's 589 units (about 12 pF). A bypass switch shorts the resistor from the moment en rises until an on-chip timer expires, so the line settles within the sequencer's wait and the band search that follows sees a low-impedance line. The sequencer drops en for four reference cycles before every search, so every search runs with the bypass closed (section 4.8). The added devices are listed in the table below.
 
 | Device | Size | Function |
 |---|---|---|
@@ -78,15 +78,15 @@ The output diode drives ibias_n through a resistor, and a MOS capacitor holds th
 | xdummy | nfet_01v8, w=1 l=0.15, drain and source on ibias_n | takes back the bypass's channel charge, driven by hold_b |
 | xres_timer, xmtim_on | res_xhigh_po, 0.35 um by 700 um, about 5 Mohm, switched by en | discharges the timer from vdd |
 | xcap_timer, xcap_tmos | MIM 40 um by 40 um to vdd (3.2 pF), nfet_01v8 16 of 5 um by 5 um (3.2 pF) | timer capacitance |
-| xmtim_rst | pfet_01v8, w=0.42 l=1 | holds the timer at vdd while en is low |
+| xmtim_rst | pfet_01v8, w=8 l=0.5 | resets the timer to vdd within the 80 ns that en is low, and holds it there |
 | xmdet_n, xmdet_p | nfet w=1 l=1 against a pfet w=0.42 l=8 | detector with its threshold near Vtn |
 | xminv1 to xminv3 | three inverters | hold for the bypass and hold_b for the dummy, one inverter apart |
 
 The pole sits near 9 kHz at typical and 7.5 kHz at slow, where the resistor is 1.19 Mohm by the kit's sheet resistance, and the line's time constant is about 21 us. Above the pole the resistor's thermal noise at the gates falls as 1/(R C^2), so the resistor and the capacitor were sized together, with the capacitor the cheaper of the two in area. The filter resistor is high-resistance poly because the kit models the body of the extra-high-resistance poly as a voltage-dependent expression, which ngspice treats as noiseless in .noise. The timer uses the extra-high-resistance poly, whose noise does not matter there and which is six times shorter.
 
-The bypass must stay closed through the first band search. With the bypass open, every switch of the coarse DAC that changes state couples charge through its unit into the gate line, and the line keeps it for the filter's 21 us. A transient of the bias and the coarse DAC at ss, 1.71 V, 125 C (schematic, commit d9bd3ee, run outside the benches) moved the open line by 10.3 mV for the change from code 256 to 128, and by 20.8 mV for 128 to 384, which is 81 uV a unit, or 0.125% of the unit current a unit at gm/Id = 15.5. A model of the binary search with this error and time constant, over every target from code 0 to 511, moves the search's result by up to 73 codes when the bypass opens before the search, 6 codes when it opens before the sixth step, one code before the ninth step and none before the tenth. The bypass therefore opens between the start of the ninth step of the first search (31 + 8 x 136 reference cycles after bias_en, 22.4 us) and the start of the lock gear (31 + 9 x 136 + 16 + 3 x 300 cycles, 43.4 us), where the loop needs the filtered noise. As the bypass opens, the line moves by at most 0.08% of the unit current for a few tens of nanoseconds, and the charge left on it moves the current by at most 0.02%, which decays with the filter.
+The bypass must stay closed through each band search. With the bypass open, every switch of the coarse DAC that changes state couples charge through its unit into the gate line, and the line keeps it for the filter's 21 us. A transient of the bias and the coarse DAC at ss, 1.71 V, 125 C (schematic, commit d9bd3ee, run outside the benches) moved the open line by 10.3 mV for the change from code 256 to 128, and by 20.8 mV for 128 to 384, which is 81 uV a unit, or 0.125% of the unit current a unit at gm/Id = 15.5. A model of the binary search with this error and time constant, over every target from code 0 to 511, moves the search's result by up to 73 codes when the bypass opens before the search, 6 codes when it opens before the sixth step, one code before the ninth step and none before the tenth. The bypass therefore opens between the start of the search's ninth step (28 + 8 x 136 reference cycles after bias_en rises, 22.32 us, for which the bench keeps 22.4 us) and the start of the lock gear (28 + 9 x 136 + 16 + 3 x 300 cycles, 43.36 us), where the loop needs the filtered noise. As the bypass opens, the line moves by at most 0.08% of the unit current for a few tens of nanoseconds, and the charge left on it moves the current by at most 0.02%, which decays with the filter.
 
-The timer runs from vdd towards vss through the resistor and trips near the NMOS threshold. Its resistor has a temperature coefficient of about -2.5e-3/K, and the threshold falls with temperature, which raises ln(vdd/Vtn), so the two largely cancel. Half the timer capacitance is a MIM capacitor to vdd, so that the timer rises with the supply when en rises with it, and half is a MOS capacitor, which does not follow the MIM corner. The timer is reset while en is low.
+The timer runs from vdd towards vss through the resistor and trips near the NMOS threshold. Its resistor has a temperature coefficient of about -2.5e-3/K, and the threshold falls with temperature, which raises ln(vdd/Vtn), so the two largely cancel. Half the timer capacitance is a MIM capacitor to vdd, so that the timer rises with the supply when en rises with it, and half is a MOS capacitor, which does not follow the MIM corner. The timer is reset while en is low, fully within the sequencer's four reference cycles (section 4.8).
 
 ### 4.3 Attempts
 
@@ -122,9 +122,9 @@ The same code kept to band 259 (fine code 533) gave 8.35 ps, sigma 8.87 ps and a
 
 ### 4.4 Start-up and settling
 
-bench/bias.sp reads the enabled operating point first, then starts the bias with en rising with the supply, disables it from 50 to 55 us and enables it again at full supply with the coarse DAC at code 256 as its load. After the restart it reads the gate line's error as gm/Id of a unit times the line's distance from its operating-point voltage, which is the relative error of every unit's current. A unit copy's own current is not read, because in ngspice it drifts by up to 0.7% over tens of microseconds with its terminal voltages held (0.2% with its drain held at a fixed 0.5 V). The bench prints the settling time to 0.2%, the time at which the bypass opens and the largest error from 760 ns after en to the end of the run. startup_ok and settle_ok are 0 when the line settles after 760 ns (38 reference cycles, the first count of the band search), when the error later passes 0.2%, or when the bypass opens outside 22.4 to 43.4 us. tests/test_bias_bench.py checks these readings on stand-ins with known waveforms.
+bench/bias.sp reads the enabled operating point first, then starts the bias with en rising with the supply, disables it from 50 to 55 us and enables it again at full supply with the coarse DAC at code 256 as its load. After the restart it reads the gate line's error as gm/Id of a unit times the line's distance from its operating-point voltage, which is the relative error of every unit's current. A unit copy's own current is not read, because in ngspice it drifts by up to 0.7% over tens of microseconds with its terminal voltages held (0.2% with its drain held at a fixed 0.5 V). The bench prints the settling time to 0.2%, the time at which the bypass opens and the largest error from the search's first count to the end of that part of the run. startup_ok and settle_ok are 0 when the line settles after the first count, when the error later passes 0.2%, or when the bypass opens outside 22.4 to 43.36 us. The first count opens 700 ns (35 reference cycles) after bias_en rises, because the sequencer holds the bias off for the first 4 cycles of its 32-cycle wait (section 4.8), and it opened 760 ns (38 cycles) after it before that change. The bench then drops en for 80 ns with the filter in and makes the same readings again (section 4.8). tests/test_bias_bench.py checks these readings on stand-ins with known waveforms.
 
-The bench was run once at each sign-off corner and at each crossing, with the deck's model line, temperature and supply replaced by the kit section of the condition (schematic, commit d9bd3ee, about 5.3 CPU s each). The results are given below.
+The bench was run once at each sign-off corner and at each crossing, with the deck's model line, temperature and supply replaced by the kit section of the condition (schematic, commit d9bd3ee, about 5.3 CPU s each, with the deadline of 760 ns). The results are given below, and section 4.8 gives them again with the stronger timer reset.
 
 | Condition | Settling (ns) | Bypass opens (us) | Largest later error (%) | ibias_ua | Bias power (uW) | Current with en low (nA) |
 |---|---|---|---|---|---|---|
@@ -164,6 +164,27 @@ The noise bench reads only the contributions named onoise.DEVICE from ngspice's 
 
 ### 4.7 Open points
 
-- A new search after a loss of lock or a DIVIDE write runs with the bypass open, and by the model of section 4.2 its result can then be off by up to 73 codes. Either the sequencer drives the bypass, closed outside TRACK, through a new port, or the coarse DAC steers each unit between vband_p and a dump node instead of switching it off, so that no unit changes its gate charge. Dropping bias_en for a new search would also close the bypass, but the bias then needs the SETTLE wait again. The row bias-filter-research in signoff/pending holds this.
-- The timer opens the bypass 25 to 40 us after en rises, and the margins to the window are 2.7 us and 4.1 us. Mismatch and a slower supply ramp were not run.
+- The timer opens the bypass 25.2 to 39.4 us after en rises, and the margins to the window are 2.8 us and 4.0 us (section 4.8). Mismatch and a slower supply ramp were not run.
 - The stretch row of 9 ps is met by the estimate of section 4.3 with 0.2 to 0.45 ps to spare, and the coarse DAC and the band mirror alone give 8.43 ps. For 8 ps the two parts must come down to about 7.7 ps together, for example the coarse DAC to 6.6 ps and the band mirror to 3.5 ps, which their flicker would give with about 1.3 times the gate area of each unit and of the mirror, or with a low-pass on vband_p ahead of the ring source. Neither was built.
+
+### 4.8 Restart before every search
+
+The timer of section 4.2 closed the bypass only for the first search after en rose. A search after a loss of lock, a timeout retry, a DIVIDE write in automatic mode or CTRL.restart ran with the filter in, where by the model of section 4.2 its result could be off by up to 73 codes. The sequencer now holds bias_en low for the first 4 reference cycles (80 ns) of SETTLE and of RATIO, and RATIO lasts as long as SETTLE (32 cycles), so every search starts 28 cycles after a fresh rise of en (BATON control logic, section 2). No port was added, and the cold start keeps its timing.
+
+Dropping en for 80 ns did not restart the timer with the reset PMOS of w=0.42 l=1 (the bias bench below on the bias of commit e597b3b, schematic). At typical it lifted the timer from near vss to only 0.47 V in that time, and the bypass did not close. The open line then moved by up to 6.6% of a unit's current, was still 6.3% off at the first count and stayed over 0.2% to the end of the run, 55 us later. In a trial netlist a PMOS of w=4 l=0.5 reached 1.59 V at ss, 1.71 V, -40 C and 1.63 V at ss, 1.71 V, 125 C, and the bypass then opened 2.9 and 1.9 us earlier than after a full reset. The reset is now a PMOS of w=8 l=0.5, which brings the timer to within 18 mV of vdd in 38 to 58 ns, so the bypass opens again at the same time as after a long disable. Its channel length keeps its leakage into the timer at 64 pA at ff, 1.71 V, 125 C with en high, against the resistor's 102 nA with 0.45 V on the timer (operating point at that condition, run outside the bench).
+
+bench/bias.sp now also drops en for 80 ns at 110 us through the kit inverter, with the bias settled and the bypass open since the restart at 55 us. After it the bench reads the time from the fall of en to the closing of the bypass, the time for the timer to come within 18 mV of vdd, the timer's voltage when en rises, the line's settling to 0.2%, the time at which the bypass opens again and the largest later error. restart_ok, and with it startup_ok, is 0 when the bypass was not open before en fell or does not close while en is low, when the line settles after 700 ns or later passes 0.2%, when the bypass opens again outside 22.4 to 43.36 us, or when the current at the end of the run differs from the first by 1% or more. The run is 165 us long.
+
+The bench was run at each sign-off corner and at each crossing as in section 4.4 (schematic, commit ffb4a3f, 7.8 to 8.3 CPU s each, 11.7 s at typical with the kit's library call). Every check was met, with the figures below. The settling and opening after the 5 us disable are given first, then those after the 80 ns drop.
+
+| Condition | Settling (ns) | Bypass opens (us) | Bypass closes (ns) | Timer reset (ns) | Settling again (ns) | Bypass opens again (us) | Largest later error, 5 us and 80 ns (%) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 385 | 31.54 | 9.6 | 46.7 | 367 | 31.54 | 0.078, 0.014 |
+| ss, 1.71 V, 125 C, R and C high | 458 | 39.40 | 8.7 | 54.6 | 413 | 39.37 | 0.106, 0.099 |
+| ff, 1.89 V, -40 C, R and C low | 328 | 25.17 | 8.4 | 37.7 | 314 | 25.18 | 0.019, 0.017 |
+| ss, 1.71 V, -40 C, R and C high | 586 | 33.92 | 13.1 | 57.6 | 543 | 33.89 | 0.027, 0.030 |
+| ff, 1.71 V, 125 C, R and C low | 342 | 26.96 | 10.5 | 47.2 | 318 | 26.96 | 0.075, 0.075 |
+| ss, 1.71 V, 125 C, R and C low | 416 | 25.81 | 11.0 | 52.2 | 376 | 25.81 | 0.068, 0.080 |
+| ff, 1.89 V, -40 C, R and C high | 412 | 38.36 | 6.5 | 39.1 | 391 | 38.36 | 0.088, 0.017 |
+
+The largest later errors are the short movement of the line as the bypass opens (section 4.2), whose sampled peak depends on the time step. The line is settled within the new deadline with at least 114 ns to spare after the long disable and 157 ns after the 80 ns drop, both at ss, 1.71 V, -40 C. The bias's current with en low is unchanged at 0.07 to 1.0 nA. `python3 scripts/crossings.py --bench bias`, the bias part of `make crossings`, gave startup_ok = 1 and disable_ok = 1 at the four crossings on the same commit.

@@ -58,3 +58,70 @@ without the 4 DCO cycles of the transistor divider, so the falling-edge release 
 period out. The logic was not changed for the stand-in. With the reference shifted after the
 release so that the run starts at 200 ps, as the loop bench does from its probe, the deck
 locked at 4.56 µs and held to 7 µs with no loss of lock.
+
+## 3. Bias restart before every search
+
+The bias keeps a low-pass of about 8 kHz on the coarse DAC's gate line, and a timer inside the
+bias bypasses it for 25 to 40 µs after bias_en rises. That covered only the first search after
+reset. A search after a loss of lock, a timeout retry, a DIVIDE write in automatic mode or
+CTRL.restart ran with the filter in, where each switch of the coarse DAC leaves charge on the
+line for about 21 µs, and a model of the search moved its result by up to 73 codes (Bias,
+coarse DAC and output buffer notes, section 4.2).
+
+bias_en is now low in OFF and in the first 4 cycles of SETTLE and of RATIO, and RATIO lasts
+SETTLE_CYCLES (32) instead of 4 cycles. Every search therefore starts 28 cycles after a fresh
+rise of bias_en, and the bias's timer keeps the filter bypassed through it. SETTLE keeps its
+length, so the cold start's timing, the co-simulation and the model's lock time are unchanged.
+bias_en is registered from bias_off, which is high on every entry into OFF, SETTLE or RATIO
+(CTRL.enable low, CTRL.restart, a DIVIDE write in automatic mode, OFF, and a retry or loss of
+lock in TRACK) and in the first 3 cycles spent in SETTLE or RATIO. bias_en stays a flop and adds
+none (401 flip-flops in Yosys, as before). No port changed. The bias needed a stronger timer
+reset to restart in 80 ns (Bias, coarse DAC and output buffer notes, section 4.8).
+
+The first form took bias_off from the next state and the next cycle count. It behaved the same
+in every test, but the flow bench stopped at its 30-minute limit (commit c56fc5b). The detailed
+route stalled at 10 met3 spacing violations, each between an output pin on the right edge of
+the die and VDD at x = 246.43 µm, the die edge. ABC's cell area moves by several percent with
+any small change of the logic (23,262 µm² on commit e597b3b, 24,088 µm² for the first form and
+24,647 µm² for the present form, Yosys in the flow), and with a core sized by utilization the
+die's edge moves with it. The present form routes with no violation. The flow's die sizing can
+meet the same conflict after any later change of the logic.
+
+The logic bench's frequency_step case counted the repeated search 10 cycles after the loss of
+lock, which the longer RATIO outlasts, so the case failed with "the search repeats" although
+the search did repeat. It now waits 10 cycles plus RATIO's length.
+
+The cases that search again are compared in the table below (`python3 bench/logic.py`, the
+model's built-in typical tables, RTL, on commit e597b3b before and ffb4a3f after the change).
+
+| Case | Before | After |
+|---|---|---|
+| divide_16_to_15 | relock 43.34 µs after the write | relock 43.98 µs after the write |
+| frequency_step (3% at 70 µs) | loss of lock after 86 cycles, relock 46.54 µs after the step | loss of lock after 86 cycles, relock 45.26 µs after the step |
+| timeout_retries | calibration failure 190.80 µs after reset | calibration failure 191.92 µs after reset |
+| manual_presets | lock 2758 cycles after the release | lock 2790 cycles after the release |
+| cold starts, N = 8, 12 and 16 | lock 43.56 µs after reset | lock 43.56 µs after reset |
+
+Each search through RATIO takes 28 cycles (0.56 µs) longer, and lock is checked every 32
+cycles, so divide_16_to_15 relocks 0.64 µs later and the three searches of timeout_retries end
+1.12 µs later. In frequency_step the lock gear also started 0.56 µs later, but lock was
+declared in its first cycle instead of 93 cycles into it, so the relock came 1.28 µs sooner.
+In manual_presets the bias now rises 3 cycles later in SETTLE, and the model stops its ring
+while bias_en is low. The release is unchanged, and lock came one check of the detector later.
+
+`signoff sim signoff/baton.toml flow` on commit ffb4a3f met every flow row, with the figures
+below against those of commit e597b3b.
+
+| Figure | Before | After |
+|---|---|---|
+| cells, cell area | 2893, 27,088 µm² | 3084, 28,630 µm² |
+| core area | 57,585 µm² | 60,583 µm² |
+| routing DRC and antenna violations | 0 | 0 |
+| setup slack at slow and fast (ns) | 0.488, 3.543 | 0.493, 3.547 |
+| hold slack at slow and fast (ns) | 0.092, 0.087 | 0.137, 0.115 |
+| flow CPU, with timing (s) | 673 | 778 |
+
+`signoff sim signoff/baton.toml model --corner typical` on commit ffb4a3f (tables from the
+extracted core, schematic blocks, 257 CPU s in the bench) gave lock_time_us = 43.55, as before
+the change, and every other figure of the bench as with the first form of bias_off (commit
+c56fc5b, 275 CPU s).
