@@ -36,16 +36,17 @@ module baton_ctrl #(
   // Constants
   // ===========================================================================
 
-  localparam logic [8:0]  START_BAND     = 9'd256;
-  localparam logic [9:0]  START_FINE     = 10'd512;
-  localparam logic [4:0]  START_DIVIDE   = 5'd16;
-  localparam logic [5:0]  START_PROP_LSB = 6'd20;
-  localparam logic [1:0]  LOCK_GEAR      = 2'd3;
-  localparam logic [5:0]  RATIO_CYCLES   = 6'd4;
-  localparam logic [5:0]  RESTART_CYCLES = 6'd16;
-  localparam logic [4:0]  PRESET_CYCLES  = 5'd16;
-  localparam logic [9:0]  TIMEOUT_LAST   = 10'd1023;
-  localparam logic [3:0]  ATTEMPTS       = 4'd3;
+  localparam logic [8:0]  START_BAND      = 9'd256;
+  localparam logic [9:0]  START_FINE      = 10'd512;
+  localparam logic [4:0]  START_DIVIDE    = 5'd16;
+  localparam logic [5:0]  START_PROP_LSB  = 6'd20;
+  localparam logic [1:0]  LOCK_GEAR       = 2'd3;
+  localparam logic [5:0]  RATIO_CYCLES    = SETTLE_CYCLES;
+  localparam logic [5:0]  BIAS_OFF_CYCLES = 6'd4;
+  localparam logic [5:0]  RESTART_CYCLES  = 6'd16;
+  localparam logic [4:0]  PRESET_CYCLES   = 5'd16;
+  localparam logic [9:0]  TIMEOUT_LAST    = 10'd1023;
+  localparam logic [3:0]  ATTEMPTS        = 4'd3;
 
   // Gears 3 (lock) down to 0
   localparam logic [19:0] PROP_UNITS     = {5'd1, 5'd2, 5'd8, 5'd31};
@@ -89,6 +90,7 @@ module baton_ctrl #(
   state_t      state;
   state_t      state_next;
   logic [5:0]  state_cycles;
+  logic        bias_off;
   logic [9:0]  timeout;
   logic [3:0]  attempts;
   logic [3:0]  attempts_next;
@@ -277,6 +279,16 @@ module baton_ctrl #(
     end
   end
 
+  // The bias is off for the first cycles of SETTLE and RATIO, so that every
+  // search starts from a freshly enabled bias, whose own timer keeps its
+  // gate-line filter bypassed through the search. bias_off looks one cycle
+  // ahead (every entry into OFF, SETTLE or RATIO, and the first cycles spent in
+  // SETTLE or RATIO), so bias_en is low in exactly those cycles. It needs
+  // SETTLE_CYCLES above BIAS_OFF_CYCLES.
+  assign bias_off = !enable || restart || retune || state == OFF
+                 || (state == TRACK && state_next == RATIO)
+                 || ((state == SETTLE || state == RATIO) && state_cycles < BIAS_OFF_CYCLES - 6'd1);
+
   always_ff @(posedge clk or posedge rst_core) begin
     if (rst_core) begin
       state              <= SETTLE;
@@ -329,7 +341,7 @@ module baton_ctrl #(
       p            <= START_DIVIDE[4:1];
       s            <= START_DIVIDE[0];
     end else begin
-      bias_en      <= state != OFF;
+      bias_en      <= !bias_off;
       restart_hold <= state == OFF || state == SETTLE || state == RATIO || state == RESTART;
 
       case (state)
