@@ -101,23 +101,23 @@ crossing leaves count[11]. One bit still changes on each divided edge.
 
 ## 4. Results
 
-The figures are from `signoff sim signoff/baton.toml flow` on commit 2dd43bf (no corners, the
-flow times its own), on the routed layout with RCX extraction. The flow took 680 CPU seconds and
-the bench 688, with 11 min 28 s of wall time. The results are given in the table below.
+The figures are from the flow bench in the clean-clone CI run of commit 7bcf073 (no corners, the
+flow times its own), on the routed layout with RCX extraction. The flow took 781 CPU seconds and
+the bench with its timing 790. The results are given in the table below, beside those of the
+bench's own run on commit 2dd43bf, before the bias restart changed the sequencer.
 
-| Figure | Value | Row |
-|---|---|---|
-| routing DRC and antenna violations | 0 | flow_violations |
-| setup slack at slow (ns) | 0.488 | flow_setup_slow |
-| hold slack at slow (ns) | 0.092 | flow_hold_slow |
-| setup slack at fast (ns) | 3.543 | flow_setup_fast |
-| hold slack at fast (ns) | 0.087 | flow_hold_fast |
-| cells, without 5,222 fill and 765 taps | 2,893 (401 flip-flops) | |
-| cell area (µm²) | 27,088 | |
-| core (µm) | 240.6 × 239.4 | |
-| die (µm) | 243.2 × 243.2 | |
+| Figure | Commit 7bcf073 | Commit 2dd43bf | Row |
+|---|---|---|---|
+| routing DRC and antenna violations | 0 | 0 | flow_violations |
+| setup slack at slow (ns) | 0.493 | 0.488 | flow_setup_slow |
+| hold slack at slow (ns) | 0.137 | 0.092 | flow_hold_slow |
+| setup slack at fast (ns) | 3.546 | 3.543 | flow_setup_fast |
+| hold slack at fast (ns) | 0.115 | 0.087 | flow_hold_fast |
+| cells, without fill and taps | 3,084 | 2,893 (401 flip-flops) | |
+| cell area (µm²) | 28,630 | 27,088 | |
+| core (µm²) | 60,583 | 57,585 (240.6 × 239.4 µm) | |
 
-The worst setup path at slow is the divided-edge counter from count[0] to count[11]. The worst
+The paths below were read on commit 2dd43bf. The worst setup path at slow is the divided-edge counter from count[0] to count[11]. The worst
 hold slack at both corners is a removal check, from reset_sync[1] through one clkinv_8 to the
 reset pins of the reference-domain flops (band_search.window_start[0] at slow,
 lock_detector.window_counts[12] at fast). The removal time of dfrtp_1 is 0.96 ns at
@@ -170,3 +170,16 @@ bench on commits 9525f85 and 2dd43bf), while the setup slacks moved by less than
 cause in the new placement was not traced. Both removal slacks stay positive, and the flow's
 own report gives 0.08 ns at fast. Detailed routing took 525 s against 388 s, and the
 flow's CPU time rose from 540 to 680 s, against the bench's budget of 900 s.
+
+### 5.5 Route stalled by a small change of the logic
+
+The first form of the bias restart in the sequencer (bias_en taken from the next state) gave a
+netlist whose detailed route stopped improving at ten met3 spacing violations, between output
+pins on the right edge and VDD at the die's edge (x = 246.43 µm). The flow bench ran into
+signoff's 30-minute time-out on that commit, while the commit before it routed cleanly. ABC's
+cell area moves by a few percent with any small change of the logic (23,262, 24,088 and
+24,647 µm² on three versions), and the die is sized from the utilisation, so its edge and the
+pins on it move too. The sequencer now takes the bias's off cycles from the entries into OFF,
+SETTLE and RATIO, an equal function, and that netlist routes with no violation in 778 s of flow
+CPU (flow bench on commit ffb4a3f). A later change of the logic can meet the same conflict, and
+a fixed die area would remove it. The bench's time-out is 40 minutes.

@@ -298,3 +298,82 @@ Commit de395ce changed only the form of the layout script's port labels (the rin
 by the core's pin procedure, with the same extracted netlist). Its clean-clone run gave the same
 results table in 34.9 minutes of wall time and 141.7 CPU minutes, with baton SIGNOFF OPEN and
 baton_dco_core SIGNOFF PASS.
+
+## 5. Run of commit 4914efb, as the README showed it
+
+The README's results were made from this run until the noise bench, the OpenROAD flow, the bias's
+filter and the model's held unit were added. Its text and tables are kept below as they stood.
+
+The table below was made by `scripts/results_table.py` from the `spec/values.csv` of the two
+sign-off runs that `.ci/run` made on a clean clone of commit 4914efb with an empty HOME,
+`signoff run signoff/baton.toml` and `signoff run signoff/baton_dco_core.toml`, at the typical
+(tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
+and C) corners. Each value is the worst over the corners and samples that its row names. The
+column "From" says what was simulated. The DCO core is its drawn layout's capacitance-only
+extraction in every bench (parallel fingers merged, `make extracted`), and every other analog
+block is its schematic with junction areas and estimated wire loads. The loop rows come from one
+whole transistor run at each corner, from a 200 ps phase step at the divider's release through
+200 reference cycles, with the in-lock figures read over the last 64. The PLL's run ended
+SIGNOFF OPEN (19 of 26 spec items passed, every failure in `signoff/pending`, both planted faults
+caught), and the drawn core's run SIGNOFF PASS (DRC clean in both decks, LVS match of 150
+devices, core_fine_span met at every corner, the planted layout fault caught by LVS).
+
+| Row | Limit | Value | Unit | Where | From | Status | Run |
+|---|---|---|---|---|---|---|---|
+| lock_typical | ≥ 1 | 1 |  | typical | extracted core, schematic | met | `loop` bench, whole transistor run, signoff run |
+| lock_corners | ≥ 1 | 1 |  | typical | extracted core, schematic | met | `loop` bench, whole transistor run, signoff run |
+| jitter_pp | ≤ 40 | 15.8 | ps | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur | ≤ -32 | -68.89 | dBc | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -68.89 | dBc | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| power | ≤ 14 | 5.11 | mW | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | 37.5 | % | slow | extracted core, schematic | unmet | `loop` bench, model against the whole transistor run, signoff run |
+| lock_time | ≤ 50 | 43.55 | us | typical | model of the extracted core | met | `model` bench, signoff run |
+| random_jitter | ≤ 12 | not measured | ps | | | pending | |
+| random_jitter_stretch (stretch) | ≤ 9 | not measured | ps | | | pending | |
+| logic_bench | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| logic_reset | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| flow_violations | ≤ 0 | not measured |  | | | pending | |
+| flow_setup_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_slow | ≥ 0 | not measured | ns | | | pending | |
+| flow_setup_fast | ≥ 0 | not measured | ns | | | pending | |
+| flow_hold_fast | ≥ 0 | not measured | ns | | | pending | |
+| coarse_low | ≤ 400 | 293.7 | MHz | fast | extracted core, schematic | met | `dco` bench, signoff run |
+| coarse_high | ≥ 800 | 1118 | MHz | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| coarse_step | ≤ 1.5 | 0.6566 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_span | ≥ 4.6 | 4.854 | % | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_step | ≤ 0.006 | 0.005608 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
+| divider_top | ≥ 0 | 112.8 | % | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_monotonic | ≥ 0 | 0.004423 | % | typical sample 14 | extracted core | met | `finedac` bench, signoff run |
+| fine_step_mismatch | ≤ 0.006 | 0.005877 | % | typical sample 22 | extracted core | met | `finedac` bench, signoff run |
+| detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
+| detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
+| fine_handover | ≤ 5 | 3.929 | ps | slow | extracted core | met | `finedac` bench, signoff run |
+| core_fine_span | ≥ 4.6 | 4.738 | % | slow | extracted core | met | `core` bench, signoff run |
+
+The loop bench's figures at each corner are given below. `locked` is 1 only when the error
+settles within 136 cycles, the fine code moves at least 3 LSB, the last 64 cycles hold 64·N ± 1
+DCO edges and N ± 1 in each period, the error stays within ±20 ps of its mean over the last 32,
+both decisions appear in the last 16 and the switch's correction opposes the error. Settling is
+the last exit from ±40 ps about the mean of the last 64 cycles, and the model starts from the
+run's measured start and preset errors. Jitter is taken against the ideal period.
+
+| Corner | locked | preset band | settle_ns | model (ns) | settle_error_pct | preset_error_lsb | fine move (LSB) | edges | spread (ps) | jitter_pp_ps | spur_dbc | power_mw | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1 | 237 | 1540 | 1740 | +13.0 | +0.14 | 9 | 1024 | 7.4 | 15.8 | -68.9 | 5.11 | 1,417 |
+| slow | 1 | 259 | 1760 | 2420 | +37.5 | +1.34 | 8 | 1024 | 4.3 | 13.6 | -75.3 | 5.17 | 1,163 |
+| fast | 1 | 222 | 1320 | 1720 | +30.3 | -1.02 | 8 | 1024 | 7.6 | 13.7 | -73.3 | 5.18 | 1,707 |
+
+The loop locks at every corner on the extracted core. The loop model settles later than the
+transistor run at slow and fast, outside model_agreement's 20%, because the transistor run is
+more damped after its first swing (layout and extraction notes, section 10.7), and the preset
+error is over the ±1 LSB of design review finding R2 at slow and fast (`preset-error`). The
+proportional unit measured with bb toggling at the reference rate was 169.5, 152.2 and 182.5 kHz
+at typical, slow and fast (static 185.5, 194.8 and 193.6 kHz), and the finedac bench's cell
+hand-over 2.69, 3.93 and 3.19 ps.
+
+The CI run took 34.5 minutes of wall time and 143.5 CPU minutes (user and system of its own
+processes, /usr/bin/time) on 8 cores, which no other run shared. The PLL's spec checks took
+1,722 s and its planted faults 254 s, and the drawn core's checks about 80 s. The loop bench took
+1,417, 1,163 and 1,707 CPU s at typical, slow and fast, the dco bench 277, 244 and 318 s, the
+finedac bench 84, 61 and 142 s at the corners and 1,366 s over its 30 samples, the model bench
+201, 192 and 233 s, and the core bench 43, 35 and 41 s.
