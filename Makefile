@@ -97,8 +97,8 @@ flow:
 	$(PYTHON) bench/flow.py
 
 flow-png: flow
-	$(PYTHON_EXE) scripts/flow_png.py build/flow/orfs/results/sky130hd/baton_ctrl/base/6_final.gds baton_ctrl \
-	  doc/flow_baton_ctrl.png 800
+	$(PYTHON_EXE) scripts/layout_png.py build/flow/orfs/results/sky130hd/baton_ctrl/base/6_final.gds baton_ctrl \
+	  doc/flow_baton_ctrl.png 800 routed
 
 # The drawn ring and its supply source against the schematic (first step of the layout)
 ring-extraction:

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from baton_bench import BenchError
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "results/sky130hd/baton_ctrl/base"
 REPORTS = "reports/sky130hd/baton_ctrl/base"
@@ -33,10 +35,6 @@ CORE = re.compile(r"^core_area_um2 (\d+(?:\.\d+)?)\s*$")
 # Outputs that drive nothing and so carry no parasitics: the tree's dummy
 # loads and the unused half of a tie cell
 DANGLING = re.compile(r"^(clkload\d+/[XY]|\S+/(HI|LO))$")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def log(text):

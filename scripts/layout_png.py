@@ -1,33 +1,46 @@
 # ------------------------------------------------------------------------------
-# layout_png.py  Picture of a drawn block from its GDS
+# layout_png.py  Picture of a drawn or routed block from its GDS
 # ------------------------------------------------------------------------------
 # Run with the Python that has the klayout module:
-#   $PYTHON_EXE scripts/layout_png.py GDS CELL PNG [WIDTH]
+#   $PYTHON_EXE scripts/layout_png.py GDS CELL PNG [WIDTH [drawn|routed]]
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # ---------------------------------------------------------------- layers
-# sky130 drawing layers, lowest first, with their colours
-LAYERS = [
-    ("nwell",  64, 20, 0x8080ff, 0x40),
-    ("diff",   65, 20, 0x00c000, 0x60),
-    ("poly",   66, 20, 0xff0000, 0x80),
-    ("li1",    67, 20, 0xb060ff, 0x60),
-    ("met1",   68, 20, 0x4060ff, 0x50),
-    ("met2",   69, 20, 0xff60c0, 0x50),
-    ("met3",   70, 20, 0x20c0c0, 0x50),
-    ("met4",   71, 20, 0xc0a000, 0x40),
-    ("capm",   89, 44, 0x808080, 0x40),
-]
+# sky130 layers, lowest first: name, layer, datatype, colour, dither pattern
+SOLID, HATCHED = 1, 5
+
+LAYER_SETS = {
+    "drawn": [
+        ("nwell",    64, 20, 0x8080ff, HATCHED),
+        ("diff",     65, 20, 0x00c000, HATCHED),
+        ("poly",     66, 20, 0xff0000, HATCHED),
+        ("li1",      67, 20, 0xb060ff, HATCHED),
+        ("met1",     68, 20, 0x4060ff, HATCHED),
+        ("met2",     69, 20, 0xff60c0, HATCHED),
+        ("met3",     70, 20, 0x20c0c0, HATCHED),
+        ("met4",     71, 20, 0xc0a000, HATCHED),
+        ("capm",     89, 44, 0x808080, HATCHED),
+    ],
+    # cell outlines and the routing layers of a standard-cell block
+    "routed": [
+        ("outline", 236,  0, 0xc0c0c0, SOLID),
+        ("met1",     68, 20, 0x4060ff, HATCHED),
+        ("met2",     69, 20, 0xff60c0, HATCHED),
+        ("met3",     70, 20, 0x20c0c0, HATCHED),
+        ("met4",     71, 20, 0xc0a000, HATCHED),
+        ("met5",     72, 20, 0x808080, HATCHED),
+    ],
+}
 
 
 def main(argv):
-    if len(argv) not in (4, 5):
-        sys.exit("usage: layout_png.py GDS CELL PNG [WIDTH]")
+    if len(argv) not in (4, 5, 6) or (len(argv) == 6 and argv[5] not in LAYER_SETS):
+        sys.exit("usage: layout_png.py GDS CELL PNG [WIDTH [drawn|routed]]")
     gds, cell, png = argv[1:4]
-    width = int(argv[4]) if len(argv) == 5 else 900
+    width = int(argv[4]) if len(argv) >= 5 else 900
+    layers = LAYER_SETS[argv[5] if len(argv) == 6 else "drawn"]
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -41,13 +54,13 @@ def main(argv):
     view.max_hier()
 
     view.clear_layers()
-    for name, layer, datatype, colour, _ in LAYERS:
+    for name, layer, datatype, colour, dither in layers:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@{index + 1}"
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 5
+        props.dither_pattern = dither
         view.insert_layer(view.end_layers(), props)
 
     view.zoom_fit()

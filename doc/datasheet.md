@@ -224,7 +224,7 @@ The plots are listed in the table below.
 | doc/lock_typical.png | sampled phase error and fine code after the 200 ps step at typical | `scripts/plot_lock.py` on the loop bench's typical run of the CI run above |
 | doc/phase_noise_slow.png | phase noise by source at slow, with the crossover | `scripts/plot_phase_noise.py` on the noise bench's run of the CI run above |
 | doc/layout_dco_core.png | the drawn DCO core, 150 devices, 33,098 µm² | `make layout-png` |
-| doc/flow_baton_ctrl.png | the routed logic, metal 1 to 5 and cell outlines | `scripts/flow_png.py` on the flow bench's GDS of the CI run above |
+| doc/flow_baton_ctrl.png | the routed logic, metal 1 to 5 and cell outlines | `scripts/layout_png.py` on the flow bench's GDS of the CI run above |
 
 ![Coarse tuning](dco_tuning.png)
 

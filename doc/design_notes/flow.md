@@ -16,7 +16,7 @@ in the folder given as its first argument, and every run starts from empty resul
 | flow/run.sh | runs the flow |
 | flow/corner_timing.tcl | times the routed block at one corner with its own extraction |
 | bench/flow.py | command bench `flow` (`make flow`) |
-| scripts/flow_png.py | picture of the routed GDS (`make flow-png`) |
+| scripts/layout_png.py | picture of the routed GDS (`make flow-png`) |
 
 The main settings are given in the table below.
 
