@@ -35,7 +35,7 @@ control line from the logic reaches its analog pin through one kit inverter
 
 | Block | Source | Function |
 |---|---|---|
-| baton_bias | analog/baton_bias.sp | beta-multiplier with start-up, about 0.5 µA a DAC unit |
+| baton_bias | analog/baton_bias.sp | beta-multiplier with start-up and a low-pass of about 8 kHz on its output line, bypassed for 25 to 40 µs after enable, about 0.5 µA a DAC unit |
 | baton_coarse_dac | analog/baton_coarse_dac.sp | 9-bit binary DAC plus 78 always-on units into the band mirror (diode of 7 fingers) |
 | baton_dco_core | analog/baton_dco_core.sp, layout/baton_dco_core.tcl | ring, 32-cell fine DAC with a 5-bit MOS divider for the split cell, proportional switch of cell fingers (150 devices, 33,098 µm²) |
 | baton_level | analog/baton_level.sp | ring-to-rail level restorer |
