@@ -22,7 +22,7 @@ made it, the plots, the departures from the specification and what stays open.
 ## 1. Results
 
 The specification's rows are given in the table below, each at its worst corner, from the
-clean-clone CI run of commit 7bcf073 (`.ci/run`, both configurations SIGNOFF PASS). Section 5 of
+clean-clone CI run of commit dfe7166 (`.ci/run`, both configurations SIGNOFF PASS). Section 5 of
 the datasheet gives every row with its run, the loop's figures at each corner and the run's CPU
 time.
 
@@ -40,8 +40,8 @@ time.
 | model settling against transistors | within 20% | +11.8% | fast | model and whole transistor loop |
 | routed logic: violations, setup and hold slack | 0, ≥ 0 ns | 0; 0.493 and 0.137 ns at slow, 3.546 and 0.115 ns at fast | slow, fast | OpenROAD flow, 5% derate |
 
-The random-jitter stretch of 9 ps is missed (11.4 ps). The run took 42 minutes of wall time and
-177 CPU minutes on 8 cores, against the specification's aim of 30 minutes. The items still open
+The random-jitter stretch of 9 ps is missed (11.4 ps). The run took 41 minutes of wall time and
+175 CPU minutes on 8 cores, against the specification's aim of 30 minutes. The items still open
 are listed in section 8 of the datasheet and in `signoff/pending`.
 
 ![Lock transient at typical](doc/lock_typical.png)
@@ -70,7 +70,7 @@ The commands below run from the repository's root.
 | `make flow-png` | `doc/flow_baton_ctrl.png` from the routed GDS |
 
 `.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. Its
-clean-clone run of commit 7bcf073 took 42 minutes of wall time and 177 CPU minutes on 8 cores
+clean-clone run of commit dfe7166 took 41 minutes of wall time and 175 CPU minutes on 8 cores
 (section 5 of the datasheet), against the specification's aim of 30 minutes and CI's limit of
 120, so `loop-runtime` stays in `signoff/pending`. Earlier runs are listed in
 doc/design_notes/signoff_runs.md.

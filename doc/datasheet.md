@@ -141,7 +141,7 @@ or, in automatic mode, a DIVIDE write.
 ## 5. Results
 
 The table below was made by `scripts/results_table.py` from the `spec/values.csv` of the two
-sign-off runs that `.ci/run` made on a clean clone of commit 7bcf073 with an empty HOME,
+sign-off runs that `.ci/run` made on a clean clone of commit dfe7166 with an empty HOME,
 `signoff run signoff/baton.toml` and `signoff run signoff/baton_dco_core.toml`, at the typical
 (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
 and C) corners. Each value is the worst over the corners and samples that its row names, and the
@@ -194,9 +194,9 @@ run's measured start and preset errors. Jitter is taken against the ideal period
 
 | Corner | Preset band | Settling (ns) | Model (ns) | Model error (%) | Preset error (LSB) | Fine move (LSB) | Edges | Jitter p-p (ps) | Spur (dBc) | Power (mW) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 237 | 1500 | 1500 | 0.0 | +1.19 | 8 | 1024 | 14.4 | -66.4 | 5.11 | 1,508 |
-| slow | 260 | 1720 | 1620 | -5.8 | +1.78 | 8 | 1024 | 15.2 | -73.1 | 5.18 | 1,221 |
-| fast | 222 | 1360 | 1520 | +11.8 | +0.50 | 8 | 1024 | 17.8 | -71.6 | 5.18 | 1,828 |
+| typical | 237 | 1500 | 1500 | 0.0 | +1.19 | 8 | 1024 | 14.4 | -66.4 | 5.11 | 1,476 |
+| slow | 260 | 1720 | 1620 | -5.8 | +1.78 | 8 | 1024 | 15.2 | -73.1 | 5.18 | 1,210 |
+| fast | 222 | 1360 | 1520 | +11.8 | +0.50 | 8 | 1024 | 17.8 | -71.6 | 5.18 | 1,768 |
 
 The proportional unit held and toggled at the reference rate was 206.0 and 182.4 kHz at typical,
 197.0 and 145.7 kHz at slow, and 212.3 and 186.0 kHz at fast. The noise bench's estimate at slow
@@ -207,12 +207,14 @@ model's lock time from reset is 43.55 µs at every corner. The routed logic hold
 (28,630 µm² of cells in a core of 60,583 µm²) at slow and fast corners of the cell library
 (ss, 1.60 V, -40 °C and ff, 1.95 V, -40 °C) with a 5% derate.
 
-The run took 42.2 minutes of wall time and 176.9 CPU minutes (user and system of its own
+The run took 41.2 minutes of wall time and 174.5 CPU minutes (user and system of its own
 processes, /usr/bin/time) on 8 cores, which no other run shared. The PLL's spec checks took
-1,842 s and its planted faults 584 s. The loop bench took 1,508, 1,221 and 1,828 CPU s at
-typical, slow and fast, the model bench 256, 239 and 295 s, the noise bench 247 s, the flow
-781 s, the dco bench 382, 287 and 458 s, the finedac bench 86, 61 and 143 s at the corners and
-1,357 s over its 30 samples, and the core bench 42, 34 and 43 s.
+1,782 s and its planted faults 582 s. The loop bench took 1,476, 1,210 and 1,768 CPU s at
+typical, slow and fast, the model bench 261, 243 and 298 s, the noise bench 252 s, the flow
+777 s, the dco bench 372, 273 and 463 s, the finedac bench 84, 61 and 138 s at the corners and
+1,335 s over its 30 samples, and the core bench 42, 35 and 44 s. An earlier clean-clone run of
+commit 7bcf073, which differed only in documents, the picture script and the flow bench's import
+of its error class, gave the same table in 42.2 minutes and 176.9 CPU minutes.
 
 ## 6. Plots
 
@@ -221,10 +223,10 @@ The plots are listed in the table below.
 | Plot | Content | Made by |
 |---|---|---|
 | doc/dco_tuning.png | coarse tuning at the three corners, fine code 512 | `make tuning` (dco bench, extracted core, commit 6848433) |
-| doc/lock_typical.png | sampled phase error and fine code after the 200 ps step at typical | `scripts/plot_lock.py` on the loop bench's typical run of the CI run above |
-| doc/phase_noise_slow.png | phase noise by source at slow, with the crossover | `scripts/plot_phase_noise.py` on the noise bench's run of the CI run above |
+| doc/lock_typical.png | sampled phase error and fine code after the 200 ps step at typical | `scripts/plot_lock.py` on the loop bench's typical run of the CI run of commit 7bcf073 |
+| doc/phase_noise_slow.png | phase noise by source at slow, with the crossover | `scripts/plot_phase_noise.py` on the noise bench's run of the CI run of commit 7bcf073 |
 | doc/layout_dco_core.png | the drawn DCO core, 150 devices, 33,098 µm² | `make layout-png` |
-| doc/flow_baton_ctrl.png | the routed logic, metal 1 to 5 and cell outlines | `scripts/layout_png.py` on the flow bench's GDS of the CI run above |
+| doc/flow_baton_ctrl.png | the routed logic, metal 1 to 5 and cell outlines | `scripts/layout_png.py` on the flow bench's GDS of the CI run of commit 7bcf073 |
 
 ![Coarse tuning](dco_tuning.png)
 
@@ -260,7 +262,7 @@ configuration.
 | random_jitter_stretch | 11.39 ps against the stretch of 9 ps. The coarse DAC's units and the band mirror set it, mostly by the white noise of devices in weak inversion, so a low-pass on vband_p bypassed through every search or a larger DAC current would be needed. |
 | crossing-coarse-low, crossing-handover, crossing-divider-margin | The block benches at the crossings of process, supply, temperature and passives were last run on the schematic core and were not run again on the extraction. |
 | preset-error | The loop bench's preset lies +1.19, +1.78 and +0.50 LSB from the run's lock point, over the ±1 LSB that the plan asks at typical and slow. |
-| loop-runtime | CI takes 42 minutes of wall time against the specification's aim of 30, set by the loop bench's fast corner (30.5 CPU minutes) and the faults that follow the spec checks. |
+| loop-runtime | CI takes 41 minutes of wall time against the specification's aim of 30, set by the loop bench's fast corner (29.5 CPU minutes) and the faults that follow the spec checks. |
 | split-startup | The fine divider's split node takes over 4 µs to settle after the bias is enabled, and no closed-loop start from a disabled bias has been run on transistors. |
 | coarse-step-window | The largest coarse step's window takes codes from measured frequencies at a resolution that can move a code across the window's edge. |
 | finedac-fixture | The finedac bench feeds the core alone through ideal elements at its boundary. |

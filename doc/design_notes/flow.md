@@ -103,7 +103,7 @@ crossing leaves count[11]. One bit still changes on each divided edge.
 
 The figures are from the flow bench in the clean-clone CI run of commit 7bcf073 (no corners, the
 flow times its own), on the routed layout with RCX extraction. The flow took 781 CPU seconds and
-the bench with its timing 790. The results are given in the table below, beside those of the
+the bench with its timing 790. The run of commit dfe7166 gave the same figures in 777 s. The results are given in the table below, beside those of the
 bench's own run on commit 2dd43bf, before the bias restart changed the sequencer.
 
 | Figure | Commit 7bcf073 | Commit 2dd43bf | Row |
