@@ -122,12 +122,12 @@ hold slack at both corners is a removal check, from reset_sync[1] through one cl
 reset pins of the reference-domain flops (band_search.window_start[0] at slow,
 lock_detector.window_counts[12] at fast). The removal time of dfrtp_1 is 0.96 ns at
 ss_n40C_1v60. The worst data hold path is the synchroniser from gray_meta[11] to gray_sync[11],
-with 0.485 ns at slow and 0.110 ns at fast. The flow's own final report, with both corners in
-one session and the platform's extraction rules, gives 0.53 ns setup slack at slow and 0.08 ns
+with 0.485 ns at slow and 0.110 ns at fast. The flow's own final report, with both corners loaded
+together and the platform's extraction rules, gives 0.53 ns setup slack at slow and 0.08 ns
 hold slack at fast. Every tie cell has fill cells on both sides in the final layout.
 
-The slacks are measured by flow/corner_timing.tcl in one openroad session for each corner. The
-session reads the final ODB and the corner's Liberty file alone, extracts with OpenRCX and the
+The slacks are measured by flow/corner_timing.tcl in one openroad run for each corner. The
+run reads the final ODB and the corner's Liberty file alone, extracts with OpenRCX and the
 kit's rules (rules.openrcx.sky130A.max.calibre at slow, min at fast), writes and reads back the
 SPEF, and reads the SDC with the tree marked as built. The bench takes the worst of the reported
 paths of each kind (setup, recovery and max delay, or hold and removal), and fails unless it
