@@ -100,28 +100,8 @@ module baton_model_bench #(
   baton_ctrl #(
     .GEAR_LENGTH  ({3{GEAR_LENGTH[9:0]}})
   ) ctrl (
-    .clk          (ref_clk),
-    .rst          (rst),
-    .bb           (bb),
-    .div_clk      (div_clk),
-    .reg_addr     (reg_addr),
-    .reg_wdata    (reg_wdata),
-    .reg_write    (reg_write),
-    .reg_rdata    (reg_rdata),
-    .bias_en      (bias_en),
-    .band         (band),
-    .fine_th      (fine_th),
-    .fine_next    (fine_next),
-    .fine_lsb     (fine_lsb),
-    .fine_lsb_n   (fine_lsb_n),
-    .pgain        (pgain),
-    .p            (p),
-    .s            (s),
-    .div_rst      (div_rst),
-    .locked       (locked),
-    .loss_of_lock (loss_of_lock),
-    .lol_count    (lol_count),
-    .fine_code    (fine_code)
+    .clk (ref_clk),
+    .*
   );
 
   // Register writes

@@ -50,6 +50,8 @@ module baton_cosim #(
   logic [112:0] deck_out;
   logic         clk;
   logic         rst;
+  logic         bb;
+  logic         div_clk;
   logic         manual;
   logic [8:0]   preset_band;
   logic [9:0]   preset_fine;
@@ -83,11 +85,13 @@ module baton_cosim #(
 
   assign clk         = deck_in[0];
   assign rst         = deck_in[1];
+  assign bb          = deck_in[2];
   assign manual      = deck_in[3];
   assign preset_band = deck_in[12:4];
   assign preset_fine = deck_in[22:13];
   assign preset_gear = deck_in[24:23];
   assign divide      = deck_in[29:25];
+  assign div_clk     = deck_in[30];
 
   // ===========================================================================
   // Preset writer
@@ -128,30 +132,7 @@ module baton_cosim #(
   baton_ctrl #(
     .GEAR_LENGTH  ({3{GEAR_LENGTH}}),
     .SETTLE_CYCLES(SETTLE)
-  ) ctrl (
-    .clk          (clk),
-    .rst          (rst),
-    .bb           (deck_in[2]),
-    .div_clk      (deck_in[30]),
-    .reg_addr     (reg_addr),
-    .reg_wdata    (reg_wdata),
-    .reg_write    (reg_write),
-    .reg_rdata    (reg_rdata),
-    .bias_en      (bias_en),
-    .band         (band),
-    .fine_th      (fine_th),
-    .fine_next    (fine_next),
-    .fine_lsb     (fine_lsb),
-    .fine_lsb_n   (fine_lsb_n),
-    .pgain        (pgain),
-    .p            (p),
-    .s            (s),
-    .div_rst      (div_rst),
-    .locked       (locked),
-    .loss_of_lock (loss_of_lock),
-    .lol_count    (lol_count),
-    .fine_code    (fine_code)
-  );
+  ) ctrl (.*);
 
   assign deck_out = {locked, lol_count, ~band, fine_th, fine_next, fine_lsb_n, fine_lsb, pgain,
                      ~p, ~s, ~div_rst, loss_of_lock, fine_code};
