@@ -24,6 +24,15 @@ def _inputs(presets):
             + ["hi" if presets["manual"] else "lo", "bb_logic", "rst_src", "ref_clk"])
 
 
+def _buffered():
+    """Analog pin each output bit drives through a kit buffer, most significant bit first.
+
+    band_hold falls at the loop's release, so it is never bridged and never
+    among the inverted static lines.
+    """
+    return ["band_hold"]
+
+
 def _outputs():
     """Analog pin each output bit drives through a kit inverter, most significant bit first."""
     pins = [f"band{i}" for i in reversed(range(9))]
@@ -66,6 +75,8 @@ def header(setup):
 
 def pin_class(pin):
     """Group of an analog pin."""
+    if pin in _buffered():
+        return "hold"
     for prefix, group in (("band", "band"), ("fine_th_n", "fine_th"), ("fine_next_n", "fine_next"),
                           ("fine_lsb", "fine_lsb"), ("pgain_n", "pgain")):
         if pin.startswith(prefix):
@@ -79,11 +90,16 @@ def _bridged_logic(presets, bridged=()):
     """Bridges into the logic, the logic and bridges out.
 
     A pin in bridged is driven by a bridge with its own kit cell's measured
-    edge; every other pin gets an l_ node that a kit inverter drives the pin from.
+    edge; every other pin gets an l_ node that its kit inverter or buffer drives
+    the pin from.
     """
+    unknown = set(bridged) - set(_outputs())
+    if unknown:
+        raise bench.BenchError(f"{sorted(unknown)[0]} is not a static line that a bridge may drive")
     inputs = _inputs(presets)
     digital_in = [f"d_{node}" for node in inputs]
-    logic_nodes = lock_nodes() + count_nodes() + [f"l_{pin}" for pin in _outputs()] + flag_nodes()
+    logic_nodes = ([f"l_{pin}" for pin in _buffered()] + lock_nodes() + count_nodes()
+                   + [f"l_{pin}" for pin in _outputs()] + flag_nodes())
     digital_out = [f"q_{node.removeprefix('l_')}" for node in logic_nodes]
     kept = [(digital, node) for digital, node in zip(digital_out, logic_nodes)
             if node.removeprefix("l_") not in bridged]
@@ -123,6 +139,7 @@ def instance(setup, presets, bridged=(), edges=None):
         *(static_models(setup, {pin: edges[pin] for pin in bridged}) if bridged else []),
         *lines,
         net.inverter_drivers(zip([f"l_{pin}" for pin in pins], pins)),
+        *(f"xbuf_{pin} l_{pin} 0 0 vddd vddd {pin} sky130_fd_sc_hd__buf_1" for pin in _buffered()),
     ]
     return "\n".join(lines)
 

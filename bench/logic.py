@@ -31,6 +31,10 @@ CASES = [
     ("timeout_retries",    []),
     ("refused_divide",     []),
     ("manual_presets",     []),
+    ("manual_gear_0",      []),
+    ("manual_gear_1",      []),
+    ("manual_gear_2",      []),
+    ("manual_gear_3",      []),
 ]
 
 # End code, target and the DCO frequency at that code over the target. The

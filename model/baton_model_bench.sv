@@ -79,6 +79,7 @@ module baton_model_bench #(
   logic        dco_clk;
   logic        bias_en;
   logic [8:0]  band;
+  logic        band_hold;
   logic [30:0] fine_th;
   logic [31:0] fine_next;
   logic [4:0]  fine_lsb;

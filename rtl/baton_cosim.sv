@@ -18,13 +18,15 @@
 //                                     deck_out[103:95]  ~band
 //                                     deck_out[111:104] lol_count
 //                                     deck_out[112]     locked
+//                                     deck_out[113]     band_hold
 // Bits [103:11] each drive one kit inverter, so the pin carries the
-// complement (fine_th[i] gives fine_th_n[i]). d_cosim lists the most
-// significant bit first.
+// complement (fine_th[i] gives fine_th_n[i]). Bit [113] drives one kit
+// buffer and the pin carries its level. d_cosim lists the most significant
+// bit first.
 //
 // deck_out leaves in four ports of at most 32 bits, in order, because the
 // Icarus bridge of ngspice-45 carries only 32 bits of a port. The deck still
-// sees one list of 113 nodes.
+// sees one list of 114 nodes.
 //
 // The preset pins reach baton_ctrl through its register port. A writer in
 // this wrapper makes five writes after reset (GAINS, BAND, FINE, DIVIDE,
@@ -41,13 +43,13 @@ module baton_cosim #(
   parameter logic [5:0] SETTLE      = 6'd12
 ) (
   input  logic [30:0] deck_in,
-  output logic [16:0] deck_out3,
+  output logic [17:0] deck_out3,
   output logic [31:0] deck_out2,
   output logic [31:0] deck_out1,
   output logic [31:0] deck_out0
 );
 
-  logic [112:0] deck_out;
+  logic [113:0] deck_out;
   logic         clk;
   logic         rst;
   logic         bb;
@@ -70,6 +72,7 @@ module baton_cosim #(
   /* verilator lint_on UNUSEDSIGNAL */
 
   logic [8:0]   band;
+  logic         band_hold;
   logic [30:0]  fine_th;
   logic [31:0]  fine_next;
   logic [4:0]   fine_lsb;
@@ -134,8 +137,8 @@ module baton_cosim #(
     .SETTLE_CYCLES(SETTLE)
   ) ctrl (.*);
 
-  assign deck_out = {locked, lol_count, ~band, fine_th, fine_next, fine_lsb_n, fine_lsb, pgain,
-                     ~p, ~s, ~div_rst, loss_of_lock, fine_code};
+  assign deck_out = {band_hold, locked, lol_count, ~band, fine_th, fine_next, fine_lsb_n, fine_lsb,
+                     pgain, ~p, ~s, ~div_rst, loss_of_lock, fine_code};
 
   assign {deck_out3, deck_out2, deck_out1, deck_out0} = deck_out;
 

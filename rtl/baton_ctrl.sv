@@ -18,6 +18,7 @@ module baton_ctrl #(
   output logic [31:0] reg_rdata,
   output logic        bias_en,
   output logic [8:0]  band,
+  output logic        band_hold,
   output logic [30:0] fine_th,
   output logic [31:0] fine_next,
   output logic [4:0]  fine_lsb,
@@ -41,8 +42,12 @@ module baton_ctrl #(
   localparam logic [4:0]  START_DIVIDE    = 5'd16;
   localparam logic [5:0]  START_PROP_LSB  = 6'd20;
   localparam logic [1:0]  LOCK_GEAR       = 2'd3;
-  localparam logic [5:0]  RATIO_CYCLES    = SETTLE_CYCLES;
-  localparam logic [5:0]  BIAS_OFF_CYCLES = 6'd4;
+
+  // RATIO returns the band to START_BAND with the band line's bypass closed.
+  // Eight cycles put the first count 11 cycles (220 ns) after the return, so
+  // even a return from code 511 leaves under a quarter count for a closed
+  // time constant up to 80 ns, against the line's 50 ns.
+  localparam logic [5:0]  RATIO_CYCLES    = 6'd8;
   localparam logic [5:0]  RESTART_CYCLES  = 6'd16;
   localparam logic [4:0]  PRESET_CYCLES   = 5'd16;
   localparam logic [9:0]  TIMEOUT_LAST    = 10'd1023;
@@ -90,7 +95,6 @@ module baton_ctrl #(
   state_t      state;
   state_t      state_next;
   logic [5:0]  state_cycles;
-  logic        bias_off;
   logic [9:0]  timeout;
   logic [3:0]  attempts;
   logic [3:0]  attempts_next;
@@ -279,16 +283,6 @@ module baton_ctrl #(
     end
   end
 
-  // The bias is off for the first cycles of SETTLE and RATIO, so that every
-  // search starts from a freshly enabled bias, whose own timer keeps its
-  // gate-line filter bypassed through the search. bias_off looks one cycle
-  // ahead (every entry into OFF, SETTLE or RATIO, and the first cycles spent in
-  // SETTLE or RATIO), so bias_en is low in exactly those cycles. It needs
-  // SETTLE_CYCLES above BIAS_OFF_CYCLES.
-  assign bias_off = !enable || restart || retune || state == OFF
-                 || (state == TRACK && state_next == RATIO)
-                 || ((state == SETTLE || state == RATIO) && state_cycles < BIAS_OFF_CYCLES - 6'd1);
-
   always_ff @(posedge clk or posedge rst_core) begin
     if (rst_core) begin
       state              <= SETTLE;
@@ -333,23 +327,32 @@ module baton_ctrl #(
 
   // In manual mode the divider is released at least 16 cycles after the last
   // preset write.
+  //
+  // band_hold closes the band line's bypass, and falls with restart_hold when
+  // the loop is released. The band moves only while band_hold is already high,
+  // so on entry into OFF, SETTLE or RATIO it moves one cycle after the bypass
+  // has closed.
   always_ff @(posedge clk or posedge rst_core) begin
     if (rst_core) begin
       bias_en      <= 1'b0;
       restart_hold <= 1'b1;
+      band_hold    <= 1'b1;
       band         <= START_BAND;
       p            <= START_DIVIDE[4:1];
       s            <= START_DIVIDE[0];
     end else begin
-      bias_en      <= !bias_off;
+      bias_en      <= state_next != OFF;
       restart_hold <= state == OFF || state == SETTLE || state == RATIO || state == RESTART;
+      band_hold    <= state != TRACK && state != FAILED;
 
-      case (state)
-        OFF, RATIO:      band <= START_BAND;
-        SETTLE:          band <= use_presets ? preset_band : START_BAND;
-        SEARCH, RESTART: band <= search_code;
-        default:         band <= band;
-      endcase
+      if (band_hold) begin
+        case (state)
+          OFF, RATIO:      band <= START_BAND;
+          SETTLE:          band <= use_presets ? preset_band : START_BAND;
+          SEARCH, RESTART: band <= search_code;
+          default:         band <= band;
+        endcase
+      end
 
       // A new ratio reaches the divider only while it is held in restart
       if (state == OFF || state == SETTLE || state == RATIO) begin

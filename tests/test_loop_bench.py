@@ -83,9 +83,24 @@ def test_divide_levels_split_ratio():
 # ---------------------------------------------------------------- logic bit map
 def test_output_map_is_most_significant_first():
     pins = cosim._outputs()
-    assert len(pins) + len(cosim.monitor_nodes()) == 113
+    assert cosim._buffered() == ["band_hold"]
+    assert len(cosim._buffered()) + len(pins) + len(cosim.monitor_nodes()) == 114
     assert pins[0] == "band8" and pins[-1] == "div_rst"
     assert pins.index("fine_lsb4") < pins.index("fine_lsb_n4")
+
+
+def test_band_hold_is_buffered_and_never_static():
+    setup = type("Setup", (), {"vdd": 1.8})()
+    presets = {"band": 215, "fine": 520, "gear": 3, "divide": 16, "manual": 1}
+    text = cosim.instance(setup, presets)
+    assert "xbuf_band_hold l_band_hold 0 0 vddd vddd band_hold sky130_fd_sc_hd__buf_1" in text
+    assert "xinv_band_hold " not in text
+    outputs = text.split("a_logic [")[1].split("] [")[1].split("]")[0].split()
+    assert outputs[:3] == ["q_band_hold", "q_locked", "q_lc7"] and len(outputs) == 114
+    assert cosim.pin_class("band_hold") == "hold" and cosim.pin_class("band8") == "band"
+    assert "band_hold" not in loop.static_lines(set(), 520)
+    with pytest.raises(bench.BenchError):
+        cosim.instance(setup, presets, ["band_hold"], {"band_hold": (1e-10, 1e-10)})
 
 
 def test_input_map_is_most_significant_first():

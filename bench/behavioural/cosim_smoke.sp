@@ -46,7 +46,7 @@ acosim [d_div_clk
 +       d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +       d_band8 d_band7 d_band6 d_band5 d_band4 d_band3 d_band2 d_band1 d_band0
 +       d_manual d_bb d_rst d_clk]
-+      [d_locked
++      [d_band_hold d_locked
 +       d_lc7 d_lc6 d_lc5 d_lc4 d_lc3 d_lc2 d_lc1 d_lc0
 +       d_band_i8 d_band_i7 d_band_i6 d_band_i5 d_band_i4 d_band_i3 d_band_i2 d_band_i1 d_band_i0
 +       d_th30 d_th29 d_th28 d_th27 d_th26 d_th25 d_th24 d_th23 d_th22 d_th21 d_th20
@@ -68,9 +68,9 @@ acosim [d_div_clk
 * ==============================================================================
 
 adac [d_fc9 d_fc8 d_fc7 d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0
-+     d_lol d_div_rst_i d_pg4 d_pg3 d_pg2 d_pg1 d_pg0 d_th15 d_nx16 d_locked]
++     d_lol d_div_rst_i d_pg4 d_pg3 d_pg2 d_pg1 d_pg0 d_th15 d_nx16 d_locked d_band_hold]
 +    [fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0
-+     lol div_rst_i pg4 pg3 pg2 pg1 pg0 th15 nx16 locked] from_logic
++     lol div_rst_i pg4 pg3 pg2 pg1 pg0 th15 nx16 locked band_hold] from_logic
 .model from_logic dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
 
 .options method=trap
@@ -87,6 +87,7 @@ let units = (v(pg0) + 2*v(pg1) + 4*v(pg2) + 8*v(pg3) + 16*v(pg4)) / 1.8
 meas tran fine_start find code         at=300n
 meas tran fine_end   find code         at=1.99u
 meas tran release_at when v(div_rst_i)=0.9 rise=1
+meas tran hold_fall  when v(band_hold)=0.9 fall=1
 meas tran lock_at    when v(locked)=0.9    rise=1
 meas tran lock_end   find v(locked)        at=3.99u
 meas tran pgain_end  find units        at=1.99u
@@ -101,7 +102,7 @@ else
   echo "cosim_smoke: fine code did not rise"
 end
 if lock_end > 0.9
-  echo "cosim_smoke: divider released at $&release_at s, locked at $&lock_at s"
+  echo "cosim_smoke: band_hold fell at $&hold_fall s, divider released at $&release_at s, locked at $&lock_at s"
 else
   echo "cosim_smoke: lock not declared"
 end

@@ -48,6 +48,7 @@ module tb_baton_logic;
   logic [31:0] reg_rdata;
   logic        bias_en;
   logic [8:0]  band;
+  logic        band_hold;
   logic [30:0] fine_th;
   logic [31:0] fine_next;
   logic [4:0]  fine_lsb;
@@ -118,6 +119,59 @@ module tb_baton_logic;
     end
   end
 
+  // Band hold, sampled half a nanosecond after each reference edge. band_hold
+  // is high in reset and one cycle after every state but TRACK and FAILED,
+  // and the band moves only with band_hold high on both sides of its edge.
+  int         hold_errors   = 0;
+  int         band_moves    = 0;
+  int         moves_open    = 0;
+  int         hold_falls    = 0;
+  int         falls_wrong   = 0;
+  int         fall_gear     = -1;
+  int         releases      = 0;
+  int         release_wrong = 0;
+  realtime    hold_fell_at  = 0;
+  logic       last_hold     = 1'b1;
+  logic [8:0] last_band     = 9'd256;
+  logic       last_restart  = 1'b1;
+  bit         last_holding  = 1'b1;
+
+  always @(posedge clk) begin
+    #0.5;
+    if (rst !== 1'bx) begin
+      if (band_hold !== (ctrl.rst_core || last_holding)) hold_errors++;
+
+      if (band !== last_band && !ctrl.rst_core) begin
+        band_moves++;
+        if (band_hold !== 1'b1 || last_hold !== 1'b1) moves_open++;
+      end
+
+      if (last_hold === 1'b1 && band_hold === 1'b0) begin
+        hold_falls++;
+        hold_fell_at = $realtime - 0.5;
+        fall_gear    = int'(ctrl.gear);
+        if (!(ctrl.state == ctrl.TRACK && last_restart === 1'b1 && ctrl.restart_hold === 1'b0 && div_rst)
+            && !(ctrl.state == ctrl.FAILED && ctrl.state_cycles == 6'd1)) begin
+          falls_wrong++;
+        end
+      end
+
+      last_holding = ctrl.state != ctrl.TRACK && ctrl.state != ctrl.FAILED;
+      last_hold    = band_hold;
+      last_band    = band;
+      last_restart = ctrl.restart_hold;
+    end
+  end
+
+  // Every release into TRACK comes half a cycle after band_hold fell
+  always @(negedge div_rst) begin
+    #0.1;
+    if (ctrl.state == ctrl.TRACK) begin
+      releases++;
+      if (band_hold !== 1'b0 || $realtime - 0.1 - hold_fell_at != PERIOD / 2) release_wrong++;
+    end
+  end
+
   // ===========================================================================
   // Helpers
   // ===========================================================================
@@ -158,6 +212,16 @@ module tb_baton_logic;
     data     = reg_rdata;
     reg_addr = STATUS;
     #0.01;
+  endtask
+
+  // Band hold over the whole case
+  task hold_summary();
+    check(hold_errors == 0, $sformatf("band_hold off its state in %0d cycles", hold_errors));
+    check(band_moves > 0 && moves_open == 0,
+          $sformatf("%0d of %0d band changes with band_hold low", moves_open, band_moves));
+    check(falls_wrong == 0, $sformatf("%0d falls of band_hold away from a release or FAILED", falls_wrong));
+    check(release_wrong == 0,
+          $sformatf("%0d of %0d releases not half a cycle after band_hold fell", release_wrong, releases));
   endtask
 
   function automatic real since_us(input realtime from);
@@ -239,6 +303,9 @@ module tb_baton_logic;
       hold_check(ratio, 1000);
     end
     check(lock_events == 1, "lock declared once");
+    check(hold_falls == 1 && releases == 1 && fall_gear == 0 && !band_hold,
+          "band_hold falls once, on the first cycle of gear 0");
+    note($sformatf("band_hold fell %.2f us after reset", (hold_fell_at - released_at) / 1000.0));
     if (end_code >= 0) begin
       check(band == 9'(end_code), $sformatf("locked at band %0d", band));
       note($sformatf("band %0d", band));
@@ -267,6 +334,7 @@ module tb_baton_logic;
     read(STATUS, status);
     check((status & (FAILED | LOCKED | SEARCHING)) == FAILED, "failure held, not locked, not searching");
     check(lock_events == 0, "lock never claimed");
+    check(hold_falls == 1 && releases == 0 && !band_hold, "band_hold falls one cycle into FAILED, with no release");
   endtask
 
   task divide_change();
@@ -276,10 +344,13 @@ module tb_baton_logic;
     wait_lock(5000, cycles);
     check(cycles >= 0, "locked at N = 16");
     tick(1000);
+    check(hold_falls == 1 && !band_hold, "band_hold low in lock at N = 16");
     write(DIVIDE, 32'd15);
     written_at = $realtime;
+    check(!band_hold, "band_hold still low on the write's edge");
     tick(1);
     check(!locked && (reg_rdata & SEARCHING) != 0, "DIVIDE write drops lock and searches");
+    check(band_hold, "band_hold high one cycle after the write");
     wait_lock(5000, cycles);
     check(cycles >= 0, "locked again at N = 15");
     if (cycles >= 0) begin
@@ -287,6 +358,8 @@ module tb_baton_logic;
       check(since_us(written_at) <= LOCK_LIMIT_US, "relock within 50 us of the write");
       hold_check(15, 1000);
     end
+    check(hold_falls == 2 && releases == 2 && fall_gear == 0 && !band_hold,
+          "band_hold falls again on the first cycle of gear 0 after the write");
   endtask
 
   task frequency_step();
@@ -317,6 +390,7 @@ module tb_baton_logic;
     check(lol_count == 8'd1 && loss_of_lock, "loss of lock counted once");
     tick(10 + int'(ctrl.RATIO_CYCLES));
     check(search_starts == 2, "the search repeats");
+    check(band_hold && ctrl.state == ctrl.SEARCH, "band_hold high in the repeated search");
     wait_lock(5000, cycles);
     check(cycles >= 0, "locked again after the step");
     if (cycles >= 0) begin
@@ -324,6 +398,8 @@ module tb_baton_logic;
       check(since_us(step_time) <= LOCK_LIMIT_US, "relock within 50 us of the step");
       hold_check(16, 1000);
     end
+    check(hold_falls == 2 && releases == 2 && fall_gear == 0 && !band_hold,
+          "band_hold falls again on the first cycle of gear 0 after the repeated search");
   endtask
 
   task timeout();
@@ -353,6 +429,7 @@ module tb_baton_logic;
     tick(3000);
     check(search_starts == 3 && (reg_rdata & FAILED) != 0, "no fourth search, failure held");
     check(lock_events == 0, "lock never claimed");
+    check(hold_falls == 3 && releases == 3 && !band_hold, "band_hold falls at each of three releases, low in FAILED");
   endtask
 
   task refused_writes();
@@ -371,6 +448,7 @@ module tb_baton_logic;
       tick(100);
     end
     check(lock_events == 1, "lock kept");
+    check(hold_falls == 1 && !band_hold, "band_hold low through the refused writes");
   endtask
 
   task manual_presets();
@@ -393,7 +471,7 @@ module tb_baton_logic;
     write(CTRL, 32'd7);
     tick(20);
     read(BAND, value);
-    check(value == locked_band && div_rst, "band preset read back in restart");
+    check(value == locked_band && div_rst && band_hold, "band preset read back in restart, band_hold high");
     read(FINE, value);
     check(value == locked_fine, "fine preset read back in restart");
 
@@ -407,6 +485,7 @@ module tb_baton_logic;
     end
     check(locked, "manual lock declared");
     note($sformatf("manual lock %0d cycles after release", cycles));
+    check(hold_falls == 2 && releases == 2 && fall_gear == 3, "band_hold falls at the manual release in the lock gear");
     for (int i = 0; i < 2000; i++) begin
       tick();
       if (pgain != 5'd1) gear_changes++;
@@ -427,6 +506,47 @@ module tb_baton_logic;
           "ratio 15 taken at the restart, presets kept");
     tick(3000);
     check(search_starts == 1 && ctrl.state == ctrl.TRACK, "off-target manual loop still not searched");
+    check(hold_falls == 3 && releases == 3 && !band_hold, "band_hold falls again at the second manual release");
+  endtask
+
+  // Manual release in a preset gear, from the presets of an automatic lock
+  task manual_gear(input int preset_gear);
+    int cycles;
+    int lock_cycle;
+    int moved;
+    int first_pgain;
+    logic [31:0] locked_band;
+    logic [31:0] locked_fine;
+    start_up(16);
+    wait_lock(5000, cycles);
+    check(cycles >= 0, "automatic lock to find the presets");
+    tick(500);
+    read(BAND, locked_band);
+    read(FINE, locked_fine);
+    note($sformatf("presets band %0d, fine %0d", locked_band, locked_fine));
+
+    write(GAINS, {22'd0, 2'(preset_gear), 2'd0, 6'd20});
+    write(BAND, locked_band);
+    write(FINE, locked_fine);
+    write(CTRL, 32'd7);
+    tick(20);
+    check(div_rst && band_hold && band == locked_band[8:0], "band_hold high while the divider is held");
+
+    wait_release(100);
+    check(hold_falls == 2 && releases == 2 && fall_gear == preset_gear && !band_hold,
+          $sformatf("band_hold falls at the release in gear %0d", fall_gear));
+    first_pgain = pgain;
+    moved       = 0;
+    lock_cycle  = -1;
+    for (int i = 0; i < 3000; i++) begin
+      tick();
+      if (band_hold || band != locked_band[8:0] || pgain != first_pgain) moved++;
+      if (locked && lock_cycle < 0) lock_cycle = i + 1;
+    end
+    check(moved == 0, $sformatf("band_hold, band or gear moved in %0d of 3000 cycles after the release", moved));
+    check(search_starts == 1, "no search in manual mode");
+    if (lock_cycle >= 0) note($sformatf("manual lock %0d cycles after release", lock_cycle));
+    else note("no manual lock in 3000 cycles");
   endtask
 
   // DCO frequency at both end codes and fine code 512, measured while the
@@ -481,7 +601,12 @@ module tb_baton_logic;
     else if (name == "timeout_retries")    timeout();
     else if (name == "refused_divide")     refused_writes();
     else if (name == "manual_presets")     manual_presets();
+    else if (name == "manual_gear_0")      manual_gear(0);
+    else if (name == "manual_gear_1")      manual_gear(1);
+    else if (name == "manual_gear_2")      manual_gear(2);
+    else if (name == "manual_gear_3")      manual_gear(3);
     else $fatal(1, "tb_baton_logic: unknown case %0s", name);
+    hold_summary();
     if (checks_failed == 0) begin
       $display("PASS  %0s  %0s", name, notes);
     end else begin

@@ -29,7 +29,8 @@ def test_crash_after_a_result_is_no_result():
 
 def test_every_case_is_listed_once():
     names = [name for name, _ in logic.CASES]
-    assert len(names) == len(set(names)) == 12
+    assert len(names) == len(set(names)) == 16
+    assert {f"manual_gear_{gear}" for gear in range(4)} <= set(names)
     assert ("unreachable_target", ["+fscale=0.4"]) in logic.CASES
     assert {name for name, plusargs in logic.CASES if plusargs is None} == set(logic.END_CODES)
 

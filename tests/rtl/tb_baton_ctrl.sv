@@ -23,13 +23,15 @@ module tb_baton_ctrl;
   localparam logic [2:0]  GAINS         = 3'd4;
   localparam logic [2:0]  STATUS        = 3'd5;
 
-  // Sequencer states and the bias's off time
+  // Sequencer states and lengths
   localparam int          OFF           = 0;
   localparam int          SETTLE        = 1;
   localparam int          RATIO         = 2;
   localparam int          SEARCH        = 3;
-  localparam int          BIAS_OFF      = 4;
+  localparam int          TRACK         = 5;
+  localparam int          FAILED        = 6;
   localparam int          SETTLE_LENGTH = 32;
+  localparam int          RATIO_LENGTH  = 8;
 
   int passed = 0;
   int failed = 0;
@@ -109,6 +111,7 @@ module tb_baton_ctrl;
   logic [31:0] reg_rdata;
   logic        bias_en;
   logic [8:0]  band;
+  logic        band_hold;
   logic [30:0] fine_th;
   logic [31:0] fine_next;
   logic [4:0]  fine_lsb;
@@ -159,39 +162,56 @@ module tb_baton_ctrl;
   end
 
   // ===========================================================================
-  // Bias enable and sequencer monitor
+  // Bias, band hold and sequencer monitor
   // ===========================================================================
 
-  // Sampled half a nanosecond after each reference edge, before the inputs move. bias_errors counts
-  // the cycles where bias_en breaks its rule (low in OFF and in the first four
-  // cycles of SETTLE and RATIO, high otherwise). The other counters cover whole
-  // runs: bias_en low, RATIO, and bias_en high before each search.
-  int bias_errors     = 0;
-  int bias_low        = 0;
-  int bias_high       = 0;
-  bit low_in_off      = 1'b0;
-  int bias_runs       = 0;
-  int bias_runs_wrong = 0;
-  int last_bias_run   = 0;
-  int ratio_length    = 0;
-  int ratio_runs      = 0;
-  int ratio_wrong     = 0;
-  int searches        = 0;
-  int search_lead     = 0;
-  int lead_wrong      = 0;
-  int since_reset     = 0;
-  int bias_rise_at    = 0;
-  int last_state      = SETTLE;
-  bit monitoring      = 1'b0;
+  // Sampled half a nanosecond after each reference edge, before the inputs
+  // move. bias_en is low in reset, in the first cycle after the synchroniser
+  // and in OFF. band_hold is high in reset and one cycle after each state
+  // other than TRACK and FAILED, like restart_hold.
+  int      bias_errors   = 0;
+  int      bias_falls    = 0;
+  int      bias_high     = 0;
+  int      core_cycles   = 0;
+  int      since_reset   = 0;
+  int      bias_rise_at  = 0;
+  int      ratio_length  = 0;
+  int      ratio_runs    = 0;
+  int      ratio_wrong   = 0;
+  int      last_ratio    = 0;
+  int      searches      = 0;
+  int      search_lead   = 0;
+  int      hold_errors   = 0;
+  int      band_moves    = 0;
+  int      moves_open    = 0;
+  int      hold_falls    = 0;
+  int      falls_wrong   = 0;
+  int      fall_gear     = 0;
+  int      releases      = 0;
+  int      release_wrong = 0;
+  realtime hold_fell_at  = 0;
+  int      last_state    = SETTLE;
+  logic    last_hold     = 1'b1;
+  logic    last_restart  = 1'b1;
+  logic    last_core_rst = 1'b1;
+  logic    last_bias     = 1'b0;
+  logic [8:0] last_band  = 9'd256;
+  bit      monitoring    = 1'b0;
+
+  function automatic bit holding(input int state);
+    return state != TRACK && state != FAILED;
+  endfunction
 
   always @(posedge clk) begin
     #0.5;
     if (monitoring) begin
-      if (bias_en !== !(int'(ctrl.state) == OFF
-                        || ((int'(ctrl.state) == SETTLE || int'(ctrl.state) == RATIO)
-                            && int'(ctrl.state_cycles) < BIAS_OFF))) begin
-        bias_errors++;
+      if (ctrl.rst_core) begin
+        core_cycles = 0;
+      end else if (!last_core_rst) begin
+        core_cycles++;
       end
+      if (bias_en !== (!ctrl.rst_core && core_cycles > 0 && int'(ctrl.state) != OFF)) bias_errors++;
+      if (band_hold !== (ctrl.rst_core || holding(last_state))) hold_errors++;
 
       // Edges since rst fell, and the one where bias_en first rose
       if (rst) begin
@@ -202,28 +222,19 @@ module tb_baton_ctrl;
         if (bias_en === 1'b1 && bias_rise_at == 0) bias_rise_at = since_reset;
       end
 
-      // A run that holds OFF is as long as the disable, and one that holds
-      // reset starts before the sequencer
-      if (bias_en === 1'b0) begin
-        if (int'(ctrl.state) == OFF || rst) low_in_off = 1'b1;
-        bias_low++;
-        bias_high = 0;
-      end else begin
-        if (bias_low != 0) begin
-          bias_runs++;
-          last_bias_run = bias_low;
-          if (bias_low != BIAS_OFF && !low_in_off) bias_runs_wrong++;
-        end
-        bias_low   = 0;
-        low_in_off = 1'b0;
+      if (bias_en === 1'b1) begin
         bias_high++;
+      end else begin
+        if (last_bias === 1'b1) bias_falls++;
+        bias_high = 0;
       end
 
       if (int'(ctrl.state) == RATIO) begin
         ratio_length++;
       end else if (ratio_length != 0) begin
         ratio_runs++;
-        if (ratio_length != SETTLE_LENGTH) ratio_wrong++;
+        if (ratio_length != RATIO_LENGTH) ratio_wrong++;
+        last_ratio   = ratio_length;
         ratio_length = 0;
       end
 
@@ -231,19 +242,52 @@ module tb_baton_ctrl;
       if (int'(ctrl.state) == SEARCH && last_state != SEARCH) begin
         searches++;
         search_lead = bias_high - 1;
-        if (search_lead != SETTLE_LENGTH - BIAS_OFF) lead_wrong++;
       end
-      last_state = int'(ctrl.state);
+
+      // Band moves with the bypass closed on both sides of the edge. An
+      // asynchronous reset is left out.
+      if (band !== last_band && !ctrl.rst_core) begin
+        band_moves++;
+        if (band_hold !== 1'b1 || last_hold !== 1'b1) moves_open++;
+      end
+
+      // band_hold falls with restart_hold into TRACK, or one cycle into FAILED
+      if (last_hold === 1'b1 && band_hold === 1'b0) begin
+        hold_falls++;
+        hold_fell_at = $realtime - 0.5;
+        fall_gear    = int'(ctrl.gear);
+        if (!(int'(ctrl.state) == TRACK && last_restart === 1'b1 && ctrl.restart_hold === 1'b0
+              && div_rst === 1'b1 && !ctrl.filter_load)
+            && !(int'(ctrl.state) == FAILED && int'(ctrl.state_cycles) == 1)) begin
+          falls_wrong++;
+        end
+      end
+
+      last_state    = int'(ctrl.state);
+      last_hold     = band_hold;
+      last_restart  = ctrl.restart_hold;
+      last_core_rst = ctrl.rst_core;
+      last_bias     = bias_en;
+      last_band     = band;
+    end
+  end
+
+  // Every release into TRACK comes half a cycle after band_hold fell
+  always @(negedge div_rst) begin
+    #0.1;
+    if (monitoring && int'(ctrl.state) == TRACK) begin
+      releases++;
+      if (band_hold !== 1'b0 || $realtime - 0.1 - hold_fell_at != PERIOD / 2) release_wrong++;
     end
   end
 
   task automatic clear_runs();
-    bias_runs       = 0;
-    bias_runs_wrong = 0;
-    ratio_runs      = 0;
-    ratio_wrong     = 0;
-    searches        = 0;
-    lead_wrong      = 0;
+    bias_falls  = 0;
+    ratio_runs  = 0;
+    ratio_wrong = 0;
+    searches    = 0;
+    hold_falls  = 0;
+    releases    = 0;
   endtask
 
   // ===========================================================================
@@ -275,8 +319,8 @@ module tb_baton_ctrl;
           {"encoder outputs known ", when});
     check(known({filter_pgain, filter_fine, filter_fine_d}),
           {"filter outputs known ", when});
-    check(known({reg_rdata, bias_en, band, fine_th, fine_next, fine_lsb, fine_lsb_n, pgain, p, s,
-                 div_rst, locked, loss_of_lock, lol_count, fine_code}),
+    check(known({reg_rdata, bias_en, band, band_hold, fine_th, fine_next, fine_lsb, fine_lsb_n, pgain,
+                 p, s, div_rst, locked, loss_of_lock, lol_count, fine_code}),
           {"ctrl outputs known ", when});
   endtask
 
@@ -382,7 +426,7 @@ module tb_baton_ctrl;
     check_known("during reset, before any edge");
     check(encoder_th == 31'h0000_ffff && encoder_next == 32'h0001_0000
           && encoder_lsb == 5'd0 && encoder_lsb_n == 5'd31, "encoder reset code 512");
-    check(div_rst && band == 9'd256 && fine_code == 10'd512 && pgain == 5'd0,
+    check(div_rst && band_hold && band == 9'd256 && fine_code == 10'd512 && pgain == 5'd0,
           "ctrl reset state");
     tick(3);
     check_known("after three edges in reset");
@@ -504,7 +548,7 @@ module tb_baton_ctrl;
     rst = 1'b1;
     #1;
     check(div_rst && fine_code == 10'd512 && band == 9'd256 && !loss_of_lock && !locked
-          && !bias_en, "reset asserts without a clock edge");
+          && !bias_en && band_hold, "reset asserts without a clock edge");
     check_known("after asynchronous reset");
     tick(2);
     rst = 1'b0;
@@ -515,16 +559,21 @@ module tb_baton_ctrl;
     write(DIVIDE, 32'd13);
     write(CTRL, 32'd3);
     edges = 7;
+    errors[0] = 0;
     while (div_rst && edges < 60) begin
       held = {band, fine_code, pgain};
+      if (!band_hold) errors[0]++;
       tick();
       edges++;
     end
     check(edges >= 34 && edges <= 40, $sformatf("divider held in restart for %0d edges", edges));
     check(releases_off_edge == 0, "div_rst is released on a falling reference edge");
     check(bias_en, "bias enabled");
-    check(bias_rise_at == 6, $sformatf("bias_en rises %0d edges after rst falls, after four cycles of SETTLE",
+    check(bias_rise_at == 3, $sformatf("bias_en rises %0d edges after rst falls, on the first edge of SETTLE",
                                         bias_rise_at));
+    // band_hold falls on the rising edge before the release, so the last sample reads it low
+    check(errors[0] == 1 && !band_hold && hold_falls == 1 && releases == 1 && fall_gear == 3,
+          "band_hold high from reset, falls half a cycle before the manual release in the lock gear");
     check_known("after the restart");
 
     // Control, manual presets
@@ -562,6 +611,39 @@ module tb_baton_ctrl;
     end
     check(errors[0] == 0, "P = N / 2 and S = N mod 2 for N = 8 to 16 after restarts");
     check(errors[1] == 0, "manual restarts keep the presets");
+
+    // Manual release in each preset gear
+    for (int gear = 0; gear < 4; gear++) begin
+      clear_runs();
+      errors[0] = 0;
+      errors[1] = 0;
+      write(GAINS, {22'd0, 2'(gear), 8'h14});
+      write(CTRL, 32'd7);
+      edges = 0;
+      while (!div_rst && edges < 4) begin
+        tick();
+        edges++;
+      end
+      while (div_rst && edges < 80) begin
+        if (!band_hold) errors[0]++;
+        tick();
+        edges++;
+      end
+      for (int i = 0; i < 100; i++) begin
+        if (band_hold || band != 9'd346) errors[1]++;
+        ctrl_run(i % 2 == 0, 1);
+      end
+      check(errors[0] == 1 && hold_falls == 1 && releases == 1 && release_wrong == 0
+            && fall_gear == gear && pgain == PROP_UNITS[5 * gear +: 5],
+            $sformatf("manual gear %0d: band_hold high in restart, falls half a cycle before the release",
+                      gear));
+      check(errors[1] == 0, $sformatf("manual gear %0d: band_hold low and band held after the release", gear));
+    end
+    write(GAINS, 32'h0000_0314);
+    write(CTRL, 32'd7);
+    wait (div_rst == 1'b1);
+    wait (div_rst == 1'b0);
+    #1;
 
     // Refused ratios
     errors[0] = 0;
@@ -622,6 +704,7 @@ module tb_baton_ctrl;
     div_period = 20.0;
 
     // Search with a count on target at every step
+    clear_runs();
     write(CTRL, 32'd5);
     tick(40);
     check((reg_rdata & 32'h2) != 0 && band == 9'd256 && pgain == 5'd0,
@@ -635,9 +718,7 @@ module tb_baton_ctrl;
           $sformatf("search ends after %0d cycles, ten steps", edges));
     check(band == 9'd0 && (reg_rdata & 32'h4) == 0,
           "a count of 128 at every step ends at code 0, counted and accepted");
-    check(last_bias_run == BIAS_OFF && search_lead == SETTLE_LENGTH - BIAS_OFF,
-          $sformatf("CTRL.restart drops bias_en for %0d cycles, search %0d cycles after it rises",
-                    last_bias_run, search_lead));
+    check(bias_falls == 0 && band_hold, "CTRL.restart keeps bias_en high and band_hold high through the search");
 
     // Automatic gears at 300 cycles
     wait (div_rst == 1'b1);
@@ -645,6 +726,8 @@ module tb_baton_ctrl;
     #1;
     check(band == 9'd0 && fine_code == 10'd512 && pgain == 5'd31,
           "automatic gear 0 at the searched band and fine 512");
+    check(!band_hold && hold_falls == 1 && fall_gear == 0 && releases == 1 && release_wrong == 0,
+          "band_hold falls on the first cycle of gear 0, half a cycle before the release");
     edges = 0;
     while (pgain == 5'd31 && edges < 2000) begin
       ctrl_run(edges % 2 == 0, 1);
@@ -671,23 +754,30 @@ module tb_baton_ctrl;
     end
     check(locked && edges <= 32, $sformatf("automatic lock declared %0d cycles into the lock gear", edges));
     check(!loss_of_lock, "no loss-of-lock flag in automatic mode");
+    check(!band_hold && band == 9'd0, "band_hold low and band held through the gears");
 
     // Automatic DIVIDE write restarts at the search
+    clear_runs();
     write(DIVIDE, 32'd9);
-    tick(2);
-    check(!locked && (reg_rdata & 32'h2) != 0 && div_rst, "automatic DIVIDE write restarts the search");
-    check(!bias_en, "automatic DIVIDE write drops bias_en");
-    tick(6);
+    check(int'(ctrl.state) == RATIO && !band_hold && band == 9'd0,
+          "DIVIDE write enters RATIO with band_hold still low and the band held");
+    tick();
+    check(band_hold && band == 9'd0, "band_hold rises one cycle into RATIO, before the band moves");
+    tick();
+    check(!locked && (reg_rdata & 32'h2) != 0 && div_rst && band == 9'd256,
+          "automatic DIVIDE write restarts the search from band 256");
+    check(bias_en, "automatic DIVIDE write keeps bias_en high");
+    tick(4);
     check(p == 4'd4 && s == 1'b1, "new ratio reaches the divider during the search restart");
-    check(bias_en, "bias_en high again eight cycles into RATIO");
 
     // Search on a linear DCO
     linear_dco = 1'b1;
     write(DIVIDE, 32'd16);
     for (int i = 0; i < 1300 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
     check(band >= 9'd206 && band <= 9'd210, $sformatf("linear DCO search ends at band %0d", band));
-    check(last_bias_run == BIAS_OFF && search_lead == SETTLE_LENGTH - BIAS_OFF,
-          "DIVIDE write in RATIO starts RATIO and the bias again");
+    check(ratio_runs == 1 && last_ratio == 7 + RATIO_LENGTH && searches == 1,
+          $sformatf("a DIVIDE write 7 cycles into RATIO starts its count again, %0d cycles in all", last_ratio));
+    check(bias_falls == 0 && band_hold, "bias_en and band_hold high through both writes and the search");
     linear_dco = 1'b0;
 
     // Calibration failure at both ends
@@ -697,6 +787,8 @@ module tb_baton_ctrl;
     for (int i = 0; i < 1500 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
     tick(2000);
     check(band == 9'd511 && (reg_rdata & 32'h7) == 32'h4, "slow DCO fails at code 511, never locks");
+    check(!band_hold && hold_falls == 1 && falls_wrong == 0 && releases == 0,
+          "band_hold falls on entry into FAILED, with no release");
     div_period = 10.0;
     write(DIVIDE, 32'd16);
     for (int i = 0; i < 1500 && (reg_rdata & 32'h2) != 0; i++) ctrl_run(i % 2 == 0, 1);
@@ -708,10 +800,8 @@ module tb_baton_ctrl;
     check(band == 9'd0 && (reg_rdata & 32'h4) == 0, "a count of 130 or 131 at code 0 is within 3 and accepted");
     div_period = 20.0;
     check(ratio_runs == 3 && ratio_wrong == 0,
-          $sformatf("RATIO lasts %0d cycles, as SETTLE, in %0d of 3 DIVIDE writes",
-                    SETTLE_LENGTH, ratio_runs - ratio_wrong));
-    check(bias_runs == 3 && bias_runs_wrong == 0 && searches == 3 && lead_wrong == 0,
-          "bias_en low for four cycles at the start of each RATIO, search 28 cycles after it rises");
+          $sformatf("RATIO lasts %0d cycles in %0d of 3 DIVIDE writes", RATIO_LENGTH, ratio_runs - ratio_wrong));
+    check(bias_falls == 0 && searches == 3, "bias_en stays high through three DIVIDE writes and searches");
 
     // Timeout and three searches
     clear_runs();
@@ -727,21 +817,23 @@ module tb_baton_ctrl;
     check((reg_rdata & 32'h000f_0007) == 32'h0003_0004 && errors[0] == 0,
           "stuck decision: three searches, calibration failure, never locked");
     // A count of 128 at every step ends each search at code 0, in ten steps
-    check(edges >= 3 * 32 + 3 * (10 * 136 + 16 + 900 + 1024)
-          && edges <= 3 * 32 + 3 * (10 * 136 + 16 + 900 + 1024) + 20,
+    check(edges >= SETTLE_LENGTH + 2 * RATIO_LENGTH + 3 * (10 * 136 + 16 + 900 + 1024)
+          && edges <= SETTLE_LENGTH + 2 * RATIO_LENGTH + 3 * (10 * 136 + 16 + 900 + 1024) + 20,
           $sformatf("calibration failure after %0d cycles", edges));
-    check(ratio_runs == 2 && ratio_wrong == 0, "each timeout retry waits 32 cycles in RATIO");
-    check(bias_runs == 3 && bias_runs_wrong == 0 && searches == 3 && lead_wrong == 0,
-          "CTRL.restart and each retry drop bias_en for four cycles, search 28 cycles after it rises");
+    check(ratio_runs == 2 && ratio_wrong == 0, "each timeout retry waits 8 cycles in RATIO");
+    check(bias_falls == 0 && searches == 3, "bias_en stays high through CTRL.restart and each retry");
+    check(hold_falls == 3 && releases == 3 && release_wrong == 0 && !band_hold,
+          "band_hold falls at each of three releases and stays low into FAILED");
     start = int'(fine_code);
     ctrl_run(1'b0, 500);
-    check(int'(fine_code) == start && pgain == 5'd0 && (reg_rdata & 32'h4) != 0,
-          "calibration failure holds its state");
+    check(int'(fine_code) == start && pgain == 5'd0 && (reg_rdata & 32'h4) != 0 && !band_hold,
+          "calibration failure holds its state with band_hold low");
 
     // Disable and enable again
     write(CTRL, 32'd0);
     tick(10);
-    check(int'(ctrl.state) == OFF && !bias_en && div_rst, "CTRL.enable = 0 holds OFF with bias_en low");
+    check(int'(ctrl.state) == OFF && !bias_en && div_rst && band_hold && band == 9'd256,
+          "CTRL.enable = 0 holds OFF with bias_en low, band_hold high and band 256");
     clear_runs();
     write(CTRL, 32'd1);
     edges = 0;
@@ -749,11 +841,17 @@ module tb_baton_ctrl;
       tick();
       edges++;
     end
-    check(searches == 1 && search_lead == SETTLE_LENGTH - BIAS_OFF,
+    check(searches == 1 && search_lead == SETTLE_LENGTH,
           $sformatf("after OFF the search starts %0d cycles after bias_en rises", search_lead));
     check(bias_errors == 0,
-          $sformatf("bias_en low in OFF and the first four cycles of SETTLE and RATIO, %0d cycles wrong",
+          $sformatf("bias_en low in reset, the cycle after it and OFF, high otherwise, %0d cycles wrong",
                     bias_errors));
+    check(hold_errors == 0,
+          $sformatf("band_hold high one cycle after every state but TRACK and FAILED, %0d cycles wrong",
+                    hold_errors));
+    check(moves_open == 0 && band_moves > 20,
+          $sformatf("%0d of %0d band changes with band_hold low on either side", moves_open, band_moves));
+    check(falls_wrong == 0, "every fall of band_hold with restart_hold into TRACK or on entry into FAILED");
     check_known("at the end");
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -19,6 +19,7 @@ module tb_baton_reset;
   logic [31:0] reg_rdata;
   logic        bias_en;
   logic [8:0]  band;
+  logic        band_hold;
   logic [30:0] fine_th;
   logic [31:0] fine_next;
   logic [4:0]  fine_lsb;
@@ -43,14 +44,14 @@ module tb_baton_reset;
 
   // Every output bit, with reg_rdata read at each of the eight addresses. A
   // bit counts once, however many samples find it unknown.
-  localparam int WIDTH = 9 + 31 + 32 + 5 + 5 + 5 + 4 + 1 + 1 + 1 + 1 + 8 + 10 + 1;
+  localparam int WIDTH = 1 + 9 + 1 + 31 + 32 + 5 + 5 + 5 + 4 + 1 + 1 + 1 + 1 + 8 + 10;
 
   logic [WIDTH - 1:0] outputs;
   logic [WIDTH - 1:0] unknown_bits = '0;
   logic [31:0]        unknown_read [8];
   int                 unknown;
 
-  assign outputs = {bias_en, band, fine_th, fine_next, fine_lsb, fine_lsb_n, pgain, p, s,
+  assign outputs = {bias_en, band, band_hold, fine_th, fine_next, fine_lsb, fine_lsb_n, pgain, p, s,
                     div_rst, locked, loss_of_lock, lol_count, fine_code};
 
   initial foreach (unknown_read[i]) unknown_read[i] = '0;
