@@ -45,8 +45,8 @@ module baton_ctrl #(
 
   // RATIO returns the band to START_BAND with the band line's bypass closed.
   // Eight cycles put the first count 11 cycles (220 ns) after the return, so
-  // even a return from code 511 leaves under a quarter count for a closed
-  // time constant up to 80 ns, against the line's 50 ns.
+  // even a return from twice the frequency leaves under a quarter count for
+  // a closed time constant up to 75 ns, against the line's 50 ns.
   localparam logic [5:0]  RATIO_CYCLES    = 6'd8;
   localparam logic [5:0]  RESTART_CYCLES  = 6'd16;
   localparam logic [4:0]  PRESET_CYCLES   = 5'd16;

@@ -305,7 +305,7 @@ module tb_baton_logic;
     check(lock_events == 1, "lock declared once");
     check(hold_falls == 1 && releases == 1 && fall_gear == 0 && !band_hold,
           "band_hold falls once, on the first cycle of gear 0");
-    note($sformatf("band_hold fell %.2f us after reset", (hold_fell_at - released_at) / 1000.0));
+    if (hold_falls > 0) note($sformatf("band_hold fell %.2f us after reset", (hold_fell_at - released_at) / 1000.0));
     if (end_code >= 0) begin
       check(band == 9'(end_code), $sformatf("locked at band %0d", band));
       note($sformatf("band %0d", band));
