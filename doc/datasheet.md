@@ -96,6 +96,7 @@ edge after rst falls. The map is given in the table below.
 | | | [2] calibration failed | 0 | search end code out of reach, or three timeouts |
 | | | [3] refused write | 0 | last DIVIDE write refused, cleared by an accepted one |
 | | | [4] loss of lock | 0 | sticky flag |
+| | | [7:5] | 0 | reads 0. band_hold is not read back, because it follows the state field by one cycle (high in states 0 to 4) |
 | | | [15:8] loss-of-lock count | 0 | saturates at 255 |
 | | | [19:16] search attempts | 0 | searches since the last restart, DIVIDE write or loss of lock |
 | | | [21:20] gear | 0 | gear in use |

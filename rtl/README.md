@@ -31,8 +31,9 @@ bias wait of the SETTLE state is the parameter SETTLE_CYCLES, 32 by default.
 | div_clk | in | divided clock, clocks the divided-edge counter only |
 | reg_addr[2:0], reg_wdata[31:0], reg_write | in | register port, synchronous to clk |
 | reg_rdata[31:0] | out | register read data, combinational from reg_addr |
-| bias_en | out | bias enable, low in OFF and in the first 4 cycles of SETTLE and RATIO |
+| bias_en | out | bias enable, low in reset, in the first cycle after it and in OFF |
 | band[8:0] | out | coarse code |
+| band_hold | out | closes the band line's bypass while high, falls half a cycle before the loop's release |
 | fine_th[30:0], fine_next[31:0], fine_lsb[4:0], fine_lsb_n[4:0] | out | fine DAC lines |
 | pgain[4:0] | out | proportional units |
 | p[3:0], s | out | divide ratio, N = 2P + S |
@@ -50,26 +51,36 @@ bottom. The divider is held in restart from the cycle after the state enters OFF
 RATIO or RESTART, and is released on the falling reference edge half a cycle after the state
 leaves them (section 3 gives the reason).
 
-| State | Cycles | Bias | Divider | Band | Integral | Next |
-|---|---|---|---|---|---|---|
-| OFF | while CTRL.enable = 0 | off | restart | 256 | 512, no proportional current | SETTLE |
-| SETTLE | 32 | off for 4 cycles, then on | restart | 256, or BAND in manual mode | 512 and gear 0, or FINE and the preset gear | SEARCH, or TRACK in manual mode |
-| RATIO | 32 | off for 4 cycles, then on | restart | 256 | 512, no proportional current | SEARCH |
-| SEARCH | 9 × 136, or 10 × 136 | on | running | trial code | 512, no proportional current | RESTART, or FAILED |
-| RESTART | 16 | on | restart | searched | 512, gear 0 | TRACK |
-| TRACK | until lock is lost or times out | on | running | held | gears 0 to 3, or the held preset gear | RATIO, or FAILED |
-| FAILED | until a restart | on | running | held | frozen, no proportional current | |
+| State | Cycles | Bias | band_hold | Divider | Band | Integral | Next |
+|---|---|---|---|---|---|---|---|
+| OFF | while CTRL.enable = 0 | off | high | restart | 256 | 512, no proportional current | SETTLE |
+| SETTLE | 32 | on | high | restart | 256, or BAND in manual mode | 512 and gear 0, or FINE and the preset gear | SEARCH, or TRACK in manual mode |
+| RATIO | 8 | on | high | restart | 256 | 512, no proportional current | SEARCH |
+| SEARCH | 9 × 136, or 10 × 136 | on | high | running | trial code | 512, no proportional current | RESTART, or FAILED |
+| RESTART | 16 | on | high | restart | searched | 512, gear 0 | TRACK |
+| TRACK | until lock is lost or times out | on | low | running | held | gears 0 to 3, or the held preset gear | RATIO, or FAILED |
+| FAILED | until a restart | on | low | running | held | frozen, no proportional current | |
 
-Every band search starts from a freshly enabled bias. bias_en is low in OFF and in exactly the
-first 4 cycles of SETTLE and of RATIO (BIAS_OFF_CYCLES), and high otherwise. Its flop is set
-from the entries into OFF, SETTLE and RATIO and the cycle count, so it changes on the same
-reference edge as the state. RATIO lasts as long as SETTLE (SETTLE_CYCLES), so the bias is on
-for 28 cycles (560 ns) before every search, and the search's first count opens 35 cycles (700
-ns) after bias_en rises. The 4 cycles off restart the bias's timer, which bypasses its
-gate-line filter through the search (Bias, coarse DAC and output buffer notes, section 4.8).
-CTRL.restart, and a DIVIDE write accepted during RATIO, start the state's cycle count again,
-and with it the 4 cycles off. In manual mode the bias is restarted in the same way, and its
-filter's bypass opens 25 to 40 µs later, in TRACK.
+bias_en is registered from the next state, so it is low in exactly the cycles spent in OFF,
+and it is also low in reset and in the first cycle after the synchroniser. The bias therefore
+runs through every search and every relock, and clk_out no longer stops before a search.
+
+band_hold closes the transmission gate that bypasses the band line's low-pass in
+baton_coarse_dac. Like restart_hold, it is registered from the state and follows it by one
+cycle, so it falls on the rising edge where the loop is released: the first cycle of gear 0 in
+automatic mode, and the first cycle of the preset gear in manual mode, whichever gear is
+preset. The divider is released half a cycle later. In FAILED it falls one cycle after the
+entry. The band register moves only while band_hold is already high. On an entry into OFF,
+SETTLE or RATIO from TRACK or FAILED, band_hold rises one cycle after the state and the band
+moves one cycle after that, so the bypass is closed for a whole cycle before the band changes.
+The last band change of a search comes at least 16 cycles (RESTART) before band_hold falls.
+
+RATIO holds the divider while the new ratio reaches p and s, and returns the band to 256 with
+the bypass closed. Its 8 cycles put the search's first count 11 cycles (220 ns) after the
+band's return. Even a return from twice the frequency then leaves less than a quarter count in
+that 128-cycle count for a closed time constant of the line up to 75 ns (about 50 ns by
+design). CTRL.restart, and a DIVIDE write accepted during RATIO, start the state's cycle count
+again.
 
 The divider ratio reaches p and s only in OFF, SETTLE and RATIO, while the divider is held in
 restart. In manual mode SETTLE also waits until 16 cycles have passed since the last write to
@@ -184,9 +195,9 @@ baton_cosim wraps baton_ctrl for the d_cosim model of ngspice, with one input ve
 preset pins reach baton_ctrl through its register port, by a writer in the wrapper that makes
 five writes after reset (GAINS, BAND, FINE, DIVIDE, then CTRL with enable and the manual pin).
 d_cosim lists the most significant bit first, so the first node in the deck is deck_in[30] and
-deck_out[112]. The Icarus bridge of ngspice-45 carries only 32 bits of a port, so the 113
-output bits leave in four ports (deck_out3 = [112:96], deck_out2 = [95:64],
-deck_out1 = [63:32], deck_out0 = [31:0]), which the deck sees as one list of 113 nodes.
+deck_out[113]. The Icarus bridge of ngspice-45 carries only 32 bits of a port, so the 114
+output bits leave in four ports (deck_out3 = [113:96], deck_out2 = [95:64],
+deck_out1 = [63:32], deck_out0 = [31:0]), which the deck sees as one list of 114 nodes.
 
 The input bits are given in the table below.
 
@@ -203,10 +214,14 @@ The input bits are given in the table below.
 | [30] | div_clk |
 
 Each control line reaches its analog pin through one sky130_fd_sc_hd__inv_1, so the wrapper
-drives the complement of the pin level. The output bits are given in the table below.
+drives the complement of the pin level. band_hold reaches its pin through one
+sky130_fd_sc_hd__buf_1, which drives one transmission gate and its inverter, a few fF. It falls
+at the release in every loop run, so a loop deck never drives it by a bridge as a static line.
+The output bits are given in the table below.
 
-| deck_out | Wrapper drives | Pin after the inverter |
+| deck_out | Wrapper drives | Pin after the kit cell |
 |---|---|---|
+| [113] | band_hold | band_hold, through the buffer |
 | [112] | locked | monitor, no inverter |
 | [111:104] | lol_count[7:0] | monitor, no inverter |
 | [103:95] | ~band[8:0] | band8 .. band0 |
@@ -223,8 +238,8 @@ drives the complement of the pin level. The output bits are given in the table b
 
 The wrapper parameters PROP_LSB_Q (20), GEAR_LENGTH (300) and SETTLE (12) can be set when the
 .vvp is built, for example `-P baton_cosim.PROP_LSB_Q=21`. The deck ties the bias on from time
-zero, so bias_en is not carried and the wrapper cuts the bias wait to SETTLE cycles, which
-RATIO follows. SETTLE must outlast the writer's five writes, because the sequencer reads
+zero, so bias_en is not carried and the wrapper cuts the bias wait to SETTLE cycles. RATIO keeps
+its 8 cycles. SETTLE must outlast the writer's five writes, because the sequencer reads
 CTRL.manual when the wait ends. In the loop deck the divider is then released about 26 cycles
 after reset instead of 37.
 
@@ -247,25 +262,26 @@ be started from the repository root.
 `tests/rtl/run.sh` builds into build/rtl (or BUILD_DIR) and runs the testbench and the reset
 test. It exits non-zero unless the testbench ends with `N passed, 0 failed` and the reset test
 prints `unknown_outputs = 0`. `python3 bench/logic.py` builds the logic bench around the model
-(model/) and the reset test, runs the twelve cases two at a time, and prints `failures = N` and
+(model/) and the reset test, runs the sixteen cases two at a time, and prints `failures = N` and
 `unknown_outputs = N`.
 
 ## 9. Verification
 
 The runs made on this logic are given in the table below. All are from the RTL, and the logic
 bench uses the model's built-in tables (typical corner, schematic). The testbench, the reset
-test, the logic bench with and without its fault, the lint, the synthesis and the co-simulation
-smoke deck were run on commit ffb4a3f, and the other rows on earlier commits.
+test and the logic bench were run on commit 13c9816. The fault, the lint, the synthesis and the
+co-simulation smoke deck were run on commit 62d9ad1, whose logic is the same. The last two rows
+come from earlier commits.
 
 | Run | Result |
 |---|---|
-| tests/rtl/run.sh (Icarus 13.0), testbench | 131 passed, 0 failed |
+| tests/rtl/run.sh (Icarus 13.0), testbench | 149 passed, 0 failed |
 | tests/rtl/run.sh (Icarus 13.0), reset test | unknown_outputs = 0 |
-| python3 bench/logic.py | failures = 0, unknown_outputs = 0, 16 s CPU |
-| bench/logic.py with tests/faults/logic_gray_as_binary.patch | failures = 10 (11 on commit e597b3b, where end_code_0_fails also missed) |
+| python3 bench/logic.py | failures = 0, unknown_outputs = 0, 23 s CPU |
+| bench/logic.py with tests/faults/logic_gray_as_binary.patch | failures = 15 of 16 (10 of 12 on commit ffb4a3f) |
 | verilator --lint-only -Wall, tops baton_ctrl and baton_cosim | no warnings |
-| yosys read_slang and synth -top baton_ctrl | 0 errors, 0 warnings, 401 flip-flops (one on the falling edge) |
-| bench/behavioural/cosim_smoke.sp (ngspice-45, ivlng) | fine code 512 at 300 ns, 548 at 1.99 µs, divider released at 0.580 µs, locked at 3.27 µs |
+| yosys read_slang and synth -top baton_ctrl | 0 errors, 0 warnings, 402 flip-flops (one on the falling edge) |
+| bench/behavioural/cosim_smoke.sp (ngspice-45, ivlng) | fine code 512 at 300 ns, 548 at 1.99 µs, band_hold fell at 0.570 µs, divider released at 0.580 µs, locked at 3.27 µs |
 | behavioural loop deck (bench/baton_loop.py loop_deck, dco, divider, bbpd and outbuf behavioural, typical, manual, band 185, fine 496, lock gear, reference shifted for a 200 ps start), 7 µs | divider released at 0.740 µs, locked at 4.56 µs and held, no loss of lock, 1184 s CPU |
 | cold_start_n8, n12, n16 at fscale 0.970 to 1.030 in steps of 0.005 | 39 of 39 lock (38 of 39 with the release on the rising edge, N = 8 at fscale 0.990 failing) |
 
@@ -274,36 +290,44 @@ compensation of each gear, the register map with refused DIVIDE writes (0, 7, 17
 the manual presets and restarts for N = 8 to 16, the release on a reference edge, loss of
 lock on a run of 128 and on a 1% frequency error, the search on a linear DCO, calibration
 failure at both end codes, acceptance of a count of 130 or 131 at code 0, and the timeout
-with three searches. A monitor checks bias_en against the sequencer's state in every cycle,
-and the testbench checks the 4 cycles off at the cold start, at CTRL.restart, at each DIVIDE
-write and timeout retry and after OFF, RATIO's 32 cycles, and the 28 cycles from the rise of
-bias_en to each search. The reset test samples every output bit, and reg_rdata at all eight
-addresses, before the first clock edge, in reset and for 120 cycles after release.
+with three searches. A monitor checks bias_en and band_hold against the sequencer's state in
+every cycle, counts every band change made with band_hold low before or after its edge, and
+checks that every fall of band_hold comes with the fall of restart_hold into TRACK, half a
+cycle before the divider's release, or one cycle into FAILED. The testbench checks that bias_en
+stays high through CTRL.restart, DIVIDE writes and timeout retries, RATIO's 8 cycles, the
+search 32 cycles after bias_en rises from OFF, band_hold at the manual release in each of the
+four preset gears, at the automatic release into gear 0, on a DIVIDE write in TRACK (high one
+cycle after the write, band 256 one cycle later) and in FAILED. The reset test samples every
+output bit, and reg_rdata at all eight addresses, before the first clock edge, in reset and for
+120 cycles after release.
 
 The logic bench results are given in the table below (`python3 bench/logic.py`, model
 built-in tables). A first run of the bench measures the model's DCO at bands 0 and 511
 (312.52 and 1251.98 MHz at fine code 512), and the end-code cases scale the model's frequency
-from those figures.
+from those figures. Every case also checks band_hold against the state in every cycle, that the
+band never moves with band_hold low, and that every release into TRACK comes half a cycle after
+band_hold fell.
 
 | Case | Result |
 |---|---|
-| cold_start_n8 | lock 43.56 µs after reset, 400.0 MHz over 1000 cycles |
-| cold_start_n12 | lock 43.56 µs after reset, 600.0 MHz |
-| cold_start_n16 | lock 43.56 µs after reset, 800.0 MHz |
-| unreachable_target (fscale 0.4) | calibration failure at band 511, 25.2 µs after reset, no lock |
-| end_code_0_locks (code 0 0.5% over 400 MHz, N = 8) | search ends at band 0, counted, lock 46.76 µs after reset |
+| cold_start_n8 | band_hold falls at gear 0, 25.52 µs after reset, lock 43.56 µs after reset, 400.0 MHz over 1000 cycles |
+| cold_start_n12 | band_hold falls at 25.52 µs, lock 43.56 µs after reset, 600.0 MHz |
+| cold_start_n16 | band_hold falls at 25.52 µs, lock 43.56 µs after reset, 800.0 MHz |
+| unreachable_target (fscale 0.4) | calibration failure at band 511, 25.2 µs after reset, no lock, band_hold falls one cycle into FAILED |
+| end_code_0_locks (code 0 0.5% over 400 MHz, N = 8) | search ends at band 0, counted, band_hold falls at 28.24 µs, lock 46.76 µs after reset |
 | end_code_511_locks (code 511 1.5% under 800 MHz) | search ends at band 511, lock 43.56 µs after reset |
-| end_code_0_fails (code 0 5% over 400 MHz, N = 8) | calibration failure at band 0, 27.9 µs after reset, no lock |
-| divide_16_to_15 | relock 43.98 µs after the write, 750.0 MHz |
-| frequency_step (3% at 70 µs) | loss of lock 86 cycles after the step, relock 45.26 µs after it |
-| timeout_retries (bb stuck at 1) | three lock gears of 1024 cycles, calibration failure at 191.9 µs, no lock |
-| refused_divide (7 and 17) | DIVIDE unchanged, refused flag set, lock kept |
-| manual_presets | presets read back, gear held, lock 2790 cycles after the release |
+| end_code_0_fails (code 0 5% over 400 MHz, N = 8) | calibration failure at band 0, 27.9 µs after reset, no lock, band_hold falls one cycle into FAILED |
+| divide_16_to_15 | band_hold high one cycle after the write, relock 43.34 µs after the write, 750.0 MHz |
+| frequency_step (3% at 70 µs) | loss of lock 86 cycles after the step, band_hold high in the repeated search, relock 45.26 µs after the step |
+| timeout_retries (bb stuck at 1) | three lock gears of 1024 cycles, band_hold falls at each release, calibration failure at 190.96 µs, no lock |
+| refused_divide (7 and 17) | DIVIDE unchanged, refused flag set, lock kept, band_hold low |
+| manual_presets | presets read back, gear held, band_hold falls at both releases, lock 2758 cycles after the release |
+| manual_gear_0 to manual_gear_3 | band_hold high while the divider is held, falls at the release in the preset gear, band, band_hold and gear unchanged for 3000 cycles; lock 166, 422, 1958 and 2758 cycles after the release |
 
 The cold-start lock time is the sum of 2 cycles of synchroniser, 32 of SETTLE, 9 search steps
 of 136, 16 of RESTART, 900 of gears and the lock decision, which leaves about 6 µs to the
 specification's 50 µs. A search ending at code 0 adds a tenth step of 2.7 µs. A search through
-RATIO waits the same 32 cycles, so a relock after a DIVIDE write or a loss of lock takes about
-as long as the cold start, counted from the write or from the loss of lock. In manual mode
+RATIO waits 8 cycles instead of SETTLE's 32, so a relock after a DIVIDE write or a loss of lock
+takes about 0.5 µs less than the cold start, counted from the write or from the loss of lock. In manual mode
 the loop starts about 4.5 ns from zero phase at N = 16, and the lock gear alone takes about
 2700 cycles to remove it.

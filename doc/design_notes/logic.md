@@ -125,3 +125,68 @@ below against those of commit e597b3b.
 extracted core, schematic blocks, 257 CPU s in the bench) gave lock_time_us = 43.55, as before
 the change, and every other figure of the bench as with the first form of bias_off (commit
 c56fc5b, 275 CPU s).
+
+## 4. Band hold and the shorter RATIO
+
+The coarse DAC now carries a low-pass of about 1 MΩ and 20 pF between its band diode and
+vband_p, bypassed by a transmission gate while the band may change (the plan, section 9.1). The
+logic drives the gate through a new output, band_hold, which is high in OFF, SETTLE, RATIO,
+SEARCH and RESTART and low in TRACK and FAILED. It is registered from the state like
+restart_hold, so it falls on the rising edge where the loop is first released, half a cycle
+before the divider: at the first cycle of gear 0 in automatic mode, and at the first cycle of
+the preset gear in manual mode, whichever gear is preset (design review finding R27). In FAILED
+it falls one cycle after the entry. The pin is driven through one sky130_fd_sc_hd__buf_1 in the
+loop decks, and it is not read back in STATUS, because the state field already gives it.
+
+Registered from the state alone, band_hold would rise on the same edge as the band's return to
+256 (or to the BAND preset) on every entry into OFF, SETTLE or RATIO from TRACK or FAILED, so the
+band would move while the bypass is still open. The band register is therefore loaded only
+while band_hold is already high, and on those entries the band moves one cycle after the
+bypass has closed. A scratch copy of commit 62d9ad1 without that condition was caught by both
+benches: the testbench counted 7 of 80 band changes with band_hold low, and the logic bench's
+divide_16_to_15 and frequency_step cases each counted 1 of 19.
+
+The bias restart before every search (section 3) is removed, because its analog timer goes with
+the band-line filter. bias_en is registered from the next state and is low only in reset, in
+the first cycle after the synchroniser and in OFF. RATIO needs only to hold the divider while
+the new ratio reaches it and to return the band to 256 with the bypass closed. It lasts 8
+cycles, which puts the search's first count 11 cycles (220 ns) after the band's return. A return
+from twice the frequency then leaves 0.03 count in that 128-cycle count for the line's closed
+time constant of 50 ns, and under a quarter count up to 75 ns. The logic bench's frequency_step
+case waits RATIO's length from the parameter, so it needed no change.
+
+The cases that search again are compared in the table below (`python3 bench/logic.py`, the
+model's built-in typical tables, RTL, on commit 61bcf66 before and 13c9816 after the change).
+The cold starts and the failures after the first search are unchanged.
+
+| Case | Before | After |
+|---|---|---|
+| divide_16_to_15 | relock 43.98 µs after the write | relock 43.34 µs after the write |
+| frequency_step (3% at 70 µs) | loss of lock after 86 cycles, relock 45.26 µs after the step | the same |
+| timeout_retries | calibration failure 191.92 µs after reset | calibration failure 190.96 µs after reset |
+| manual_presets | lock 2790 cycles after the release | lock 2758 cycles after the release |
+| cold starts, N = 8, 12 and 16 | lock 43.56 µs after reset | lock 43.56 µs after reset |
+
+Each RATIO is 24 cycles (0.48 µs) shorter, so the two retries of timeout_retries end 0.96 µs
+sooner, and divide_16_to_15 relocks one lock check (0.64 µs) sooner. In manual_presets the bias
+rises 3 cycles earlier in SETTLE, as before section 3, and lock came one check sooner.
+
+`python3 bench/flow.py` on commit 62d9ad1 (SIGNOFF_DIR build/logic-flow) met every flow row,
+with the figures below against those of commit ffb4a3f.
+
+| Figure | Before | After |
+|---|---|---|
+| cells, cell area | 3084, 28,630 µm² | 2912, 27,541 µm² |
+| core area | 60,583 µm² | 57,805 µm² |
+| routing DRC and antenna violations | 0 | 0 |
+| setup slack at slow and fast (ns) | 0.493, 3.547 | 0.593, 3.566 |
+| hold slack at slow and fast (ns) | 0.137, 0.115 | 0.118, 0.109 |
+| flow CPU, with timing (s) | 778 | 586 |
+
+The timing reports name band_hold as the one unconstrained endpoint, because the flow's
+constraints do not yet list it among the analog outputs, so its output budget of 3 ns was not
+checked. It leaves a flop with no logic after it, as bias_en does.
+
+`signoff sim signoff/baton.toml model --corner typical` on commit 62d9ad1 (tables from the
+extracted core, schematic blocks) gave lock_time_us = 43.55, as before. The model's DCO does not
+yet take band_hold.
