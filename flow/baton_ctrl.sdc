@@ -31,7 +31,7 @@ set_load 0.02 [all_outputs]
 # ---------------------------------------------------------------- port groups
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set register_outputs [get_ports {reg_rdata[*] locked loss_of_lock lol_count[*] fine_code[*]}]
-set analog_outputs [get_ports {bias_en band[*] fine_th[*] fine_next[*] fine_lsb[*] fine_lsb_n[*]
+set analog_outputs [get_ports {bias_en band_hold band[*] fine_th[*] fine_next[*] fine_lsb[*] fine_lsb_n[*]
                                pgain[*] p[*] s div_rst}]
 
 # ---------------------------------------------------------------- port budgets
