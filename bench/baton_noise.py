@@ -50,6 +50,28 @@ TRACE          = "isf.txt"
 # biased for .noise.
 PHASES         = 24
 
+# Arbiter of the detector. One transient holds a balanced copy, two copies
+# at +-DETECTOR_SKEW_S and one copy for each kick. A kick is a triangle of
+# DETECTOR_KICK_C, which acts as about 0.1 ps of skew at its largest. The div
+# side is taken as the mirror of the ref side and checked at a few instants.
+DETECTOR_NODES   = ("won_ref", "stk_ref", "won_div", "stk_div")
+DETECTOR_PINS    = ("ref_clk", "div_clk")
+DETECTOR_KICKED  = ("won_ref", "stk_ref")
+DETECTOR_MIRROR  = {"won_div": "won_ref", "stk_div": "stk_ref"}
+DETECTOR_CHECKS  = (8, 11, 14)
+DETECTOR_START_S = 200e-12
+DETECTOR_EDGE_S  = 100e-12
+DETECTOR_FIRST_S = -30e-12
+DETECTOR_SPACING = 15e-12
+DETECTOR_KICKS   = 22
+DETECTOR_READ_S  = 375e-12
+DETECTOR_SKEW_S  = 0.1e-12
+DETECTOR_KICK_C  = 0.0125e-15
+DETECTOR_HALF_S  = 5e-12
+DETECTOR_STEP_S  = 1e-12
+DETECTOR_PIN_C   = 4.5e-15
+DETECTOR_TRACE   = "detector.txt"
+
 # .noise grid
 NOISE_START_HZ = 1.0
 NOISE_STOP_HZ  = 1e9
@@ -60,8 +82,11 @@ BAND_LOW_HZ    = 10e3
 BAND_HIGH_HZ   = 25e6
 SIGMA_LOW_HZ   = 1.0
 GRID_POINTS    = 4000
+POLE_LOW_HZ    = 10.0
 
-SOURCES        = ("bias", "coarse_dac", "band_mirror", "fine_dac", "prop_source", "ring_flicker", "ring_thermal")
+SOURCES        = ("bias", "coarse_dac", "band_mirror", "fine_dac", "prop_source", "ring_flicker", "ring_thermal",
+                  "detector")
+DCO_SOURCES    = SOURCES[:-1]
 
 
 # ------------------------------------------------------------------------------
@@ -260,6 +285,23 @@ def chain_lines(setup, band, fine):
             lines.append(line)
     if levels or cores != 1:
         raise bench.BenchError("the DCO chain no longer holds one core and a source on every control pin")
+    return filter_in(lines, Path(setup.netlist).read_text())
+
+
+def filter_in(lines, text):
+    """The chain with the band line's filter in: band_hold held low where the coarse DAC has that pin.
+
+    The noise must be read through the filter, as in lock, so a chain that
+    drives band_hold other than from its own source v_band_hold fails.
+    """
+    ports = [port.lower() for port in finedac.subckt_body(text, "baton_coarse_dac")[0].split()[2:]]
+    if "band_hold" not in ports:
+        return lines
+    held = [index for index, line in enumerate(lines) if line.split()[:1] == ["v_band_hold"]]
+    if len(held) != 1:
+        raise bench.BenchError("the coarse DAC has a band_hold pin, but the chain holds it by no source v_band_hold")
+    lines = list(lines)
+    lines[held[0]] = "v_band_hold band_hold 0 dc 0"
     return lines
 
 
@@ -439,6 +481,7 @@ def read_isf(path, schedule, period_s):
 # ------------------------------------------------------------------------------
 SUPPLY_TABLES = {"low": "noise_supply_low.txt", "high": "noise_supply_high.txt"}
 RING_TABLE = "noise_ring.txt"
+DETECTOR_TABLE = "noise_detector.txt"
 
 
 def ring_copy(line, drain, kind, phase):
@@ -452,13 +495,14 @@ def ring_copy(line, drain, kind, phase):
     return " ".join([f"xring_{kind}_{drain}_{phase}", *nodes, *words[5:]])
 
 
-def noise_deck(setup, probe, band, fine, vring_v, ring, points):
-    """.noise of the chain into vring, held at the ring's mean supply, and of the ring's devices.
+def noise_deck(setup, probe, band, fine, vring_v, ring, points, detector):
+    """.noise of the chain into vring, held at the ring's mean supply, of the ring's devices and the arbiter's.
 
     The supply's noise is read with bb low and bb high, because the switch
     sends the proportional source's current into vring half the time. Each
     ring device is copied once for every phase, with its nodes held at that
     phase's voltages, and the drain currents are summed into one output.
+    detector: the lines of frozen_detector().
     """
     vdd = setup.vdd
     phases = len(next(iter(points.values())))
@@ -476,6 +520,8 @@ def noise_deck(setup, probe, band, fine, vring_v, ring, points):
         lines += [ring_copy(line, drain, kind, phase) for line, drain, kind in ring]
         lines += [f"f_{node}_{phase} 0 ring_sense vop_{node}_{phase} 1" for node in RING_NODES]
     lines += ["r_ring_sense ring_sense 0 1 noisy=0",
+              "* arbiter devices at each kick",
+              *detector,
               "v_noise_in noise_in 0 dc 0 ac 1",
               "r_noise_in noise_in 0 1k noisy=0"]
     grid = f"dec {NOISE_PER_DEC} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1"
@@ -487,6 +533,8 @@ def noise_deck(setup, probe, band, fine, vring_v, ring, points):
                     "setplot noise1", f"wrdata {SUPPLY_TABLES[state]} all", "destroy all"]
     control += [f"noise v(ring_sense) v_noise_in {grid}",
                 "setplot noise1", f"wrdata {RING_TABLE} all", "destroy all",
+                f"noise v(det_sense) v_noise_in {grid}",
+                "setplot noise1", f"wrdata {DETECTOR_TABLE} all", "destroy all",
                 "rusage all", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -652,6 +700,271 @@ def rate_densities(grid, supply, gain_hz_per_a, carrier_hz, ring, sensitivity):
 
 
 # ------------------------------------------------------------------------------
+# Detector's own noise
+# ------------------------------------------------------------------------------
+def _device(words):
+    """Drain, gate, source, bulk and model of a kit transistor line, or None."""
+    if len(words) < 6 or not words[0].lower().startswith("x") or not words[5].lower().startswith("sky130_fd_pr__"):
+        return None
+    return [word.lower() for word in words[1:5]], words[5].lower()
+
+
+def detector_copy(text):
+    """The arbiter of baton_bbpd with its loads on the pins, and its devices on the decision nodes.
+
+    Kit transistors with a drain, gate or source on a pin or a decision node
+    are kept, with the capacitors among their nodes. The flops and the
+    capture delay come after the decision and are left out. Returns the
+    subcircuit text and the lines of the devices whose channel ends on a
+    decision node.
+    """
+    body = finedac.subckt_body(text, "baton_bbpd")
+    ports = [port.lower() for port in body[0].split()[2:]]
+    if ports[:4] != ["vdd", "vss", "ref_clk", "div_clk"]:
+        raise bench.BenchError(f"baton_bbpd ports {ports} do not start vdd vss ref_clk div_clk")
+    watched = set(DETECTOR_NODES + DETECTOR_PINS)
+    kept, channel, used = [], [], {"vdd", "vss"}
+    for line in body[1:-1]:
+        words = line.split("$")[0].split()
+        device = _device(words)
+        if device and set(device[0][:3]) & watched:
+            kept.append(" ".join(words))
+            used.update(device[0])
+            if {device[0][0], device[0][2]} & set(DETECTOR_NODES):
+                channel.append(" ".join(words))
+    for line in body[1:-1]:
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("c") and len(words) >= 4 and {w.lower() for w in words[1:3]} <= used:
+            kept.append(" ".join(words))
+    missing = [node for node in DETECTOR_NODES if node not in used]
+    if missing:
+        raise bench.BenchError(f"baton_bbpd has no decision node {', '.join(missing)}")
+    header = ".subckt baton_bbpd_noise vdd vss ref_clk div_clk " + " ".join(DETECTOR_NODES)
+    text = "\n".join(finedac.wrap(line) for line in [header] + kept + [".ends baton_bbpd_noise"]) + "\n"
+    return text, channel
+
+
+@dataclass
+class Copy:
+    name: str
+    skew_s: float = 0.0
+    node: str = ""
+    index: int = -1
+
+
+def detector_copies(kicks=DETECTOR_KICKS, checks=DETECTOR_CHECKS):
+    """The balanced copy, the two skewed ones, a copy for each kick and the mirror checks."""
+    copies = [Copy("base"), Copy("plus", DETECTOR_SKEW_S), Copy("minus", -DETECTOR_SKEW_S)]
+    copies += [Copy(f"k_{node}_{index}", 0.0, node, index) for node in DETECTOR_KICKED for index in range(kicks)]
+    copies += [Copy(f"m_{node}_{index}", 0.0, node, index) for node in DETECTOR_MIRROR for index in checks]
+    return copies
+
+
+def detector_instants(kicks=DETECTOR_KICKS):
+    """Kick times (s) after the start of the sources' edge."""
+    return DETECTOR_FIRST_S + DETECTOR_SPACING * np.arange(kicks)
+
+
+def detector_vectors(copies):
+    base = [f"v({pin}_base)" for pin in DETECTOR_PINS] + [f"v({node}_base)" for node in DETECTOR_NODES]
+    return base + [f"v({node}_{copy.name})" for copy in copies if copy.name != "base"
+                   for node in ("won_ref", "won_div")]
+
+
+def detector_deck(setup, copy_path, copies=None):
+    """One transient of the arbiter's copies, each driven as the detector bench drives it.
+
+    Each pin is driven by its own kit inverter from a source with the
+    detector bench's 100 ps edges, so the balanced copy's pins cross together.
+    """
+    copies = copies or detector_copies()
+    vdd = setup.vdd
+    start, edge = DETECTOR_START_S, DETECTOR_EDGE_S
+    instants = DETECTOR_START_S + detector_instants()
+    falling = lambda at: f"pwl(0 {vdd:g} {at:.9e} {vdd:g} {at + edge:.9e} 0)"
+    lines = [setup.preamble("* BATON arbiter sensitivity to charge at its decision"), ".options klu",
+             f".include {Path(copy_path).resolve()}",
+             f"v_det_vdd det_vdd 0 dc {vdd:g}",
+             f"v_ref_source ref_source 0 {falling(start)}"]
+    skews = sorted({copy.skew_s for copy in copies})
+    sources = {skew: f"div_source_{index}" for index, skew in enumerate(skews)}
+    lines += [f"v_{name} {name} 0 {falling(start + skew)}" for skew, name in sources.items()]
+    for copy in copies:
+        name = copy.name
+        lines += [f"xref_drive_{name} ref_source 0 0 det_vdd det_vdd ref_clk_{name} sky130_fd_sc_hd__inv_2",
+                  f"xdiv_drive_{name} {sources[copy.skew_s]} 0 0 det_vdd det_vdd div_clk_{name} sky130_fd_sc_hd__inv_2",
+                  f"c_ref_{name} ref_clk_{name} 0 {DETECTOR_PIN_C:g}",
+                  f"c_div_{name} div_clk_{name} 0 {DETECTOR_PIN_C:g}",
+                  f"xarb_{name} det_vdd 0 ref_clk_{name} div_clk_{name} "
+                  + " ".join(f"{node}_{name}" for node in DETECTOR_NODES) + " baton_bbpd_noise"]
+        if copy.node:
+            at, peak = instants[copy.index], DETECTOR_KICK_C / DETECTOR_HALF_S
+            lines.append(f"i_kick_{name} 0 {copy.node}_{name} pwl(0 0 {at - DETECTOR_HALF_S:.9e} 0 {at:.9e} "
+                         f"{peak:.6g} {at + DETECTOR_HALF_S:.9e} 0)")
+    vectors = detector_vectors(copies)
+    stop = start + DETECTOR_READ_S + 25e-12
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               "save " + " ".join(vector[2:-1] for vector in vectors),
+               f"tran {DETECTOR_STEP_S:.4g} {stop:.6e} 0 {DETECTOR_STEP_S:.4g}",
+               f"wrdata {DETECTOR_TRACE} " + " ".join(vectors),
+               "rusage all", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def read_detector(path, vdd, copies=None):
+    """Timing per charge (s/C) of each decision node at each kick, and the bias points there.
+
+    The decision is read as won_ref less won_div at DETECTOR_READ_S, while the
+    latch still regenerates linearly. A kick's timing is its change of that
+    difference over the change that one second of skew makes. A positive
+    figure acts as the divided clock arriving later.
+    """
+    copies = copies or detector_copies()
+    time_s, waves = measure.read_wrdata(path, detector_vectors(copies))
+    start = DETECTOR_START_S
+    read_at = start + DETECTOR_READ_S
+    if time_s[-1] < read_at:
+        raise bench.BenchError(f"the arbiter run ends at {time_s[-1]:g} s, before its read at {read_at:g} s")
+    decision = {copy.name: float(np.interp(read_at, time_s, waves[f"v(won_ref_{copy.name})"]
+                                           - waves[f"v(won_div_{copy.name})"])) for copy in copies}
+    spread = decision["plus"] - decision["minus"]
+    if not abs(spread) > 1e-6:
+        raise bench.BenchError("the arbiter's decision does not follow the skew at its read")
+    bend = decision["plus"] + decision["minus"] - 2 * decision["base"]
+    if abs(bend) > 0.05 * abs(spread) or abs(decision["base"]) > abs(spread):
+        raise bench.BenchError(f"the arbiter is not balanced and linear at its read (base {decision['base']:.4g} V, "
+                               f"+-{DETECTOR_SKEW_S * 1e12:g} ps give {decision['plus']:.4g} and "
+                               f"{decision['minus']:.4g} V)")
+    slope = spread / (2 * DETECTOR_SKEW_S)
+    count = max(copy.index for copy in copies) + 1
+    timing = {node: np.full(count, np.nan) for node in DETECTOR_KICKED}
+    checks = []
+    for copy in copies:
+        if not copy.node:
+            continue
+        value = (decision[copy.name] - decision["base"]) / (slope * DETECTOR_KICK_C)
+        if copy.node in timing:
+            timing[copy.node][copy.index] = value
+        else:
+            checks.append((copy.node, copy.index, value))
+    if any(np.isnan(values).any() for values in timing.values()):
+        raise bench.BenchError("a kick of the arbiter's ref side is missing")
+    peak = max(float(np.max(np.abs(values))) for values in timing.values())
+    if not peak > 0:
+        raise bench.BenchError("no kick moved the arbiter's decision")
+    ends = max(max(abs(values[0]), abs(values[-1])) for values in timing.values())
+    if ends > 0.15 * peak:
+        raise bench.BenchError(f"the kicks do not cover the decision: {ends / peak:.0%} of the peak at an end")
+    mirror = 0.0
+    for node, index, value in checks:
+        mirror = max(mirror, abs(value + timing[DETECTOR_MIRROR[node]][index]) / peak)
+    if mirror > 0.05:
+        raise bench.BenchError(f"the arbiter's div side is no mirror of its ref side ({mirror:.1%} of the peak)")
+    sensitivity = dict(timing)
+    for node, twin in DETECTOR_MIRROR.items():
+        sensitivity[node] = -timing[twin]
+    instants = start + detector_instants(count)
+    crossing = measure.crossings(time_s, waves["v(ref_clk_base)"], vdd / 2, "rise")
+    if len(crossing) != 1:
+        raise bench.BenchError(f"the reference pin crosses half the supply {len(crossing)} times, not once")
+    points = {node: np.interp(instants, time_s, waves[f"v({node}_base)"]) for node in DETECTOR_NODES + DETECTOR_PINS}
+    return {"sensitivity": sensitivity, "points": points, "instants_s": instants - crossing[0],
+            "slope_v_per_s": slope, "mirror": mirror, "peak_s_per_c": peak}
+
+
+def frozen_detector(channel, points, vdd):
+    """Lines that hold a copy of each channel device at every kick's bias point, its drain current summed.
+
+    Each copy's drain has its own source, so a device between two decision
+    nodes gives its whole channel noise to the output.
+    """
+    count = len(next(iter(points.values())))
+    lines = [f"v_det_vdd_held det_vdd_held 0 dc {vdd:g}"]
+    for index in range(count):
+        lines += [f"v_det_{node}_{index} det_{node}_{index} 0 dc {points[node][index]:.6g}"
+                  for node in DETECTOR_NODES + DETECTOR_PINS]
+        for number, line in enumerate(channel):
+            words = line.split()
+            terminals, _ = _device(words)
+            held = []
+            for terminal in terminals[1:]:
+                if terminal in points:
+                    held.append(f"det_{terminal}_{index}")
+                elif terminal in ("vdd", "vss"):
+                    held.append("det_vdd_held" if terminal == "vdd" else "0")
+                else:
+                    raise bench.BenchError(f"arbiter device {words[0]} reaches {terminal}, which is not held")
+            drain = f"det_drain_{number}_{index}"
+            lines += [f"v_{drain} {drain} 0 dc {points[terminals[0]][index]:.6g}",
+                      " ".join([f"xfrozen_{number}_{index}", drain, *held, *words[5:]]),
+                      f"f_{drain} 0 det_sense v_{drain} 1"]
+    lines.append("r_det_sense det_sense 0 1 noisy=0")
+    return lines
+
+
+FROZEN_COPY = re.compile(r"^m\.xfrozen_(\d+)_(\d+)\.[^.]+$")
+
+
+def frozen_noise(columns, devices, count):
+    """White density (A^2/Hz) and flicker density of each channel device at each kick.
+
+    Returns [(white[kick], flicker[kick, frequency])], one a device.
+    """
+    found = {}
+    for name, (total, flicker) in device_densities(columns).items():
+        match = FROZEN_COPY.match(name)
+        if match:
+            found[(int(match.group(1)), int(match.group(2)))] = (float(np.median(total - flicker)), flicker)
+    result = []
+    for number in range(devices):
+        if any((number, index) not in found for index in range(count)):
+            raise bench.BenchError(f"arbiter device {number} lacks noise at some kicks")
+        result.append((np.array([found[(number, index)][0] for index in range(count)]),
+                       np.array([found[(number, index)][1] for index in range(count)])))
+    return result
+
+
+def channel_sensitivity(channel, sensitivity):
+    """Timing per charge (s/C) of each channel device's current, drain to source, at each kick."""
+    result = []
+    for line in channel:
+        (drain, _, source, _), _ = _device(line.split())
+        ends = []
+        for node in (drain, source):
+            if node in sensitivity:
+                ends.append(np.asarray(sensitivity[node], dtype=float))
+            elif node in ("vdd", "vss"):
+                ends.append(0.0)
+            else:
+                raise bench.BenchError(f"no sensitivity on {node}, an end of {line.split()[0]}")
+        result.append(ends[1] - ends[0])
+    return result
+
+
+def detector_density(grid, freqs, noise, sensitivity, spacing_s, reference_hz=REFERENCE_HZ):
+    """The detector's timing error a decision: its white variance (s^2) and its density (s^2/Hz) on the grid.
+
+    The current of each device is taken as white noise of its density at each
+    kick, acting through the decision's timing per charge there, and its
+    flicker as noise slow against the decision, acting through the sum of
+    the timing per charge weighted by the flicker's amplitude at each kick.
+    The decisions' white error has the density of a sampled white sequence.
+    """
+    if len(noise) != len(sensitivity) or not noise:
+        raise bench.BenchError("the arbiter's device noise and sensitivities differ in number")
+    white = 0.0
+    flicker = np.zeros_like(np.asarray(grid, dtype=float))
+    for (densities, flickers), timing in zip(noise, sensitivity):
+        timing = np.asarray(timing, dtype=float)
+        if densities.shape != timing.shape or np.any(~np.isfinite(timing)) or np.any(densities < 0):
+            raise bench.BenchError("an arbiter device's noise or sensitivity is garbled")
+        white += float(np.sum(densities / 2 * timing ** 2) * spacing_s)
+        amplitude = np.sqrt(np.array([loglog(freqs, row, grid) for row in flickers]))
+        flicker += (np.sum(timing[:, None] * amplitude, axis=0) * spacing_s) ** 2
+    return white, 2 * white / reference_hz + flicker, flicker
+
+
+# ------------------------------------------------------------------------------
 # Linearised loop
 # ------------------------------------------------------------------------------
 @dataclass
@@ -659,15 +972,54 @@ class Loop:
     """The loop at the reference rate, every step as timing in s per reference period.
 
     prop_s: timing moved in one period by one decision through the switch,
-    which is half the switch's on/off step, because the integral carries the
-    mean. integral_s: the change of that per-period timing that one decision
-    makes through the accumulator.
+    half the held unit, because the integral carries the mean.
+    difference_s: size of the difference term that the charge lost at each
+    rise of bb adds, a quarter of that loss per decision. integral_s: the
+    change of the per-period timing that one decision makes through the
+    accumulator.
     """
     prop_s: float
     integral_s: float
     prop_latency: int = 1
     integral_latency: int = 2
     reference_hz: float = REFERENCE_HZ
+    difference_s: float = 0.0
+
+
+def switch_units(static_hz, toggled_hz, carrier_hz, reference_hz=REFERENCE_HZ):
+    """Held unit and the timing lost at each rise of bb (s per reference period) from the two units.
+
+    A toggling switch is on one period in two and rises once in two, so its
+    mean is (held - loss) / 2, which the toggled unit doubles.
+    """
+    for name, value in (("static", static_hz), ("toggled", toggled_hz), ("carrier", carrier_hz)):
+        if not (math.isfinite(value) and value > 0):
+            raise bench.BenchError(f"non-physical {name} frequency {value!r} Hz for the switch")
+    scale = 1 / (carrier_hz * reference_hz)
+    return static_hz * scale, (static_hz - toggled_hz) * scale
+
+
+def switch_loop(held_s, rise_loss_s, integral_s, reference_hz=REFERENCE_HZ):
+    """The linearised loop of a switch with a held unit and a loss at each rise of bb.
+
+    With b = (1 + d) / 2 for the decision d = +-1, the switch moves the timing
+    by held b(k) - loss b(k) (1 - b(k-1)) in a period. The product of two
+    decisions has no part linear in the error, which leaves held d(k) / 2 and
+    the difference term -loss (d(k) - d(k-1)) / 4.
+    """
+    return Loop(prop_s=held_s / 2, integral_s=integral_s, reference_hz=reference_hz,
+                difference_s=rise_loss_s / 4)
+
+
+def switch_timing(now, before, held_s, rise_loss_s):
+    """Timing that the switch moves in one period with bb at now, after a period at before."""
+    return held_s * now - rise_loss_s * now * (1 - before)
+
+
+def proportional_gain(loop, freqs):
+    """Magnitude of the proportional path's step a decision (s) at each frequency."""
+    inverse = np.exp(-2j * np.pi * np.asarray(freqs, dtype=float) / loop.reference_hz)
+    return np.abs(loop.prop_s - loop.difference_s * (1 - inverse))
 
 
 def detector_gain(sigma_s):
@@ -679,7 +1031,7 @@ def detector_gain(sigma_s):
 
 def open_loop(loop, gain, freqs):
     inverse = np.exp(-2j * np.pi * np.asarray(freqs, dtype=float) / loop.reference_hz)
-    drive = (loop.prop_s * inverse ** loop.prop_latency
+    drive = ((loop.prop_s - loop.difference_s * (1 - inverse)) * inverse ** loop.prop_latency
              + loop.integral_s * inverse ** loop.integral_latency / (1 - inverse))
     return gain * drive * inverse / (1 - inverse)
 
@@ -687,20 +1039,19 @@ def open_loop(loop, gain, freqs):
 def stable(loop, gain):
     """True when every closed-loop pole lies inside the unit circle.
 
-    The characteristic polynomial is taken in 1/z. Without an integral path
-    its factor (1 - 1/z) is left out, since it cancels against the loop.
+    The characteristic polynomial is taken in w = 1/z, from 1 + L = 0 times
+    (1 - w)^2. Without an integral path one factor (1 - w) is left out, since
+    it cancels against the loop.
     """
-    order = max(loop.prop_latency, loop.integral_latency) + 3
-    poly = np.zeros(order + 1)
+    poly = np.polynomial.polynomial
+    proportional = poly.polymul([gain * (loop.prop_s - loop.difference_s), gain * loop.difference_s],
+                                [0.0] * (loop.prop_latency + 1) + [1.0])
     if loop.integral_s == 0:
-        poly[:2] += [1, -1]
-        poly[1 + loop.prop_latency] += gain * loop.prop_s
+        total = poly.polyadd([1.0, -1.0], proportional)
     else:
-        poly[:3] += [1, -2, 1]
-        poly[1 + loop.prop_latency] += gain * loop.prop_s
-        poly[2 + loop.prop_latency] -= gain * loop.prop_s
-        poly[1 + loop.integral_latency] += gain * loop.integral_s
-    roots = np.polynomial.polynomial.polyroots(np.trim_zeros(poly, "b"))
+        integral = [0.0] * (loop.integral_latency + 1) + [gain * loop.integral_s]
+        total = poly.polyadd(poly.polyadd([1.0, -2.0, 1.0], poly.polymul(proportional, [1.0, -1.0])), integral)
+    roots = poly.polyroots(np.trim_zeros(np.asarray(total, dtype=float), "b"))
     return bool(np.all(np.abs(roots) > 1))
 
 
@@ -758,14 +1109,20 @@ def sampled_timing(freqs, rate, reference_hz):
     return period ** 2 * np.asarray(rate) / (4 * np.sin(np.pi * np.asarray(freqs) * period) ** 2)
 
 
-def detector_spread(loop, gain, freqs, rate):
-    """Rms error (s) that the DCO's noise leaves at the detector, over SIGMA_LOW_HZ to half the reference."""
+def detector_spread(loop, gain, freqs, rate, detector=None):
+    """Rms error (s) that the noise leaves at the detector, over SIGMA_LOW_HZ to half the reference.
+
+    rate: the DCO's rate density; detector: the detector's own timing density
+    (s^2/Hz) at its input, or None. Both reach the decision through 1/(1 + L).
+    """
     residual = np.abs(1 / (1 + open_loop(loop, gain, freqs))) ** 2
-    return math.sqrt(integrate(freqs, residual * sampled_timing(freqs, rate, loop.reference_hz),
-                               freqs[0], loop.reference_hz / 2))
+    density = sampled_timing(freqs, rate, loop.reference_hz)
+    if detector is not None:
+        density = density + np.asarray(detector, dtype=float)
+    return math.sqrt(integrate(freqs, residual * density, freqs[0], loop.reference_hz / 2))
 
 
-def solve_sigma(loop, freqs, rate, limit_s=0.0, low_s=1e-15):
+def solve_sigma(loop, freqs, rate, limit_s=0.0, detector=None, low_s=1e-15):
     """Detector sigma that equals the spread it leaves, with the limit cycle in quadrature.
 
     sigma is found by bisection in log sigma, up to a quarter of the reference
@@ -780,75 +1137,78 @@ def solve_sigma(loop, freqs, rate, limit_s=0.0, low_s=1e-15):
         gain = detector_gain(sigma)
         if not stable(loop, gain):
             return -1.0
-        random_s = detector_spread(loop, gain, freqs, rate)
+        random_s = detector_spread(loop, gain, freqs, rate, detector)
         return sigma ** 2 - random_s ** 2 - limit_s ** 2
 
     if excess(low_s) >= 0:
         raise bench.BenchError(f"the loop is stable with a detector sigma of {low_s:g} s, which no noise gives")
     if excess(high_s) < 0:
-        return high_s, detector_spread(loop, detector_gain(high_s), freqs, rate), 0, False
+        return high_s, detector_spread(loop, detector_gain(high_s), freqs, rate, detector), 0, False
     steps = 0
     while high_s / low_s > 1 + 1e-7:
         middle = math.sqrt(low_s * high_s)
         low_s, high_s = (middle, high_s) if excess(middle) < 0 else (low_s, middle)
         steps += 1
     sigma = math.sqrt(low_s * high_s)
-    return sigma, detector_spread(loop, detector_gain(sigma), freqs, rate), steps, True
+    return sigma, detector_spread(loop, detector_gain(sigma), freqs, rate, detector), steps, True
 
 
-def limit_cycle(loop, switch_s, lsb_s, quarter_steps, fraction, cycles=4096, settle=1024, bits=2):
-    """Rms error (s) of the noiseless loop about its mean, with the lock point fraction of an LSB up.
+def limit_cycle(loop, held_s, rise_loss_s, lsb_s, quarter_steps, fraction, cycles=4096, settle=1024, bits=2):
+    """Rms error (s) of the noiseless loop about its mean, with the lock point fraction of an LSB up."""
+    quiet = recurrence(loop, held_s, rise_loss_s, lsb_s, quarter_steps, fraction, np.zeros(cycles), bits=bits)
+    return float(quiet[settle:].std())
 
-    switch_s is the switch's whole on/off step; the accumulator moves by
-    quarter_steps of 2**-bits LSB a decision and the DAC takes its integer part.
+
+def sampled_sequence(freqs, density, count, reference_hz, seed):
+    """A seeded sequence at the reference rate whose one-sided density (s^2/Hz) is the given one.
+
+    White Gaussian samples are shaped in frequency; a white density D gives
+    samples of variance D times half the reference rate.
     """
-    drift = switch_s / 2 + fraction * lsb_s
-    scale = 2 ** bits
-    accumulator = 0
-    decisions = [0] * (max(loop.prop_latency, loop.integral_latency) + 1)
-    codes = [0] * (loop.integral_latency + 1)
-    x, errors = 0.0, []
-    for _ in range(cycles):
-        decision = 1 if x > 0 else 0
-        errors.append(x)
-        decisions = [decision] + decisions[:-1]
-        accumulator += quarter_steps if decision else -quarter_steps
-        codes = [accumulator // scale] + codes[:-1]
-        x += drift - switch_s * decisions[loop.prop_latency] - lsb_s * codes[loop.integral_latency]
-    values = np.array(errors[settle:])
-    return float(values.std())
+    generator = np.random.default_rng(seed)
+    spectrum = np.fft.rfft(generator.standard_normal(count))
+    bins = np.fft.rfftfreq(count, 1 / reference_hz)
+    shaped = np.zeros_like(bins)
+    shaped[1:] = loglog(freqs, density, bins[1:])
+    return np.fft.irfft(spectrum * np.sqrt(shaped * reference_hz / 2), count)
 
 
 def timing_noise(freqs, rate, count, reference_hz, seed):
     """A seeded sequence of the free DCO's timing increments (s) over reference periods.
 
-    White Gaussian samples are shaped in frequency to the density of the
-    increments, reference period squared times the rate density.
+    The increments' density is the reference period squared times the rate
+    density.
     """
-    generator = np.random.default_rng(seed)
-    spectrum = np.fft.rfft(generator.standard_normal(count))
-    bins = np.fft.rfftfreq(count, 1 / reference_hz)
-    density = np.zeros_like(bins)
-    density[1:] = loglog(freqs, rate, bins[1:]) / reference_hz ** 2
-    return np.fft.irfft(spectrum * np.sqrt(density * reference_hz / 2), count)
+    return sampled_sequence(freqs, np.asarray(rate) / reference_hz ** 2, count, reference_hz, seed)
 
 
-def recurrence(loop, switch_s, lsb_s, quarter_steps, fraction, noise, bits=2):
-    """Timing of the DCO (s) at each reference edge in the bang-bang loop with the given noise."""
-    drift = switch_s / 2 + fraction * lsb_s
+def recurrence(loop, held_s, rise_loss_s, lsb_s, quarter_steps, fraction, noise, detector=None, bits=2):
+    """Timing of the DCO (s) at each reference edge in the bang-bang loop with the given noise.
+
+    noise: the DCO's timing increments a period; detector: the detector's own
+    timing error at each decision, or None. The switch moves the held unit in
+    each period that bb is high, less the rise loss in a period that follows
+    one with bb low. The drift is the toggling switch's mean, as at the
+    lock point.
+    """
+    drift = (held_s - rise_loss_s) / 2 + fraction * lsb_s
+    detector = np.zeros(len(noise)) if detector is None else np.asarray(detector, dtype=float)
+    if len(detector) != len(noise):
+        raise bench.BenchError("the detector's noise and the DCO's differ in length")
     scale = 2 ** bits
     accumulator = 0
-    decisions = [0] * (max(loop.prop_latency, loop.integral_latency) + 1)
+    decisions = [0] * (max(loop.prop_latency + 1, loop.integral_latency) + 1)
     codes = [0] * (loop.integral_latency + 1)
     x = 0.0
     timing = np.empty(len(noise))
     for index, step in enumerate(noise):
         timing[index] = x
-        decision = 1 if x > 0 else 0
+        decision = 1 if x + detector[index] > 0 else 0
         decisions = [decision] + decisions[:-1]
         accumulator += quarter_steps if decision else -quarter_steps
         codes = [accumulator // scale] + codes[:-1]
-        x += drift + step - switch_s * decisions[loop.prop_latency] - lsb_s * codes[loop.integral_latency]
+        switch = switch_timing(decisions[loop.prop_latency], decisions[loop.prop_latency + 1], held_s, rise_loss_s)
+        x += drift + step - switch - lsb_s * codes[loop.integral_latency]
     return timing
 
 
@@ -867,3 +1227,58 @@ def band_rms(timing, reference_hz, segment, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
     bins = np.fft.rfftfreq(segment, 1 / reference_hz)
     inside = (bins >= low) & (bins <= high)
     return math.sqrt(np.sum(density[inside]) * reference_hz / segment)
+
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
+def output_density(grid, rates, residual):
+    """Timing density (s^2/Hz) of the output from each source, after the loop's high-pass."""
+    return {source: rate / (2 * math.pi * grid) ** 2 * residual for source, rate in rates.items()}
+
+
+def jitter(grid, densities):
+    """Rms jitter (s) in the band, of the sum and of each source."""
+    total = sum(densities.values())
+    return (math.sqrt(integrate(grid, total, BAND_LOW_HZ, BAND_HIGH_HZ)),
+            {source: math.sqrt(integrate(grid, np.maximum(density, 1e-300), BAND_LOW_HZ, BAND_HIGH_HZ))
+             for source, density in densities.items()})
+
+
+def budget(loop, grid, rates, limit_s, detector):
+    """Detector sigma, loop figures and the output's jitter of each source.
+
+    rates: the DCO's rate density of each source, which reaches the output
+    through 1/(1 + L); detector: the detector's own timing density at its
+    input, which reaches it through L/(1 + L).
+    """
+    total = sum(rates.values())
+    sigma, random_s, steps, solved = solve_sigma(loop, grid, total, limit_s, detector)
+    gain = detector_gain(sigma)
+    opened = open_loop(loop, gain, grid)
+    densities = output_density(grid, rates, np.abs(1 / (1 + opened)) ** 2)
+    densities["detector"] = np.asarray(detector) * np.abs(opened / (1 + opened)) ** 2
+    rj, parts = jitter(grid, densities)
+    return {"sigma": sigma, "random": random_s, "steps": steps, "solved": solved, "gain": gain, "rj": rj,
+            "parts": parts, "densities": densities}
+
+
+def bias_pole(loop, grid, rates, limit_s, detector, target_s):
+    """Corner (Hz) of a first-order low-pass on the bias source that brings rj to target.
+
+    Returns (state, corner, budget there): "met" with no corner when the
+    budget meets the target without a filter, "found", or "short" with no
+    corner when none above POLE_LOW_HZ does.
+    """
+    def filtered(pole):
+        return budget(loop, grid, dict(rates, bias=rates["bias"] / (1 + (grid / pole) ** 2)), limit_s, detector)
+
+    if budget(loop, grid, rates, limit_s, detector)["rj"] <= target_s:
+        return "met", None, None
+    low, high = POLE_LOW_HZ, BAND_HIGH_HZ
+    if filtered(low)["rj"] > target_s:
+        return "short", None, None
+    while high / low > 1.01:
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if filtered(middle)["rj"] <= target_s else (low, middle)
+    return "found", low, filtered(low)

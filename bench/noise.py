@@ -26,63 +26,19 @@ RUN             = "noise bench"
 CAVEAT          = ("rj_ps is an estimate from simulated sensitivities and device noise applied to the "
                    "linearised loop, not a measured jitter: ngspice has no periodic noise analysis and its "
                    "devices are silent in transient")
-UNIT_STATES     = "LTL"
+UNIT_STATES     = "LTHTL"
 LIMIT_FRACTIONS = 8
 RECURRENCE      = 2 ** 18
 SEGMENT         = 2 ** 15
 SETTLE_CYCLES   = 4096
 SEED            = 1
 LIMIT_PS        = 12.0
-POLE_LOW_HZ     = 10.0
 CSV             = "phase_noise.csv"
 
 
 # ------------------------------------------------------------------------------
-# Budget
+# Table of the plot
 # ------------------------------------------------------------------------------
-def output_density(grid, rates, residual):
-    """Timing density (s^2/Hz) of the output from each source, after the loop's high-pass."""
-    return {source: rate / (2 * math.pi * grid) ** 2 * residual for source, rate in rates.items()}
-
-
-def jitter(grid, densities):
-    """Rms jitter (s) in the band, of the sum and of each source."""
-    total = sum(densities.values())
-    return (math.sqrt(noise.integrate(grid, total, noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)),
-            {source: math.sqrt(noise.integrate(grid, np.maximum(density, 1e-300), noise.BAND_LOW_HZ,
-                                               noise.BAND_HIGH_HZ))
-             for source, density in densities.items()})
-
-
-def budget(loop, grid, rates, limit_s):
-    """Detector sigma, loop figures and the output's jitter for the given rate densities."""
-    total = sum(rates.values())
-    sigma, random_s, steps, solved = noise.solve_sigma(loop, grid, total, limit_s)
-    gain = noise.detector_gain(sigma)
-    residual = np.abs(1 / (1 + noise.open_loop(loop, gain, grid))) ** 2
-    densities = output_density(grid, rates, residual)
-    rj, parts = jitter(grid, densities)
-    return {"sigma": sigma, "random": random_s, "steps": steps, "solved": solved, "gain": gain, "rj": rj,
-            "parts": parts, "densities": densities}
-
-
-def bias_pole(loop, grid, rates, limit_s, target_s):
-    """Corner (Hz) of a first-order low-pass on the bias source that brings rj to target, and the
-    budget there; None when no corner above POLE_LOW_HZ does."""
-    def filtered(pole):
-        return budget(loop, grid, dict(rates, bias=rates["bias"] / (1 + (grid / pole) ** 2)), limit_s)
-
-    low, high = POLE_LOW_HZ, noise.BAND_HIGH_HZ
-    if filtered(low)["rj"] > target_s:
-        return None, None
-    if filtered(high)["rj"] <= target_s:
-        return high, filtered(high)
-    while high / low > 1.01:
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if filtered(middle)["rj"] <= target_s else (low, middle)
-    return low, filtered(low)
-
-
 def write_csv(path, grid, result, carrier_hz, rates, notes):
     sources = [source for source in noise.SOURCES if source in result["densities"]]
     rows = ["# " + note for note in notes]
@@ -112,13 +68,13 @@ def main():
     lock = noise.lock_point(setup)
     band, fine = lock["band"], lock["fine"]
     unit, = baton_dco.unit_figures(setup, [(band, fine)], "prop_unit", [noise.TARGET_HZ], UNIT_STATES)
-    switch_hz = unit["toggled_hz"] * gear["prop_units"]
-    if not switch_hz > 0 or not lock["lsb_hz"] > 0:
-        raise bench.BenchError(f"non-physical proportional step {switch_hz:g} Hz or LSB {lock['lsb_hz']:g} Hz")
+    if not lock["lsb_hz"] > 0:
+        raise bench.BenchError(f"non-physical LSB {lock['lsb_hz']:g} Hz")
     period_ref = 1 / noise.REFERENCE_HZ
-    switch_s = switch_hz / noise.TARGET_HZ * period_ref
+    held_s, rise_loss_s = noise.switch_units(unit["static_hz"] * gear["prop_units"],
+                                             unit["toggled_hz"] * gear["prop_units"], noise.TARGET_HZ)
     lsb_s = lock["lsb_hz"] / noise.TARGET_HZ * period_ref
-    loop = noise.Loop(prop_s=switch_s / 2, integral_s=lsb_s * gear["integral_lsb"])
+    loop = noise.switch_loop(held_s, rise_loss_s, lsb_s * gear["integral_lsb"])
 
     # ring sensitivity, current gain and bias points
     text = setup.netlist.read_text()
@@ -135,18 +91,33 @@ def main():
     carrier = 1 / isf["period_s"]
     supply_kick_gain = -carrier * np.mean([value for _, value in isf["sensitivity"][noise.SUPPLY_NODE]])
 
+    # arbiter sensitivity at its decision
+    arbiter, channel = noise.detector_copy(text)
+    arbiter_path = setup.dir / "baton_bbpd_noise.sp"
+    arbiter_path.write_text(arbiter)
+    (setup.dir / noise.DETECTOR_TRACE).unlink(missing_ok=True)
+    bench.run_deck(setup, "detector", noise.detector_deck(setup, arbiter_path))
+    try:
+        decision = noise.read_detector(setup.dir / noise.DETECTOR_TRACE, setup.vdd)
+    except measure.MeasureError as error:
+        raise bench.BenchError(str(error)) from None
+
     # device noise
     ring = noise.ring_devices(text)
     kinds = noise.core_sources(text)
-    for name in [*noise.SUPPLY_TABLES.values(), noise.RING_TABLE]:
+    for name in [*noise.SUPPLY_TABLES.values(), noise.RING_TABLE, noise.DETECTOR_TABLE]:
         (setup.dir / name).unlink(missing_ok=True)
+    frozen_lines = noise.frozen_detector(channel, decision["points"], setup.vdd)
     _, printed, _ = bench.run_deck(setup, "device_noise",
-                                   noise.noise_deck(setup, probe, band, fine, isf["vring_v"], ring, isf["points"]))
+                                   noise.noise_deck(setup, probe, band, fine, isf["vring_v"], ring, isf["points"],
+                                                    frozen_lines))
     tables = {state: noise.read_noise_table(setup.dir / name) for state, name in noise.SUPPLY_TABLES.items()}
     supply = noise.supply_sources(tables, kinds)
     ring_freqs, ring_columns = noise.read_noise_table(setup.dir / noise.RING_TABLE)
     ring_densities = noise.ring_noise(ring_freqs, ring_columns, len(isf["phases"]))
     sensitivity = noise.ring_sensitivity(isf["sensitivity"], isf["phases"])
+    detector_freqs, detector_columns = noise.read_noise_table(setup.dir / noise.DETECTOR_TABLE)
+    frozen = noise.frozen_noise(detector_columns, len(channel), len(decision["instants_s"]))
     supply_amps = printed.get("supply_current")
     if supply_amps is None or not supply_amps > 0:
         raise bench.BenchError("the noise deck printed no supply current of the ring")
@@ -155,39 +126,50 @@ def main():
     # budget
     grid = np.geomspace(noise.SIGMA_LOW_HZ, noise.REFERENCE_HZ / 2, noise.GRID_POINTS)
     rates = noise.rate_densities(grid, supply, isf["gain_hz_per_a"], noise.TARGET_HZ, ring_densities, sensitivity)
+    detector_white, detector, detector_flicker = noise.detector_density(
+        grid, detector_freqs, frozen, noise.channel_sensitivity(channel, decision["sensitivity"]),
+        noise.DETECTOR_SPACING)
+    steps_q = gear["integral_lsb"] * 2 ** gear["fraction_bits"]
     fractions = np.arange(LIMIT_FRACTIONS) / LIMIT_FRACTIONS
-    cycles = [noise.limit_cycle(loop, switch_s, lsb_s, gear["integral_lsb"] * 2 ** gear["fraction_bits"],
-                                fraction, bits=gear["fraction_bits"]) for fraction in fractions]
+    cycles = [noise.limit_cycle(loop, held_s, rise_loss_s, lsb_s, steps_q, fraction, bits=gear["fraction_bits"])
+              for fraction in fractions]
     limit_s = math.sqrt(np.mean(np.square(cycles)))
-    result = budget(loop, grid, rates, limit_s)
+    result = noise.budget(loop, grid, rates, limit_s, detector)
     crossover = noise.crossover_hz(loop, result["gain"])
     low_pass_db, high_pass_db = noise.peaking_db(loop, result["gain"], grid)
-    random_only = budget(loop, grid, rates, 0.0)
+    random_only = noise.budget(loop, grid, rates, 0.0, detector)
 
-    # bang-bang recurrence with the same noise
+    # bang-bang recurrence with the same noise and switch
     fraction = lock["fine_exact"] - fine
-    steps_q = gear["integral_lsb"] * 2 ** gear["fraction_bits"]
-    increments = noise.timing_noise(grid, sum(rates.values()), RECURRENCE, noise.REFERENCE_HZ,
-                                    int(setup.seed) if setup.seed else SEED)
-    noisy = noise.recurrence(loop, switch_s, lsb_s, steps_q, fraction, increments, gear["fraction_bits"])
-    quiet = noise.recurrence(loop, switch_s, lsb_s, steps_q, fraction, np.zeros(RECURRENCE), gear["fraction_bits"])
+    seed = int(setup.seed) if setup.seed else SEED
+    increments = noise.timing_noise(grid, sum(rates.values()), RECURRENCE, noise.REFERENCE_HZ, seed)
+    decisions = noise.sampled_sequence(grid, detector, RECURRENCE, noise.REFERENCE_HZ, seed + 1)
+    noisy = noise.recurrence(loop, held_s, rise_loss_s, lsb_s, steps_q, fraction, increments, decisions,
+                             gear["fraction_bits"])
+    quiet = noise.recurrence(loop, held_s, rise_loss_s, lsb_s, steps_q, fraction, np.zeros(RECURRENCE),
+                             bits=gear["fraction_bits"])
     kept = slice(SETTLE_CYCLES, None)
     total_rms = noise.band_rms(noisy[kept], noise.REFERENCE_HZ, SEGMENT)
     quiet_rms = noise.band_rms(quiet[kept], noise.REFERENCE_HZ, SEGMENT)
     recurrence_rj = math.sqrt(max(total_rms ** 2 - quiet_rms ** 2, 0.0))
     slipped = bool(np.max(np.abs(noisy[kept])) > period_ref / 2)
-    pole, repaired = bias_pole(loop, grid, rates, limit_s, LIMIT_PS * 1e-12)
+    pole_state, pole, repaired = noise.bias_pole(loop, grid, rates, limit_s, detector, LIMIT_PS * 1e-12)
 
     # figures
     sys.stderr.write(f"  {CAVEAT}\n")
     where = f"{run}, band {band}, fine {fine}, N = {noise.RATIO}"
     bench.report("rj_ps", result["rj"] * 1e12, "ps",
                  where + ", linearised loop, 10 kHz to 25 MHz, estimate from simulated sensitivities and device noise")
+    bench.report("rj_recurrence_ps", recurrence_rj * 1e12, "ps",
+                 where + f", bang-bang recurrence of {RECURRENCE} cycles with seeded noise of the same densities "
+                 "and the same switch, its noiseless jitter taken out")
+    bench.report("recurrence_slips", int(slipped), "", where + ", error beyond half a reference period")
     bench.report("crossover_mhz", crossover / 1e6, "MHz", where + ", open-loop gain 1")
-    bench.report("peaking_db", low_pass_db, "dB", where + ", reference to output")
+    bench.report("peaking_db", low_pass_db, "dB", where + ", reference and detector to output")
     bench.report("peaking_dco_db", high_pass_db, "dB", where + ", DCO to output")
     bench.report("sigma_ps", result["sigma"] * 1e12, "ps", where + ", random part and limit cycle in quadrature")
-    bench.report("sigma_random_ps", result["random"] * 1e12, "ps", where + ", left at the detector by the DCO's noise")
+    bench.report("sigma_random_ps", result["random"] * 1e12, "ps",
+                 where + ", left at the detector by the DCO's and the detector's noise")
     bench.report("sigma_limit_ps", limit_s * 1e12, "ps",
                  where + f", noiseless recurrence, rms over {LIMIT_FRACTIONS} lock points between codes")
     bench.report("detector_gain_per_ps", result["gain"] * 1e-12, "1/ps", where + ", sqrt(2/pi)/sigma")
@@ -198,21 +180,41 @@ def main():
         bench.report(f"share_{source}_pct", 100 * (part / result["rj"]) ** 2, "%", where + ", share of rj_ps squared")
     bench.report("rj_random_sigma_ps", random_only["rj"] * 1e12, "ps",
                  where + ", detector sigma of the random part alone, for comparison")
-    bench.report("rj_recurrence_ps", recurrence_rj * 1e12, "ps",
-                 where + f", bang-bang recurrence of {RECURRENCE} cycles with seeded noise of the same densities, "
-                 "its noiseless jitter taken out")
-    bench.report("recurrence_slips", int(slipped), "", where + ", error beyond half a reference period")
-    if pole is not None:
+    bench.report("detector_white_ps", math.sqrt(detector_white) * 1e12, "ps",
+                 run + ", the arbiter's white timing noise a decision, from its devices' .noise and kicks")
+    index = int(np.argmin(np.abs(grid - 1e5)))
+    sys.stderr.write(f"  arbiter: flicker timing density {detector_flicker[index]:.3g} s^2/Hz at 100 kHz against "
+                     f"{2 * detector_white / noise.REFERENCE_HZ:.3g} s^2/Hz of white\n")
+    bench.report("detector_slope_mv_per_ps", decision["slope_v_per_s"] * 1e-9, "mV/ps",
+                 run + ", won_ref less won_div at the read, per ps of skew")
+    bench.report("detector_peak_ps_per_fc", decision["peak_s_per_c"] * 1e-3, "ps/fC",
+                 run + ", largest timing per charge of the ref side's nodes")
+    bench.report("detector_mirror", decision["mirror"], "", run + ", largest div-side kick error over the peak")
+    bench.report("bias_pole_needed", int(pole_state != "met"), "",
+                 where + f", 0 when the budget meets {LIMIT_PS:g} ps without a low-pass on the bias source")
+    if pole_state == "found":
         bench.report("bias_pole_for_limit_khz", pole / 1e3, "kHz",
                      where + f", first-order low-pass on the bias source that gives {LIMIT_PS:g} ps")
         parts = ", ".join(f"{source} {repaired['parts'][source] * 1e12:.2f}" for source in noise.SOURCES)
         sys.stderr.write(f"  with that low-pass: rj {repaired['rj'] * 1e12:.2f} ps, sigma "
                          f"{repaired['sigma'] * 1e12:.2f} ps, crossover "
                          f"{noise.crossover_hz(loop, repaired['gain']) / 1e6:.3f} MHz; by source (ps): {parts}\n")
+    elif pole_state == "short":
+        sys.stderr.write(f"  no low-pass on the bias source above {noise.POLE_LOW_HZ:g} Hz brings rj to {LIMIT_PS:g} ps\n")
+    else:
+        sys.stderr.write(f"  the budget meets {LIMIT_PS:g} ps without a low-pass on the bias source\n")
     bench.report("band_800", band, "", run + ", nearest band at fine 512, bb toggling")
     bench.report("fine_800", fine, "", run + ", bb toggling")
+    bench.report("prop_unit_static_hz", unit["static_hz"], "Hz", run + ", one unit, bb held high and low")
     bench.report("prop_unit_toggled_hz", unit["toggled_hz"], "Hz", run + ", one unit, bb toggling")
-    bench.report("prop_step_ps", loop.prop_s * 1e12, "ps", run + f", {gear['prop_units']} unit, a decision")
+    bench.report("rise_loss_ps", rise_loss_s * 1e12, "ps",
+                 run + f", {gear['prop_units']} unit, timing lost at each rise of bb")
+    bench.report("prop_step_ps", loop.prop_s * 1e12, "ps",
+                 run + f", {gear['prop_units']} unit, a decision, half the held unit")
+    bench.report("prop_step_nyquist_ps", noise.proportional_gain(loop, [noise.REFERENCE_HZ / 2])[0] * 1e12, "ps",
+                 run + f", {gear['prop_units']} unit, a decision at 25 MHz, half the toggled unit")
+    bench.report("prop_step_crossover_ps", noise.proportional_gain(loop, [crossover])[0] * 1e12, "ps",
+                 run + f", {gear['prop_units']} unit, a decision at the crossover")
     bench.report("integral_step_ps", loop.integral_s * 1e12, "ps",
                  run + f", {gear['integral_lsb']:g} LSB, a decision")
     bench.report("lsb_hz", lock["lsb_hz"], "Hz", run + ", fine curve at the band")
@@ -228,6 +230,11 @@ def main():
         sys.stderr.write(f"  {node}: {len(values)} kicks, delay per charge {values.min() * 1e-3:+.3f} to "
                          f"{values.max() * 1e-3:+.3f} ps/fC, mean {values.mean() * 1e-3:+.3f}, "
                          f"rms {math.sqrt(np.mean(values ** 2)) * 1e-3:.3f}\n")
+    for node in noise.DETECTOR_KICKED:
+        values = decision["sensitivity"][node]
+        sys.stderr.write(f"  arbiter {node}: {len(values)} kicks from {decision['instants_s'][0] * 1e12:+.0f} to "
+                         f"{decision['instants_s'][-1] * 1e12:+.0f} ps about the reference pin's edge, timing per "
+                         f"charge {values.min() * 1e-3:+.3f} to {values.max() * 1e-3:+.3f} ps/fC\n")
     sys.stderr.write(f"  detector sigma solved in {result['steps']} bisection steps; limit cycle over lock points "
                      f"{min(cycles) * 1e12:.2f} to {max(cycles) * 1e12:.2f} ps rms\n")
     sys.stderr.write(f"  recurrence: {total_rms * 1e12:.2f} ps with noise, {quiet_rms * 1e12:.2f} ps without, "
@@ -241,6 +248,7 @@ def main():
                          "cycles with this noise\n")
     notes = [f"{RUN}, {setup.corner} corner, {setup.source}, band {band}, fine {fine}, N = {noise.RATIO}",
              f"crossover_hz = {crossover:.6g}", f"rj_ps = {result['rj'] * 1e12:.4g}",
+             f"rj_recurrence_ps = {recurrence_rj * 1e12:.4g}",
              f"sigma_ps = {result['sigma'] * 1e12:.4g}", "estimate from simulated sensitivities and device noise"]
     write_csv(setup.dir / CSV, grid, result, noise.TARGET_HZ, rates, notes)
     cpu_s = bench.child_cpu() + time.process_time()

@@ -18,6 +18,7 @@ LABELS = {
     "prop_source":  "proportional source",
     "ring_flicker": "ring, flicker",
     "ring_thermal": "ring, thermal",
+    "detector":     "detector",
     "total":        "total, in loop",
     "free_running": "DCO alone",
 }
@@ -49,12 +50,18 @@ def main(table, output, title):
     for name, values in columns.items():
         source = name[:-len("_dbc")]
         style = {"total": dict(color="black", linewidth=2.6, zorder=1),
-                 "free_running": dict(color="grey", linestyle="--", linewidth=1.2, zorder=1)}.get(
+                 "free_running": dict(color="grey", linestyle="--", linewidth=1.2, zorder=1),
+                 "detector": dict(color="tab:olive", linewidth=1.1, zorder=2)}.get(
                      source, dict(linewidth=1.1, zorder=2))
         axes.semilogx(offsets, values, label=LABELS.get(source, source), **style)
     axes.axvline(crossover, color="tab:red", linewidth=0.8, linestyle=":")
     axes.text(crossover, axes.get_ylim()[1], f" crossover {crossover / 1e6:.3g} MHz", color="tab:red",
               fontsize=8, va="top")
+    figures = [f"{label} {notes[key]} ps" for key, label in (("rj_ps", "linearised"), ("rj_recurrence_ps", "recurrence"))
+               if key in notes]
+    if figures:
+        axes.text(0.99, 0.90, "rj, 10 kHz to 25 MHz: " + ", ".join(figures), transform=axes.transAxes,
+                  fontsize=8, ha="right", va="top")
     axes.set_xlim(offsets[0], offsets[-1])
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
