@@ -26,27 +26,30 @@ The decks are listed below, each with the `set num_threads=1` line.
 |---|---|
 | band_search | frequency at band codes 220 and 300, fine code 512, bb toggling at one unit |
 | fine_BAND | frequency at fine codes 0, 512 and 1023 of the band, bb toggling at one unit |
-| prop_unit | one unit at the lock point, bb driven by the detector low, toggling and low again (toggled unit) |
+| prop_unit | one unit at the lock point, bb driven by the detector low, toggling, high, toggling and low (held and toggled unit) |
 | isf | the ring's impulse sensitivity and current gain (section 4.1) |
-| device_noise | `.noise` of the chain into vring and of the ring's devices (sections 3 and 4.2) |
+| detector | the arbiter's timing per charge at its decision (section 11.2) |
+| device_noise | `.noise` of the chain into vring, of the ring's devices and of the arbiter's (sections 3, 4.2 and 11.2) |
 
 The band is interpolated in log f against log band current between the two search points, and
 the fine curve is measured there. Where the curve's middle point puts a neighbouring band nearer
 to 800 MHz, that band is measured instead, at most three times. The fine code for 800 MHz is
 interpolated linearly on the fine curve, and the LSB is the slope of its segment there. The
-proportional unit is the toggled unit of the model bench (model design notes, section 2.1), read
-from one transient with the states low, toggling and low, which cancels a linear drift as the
-model bench's five states do.
+proportional unit is read as the model bench reads it (model design notes, section 2.1), from one
+transient with the states low, toggling, high, toggling and low, which gives the held (static)
+unit and the toggled unit and cancels a linear drift.
 
 The lock gear is read from the logic: PROP_UNITS and INTEGRAL_STEP of LOCK_GEAR in
 rtl/baton_ctrl.sv, and the fraction bits from the slice of the accumulator that
 rtl/baton_loop_filter.sv gives to the fine code. The lock gear switches one unit and moves the
 accumulator by one quarter of an LSB a decision. Because the switch is on or off and the integral
-carries its mean, one decision moves the phase by half the unit, so the loop's steps a decision
-are defined as follows:
+carries its mean, one decision moves the phase by half the held unit, and the charge lost at each
+rise of bb adds a difference term (section 11.1). The loop's steps a decision are defined as
+follows:
 
-- proportional step: half the toggled unit, as timing over one reference period (toggled unit
-  over 800 MHz, times 20 ns, over 2);
+- proportional step: half the held unit, as timing over one reference period (held unit over
+  800 MHz, times 20 ns, over 2);
+- difference step: a quarter of the rise loss, the held unit less the toggled unit as timing;
 - integral step: a quarter of the LSB, as the change of that timing that one decision leaves for
   every later period.
 
@@ -140,15 +143,16 @@ L(f) = (2π · 800 MHz)² S_x(f) / 2.
 
 The loop is taken at the reference rate. The detector's decision on the error of period k switches
 the unit from period k + 1 on (one reference cycle of latency), and the logic's accumulator moves
-the fine code one period later, so its latency is two. With p and i the steps of section 2, the
-open-loop gain is
+the fine code one period later, so its latency is two. With p, q and i the proportional,
+difference and integral steps of section 2, the open-loop gain is
 
-L(z) = K z⁻¹ (p z⁻¹ + i z⁻² / (1 − z⁻¹)) / (1 − z⁻¹),
+L(z) = K z⁻¹ ((p − q (1 − z⁻¹)) z⁻¹ + i z⁻² / (1 − z⁻¹)) / (1 − z⁻¹),
 
 with K = √(2/π)/σ the small-signal gain of a sign detector whose input error has Gaussian spread
-σ. The DCO's noise reaches the output through 1/(1 + L), and the crossover is where |L| falls
-through 1. Two peaks are printed, that of L/(1 + L), from the reference to the output
-(`peaking_db`), and that of 1/(1 + L), from the DCO to the output (`peaking_dco_db`).
+σ. The DCO's noise reaches the output through 1/(1 + L), the detector's own noise through
+L/(1 + L), and the crossover is where |L| falls through 1. Two peaks are printed, that of
+L/(1 + L), from the reference and the detector to the output (`peaking_db`), and that of
+1/(1 + L), from the DCO to the output (`peaking_dco_db`).
 
 Design-review finding DR12 takes a proportional step of 5 ps a reference period as the move of one
 decision, and 12 ps rms at the detector then puts the crossover at 2.65 MHz, which tests/test_noise.py
@@ -157,16 +161,16 @@ real loop's crossover near 1.3 MHz.
 
 ### 5.2 Detector sigma
 
-σ holds the random error that the DCO's noise leaves at the detector and the limit cycle, in
-quadrature. The detector's gain comes from the spread of the error that it samples, whatever its
+σ holds the random error that the DCO's and the detector's noise leave at the detector and the
+limit cycle, in quadrature. The detector's gain comes from the spread of the error that it samples, whatever its
 cause, and the limit cycle spreads the error about as much as noise of the same rms. With the
 random part alone the gain would be set too high and the crossover too far out, which is the
 fault of finding DR12. The limit cycle is the rms error of the noiseless loop, a recurrence of the
 decisions with the same steps and latencies, and the accumulator's quarter steps truncated at the
 DAC. It is taken as the rms over eight lock points a further eighth of an LSB apart.
 
-The random part is the error's density, |1/(1 + L)|² times the free DCO's timing as the reference
-samples it, integrated from 1 Hz to 25 MHz. The sampled density is T²S(dx/dt)/(4 sin²(πfT)) with
+The random part is the error's density, |1/(1 + L)|² times the sum of the free DCO's timing as
+the reference samples it and the detector's own timing density, integrated from 1 Hz to 25 MHz. The sampled density is T²S(dx/dt)/(4 sin²(πfT)) with
 T = 20 ns, which holds the aliases of the white noise above 25 MHz. σ is solved by bisection in
 log σ until it equals the spread that it leaves, with a loop that would be unstable counted as a σ
 too small. The search ends at a quarter of the reference period, where the detector's error would
@@ -175,8 +179,8 @@ linearised loop does not hold lock.
 
 ### 5.3 Output jitter
 
-The output's timing density is that of the free DCO times |1/(1 + L)|², and rj_ps is the square
-root of its integral from 10 kHz to 25 MHz, each interval between grid points taken as a power
+The output's timing density is that of the free DCO times |1/(1 + L)|² and that of the
+detector times |L/(1 + L)|², and rj_ps is the square root of its integral from 10 kHz to 25 MHz, each interval between grid points taken as a power
 law. In terms of L(f), this is the rms jitter of the lecture notes on all-digital PLLs (D.-K. Jeong,
 Integrated Systems Design Laboratory, Seoul National University), part "ADPLL noise and Verilog
 simulation", section "RMS jitter calculation from phase noise". Each source's part and its share of
@@ -186,6 +190,8 @@ rj_ps squared are printed beside it.
 
 As a check of the linearisation, the bench runs the decisions' recurrence for 262,144 reference
 periods with seeded noise of the same densities, shaped in frequency, and once without noise. The
+switch moves the held unit in each period with bb high, less the rise loss in a period that
+follows one with bb low, and the detector's noise is added to the error at each decision. The
 noiseless run's jitter is taken out of the noisy run's in quadrature, and the rest is printed as
 `rj_recurrence_ps`. `recurrence_slips` is 1 when the error passes half a reference period.
 
@@ -270,8 +276,10 @@ owners of baton_bias and baton_coarse_dac, and the budget must be run again on t
 
 The estimate leaves out the sources below.
 
-- The reference clock's own noise and the detector's own noise, which the loop would pass through
-  its low-pass. The specification gives no reference noise.
+- The reference clock's own noise, which the loop would pass through its low-pass. The
+  specification gives no reference noise.
+- The gate noise of the arbiter's grant inverters and input buffers, which load its decision nodes
+  and pins but carry no channel current into them.
 - Noise on the supplies and the substrate.
 - The noise of the level restorer, output buffer, divider and kit inverters, whose edge jitter is
   not accumulated by the DCO.
@@ -355,3 +363,182 @@ The stretch row needs the DAC's noise filtered, by a low-pass on vband_p that is
 every band search as the bias's filter is, or a larger DAC current with a smaller band mirror
 ratio, at some cost in power.
 
+
+## 11. Proportional gain, detector noise and both figures
+
+Design-review finding R26 found the linearised estimate of section 10 optimistic, because the
+proportional step was taken as half the toggled unit at every frequency. The bench now models the
+switch with its held unit and the charge lost at each rise of bb, prints the recurrence beside the
+linearised figure with the same switch, and adds the detector's own noise as a source.
+
+### 11.1 Gain of the switch
+
+The switch adds the held unit s (as timing over one reference period) in each period with bb
+high. Each rise of bb first swings the node between the unit's source and the steering pair (model
+design notes, section 2.1), and the charge for that swing is lost to the ring, r as timing at each
+rise. The timing that the switch moves in period k is then
+
+u(k) = s b(k) − r b(k) (1 − b(k−1)),
+
+with b = 1 for bb high. A switch toggling at 25 MHz is high one period in two and rises once in
+two, so its mean is (s − r)/2 and the toggled unit is t = s − r. The bench measures s and t in
+the prop_unit deck and takes r = s − t.
+
+With b = (1 + d)/2 for the decision d = ±1, the rise term is b(k)(1 − b(k−1)) =
+(1 + d(k) − d(k−1) − d(k) d(k−1))/4. Its constant is carried by the integral path. The product
+d(k) d(k−1) is even in the error, so for an error of zero mean and Gaussian spread it has no part
+linear in the error and adds no gain. What is left is linear in the decisions,
+
+u(k) = (s/2) d(k) − (r/4) (d(k) − d(k−1)),
+
+which the sign detector's gain K turns into the proportional path of L(z) in section 5.1, with
+p = s/2 and q = r/4:
+
+P(z) = s/2 − (r/4) (1 − z⁻¹).
+
+At low frequency P is half the held unit. At 25 MHz z⁻¹ = −1 and P = (s − r)/2 = t/2, half the
+toggled unit, which is the step that the bench took at every frequency before. At the crossover
+fT is small (0.035 at 1.77 MHz), |1 − z⁻¹| = 2 sin(πfT) is about 0.22, and P stays within 0.3% of
+s/2. The recurrence of section 5.4 and the limit cycle of section 5.2 switch s and r in the same
+way, and their drift is the toggling mean t/2, as at the lock point. tests/test_noise.py checks
+that a held unit of 5 ps and a rise loss of 1.5 ps give 2.5 ps at low frequency and 1.75 ps at
+25 MHz, and that a swapped difference term or a factor of 2 on either part fails.
+
+### 11.2 Detector's own noise
+
+ngspice has no periodic noise analysis, and a `.noise` of the arbiter held at one point of its
+decision has no meaning, because there the cross-coupled pair sits at its unstable balance with a
+loop gain above 1, and its bias moves within picoseconds. The arbiter's noise is therefore read as
+the ring's is (section 4), as charge on its decision nodes over the time of the decision, referred
+to its input through the decision's response to a skew of the pins. The decision of a copy of the
+arbiter is read as won_ref less won_div at one instant while the latch still regenerates
+linearly. A charge q on a node at time τ moves it by g(τ) q, and a skew Δ of the pins by a Δ, so
+h(τ) = g(τ)/a is the node's timing per charge, a charge acting as that much skew. The slope a
+holds the input edge's slope and the latch's gain together, which is the sampler's noise over its
+regeneration divided by the input edge's slope, as simulated.
+
+The detector deck holds, in one transient, copies of the arbiter with the loads on its pins: the
+kit transistors with a drain, gate or source on ref_clk, div_clk, won_ref, won_div, stk_ref or
+stk_div, and the capacitors among their nodes. The flops and the capture delay act after the
+decision and are left out. Copies that kept the capture delay, or the whole detector, gave the
+same h within 2%. Each pin is
+driven by its own kit inv_2 with 4.5 fF of wire from a source with 100 ps edges, as in the
+detector bench, so the balanced copy's pins cross together. The copies are listed below.
+
+| Copies | Content |
+|---|---|
+| base | pins rising together |
+| plus, minus | div_clk 0.1 ps late and early |
+| k_won_ref_N, k_stk_ref_N | a kick of 0.0125 fC (10 ps base) at each of 22 instants 15 ps apart, −154 to +161 ps about the reference pin's crossing at slow |
+| m_won_div_N, m_stk_div_N | the same kicks at three of those instants, as a check of the mirror |
+
+The decision is read 375 ps after the sources' edge starts (251 ps after the pins cross at slow)
+and the time step is at most 1 ps. The div side is taken as the mirror of the ref side, h(won_div)
+= −h(won_ref) and h(stk_div) = −h(stk_ref). The bench fails when the skewed copies differ from a
+straight line through the base by more than 5% of their spread, when the base lies more than two
+skews from balance, when either end of the kicks reaches 15% of the peak, or when a mirror kick
+misses by more than 5% of the peak. Run outside the sign-off tool with the bench's functions at
+slow, a kick of twice the charge changed h by at most 1.1%, and a read at 330 ps with a 0.5 ps step
+by at most 0.3%.
+
+The arbiter's eight channel devices (the four of each side whose drain or source is a decision
+node) are copied at each kick's bias point into the device_noise deck, with the base copy's
+voltages held on every terminal and a source of its own on each drain, so a device between two
+decision nodes gives its whole channel noise to the output. A device's current from drain to
+source acts with h(source) − h(drain), with the supplies at zero. The white part of each density
+S gives the decision's white timing variance
+
+σ² = Σ over devices and kicks of (S/2) h² Δτ,
+
+and the flicker, slow against the decision, gives the density (Σ h √S_flicker Δτ)² for each
+device. The decisions' white error is a sampled white sequence of density 2σ²/f_ref. The sum is
+added at the detector's input, reaches the output through L/(1 + L), widens σ through
+|1/(1 + L)|², and enters the recurrence as an error added at each decision from its own seed.
+
+### 11.3 Failures met
+
+1. **Proportional gain taken at 25 MHz.** The toggled unit is the switch's step only at the Nyquist
+   rate; near the crossover the gain is half the held unit, 35% higher at slow. The linearised
+   figure of section 10 (11.39 ps) and its recurrence (13.76 ps) were both too high. Fixed by the
+   model of section 11.1.
+2. **A bias pole where none was needed.** bias_pole_for_limit_khz printed 25000 when the budget
+   already met 12 ps, because the search returned its upper end. The bench now prints
+   `bias_pole_needed` = 0 and no corner in that case, and a corner only when a filter is needed.
+3. **Detector deck of 167 s.** The first deck held 39 copies of the whole detector over 2.2 ns at
+   a 0.5 ps step. The copies are now the arbiter and its pin loads, the run starts 0.2 ns before the
+   edge and ends at the read, the step is 1 ps and the solver KLU, which gives 53 copies in 7 to
+   13 s of CPU.
+
+The KLU solver was tried in the isf deck as well (working tree of commit a3e015a, `signoff sim
+signoff/baton.toml noise --corner slow --out build/noise-3`). Every figure but the recurrence's
+fifth digit was the same. The run shared the machine at a load average near 19, and against the
+other decks' rise the isf deck's CPU fell by about 10% at most, within the spread that the load
+gives, so it was not taken.
+
+### 11.4 Run on the circuit without the band-line filter
+
+The figures below are from `signoff sim signoff/baton.toml noise --corner slow --out
+build/noise-2` on commit a3e015a, with the DCO core extracted and the other blocks schematic. The
+coarse DAC carries no band-line filter yet.
+
+| Figure | Value |
+|---|---|
+| Band, fine code | 260, 492 |
+| Held and toggled unit | 197.0 and 145.7 kHz |
+| Step a decision: low frequency, crossover, 25 MHz | 2.463, 2.456, 1.821 ps |
+| Rise loss | 1.284 ps |
+| rj_ps (linearised) | 8.79 ps |
+| rj_recurrence_ps | 10.14 ps, no slips |
+| σ (random part, limit cycle) | 9.31 ps (8.90, 2.71) |
+| Crossover | 1.77 MHz |
+| Peaking, reference and detector to output | 3.23 dB |
+| Peaking, DCO to output | 3.39 dB |
+| Detector: white timing a decision, its part of rj_ps | 0.148 ps, 0.079 ps |
+| Detector: slope at the read, largest timing per charge | −1986 mV/ps, −7.42 ps/fC |
+| bias_pole_needed | 0 |
+
+The parts of rj_ps are given below.
+
+| Source | Part (ps) | Share (%) |
+|---|---|---|
+| coarse DAC | 7.56 | 73.9 |
+| band mirror | 3.92 | 19.9 |
+| bias (filter resistor included) | 1.76 | 4.0 |
+| ring, thermal | 1.24 | 2.0 |
+| fine DAC | 0.39 | 0.2 |
+| ring, flicker | 0.12 | 0.02 |
+| detector | 0.079 | 0.008 |
+| proportional source | 0.018 | 0.0004 |
+
+The higher gain moves the crossover from 1.24 to 1.77 MHz and filters more of the DCO's noise,
+while the limit cycle grows from 1.95 to 2.71 ps with the larger held unit. The linearised
+estimate falls from 11.39 to 8.79 ps and meets both the row random_jitter and its stretch of 9 ps,
+and the recurrence falls from 13.76 to 10.14 ps, 15% above it. Neither meets the plan's target of
+4.5 ps, which needs the band-line filter. The arbiter's flicker density at 100 kHz (1.3e-33 s²/Hz)
+is above its white density (8.8e-34 s²/Hz), but both are far below the DCO's, and the detector
+adds 0.08 ps in quadrature.
+
+The bench took 287.5 s of CPU, 285.8 s of it in ngspice, against its budget of 5 minutes, with
+the machine's load average rising from about 1 to 19 during the run. The decks took the CPU below.
+
+| Deck | CPU (s) |
+|---|---|
+| band_search | 20.2 |
+| fine_260, fine_259 | 17.1, 17.3 |
+| prop_unit | 75.5 |
+| isf | 140.3 |
+| detector | 12.6 |
+| device_noise | 2.8 |
+
+The same bench on commit 61bcf66 took 236.8 s (prop_unit 57.5 s, isf 120.9 s), so the held unit
+and the detector add about 30 s at equal load. The KLU trial of section 11.3, under a load
+average near 19, took 315 s, so the margin to 5 minutes depends on the machine's load.
+
+### 11.5 Reading the noise with the filter in
+
+The noise must be read with the band-line filter in, as in lock. chain_lines() holds band_hold low
+through the chain's own source v_band_hold wherever baton_coarse_dac has a band_hold port, and
+fails where no such source drives it. The `.noise` decks then read the filter's resistor and
+capacitor with the other devices of baton_coarse_dac. `make noise` reruns the bench and redraws
+doc/phase_noise_slow.png once the filter is in. Until then the plot script was checked on the run
+of section 11.4 only, and doc/phase_noise_slow.png still shows an earlier run.
