@@ -39,14 +39,16 @@ _measured = {}
 
 
 # ---------------------------------------------------------------- deck
-def chain(setup, bb_mode, sequence=None):
+def chain(setup, bb_mode, sequence=None, band_hold=True):
     """Bias, coarse DAC, core, level restorer and output buffer with bench-held pins.
 
     bb_mode "detector" drives bb from the detector through the sequence of
-    bb levels, one a reference period (proportional unit).
+    bb levels, one a reference period (proportional unit). band_hold high
+    closes the band-line filter's bypass, so that a band moved by alter
+    settles in tens of nanoseconds; low leaves the filter in, as in lock.
     """
     vdd = setup.vdd
-    levels = {**net.band_levels(256), **net.fine_levels(512), **net.pgain_levels(1)}
+    levels = {**net.band_levels(256), **net.fine_levels(512), **net.pgain_levels(1), "band_hold": int(band_hold)}
     lines = [
         f"vdda vdda 0 dc {vdd:g}",
         f"v_en en 0 dc {vdd:g}",

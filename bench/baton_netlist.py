@@ -6,6 +6,9 @@ FINE_LSB_BITS = 5
 BAND_BITS = 9
 PGAIN_BITS = 5
 
+# Always-on units of baton_coarse_dac, the band code's offset in units
+BASE_UNITS = 68
+
 
 # ---------------------------------------------------------------- pin lists
 def band_pins():
@@ -33,10 +36,13 @@ def core_ports():
 
 # ---------------------------------------------------------------- instances
 def dco_instances():
-    """Bias, coarse DAC, core and level restorer on the analog supply vdda."""
+    """Bias, coarse DAC, core and level restorer on the analog supply vdda.
+
+    The coarse DAC's band_hold pin closes the bypass of its band-line filter.
+    """
     return [
         "xbias vdda 0 en ibias_n baton_bias",
-        "xcdac vdda 0 ibias_n " + " ".join(band_pins()) + " vband_p baton_coarse_dac",
+        "xcdac vdda 0 ibias_n " + " ".join(band_pins()) + " band_hold vband_p baton_coarse_dac",
         "xcore vdda 0 " + core_ports() + " baton_dco_core",
         "xlevel vdda 0 ring_out dco_clk baton_level",
     ]

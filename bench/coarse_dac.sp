@@ -48,10 +48,14 @@ xband6    code_n6  0 0 vdd vdd band6  sky130_fd_sc_hd__inv_1
 xband7    code_n7  0 0 vdd vdd band7  sky130_fd_sc_hd__inv_1
 xband8    code_n8  0 0 vdd vdd band8  sky130_fd_sc_hd__inv_1
 
+* Filter bypass closed, as through the band search
+vhold     hold_n   0  0
+xhold     hold_n   0 0 vdd vdd band_hold  sky130_fd_sc_hd__inv_1
+
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xdac      vdd_dac 0 ibias_n band0 band1 band2 band3 band4 band5 band6 band7 band8 vband_p  baton_coarse_dac
+xdac      vdd_dac 0 ibias_n band0 band1 band2 band3 band4 band5 band6 band7 band8 band_hold vband_p  baton_coarse_dac
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ TARGETS         = {"400": 400e6, "800": 800e6}
 BAND_CODES      = 512
 FINE_CODES      = 1024
 FINE_MID        = 512
-BASE_UNITS      = 78
+BASE_UNITS      = net.BASE_UNITS
 COARSE_CODES    = (0, 20, 45, 76, 115, 163, 224, 300, 394, 511)
 ALPHA_OFFSET    = 8
 SETTLE_S        = 20e-9
@@ -315,7 +315,7 @@ def fixture(setup):
     text = text.replace("xcdac vdda 0 ", "xcdac vdda_band 0 ")
     return "\n".join([
         text,
-        "* band current, read at the coarse DAC supply pin, which feeds only the band diode",
+        "* band current, read at the coarse DAC supply pin, whose only DC path is the band diode",
         "v_band_supply vdda vdda_band dc 0",
         "* vring and ring_out hold, open during transients",
         "v_hold_vring hold_vring 0 dc 0.8",
@@ -480,7 +480,8 @@ def swept_fixture(setup, node):
 def current_deck(setup):
     """The band current at every coarse code by a DC sweep, fine code at mid-scale.
 
-    The coarse DAC's supply pin feeds only the band diode, and the core takes
+    The coarse DAC's supply pin carries DC only through the band diode (its
+    filter capacitor and bypass inverter draw none), and the core takes
     only gate voltage from vband_p, so the ring's state does not enter the
     band current. vring and ring_out are held all the same: free, the ring's
     DC point takes about 200 Newton iterations a code at the fast corner, and

@@ -19,7 +19,7 @@ import baton_netlist as net                                          # noqa: E40
 # Settings
 # ------------------------------------------------------------------------------
 # The fixture's band diode and always-on units follow baton_coarse_dac.
-BAND_OFFSET    = 78
+BAND_OFFSET    = net.BASE_UNITS
 BAND_DIODE     = 7
 BAND_CODES     = 512
 FINE_CODES     = 1024

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_bias_bench.py  Settling and bypass checks of the bias bench
+# test_bias_bench.py  Start-up and settling checks of the bias bench
 # ------------------------------------------------------------------------------
 import math
 import re
@@ -14,36 +14,31 @@ BENCH   = ROOT / "bench" / "bias.sp"
 STANDIN = ROOT / "tests" / "cases" / "bias_standin.sp"
 
 # Known answer of the stand-in: a unit's error is gm/Id (10) times 0.6 V
-# exp(-t / tau), which falls through 0.2% after tau ln(3000). After the 80 ns off
-# time the line starts from 0.6 V exp(-80 ns / tau) instead of zero.
+# exp(-t / tau) after en rises, which falls through 0.2% after tau ln(3000).
 GM_ID      = 10.0
 LINE_FINAL = 0.6
-EN_RISE    = 55.025e-6
-EN_FALL    = 110.00005e-6
-EN_AGAIN   = 110.08005e-6
-OFF_TIME   = EN_AGAIN - EN_FALL
+
+# The probe's twelve square-law units at 0.2 V overdrive carry 6 uA, a tenth of the output
+OUTPUT_UA  = 10 * 12 * 25e-6 / 2 * 0.2 ** 2 * 1e6
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def run(tmp_path, line_tau=50e-9, open_after=30e-6, close_after=10e-9, open_again_after=30e-6,
-        reset_time=40e-9, bumps=((0.0, 100e-6), (0.0, 101e-6)), standin=None, stop=None):
+def run(tmp_path, line_tau=50e-9, park=0.0, off_current=0.0, bumps=((0.0, 25e-6), (0.0, 26e-6)),
+        standin=None, stop=None):
     """The bench with the kit and the blocks replaced by stand-ins; returns its printed figures."""
     (bump, bump_at), (bump2, bump2_at) = bumps
-    case = (STANDIN.read_text() if standin is None else standin)
-    (tmp_path / "standin.sp").write_text(case)
+    (tmp_path / "standin.sp").write_text(STANDIN.read_text() if standin is None else standin)
     lines = BENCH.read_text().splitlines()
     deck = [lines[0],
-            f".param line_tau={line_tau:g} open_time={EN_RISE + open_after:.9g} "
-            f"close_time={EN_FALL + close_after:.9g} open_again_time={EN_AGAIN + open_again_after:.9g} "
-            f"reset_from={EN_FALL:.9g} reset_time={reset_time:g} "
+            f".param line_tau={line_tau:g} park={park:g} off_current={off_current:g} "
             f"bump={bump:g} bump_at={bump_at:g} bump2={bump2:g} bump2_at={bump2_at:g}",
             ".include standin.sp"]
     for line in lines[1:]:
         if line.startswith((".lib", ".include")):
             continue
         if stop and line.startswith("tran "):
-            line = f"tran 5n {stop}"
+            line = f"tran 1n {stop}"
         deck.append(line)
     (tmp_path / "bias.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
@@ -59,89 +54,50 @@ def error_volts(fraction):
     return fraction / GM_ID
 
 
-def settling_ns(tau):
-    return tau * 1e9 * math.log(GM_ID * LINE_FINAL / 0.002)
-
-
-def settling_again_ns(tau):
-    return tau * 1e9 * math.log(GM_ID * LINE_FINAL * (1 - math.exp(-OFF_TIME / tau)) / 0.002)
+def settling_ns(tau, park=0.0):
+    return tau * 1e9 * math.log(GM_ID * (LINE_FINAL - park) / 0.002)
 
 
 def test_settling_time_of_a_known_rc(tmp_path):
     figures = run(tmp_path, line_tau=50e-9)
     assert figures["gm_id"] == pytest.approx(GM_ID, rel=1e-3)
     assert figures["settle_ns"] == pytest.approx(settling_ns(50e-9), rel=0.02)
-    assert figures["open_us"] == pytest.approx(30.0, abs=0.05)
-    assert figures["settle_again_ns"] == pytest.approx(settling_again_ns(50e-9), rel=0.02)
-    assert figures["open_again_us"] == pytest.approx(30.0, abs=0.05)
-    assert figures["close_ns"] == pytest.approx(15.0, abs=1.0)
-    assert figures["reset_ns"] == pytest.approx(0.99 * 40, abs=1.0)
-    assert figures["timer_v"] == pytest.approx(1.8, abs=0.01)
-    assert figures["settle_ok"] == 1 and figures["restart_ok"] == 1
-    assert figures["startup_ok"] == 1 and figures["disable_ok"] == 1
+    assert figures["ibias_ua"] == pytest.approx(OUTPUT_UA, rel=0.01)
+    assert figures["line_off_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["settle_ok"] == 1 and figures["startup_ok"] == 1 and figures["disable_ok"] == 1
 
 
-def test_slow_line_misses_the_first_count(tmp_path):
-    figures = run(tmp_path, line_tau=120e-9)
-    assert figures["settle_ns"] == pytest.approx(settling_ns(120e-9), rel=0.02)
-    assert figures["settle_again_ns"] == pytest.approx(settling_again_ns(120e-9), rel=0.02)
-    assert figures["settle_ok"] == 0 and figures["restart_ok"] == 0 and figures["startup_ok"] == 0
-
-
-# The first count opens 35 reference cycles (700 ns) after en rises
-@pytest.mark.parametrize("tau, first_ok, again_ok", [(85e-9, 1, 1), (90e-9, 0, 1), (96e-9, 0, 0)])
-def test_settling_deadline_is_700_ns(tmp_path, tau, first_ok, again_ok):
+# The sequencer's SETTLE wait is 32 reference cycles, 640 ns
+@pytest.mark.parametrize("tau, ok", [(76e-9, 1), (84e-9, 0), (160e-9, 0)])
+def test_settling_deadline_is_640_ns(tmp_path, tau, ok):
     figures = run(tmp_path, line_tau=tau)
     assert figures["settle_ns"] == pytest.approx(settling_ns(tau), rel=0.02)
-    assert figures["settle_again_ns"] == pytest.approx(settling_again_ns(tau), rel=0.02)
-    assert figures["settle_ok"] == first_ok and figures["restart_ok"] == again_ok
-    assert figures["startup_ok"] == (first_ok and again_ok)
+    assert figures["settle_ok"] == ok and figures["startup_ok"] == ok
 
 
-# The lock gear starts 43.36 us after en rises, so 43.38 us is late
-@pytest.mark.parametrize("open_after", [20e-6, 43.38e-6, 44e-6])
-def test_bypass_outside_its_window_fails(tmp_path, open_after):
-    figures = run(tmp_path, open_after=open_after)
-    assert figures["open_us"] == pytest.approx(open_after * 1e6, abs=0.01)
-    assert figures["settle_ok"] == 0 and figures["startup_ok"] == 0
+def test_line_not_parked_at_zero_fails(tmp_path):
+    # The restart must start from 0 V; a line held at 50 mV starts nearer and settles sooner
+    figures = run(tmp_path, park=0.05)
+    assert figures["line_off_mv"] == pytest.approx(50.0, rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(settling_ns(50e-9, 0.05), rel=0.02)
+    assert figures["settle_ok"] == 1 and figures["startup_ok"] == 0
 
 
-@pytest.mark.parametrize("open_again_after", [20e-6, 43.38e-6, 44e-6])
-def test_bypass_outside_its_window_after_the_short_off_time_fails(tmp_path, open_again_after):
-    figures = run(tmp_path, open_again_after=open_again_after)
-    assert figures["open_again_us"] == pytest.approx(open_again_after * 1e6, abs=0.01)
-    assert figures["settle_ok"] == 1
-    assert figures["restart_ok"] == 0 and figures["startup_ok"] == 0
-
-
-def test_bypass_closing_after_en_rises_fails(tmp_path):
-    figures = run(tmp_path, close_after=100e-9)
-    assert figures["close_ns"] == pytest.approx(105.0, abs=1.0)
-    assert figures["restart_ok"] == 0 and figures["startup_ok"] == 0
-
-
-def test_bypass_closed_before_the_short_off_time_fails(tmp_path):
-    # The filter is not in when en falls, and the bypass has no closing edge to read
-    figures = run(tmp_path, close_after=-3e-6)
-    assert figures["restart_ok"] == 0 and figures["startup_ok"] == 0
-
-
-def test_slow_timer_reset_is_reported(tmp_path):
-    # The stand-in's bypass does not follow its timer, so only the figures move
-    figures = run(tmp_path, reset_time=120e-9)
-    assert figures["reset_ns"] == pytest.approx(0.99 * 120, abs=1.0)
-    assert figures["timer_v"] == pytest.approx(1.8 * OFF_TIME / 120e-9, abs=0.02)
+def test_current_while_disabled_fails(tmp_path):
+    figures = run(tmp_path, off_current=0.2e-6)
+    assert figures["off_ua"] == pytest.approx(0.2, rel=0.01)
+    assert figures["disable_ok"] == 0 and figures["startup_ok"] == 1
 
 
 def test_small_late_step_passes(tmp_path):
-    figures = run(tmp_path, bumps=((error_volts(0.0015), 90e-6), (0.0, 101e-6)))
+    figures = run(tmp_path, bumps=((error_volts(0.0015), 24e-6), (0.0, 26e-6)))
     assert figures["line_error_pct"] == pytest.approx(0.15, rel=0.02)
-    assert figures["settle_ok"] == 1
+    assert figures["settle_ok"] == 1 and figures["startup_ok"] == 1
 
 
 @pytest.mark.parametrize("bumps", [
-    ((error_volts(0.001), 70e-6), (-error_volts(0.0025), 90e-6)),
-    ((-error_volts(0.0025), 70e-6), (error_volts(0.001), 90e-6)),
+    ((error_volts(0.001), 22e-6), (-error_volts(0.0025), 25e-6)),
+    ((-error_volts(0.0025), 22e-6), (error_volts(0.001), 25e-6)),
 ])
 def test_late_step_over_the_limit_fails_in_either_order(tmp_path, bumps):
     figures = run(tmp_path, bumps=bumps)
@@ -149,49 +105,19 @@ def test_late_step_over_the_limit_fails_in_either_order(tmp_path, bumps):
     assert figures["settle_ok"] == 0 and figures["startup_ok"] == 0
 
 
-def test_short_run_fails(tmp_path):
-    figures = run(tmp_path, stop="160u")
-    assert figures["startup_ok"] == 0 and figures["settle_ok"] == 0 and figures["disable_ok"] == 0
-
-
-def test_missing_bypass_node_fails(tmp_path):
-    standin = "\n".join(line for line in STANDIN.read_text().splitlines() if not line.startswith("vhold"))
-    figures = run(tmp_path, standin=standin)
-    assert figures["startup_ok"] == 0 and figures["settle_ok"] == 0
-
-
-def test_step_into_the_short_off_time_fails(tmp_path):
-    figures = run(tmp_path, bumps=((-error_volts(0.0025), 107e-6), (0.0, 101e-6)))
+def test_step_held_to_the_end_fails(tmp_path):
+    # The line never comes back inside the run, so only the largest later error catches it
+    figures = run(tmp_path, bumps=((-error_volts(0.0025), 28.5e-6), (0.0, 26e-6)))
     assert figures["line_error_pct"] == pytest.approx(0.25, rel=0.02)
     assert figures["settle_ok"] == 0 and figures["startup_ok"] == 0
 
 
-def test_small_late_step_after_the_short_off_time_passes(tmp_path):
-    figures = run(tmp_path, bumps=((error_volts(0.0015), 130e-6), (0.0, 101e-6)))
-    assert figures["line_error_again_pct"] == pytest.approx(0.15, rel=0.02)
-    assert figures["restart_ok"] == 1 and figures["startup_ok"] == 1
+def test_short_run_fails(tmp_path):
+    figures = run(tmp_path, stop="29u")
+    assert figures["startup_ok"] == 0 and figures["settle_ok"] == 0 and figures["disable_ok"] == 0
 
 
-@pytest.mark.parametrize("bumps", [
-    ((error_volts(0.001), 120e-6), (-error_volts(0.0025), 140e-6)),
-    ((-error_volts(0.0025), 120e-6), (error_volts(0.001), 140e-6)),
-])
-def test_late_step_after_the_short_off_time_fails_in_either_order(tmp_path, bumps):
-    figures = run(tmp_path, bumps=bumps)
-    assert figures["line_error_again_pct"] == pytest.approx(0.25, rel=0.02)
-    assert figures["settle_ok"] == 1
-    assert figures["restart_ok"] == 0 and figures["startup_ok"] == 0
-
-
-def test_step_held_to_the_end_fails(tmp_path):
-    # The line never comes back inside the run, so only the worst error after the first count can catch it
-    figures = run(tmp_path, bumps=((-error_volts(0.0025), 162e-6), (0.0, 101e-6)))
-    assert figures["settle_again_ns"] < 700
-    assert figures["line_error_again_pct"] == pytest.approx(0.25, rel=0.02)
-    assert figures["restart_ok"] == 0 and figures["startup_ok"] == 0
-
-
-def test_missing_timer_node_fails(tmp_path):
-    standin = "\n".join(line for line in STANDIN.read_text().splitlines() if not line.startswith("vtimer"))
+def test_missing_start_up_node_fails(tmp_path):
+    standin = "\n".join(line for line in STANDIN.read_text().splitlines() if not line.startswith("vkick"))
     figures = run(tmp_path, standin=standin)
-    assert figures["startup_ok"] == 0 and figures["settle_ok"] == 0 and figures["restart_ok"] == 0
+    assert figures["startup_ok"] == 0 and figures["disable_ok"] == 0

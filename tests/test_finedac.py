@@ -224,8 +224,9 @@ def test_decoder_matches_the_pin_map_at_every_code():
 
 
 def test_band_current():
-    assert finedac.band_current(0, 0.5e-6) == pytest.approx(39e-6)
-    assert finedac.band_current(511, 0.5e-6) == pytest.approx(294.5e-6)
+    # 68 always-on units, so codes 0 and 511 carry 68 and 579 units
+    assert finedac.band_current(0, 0.5e-6) == pytest.approx(34e-6)
+    assert finedac.band_current(511, 0.5e-6) == pytest.approx(289.5e-6)
 
 
 def netlist(ports=None):

@@ -18,7 +18,7 @@
 r_bias ibias_n vss 1meg
 .ends
 
-.subckt baton_coarse_dac vdd vss ibias_n band0 band1 band2 band3 band4 band5 band6 band7 band8 vband_p
+.subckt baton_coarse_dac vdd vss ibias_n band0 band1 band2 band3 band4 band5 band6 band7 band8 band_hold vband_p
 b_code vband_p vss v = 1m*( (v(band0)>vdd/2)*1 + (v(band1)>vdd/2)*2 + (v(band2)>vdd/2)*4
 + + (v(band3)>vdd/2)*8 + (v(band4)>vdd/2)*16 + (v(band5)>vdd/2)*32 + (v(band6)>vdd/2)*64
 + + (v(band7)>vdd/2)*128 + (v(band8)>vdd/2)*256 )
