@@ -16,7 +16,11 @@ from pathlib import Path
 ROOT     = Path(__file__).resolve().parent.parent
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 LIMITS   = ROOT / "signoff" / "baton.limits.toml"
+PROJECT  = ROOT / "signoff" / "baton.toml"
 OUTPUT   = ROOT / "build" / "crossings"
+CORE     = ROOT / "build" / "layout" / "baton_dco_core" / "baton_dco_core.spice"
+CELLS    = ["baton_bias", "baton_coarse_dac", "baton_level", "baton_prescaler", "baton_swallow",
+            "baton_bbpd", "baton_outbuf"]
 JOBS     = 2
 
 
@@ -111,7 +115,7 @@ class Bench:
 
 BENCHES = [
     Bench("bias", "bias", "bench/bias.sp",
-          ("ibias_ua", "iunit_ua", "power_uw", "off_ua", "startup_ok", "disable_ok")),
+          ("ibias_ua", "iunit_ua", "power_uw", "off_ua", "settle_ns", "startup_ok", "disable_ok")),
     Bench("coarse_dac", "coarse DAC", "bench/coarse_dac.sp",
           ("iband_min_ua", "iband_max_ua", "iunit_ua", "vband_min_v", "step_max_units",
            "step_min_units", "dac_ok")),
@@ -130,6 +134,9 @@ BENCHES = [
           ("step_min_pct", "step_max_pct", "span_pct", "lsb_pct", "alpha", "prop_step_pct", "prop_lsb",
            "dump_offset_mv", "dump_offset_range_mv"),
           command=True, optional=("handover_ps",)),
+    Bench("band", "coarse DAC", "bench/band.py",
+          ("count_error", "release_step_lsb", "leakage_shift_lsb", "corner_khz", "lsb_uv", "closed_tau_ns",
+           "open_tau_us"), command=True),
 ]
 BENCH_NAMES = [bench.name for bench in BENCHES]
 
@@ -146,6 +153,7 @@ class Limit:
 BENCH_CHECKS = {
     ("bias", "startup_ok"):        Limit(1, None, "bench check"),
     ("bias", "disable_ok"):        Limit(1, None, "bench check"),
+    ("bias", "settle_ns"):         Limit(None, 640, "bench check"),
     ("coarse_dac", "dac_ok"):      Limit(1, None, "bench check"),
     ("divider", "divide_ok"):      Limit(1, None, "bench check"),
     ("divider_fmax", "fmax_mhz"):  Limit(500, None, "bench check"),
@@ -157,12 +165,11 @@ TARGETS = {
     ("dco", "f_max_mhz", "slow_cold"): Limit(880, None, "architecture range target"),
     ("dco", "f_min_mhz", "fast_hot"):  Limit(None, 375, "architecture range target"),
 }
-HANDOVER = Limit(None, 5, "architecture hand-over target")
-
-
-def spec_limits(path=LIMITS):
-    """Limits of the specification rows, by bench and figure."""
-    rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+def spec_limits(*paths):
+    """Limits of the specification's rows and the project's own, by bench and figure."""
+    rows = []
+    for path in paths or (LIMITS, PROJECT):
+        rows += tomllib.loads(Path(path).read_text()).get("spec", [])
     limits, sampled = {}, {}
     for row in rows:
         if row.get("stretch") or row.get("corners") or "." not in row.get("figure", ""):
@@ -186,8 +193,6 @@ def limits_for(bench, figure, crossing, spec):
         found.append(BENCH_CHECKS[(bench, figure)])
     if (bench, figure, crossing) in TARGETS:
         found.append(TARGETS[(bench, figure, crossing)])
-    if (bench, figure) == ("finedac", "handover_ps"):
-        found.append(HANDOVER)
     return found
 
 
@@ -311,7 +316,24 @@ def run_folder(bench, crossing):
     return OUTPUT / bench.name / crossing
 
 
-def launch(bench, crossing):
+def cells_text(core=None):
+    """The drawn core's extraction with the other cells' schematics, as the sign-off tool hands them."""
+    core = Path(core or CORE)
+    if not core.is_file():
+        raise CrossingError(f"{core} is missing; make extracted writes it")
+    text = core.read_text()
+    if "* baton_dco_core, extracted by" not in text:
+        raise CrossingError(f"{core} is not the core's extraction")
+    parts = ["* cells of the crossing runs", text]
+    for cell in CELLS:
+        path = ROOT / "analog" / f"{cell}.sp"
+        if not path.is_file():
+            raise CrossingError(f"{path} is missing")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def launch(bench, crossing, schematic=False):
     """One bench at one crossing in its own folder; returns its exit code and CPU seconds."""
     folder = run_folder(bench, crossing)
     folder.mkdir(parents=True, exist_ok=True)
@@ -329,6 +351,10 @@ def launch(bench, crossing):
             "SIGNOFF_CORNER": crossing, "SIGNOFF_PROCESS": settings.process,
             "SIGNOFF_VDD": f"{settings.vdd:g}", "SIGNOFF_TEMP": f"{settings.temp:g}",
             "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(folder)})
+        if not schematic:
+            cells = folder / "cells.spice"
+            cells.write_text(cells_text())
+            environment["SIGNOFF_NETLIST"] = str(cells)
         arguments, cwd = [sys.executable, str(source)], ROOT
     else:
         deck = folder / "deck.sp"
@@ -409,16 +435,25 @@ def main(argv):
     parser.add_argument("--bench", action="append", choices=BENCH_NAMES)
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS))
     parser.add_argument("--collect", action="store_true", help="read the runs already made")
+    parser.add_argument("--schematic", action="store_true", help="the core's schematic in place of its extraction")
     options = parser.parse_args(argv)
     benches = [bench for bench in BENCHES if not options.bench or bench.name in options.bench]
     crossings = [name for name in CROSSINGS if not options.crossing or name in options.crossing]
     jobs = [(bench, crossing) for bench in benches for crossing in crossings]
 
     if not options.collect:
+        if not options.schematic and any(bench.command for bench, _ in jobs):
+            try:
+                cells_text()
+            except CrossingError as error:
+                print(f"crossings: {error}", file=sys.stderr)
+                return 1
+
         # Most expensive first, so that the two slots stay busy
         order = sorted(jobs, key=lambda job: not job[0].command)
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            for (bench, crossing), (code, cpu) in zip(order, pool.map(lambda job: launch(*job), order)):
+            runs = pool.map(lambda job: launch(*job, schematic=options.schematic), order)
+            for (bench, crossing), (code, cpu) in zip(order, runs):
                 print(f"{bench.name:13s} {crossing:13s} exit {code}  {cpu:7.1f} s CPU", flush=True)
 
     spec = spec_limits()

@@ -18,6 +18,7 @@ iunit_ua = 3.415497e-01
 power_uw = 9.692403e+01
 off_ua = 5.607805e-05
 kick_on = 1.561688e-05
+settle_ns = 6.520000e+02
 startup_ok = 1.000000e+00
 disable_ok = 0.000000e+00
 """
@@ -118,6 +119,47 @@ def test_specification_limits_read_from_the_project():
     assert ("loop", "power_mw") not in spec
 
 
+def test_project_rows_are_read_beside_the_specification():
+    spec = crossings.spec_limits()
+    assert spec[("band", "count_error")] == [Limit(None, 0.25, "specification band_count_error")]
+    assert spec[("band", "leakage_shift_lsb")][0].high == 4
+    assert spec[("finedac", "handover_ps")] == [Limit(None, 5, "specification fine_handover")]
+
+
+def test_rows_of_two_files_add_up(tmp_path):
+    first, second = tmp_path / "first.toml", tmp_path / "second.toml"
+    first.write_text('[[spec]]\nname = "a"\nfigure = "dco.gain"\nmin = 1\n')
+    second.write_text('[[spec]]\nname = "b"\nfigure = "dco.gain"\nmax = 3\n')
+    assert crossings.spec_limits(first, second)[("dco", "gain")] == [Limit(1, None, "specification a"),
+                                                                      Limit(None, 3, "specification b")]
+
+
+def test_cells_hold_the_extraction_and_the_other_schematics(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text("* generated\n* baton_dco_core, extracted by Magic\n.subckt baton_dco_core vdd\n.ends\n")
+    text = crossings.cells_text(core)
+    assert text.count(".subckt baton_dco_core ") == 1
+    for cell in crossings.CELLS:
+        assert f".subckt {cell} " in text
+    assert "baton_dco_core" not in crossings.CELLS
+
+
+def test_cells_without_the_extraction_fail(tmp_path):
+    with pytest.raises(CrossingError, match="missing"):
+        crossings.cells_text(tmp_path / "core.spice")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt baton_dco_core vdd\n.ends\n")
+    with pytest.raises(CrossingError, match="not the core's extraction"):
+        crossings.cells_text(schematic)
+
+
+def test_main_refuses_to_run_without_the_extraction(output, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", Path(__file__).resolve().parent.parent)
+    monkeypatch.setattr(crossings, "CORE", output / "missing.spice")
+    assert crossings.main(["--bench", "dco", "--crossing", "slow_cold"]) == 1
+    assert not (output / "dco").exists()
+
+
 def test_specification_row_without_limit_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "gain"\nfigure = "dco.gain"\n')
@@ -161,6 +203,7 @@ def test_collect_of_a_bench_check(output):
     verdicts = {row["figure"]: row["verdict"] for row in rows}
     assert verdicts["startup_ok"] == "met"
     assert verdicts["disable_ok"] == "missed"
+    assert verdicts["settle_ns"] == "missed"
 
 
 def test_collect_fails_on_a_failed_or_missing_run(output):

@@ -2,15 +2,15 @@
 
 ## 1. Design
 
-The bias (baton_bias) is a beta-multiplier with a K = 4 NMOS pair and a kit high-resistance poly resistor (sky130_fd_pr__res_high_po_0p35, l = 8.3 um, about 9.2 kohm with its heads). The core runs at about 10 uA per branch at typical. A PMOS copy six times the core drives a diode of 120 coarse DAC units, whose gate reaches ibias_n through a low-pass with a timed bypass (section 4), so each unit carries about 0.5 uA. A NOR of vn and the inverted enable drives the start-up device, which pulls the PMOS gate line down until vn passes the NMOS threshold. When en is low, the PMOS gate line is pulled to vdd, the NMOS gates and ibias_n to vss, and the start-up is held off.
+The bias (baton_bias) is a beta-multiplier with a K = 4 NMOS pair and a kit high-resistance poly resistor (sky130_fd_pr__res_high_po_0p35, l = 8.3 um, about 9.2 kohm with its heads). The core runs at about 10 uA per branch at typical. A PMOS copy six times the core drives a diode of 120 coarse DAC units, whose gate is ibias_n, so each unit carries about 0.5 uA. The gate-line filter and its timer of section 4 were removed once the band line was filtered (section 6). A NOR of vn and the inverted enable drives the start-up device, which pulls the PMOS gate line down until vn passes the NMOS threshold. When en is low, the PMOS gate line is pulled to vdd, the NMOS gates and ibias_n to vss, and the start-up is held off.
 
-The coarse DAC (baton_coarse_dac) holds 80 always-on units and 511 binary units (nfet_01v8 w=2 l=2) mirrored from ibias_n. Every unit has its own minimum switch on the drain side, including a switch tied on for the always-on group, so all units see the same drain voltage at every code. The sum flows into the band mirror diode (pfet_01v8 w=4 l=0.5 m=8), whose gate is vband_p. Note that this diode drops vband_p to 0.32 V at the top code at ss, 1.71 V, -40 C, so the units are kept in weak inversion, where they saturate above about 0.15 V.
+The coarse DAC (baton_coarse_dac) holds 68 always-on units and 511 binary units (nfet_01v8 w=2 l=2) mirrored from ibias_n. Every unit has its own minimum switch on the drain side, including a switch tied on for the always-on group, so all units see the same drain voltage at every code. The sum flows into the band mirror diode (pfet_01v8 w=4 l=0.5 m=7) on its own node, band_diode, which reaches vband_p through the band-line filter and its bypass (section 5). Note that this diode drops the line to 0.30 V at the top code at ss, 1.71 V, -40 C, so the units are kept in weak inversion, where they saturate above about 0.15 V.
 
 The output buffer (baton_outbuf) is a chain of four inverters with NMOS widths of 0.5, 2, 6 and 18 um and PMOS widths 2.7 times those. The first stage presents about 2 um of gate to dco_clk.
 
 ## 2. Results
 
-The figures below are from the schematic benches bench/bias.sp, bench/coarse_dac.sp and bench/outbuf.sp, each run once at every condition with the deck's model line, temperature and supply edited. I_unit is the mean step of the coarse DAC sweep.
+The figures below are from the schematic benches bench/bias.sp, bench/coarse_dac.sp and bench/outbuf.sp, each run once at every condition with the deck's model line, temperature and supply edited. They belong to the first design, with 80 always-on units and a band diode of eight fingers. Section 5.5 gives the coarse DAC of 68 units and section 6 the bias without its filter. I_unit is the mean step of the coarse DAC sweep.
 
 | Condition | I_unit (uA) | I_band, codes 0 and 511 (uA) | Step, min and max (units) | Lowest vband_p (V) | Bias power (uW) | Start-up |
 |---|---|---|---|---|---|---|
@@ -61,6 +61,8 @@ In a control section, `<` and `>` are taken as file redirection, so a comparison
 A `meas avg` whose window lies past the end of the transient returns 0 with no error, so a shortened run still passed the check for a failed measure. The transient benches now also require the last time point to reach the end of their windows, and a shortened run reports startup_ok = 0 and outbuf_ok = 0.
 
 ## 4. Gate-line filter
+
+The filter, timer and restart of this section were removed when the band line got its own filter (sections 5 and 6). The section is kept as the record of that design and its runs.
 
 ### 4.1 Cause
 
