@@ -15,18 +15,18 @@ xmband    band_diode band_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.1
 * The units, the diode and the bias reach the ring only through this low-pass,
 * whose corner sits near 8 kHz, far below the loop's crossover.
 xres_band band_diode vband_p vss       sky130_fd_pr__res_high_po_0p35 l=1000 mult=1                                   $ 1.0 Mohm, a plain resistor body, so .noise holds its thermal noise
-xcap_band vdd        vband_p vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=100  $ 18.5 pF, about 20 pF with the core's gates; low Vt keeps it inverted up to the line's 0.87 V
+xcap_band vdd        vband_p vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=100  $ 18.5 pF, about 20 pF with the core's gates; low Vt keeps it inverted up to the line's 0.78 V
 
 * ------------------------------------------------------------------------------
 * Bypass
 * ------------------------------------------------------------------------------
 * band_hold closes the gate through every band change, so the line follows the
-* diode with a time constant of 35 to 65 ns. The gate and its dummies sit in
+* diode with a time constant of 25 to 65 ns. The gate and its dummies sit in
 * wells tied to band_diode (the nfets in an isolated pwell over deep nwell), so
 * no junction on vband_p is biased and none leaks through the 1 Mohm. The
 * dummies take back the channel charge and edge coupling when the gate opens,
 * each switched by the opposite edge to its partner.
-xbypass_n band_diode band_hold   vband_p band_diode sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ carries the line, which sits at 0.3 to 0.87 V; w=4 keeps the count error near 0.15
+xbypass_n band_diode band_hold   vband_p band_diode sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ carries the line, which sits at 0.30 to 0.78 V; w=4 keeps the count error near 0.14
 xbypass_p band_diode band_hold_b vband_p band_diode sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1  $ helps at the line's top, and its edge offsets the nfet's
 xdummy_n  vband_p    band_hold_b vband_p band_diode sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  $ half the nfet, both ends on the line
 xdummy_p  vband_p    band_hold   vband_p band_diode sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=1  $ three eighths of the pfet, the least step over the corners; half leaves up to 2.3 LSB

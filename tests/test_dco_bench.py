@@ -496,3 +496,19 @@ def test_frequencies_run_a_short_point_again_at_full_length(monkeypatch, tmp_pat
     assert "tran 25p 1.514e-07 0 25p" in decks[0][1]
     assert f"tran 25p {30e-9 + 34 / (0.85 * 6.2e8):.4g} 0 25p" in decks[1][1]
     assert "tran 25p 1.514e-07 0 25p" in decks[2][1]
+
+
+# ------------------------------------------------------------------------------
+# Band-line bypass in the characterisation chain
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("hold, level", [(True, "1.8"), (False, "0")])
+def test_chain_holds_band_hold_by_a_bench_source(hold, level):
+    text = baton_dco.chain(SimpleNamespace(vdd=1.8), "low", band_hold=hold)
+    sources = [line for line in text.splitlines() if line.split()[:2] == ["v_band_hold", "band_hold"]]
+    assert sources == [f"v_band_hold band_hold 0 dc {level}"]
+    coarse = [line for line in text.splitlines() if line.startswith("xcdac ")]
+    assert coarse == ["xcdac vdda 0 ibias_n " + " ".join(net.band_pins()) + " band_hold vband_p baton_coarse_dac"]
+
+
+def test_chain_closes_the_bypass_by_default():
+    assert "v_band_hold band_hold 0 dc 1.8" in baton_dco.chain(SimpleNamespace(vdd=1.8), "toggle")

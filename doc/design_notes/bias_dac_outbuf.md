@@ -4,7 +4,7 @@
 
 The bias (baton_bias) is a beta-multiplier with a K = 4 NMOS pair and a kit high-resistance poly resistor (sky130_fd_pr__res_high_po_0p35, l = 8.3 um, about 9.2 kohm with its heads). The core runs at about 10 uA per branch at typical. A PMOS copy six times the core drives a diode of 120 coarse DAC units, whose gate is ibias_n, so each unit carries about 0.5 uA. The gate-line filter and its timer of section 4 were removed once the band line was filtered (section 6). A NOR of vn and the inverted enable drives the start-up device, which pulls the PMOS gate line down until vn passes the NMOS threshold. When en is low, the PMOS gate line is pulled to vdd, the NMOS gates and ibias_n to vss, and the start-up is held off.
 
-The coarse DAC (baton_coarse_dac) holds 68 always-on units and 511 binary units (nfet_01v8 w=2 l=2) mirrored from ibias_n. Every unit has its own minimum switch on the drain side, including a switch tied on for the always-on group, so all units see the same drain voltage at every code. The sum flows into the band mirror diode (pfet_01v8 w=4 l=0.5 m=7) on its own node, band_diode, which reaches vband_p through the band-line filter and its bypass (section 5). Note that this diode drops the line to 0.30 V at the top code at ss, 1.71 V, -40 C, so the units are kept in weak inversion, where they saturate above about 0.15 V.
+The coarse DAC (baton_coarse_dac) holds 68 always-on units and 511 binary units (nfet_01v8 w=2 l=2) mirrored from ibias_n. Every unit has its own minimum switch on the drain side, including a switch tied on for the always-on group, so all units see the same drain voltage at every code. The sum flows into the band mirror diode (pfet_01v8 w=4 l=0.5 m=7) on its own node, band_diode, which reaches vband_p through the band-line filter and its bypass (section 5). Note that this diode drops the line to 0.30 V at the top code at ss, 1.71 V, 125 C with low resistors and capacitors, so the units are kept in weak inversion, where they saturate above about 0.15 V.
 
 The output buffer (baton_outbuf) is a chain of four inverters with NMOS widths of 0.5, 2, 6 and 18 um and PMOS widths 2.7 times those. The first stage presents about 2 um of gate to dco_clk.
 
@@ -190,3 +190,118 @@ The bench was run at each sign-off corner and at each crossing as in section 4.4
 | ff, 1.89 V, -40 C, R and C high | 412 | 38.36 | 6.5 | 39.1 | 391 | 38.36 | 0.088, 0.017 |
 
 The largest later errors are the short movement of the line as the bypass opens (section 4.2), whose sampled peak depends on the time step. The line is settled within the new deadline with at least 114 ns to spare after the long disable and 157 ns after the 80 ns drop, both at ss, 1.71 V, -40 C. The bias's current with en low is unchanged at 0.07 to 1.0 nA. `python3 scripts/crossings.py --bench bias`, the bias part of `make crossings`, gave startup_ok = 1 and disable_ok = 1 at the four crossings on the same commit.
+
+## 5. Band-line filter
+
+### 5.1 Design
+
+The coarse DAC's units (8.5 ps from the binary bits and 4.6 ps from the always-on group at the slow corner), the band diode (4.8 ps) and the bias (2.5 ps) all reached the ring through vband_p (noise notes, section 10). The band diode now sits on its own node, band_diode, and a first-order low-pass joins it to vband_p, so that every one of them is filtered above a corner of 7 to 9.5 kHz. A transmission gate shorts the filter's resistor while band_hold is high, which the logic holds through every band search. The added devices are listed in the table below.
+
+| Device | Size | Function |
+|---|---|---|
+| xres_band | res_high_po_0p35, 0.35 um by 1000 um, 1.0 Mohm (1.2 Mohm at slow) | filter resistor, a plain resistor body so that .noise holds its thermal noise |
+| xcap_band | pfet_01v8_lvt, 100 of 5 um by 5 um, gate on vband_p, the rest on vdd | 18.5 pF, with the core's gates about 20 pF |
+| xbypass_n, xbypass_p | nfet and pfet w=4 l=0.15, bodies on band_diode | bypass, closed while band_hold is high |
+| xdummy_n, xdummy_p | nfet w=2 and pfet w=1.5, l=0.15, both ends on vband_p, bodies on band_diode | take back the bypass's channel charge and edge coupling |
+| xhold_n, xhold_p | inverter, nfet w=0.84 and pfet w=1.68 | band_hold_b for the pfet and the nfet dummy |
+
+The line sits at 0.30 to 0.78 V over the codes, the corners and the crossings (band bench, codes 0 and 511, corner crossings notes, section 8), not the 0.5 to 1.1 V first assumed, which is the band diode's gate-source voltage itself. A standard pfet capacitor to vdd keeps its full capacitance up to a gate voltage of about 0.6 V, and above 0.8 V it falls to 60 to 70% of it at 125 C and to 30% at -40 C (small-signal C-V of one 5 um by 5 um device, run outside the benches). The low-threshold pfet holds 178 to 190 fF a device up to 0.8 V at every corner, so the filter's corner moves by under 5% over the codes at a corner. The capacitor is tied to vdd because vband_p is referred to vdd, so a step on the supply moves the band diode and the filtered line together.
+
+The corner is 7.0 to 7.3 kHz at slow, 8.1 to 8.3 kHz at typical and 9.3 to 9.5 kHz at fast (section 5.3), far below the loop's crossover, so the step left at the bypass's release decays with a time constant of 17 to 23 us. The resistor's noise at the ring falls as 1/(R C^2) above the corner, as in the gate-line filter of section 4.2, and a corner near 8 kHz keeps it well below the plan's 50 kHz.
+
+With the bypass closed the line follows the diode with a time constant of C (R_on + 1/gm), where 1/gm of the diode is largest at the lowest band. The search's count must be nearly free of the line's tail 80 ns after each step, and its two largest steps (256 to 128 and 128 to 64) set the bypass's width: w=4 gives a count error of 0.14 at slow against 0.32 with w=2 (section 5.4). The charge that the bypass leaves on the line when it opens grows with its width, and its product with the closed time constant depends only on the channel length, so the bypass is of minimum length.
+
+The bypass and its dummies sit in wells tied to band_diode: the nfets in an isolated pwell over deep nwell and the pfets in their own nwell. No junction on vband_p is then biased, so no junction current flows through the 1 Mohm, and the switches see no body effect, which lowers their resistance at the top of the line. The wells' own junctions leak into band_diode, where the diode's 1/gm of a few kohm takes them. During a band step the line and band_diode differ by up to about 0.2 V, which forward-biases one well's junctions by that much for a few tens of nanoseconds. The deep nwell and its junctions are not in the schematic.
+
+The nfet dummy is half the bypass nfet, and the pfet dummy three eighths of the bypass pfet. With a half-size pfet dummy the release step reached -1.9 LSB at slow and -2.3 LSB at fast (section 5.4). band_hold comes from a kit buffer in the logic, and the inverter inside the block makes band_hold_b. The bypass nfet opens on the fall of band_hold while the pfet dummy closes, and the bypass pfet opens one inverter delay later while the nfet dummy closes.
+
+### 5.2 Bench
+
+bench/band.py (bench band, rows band_count_error, band_release_step, band_leakage_shift and band_corner of the project) runs the bias, the coarse DAC and the drawn core's extraction at one corner, and measures three things with the band pins, band_hold and vring as follows.
+
+- The ring's running vring at band codes 0, 64, 256 and 511, from a free-running transient of the DCO chain (60 ns, mean over the last 30 ns).
+- At each of those codes, with vring and ring_out held at that level: the fine LSB on vband_p, as the mean LSB current (fine codes 0 and 1023) over the change of the ring current with the core's gate voltage (a probe source between vband_p and the core, moved by 1 mV either way); the release step, as the change of v(vband_p) - v(band_diode) from 1 ns before band_hold falls (through a kit buffer) to 100 ns after it, read with reltol 1e-6 and vntol 0.1 nV; the filter's corner with the bypass open, from an ac current into vband_p; and the leakage shift, the same difference at the operating point with the bypass open. The leakage point is solved with gmin 1e-15, because ngspice's default gmin of 1e-12 S across each junction would add a current of the same size as the kit's junctions at 125 C (at fast, -40 C it read 1.2 uV against 0.004 uV with the small gmin, bypass bodies on vss and vdd).
+- The search's downward path with the bypass closed and the band pins through kit inverters: from code 0 with the filter in, band_hold rises and the band goes to 256 at the start of the 32-cycle wait, then 128, 64 and so on to 1, and code 0 in a tenth step, each step 136 reference cycles long. vring is held at its running level, interpolated in the band's units between the four codes above. The count error of each step is 128 times the mean of (I/I_settled)^0.8 - 1 over the 128-cycle window that opens 80 ns after the band pins change (720 ns after the first change), where I is the ring current and I_settled its mean over the last 20 ns of the step. The exponent 0.8 bounds the 0.64 to 0.78 with which the frequency follows the current in the dco bench. The bench also prints the line's closed time constant after each step, from its distance to the settled level at 80 and 160 ns.
+
+The bench prints count_error, release_step_lsb and leakage_shift_lsb as magnitudes, with the signed value and the code of the worst in the log, and corner_khz, lsb_uv (the smallest LSB), closed_tau_ns (the longest) and open_tau_us (at code 0). It exits non-zero when a run fails, a measure fails, band_hold does not fall in the release run, or a reading is missing. baton_band.release(setup, band, vring) runs the release and the open filter at one band code and returns the step in LSB and the time constant with which it decays, for the model at the same corner. tests/test_band_bench.py checks the measures on waveforms with a known answer.
+
+### 5.3 Figures
+
+The table below gives the band bench at each corner (`signoff sim -j 1 signoff/baton.toml band --corner slow,typical,fast`, extracted core, commit 490faa1, 49 to 66 CPU s a corner with a dco run beside it).
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| count error, worst step (counts) | 0.085 (to code 32) | 0.134 (to code 32) | 0.048 (to code 32) | under 0.25 (band_count_error) |
+| count error, steps to 128 and to 64 (counts) | 0.045, 0.075 | 0.080, 0.126 | 0.018, 0.039 | |
+| release step, worst code (LSB) | +0.153 (code 0) | +0.202 (code 64) | -0.409 (code 64) | at most 2 (band_release_step) |
+| leakage shift, worst code (LSB) | under 1e-5 | under 1e-5 | under 1e-5 | at most 4 (band_leakage_shift) |
+| filter corner, highest (kHz) | 8.27 | 7.35 | 9.46 | at most 50 (band_corner) |
+| fine LSB on vband_p, code 0 and code 511 (uV) | 5.91, 14.85 | 7.43, 18.27 | 4.74, 12.40 | |
+| closed time constant, steps to 128 and to 0 (ns) | 30.7, 53.1 | 36.7, 63.7 | 23.4, 44.9 | |
+| open time constant, code 0 (us) | 19.3 | 21.7 | 16.8 | |
+| line at codes 0 and 511 (V) | 0.723, 0.450 | 0.769, 0.438 | 0.726, 0.496 | |
+
+The count error is largest for the steps to codes 64 and 32, where the step is still 25 to 35% of the frequency and the closed time constant has grown to 44 to 51 ns at slow. The steps near code 0 leave under 0.02 counts, because each moves the frequency by about 1%. The step into code 256 at the start of the wait leaves under 0.005 counts. The release step stays within 0.41 LSB at every code of the three corners. The leakage shift is nil because no junction on the line is biased.
+
+### 5.4 Attempts and failures met
+
+Each attempt below was run at ss, 1.71 V, 125 C with the drawn core's extraction.
+
+| Attempt | Count error (counts) | Release step (LSB) | Leakage shift (LSB) | Run |
+|---|---|---|---|---|
+| bypass nfet and pfet w=2, dummies w=1, bodies on vss and vdd, no junction areas on the switches | 0.323 (to code 64), closed time constant 97 ns at code 0 | | | trial script outside the benches, nominal R and C |
+| bypass w=4, dummies w=2, bodies on vss and vdd | 0.144 (nominal R and C); 0.193 (R and C high) | -0.774 | -3.31 (-24.6 uV) | trial script; then the band bench at slow on the working tree before commit 1de3ddb |
+| as above, bodies on band_diode, dummies w=2 | 0.138 | -1.908 at slow, -2.31 at fast, -1.59 at typical | nil | band bench at slow; the bench's held deck rerun with the cells edited at typical and fast |
+| as above, pfet dummy w=1.5 | 0.138 (0.134 with the settled window of the last item below) | +0.202 at slow, +0.153 at typical, -0.409 at fast | nil | band bench on the working tree before commit 1de3ddb; section 5.3 on commit 490faa1 |
+
+- The first bypass, 2 um wide, had a resistance of about 2.9 kohm at the lowest band at slow, 1.3 times the diode's 1/gm, and its count error of 0.32 missed the quarter count. Twice the width brought it to 0.14 with the trial script's nominal resistors and capacitors and to 0.19 at the sign-off slow corner, whose high resistors lower the bias current.
+- With its junction areas in the schematic, the bypass and its dummies drew 20 pA net from the line at 125 C: 92 pA from the nfets' junctions to vss against 71 pA from vdd through the pfets' junctions. Through 1.2 Mohm that held the line 24.6 uV below the diode, 3.3 LSB at code 0 against the limit of 4, and the shift was the same at every code. The first trial had no junction areas on the switches and read 0.02 uV. Tying the wells to band_diode removes the bias from every junction on the line.
+- The standard pfet switch in a well on vdd, as a transmission gate with an nfet of equal width, reached 33 to 76 kohm at 0.9 to 1.0 V at ss, 1.71 V, -40 C (trial deck of the gate alone). The line never sits there (section 5.1). With the bodies on band_diode the same gate is under 1.2 kohm from 0.3 to 0.9 V at the three sign-off corners and at ff, 1.71 V, 125 C, and under 0.4 kohm over the 0.30 to 0.55 V that the line spans at ss, 1.71 V, -40 C (same trial deck).
+- With the bodies on band_diode the half-size dummies left -1.9 to -2.3 LSB, because the channel charges no longer split as the half-size dummies assume. Scanning the pfet dummy at slow gave -1.92, +0.17 and +2.27 LSB at code 0 for w=2, 1.5 and 1, and w=3 or 4 for the nfet dummy gave +7 to +20 LSB, so the nfet dummy stays at half and the pfet dummy takes three eighths.
+- The band bench's first search run drove the band pins both from their static sources and from the kit inverters, because the static sources came as one multi-line string that the filter for band pins did not split. The bench stopped on a ring current that was not positive. The deck is now split by line, and a test checks that every band pin has one driver.
+- The settled current of a step was first averaged up to the next step's change, so its last sample belonged to the next band. A test with a known tail read 2.5% low. The window now ends 2 ns before the change.
+
+### 5.5 Coarse range with 68 always-on units
+
+The always-on group was cut from 78 to 68 units for the coarse range's low end at ss, 1.71 V, 125 C with low resistors and capacitors (design review finding R28), where f(0) was 467.7 MHz on the schematic core. BASE_UNITS in bench/baton_netlist.py holds the count for every bench. The dco bench on the extracted core is given below at each corner.
+
+## 6. Bias without its gate-line filter
+
+### 6.1 Design
+
+The gate-line filter of section 4 (xres_filter, xcap_filter, xbypass and xdummy), its timer (xmtim_rst, xres_timer, xmtim_on, xcap_timer and xcap_tmos) and the timer's detector and inverters were removed. The output diode drives ibias_n directly, as in the first design, and the start-up, the enable and the disable devices are kept unchanged. No switch is left in the bias, so nothing in it is driven by band_hold, and the bias needs no restart before a search: a search now starts with the bias already settled and only the band line's bypass closed.
+
+The bias's noise reaches the ring through the coarse DAC's units, ahead of the band-line filter, so it now passes the band line's corner, 7.35 kHz at slow (section 5.3), instead of the gate line's, about 7.5 kHz at slow. By the noise bench's tables, the bias's own devices then add about as much as they did behind the gate-line filter. Section 4.3 gave them 0.64 ps at slow behind a pole near 7.5 kHz (commit d9bd3ee), and noise notes section 7 gave 6.86 ps behind a pole of 58.6 kHz, which scales to about 0.86 ps at 7.35 kHz, since above the pole the part falls about as the pole frequency. The gate-line filter's own resistor, most of the 1.78 ps of section 4.3 with resistors counted, is gone. The band-line resistor of 1.2 Mohm at slow takes its place behind 20 pF instead of 18 pF and is counted by the noise bench under the coarse DAC, the block that holds it. The noise bench was not run on this design, so these are estimates from the old tables, not figures of the design.
+
+### 6.2 Start-up and settling
+
+bench/bias.sp starts the bias with en rising with a 5 us supply ramp, disables it from 15 to 20 us, which parks ibias_n at 0 V, and enables it again at full supply with the coarse DAC at code 256 and its bypass closed as its load. After the restart it reads the gate line's error as gm/Id of a unit times the line's distance from its operating-point voltage, and requires the line to come within 0.2% of a unit's current inside the sequencer's SETTLE wait of 32 reference cycles (640 ns) and to stay within it to the end of the run at 30 us. It also requires the line to lie under 10 mV while the bias is disabled, the current after the restart to be within 1% of the first, and under 0.1 uA with en low. tests/test_bias_bench.py checks these readings on stand-ins with known waveforms, including a line parked 50 mV above 0 V, which must fail.
+
+The bench at the sign-off corners, each with the kit section of the corner and its resistor and capacitor corner (the deck's model line, temperature and supply replaced by the header and deck functions of scripts/crossings.py, called from a short script outside the repository, schematic, commit 1de3ddb), gave the figures below. Every check was met.
+
+| Condition | Settling (ns) | ibias_ua | I_unit (uA) | Bias power (uW) | Current with en low (nA) | Largest later error (%) |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 239 | 61.7 | 0.511 | 148.0 | 0.06 | 0.0009 |
+| ss, 1.71 V, 125 C, R and C high | 266 | 66.0 | 0.549 | 150.3 | 0.71 | 0.0008 |
+| ff, 1.89 V, -40 C, R and C low | 216 | 58.3 | 0.482 | 146.9 | 0.06 | 0.0003 |
+
+The line settles within 266 ns, against 385 to 595 ns through the gate-line filter's bypass (section 4.4), so it is ready 374 ns before the search's first count at every sign-off corner. Section 8 of the corner crossings notes gives the crossings, where the line settles within 303 ns.
+| Figure | typical | slow | fast | Row |
+|---|---|---|---|---|
+| f(0) (MHz) | 264.1 | 263.5 | 263.4 | coarse_low, at most 400 |
+| f(511) (MHz) | 1183.6 | 1107.3 | 1244.2 | coarse_high, at least 800 |
+| largest coarse step, 400 to 800 MHz (%) | 0.633 | 0.592 | 0.656 | coarse_step, at most 1.5 |
+| largest coarse step, every code (%) | 1.125 (code 0) | 1.086 (code 0) | 1.157 (code 0) | the specification's 1.5 |
+| fine span (%) | 5.066 | 4.852 | 5.200 | fine_span, at least 4.6 |
+| largest fine step (%) | 0.005566 | 0.005469 | 0.005606 | fine_step, at most 0.006 |
+| divider margin (%) | 170.6 | 112.8 | 200 (every trial passed) | divider_top, at least 0 |
+| bands for 400 and 800 MHz | 50, 247 | 52, 269 | 48, 232 | |
+| alpha at 400 and 800 MHz | 0.748, 0.679 | 0.720, 0.640 | 0.773, 0.710 | |
+| CPU (s) | 453 | 374 | 539 | |
+
+The figures are from `signoff sim signoff/baton.toml dco --corner CORNER` on commit 490faa1 (extracted core), and the step over every code from each run's coarse_curve.csv. f(0) fell from 293.7 MHz at typical with 78 units (clean-clone CI run of commit dfe7166) to 264.1 MHz, and f(511) at slow from 1118 to 1107 MHz. The finedac bench on the same netlists (`signoff sim signoff/baton.toml finedac --corner CORNER`, 30 mismatch samples each, which sign-off takes at typical only) met fine_monotonic and fine_handover at all three corners (hand-over 2.69, 3.93 and 3.19 ps at typical, slow and fast) and fine_step_mismatch at typical (0.005876%, sample 22) and slow (0.005641%). At fast, where the row is not judged in sign-off, sample 22 gave 0.006053% against 0.006%. The fixture's band codes follow the 68 units, and the run at fast with 78 units was not made, so it is not known whether that sample missed before.
+
+### 5.6 Not run
+
+Mismatch of the bypass and its dummies, the deep nwell's junctions, the noise bench with the filter in, the loop with band_hold from the logic and the model's use of the release step were not run. The finedac bench's fixture still drives vband_p from an ideal current into a copy of the band diode with 30 fF, without the filter, so its hand-over is read on a line that is less stiff than the filtered one.
+

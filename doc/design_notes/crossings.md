@@ -40,7 +40,7 @@ The benches and their figures are listed in the table below.
 
 | Block | Bench | Figures |
 |---|---|---|
-| bias          | bench/bias.sp          | output current, unit current, power, start-up and restart check |
+| bias          | bench/bias.sp          | output current, unit current, power, settling from 0 V, start-up and restart check |
 | coarse DAC    | bench/coarse_dac.sp    | band current at codes 0 and 511, unit, lowest vband_p, step spread, check |
 | divider       | bench/divider.sp       | power at N = 16, delay, restart count, ratio check at 800 MHz |
 | divider       | bench/divider_fmax.sp  | highest input frequency counted at every N |
@@ -48,6 +48,7 @@ The benches and their figures are listed in the table below.
 | output buffer | bench/outbuf.sp        | power, edges and duty cycle at 800 MHz into 0.5 pF |
 | DCO           | bench/dco.py           | coarse range and step, fine span and step, divider margin |
 | fine DAC      | bench/finedac.py       | fine steps, span, exponent, proportional step |
+| coarse DAC    | bench/band.py          | count error of the band line's tail, release step, leakage shift, filter corner (section 8) |
 
 A figure is judged against the specification row that holds it at every corner, the pass flag of
 its own bench, or the architecture's targets (code 511 at least 880 MHz at slow_cold, code 0 at most 375 MHz at
@@ -227,3 +228,48 @@ The DCO's top frequency at slow_low_rc is 1605.5 MHz with the schematic ring, 0.
 1620 MHz that the divider bench counts at every N there (section 5.4), against the plan's 10%
 margin. The drawn ring runs at 0.85 to 0.89 of the schematic's frequency at equal current, which
 would put the top near 1400 MHz and the margin near 15%, but that was not run.
+
+## 8. The band-line filter and 68 always-on units on the extraction
+
+scripts/crossings.py now runs the command benches on the drawn core's extraction (build/layout/baton_dco_core/baton_dco_core.spice, written by `make extracted`) with the other cells' schematics, as the sign-off tool hands them, and fails before any run when that file is missing. `--schematic` runs the core's schematic as before. The script also runs the band bench (band-line filter, bias, coarse DAC and output buffer notes, section 5), reads the bias bench's settling against the SETTLE wait of 640 ns, and judges every figure against the project's own rows of signoff/baton.toml as well as the locked ones, so the hand-over is judged by the row fine_handover.
+
+`python3 scripts/crossings.py` (the script of `make crossings`) on commit 490faa1 made 36 runs, two ngspice processes at a time, in 3,188 CPU s. None failed, and one row was missed. The DCO figures are given in the table below.
+
+| Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
+|---|---|---|---|---|---|
+| f(0), dco bench (MHz)                  | 181.5   | 339.9   | 377.0   | 190.1   | ≤ 400 (coarse_low), ≤ 375 at fast_hot (architecture) |
+| f(511), dco bench (MHz)                | 919.2   | 1372.6  | 1417.9  | 949.0   | ≥ 800 (coarse_high), ≥ 880 at slow_cold (architecture) |
+| largest coarse step, 400 to 800 MHz (%) | 0.420  | 0.838   | 0.979   | 0.438   | ≤ 1.5 (coarse_step) |
+| largest coarse step, every code (%)    | 1.207 (code 0) | 1.053 (code 0) | 1.052 (code 0) | 1.181 (code 0) | ≤ 1.5 (the specification) |
+| bands for 400 and 800 MHz              | 115, 404 | 17, 168 | 6, 139 | 107, 383 | |
+| fine span, dco bench (%)               | 5.237   | 4.903   | 4.850   | 5.206   | ≥ 4.6 (fine_span) |
+| largest fine step, dco bench (%)       | 0.00570 | 0.00547 | 0.00545 | 0.00561 | ≤ 0.006 (fine_step) |
+| DCO top frequency (MHz)                | 948.7   | 1408.2  | 1439.5  | 979.9   | |
+| divider, every N right over three periods (MHz) | 1565 | 2031 | 1620 | 2304 | |
+| divider margin over the DCO top, divider bench (%) | 65.0 | 44.2 | 12.5 | 135.1 | ≥ 10 (plan) |
+| divider margin, dco bench's own criterion (%) | 148.4 | 157.1 | 67.4 | 200 (every trial passed) | ≥ 0 (divider_top) |
+| largest fine step, finedac bench (%)   | 0.00557 | 0.00523 | 0.00523 | 0.00543 | ≤ 0.006 (fine_step_mismatch) |
+| cell hand-over, finedac bench (ps)     | 2.29    | 6.36 (missed) | 4.00 | 3.13 | ≤ 5 (fine_handover) |
+
+The coarse range's low end now holds at every crossing: f(0) at slow_low_rc is 377.0 MHz on the extraction, against 467.7 MHz on the schematic core with 78 units (section 7), and at fast_hot 339.9 MHz against the 375 MHz target. Code 511 at slow_cold reaches 919.2 MHz, 4.5% over its 880 MHz target. The step from code 0 to 1 is the largest of the curve at every crossing, 1.05 to 1.21%. The divider bench's criterion leaves 12.5% over the extracted DCO's top at slow_low_rc, where the schematic core left 0.9%. The hand-over misses at fast_hot by its up kind (6.36 ps, with -2.50 ps down and 3.42 ps toggle), where the schematic core gave 7.15 ps.
+
+The band bench and the bias at the crossings are given in the table below.
+
+| Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
+|---|---|---|---|---|---|
+| count error, worst step (counts)     | 0.101 | 0.087 | 0.070 | 0.096 | under 0.25 (band_count_error) |
+| release step, worst code (LSB)       | 0.811 (code 0) | 0.725 (code 0) | 0.125 (code 511) | 0.232 (code 64) | ≤ 2 (band_release_step) |
+| leakage shift (LSB)                  | under 1e-5 | under 1e-5 | under 1e-5 | under 1e-5 | ≤ 4 (band_leakage_shift) |
+| filter corner, highest (kHz)         | 7.72 | 8.91 | 9.69 | 7.10 | ≤ 50 (band_corner) |
+| fine LSB on vband_p, code 0 (uV)     | 4.41 | 7.83 | 8.53 | 4.27 | |
+| closed time constant, code 0 (ns)    | 57.6 | 51.2 | 48.7 | 57.8 | |
+| line at codes 0 and 511 (V)          | 0.535, 0.332 | 0.776, 0.411 | 0.718, 0.305 | 0.751, 0.558 | |
+| bias settling from 0 V (ns)          | 303 | 211 | 209 | 282 | ≤ 640 (bench check) |
+| bias output current (uA)             | 42.5 | 88.7 | 108.0 | 38.7 | |
+| band current, codes 0 and 511 (uA)   | 23.7, 194.9 | 51.5, 422.4 | 61.7, 505.7 | 22.4, 185.3 | |
+
+Every band-line figure holds at every crossing, and the bias settles from 0 V within 303 ns. The divider, detector and output buffer decks gave the same figures as in section 3.
+
+### 8.1 Not run
+
+Mismatch samples, the loop bench, the model and the noise bench were not run at the crossings. The finedac bench ran the nominal circuit.
