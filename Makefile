@@ -105,7 +105,7 @@ ring-extraction:
 	bench/ring_extraction.sh | tee build/ring_extraction.log
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
-crossings: python build
+crossings: python build extracted
 	$(PYTHON) scripts/crossings.py
 
 DCO_DIR := build/signoff/baton.sim.dco/spec/dco

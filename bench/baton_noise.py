@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ   = 50e6
 RATIO          = 16
 TARGET_HZ      = RATIO * REFERENCE_HZ
-BASE_UNITS     = 78
+BASE_UNITS     = net.BASE_UNITS
 SEARCH_CODES   = (220, 300)
 FINE_POINTS    = (0, 512, 1023)
 BAND_TRIES     = 3
@@ -269,7 +269,7 @@ def chain_lines(setup, band, fine):
     """
     levels = {**net.band_levels(band), **net.fine_levels(fine), **net.pgain_levels(1)}
     lines, cores = [], 0
-    for line in baton_dco.chain(setup, "low").split("\n"):
+    for line in baton_dco.chain(setup, "low", band_hold=False).split("\n"):
         words = line.split()
         if not words or words[0].lower().startswith(".ic"):
             continue
@@ -285,23 +285,14 @@ def chain_lines(setup, band, fine):
             lines.append(line)
     if levels or cores != 1:
         raise bench.BenchError("the DCO chain no longer holds one core and a source on every control pin")
-    return filter_in(lines, Path(setup.netlist).read_text())
+    return filter_in(lines)
 
 
-def filter_in(lines, text):
-    """The chain with the band line's filter in: band_hold held low where the coarse DAC has that pin.
-
-    The noise must be read through the filter, as in lock, so a chain that
-    drives band_hold other than from its own source v_band_hold fails.
-    """
-    ports = [port.lower() for port in finedac.subckt_body(text, "baton_coarse_dac")[0].split()[2:]]
-    if "band_hold" not in ports:
-        return lines
-    held = [index for index, line in enumerate(lines) if line.split()[:1] == ["v_band_hold"]]
-    if len(held) != 1:
-        raise bench.BenchError("the coarse DAC has a band_hold pin, but the chain holds it by no source v_band_hold")
-    lines = list(lines)
-    lines[held[0]] = "v_band_hold band_hold 0 dc 0"
+def filter_in(lines):
+    """The chain's lines, checked to hold band_hold low so that the noise is read through the band line's filter."""
+    held = [line for line in lines if line.split()[:1] == ["v_band_hold"]]
+    if len(held) != 1 or held[0].split()[1:] != ["band_hold", "0", "dc", "0"]:
+        raise bench.BenchError(f"the chain must hold band_hold low by one source v_band_hold, not {held}")
     return lines
 
 

@@ -162,7 +162,7 @@ def test_search_fails_above_the_fixture_range():
 
 
 def test_search_fails_below_the_fixture_range():
-    frequency, _ = power_law(2000e6, 0.7)
+    frequency, _ = power_law(2200e6, 0.7)
     with pytest.raises(BenchError, match="below the fixture's range"):
         core.find_band(frequency)
 

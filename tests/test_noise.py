@@ -351,8 +351,8 @@ def test_lock_gear_refuses_garbled_logic():
 
 
 def test_band_and_fine_code_of_a_known_curve():
-    # f = 1e7 (78 + code)^0.75
-    freq = lambda code: 1e7 * (78 + code) ** 0.75
+    # f = 1e7 (BASE_UNITS + code)^0.75
+    freq = lambda code: 1e7 * (noise.BASE_UNITS + code) ** 0.75
     band, alpha = noise.band_estimate((220, 300), (freq(220), freq(300)), freq(257.2))
     assert band == 257 and alpha == pytest.approx(0.75)
     code, lsb = noise.fine_code((0, 512, 1023), (790e6, 800e6, 810e6), 805e6)
@@ -685,18 +685,17 @@ def test_sampled_sequence_of_a_white_density():
 # ------------------------------------------------------------------------------
 # Filter on the band line and the bias pole
 # ------------------------------------------------------------------------------
-CHAIN = ["v_band0 band0 0 dc 0", "v_band_hold band_hold 0 dc 1.71", "xcdac vdda 0 ibias_n band_hold vband_p x"]
+CHAIN = ["v_band0 band0 0 dc 0", "v_band_hold band_hold 0 dc 0", "xcdac vdda 0 ibias_n band_hold vband_p x"]
 
 
 def test_chain_reads_the_noise_with_the_band_filter_in():
-    with_pin = ".subckt baton_coarse_dac vdd vss ibias_n band_hold vband_p\n.ends\n"
-    assert noise.filter_in(CHAIN, with_pin)[1] == "v_band_hold band_hold 0 dc 0"
-    without = ".subckt baton_coarse_dac vdd vss ibias_n vband_p\n.ends\n"
-    assert noise.filter_in(CHAIN, without) == CHAIN
+    assert noise.filter_in(CHAIN) == CHAIN
     with pytest.raises(BenchError):
-        noise.filter_in([CHAIN[0], CHAIN[2]], with_pin)
+        noise.filter_in([CHAIN[0], "v_band_hold band_hold 0 dc 1.71", CHAIN[2]])
     with pytest.raises(BenchError):
-        noise.filter_in(CHAIN, "* no coarse DAC\n")
+        noise.filter_in([CHAIN[0], CHAIN[2]])
+    with pytest.raises(BenchError):
+        noise.filter_in(CHAIN + [CHAIN[1]])
 
 
 LIMIT = 3 * PS
