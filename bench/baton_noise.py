@@ -1203,6 +1203,19 @@ def recurrence(loop, held_s, rise_loss_s, lsb_s, quarter_steps, fraction, noise,
     return timing
 
 
+def recurrence_bound(total_s, quiet_s):
+    """The recurrence's in-band jitter with noise, a bound on its random part.
+
+    Once the noise is comparable with the limit cycle it moves the cycle's
+    pattern, and the noisy run can hold less jitter than the noiseless one, so
+    the noiseless jitter cannot be taken out in quadrature. The whole figure is
+    kept, limit cycle included.
+    """
+    if not (math.isfinite(total_s) and math.isfinite(quiet_s)) or total_s <= 0 or quiet_s < 0:
+        raise bench.BenchError(f"recurrence jitter {total_s!r} s with noise and {quiet_s!r} s without")
+    return total_s
+
+
 def band_rms(timing, reference_hz, segment, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
     """Rms of a sampled timing sequence between low and high, by averaged Hann periodograms."""
     timing = np.asarray(timing, dtype=float)

@@ -151,7 +151,7 @@ def main():
     kept = slice(SETTLE_CYCLES, None)
     total_rms = noise.band_rms(noisy[kept], noise.REFERENCE_HZ, SEGMENT)
     quiet_rms = noise.band_rms(quiet[kept], noise.REFERENCE_HZ, SEGMENT)
-    recurrence_rj = math.sqrt(max(total_rms ** 2 - quiet_rms ** 2, 0.0))
+    recurrence_rj = noise.recurrence_bound(total_rms, quiet_rms)
     slipped = bool(np.max(np.abs(noisy[kept])) > period_ref / 2)
     pole_state, pole, repaired = noise.bias_pole(loop, grid, rates, limit_s, detector, LIMIT_PS * 1e-12)
 
@@ -162,7 +162,9 @@ def main():
                  where + ", linearised loop, 10 kHz to 25 MHz, estimate from simulated sensitivities and device noise")
     bench.report("rj_recurrence_ps", recurrence_rj * 1e12, "ps",
                  where + f", bang-bang recurrence of {RECURRENCE} cycles with seeded noise of the same densities "
-                 "and the same switch, its noiseless jitter taken out")
+                 "and the same switch, 10 kHz to 25 MHz, limit cycle included, so a bound on its random part")
+    bench.report("rj_recurrence_quiet_ps", quiet_rms * 1e12, "ps",
+                 where + f", the same recurrence without noise, 10 kHz to 25 MHz")
     bench.report("recurrence_slips", int(slipped), "", where + ", error beyond half a reference period")
     bench.report("crossover_mhz", crossover / 1e6, "MHz", where + ", open-loop gain 1")
     bench.report("peaking_db", low_pass_db, "dB", where + ", reference and detector to output")

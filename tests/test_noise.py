@@ -740,3 +740,11 @@ def test_plot_reads_the_run_and_refuses_a_table_without_its_crossover(tmp_path):
     (tmp_path / "bare.csv").write_text("\n".join(rows[:1] + rows[2:]) + "\n")
     with pytest.raises(ValueError):
         plot_phase_noise.read_run(tmp_path / "bare.csv")
+
+
+def test_recurrence_keeps_the_whole_jitter_when_the_noise_moves_the_limit_cycle():
+    assert ps(noise.recurrence_bound(3.17 * PS, 3.28 * PS)) == pytest.approx(3.17)
+    assert ps(noise.recurrence_bound(13.8 * PS, 2.6 * PS)) == pytest.approx(13.8)
+    for total, quiet in ((0.0, 1 * PS), (float("nan"), 1 * PS), (1 * PS, -1 * PS)):
+        with pytest.raises(BenchError):
+            noise.recurrence_bound(total, quiet)
