@@ -53,14 +53,16 @@ def monitor_nodes():
 
 
 # ---------------------------------------------------------------- netlist
-def header(setup):
-    if not VVP.is_file():
-        raise bench.BenchError(f"missing {VVP}: run make build")
+def header(setup, vvp=None):
+    """Bridge and logic models; vvp names an image of the logic other than the build's."""
+    vvp = vvp or VVP
+    if not vvp.is_file():
+        raise bench.BenchError(f"missing {vvp}: run make build")
     return [
         ".model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)",
         f".model from_logic dac_bridge(out_low=0 out_high={setup.vdd:g} out_undef={setup.vdd / 2:g} "
         "t_rise=50p t_fall=50p input_load=1f)",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=10p',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
     ]
 
 
@@ -133,7 +135,7 @@ HELD_UNTIL = 18
 POSTED_S   = 1e-9
 
 
-def logic_start(setup, presets, period, release, name="preset_levels"):
+def logic_start(setup, presets, period, release, name="preset_levels", vvp=None):
     """Level (0 or 1) of each analog pin once the logic has written its presets, and the
     pins that change level on the way there.
 
@@ -151,7 +153,7 @@ def logic_start(setup, presets, period, release, name="preset_levels"):
     vdd = setup.vdd
     deck = "\n".join([
         "* logic outputs after the preset writes",
-        *header(setup),
+        *header(setup, vvp),
         f"v_hi hi 0 dc {vdd:g}",
         "v_lo lo 0 dc 0",
         f"v_rst rst_src 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 100e-12:.4e} 0)",

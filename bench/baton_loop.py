@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # baton_loop.py  Loop decks, fitted stand-ins and run figures
 # ------------------------------------------------------------------------------
+import subprocess
+
 import numpy as np
 
 import baton_bench as bench
@@ -19,16 +21,21 @@ SOURCE_OHMS    = 50
 BASE_UNITS     = 78
 FINE_CODES     = 1024
 STEP_S         = 200e-12
-RUN_CYCLES     = 200
+RUN_CYCLES     = 176
 LOCK_CYCLES    = 64
-SETTLE_CYCLES  = 136
+SETTLE_CYCLES  = RUN_CYCLES - LOCK_CYCLES
 FINE_MOVE_LSB  = 3
 SPREAD_S       = 20e-12
 SPREAD_CYCLES  = 32
 DECIDE_CYCLES  = 16
-HELD_EDGES     = 100
+HELD_EDGES     = 80
+HELD_CYCLES    = 5
 RELEASE_BOUND  = 60
 FINE_REACH     = 48
+START_SETTLE   = 12
+TRTOL          = 1
+PRESET_WAIT    = 7
+RTL_DIR        = bench.ROOT / "rtl"
 
 
 class Fit:
@@ -75,6 +82,32 @@ class Fit:
             if code_a <= fine <= code_b:
                 return (freq_b - freq_a) / (code_b - code_a)
         raise bench.BenchError(f"fine code {fine} outside the fine curve")
+
+
+# ---------------------------------------------------------------- logic image
+def logic_image(setup, band, fine, name, settle=None, wait=None):
+    """The co-simulated logic built with its reset codes at the preset, for one deck.
+
+    With the reset codes at the preset no control line moves at the preset
+    writes, so the deck holds its start state until the release, which comes
+    settle and wait reference cycles after reset as the wrapper counts them.
+    """
+    overrides = {"START_BAND": band, "START_FINE": fine, "SETTLE": settle or START_SETTLE,
+                 "PRESET_CYCLES": wait or PRESET_WAIT}
+    sources = sorted(RTL_DIR.glob("*.sv"))
+    if not sources:
+        raise bench.BenchError(f"no logic sources in {RTL_DIR}")
+    image = setup.dir / f"{name}.vvp"
+    image.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-s", "baton_cosim", "-o", str(image),
+               *(f"-Pbaton_cosim.{key}={value}" for key, value in overrides.items()), *map(str, sources)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise bench.BenchError(f"the logic image {name} was not built: {error}") from None
+    if done.returncode != 0 or not image.is_file():
+        raise bench.BenchError(f"iverilog exited {done.returncode} on {name}: {done.stderr.strip()[:400]}")
+    return image
 
 
 # ---------------------------------------------------------------- reference
@@ -183,7 +216,7 @@ def _analog(setup, presets, reference, name, fit=None, bridged=(), edges=None, l
     return analog
 
 
-def _options(fit=None):
+def _options(fit=None, trtol=None):
     # Relaxed tolerance and a 33 ps step ceiling cut the transistor run by 2.3 times. Over a
     # 120 ns window the DCO frequency stayed within 0.01% of a 10 ps, reltol 1e-3 run.
     # A 1 TOhm shunt on every node, the size of gmin, gives the divider's dynamic nodes a dc
@@ -191,7 +224,7 @@ def _options(fit=None):
     # KLU solves the transistor deck in 0.8 of the default solver's CPU (typical, 200 ns of
     # the probe deck: 162 s against 202 s, DCO frequency equal to 1e-8, edges within 1.3 ps).
     # The fitted deck, which was not tried with KLU, keeps the default solver.
-    return ".options reltol=3e-3 rshunt=1e12" + (" klu" if fit is None else "")
+    return ".options reltol=3e-3 rshunt=1e12" + (" klu" if fit is None else "") + f" xtrtol={trtol or TRTOL:g}"
 
 
 def _write(name, saved):
@@ -211,7 +244,7 @@ def _saves(saved):
 
 
 def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", fit=None, max_step="33p",
-              until=None, bridged=(), edges=None, levels=None):
+              until=None, bridged=(), edges=None, levels=None, vvp=None):
     """One loop deck: every block as transistors, or with the fitted stand-ins when fit is given.
 
     With until = (node, cycles), the run ends that many reference cycles after
@@ -235,12 +268,12 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
     ] if until else []
     control = [".control", "set num_threads=1", *early, _saves(saved), step, *late, *_write(name, saved)]
     cells = [fitted_cells(fit, vdd)] if fit is not None else []
-    return "\n".join([setup.preamble("* BATON loop"), _options(fit), *cells, *cosim.header(setup), *analog,
+    return "\n".join([setup.preamble("* BATON loop"), _options(fit), *cells, *cosim.header(setup, vvp), *analog,
                       *control])
 
 
 def step_deck(setup, band, fine, name="loop_run", cycles=RUN_CYCLES, step_s=STEP_S, max_step="33p",
-              bridged=(), edges=None, levels=None):
+              bridged=(), edges=None, levels=None, vvp=None, trtol=None):
     """The whole transistor loop from a phase step at the divider's release.
 
     The run pauses at the first divided edge, reads the DCO period over held
@@ -271,7 +304,7 @@ def step_deck(setup, band, fine, name="loop_run", cycles=RUN_CYCLES, step_s=STEP
         "",
         "  * next divided edge from the held DCO period",
         f"  meas tran div_first when v(div_clk)={half:g} rise=1",
-        f"  let held_from = div_first - 8 * {PERIOD:g}",
+        f"  let held_from = div_first - {HELD_CYCLES + 1} * {PERIOD:g}",
         f"  meas tran held_a when v(dco_clk)={half:g} rise=1 td=$&held_from",
         f"  meas tran held_b when v(dco_clk)={half:g} rise={HELD_EDGES + 1} td=$&held_from",
         f"  meas tran ref_last when v(ref_clk)={half:g} rise=last",
@@ -311,7 +344,7 @@ def step_deck(setup, band, fine, name="loop_run", cycles=RUN_CYCLES, step_s=STEP
         *_static_checks(bridged, vdd),
         *_write(name, saved),
     ]
-    return "\n".join([setup.preamble("* BATON whole transistor loop"), _options(), *cosim.header(setup),
+    return "\n".join([setup.preamble("* BATON whole transistor loop"), _options(trtol=trtol), *cosim.header(setup, vvp),
                       *analog, *control])
 
 
@@ -454,16 +487,18 @@ def probe_figures(time_s, waves, vdd, transistor=True):
 def held_figures(time_s, waves, vdd):
     """DCO frequency and bb level over held cycles before the divider's first edge.
 
-    The fine DAC's split node needs about 150 ns after the presets, so only the
-    last seven held cycles are read.
+    The window ends a reference period before that edge and starts about 55 ns
+    after the proportional unit is enabled by the last preset write.
     """
     div = edges(time_s, waves["v(div_clk)"], vdd / 2)
     if not len(div):
         raise bench.BenchError("the divider was never released")
-    window = (div[0] - 8 * PERIOD, div[0] - PERIOD)
+    window = (div[0] - (HELD_CYCLES + 1) * PERIOD, div[0] - PERIOD)
+    if window[0] < time_s[0]:
+        raise bench.BenchError(f"the divider was released {div[0]:g} s into the run, before a held window")
     ring = edges(time_s, waves["v(dco_clk)"], vdd / 2, *window)
-    if len(ring) < 32:
-        raise bench.BenchError(f"{len(ring)} DCO edges while the divider is held, at least 32 needed")
+    if len(ring) < HELD_EDGES // 2:
+        raise bench.BenchError(f"{len(ring)} DCO edges while the divider is held, at least {HELD_EDGES // 2} needed")
     inside = (time_s >= window[0]) & (time_s <= window[1])
     bb_mean = float((waves["v(bb)"][inside] > vdd / 2).mean())
     if 0.02 < bb_mean < 0.98:

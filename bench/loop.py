@@ -33,6 +33,13 @@ MAX_STEP        = "33p"
 CELL_CODES      = 32
 LOCAL_CODES     = 32
 RUN_MINUTES     = 80
+PROBE_REACH     = 16
+TIMESTEP_CYCLES = 10
+FIRST_BAND      = 255
+FIRST_FLOOR_HZ  = 480e6
+ALPHA_GUESS     = 0.67
+SEARCH_STEPS    = 10
+FLOOR_MARGIN    = dco.FLOOR_MARGIN
 
 
 Corner = namedtuple("Corner", "band fine curve unit_hz alpha static_hz kick")
@@ -59,15 +66,114 @@ class Runner:
 
 
 # ---------------------------------------------------------------- characterisation
+def frequencies(setup, points, name, floors):
+    """Frequency at each (band, fine, pgain) point with bb toggling, from one ngspice run.
+
+    Each point's run is cut to the length that its floor, a lower bound on its
+    frequency, needs. A point whose run still ends short is run again at the
+    default length.
+    """
+    _, figures, _ = bench.run_deck(setup, name, dco.frequency_deck(setup, points, "toggle", floors))
+    short = [index for index in range(len(points)) if f"short_{index}" in figures]
+    if short:
+        _, again, _ = bench.run_deck(setup, f"{name}_again", dco.frequency_deck(setup, [points[i] for i in short]))
+        for position, index in enumerate(short):
+            figures.pop(f"freq_{index}", None)
+            if f"freq_{position}" in again and f"short_{position}" not in again:
+                figures[f"freq_{index}"] = again[f"freq_{position}"]
+    found = []
+    for index, point in enumerate(points):
+        freq = figures.get(f"freq_{index}")
+        if freq is None or not math.isfinite(freq) or freq <= 0:
+            raise bench.BenchError(f"{name}: no frequency for point {point}")
+        found.append(freq)
+    return found
+
+
+def band_law(seen, target_hz):
+    """Power law of frequency on band current through the measured codes nearest the target.
+
+    Returns the law as a function of the code. With one code measured the
+    exponent is ALPHA_GUESS; with two or more it is fitted to the two codes
+    nearest the target.
+    """
+    nearest = sorted(seen, key=lambda code: abs(math.log(seen[code] / target_hz)))[:2]
+    alpha = ALPHA_GUESS
+    if len(nearest) == 2:
+        code_a, code_b = nearest
+        fitted = math.log(seen[code_b] / seen[code_a]) / math.log(
+            (loop.BASE_UNITS + code_b) / (loop.BASE_UNITS + code_a))
+        if 0.2 <= fitted <= 2:
+            alpha = fitted
+    code = nearest[0]
+    return lambda other: seen[code] * ((loop.BASE_UNITS + other) / (loop.BASE_UNITS + code)) ** alpha, alpha
+
+
+def band_guess(seen, target_hz):
+    """Band code, as a real number, at which the target falls on the law through the nearest codes."""
+    law, alpha = band_law(seen, target_hz)
+    code = min(seen, key=lambda code: abs(math.log(seen[code] / target_hz)))
+    return (loop.BASE_UNITS + code) * (target_hz / seen[code]) ** (1 / alpha) - loop.BASE_UNITS
+
+
+def find_band(setup, target_hz, fine=512, pgain=1):
+    """Band nearest the target, searched from a guess fitted to the codes measured so far.
+
+    Returns the band and every measured (code, Hz). The search ends when two
+    adjacent codes straddle the target, or at an end of the range.
+    """
+    seen = dict(zip([FIRST_BAND], frequencies(setup, [(FIRST_BAND, fine, pgain)], f"band_{FIRST_BAND}",
+                                              [FIRST_FLOOR_HZ])))
+    for _ in range(SEARCH_STEPS):
+        low = max((code for code in seen if seen[code] < target_hz), default=-1)
+        high = min((code for code in seen if seen[code] >= target_hz), default=512)
+        if high - low == 1 or (low == -1 and 0 in seen) or (high == 512 and 511 in seen):
+            break
+        guess = min(max(band_guess(seen, target_hz), 0), 511)
+        codes = [code for code in (math.floor(guess), math.floor(guess) + 1) if low < code < high and code <= 511]
+        if not codes:
+            codes = [(low + high) // 2]
+        # A floor above the frequency only costs a longer run of that point.
+        law, _ = band_law(seen, target_hz)
+        found = frequencies(setup, [(code, fine, pgain) for code in codes], f"band_{codes[0]}",
+                            [FLOOR_MARGIN * law(code) for code in codes])
+        seen.update(zip(codes, found))
+    else:
+        raise bench.BenchError(f"the band search did not close in {SEARCH_STEPS} steps: {sorted(seen.items())}")
+    low = max((code for code in seen if seen[code] < target_hz), default=0)
+    high = min((code for code in seen if seen[code] >= target_hz), default=511)
+    return min((low, high), key=lambda code: abs(seen[code] - target_hz)), seen
+
+
+def fine_preset(setup, band, target_hz, centre_hz, pgain=1, codes=(0, 256, 768, 1023)):
+    """Fine code for the target with bb toggling, and the band's fine curve.
+
+    centre_hz is the band's frequency at code 512, already measured by the
+    search. Returns None for the code when the target lies outside the curve.
+    """
+    found = frequencies(setup, [(band, code, pgain) for code in codes], f"fine_curve_{band}",
+                        [FLOOR_MARGIN * centre_hz] * len(codes))
+    curve = sorted([*zip(codes, found), (512, centre_hz)])
+    for (code_a, freq_a), (code_b, freq_b) in zip(curve, curve[1:]):
+        if freq_b <= freq_a:
+            raise bench.BenchError(f"fine curve not rising between codes {code_a} and {code_b}")
+    for (code_a, freq_a), (code_b, freq_b) in zip(curve, curve[1:]):
+        if freq_a <= target_hz <= freq_b:
+            return round(code_a + (target_hz - freq_a) * (code_b - code_a) / (freq_b - freq_a)), curve
+    return None, curve
+
+
 def characterise(setup):
     """Band, fine curve with bb toggling, proportional unit and alpha at the corner."""
-    band, searched = dco.find_band(setup, loop.TARGET_HZ)
-    fine, curve = dco.fine_preset(setup, band, loop.TARGET_HZ)
+    band, searched = find_band(setup, loop.TARGET_HZ)
     for _ in range(3):
+        if band not in searched:
+            searched.update(zip([band], frequencies(setup, [(band, 512, 1)], f"band_{band}",
+                                                    [FLOOR_MARGIN * min(searched.values())])))
+        fine, curve = fine_preset(setup, band, loop.TARGET_HZ, searched[band])
         if fine is not None:
             break
         band += 1 if loop.TARGET_HZ > curve[-1][1] else -1
-        fine, curve = dco.fine_preset(setup, band, loop.TARGET_HZ)
     if fine is None:
         bench.fail(f"800 MHz lies outside the fine range near band {band}: {curve}")
     curve = local_curve(setup, band, fine, curve)
@@ -99,8 +205,9 @@ def local_curve(setup, band, fine, curve):
              if 0 <= code < loop.FINE_CODES and code not in known]
     if not codes:
         return sorted(known.items())
-    measured = dco.frequencies(setup, [(band, code, 1) for code in codes], f"fine_local_{band}")
-    known.update((code, freq) for code, (freq, _) in zip(codes, measured))
+    floor = FLOOR_MARGIN * min(known.values())
+    measured = frequencies(setup, [(band, code, 1) for code in codes], f"fine_local_{band}", [floor] * len(codes))
+    known.update(zip(codes, measured))
     return sorted(known.items())
 
 
@@ -316,39 +423,63 @@ def two_runs():
 
 
 def timestep():
-    """The same ten cycles in lock at the bench's step ceiling and at 200 steps a DCO cycle."""
+    """Ten cycles in lock at the bench's step ceiling and tolerance, and at 200 steps a DCO cycle.
+
+    The finer run keeps ngspice's own truncation tolerance for event-driven
+    decks, so that it is the reference for the ceiling and the tolerance alike.
+    """
+    started = time.time()
     setup = bench.Setup("loop")
     runner = Runner(setup)
-    band, fine, fit, first = preset(setup, runner)
+    found, _, edges = held_probe(runner, characterise(setup))
     fine_step = f"{1e12 / (200 * loop.TARGET_HZ):.3g}p"
-    coarse = in_lock(runner, band, fine, fit, first, 10, MAX_STEP, "step_coarse")
-    finer = in_lock(runner, band, fine, fit, first, 10, fine_step, "step_fine")
-    run = f"in-lock run of 10 cycles, {setup.corner}, {setup.source}"
-    bench.report("jitter_pp_coarse_ps", coarse["jitter_pp_ps"], "ps", f"{run}, ceiling {MAX_STEP}")
-    bench.report("jitter_pp_fine_ps", finer["jitter_pp_ps"], "ps", f"{run}, ceiling {fine_step}")
-    bench.report("jitter_difference_ps", coarse["jitter_pp_ps"] - finer["jitter_pp_ps"], "ps", run)
-    for name in ("step_coarse", "step_fine"):
-        bench.report(f"{name}_cpu_s", runner.cpu[name], "s", name)
-        bench.report(f"{name}_timesteps", runner.points[name], "", name)
+    coarse = ten_cycles(runner, found, edges, MAX_STEP, loop.TRTOL, "step_coarse")
+    finer = ten_cycles(runner, found, edges, fine_step, 1, "step_fine")
+    run = f"in-lock run of {TIMESTEP_CYCLES} cycles, {setup.corner}, {setup.source}"
+    bench.report("jitter_pp_coarse_ps", coarse, "ps", f"{run}, ceiling {MAX_STEP}, trtol {loop.TRTOL}")
+    bench.report("jitter_pp_fine_ps", finer, "ps", f"{run}, ceiling {fine_step}, trtol 1")
+    bench.report("jitter_difference_ps", coarse - finer, "ps", run)
+    report_cpu(runner, started)
+
+
+def ten_cycles(runner, found, edges, max_step, trtol, name):
+    """Output jitter over the cycles that follow a release with no phase step."""
+    setup = runner.setup
+    vdd = setup.vdd
+    figures = step_run(runner, found, name, TIMESTEP_CYCLES, edges, step_s=0.0, max_step=max_step, trtol=trtol)
+    time_s, waves = runner.waves(name, loop.vectors())
+    out = loop.edges(time_s, waves["v(clk_out)"], vdd / 2, figures["step_alter_s"] + loop.PERIOD)
+    return measure.tie_pp_ideal(out, 1 / loop.TARGET_HZ) * 1e12
 
 
 # ---------------------------------------------------------------- whole transistor run
-def bridge_plan(runner, presets, name, edges=None):
+def bridge_plan(runner, presets, name, image, edges=None, reach=0):
     """Start levels, the static lines that a bridge drives, and their kit-cell edges.
 
-    Edges already measured at the same band are kept; the others are measured.
+    The logic image holds its reset codes at the preset, so only the
+    proportional gain may move before the release. Edges already measured are
+    kept; the others are measured, together with those of every line that a
+    preset within reach codes would bridge, so that a moved preset needs no
+    deck of its own.
     """
     setup = runner.setup
     levels, changed = loop.cosim.logic_start(setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD,
-                                             f"{name}_levels")
+                                             f"{name}_levels", vvp=image)
+    moved = sorted(pin for pin in changed if loop.cosim.pin_class(pin) != "pgain")
+    if moved:
+        raise bench.BenchError(f"{name}: the logic moves {moved[0]} before the release, so its reset codes "
+                               f"are not the preset")
     bridged = loop.static_lines(changed, presets["fine"])
+    wanted = set(bridged)
+    for fine in range(presets["fine"] - reach, presets["fine"] + reach + 1):
+        if 0 <= fine < loop.FINE_CODES:
+            wanted.update(loop.static_lines(changed, fine))
     edges = dict(edges or {})
-    missing = [pin for pin in bridged if pin not in edges]
+    missing = sorted(pin for pin in wanted if pin not in edges)
     if missing:
         figures = runner.run(f"{name}_edges", loop.edge_deck(setup, levels, missing, f"{name}_edges"), minutes=10)
         edges.update(loop.pin_edges(figures, missing))
-    edges = {pin: edges[pin] for pin in bridged}
-    times = [time for pair in edges.values() for time in pair]
+    times = [time for pin in bridged for time in edges[pin]]
     sys.stderr.write(f"{len(bridged)} static lines bridged, kit-cell edges of {min(times) * 1e12:.0f} to "
                      f"{max(times) * 1e12:.0f} ps full swing\n")
     return levels, bridged, edges
@@ -363,10 +494,11 @@ def held_probe(runner, found):
     """
     setup = runner.setup
     presets = {"band": found.band, "fine": found.fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
-    levels, bridged, edges = bridge_plan(runner, presets, "probe")
+    image = loop.logic_image(setup, found.band, found.fine, "probe_logic")
+    levels, bridged, edges = bridge_plan(runner, presets, "probe", image, reach=PROBE_REACH)
     runner.run("probe", loop.loop_deck(setup, found.band, found.fine, START_CYCLES * loop.PERIOD, name="probe",
-                                       max_step=MAX_STEP, until=("div_clk", 0.25), bridged=bridged, edges=edges,
-                                       levels=levels))
+                                       max_step=MAX_STEP, until=("div_clk", 0.25), bridged=bridged,
+                                       edges={pin: edges[pin] for pin in bridged}, levels=levels, vvp=image))
     time_s, waves = runner.waves("probe", loop.vectors())
     held = loop.held_figures(time_s, waves, setup.vdd)
     mean_hz = loop.toggling_mean(held["held_hz"], held["bb_held"], found.static_hz, found.unit_hz)
@@ -374,6 +506,30 @@ def held_probe(runner, found):
     sys.stderr.write(f"probe: {held['held_hz'] / 1e6:.4f} MHz held with bb {held['bb_held']}, fine {found.fine} "
                      f"moved to {fine}\n")
     return found._replace(fine=fine), error, edges
+
+
+def step_run(runner, found, name, cycles, edges=None, bridge=True, **deck):
+    """The run's deck from the preset to cycles after the phase step; returns its printed figures."""
+    setup = runner.setup
+    vdd = setup.vdd
+    presets = {"band": found.band, "fine": found.fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
+    image = loop.logic_image(setup, found.band, found.fine, f"{name}_logic")
+    if bridge:
+        levels, bridged, edges = bridge_plan(runner, presets, name, image, edges)
+    else:
+        levels = loop.cosim.logic_start(setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD,
+                                        f"{name}_levels", vvp=image)[0]
+        bridged, edges = (), None
+    figures = runner.run(name, loop.step_deck(setup, found.band, found.fine, name, cycles, bridged=bridged,
+                                              edges=edges and {pin: edges[pin] for pin in bridged}, levels=levels,
+                                              vvp=image, **deck), minutes=RUN_MINUTES)
+    if figures.get("step_set") != 1:
+        raise bench.BenchError(f"{name}: the phase step was not placed (divider never released, or no "
+                               f"moment to move the reference): {figures}")
+    if bridged and not figures.get("static_swing_v", vdd) < 0.1 * vdd:
+        raise bench.BenchError(f"{name}: a bridged line moved by {figures.get('static_swing_v')} V")
+    figures["bridged_lines"] = len(bridged)
+    return figures
 
 
 def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, bridge=True):
@@ -385,20 +541,8 @@ def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, b
     """
     setup = runner.setup
     vdd = setup.vdd
-    band, fine = found.band, found.fine
-    presets = {"band": band, "fine": fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
-    if bridge:
-        levels, bridged, edges = bridge_plan(runner, presets, name, edges)
-    else:
-        levels, bridged, edges = loop.cosim.preset_levels(setup, presets, loop.PERIOD,
-                                                          loop.RESET_CYCLES * loop.PERIOD, f"{name}_levels"), (), None
-    figures = runner.run(name, loop.step_deck(setup, band, fine, name, cycles, bridged=bridged, edges=edges,
-                                              levels=levels), minutes=RUN_MINUTES)
-    if figures.get("step_set") != 1:
-        raise bench.BenchError(f"{name}: the phase step was not placed (divider never released, or no "
-                               f"moment to move the reference): {figures}")
-    if bridged and not figures.get("static_swing_v", vdd) < 0.1 * vdd:
-        raise bench.BenchError(f"{name}: a bridged line moved by {figures.get('static_swing_v')} V")
+    fine = found.fine
+    figures = step_run(runner, found, name, cycles, edges, bridge)
     time_s, waves = runner.waves(name, loop.vectors())
     finish = figures["div_first_s"] + (cycles + 0.25) * loop.PERIOD
     if time_s[-1] < finish - loop.PERIOD / 4:
@@ -428,10 +572,11 @@ def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, b
 
     # the hold before the release, as the probe read it
     held = loop.probe_figures(time_s, waves, vdd)
-    fit = loop.Fit(band, found.curve, found.unit_hz, found.alpha, held["divider_delay_s"], held["high_cycles"])
+    fit = loop.Fit(found.band, found.curve, found.unit_hz, found.alpha, held["divider_delay_s"],
+                   held["high_cycles"])
     mean_hz = loop.toggling_mean(held["held_hz"], held["bb_held"], found.static_hz, found.unit_hz)
     result["held_error_lsb"] = (mean_hz - loop.TARGET_HZ) / fit.lsb_hz(fine)
-    result["bridged_lines"] = len(bridged)
+    result["bridged_lines"] = figures["bridged_lines"]
     return result, ref - ref[0], errors, held
 
 
@@ -552,7 +697,8 @@ def handover():
     chosen, code = boundary_band(found.band, found.curve, found.alpha)
     fine, curve = found.fine, found.curve
     if chosen != found.band:
-        fine, curve = dco.fine_preset(setup, chosen, loop.TARGET_HZ)
+        centre, = frequencies(setup, [(chosen, 512, 1)], f"band_{chosen}", [FLOOR_MARGIN * loop.TARGET_HZ])
+        fine, curve = fine_preset(setup, chosen, loop.TARGET_HZ, centre)
         if fine is None:
             bench.fail(f"800 MHz lies outside the fine range of band {chosen}: {curve}")
         curve = local_curve(setup, chosen, fine, curve)

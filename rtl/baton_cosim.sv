@@ -36,9 +36,12 @@
 // 16 cycles after the last preset write.
 
 module baton_cosim #(
-  parameter logic [5:0] PROP_LSB_Q  = 6'd20,
-  parameter logic [9:0] GEAR_LENGTH = 10'd300,
-  parameter logic [5:0] SETTLE      = 6'd12
+  parameter logic [5:0] PROP_LSB_Q    = 6'd20,
+  parameter logic [9:0] GEAR_LENGTH   = 10'd300,
+  parameter logic [5:0] SETTLE        = 6'd12,
+  parameter logic [8:0] START_BAND    = 9'd256,
+  parameter logic [9:0] START_FINE    = 10'd512,
+  parameter logic [4:0] PRESET_CYCLES = 5'd16
 ) (
   input  logic [30:0] deck_in,
   output logic [16:0] deck_out3,
@@ -127,7 +130,10 @@ module baton_cosim #(
 
   baton_ctrl #(
     .GEAR_LENGTH  ({3{GEAR_LENGTH}}),
-    .SETTLE_CYCLES(SETTLE)
+    .SETTLE_CYCLES(SETTLE),
+    .START_BAND   (START_BAND),
+    .START_FINE   (START_FINE),
+    .PRESET_CYCLES(PRESET_CYCLES)
   ) ctrl (
     .clk          (clk),
     .rst          (rst),

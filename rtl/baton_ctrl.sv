@@ -6,7 +6,10 @@
 
 module baton_ctrl #(
   parameter logic [29:0] GEAR_LENGTH   = {10'd300, 10'd300, 10'd300},
-  parameter logic [5:0]  SETTLE_CYCLES = 6'd32
+  parameter logic [5:0]  SETTLE_CYCLES = 6'd32,
+  parameter logic [8:0]  START_BAND    = 9'd256,
+  parameter logic [9:0]  START_FINE    = 10'd512,
+  parameter logic [4:0]  PRESET_CYCLES = 5'd16
 ) (
   input  logic        clk,
   input  logic        rst,
@@ -36,15 +39,12 @@ module baton_ctrl #(
   // Constants
   // ===========================================================================
 
-  localparam logic [8:0]  START_BAND      = 9'd256;
-  localparam logic [9:0]  START_FINE      = 10'd512;
   localparam logic [4:0]  START_DIVIDE    = 5'd16;
   localparam logic [5:0]  START_PROP_LSB  = 6'd20;
   localparam logic [1:0]  LOCK_GEAR       = 2'd3;
   localparam logic [5:0]  RATIO_CYCLES    = SETTLE_CYCLES;
   localparam logic [5:0]  BIAS_OFF_CYCLES = 6'd4;
   localparam logic [5:0]  RESTART_CYCLES  = 6'd16;
-  localparam logic [4:0]  PRESET_CYCLES   = 5'd16;
   localparam logic [9:0]  TIMEOUT_LAST    = 10'd1023;
   localparam logic [3:0]  ATTEMPTS        = 4'd3;
 

@@ -362,9 +362,10 @@ def test_fine_set_fails_past_the_end_of_the_run():
 
 # ---------------------------------------------------------------- local fine curve
 def fake_frequencies(asked):
-    def frequencies(setup, points, name, bb_mode="toggle"):
+    def frequencies(setup, points, name, floors):
         asked.append([code for _, code, _ in points])
-        return [(700e6 + 50e3 * code + (30e3 * (code - 520) if code > 520 else 0), 1e-3) for _, code, _ in points]
+        assert len(floors) == len(points) and all(floor < 700e6 for floor in floors)
+        return [700e6 + 50e3 * code + (30e3 * (code - 520) if code > 520 else 0) for _, code, _ in points]
     return frequencies
 
 
@@ -373,7 +374,7 @@ COARSE = [(0, 700e6), (256, 712.8e6), (512, 725.6e6), (768, 746.0e6), (1023, 758
 
 def test_local_curve_adds_the_preset_and_its_neighbours(monkeypatch):
     asked = []
-    monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
+    monkeypatch.setattr(loop_bench, "frequencies", fake_frequencies(asked))
     curve = loop_bench.local_curve(None, 200, 520, COARSE)
     assert asked == [[488, 520, 552]]
     assert [code for code, _ in curve] == [0, 256, 488, 512, 520, 552, 768, 1023]
@@ -384,17 +385,98 @@ def test_local_curve_adds_the_preset_and_its_neighbours(monkeypatch):
 
 def test_local_curve_stays_inside_the_code_range(monkeypatch):
     asked = []
-    monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
+    monkeypatch.setattr(loop_bench, "frequencies", fake_frequencies(asked))
     loop_bench.local_curve(None, 200, 1020, COARSE)
     assert asked == [[988, 1020]]
 
 
 def test_local_curve_runs_nothing_when_every_code_is_known(monkeypatch):
     asked = []
-    monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
+    monkeypatch.setattr(loop_bench, "frequencies", fake_frequencies(asked))
     known = sorted(COARSE + [(480, 724e6), (544, 727.2e6)])
     assert loop_bench.local_curve(None, 200, 512, known) == known
     assert asked == []
+
+
+# ---------------------------------------------------------------- band search
+def power_law(scale_hz=800e6, code_hz=237, alpha=0.67):
+    """Band frequency of a DCO that gives scale_hz at code_hz, as (BASE + code)^alpha."""
+    return lambda code: scale_hz * ((loop.BASE_UNITS + code) / (loop.BASE_UNITS + code_hz)) ** alpha
+
+
+def fake_bands(law, asked):
+    def frequencies(setup, points, name, floors):
+        asked.append(([code for code, _, _ in points], list(floors)))
+        assert all(fine == 512 and pgain == 1 for _, fine, pgain in points)
+        return [law(code) for code, _, _ in points]
+    return frequencies
+
+
+@pytest.mark.parametrize("target_code, alpha", [(236.6, 0.67), (236.4, 0.67), (259.7, 0.62), (221.2, 0.74),
+                                                (40.3, 0.67), (470.8, 0.67)])
+def test_band_search_closes_on_the_two_codes_around_the_target(monkeypatch, target_code, alpha):
+    asked = []
+    law = power_law(800e6, target_code, alpha)
+    monkeypatch.setattr(loop_bench, "frequencies", fake_bands(law, asked))
+    band, seen = loop_bench.find_band(None, 800e6)
+    assert band == round(target_code)
+    low = math.floor(target_code)
+    assert seen[low] < 800e6 <= seen[low + 1]
+    assert asked[0] == ([loop_bench.FIRST_BAND], [loop_bench.FIRST_FLOOR_HZ])
+    assert len(asked) <= 4 and sum(len(codes) for codes, _ in asked) <= 7
+    for codes, floors in asked[1:]:
+        assert all(floor < law(code) for code, floor in zip(codes, floors))
+
+
+@pytest.mark.parametrize("scale, end", [(3.0, 0), (0.3, 511)])
+def test_band_search_stops_at_an_end_of_the_range(monkeypatch, scale, end):
+    asked = []
+    monkeypatch.setattr(loop_bench, "frequencies", fake_bands(power_law(800e6 * scale, 255), asked))
+    band, seen = loop_bench.find_band(None, 800e6)
+    assert band == end and end in seen and len(asked) <= 4
+
+
+def test_band_search_fails_when_it_does_not_close(monkeypatch):
+    monkeypatch.setattr(loop_bench, "frequencies", lambda setup, points, name, floors: [800e6 + code
+                                                                                      for code, _, _ in points])
+    monkeypatch.setattr(loop_bench, "SEARCH_STEPS", 2)
+    with pytest.raises(bench.BenchError):
+        loop_bench.find_band(None, 800e6 + 0.5 + 300)
+
+
+def test_fine_preset_takes_code_512_from_the_search(monkeypatch):
+    asked = []
+    monkeypatch.setattr(loop_bench, "frequencies", fake_frequencies(asked))
+    fine, curve = loop_bench.fine_preset(None, 200, 725.0e6, 725.6e6)
+    assert asked == [[0, 256, 768, 1023]]
+    assert [code for code, _ in curve] == [0, 256, 512, 768, 1023] and dict(curve)[512] == 725.6e6
+    assert fine == 500
+    assert loop_bench.fine_preset(None, 200, 690e6, 725.6e6)[0] is None
+    with pytest.raises(bench.BenchError):
+        loop_bench.fine_preset(None, 200, 725.0e6, 760e6)
+
+
+def test_frequencies_run_short_points_again_and_fail_on_a_missing_one(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    printed = [{"freq_0": 801e6, "short_1": 1.0}, {"freq_0": 802e6}]
+    decks = []
+
+    def run_deck(setup, name, text, minutes=40):
+        decks.append((name, text))
+        return "", printed[len(decks) - 1], 1.0
+    monkeypatch.setattr(loop_bench.bench, "run_deck", run_deck)
+    assert loop_bench.frequencies(setup, [(237, 0, 1), (237, 512, 1)], "fine", [700e6, 700e6]) == [801e6, 802e6]
+    assert [name for name, _ in decks] == ["fine", "fine_again"]
+    assert "tran 25p 7.857e-08" in decks[0][1] and "tran 25p 1.514e-07" in decks[1][1]
+    printed[:] = [{"freq_0": 801e6, "short_1": 1.0}, {"short_0": 1.0}]
+    decks.clear()
+    with pytest.raises(bench.BenchError):
+        loop_bench.frequencies(setup, [(237, 0, 1), (237, 512, 1)], "fine", [700e6, 700e6])
+    printed[:] = [{"freq_0": float("nan")}]
+    decks.clear()
+    with pytest.raises(bench.BenchError):
+        loop_bench.frequencies(setup, [(237, 0, 1)], "fine", [700e6])
 
 
 # ---------------------------------------------------------------- lock figures of a whole run
