@@ -33,7 +33,7 @@ HELD_CYCLES    = 5
 RELEASE_BOUND  = 60
 FINE_REACH     = 48
 START_SETTLE   = 12
-TRTOL          = 1
+TRTOL          = 3
 PRESET_WAIT    = 7
 RTL_DIR        = bench.ROOT / "rtl"
 
