@@ -92,6 +92,8 @@ def logic_image(setup, band, fine, name, settle=None, wait=None):
     writes, so the deck holds its start state until the release, which comes
     settle and wait reference cycles after reset as the wrapper counts them.
     """
+    if not (0 <= band <= 511 and 0 <= fine < FINE_CODES):
+        raise bench.BenchError(f"no logic image for band {band}, fine {fine}")
     overrides = {"START_BAND": band, "START_FINE": fine, "SETTLE": settle or START_SETTLE,
                  "PRESET_CYCLES": wait or PRESET_WAIT}
     sources = sorted(RTL_DIR.glob("*.sv"))
@@ -244,7 +246,7 @@ def _saves(saved):
 
 
 def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", fit=None, max_step="33p",
-              until=None, bridged=(), edges=None, levels=None, vvp=None):
+              until=None, bridged=(), edges=None, levels=None, vvp=None, trtol=None):
     """One loop deck: every block as transistors, or with the fitted stand-ins when fit is given.
 
     With until = (node, cycles), the run ends that many reference cycles after
@@ -268,7 +270,7 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
     ] if until else []
     control = [".control", "set num_threads=1", *early, _saves(saved), step, *late, *_write(name, saved)]
     cells = [fitted_cells(fit, vdd)] if fit is not None else []
-    return "\n".join([setup.preamble("* BATON loop"), _options(fit), *cells, *cosim.header(setup, vvp), *analog,
+    return "\n".join([setup.preamble("* BATON loop"), _options(fit, trtol), *cells, *cosim.header(setup, vvp), *analog,
                       *control])
 
 
@@ -435,7 +437,7 @@ def static_lines(changed, fine, reach=FINE_REACH):
 
 def vectors(transistor=True):
     """Saved vectors: the fitted deck has no DCO or output waveform."""
-    analog = ["v(ref_clk)", "v(div_clk)", "v(bb)", "i(vdda)"]
+    analog = ["v(ref_clk)", "v(div_clk)", "v(bb)", "v(pgain_n0)", "i(vdda)"]
     if transistor:
         analog[2:2] = ["v(clk_out)", "v(dco_clk)"]
     return analog + [f"v({node})" for node in cosim.monitor_nodes()]
@@ -500,6 +502,8 @@ def held_figures(time_s, waves, vdd):
     if len(ring) < HELD_EDGES // 2:
         raise bench.BenchError(f"{len(ring)} DCO edges while the divider is held, at least {HELD_EDGES // 2} needed")
     inside = (time_s >= window[0]) & (time_s <= window[1])
+    if "v(pgain_n0)" in waves and np.ptp(waves["v(pgain_n0)"][inside]) > vdd / 2:
+        raise bench.BenchError("the proportional gain changed inside the held window")
     bb_mean = float((waves["v(bb)"][inside] > vdd / 2).mean())
     if 0.02 < bb_mean < 0.98:
         raise bench.BenchError(f"bb toggled while the divider was held (high {100 * bb_mean:.0f}% of the window)")

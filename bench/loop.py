@@ -35,6 +35,7 @@ LOCAL_CODES     = 32
 RUN_MINUTES     = 80
 PROBE_REACH     = 16
 TIMESTEP_CYCLES = 10
+MARGIN_OFFSETS  = (-2.0, -1.5, -1.0, -0.5, 0.5, 1.0, 1.5, 2.0)
 FIRST_BAND      = 255
 FIRST_FLOOR_HZ  = 480e6
 ALPHA_GUESS     = 0.67
@@ -425,31 +426,39 @@ def two_runs():
 def timestep():
     """Ten cycles in lock at the bench's step ceiling and tolerance, and at 200 steps a DCO cycle.
 
-    The finer run keeps ngspice's own truncation tolerance for event-driven
-    decks, so that it is the reference for the ceiling and the tolerance alike.
+    Each setting gets its own probe, because the ring's simulated frequency
+    moves by about 0.04% between the two ceilings, which would leave the finer
+    run drifting 10 ps a cycle from a preset probed at the coarser one. The
+    finer run keeps ngspice's own truncation tolerance for event-driven decks,
+    so that it is the reference for the ceiling and the tolerance alike.
     """
     started = time.time()
     setup = bench.Setup("loop")
     runner = Runner(setup)
-    found, _, edges = held_probe(runner, characterise(setup))
+    characterised = characterise(setup)
     fine_step = f"{1e12 / (200 * loop.TARGET_HZ):.3g}p"
-    coarse = ten_cycles(runner, found, edges, MAX_STEP, loop.TRTOL, "step_coarse")
-    finer = ten_cycles(runner, found, edges, fine_step, 1, "step_fine")
-    run = f"in-lock run of {TIMESTEP_CYCLES} cycles, {setup.corner}, {setup.source}"
-    bench.report("jitter_pp_coarse_ps", coarse, "ps", f"{run}, ceiling {MAX_STEP}, trtol {loop.TRTOL}")
-    bench.report("jitter_pp_fine_ps", finer, "ps", f"{run}, ceiling {fine_step}, trtol 1")
-    bench.report("jitter_difference_ps", coarse - finer, "ps", run)
+    jitter = {}
+    for name, max_step, trtol in (("coarse", MAX_STEP, loop.TRTOL), ("fine", fine_step, 1)):
+        found, _, edges = held_probe(runner, characterised, f"{name}_probe", max_step, trtol)
+        jitter[name] = ten_cycles(runner, found, edges, max_step, trtol, f"step_{name}")
+    run = f"in-lock run of {TIMESTEP_CYCLES} cycles, phase and period fitted, {setup.corner}, {setup.source}"
+    bench.report("jitter_pp_coarse_ps", jitter["coarse"], "ps", f"{run}, ceiling {MAX_STEP}, trtol {loop.TRTOL}")
+    bench.report("jitter_pp_fine_ps", jitter["fine"], "ps", f"{run}, ceiling {fine_step}, trtol 1")
+    bench.report("jitter_difference_ps", jitter["coarse"] - jitter["fine"], "ps", run)
     report_cpu(runner, started)
 
 
 def ten_cycles(runner, found, edges, max_step, trtol, name):
-    """Output jitter over the cycles that follow a release with no phase step."""
+    """Output jitter, phase and period fitted, over the cycles that follow a release with no phase step."""
     setup = runner.setup
     vdd = setup.vdd
     figures = step_run(runner, found, name, TIMESTEP_CYCLES, edges, step_s=0.0, max_step=max_step, trtol=trtol)
     time_s, waves = runner.waves(name, loop.vectors())
+    ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, figures["step_alter_s"], time_s[-1] - loop.PERIOD / 2)
+    errors = measure.phase_errors(ref, loop.edges(time_s, waves["v(div_clk)"], vdd / 2))
+    sys.stderr.write(f"{name}: sampled errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps\n")
     out = loop.edges(time_s, waves["v(clk_out)"], vdd / 2, figures["step_alter_s"] + loop.PERIOD)
-    return measure.tie_pp_ideal(out, 1 / loop.TARGET_HZ) * 1e12
+    return measure.tie_pp(out)[0] * 1e12
 
 
 # ---------------------------------------------------------------- whole transistor run
@@ -485,25 +494,26 @@ def bridge_plan(runner, presets, name, image, edges=None, reach=0):
     return levels, bridged, edges
 
 
-def held_probe(runner, found):
+def held_probe(runner, found, name="probe", max_step=MAX_STEP, trtol=None):
     """The characterisation's preset moved by the DCO frequency that the run's own deck holds.
 
-    The probe is the run's deck up to the divider's release. Returns the moved
-    preset, the DCO's error at the characterisation's preset in LSB, and the
-    kit-cell edges measured on the way.
+    The probe is the run's deck up to the divider's release, with the run's
+    step ceiling and tolerance. Returns the moved preset, the DCO's error at the
+    characterisation's preset in LSB, and the kit-cell edges measured on the way.
     """
     setup = runner.setup
     presets = {"band": found.band, "fine": found.fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
-    image = loop.logic_image(setup, found.band, found.fine, "probe_logic")
-    levels, bridged, edges = bridge_plan(runner, presets, "probe", image, reach=PROBE_REACH)
-    runner.run("probe", loop.loop_deck(setup, found.band, found.fine, START_CYCLES * loop.PERIOD, name="probe",
-                                       max_step=MAX_STEP, until=("div_clk", 0.25), bridged=bridged,
-                                       edges={pin: edges[pin] for pin in bridged}, levels=levels, vvp=image))
-    time_s, waves = runner.waves("probe", loop.vectors())
+    image = loop.logic_image(setup, found.band, found.fine, f"{name}_logic")
+    levels, bridged, edges = bridge_plan(runner, presets, name, image, reach=PROBE_REACH)
+    runner.run(name, loop.loop_deck(setup, found.band, found.fine, START_CYCLES * loop.PERIOD, name=name,
+                                    max_step=max_step, until=("div_clk", 0.25), bridged=bridged,
+                                    edges={pin: edges[pin] for pin in bridged}, levels=levels, vvp=image,
+                                    trtol=trtol))
+    time_s, waves = runner.waves(name, loop.vectors())
     held = loop.held_figures(time_s, waves, setup.vdd)
     mean_hz = loop.toggling_mean(held["held_hz"], held["bb_held"], found.static_hz, found.unit_hz)
     fine, error = loop.corrected_code(found.curve, found.fine, mean_hz)
-    sys.stderr.write(f"probe: {held['held_hz'] / 1e6:.4f} MHz held with bb {held['bb_held']}, fine {found.fine} "
+    sys.stderr.write(f"{name}: {held['held_hz'] / 1e6:.4f} MHz held with bb {held['bb_held']}, fine {found.fine} "
                      f"moved to {fine}\n")
     return found._replace(fine=fine), error, edges
 
@@ -596,6 +606,15 @@ def model_figures(setup, found, band, fine, held, times, errors, figures):
         result["settle_error_pct"] = measure.settle_error_pct(settle_model, figures["settle_ns"] * 1e-9)
     else:
         sys.stderr.write("  a settling time is undefined, so no settle_error_pct is printed\n")
+
+    # The run's length must hold the settling of a preset a little off this one.
+    longest = len(errors) if settle_model is None else settle_model / loop.PERIOD
+    for delta in MARGIN_OFFSETS:
+        moved = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]),
+                                    len(errors), offset_lsb=offset + delta)
+        settle = measure.settling_time(times, np.asarray(moved))
+        longest = max(longest, len(errors) if settle is None else settle / loop.PERIOD)
+    result["model_settle_longest_cycles"] = longest
     return result
 
 
@@ -616,6 +635,7 @@ RUNS = {
     "settle_error_pct": "loop model against the whole transistor loop",
     "model_settle_ns": "loop model from the whole transistor loop's start and preset errors",
     "model_offset_lsb": "loop model from the whole transistor loop's start and preset errors",
+    "model_settle_longest_cycles": "loop model from the run's start error, presets within 2 LSB of the run's",
     "prop_unit_static_hz": "characterisation, bb held high and low",
     "prop_unit_toggled_hz": "characterisation, bb toggling at the reference rate",
     "kick_up_ps": "characterisation, finedac hand-over 511 to 512",
@@ -627,6 +647,7 @@ RUNS = {
 }
 
 ORDER = ["locked", "settle_ns", "settle_cycles", "model_settle_ns", "settle_error_pct", "model_offset_lsb",
+         "model_settle_longest_cycles",
          "start_error_ps", "preset_error_lsb", "held_error_lsb", "fine_move_lsb", "edge_count_min",
          "edge_count_max", "edge_count_total", "error_spread_ps", "decisions_seen", "correction_sign",
          "longest_run", "loss_of_lock_count", "jitter_pp_ps", "spur_dbc", "power_mw", "output_mhz",
@@ -638,7 +659,7 @@ UNITS = {"settle_ns": "ns", "model_settle_ns": "ns", "settle_error_pct": "%", "s
          "jitter_pp_ps": "ps", "spur_dbc": "dBc", "power_mw": "mW", "output_mhz": "MHz",
          "model_offset_lsb": "LSB", "prop_unit_static_hz": "Hz", "prop_unit_toggled_hz": "Hz",
          "kick_up_ps": "ps", "kick_down_ps": "ps", "settle_cycles": "cycles",
-         "probe_error_lsb": "LSB"}
+         "probe_error_lsb": "LSB", "model_settle_longest_cycles": "cycles"}
 
 
 def report(figures, run, setup, settling=True):
@@ -681,11 +702,13 @@ def whole():
                     "prop_unit_toggled_hz": found.unit_hz, "kick_up_ps": found.kick["up"] * 1e12,
                     "kick_down_ps": found.kick["down"] * 1e12})
     report(figures, "whole transistor loop", setup)
-    report_cpu(runner, started, "loop_run")
 
     # model last, so that a failure there leaves the transistor figures printed
-    compared = model_figures(setup, found, found.band, found.fine, held, times, errors, figures)
-    report(compared, "whole transistor loop", setup, settling=False)
+    try:
+        compared = model_figures(setup, found, found.band, found.fine, held, times, errors, figures)
+        report(compared, "whole transistor loop", setup, settling=False)
+    finally:
+        report_cpu(runner, started, "loop_run")
 
 
 def handover():

@@ -298,6 +298,37 @@ def test_preset_levels_fail_without_the_logic(tmp_path, monkeypatch):
         cosim.preset_levels(bench.Setup("loop"), PRESETS, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD)
 
 
+def test_logic_image_starts_at_the_preset(tmp_path, monkeypatch):
+    """With its reset codes at the preset only the proportional gain moves before the release."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    image = loop.logic_image(setup, 215, 516, "preset_logic")
+    presets = {**PRESETS, "gear": loop.LOCK_GEAR}
+    levels, changed = cosim.logic_start(setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD,
+                                        "preset_levels", vvp=image)
+    assert changed == {"pgain_n0"}
+    assert {pin: levels[pin] for pin in net.band_levels(215)} == net.band_levels(215)
+    assert {pin: levels[pin] for pin in net.fine_levels(516)} == net.fine_levels(516)
+    plain = cosim.logic_start(setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD, "plain_levels")[1]
+    assert {"band8", "band6", "fine_lsb2"} <= plain
+
+
+def test_logic_image_fails_without_sources_or_compiler(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    monkeypatch.setattr(loop, "RTL_DIR", tmp_path / "none")
+    with pytest.raises(bench.BenchError):
+        loop.logic_image(setup, 215, 516, "no_sources")
+    monkeypatch.undo()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        loop.logic_image(setup, 215, 516, "no_compiler")
+    monkeypatch.undo()
+    with pytest.raises(bench.BenchError):
+        loop.logic_image(setup, 215, 1516, "bad_code")
+
+
 # ---------------------------------------------------------------- cell boundary preset
 def boundary_case(sign=1):
     """A straight fine curve with the target at code 530 and ten codes a band."""
@@ -480,7 +511,7 @@ def test_frequencies_run_short_points_again_and_fail_on_a_missing_one(tmp_path, 
 
 
 # ---------------------------------------------------------------- lock figures of a whole run
-def loop_recurrence(cycles=200, preset_error=2.0, step=200e-12, prop_sense=1, integral_sense=1, rail=None,
+def loop_recurrence(cycles=loop.RUN_CYCLES, preset_error=2.0, step=200e-12, prop_sense=1, integral_sense=1, rail=None,
                     offset=0.0, preset=520):
     """Edges of a bang-bang loop in the lock gear: one unit of 5 ps, a quarter LSB of 0.98 ps.
 
@@ -556,7 +587,7 @@ def test_a_fine_code_that_never_moves_prints_unlocked():
     figures = lock_figures(integral_sense=0, preset_error=1.0)
     assert figures["locked"] == 0
     assert figures["fine_move_lsb"] == 0
-    assert figures["settle_cycles"] <= 136 and figures["decisions_seen"] == 2
+    assert figures["settle_cycles"] <= loop.SETTLE_CYCLES and figures["decisions_seen"] == 2
     assert figures["correction_sign"] == 1 and abs(figures["edge_count_total"] - 1024) <= 1
 
 
@@ -566,13 +597,20 @@ def test_a_swapped_switch_prints_unlocked():
 
 
 @pytest.mark.parametrize("kick", [60e-12, -60e-12])
-def test_a_late_excursion_is_settling_past_136_cycles(kick):
+def test_a_late_excursion_is_settling_past_the_bound(kick):
+    """The bound is the run less the 64 cycles read in lock: one cycle past it is unlocked, within it locked."""
+    assert loop.SETTLE_CYCLES == loop.RUN_CYCLES - loop.LOCK_CYCLES
     ref, errors, ring, bits, codes = loop_recurrence()
-    errors = errors.copy()
-    errors[140] += kick
-    figures = loop.lock_figures(ref, errors, ring, bits, codes, 520)
-    assert figures["settle_cycles"] == pytest.approx(141)
+    late = errors.copy()
+    late[loop.SETTLE_CYCLES] += kick
+    figures = loop.lock_figures(ref, late, ring, bits, codes, 520)
+    assert figures["settle_cycles"] == pytest.approx(loop.SETTLE_CYCLES + 1)
     assert figures["locked"] == 0
+    early = errors.copy()
+    early[loop.SETTLE_CYCLES - 2] += kick
+    figures = loop.lock_figures(ref, early, ring, bits, codes, 520)
+    assert figures["settle_cycles"] == pytest.approx(loop.SETTLE_CYCLES - 1)
+    assert figures["locked"] == 1
 
 
 @pytest.mark.parametrize("kick", [25e-12, -25e-12])
@@ -582,7 +620,7 @@ def test_the_spread_over_the_last_32_cycles(kick):
     errors[-10] += kick
     figures = loop.lock_figures(ref, errors, ring, bits, codes, 520)
     assert figures["error_spread_ps"] == pytest.approx(abs(kick) * 31 / 32 * 1e12, abs=1.5)
-    assert figures["settle_cycles"] <= 136
+    assert figures["settle_cycles"] <= loop.SETTLE_CYCLES
     assert figures["locked"] == 0
 
 
@@ -665,11 +703,12 @@ def test_corrected_code_follows_the_held_frequency():
         loop.corrected_code(curve, 512, 830e6)
 
 
-def held_waves(freq_hz=800.1e6, bb=1.0, first_div=600e-9, step=20e-12):
+def held_waves(freq_hz=800.1e6, bb=1.0, first_div=600e-9, step=20e-12, gain_on=230e-9):
     time_s = np.arange(0, first_div + 5e-9, step)
     return time_s, {"v(dco_clk)": 0.9 + 0.9 * np.sin(2 * np.pi * freq_hz * time_s),
                     "v(div_clk)": np.where(time_s > first_div, 1.8, 0.0),
-                    "v(bb)": np.full(len(time_s), 1.8 * bb)}
+                    "v(bb)": np.full(len(time_s), 1.8 * bb),
+                    "v(pgain_n0)": np.where(time_s > gain_on, 0.0, 1.8)}
 
 
 def test_held_figures_read_the_last_held_cycles():
@@ -688,6 +727,17 @@ def test_held_figures_refuse_a_toggling_bb_or_no_release():
     waves["v(div_clk)"] = np.zeros(len(time_s))
     with pytest.raises(bench.BenchError):
         loop.held_figures(time_s, waves, 1.8)
+
+
+def test_held_figures_read_after_the_gain_is_enabled():
+    """The window is the five cycles before the first divided edge, and the gain must not move inside it."""
+    held = loop.held_figures(*held_waves(first_div=405e-9), 1.8)
+    assert held["held_hz"] == pytest.approx(800.1e6, rel=2e-5)
+    for gain_on in (300e-9, 380e-9):
+        with pytest.raises(bench.BenchError):
+            loop.held_figures(*held_waves(first_div=405e-9, gain_on=gain_on), 1.8)
+    with pytest.raises(bench.BenchError):
+        loop.held_figures(*held_waves(first_div=100e-9), 1.8)
 
 
 def test_model_offset_puts_the_model_lock_code_on_the_run():
