@@ -16,11 +16,16 @@ STATIC_OHMS = 100
 
 # ---------------------------------------------------------------- vectors
 def _inputs(presets):
-    """Deck-side nodes of the logic's input vector, most significant bit first."""
+    """Deck-side nodes of the logic's input vector, most significant bit first.
+
+    presets may name ten nodes for the fine preset ("fine_nodes"), which the
+    deck then drives itself, in place of the constant levels of its code.
+    """
     def constant(value, bits):
         return ["hi" if (value >> bit) & 1 else "lo" for bit in reversed(range(bits))]
+    fine = list(presets.get("fine_nodes") or constant(presets["fine"], 10))
     return (["div_clk"] + constant(presets["divide"], 5) + constant(presets["gear"], 2)
-            + constant(presets["fine"], 10) + constant(presets["band"], 9)
+            + fine + constant(presets["band"], 9)
             + ["hi" if presets["manual"] else "lo", "bb_logic", "rst_src", "ref_clk"])
 
 

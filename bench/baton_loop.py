@@ -15,13 +15,13 @@ TARGET_HZ      = 800e6
 REFERENCE_HZ   = 50e6
 PERIOD         = 1 / REFERENCE_HZ
 LOCK_GEAR      = 3
-RESET_CYCLES   = 2
+RESET_CYCLES   = 4
 EDGE_S         = 150e-12
 SOURCE_OHMS    = 50
 BASE_UNITS     = 78
 FINE_CODES     = 1024
 STEP_S         = 200e-12
-RUN_CYCLES     = 176
+RUN_CYCLES     = 184
 LOCK_CYCLES    = 64
 SETTLE_CYCLES  = RUN_CYCLES - LOCK_CYCLES
 FINE_MOVE_LSB  = 3
@@ -34,6 +34,9 @@ RELEASE_BOUND  = 60
 FINE_REACH     = 48
 START_SETTLE   = 12
 TRTOL          = 3
+PROBE_FROM_S   = 60e-9
+PROBE_EDGES    = 96
+PROBE_REACH    = 32
 PRESET_WAIT    = 7
 RTL_DIR        = bench.ROOT / "rtl"
 
@@ -274,14 +277,64 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
                       *control])
 
 
+def probe_until():
+    """Time at which the in-deck probe must have set the fine preset pins.
+
+    The preset writer latches the FINE write's data on the reference edge
+    5.5 cycles after reset falls; the pins are moved 4 ns before it.
+    """
+    return (RESET_CYCLES + 5.5) * PERIOD - 4e-9
+
+
+def probe_control(probe, fine, vdd):
+    """Control lines that read the DCO before the preset writes and move the fine preset pins.
+
+    The proportional gain is off until the last write, so the held frequency
+    plus half a toggled unit is the mean that the preset must give. probe holds
+    the fine curve's slope below and above the preset (Hz a code) and the
+    toggled unit. A preset that would move by more than PROBE_REACH codes ends
+    the run with exit code 3.
+    """
+    half = vdd / 2
+    lines = [
+        "* fine preset from the DCO before the preset writes",
+        f"meas tran probe_a when v(dco_clk)={half:g} rise=1 td={PROBE_FROM_S:g}",
+        f"meas tran probe_b when v(dco_clk)={half:g} rise={PROBE_EDGES + 1} td={PROBE_FROM_S:g}",
+        f"let probe_hz = {PROBE_EDGES} / (probe_b - probe_a)",
+        f"let probe_miss = {TARGET_HZ:.9g} - probe_hz - {probe['toggled_hz'] / 2:.6g}",
+        f"let probe_slope = {probe['upper_hz']:.6g}",
+        "if probe_miss < 0",
+        f"  let probe_slope = {probe['lower_hz']:.6g}",
+        "end",
+        f"let probe_exact = {fine} + probe_miss / probe_slope",
+        "let probe_code = floor(probe_exact + 0.5)",
+        'echo "probe_held_hz = $&probe_hz"',
+        'echo "probe_exact = $&probe_exact"',
+        f"if abs(probe_code - {fine}) > {PROBE_REACH}",
+        '  echo "the probe would move the fine preset beyond its reach"',
+        "  quit 3",
+        "end",
+        'echo "probe_code = $&probe_code"',
+        "let probe_rest = probe_code",
+    ]
+    for bit in reversed(range(10)):
+        lines += [f"let probe_bit = floor(probe_rest / {1 << bit})",
+                  f"let probe_rest = probe_rest - {1 << bit} * probe_bit",
+                  f"let probe_level = probe_bit * {vdd:g}",
+                  f"alter @v_pf{bit}[dc] = $&probe_level"]
+    return lines + ["delete 1", "resume", ""]
+
+
 def step_deck(setup, band, fine, name="loop_run", cycles=RUN_CYCLES, step_s=STEP_S, max_step="33p",
-              bridged=(), edges=None, levels=None, vvp=None, trtol=None):
+              bridged=(), edges=None, levels=None, vvp=None, trtol=None, probe=None):
     """The whole transistor loop from a phase step at the divider's release.
 
-    The run pauses at the first divided edge, reads the DCO period over held
-    cycles before the release, and predicts the next divided edge from it.
-    The reference pulse is then moved, while both it and its moved copy are
-    low, so that the reference edge paired with that divided edge comes step_s
+    With probe given, the run first reads the DCO at the preset and moves the
+    fine preset pins before the logic writes them (probe_control). The run
+    pauses at the first divided edge, reads the DCO period over held cycles
+    before the release, and predicts the next divided edge from it. The
+    reference pulse is then moved, while both it and its moved copy are low,
+    so that the reference edge paired with that divided edge comes step_s
     before it. The run ends cycles reference periods and a quarter after the
     first divided edge. The control section prints step_set = 1 once the step
     is placed; a run that never releases its divider prints nothing.
@@ -289,18 +342,25 @@ def step_deck(setup, band, fine, name="loop_run", cycles=RUN_CYCLES, step_s=STEP
     vdd = setup.vdd
     half = vdd / 2
     presets = {"band": band, "fine": fine, "gear": LOCK_GEAR, "divide": RATIO, "manual": 1}
+    if probe is not None:
+        presets["fine_nodes"] = [f"pf{bit}" for bit in reversed(range(10))]
     width = PERIOD / 2 - EDGE_S
     reference = f"v_refsrc refsrc 0 pulse(0 {vdd:g} {PERIOD / 2:.6e} {EDGE_S:.4e} {EDGE_S:.4e} {width:.6e} {PERIOD:.6e})"
     analog = _analog(setup, presets, reference, name, bridged=bridged, edges=edges, levels=levels)
+    if probe is not None:
+        analog += ["* fine preset pins, moved by the probe",
+                   *(f"v_pf{bit} pf{bit} 0 dc {vdd if (fine >> bit) & 1 else 0:g}" for bit in range(10))]
     saved = vectors()
     kept = saved + [f"v({pin})" for pin in sorted(bridged)]
     bound = (RELEASE_BOUND + cycles + 1) * PERIOD
     control = [
         ".control",
         "set num_threads=1",
+        *([f"stop when time > {probe_until():.6e}"] if probe is not None else []),
         f"stop when v(div_clk) > {half:g}",
         _saves(kept),
         f"tran {max_step} {bound:.6e} 0 {max_step}",
+        *(probe_control(probe, fine, vdd) if probe is not None else []),
         "let paused = time[length(time) - 1]",
         f"if paused < {bound * (1 - 1e-6):.6e}",
         "",

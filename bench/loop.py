@@ -33,7 +33,7 @@ MAX_STEP        = "33p"
 CELL_CODES      = 32
 LOCAL_CODES     = 32
 RUN_MINUTES     = 80
-PROBE_REACH     = 16
+EDGE_REACH      = 16
 TIMESTEP_CYCLES = 10
 MARGIN_OFFSETS  = (-2.0, -1.5, -1.0, -0.5, 0.5, 1.0, 1.5, 2.0)
 FIRST_BAND      = 255
@@ -478,6 +478,8 @@ def bridge_plan(runner, presets, name, image, edges=None, reach=0):
     if moved:
         raise bench.BenchError(f"{name}: the logic moves {moved[0]} before the release, so its reset codes "
                                f"are not the preset")
+    # The gain lines start at their reset level, which the logic holds until its last write.
+    levels = {pin: 1 - level if pin in changed else level for pin, level in levels.items()}
     bridged = loop.static_lines(changed, presets["fine"])
     wanted = set(bridged)
     for fine in range(presets["fine"] - reach, presets["fine"] + reach + 1):
@@ -504,7 +506,7 @@ def held_probe(runner, found, name="probe", max_step=MAX_STEP, trtol=None):
     setup = runner.setup
     presets = {"band": found.band, "fine": found.fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
     image = loop.logic_image(setup, found.band, found.fine, f"{name}_logic")
-    levels, bridged, edges = bridge_plan(runner, presets, name, image, reach=PROBE_REACH)
+    levels, bridged, edges = bridge_plan(runner, presets, name, image, reach=EDGE_REACH)
     runner.run(name, loop.loop_deck(setup, found.band, found.fine, START_CYCLES * loop.PERIOD, name=name,
                                     max_step=max_step, until=("div_clk", 0.25), bridged=bridged,
                                     edges={pin: edges[pin] for pin in bridged}, levels=levels, vvp=image,
@@ -516,6 +518,38 @@ def held_probe(runner, found, name="probe", max_step=MAX_STEP, trtol=None):
     sys.stderr.write(f"{name}: {held['held_hz'] / 1e6:.4f} MHz held with bb {held['bb_held']}, fine {found.fine} "
                      f"moved to {fine}\n")
     return found._replace(fine=fine), error, edges
+
+
+def probe_terms(found):
+    """Slopes of the fine curve either side of the preset and the toggled unit, for the in-deck probe."""
+    codes, freqs = zip(*sorted(found.curve))
+    if found.fine not in codes or found.fine in (codes[0], codes[-1]):
+        raise bench.BenchError(f"the fine curve holds no segments either side of the preset {found.fine}")
+    index = codes.index(found.fine)
+    lower = (freqs[index] - freqs[index - 1]) / (codes[index] - codes[index - 1])
+    upper = (freqs[index + 1] - freqs[index]) / (codes[index + 1] - codes[index])
+    reach = min(codes[index] - codes[index - 1], codes[index + 1] - codes[index])
+    if reach < loop.PROBE_REACH:
+        raise bench.BenchError(f"the fine curve's segments either side of {found.fine} are shorter than "
+                               f"{loop.PROBE_REACH} codes")
+    return {"lower_hz": lower, "upper_hz": upper, "toggled_hz": found.unit_hz}
+
+
+def probed(found, figures):
+    """The preset that the in-deck probe chose, checked against the bench's own correction.
+
+    Returns the corrected preset and the DCO's error at the characterisation's
+    preset in LSB (positive when it runs fast).
+    """
+    missing = [key for key in ("probe_held_hz", "probe_exact", "probe_code") if key not in figures]
+    if missing:
+        raise bench.BenchError(f"the in-deck probe printed no {missing[0]}")
+    code, error = loop.corrected_code(found.curve, found.fine, figures["probe_held_hz"] + found.unit_hz / 2)
+    exact = found.fine - error
+    if abs(exact - figures["probe_exact"]) > 1e-3 or figures["probe_code"] != math.floor(exact + 0.5):
+        raise bench.BenchError(f"the in-deck probe chose {figures['probe_code']:g} ({figures['probe_exact']:.4f}), "
+                               f"the bench {exact:.4f}")
+    return found._replace(fine=int(figures["probe_code"])), error
 
 
 def step_run(runner, found, name, cycles, edges=None, bridge=True, **deck):
@@ -542,17 +576,23 @@ def step_run(runner, found, name, cycles, edges=None, bridge=True, **deck):
     return figures
 
 
-def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, bridge=True):
+def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, bridge=True, probe=False):
     """Every block as transistors from a 200 ps step at the release, with its figures.
 
-    Returns the figures, the sampled errors from the step on and the run's
-    divider figures for the model. With bridge False every control line keeps
-    its kit cell.
+    With probe the run corrects the characterisation's fine preset itself,
+    before the logic writes it. Returns the figures, the sampled errors from
+    the step on, the run's divider figures for the model and the preset that
+    the run held. With bridge False every control line keeps its kit cell.
     """
     setup = runner.setup
     vdd = setup.vdd
+    figures = step_run(runner, found, name, cycles, edges, bridge, probe=probe_terms(found) if probe else None)
+    probe_error = None
+    if probe:
+        found, probe_error = probed(found, figures)
+        sys.stderr.write(f"{name}: {figures['probe_held_hz'] / 1e6:.4f} MHz held with the gain off, fine preset "
+                         f"moved to {found.fine}\n")
     fine = found.fine
-    figures = step_run(runner, found, name, cycles, edges, bridge)
     time_s, waves = runner.waves(name, loop.vectors())
     finish = figures["div_first_s"] + (cycles + 0.25) * loop.PERIOD
     if time_s[-1] < finish - loop.PERIOD / 4:
@@ -587,7 +627,9 @@ def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, b
     mean_hz = loop.toggling_mean(held["held_hz"], held["bb_held"], found.static_hz, found.unit_hz)
     result["held_error_lsb"] = (mean_hz - loop.TARGET_HZ) / fit.lsb_hz(fine)
     result["bridged_lines"] = figures["bridged_lines"]
-    return result, ref - ref[0], errors, held
+    if probe_error is not None:
+        result["probe_error_lsb"] = probe_error
+    return result, ref - ref[0], errors, held, found
 
 
 def model_figures(setup, found, band, fine, held, times, errors, figures):
@@ -695,10 +737,9 @@ def whole():
     setup = bench.Setup("loop")
     runner = Runner(setup)
     characterised = characterise(setup)
-    found, probe_error, edges = held_probe(runner, characterised)
-    figures, times, errors, held = whole_run(runner, found, edges=edges)
+    figures, times, errors, held, found = whole_run(runner, characterised, probe=True)
     figures.update({"preset_band": found.band, "preset_fine": found.fine, "characterised_fine": characterised.fine,
-                    "probe_error_lsb": probe_error, "prop_unit_static_hz": found.static_hz,
+                    "prop_unit_static_hz": found.static_hz,
                     "prop_unit_toggled_hz": found.unit_hz, "kick_up_ps": found.kick["up"] * 1e12,
                     "kick_down_ps": found.kick["down"] * 1e12})
     report(figures, "whole transistor loop", setup)
@@ -727,10 +768,9 @@ def handover():
         curve = local_curve(setup, chosen, fine, curve)
     sys.stderr.write(f"band {chosen} puts the target at fine {fine} (predicted {code:.1f}) "
                      f"in place of band {found.band}\n")
-    found, probe_error, edges = held_probe(runner, found._replace(band=chosen, fine=fine, curve=curve))
-    figures, _, _, _ = whole_run(runner, found, name="handover", edges=edges)
-    figures.update({"preset_band": chosen, "preset_fine": found.fine, "characterised_fine": fine,
-                    "probe_error_lsb": probe_error})
+    figures, _, _, _, found = whole_run(runner, found._replace(band=chosen, fine=fine, curve=curve), name="handover",
+                                        probe=True)
+    figures.update({"preset_band": chosen, "preset_fine": found.fine, "characterised_fine": fine})
     fine = found.fine
     bench.report("boundary_distance_lsb", fine - CELL_CODES * round(fine / CELL_CODES), "LSB",
                  f"whole transistor loop preset near a cell boundary, {setup.corner}, {setup.source}")
@@ -746,8 +786,8 @@ def bridges():
     found, _, edges = held_probe(runner, characterise(setup))
     with ThreadPoolExecutor(max_workers=1) as beside:
         kit = beside.submit(whole_run, runner, found, "kit_lines", bridge=False)
-        bridged, _, bridged_errors, _ = whole_run(runner, found, "loop_run", edges=edges)
-        kit, _, kit_errors, _ = kit.result()
+        bridged, _, bridged_errors, _, _ = whole_run(runner, found, "loop_run", edges=edges)
+        kit, _, kit_errors, _, _ = kit.result()
     report(bridged, "whole transistor loop, static lines bridged", setup)
     run = f"whole transistor loop, every line on its kit cell, {setup.corner}, {setup.source}"
     for name in ORDER:

@@ -788,3 +788,52 @@ def test_step_deck_moves_the_reference_at_the_first_divided_edge(tmp_path, monke
     assert "alter @v_refsrc[pulse]" in control and "let shift = natural - 2e-10" in control
     assert "200.25 * 2e-08" in control and " band3\n" in control.split("tran")[0]
     assert "meas tran lo_band3 min v(band3) from=1n" in control
+    assert "pf0" not in text and "probe" not in control
+
+
+PROBE_CURVE = [(0, 780e6), (256, 790e6), (488, 798.72e6), (520, 800e6), (552, 801.6e6), (768, 810e6), (1023, 820e6)]
+
+
+def test_step_deck_with_the_probe_moves_the_fine_preset_pins_before_the_write(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    levels = {pin: 1 for pin in cosim._outputs()}
+    found = loop_bench.Corner(215, 520, PROBE_CURVE, 180e3, 0.7, 200e3, {"up": 0, "down": 0})
+    text = loop.step_deck(setup, 215, 520, "run", 184, levels=levels, probe=loop_bench.probe_terms(found))
+    control = text.split(".control")[1]
+    assert control.index(f"stop when time > {loop.probe_until():.6e}") < control.index("stop when v(div_clk)")
+    assert loop.probe_until() == pytest.approx((loop.RESET_CYCLES + 5.5) * loop.PERIOD - 4e-9)
+    assert "v_pf9 pf9 0 dc 1.8" in text and "v_pf5 pf5 0 dc 0" in text and "v_pf3 pf3 0 dc 1.8" in text
+    a_logic = next(line for line in text.splitlines() if line.startswith("a_logic"))
+    assert "d_pf9 d_pf8" in a_logic and a_logic.count("d_pf") == 10
+    probe = control[control.index("meas tran probe_a"):control.index("let paused")]
+    assert "let probe_slope = 50000" in probe and "let probe_slope = 40000" in probe
+    assert "let probe_miss = 800000000 - probe_hz - 90000" in probe
+    assert "alter @v_pf0[dc] = $&probe_level" in probe and "quit 3" in probe
+    assert probe.index("delete 1") < probe.index("resume")
+
+
+def test_probe_terms_need_a_cell_either_side_of_the_preset():
+    found = loop_bench.Corner(215, 520, PROBE_CURVE, 180e3, 0.7, 200e3, {"up": 0, "down": 0})
+    terms = loop_bench.probe_terms(found)
+    assert terms["lower_hz"] == pytest.approx(1.28e6 / 32) and terms["upper_hz"] == pytest.approx(1.6e6 / 32)
+    assert terms["toggled_hz"] == 180e3
+    with pytest.raises(bench.BenchError):
+        loop_bench.probe_terms(found._replace(fine=500))
+    with pytest.raises(bench.BenchError):
+        loop_bench.probe_terms(found._replace(curve=[(0, 780e6), (510, 799.9e6), (520, 800.28e6), (1023, 820e6)]))
+
+
+@pytest.mark.parametrize("mean_hz, exact", [(799.8e6, 524.0), (800.128e6, 516.8)])
+def test_probed_takes_the_deck_code_when_the_bench_agrees(mean_hz, exact):
+    """A DCO 200 kHz slow moves the preset up 4 codes of 50 kHz, one 128 kHz fast down 3.2 codes of 40 kHz."""
+    found = loop_bench.Corner(215, 520, PROBE_CURVE, 180e3, 0.7, 200e3, {"up": 0, "down": 0})
+    figures = {"probe_held_hz": mean_hz - 90e3, "probe_exact": exact, "probe_code": math.floor(exact + 0.5)}
+    moved, error = loop_bench.probed(found, figures)
+    assert moved.fine == round(exact) and error == pytest.approx(520 - exact)
+    with pytest.raises(bench.BenchError):
+        loop_bench.probed(found, {**figures, "probe_code": figures["probe_code"] + 1})
+    with pytest.raises(bench.BenchError):
+        loop_bench.probed(found, {**figures, "probe_exact": exact + 0.1})
+    with pytest.raises(bench.BenchError):
+        loop_bench.probed(found, {key: value for key, value in figures.items() if key != "probe_code"})
