@@ -290,23 +290,27 @@ def probe_control(probe, fine, vdd):
     """Control lines that read the DCO before the preset writes and move the fine preset pins.
 
     The proportional gain is off until the last write, so the held frequency
-    plus half a toggled unit is the mean that the preset must give. probe holds
-    the fine curve's slope below and above the preset (Hz a code) and the
-    toggled unit. A preset that would move by more than PROBE_REACH codes ends
-    the run with exit code 3.
+    plus half a toggled unit is the mean that the preset must give. The code is
+    read off the fine curve moved to pass through that mean at the preset, as
+    corrected_code does. probe holds the curve (codes and Hz) and the toggled
+    unit. A preset that would move by more than PROBE_REACH codes ends the run
+    with exit code 3.
     """
     half = vdd / 2
+    curve = list(zip(probe["codes"], probe["freqs"]))
+    at_fine = float(np.interp(fine, probe["codes"], probe["freqs"]))
     lines = [
         "* fine preset from the DCO before the preset writes",
         f"meas tran probe_a when v(dco_clk)={half:g} rise=1 td={PROBE_FROM_S:g}",
         f"meas tran probe_b when v(dco_clk)={half:g} rise={PROBE_EDGES + 1} td={PROBE_FROM_S:g}",
         f"let probe_hz = {PROBE_EDGES} / (probe_b - probe_a)",
-        f"let probe_miss = {TARGET_HZ:.9g} - probe_hz - {probe['toggled_hz'] / 2:.6g}",
-        f"let probe_slope = {probe['upper_hz']:.6g}",
-        "if probe_miss < 0",
-        f"  let probe_slope = {probe['lower_hz']:.6g}",
-        "end",
-        f"let probe_exact = {fine} + probe_miss / probe_slope",
+        f"let probe_want = {TARGET_HZ + at_fine:.12g} - probe_hz - {probe['toggled_hz'] / 2:.9g}",
+    ]
+    for index, ((code_a, freq_a), (code_b, freq_b)) in enumerate(zip(curve, curve[1:])):
+        slope = (freq_b - freq_a) / (code_b - code_a)
+        exact = f"let probe_exact = {code_a} + (probe_want - {freq_a:.12g}) / {slope:.9g}"
+        lines += [exact] if index == 0 else [f"if probe_want > {freq_a:.12g}", "  " + exact, "end"]
+    lines += [
         "let probe_code = floor(probe_exact + 0.5)",
         'echo "probe_held_hz = $&probe_hz"',
         'echo "probe_exact = $&probe_exact"',

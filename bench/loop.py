@@ -521,18 +521,13 @@ def held_probe(runner, found, name="probe", max_step=MAX_STEP, trtol=None):
 
 
 def probe_terms(found):
-    """Slopes of the fine curve either side of the preset and the toggled unit, for the in-deck probe."""
+    """The fine curve and the toggled unit, for the in-deck probe."""
     codes, freqs = zip(*sorted(found.curve))
-    if found.fine not in codes or found.fine in (codes[0], codes[-1]):
-        raise bench.BenchError(f"the fine curve holds no segments either side of the preset {found.fine}")
-    index = codes.index(found.fine)
-    lower = (freqs[index] - freqs[index - 1]) / (codes[index] - codes[index - 1])
-    upper = (freqs[index + 1] - freqs[index]) / (codes[index + 1] - codes[index])
-    reach = min(codes[index] - codes[index - 1], codes[index + 1] - codes[index])
-    if reach < loop.PROBE_REACH:
-        raise bench.BenchError(f"the fine curve's segments either side of {found.fine} are shorter than "
-                               f"{loop.PROBE_REACH} codes")
-    return {"lower_hz": lower, "upper_hz": upper, "toggled_hz": found.unit_hz}
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise bench.BenchError(f"fine curve does not rise: {found.curve}")
+    if not codes[0] <= found.fine <= codes[-1]:
+        raise bench.BenchError(f"the preset {found.fine} lies outside the fine curve")
+    return {"codes": list(codes), "freqs": list(freqs), "toggled_hz": found.unit_hz}
 
 
 def probed(found, figures):

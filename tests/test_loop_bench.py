@@ -807,21 +807,21 @@ def test_step_deck_with_the_probe_moves_the_fine_preset_pins_before_the_write(tm
     a_logic = next(line for line in text.splitlines() if line.startswith("a_logic"))
     assert "d_pf9 d_pf8" in a_logic and a_logic.count("d_pf") == 10
     probe = control[control.index("meas tran probe_a"):control.index("let paused")]
-    assert "let probe_slope = 50000" in probe and "let probe_slope = 40000" in probe
-    assert "let probe_miss = 800000000 - probe_hz - 90000" in probe
+    assert "let probe_want = 1600000000 - probe_hz - 90000" in probe
+    assert "if probe_want > 800000000\n  let probe_exact = 520 + (probe_want - 800000000) / 50000" in probe
+    assert "if probe_want > 798720000\n  let probe_exact = 488 + (probe_want - 798720000) / 40000" in probe
     assert "alter @v_pf0[dc] = $&probe_level" in probe and "quit 3" in probe
     assert probe.index("delete 1") < probe.index("resume")
 
 
-def test_probe_terms_need_a_cell_either_side_of_the_preset():
+def test_probe_terms_carry_a_rising_curve_around_the_preset():
     found = loop_bench.Corner(215, 520, PROBE_CURVE, 180e3, 0.7, 200e3, {"up": 0, "down": 0})
     terms = loop_bench.probe_terms(found)
-    assert terms["lower_hz"] == pytest.approx(1.28e6 / 32) and terms["upper_hz"] == pytest.approx(1.6e6 / 32)
-    assert terms["toggled_hz"] == 180e3
+    assert terms["codes"][3] == 520 and terms["freqs"][3] == 800e6 and terms["toggled_hz"] == 180e3
     with pytest.raises(bench.BenchError):
-        loop_bench.probe_terms(found._replace(fine=500))
+        loop_bench.probe_terms(found._replace(curve=[(0, 780e6), (520, 800e6), (600, 799e6), (1023, 820e6)]))
     with pytest.raises(bench.BenchError):
-        loop_bench.probe_terms(found._replace(curve=[(0, 780e6), (510, 799.9e6), (520, 800.28e6), (1023, 820e6)]))
+        loop_bench.probe_terms(found._replace(fine=1030))
 
 
 @pytest.mark.parametrize("mean_hz, exact", [(799.8e6, 524.0), (800.128e6, 516.8)])
