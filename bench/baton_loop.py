@@ -312,7 +312,9 @@ def probe_control(probe, fine, vdd):
         lines += [exact] if index == 0 else [f"if probe_want > {freq_a:.12g}", "  " + exact, "end"]
     lines += [
         "let probe_code = floor(probe_exact + 0.5)",
-        'echo "probe_held_hz = $&probe_hz"',
+        f"let probe_offset = probe_hz - {TARGET_HZ:.9g}",
+        "* echo prints six digits, so the held frequency is printed as its offset from the target",
+        'echo "probe_offset_hz = $&probe_offset"',
         'echo "probe_exact = $&probe_exact"',
         f"if abs(probe_code - {fine}) > {PROBE_REACH}",
         '  echo "the probe would move the fine preset beyond its reach"',

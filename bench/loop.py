@@ -536,15 +536,18 @@ def probed(found, figures):
     Returns the corrected preset and the DCO's error at the characterisation's
     preset in LSB (positive when it runs fast).
     """
-    missing = [key for key in ("probe_held_hz", "probe_exact", "probe_code") if key not in figures]
+    missing = [key for key in ("probe_offset_hz", "probe_exact", "probe_code") if key not in figures]
     if missing:
         raise bench.BenchError(f"the in-deck probe printed no {missing[0]}")
-    code, error = loop.corrected_code(found.curve, found.fine, figures["probe_held_hz"] + found.unit_hz / 2)
+    held_hz = loop.TARGET_HZ + figures["probe_offset_hz"]
+    _, error = loop.corrected_code(found.curve, found.fine, held_hz + found.unit_hz / 2)
     exact = found.fine - error
-    if abs(exact - figures["probe_exact"]) > 1e-3 or figures["probe_code"] != math.floor(exact + 0.5):
-        raise bench.BenchError(f"the in-deck probe chose {figures['probe_code']:g} ({figures['probe_exact']:.4f}), "
+    code = figures["probe_code"]
+    # The deck prints six digits, so its exact code is compared to 2e-3.
+    if abs(exact - figures["probe_exact"]) > 2e-3 or code != math.floor(figures["probe_exact"] + 0.5):
+        raise bench.BenchError(f"the in-deck probe chose {code:g} ({figures['probe_exact']:.4f}), "
                                f"the bench {exact:.4f}")
-    return found._replace(fine=int(figures["probe_code"])), error
+    return found._replace(fine=int(code)), error, held_hz
 
 
 def step_run(runner, found, name, cycles, edges=None, bridge=True, **deck):
@@ -584,9 +587,9 @@ def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, b
     figures = step_run(runner, found, name, cycles, edges, bridge, probe=probe_terms(found) if probe else None)
     probe_error = None
     if probe:
-        found, probe_error = probed(found, figures)
-        sys.stderr.write(f"{name}: {figures['probe_held_hz'] / 1e6:.4f} MHz held with the gain off, fine preset "
-                         f"moved to {found.fine}\n")
+        found, probe_error, held_hz = probed(found, figures)
+        sys.stderr.write(f"{name}: {held_hz / 1e6:.4f} MHz held with the gain off, fine preset moved to "
+                         f"{found.fine}\n")
     fine = found.fine
     time_s, waves = runner.waves(name, loop.vectors())
     finish = figures["div_first_s"] + (cycles + 0.25) * loop.PERIOD

@@ -828,12 +828,14 @@ def test_probe_terms_carry_a_rising_curve_around_the_preset():
 def test_probed_takes_the_deck_code_when_the_bench_agrees(mean_hz, exact):
     """A DCO 200 kHz slow moves the preset up 4 codes of 50 kHz, one 128 kHz fast down 3.2 codes of 40 kHz."""
     found = loop_bench.Corner(215, 520, PROBE_CURVE, 180e3, 0.7, 200e3, {"up": 0, "down": 0})
-    figures = {"probe_held_hz": mean_hz - 90e3, "probe_exact": exact, "probe_code": math.floor(exact + 0.5)}
-    moved, error = loop_bench.probed(found, figures)
+    figures = {"probe_offset_hz": mean_hz - 90e3 - 800e6, "probe_exact": round(exact, 3),
+               "probe_code": math.floor(exact + 0.5)}
+    moved, error, held_hz = loop_bench.probed(found, figures)
     assert moved.fine == round(exact) and error == pytest.approx(520 - exact)
+    assert held_hz == pytest.approx(mean_hz - 90e3)
     with pytest.raises(bench.BenchError):
         loop_bench.probed(found, {**figures, "probe_code": figures["probe_code"] + 1})
     with pytest.raises(bench.BenchError):
-        loop_bench.probed(found, {**figures, "probe_exact": exact + 0.1})
+        loop_bench.probed(found, {**figures, "probe_exact": exact + 0.01})
     with pytest.raises(bench.BenchError):
         loop_bench.probed(found, {key: value for key, value in figures.items() if key != "probe_code"})
