@@ -229,6 +229,9 @@ def _options(fit=None, trtol=None):
     # KLU solves the transistor deck in 0.8 of the default solver's CPU (typical, 200 ns of
     # the probe deck: 162 s against 202 s, DCO frequency equal to 1e-8, edges within 1.3 ps).
     # The fitted deck, which was not tried with KLU, keeps the default solver.
+    # ngspice drops trtol to 1 in decks with event-driven models. At 2 the transistor deck takes 15%
+    # fewer Newton iterations, and ten cycles in lock kept their jitter within 0.62 ps of a run at
+    # 200 steps a DCO cycle; at 3 they moved 1.93 ps, outside the 1 ps of that comparison.
     return ".options reltol=3e-3 rshunt=1e12" + (" klu" if fit is None else "") + f" xtrtol={trtol or TRTOL:g}"
 
 

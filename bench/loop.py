@@ -112,7 +112,7 @@ def band_law(seen, target_hz):
 
 def band_guess(seen, target_hz):
     """Band code, as a real number, at which the target falls on the law through the nearest codes."""
-    law, alpha = band_law(seen, target_hz)
+    _, alpha = band_law(seen, target_hz)
     code = min(seen, key=lambda code: abs(math.log(seen[code] / target_hz)))
     return (loop.BASE_UNITS + code) * (target_hz / seen[code]) ** (1 / alpha) - loop.BASE_UNITS
 

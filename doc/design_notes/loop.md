@@ -397,22 +397,25 @@ The two-run form is kept as `make lock-fitted` and no longer runs in CI. `make h
 makes the same whole run with the preset within a few LSB of a fine cell boundary (section 10),
 at the corner that `HANDOVER_CORNER` names. It has not been run in this form.
 
-The bench first characterises the corner as before (band search, fine curve with bb toggling,
-the local slope a cell either side of the preset, the static proportional unit). A probe of the
-run's own deck then runs to the divider's release, reads the DCO over the last seven held cycles
-and moves the fine preset by the error it finds (finding R2). The probe costs about 30 reference cycles
-and moved the preset by 2.7 to 3.5 LSB at the three corners, so it stays (section 17).
+The bench first characterises the corner (band search, fine curve with bb toggling, the local
+slope a cell either side of the preset, the proportional unit held and toggled, the hand-over
+kick). The run itself then starts from that preset. The co-simulated logic is built for each run
+with the preset as its reset codes, so no band or fine line moves before the release, and the
+deck is solved with its pins at those levels and the proportional gain off, as the logic holds it
+until its last preset write. Reset lasts four reference cycles. From 60 ns the run reads the DCO
+over 96 edges, adds half a toggled unit and moves the fine preset pins to the code that the fine
+curve gives for 800 MHz (finding R2), 4 ns before the logic latches its FINE write. The last write
+(CTRL) lands at 250 ns and enables one proportional unit, the fine code takes the corrected preset
+at 270 ns, and the divider is released at 440 ns, 7 cycles after the last write. Section 21 gives
+the reasons for this start, which replaced a probe deck of its own.
 
-The run itself starts with its pins at the levels after the preset writes (section 13). The logic
-drives its reset codes for 11.5 reference cycles, writes its presets and releases the divider 16
-cycles after the last write, about 29 cycles (585 ns) after the start. This start is set by the
-logic's sequence, and the bench has nothing to cut there. START_CYCLES (80 cycles) only bounds the
-probe deck. The run pauses at the first divided edge, reads the DCO period over 100 held edges and
-predicts the next divided edge from it. It then moves the reference pulse, by an `alter` of its
-delay at a moment when the pulse and its moved copy are both low, so that the reference edge
-paired with that divided edge comes 200 ps before it. The step is therefore placed from the run's
-own divider, with no phase carried over from another deck. The run ends 200.25 reference cycles
-after the first divided edge and is measured afterwards, with no early stop.
+The run pauses at the first divided edge, reads the DCO period over the 80 held edges that end a
+reference period before it, and predicts the next divided edge from it. It then moves the
+reference pulse, by an `alter` of its delay at a moment when the pulse and its moved copy are both
+low, so that the reference edge paired with that divided edge comes 200 ps before it. The step is
+therefore placed from the run's own divider, with no phase carried over from another deck. The
+run ends 184.25 reference cycles after the first divided edge and is measured afterwards, with no
+early stop.
 
 The figures that the run prints are given in the table below. Every in-lock figure is read over
 the last 64 reference periods of the run.
@@ -430,8 +433,10 @@ the last 64 reference periods of the run.
 | `jitter_pp_ps` | p-p of the output edges against the ideal period 1/(16 × 50 MHz), phase fitted, period not |
 | `spur_dbc`, `power_mw` | last 64 whole reference cycles |
 | `longest_run`, `loss_of_lock_count` | decisions from the step on, and the logic's count |
-| `held_error_lsb` | DCO error over the held cycles of the run, as the probe reads it |
-| `locked` | 1 when the error settles within 136 cycles, the fine code moves at least 3 LSB, every count is 16 ± 1 and the total 1024 ± 1, the spread is within 20 ps, both decisions appear and the correction sign is +1 |
+| `held_error_lsb` | DCO error over the held cycles before the release, at the corrected preset |
+| `probe_error_lsb` | DCO error at the characterisation's preset, read by the run before the preset writes |
+| `locked` | 1 when the error settles within 120 cycles (the run less the 64 read in lock, section 21.3), the fine code moves at least 3 LSB, every count is 16 ± 1 and the total 1024 ± 1, the spread is within 20 ps, both decisions appear and the correction sign is +1 |
+| `model_settle_longest_cycles` | longest settling of the loop model from the run's start error, with presets from 2 LSB below to 2 LSB above the run's |
 
 The model is started from the run's first sampled error, at the run's preset, with a DCO offset
 (`model_offset_lsb`) that puts its lock code at the run's final mean fine code in the model's own
@@ -445,17 +450,20 @@ Tests of the measurement code run a small recurrence of the lock gear (one unit 
 LSB of 0.98 ps, latencies 1 and 2). A held lock prints 1 with presets 2, 0 and -3 LSB off and with
 detector offsets of ±12 ps. A dead integral with the DCO 3.5 LSB fast (a drifting phase, under one
 unit), a fine code stopped at a rail 0.1 unit beyond what the switch holds (a frequency error of
-a tenth of a unit), a fine code that never moves, a swapped switch, a late excursion, a spread of
-25 ps in either sign and three missing DCO edges each print 0.
+a tenth of a unit), a fine code that never moves, a swapped switch, an excursion of either sign one
+cycle past the settling bound (one cycle inside it still prints 1), a spread of 25 ps in either
+sign and three missing DCO edges each print 0.
 
 ## 16. Bridged control lines
 
 A control line that holds one level through the whole run is driven by the co-simulation's bridge
 in place of its kit inverter. A line qualifies when the logic-alone run (section 13) never moves it
-after its first outputs, which leaves out the band and gain bits that the reset codes change, when
-it is not the divider's restart, and, for a fine line, when it holds its level for every fine code
-within 48 of the preset. That gives 67 to 70 of the 94 lines at the three corners, mostly fine
-cell lines. The bridge gives the pin the complement of the logic bit, as the inverter did, with
+after its first outputs, when it is not the divider's restart, and, for a fine line, when it holds
+its level for every fine code within 48 of the preset. While the logic drove its own reset codes
+before the preset writes, the band and fine bits that those codes changed were left out, and 67 to
+70 of the 94 lines qualified. With the reset codes at the preset (section 21) only the
+proportional gain bit moves before the release, and 74 lines qualify at each corner, every band
+line among them. The bridge gives the pin the complement of the logic bit, as the inverter did, with
 the full-swing rise and fall that the pin's own kit inverter shows into its load, measured per pin
 in a 6 ns deck of the loop's blocks (13 to 279 ps at the three corners). Each bridge drives its pin through 100 Ohm,
 because an `.ic` on a node that a bridge drives directly is ignored at the operating point. The run
@@ -499,9 +507,10 @@ cores.
 | 2. static lines bridged (section 16) | run at typical, 229 cycles | 2,401, against 3,085 on kit cells |
 | 3. probe left out | bench at typical | would save the probe's 305 of 2,664, not taken (below) |
 
-The start before the release cannot be cut by the bench. The release comes about 29 reference
-cycles into each deck (2 cycles of reset, 2 of the logic's synchroniser, 5 preset writes and the
-16 cycles that the logic waits after the last write), and START_CYCLES only bounds the probe.
+With the logic as built then, the start before the release could not be cut by the bench. The
+release came about 29 reference cycles into each deck (2 cycles of reset, 2 of the logic's
+synchroniser, 5 preset writes and the 16 cycles that the logic waits after the last write).
+Section 21 builds the logic for each run with its reset codes at the preset and a shorter wait.
 
 The run without the probe (typical, own header, schematic) locked and settled in 1,700 ns, with
 the fine code settling 1.8 LSB above the characterisation's preset, and the model agreed within
@@ -613,3 +622,198 @@ shows no hand-over in lock. The model places its lock point on the boundary (cod
 reads 13 ps p-p at slow with the measured kicks, against 9 ps away from it (model notes,
 section 5). The bench printed no `settle_error_pct` in this form, because the boundary form does
 not run the model.
+
+## 21. Run time against commit 4e0c7ae
+
+A clean-clone CI of commit 4e0c7ae on another machine of the same kind stopped the loop bench at
+fast after its 90-minute time-out (design review finding R35). The bench's CPU was therefore cut
+against that commit, measured on one machine. Every figure of this section comes from the whole
+transistor loop with the extracted core unless it names the model.
+
+### 21.1 Profile of commit 4e0c7ae
+
+Commit 4e0c7ae was run with `signoff sim signoff/baton.toml loop -j 3`, the three corners side by
+side. The CPU seconds of its decks are given in the table below.
+
+| Deck | Decks a corner | typical | slow | fast |
+|---|---|---|---|---|
+| band search | 9 | 68.0 | 57.1 | 70.8 |
+| fine curve | 1 | 28.8 | 26.3 | 30.7 |
+| local fine curve | 1 | 17.4 | 16.2 | 18.7 |
+| proportional unit | 1 | 73.7 | 71.2 | 79.6 |
+| hand-over kick | 2 | 35.2 | 34.2 | 47.4 |
+| kit-cell edges of the bridged lines | 1 or 2 | 20.9 | 12.5 | 9.8 |
+| probe to the release | 1 | 181.5 | 136.2 | 246.4 |
+| run | 1 | 1,219.9 | 1,012.7 | 1,459.8 |
+| bench | | 1,645.7 | 1,366.6 | 1,963.5 |
+
+The solver's counters of the two loop decks are given in the table below.
+
+| Deck | Corner | Accepted points | Rejected points | Newton iterations | Device load (s) |
+|---|---|---|---|---|---|
+| probe | typical | 21,972 | 4,986 | 111,097 | 123 |
+| run | typical | 171,123 | 39,790 | 903,703 | 822 |
+| run | slow | 156,795 | 22,055 | 739,214 | 691 |
+| run | fast | 192,275 | 64,393 | 1,131,500 | 999 |
+
+The loop decks take 85% of the bench at typical. Their points are spread evenly over the run,
+held or released, at about 746 a reference cycle (47 a DCO cycle) at typical, so their cost is the
+number of reference cycles simulated: 29.3 in the probe and 229.5 in the run. In the run, 58% of
+the simulated time is covered by steps at the 33 ps ceiling, and the other half of the points are
+shorter steps placed by the truncation test, whose tolerance ngspice drops to 1 in a deck with
+event-driven models. A fifth of the attempted points (a quarter at fast) are rejected by that
+test, and a point takes 4.1 to 4.4 Newton iterations. Device load is two thirds of the analysis,
+and about 0.9 ms an iteration on this machine with three loop runs side by side.
+
+### 21.2 Cuts
+
+The cuts below follow the attempts of section 17. Attempts 4 to 6 were measured at typical, and
+the counters of a deck are the figure to compare by, because the CPU of a point moved by up to 60%
+with the machine's load.
+
+| Attempt | Commit | Change | Figures it moved |
+|---|---|---|---|
+| 4 | 4032973 | logic built for each run with its reset codes at the preset; 7 cycles from the last preset write to the release in place of 16; band lines bridged; band search from a power law through the codes measured; code 512 of the fine curve taken from the search | probe 15,207 points (21,972), run 146,388 (171,123); band search 2 decks and 19 s (9 decks, 68 s); locked, 1500 ns, 13.8 ps, -70.0 dBc, 5.11 mW, preset error +1.84 LSB |
+| 5 | 79220af | truncation tolerance 3 | rejected: ten cycles in lock moved 1.93 ps from a run at 200 steps a DCO cycle (below) |
+| 6 | 0ac106d | the run reads its own DCO before the preset writes and moves the fine preset pins (no probe deck); reset of four cycles; 184 cycles after the step (section 21.3); tolerance 3 | run 131,509 points and 643,715 iterations, against 1,014,800 in the probe and run of 4e0c7ae; locked, 1600 ns, 11.6 ps, -67.5 dBc, 5.11 mW, preset error -0.72 LSB |
+| 7 | d1f0fcc | truncation tolerance 2 | kept: 0.62 ps from the run at 200 steps a DCO cycle |
+
+Attempt 4 moved the start, not the loop. With the preset as the logic's reset codes no control line
+moves before the release except the proportional gain, which the logic enables with its last
+write, so the deck holds the state in which it was solved, the band lines join the bridged lines,
+and the wait after the writes only has to cover the held reading. The CPU of that run (1,905 s)
+is not comparable, because 16 to 20 other simulations shared the machine and a point took 11.3 ms
+against 7.1 ms.
+
+The tolerance was first judged on the first 400 ns of the probe deck of attempt 4 (typical),
+with the DCO free-running and the gain enabled at 230 ns. The Newton iterations and the spread of
+the output's periods over 280 to 395 ns are given in the table below.
+
+| Ceiling, tolerance | Newton iterations | Rejected points | Output period p-p (ps) |
+|---|---|---|---|
+| 33 ps, 1 | 74,354 | 3,320 | 2.5 |
+| 33 ps, 2 | 63,496 | 1,372 | 1.2 |
+| 33 ps, 3 | 59,903 | 585 | 2.9 |
+| 33 ps, 5 | 57,523 | 124 | 1.6 |
+| 40 ps, 3 | 54,609 | 585 | 6.3 |
+| 50 ps, 2 | 52,898 | 1,398 | 28.0 |
+| 66 ps, 3 | 44,600 | 1,208 | 32.4 |
+
+A ceiling above 33 ps spreads the output's periods by 6 to 32 ps and moves the DCO by 0.3 to 0.6
+MHz, so the ceiling stays. Past a tolerance of 3 the steps sit at the ceiling and little more is
+gained. `make timestep` judged the tolerance by finding R5 (BATON_LOOP=timestep, typical, each
+setting from its own probe): 12.74 ps at tolerance 3 against 10.81 ps at 6.25 ps on commit
+254fe5d, and 11.42 ps at tolerance 2 against 10.79 ps on commit d1f0fcc. The earlier comparison
+of section 11 took both runs from one probe, but the DCO runs 0.06% faster at 6.25 ps than at
+33 ps (800.33 against 799.85 MHz at fine code 491), so the finer run drifted about 10 ps a cycle
+and showed no limit cycle. Each setting now has its own probe.
+
+Attempt 6 folded the probe into the run. The preset writer latches the FINE write's data 5.5
+reference cycles after reset falls, so with a reset of four cycles the run reads the DCO over 96
+edges from 60 ns, while the gain is still off, and moves the pins of the fine preset 4 ns before
+that edge. The held frequency plus half a toggled unit is the mean that the preset must give, so
+the static unit no longer enters the correction. The release follows 7 cycles after the last write
+(440 ns, 22 cycles), where the probe deck and the run of 4e0c7ae held 29 cycles each.
+
+The remaining candidates were measured and not taken. The proportional-unit deck with its states
+cut to low, toggling and high (a prefix of the five states, read from the saved waveforms of the
+4e0c7ae runs) would save 19% of that deck, but moved the toggled unit by up to 2.4% (its two
+toggling windows differ by 6% at typical). Leaving out the local fine curve would save 17 s, and
+the slope across 256 codes then sets the correction, which attempt 4's 8-code correction already
+missed by 0.9 LSB.
+
+### 21.3 Run length
+
+The run of 4e0c7ae and the earlier whole runs settled within 66 to 88 cycles of the step at the
+three corners (sections 18 and 19). The loop rings, with an undershoot of about 125 ps near cycle
+55 and a second overshoot of about 40 ps near cycle 105, so the settling measure gives either the
+end of the first ring or, when the second overshoot leaves the ±40 ps band, about 110 cycles. The
+loop model was run on the tables that the bench of 4e0c7ae wrote at each corner, from start errors
+of 195, 200 and 205 ps and with presets 2 LSB below to 2 LSB above each run's own, in steps of
+0.2 LSB. Its longest settling is given in the table below.
+
+| Corner | Within 1 LSB (cycles) | Within 2 LSB (cycles) |
+|---|---|---|
+| typical | 81 | 83 |
+| slow | 110 | 119 |
+| fast | 79 | 80 |
+
+At slow the second overshoot leaves the band from 1 LSB above the run's preset. The preset errors
+of the whole runs have ranged over 2.5 LSB (-0.7 to +1.8), so the settling bound is set at 120
+cycles, the slow corner's longest within 2 LSB, and the run lasts 120 + 64 = 184 cycles after the
+step, against 200. `locked` asks for settling within the first 120. Each run now prints the same
+sweep of the model from its own start error, in steps of 0.5 LSB (`model_settle_longest_cycles`).
+
+### 21.4 The three corners
+
+Commit da49d45 was run with `signoff sim signoff/baton.toml loop --corner typical,slow -j 2`,
+the two corners alone on the machine, and then with `--corner fast`, beside up to three short
+decks of other benches. Every corner locked. The figures are given in the table below.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `locked` | 1 | 1 | 1 |
+| `settle_ns` | 1640 | 1740 | 1480 |
+| model settling (ns) | 1520 | 1540 | 1520 |
+| `settle_error_pct` | -7.3 | -11.5 | +2.7 |
+| `model_settle_longest_cycles` | 85 | 84 | 80 |
+| `start_error_ps` | 196.5 | 197.2 | 203.2 |
+| `preset_error_lsb` | -1.17 | -0.33 | +0.80 |
+| `probe_error_lsb`, preset moved from and to | -4.88, 491 to 496 | -7.74, 492 to 500 | +0.19, 502 to 502 |
+| `held_error_lsb` | -2.12 | -1.22 | -0.13 |
+| `fine_move_lsb` | 10 | 9 | 8 |
+| edge counts (min, max, total) | 16, 16, 1024 | 16, 16, 1024 | 16, 16, 1024 |
+| `error_spread_ps` | 8.7 | 7.2 | 8.9 |
+| decisions in the last 16, correction sign | 2, +1 | 2, +1 | 2, +1 |
+| longest run, loss-of-lock count | 50, 0 | 57, 0 | 51, 0 |
+| `jitter_pp_ps` | 15.7 | 15.1 | 17.6 |
+| `spur_dbc` | -82.7 | -69.5 | -60.0 |
+| `power_mw` | 5.11 | 5.18 | 5.18 |
+| lines bridged | 74 | 74 | 74 |
+| characterisation CPU (s) | 182 | 170 | 256 |
+| run CPU (s), accepted and rejected points | 915, 135,410 and 13,959 | 785, 130,570 and 5,416 | 1,302, 143,646 and 14,511 |
+| run Newton iterations | 681,000 | 581,000 | 912,000 |
+| bench CPU (s), against 4e0c7ae | 1,106 (67%) | 965 (71%) | 1,574 (80%) |
+
+The loop decks took 67%, 70% and 72% of the Newton iterations of commit 4e0c7ae's probe and run
+at typical, slow and fast. A Newton iteration cost 0.90, 0.89 and 1.01 ms of device load against
+0.91, 0.93 and 0.88 ms in the runs of 4e0c7ae, so the bench CPU figures compare like with like at
+typical and slow, and the fast one carries about 14% of the machine's load. The fast run took 5.8
+iterations a point against 4.4 before, which the other corners did not show; its cause was not
+looked into. The spur at fast is -60.0 dBc against -71.6 dBc on 4e0c7ae, 28 dB inside the
+specification's limit, and its cause was not looked into either.
+
+### 21.5 Failures met
+
+**The first band-search floors sat above the frequency.** A floor of 0.85 of the lowest frequency
+measured was above the frequency of a code far below it, which a test with the target near code 40
+found. The floors now come from the power law through the measured codes, and a point whose run
+still ends short is run again at the default length.
+
+**The first in-deck probe needed a cell either side of the preset.** It used the slopes on either
+side of the preset, which at typical ends 21 codes away at the curve's point 512, and the bench
+stopped before the run. The deck now reads its code off the whole fine curve, as the bench's
+correction does.
+
+**ngspice's echo prints six digits.** The held frequency reached the bench 500 Hz coarse, and the
+check of the deck's code against the bench's correction failed by 0.004 codes after the whole run
+of attempt 6. The deck prints the frequency's offset from the target.
+
+### 21.6 What sets the floor
+
+Half of commit 4e0c7ae's CPU (823, 683 and 982 s) was not reached at any corner after four
+attempts. The run alone costs more than half of the old bench at typical (915 s against 823 s), and
+its cost is the product of three figures that the bench cannot move further:
+
+- 206 reference cycles: 22 before the release (four of reset, the five preset writes and the
+  proportional gain's settling, then 80 held edges for the step's placement), the 120 of the
+  settling bound of section 21.3, and the 64 read in lock;
+- about 660 to 700 accepted points a reference cycle, which the 33 ps ceiling and the truncation
+  tolerance of 2 set, both at the limit of finding R5's comparison;
+- 4.3 to 5.8 Newton iterations a point at about 0.9 ms each for the deck's 550 devices.
+
+Half at typical would need the run near 140 reference cycles at today's cost a cycle, or a
+coarser step that finding R5 rejects. The characterisation (170 to 256 s) holds the rest: the
+proportional-unit deck (73 to 97 s) and the hand-over decks (35 to 60 s) keep their accuracy and
+stay as they are.
+
