@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # baton_loop.py  Loop decks, fitted stand-ins and run figures
 # ------------------------------------------------------------------------------
+import subprocess
+
 import numpy as np
 
 import baton_bench as bench
@@ -13,22 +15,30 @@ TARGET_HZ      = 800e6
 REFERENCE_HZ   = 50e6
 PERIOD         = 1 / REFERENCE_HZ
 LOCK_GEAR      = 3
-RESET_CYCLES   = 2
+RESET_CYCLES   = 4
 EDGE_S         = 150e-12
 SOURCE_OHMS    = 50
 BASE_UNITS     = 78
 FINE_CODES     = 1024
 STEP_S         = 200e-12
-RUN_CYCLES     = 200
+RUN_CYCLES     = 184
 LOCK_CYCLES    = 64
-SETTLE_CYCLES  = 136
+SETTLE_CYCLES  = RUN_CYCLES - LOCK_CYCLES
 FINE_MOVE_LSB  = 3
 SPREAD_S       = 20e-12
 SPREAD_CYCLES  = 32
 DECIDE_CYCLES  = 16
-HELD_EDGES     = 100
+HELD_EDGES     = 80
+HELD_CYCLES    = 5
 RELEASE_BOUND  = 60
 FINE_REACH     = 48
+START_SETTLE   = 12
+TRTOL          = 2
+PROBE_FROM_S   = 60e-9
+PROBE_EDGES    = 96
+PROBE_REACH    = 32
+PRESET_WAIT    = 7
+RTL_DIR        = bench.ROOT / "rtl"
 
 
 class Fit:
@@ -75,6 +85,34 @@ class Fit:
             if code_a <= fine <= code_b:
                 return (freq_b - freq_a) / (code_b - code_a)
         raise bench.BenchError(f"fine code {fine} outside the fine curve")
+
+
+# ---------------------------------------------------------------- logic image
+def logic_image(setup, band, fine, name, settle=None, wait=None):
+    """The co-simulated logic built with its reset codes at the preset, for one deck.
+
+    With the reset codes at the preset no control line moves at the preset
+    writes, so the deck holds its start state until the release, which comes
+    settle and wait reference cycles after reset as the wrapper counts them.
+    """
+    if not (0 <= band <= 511 and 0 <= fine < FINE_CODES):
+        raise bench.BenchError(f"no logic image for band {band}, fine {fine}")
+    overrides = {"START_BAND": band, "START_FINE": fine, "SETTLE": settle or START_SETTLE,
+                 "PRESET_CYCLES": wait or PRESET_WAIT}
+    sources = sorted(RTL_DIR.glob("*.sv"))
+    if not sources:
+        raise bench.BenchError(f"no logic sources in {RTL_DIR}")
+    image = setup.dir / f"{name}.vvp"
+    image.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-s", "baton_cosim", "-o", str(image),
+               *(f"-Pbaton_cosim.{key}={value}" for key, value in overrides.items()), *map(str, sources)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise bench.BenchError(f"the logic image {name} was not built: {error}") from None
+    if done.returncode != 0 or not image.is_file():
+        raise bench.BenchError(f"iverilog exited {done.returncode} on {name}: {done.stderr.strip()[:400]}")
+    return image
 
 
 # ---------------------------------------------------------------- reference
@@ -183,7 +221,7 @@ def _analog(setup, presets, reference, name, fit=None, bridged=(), edges=None, l
     return analog
 
 
-def _options(fit=None):
+def _options(fit=None, trtol=None):
     # Relaxed tolerance and a 33 ps step ceiling cut the transistor run by 2.3 times. Over a
     # 120 ns window the DCO frequency stayed within 0.01% of a 10 ps, reltol 1e-3 run.
     # A 1 TOhm shunt on every node, the size of gmin, gives the divider's dynamic nodes a dc
@@ -191,7 +229,10 @@ def _options(fit=None):
     # KLU solves the transistor deck in 0.8 of the default solver's CPU (typical, 200 ns of
     # the probe deck: 162 s against 202 s, DCO frequency equal to 1e-8, edges within 1.3 ps).
     # The fitted deck, which was not tried with KLU, keeps the default solver.
-    return ".options reltol=3e-3 rshunt=1e12" + (" klu" if fit is None else "")
+    # ngspice drops trtol to 1 in decks with event-driven models. At 2 the transistor deck takes 15%
+    # fewer Newton iterations, and ten cycles in lock kept their jitter within 0.62 ps of a run at
+    # 200 steps a DCO cycle; at 3 they moved 1.93 ps, outside the 1 ps of that comparison.
+    return ".options reltol=3e-3 rshunt=1e12" + (" klu" if fit is None else "") + f" xtrtol={trtol or TRTOL:g}"
 
 
 def _write(name, saved):
@@ -211,7 +252,7 @@ def _saves(saved):
 
 
 def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", fit=None, max_step="33p",
-              until=None, bridged=(), edges=None, levels=None):
+              until=None, bridged=(), edges=None, levels=None, vvp=None, trtol=None):
     """One loop deck: every block as transistors, or with the fitted stand-ins when fit is given.
 
     With until = (node, cycles), the run ends that many reference cycles after
@@ -235,18 +276,74 @@ def loop_deck(setup, band, fine, stop, shift_from=None, shift=0.0, name="loop", 
     ] if until else []
     control = [".control", "set num_threads=1", *early, _saves(saved), step, *late, *_write(name, saved)]
     cells = [fitted_cells(fit, vdd)] if fit is not None else []
-    return "\n".join([setup.preamble("* BATON loop"), _options(fit), *cells, *cosim.header(setup), *analog,
+    return "\n".join([setup.preamble("* BATON loop"), _options(fit, trtol), *cells, *cosim.header(setup, vvp), *analog,
                       *control])
 
 
+def probe_until():
+    """Time at which the in-deck probe must have set the fine preset pins.
+
+    The preset writer latches the FINE write's data on the reference edge
+    5.5 cycles after reset falls; the pins are moved 4 ns before it.
+    """
+    return (RESET_CYCLES + 5.5) * PERIOD - 4e-9
+
+
+def probe_control(probe, fine, vdd):
+    """Control lines that read the DCO before the preset writes and move the fine preset pins.
+
+    The proportional gain is off until the last write, so the held frequency
+    plus half a toggled unit is the mean that the preset must give. The code is
+    read off the fine curve moved to pass through that mean at the preset, as
+    corrected_code does. probe holds the curve (codes and Hz) and the toggled
+    unit. A preset that would move by more than PROBE_REACH codes ends the run
+    with exit code 3.
+    """
+    half = vdd / 2
+    curve = list(zip(probe["codes"], probe["freqs"]))
+    at_fine = float(np.interp(fine, probe["codes"], probe["freqs"]))
+    lines = [
+        "* fine preset from the DCO before the preset writes",
+        f"meas tran probe_a when v(dco_clk)={half:g} rise=1 td={PROBE_FROM_S:g}",
+        f"meas tran probe_b when v(dco_clk)={half:g} rise={PROBE_EDGES + 1} td={PROBE_FROM_S:g}",
+        f"let probe_hz = {PROBE_EDGES} / (probe_b - probe_a)",
+        f"let probe_want = {TARGET_HZ + at_fine:.12g} - probe_hz - {probe['toggled_hz'] / 2:.9g}",
+    ]
+    for index, ((code_a, freq_a), (code_b, freq_b)) in enumerate(zip(curve, curve[1:])):
+        slope = (freq_b - freq_a) / (code_b - code_a)
+        exact = f"let probe_exact = {code_a} + (probe_want - {freq_a:.12g}) / {slope:.9g}"
+        lines += [exact] if index == 0 else [f"if probe_want > {freq_a:.12g}", "  " + exact, "end"]
+    lines += [
+        "let probe_code = floor(probe_exact + 0.5)",
+        f"let probe_offset = probe_hz - {TARGET_HZ:.9g}",
+        "* echo prints six digits, so the held frequency is printed as its offset from the target",
+        'echo "probe_offset_hz = $&probe_offset"',
+        'echo "probe_exact = $&probe_exact"',
+        f"if abs(probe_code - {fine}) > {PROBE_REACH}",
+        '  echo "the probe would move the fine preset beyond its reach"',
+        "  quit 3",
+        "end",
+        'echo "probe_code = $&probe_code"',
+        "let probe_rest = probe_code",
+    ]
+    for bit in reversed(range(10)):
+        lines += [f"let probe_bit = floor(probe_rest / {1 << bit})",
+                  f"let probe_rest = probe_rest - {1 << bit} * probe_bit",
+                  f"let probe_level = probe_bit * {vdd:g}",
+                  f"alter @v_pf{bit}[dc] = $&probe_level"]
+    return lines + ["delete 1", "resume", ""]
+
+
 def step_deck(setup, band, fine, name="loop_run", cycles=RUN_CYCLES, step_s=STEP_S, max_step="33p",
-              bridged=(), edges=None, levels=None):
+              bridged=(), edges=None, levels=None, vvp=None, trtol=None, probe=None):
     """The whole transistor loop from a phase step at the divider's release.
 
-    The run pauses at the first divided edge, reads the DCO period over held
-    cycles before the release, and predicts the next divided edge from it.
-    The reference pulse is then moved, while both it and its moved copy are
-    low, so that the reference edge paired with that divided edge comes step_s
+    With probe given, the run first reads the DCO at the preset and moves the
+    fine preset pins before the logic writes them (probe_control). The run
+    pauses at the first divided edge, reads the DCO period over held cycles
+    before the release, and predicts the next divided edge from it. The
+    reference pulse is then moved, while both it and its moved copy are low,
+    so that the reference edge paired with that divided edge comes step_s
     before it. The run ends cycles reference periods and a quarter after the
     first divided edge. The control section prints step_set = 1 once the step
     is placed; a run that never releases its divider prints nothing.
@@ -254,24 +351,31 @@ def step_deck(setup, band, fine, name="loop_run", cycles=RUN_CYCLES, step_s=STEP
     vdd = setup.vdd
     half = vdd / 2
     presets = {"band": band, "fine": fine, "gear": LOCK_GEAR, "divide": RATIO, "manual": 1}
+    if probe is not None:
+        presets["fine_nodes"] = [f"pf{bit}" for bit in reversed(range(10))]
     width = PERIOD / 2 - EDGE_S
     reference = f"v_refsrc refsrc 0 pulse(0 {vdd:g} {PERIOD / 2:.6e} {EDGE_S:.4e} {EDGE_S:.4e} {width:.6e} {PERIOD:.6e})"
     analog = _analog(setup, presets, reference, name, bridged=bridged, edges=edges, levels=levels)
+    if probe is not None:
+        analog += ["* fine preset pins, moved by the probe",
+                   *(f"v_pf{bit} pf{bit} 0 dc {vdd if (fine >> bit) & 1 else 0:g}" for bit in range(10))]
     saved = vectors()
     kept = saved + [f"v({pin})" for pin in sorted(bridged)]
     bound = (RELEASE_BOUND + cycles + 1) * PERIOD
     control = [
         ".control",
         "set num_threads=1",
+        *([f"stop when time > {probe_until():.6e}"] if probe is not None else []),
         f"stop when v(div_clk) > {half:g}",
         _saves(kept),
         f"tran {max_step} {bound:.6e} 0 {max_step}",
+        *(probe_control(probe, fine, vdd) if probe is not None else []),
         "let paused = time[length(time) - 1]",
         f"if paused < {bound * (1 - 1e-6):.6e}",
         "",
         "  * next divided edge from the held DCO period",
         f"  meas tran div_first when v(div_clk)={half:g} rise=1",
-        f"  let held_from = div_first - 8 * {PERIOD:g}",
+        f"  let held_from = div_first - {HELD_CYCLES + 1} * {PERIOD:g}",
         f"  meas tran held_a when v(dco_clk)={half:g} rise=1 td=$&held_from",
         f"  meas tran held_b when v(dco_clk)={half:g} rise={HELD_EDGES + 1} td=$&held_from",
         f"  meas tran ref_last when v(ref_clk)={half:g} rise=last",
@@ -311,7 +415,7 @@ def step_deck(setup, band, fine, name="loop_run", cycles=RUN_CYCLES, step_s=STEP
         *_static_checks(bridged, vdd),
         *_write(name, saved),
     ]
-    return "\n".join([setup.preamble("* BATON whole transistor loop"), _options(), *cosim.header(setup),
+    return "\n".join([setup.preamble("* BATON whole transistor loop"), _options(trtol=trtol), *cosim.header(setup, vvp),
                       *analog, *control])
 
 
@@ -402,7 +506,7 @@ def static_lines(changed, fine, reach=FINE_REACH):
 
 def vectors(transistor=True):
     """Saved vectors: the fitted deck has no DCO or output waveform."""
-    analog = ["v(ref_clk)", "v(div_clk)", "v(bb)", "i(vdda)"]
+    analog = ["v(ref_clk)", "v(div_clk)", "v(bb)", "v(pgain_n0)", "i(vdda)"]
     if transistor:
         analog[2:2] = ["v(clk_out)", "v(dco_clk)"]
     return analog + [f"v({node})" for node in cosim.monitor_nodes()]
@@ -454,17 +558,21 @@ def probe_figures(time_s, waves, vdd, transistor=True):
 def held_figures(time_s, waves, vdd):
     """DCO frequency and bb level over held cycles before the divider's first edge.
 
-    The fine DAC's split node needs about 150 ns after the presets, so only the
-    last seven held cycles are read.
+    The window ends a reference period before that edge and starts about 55 ns
+    after the proportional unit is enabled by the last preset write.
     """
     div = edges(time_s, waves["v(div_clk)"], vdd / 2)
     if not len(div):
         raise bench.BenchError("the divider was never released")
-    window = (div[0] - 8 * PERIOD, div[0] - PERIOD)
+    window = (div[0] - (HELD_CYCLES + 1) * PERIOD, div[0] - PERIOD)
+    if window[0] < time_s[0]:
+        raise bench.BenchError(f"the divider was released {div[0]:g} s into the run, before a held window")
     ring = edges(time_s, waves["v(dco_clk)"], vdd / 2, *window)
-    if len(ring) < 32:
-        raise bench.BenchError(f"{len(ring)} DCO edges while the divider is held, at least 32 needed")
+    if len(ring) < HELD_EDGES // 2:
+        raise bench.BenchError(f"{len(ring)} DCO edges while the divider is held, at least {HELD_EDGES // 2} needed")
     inside = (time_s >= window[0]) & (time_s <= window[1])
+    if "v(pgain_n0)" in waves and np.ptp(waves["v(pgain_n0)"][inside]) > vdd / 2:
+        raise bench.BenchError("the proportional gain changed inside the held window")
     bb_mean = float((waves["v(bb)"][inside] > vdd / 2).mean())
     if 0.02 < bb_mean < 0.98:
         raise bench.BenchError(f"bb toggled while the divider was held (high {100 * bb_mean:.0f}% of the window)")

@@ -33,6 +33,14 @@ MAX_STEP        = "33p"
 CELL_CODES      = 32
 LOCAL_CODES     = 32
 RUN_MINUTES     = 80
+EDGE_REACH      = 16
+TIMESTEP_CYCLES = 10
+MARGIN_OFFSETS  = (-2.0, -1.5, -1.0, -0.5, 0.5, 1.0, 1.5, 2.0)
+FIRST_BAND      = 255
+FIRST_FLOOR_HZ  = 480e6
+ALPHA_GUESS     = 0.67
+SEARCH_STEPS    = 10
+FLOOR_MARGIN    = dco.FLOOR_MARGIN
 
 
 Corner = namedtuple("Corner", "band fine curve unit_hz alpha static_hz kick")
@@ -59,15 +67,114 @@ class Runner:
 
 
 # ---------------------------------------------------------------- characterisation
+def frequencies(setup, points, name, floors):
+    """Frequency at each (band, fine, pgain) point with bb toggling, from one ngspice run.
+
+    Each point's run is cut to the length that its floor, a lower bound on its
+    frequency, needs. A point whose run still ends short is run again at the
+    default length.
+    """
+    _, figures, _ = bench.run_deck(setup, name, dco.frequency_deck(setup, points, "toggle", floors))
+    short = [index for index in range(len(points)) if f"short_{index}" in figures]
+    if short:
+        _, again, _ = bench.run_deck(setup, f"{name}_again", dco.frequency_deck(setup, [points[i] for i in short]))
+        for position, index in enumerate(short):
+            figures.pop(f"freq_{index}", None)
+            if f"freq_{position}" in again and f"short_{position}" not in again:
+                figures[f"freq_{index}"] = again[f"freq_{position}"]
+    found = []
+    for index, point in enumerate(points):
+        freq = figures.get(f"freq_{index}")
+        if freq is None or not math.isfinite(freq) or freq <= 0:
+            raise bench.BenchError(f"{name}: no frequency for point {point}")
+        found.append(freq)
+    return found
+
+
+def band_law(seen, target_hz):
+    """Power law of frequency on band current through the measured codes nearest the target.
+
+    Returns the law as a function of the code. With one code measured the
+    exponent is ALPHA_GUESS; with two or more it is fitted to the two codes
+    nearest the target.
+    """
+    nearest = sorted(seen, key=lambda code: abs(math.log(seen[code] / target_hz)))[:2]
+    alpha = ALPHA_GUESS
+    if len(nearest) == 2:
+        code_a, code_b = nearest
+        fitted = math.log(seen[code_b] / seen[code_a]) / math.log(
+            (loop.BASE_UNITS + code_b) / (loop.BASE_UNITS + code_a))
+        if 0.2 <= fitted <= 2:
+            alpha = fitted
+    code = nearest[0]
+    return lambda other: seen[code] * ((loop.BASE_UNITS + other) / (loop.BASE_UNITS + code)) ** alpha, alpha
+
+
+def band_guess(seen, target_hz):
+    """Band code, as a real number, at which the target falls on the law through the nearest codes."""
+    _, alpha = band_law(seen, target_hz)
+    code = min(seen, key=lambda code: abs(math.log(seen[code] / target_hz)))
+    return (loop.BASE_UNITS + code) * (target_hz / seen[code]) ** (1 / alpha) - loop.BASE_UNITS
+
+
+def find_band(setup, target_hz, fine=512, pgain=1):
+    """Band nearest the target, searched from a guess fitted to the codes measured so far.
+
+    Returns the band and every measured (code, Hz). The search ends when two
+    adjacent codes straddle the target, or at an end of the range.
+    """
+    seen = dict(zip([FIRST_BAND], frequencies(setup, [(FIRST_BAND, fine, pgain)], f"band_{FIRST_BAND}",
+                                              [FIRST_FLOOR_HZ])))
+    for _ in range(SEARCH_STEPS):
+        low = max((code for code in seen if seen[code] < target_hz), default=-1)
+        high = min((code for code in seen if seen[code] >= target_hz), default=512)
+        if high - low == 1 or (low == -1 and 0 in seen) or (high == 512 and 511 in seen):
+            break
+        guess = min(max(band_guess(seen, target_hz), 0), 511)
+        codes = [code for code in (math.floor(guess), math.floor(guess) + 1) if low < code < high and code <= 511]
+        if not codes:
+            codes = [(low + high) // 2]
+        # A floor above the frequency only costs a longer run of that point.
+        law, _ = band_law(seen, target_hz)
+        found = frequencies(setup, [(code, fine, pgain) for code in codes], f"band_{codes[0]}",
+                            [FLOOR_MARGIN * law(code) for code in codes])
+        seen.update(zip(codes, found))
+    else:
+        raise bench.BenchError(f"the band search did not close in {SEARCH_STEPS} steps: {sorted(seen.items())}")
+    low = max((code for code in seen if seen[code] < target_hz), default=0)
+    high = min((code for code in seen if seen[code] >= target_hz), default=511)
+    return min((low, high), key=lambda code: abs(seen[code] - target_hz)), seen
+
+
+def fine_preset(setup, band, target_hz, centre_hz, pgain=1, codes=(0, 256, 768, 1023)):
+    """Fine code for the target with bb toggling, and the band's fine curve.
+
+    centre_hz is the band's frequency at code 512, already measured by the
+    search. Returns None for the code when the target lies outside the curve.
+    """
+    found = frequencies(setup, [(band, code, pgain) for code in codes], f"fine_curve_{band}",
+                        [FLOOR_MARGIN * centre_hz] * len(codes))
+    curve = sorted([*zip(codes, found), (512, centre_hz)])
+    for (code_a, freq_a), (code_b, freq_b) in zip(curve, curve[1:]):
+        if freq_b <= freq_a:
+            raise bench.BenchError(f"fine curve not rising between codes {code_a} and {code_b}")
+    for (code_a, freq_a), (code_b, freq_b) in zip(curve, curve[1:]):
+        if freq_a <= target_hz <= freq_b:
+            return round(code_a + (target_hz - freq_a) * (code_b - code_a) / (freq_b - freq_a)), curve
+    return None, curve
+
+
 def characterise(setup):
     """Band, fine curve with bb toggling, proportional unit and alpha at the corner."""
-    band, searched = dco.find_band(setup, loop.TARGET_HZ)
-    fine, curve = dco.fine_preset(setup, band, loop.TARGET_HZ)
+    band, searched = find_band(setup, loop.TARGET_HZ)
     for _ in range(3):
+        if band not in searched:
+            searched.update(zip([band], frequencies(setup, [(band, 512, 1)], f"band_{band}",
+                                                    [FLOOR_MARGIN * min(searched.values())])))
+        fine, curve = fine_preset(setup, band, loop.TARGET_HZ, searched[band])
         if fine is not None:
             break
         band += 1 if loop.TARGET_HZ > curve[-1][1] else -1
-        fine, curve = dco.fine_preset(setup, band, loop.TARGET_HZ)
     if fine is None:
         bench.fail(f"800 MHz lies outside the fine range near band {band}: {curve}")
     curve = local_curve(setup, band, fine, curve)
@@ -99,8 +206,9 @@ def local_curve(setup, band, fine, curve):
              if 0 <= code < loop.FINE_CODES and code not in known]
     if not codes:
         return sorted(known.items())
-    measured = dco.frequencies(setup, [(band, code, 1) for code in codes], f"fine_local_{band}")
-    known.update((code, freq) for code, (freq, _) in zip(codes, measured))
+    floor = FLOOR_MARGIN * min(known.values())
+    measured = frequencies(setup, [(band, code, 1) for code in codes], f"fine_local_{band}", [floor] * len(codes))
+    known.update(zip(codes, measured))
     return sorted(known.items())
 
 
@@ -316,89 +424,173 @@ def two_runs():
 
 
 def timestep():
-    """The same ten cycles in lock at the bench's step ceiling and at 200 steps a DCO cycle."""
+    """Ten cycles in lock at the bench's step ceiling and tolerance, and at 200 steps a DCO cycle.
+
+    Each setting gets its own probe, because the ring's simulated frequency
+    moves by about 0.04% between the two ceilings, which would leave the finer
+    run drifting 10 ps a cycle from a preset probed at the coarser one. The
+    finer run keeps ngspice's own truncation tolerance for event-driven decks,
+    so that it is the reference for the ceiling and the tolerance alike.
+    """
+    started = time.time()
     setup = bench.Setup("loop")
     runner = Runner(setup)
-    band, fine, fit, first = preset(setup, runner)
+    characterised = characterise(setup)
     fine_step = f"{1e12 / (200 * loop.TARGET_HZ):.3g}p"
-    coarse = in_lock(runner, band, fine, fit, first, 10, MAX_STEP, "step_coarse")
-    finer = in_lock(runner, band, fine, fit, first, 10, fine_step, "step_fine")
-    run = f"in-lock run of 10 cycles, {setup.corner}, {setup.source}"
-    bench.report("jitter_pp_coarse_ps", coarse["jitter_pp_ps"], "ps", f"{run}, ceiling {MAX_STEP}")
-    bench.report("jitter_pp_fine_ps", finer["jitter_pp_ps"], "ps", f"{run}, ceiling {fine_step}")
-    bench.report("jitter_difference_ps", coarse["jitter_pp_ps"] - finer["jitter_pp_ps"], "ps", run)
-    for name in ("step_coarse", "step_fine"):
-        bench.report(f"{name}_cpu_s", runner.cpu[name], "s", name)
-        bench.report(f"{name}_timesteps", runner.points[name], "", name)
+    jitter = {}
+    for name, max_step, trtol in (("coarse", MAX_STEP, loop.TRTOL), ("fine", fine_step, 1)):
+        found, _, edges = held_probe(runner, characterised, f"{name}_probe", max_step, trtol)
+        jitter[name] = ten_cycles(runner, found, edges, max_step, trtol, f"step_{name}")
+    run = f"in-lock run of {TIMESTEP_CYCLES} cycles, phase and period fitted, {setup.corner}, {setup.source}"
+    bench.report("jitter_pp_coarse_ps", jitter["coarse"], "ps", f"{run}, ceiling {MAX_STEP}, trtol {loop.TRTOL}")
+    bench.report("jitter_pp_fine_ps", jitter["fine"], "ps", f"{run}, ceiling {fine_step}, trtol 1")
+    bench.report("jitter_difference_ps", jitter["coarse"] - jitter["fine"], "ps", run)
+    report_cpu(runner, started)
+
+
+def ten_cycles(runner, found, edges, max_step, trtol, name):
+    """Output jitter, phase and period fitted, over the cycles that follow a release with no phase step."""
+    setup = runner.setup
+    vdd = setup.vdd
+    figures = step_run(runner, found, name, TIMESTEP_CYCLES, edges, step_s=0.0, max_step=max_step, trtol=trtol)
+    time_s, waves = runner.waves(name, loop.vectors())
+    ref = loop.edges(time_s, waves["v(ref_clk)"], vdd / 2, figures["step_alter_s"], time_s[-1] - loop.PERIOD / 2)
+    errors = measure.phase_errors(ref, loop.edges(time_s, waves["v(div_clk)"], vdd / 2))
+    sys.stderr.write(f"{name}: sampled errors " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps\n")
+    out = loop.edges(time_s, waves["v(clk_out)"], vdd / 2, figures["step_alter_s"] + loop.PERIOD)
+    return measure.tie_pp(out)[0] * 1e12
 
 
 # ---------------------------------------------------------------- whole transistor run
-def bridge_plan(runner, presets, name, edges=None):
+def bridge_plan(runner, presets, name, image, edges=None, reach=0):
     """Start levels, the static lines that a bridge drives, and their kit-cell edges.
 
-    Edges already measured at the same band are kept; the others are measured.
+    The logic image holds its reset codes at the preset, so only the
+    proportional gain may move before the release. Edges already measured are
+    kept; the others are measured, together with those of every line that a
+    preset within reach codes would bridge, so that a moved preset needs no
+    deck of its own.
     """
     setup = runner.setup
     levels, changed = loop.cosim.logic_start(setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD,
-                                             f"{name}_levels")
+                                             f"{name}_levels", vvp=image)
+    moved = sorted(pin for pin in changed if loop.cosim.pin_class(pin) != "pgain")
+    if moved:
+        raise bench.BenchError(f"{name}: the logic moves {moved[0]} before the release, so its reset codes "
+                               f"are not the preset")
+    # The gain lines start at their reset level, which the logic holds until its last write.
+    levels = {pin: 1 - level if pin in changed else level for pin, level in levels.items()}
     bridged = loop.static_lines(changed, presets["fine"])
+    wanted = set(bridged)
+    for fine in range(presets["fine"] - reach, presets["fine"] + reach + 1):
+        if 0 <= fine < loop.FINE_CODES:
+            wanted.update(loop.static_lines(changed, fine))
     edges = dict(edges or {})
-    missing = [pin for pin in bridged if pin not in edges]
+    missing = sorted(pin for pin in wanted if pin not in edges)
     if missing:
         figures = runner.run(f"{name}_edges", loop.edge_deck(setup, levels, missing, f"{name}_edges"), minutes=10)
         edges.update(loop.pin_edges(figures, missing))
-    edges = {pin: edges[pin] for pin in bridged}
-    times = [time for pair in edges.values() for time in pair]
+    times = [time for pin in bridged for time in edges[pin]]
     sys.stderr.write(f"{len(bridged)} static lines bridged, kit-cell edges of {min(times) * 1e12:.0f} to "
                      f"{max(times) * 1e12:.0f} ps full swing\n")
     return levels, bridged, edges
 
 
-def held_probe(runner, found):
+def held_probe(runner, found, name="probe", max_step=MAX_STEP, trtol=None):
     """The characterisation's preset moved by the DCO frequency that the run's own deck holds.
 
-    The probe is the run's deck up to the divider's release. Returns the moved
-    preset, the DCO's error at the characterisation's preset in LSB, and the
-    kit-cell edges measured on the way.
+    The probe is the run's deck up to the divider's release, with the run's
+    step ceiling and tolerance. Returns the moved preset, the DCO's error at the
+    characterisation's preset in LSB, and the kit-cell edges measured on the way.
     """
     setup = runner.setup
     presets = {"band": found.band, "fine": found.fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
-    levels, bridged, edges = bridge_plan(runner, presets, "probe")
-    runner.run("probe", loop.loop_deck(setup, found.band, found.fine, START_CYCLES * loop.PERIOD, name="probe",
-                                       max_step=MAX_STEP, until=("div_clk", 0.25), bridged=bridged, edges=edges,
-                                       levels=levels))
-    time_s, waves = runner.waves("probe", loop.vectors())
+    image = loop.logic_image(setup, found.band, found.fine, f"{name}_logic")
+    levels, bridged, edges = bridge_plan(runner, presets, name, image, reach=EDGE_REACH)
+    runner.run(name, loop.loop_deck(setup, found.band, found.fine, START_CYCLES * loop.PERIOD, name=name,
+                                    max_step=max_step, until=("div_clk", 0.25), bridged=bridged,
+                                    edges={pin: edges[pin] for pin in bridged}, levels=levels, vvp=image,
+                                    trtol=trtol))
+    time_s, waves = runner.waves(name, loop.vectors())
     held = loop.held_figures(time_s, waves, setup.vdd)
     mean_hz = loop.toggling_mean(held["held_hz"], held["bb_held"], found.static_hz, found.unit_hz)
     fine, error = loop.corrected_code(found.curve, found.fine, mean_hz)
-    sys.stderr.write(f"probe: {held['held_hz'] / 1e6:.4f} MHz held with bb {held['bb_held']}, fine {found.fine} "
+    sys.stderr.write(f"{name}: {held['held_hz'] / 1e6:.4f} MHz held with bb {held['bb_held']}, fine {found.fine} "
                      f"moved to {fine}\n")
     return found._replace(fine=fine), error, edges
 
 
-def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, bridge=True):
-    """Every block as transistors from a 200 ps step at the release, with its figures.
+def probe_terms(found):
+    """The fine curve and the toggled unit, for the in-deck probe."""
+    codes, freqs = zip(*sorted(found.curve))
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise bench.BenchError(f"fine curve does not rise: {found.curve}")
+    if not codes[0] <= found.fine <= codes[-1]:
+        raise bench.BenchError(f"the preset {found.fine} lies outside the fine curve")
+    return {"codes": list(codes), "freqs": list(freqs), "toggled_hz": found.unit_hz}
 
-    Returns the figures, the sampled errors from the step on and the run's
-    divider figures for the model. With bridge False every control line keeps
-    its kit cell.
+
+def probed(found, figures):
+    """The preset that the in-deck probe chose, checked against the bench's own correction.
+
+    Returns the corrected preset and the DCO's error at the characterisation's
+    preset in LSB (positive when it runs fast).
     """
+    missing = [key for key in ("probe_offset_hz", "probe_exact", "probe_code") if key not in figures]
+    if missing:
+        raise bench.BenchError(f"the in-deck probe printed no {missing[0]}")
+    held_hz = loop.TARGET_HZ + figures["probe_offset_hz"]
+    _, error = loop.corrected_code(found.curve, found.fine, held_hz + found.unit_hz / 2)
+    exact = found.fine - error
+    code = figures["probe_code"]
+    # The deck prints six digits, so its exact code is compared to 2e-3.
+    if abs(exact - figures["probe_exact"]) > 2e-3 or code != math.floor(figures["probe_exact"] + 0.5):
+        raise bench.BenchError(f"the in-deck probe chose {code:g} ({figures['probe_exact']:.4f}), "
+                               f"the bench {exact:.4f}")
+    return found._replace(fine=int(code)), error, held_hz
+
+
+def step_run(runner, found, name, cycles, edges=None, bridge=True, **deck):
+    """The run's deck from the preset to cycles after the phase step; returns its printed figures."""
     setup = runner.setup
     vdd = setup.vdd
-    band, fine = found.band, found.fine
-    presets = {"band": band, "fine": fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
+    presets = {"band": found.band, "fine": found.fine, "gear": loop.LOCK_GEAR, "divide": loop.RATIO, "manual": 1}
+    image = loop.logic_image(setup, found.band, found.fine, f"{name}_logic")
     if bridge:
-        levels, bridged, edges = bridge_plan(runner, presets, name, edges)
+        levels, bridged, edges = bridge_plan(runner, presets, name, image, edges)
     else:
-        levels, bridged, edges = loop.cosim.preset_levels(setup, presets, loop.PERIOD,
-                                                          loop.RESET_CYCLES * loop.PERIOD, f"{name}_levels"), (), None
-    figures = runner.run(name, loop.step_deck(setup, band, fine, name, cycles, bridged=bridged, edges=edges,
-                                              levels=levels), minutes=RUN_MINUTES)
+        levels = loop.cosim.logic_start(setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD,
+                                        f"{name}_levels", vvp=image)[0]
+        bridged, edges = (), None
+    figures = runner.run(name, loop.step_deck(setup, found.band, found.fine, name, cycles, bridged=bridged,
+                                              edges=edges and {pin: edges[pin] for pin in bridged}, levels=levels,
+                                              vvp=image, **deck), minutes=RUN_MINUTES)
     if figures.get("step_set") != 1:
         raise bench.BenchError(f"{name}: the phase step was not placed (divider never released, or no "
                                f"moment to move the reference): {figures}")
     if bridged and not figures.get("static_swing_v", vdd) < 0.1 * vdd:
         raise bench.BenchError(f"{name}: a bridged line moved by {figures.get('static_swing_v')} V")
+    figures["bridged_lines"] = len(bridged)
+    return figures
+
+
+def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, bridge=True, probe=False):
+    """Every block as transistors from a 200 ps step at the release, with its figures.
+
+    With probe the run corrects the characterisation's fine preset itself,
+    before the logic writes it. Returns the figures, the sampled errors from
+    the step on, the run's divider figures for the model and the preset that
+    the run held. With bridge False every control line keeps its kit cell.
+    """
+    setup = runner.setup
+    vdd = setup.vdd
+    figures = step_run(runner, found, name, cycles, edges, bridge, probe=probe_terms(found) if probe else None)
+    probe_error = None
+    if probe:
+        found, probe_error, held_hz = probed(found, figures)
+        sys.stderr.write(f"{name}: {held_hz / 1e6:.4f} MHz held with the gain off, fine preset moved to "
+                         f"{found.fine}\n")
+    fine = found.fine
     time_s, waves = runner.waves(name, loop.vectors())
     finish = figures["div_first_s"] + (cycles + 0.25) * loop.PERIOD
     if time_s[-1] < finish - loop.PERIOD / 4:
@@ -428,11 +620,14 @@ def whole_run(runner, found, name="loop_run", cycles=WHOLE_CYCLES, edges=None, b
 
     # the hold before the release, as the probe read it
     held = loop.probe_figures(time_s, waves, vdd)
-    fit = loop.Fit(band, found.curve, found.unit_hz, found.alpha, held["divider_delay_s"], held["high_cycles"])
+    fit = loop.Fit(found.band, found.curve, found.unit_hz, found.alpha, held["divider_delay_s"],
+                   held["high_cycles"])
     mean_hz = loop.toggling_mean(held["held_hz"], held["bb_held"], found.static_hz, found.unit_hz)
     result["held_error_lsb"] = (mean_hz - loop.TARGET_HZ) / fit.lsb_hz(fine)
-    result["bridged_lines"] = len(bridged)
-    return result, ref - ref[0], errors, held
+    result["bridged_lines"] = figures["bridged_lines"]
+    if probe_error is not None:
+        result["probe_error_lsb"] = probe_error
+    return result, ref - ref[0], errors, held, found
 
 
 def model_figures(setup, found, band, fine, held, times, errors, figures):
@@ -451,6 +646,15 @@ def model_figures(setup, found, band, fine, held, times, errors, figures):
         result["settle_error_pct"] = measure.settle_error_pct(settle_model, figures["settle_ns"] * 1e-9)
     else:
         sys.stderr.write("  a settling time is undefined, so no settle_error_pct is printed\n")
+
+    # The run's length must hold the settling of a preset a little off this one.
+    longest = len(errors) if settle_model is None else settle_model / loop.PERIOD
+    for delta in MARGIN_OFFSETS:
+        moved = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]),
+                                    len(errors), offset_lsb=offset + delta)
+        settle = measure.settling_time(times, np.asarray(moved))
+        longest = max(longest, len(errors) if settle is None else settle / loop.PERIOD)
+    result["model_settle_longest_cycles"] = longest
     return result
 
 
@@ -471,6 +675,7 @@ RUNS = {
     "settle_error_pct": "loop model against the whole transistor loop",
     "model_settle_ns": "loop model from the whole transistor loop's start and preset errors",
     "model_offset_lsb": "loop model from the whole transistor loop's start and preset errors",
+    "model_settle_longest_cycles": "loop model from the run's start error, presets within 2 LSB of the run's",
     "prop_unit_static_hz": "characterisation, bb held high and low",
     "prop_unit_toggled_hz": "characterisation, bb toggling at the reference rate",
     "kick_up_ps": "characterisation, finedac hand-over 511 to 512",
@@ -482,6 +687,7 @@ RUNS = {
 }
 
 ORDER = ["locked", "settle_ns", "settle_cycles", "model_settle_ns", "settle_error_pct", "model_offset_lsb",
+         "model_settle_longest_cycles",
          "start_error_ps", "preset_error_lsb", "held_error_lsb", "fine_move_lsb", "edge_count_min",
          "edge_count_max", "edge_count_total", "error_spread_ps", "decisions_seen", "correction_sign",
          "longest_run", "loss_of_lock_count", "jitter_pp_ps", "spur_dbc", "power_mw", "output_mhz",
@@ -493,7 +699,7 @@ UNITS = {"settle_ns": "ns", "model_settle_ns": "ns", "settle_error_pct": "%", "s
          "jitter_pp_ps": "ps", "spur_dbc": "dBc", "power_mw": "mW", "output_mhz": "MHz",
          "model_offset_lsb": "LSB", "prop_unit_static_hz": "Hz", "prop_unit_toggled_hz": "Hz",
          "kick_up_ps": "ps", "kick_down_ps": "ps", "settle_cycles": "cycles",
-         "probe_error_lsb": "LSB"}
+         "probe_error_lsb": "LSB", "model_settle_longest_cycles": "cycles"}
 
 
 def report(figures, run, setup, settling=True):
@@ -529,18 +735,19 @@ def whole():
     setup = bench.Setup("loop")
     runner = Runner(setup)
     characterised = characterise(setup)
-    found, probe_error, edges = held_probe(runner, characterised)
-    figures, times, errors, held = whole_run(runner, found, edges=edges)
+    figures, times, errors, held, found = whole_run(runner, characterised, probe=True)
     figures.update({"preset_band": found.band, "preset_fine": found.fine, "characterised_fine": characterised.fine,
-                    "probe_error_lsb": probe_error, "prop_unit_static_hz": found.static_hz,
+                    "prop_unit_static_hz": found.static_hz,
                     "prop_unit_toggled_hz": found.unit_hz, "kick_up_ps": found.kick["up"] * 1e12,
                     "kick_down_ps": found.kick["down"] * 1e12})
     report(figures, "whole transistor loop", setup)
-    report_cpu(runner, started, "loop_run")
 
     # model last, so that a failure there leaves the transistor figures printed
-    compared = model_figures(setup, found, found.band, found.fine, held, times, errors, figures)
-    report(compared, "whole transistor loop", setup, settling=False)
+    try:
+        compared = model_figures(setup, found, found.band, found.fine, held, times, errors, figures)
+        report(compared, "whole transistor loop", setup, settling=False)
+    finally:
+        report_cpu(runner, started, "loop_run")
 
 
 def handover():
@@ -552,16 +759,16 @@ def handover():
     chosen, code = boundary_band(found.band, found.curve, found.alpha)
     fine, curve = found.fine, found.curve
     if chosen != found.band:
-        fine, curve = dco.fine_preset(setup, chosen, loop.TARGET_HZ)
+        centre, = frequencies(setup, [(chosen, 512, 1)], f"band_{chosen}", [FLOOR_MARGIN * loop.TARGET_HZ])
+        fine, curve = fine_preset(setup, chosen, loop.TARGET_HZ, centre)
         if fine is None:
             bench.fail(f"800 MHz lies outside the fine range of band {chosen}: {curve}")
         curve = local_curve(setup, chosen, fine, curve)
     sys.stderr.write(f"band {chosen} puts the target at fine {fine} (predicted {code:.1f}) "
                      f"in place of band {found.band}\n")
-    found, probe_error, edges = held_probe(runner, found._replace(band=chosen, fine=fine, curve=curve))
-    figures, _, _, _ = whole_run(runner, found, name="handover", edges=edges)
-    figures.update({"preset_band": chosen, "preset_fine": found.fine, "characterised_fine": fine,
-                    "probe_error_lsb": probe_error})
+    figures, _, _, _, found = whole_run(runner, found._replace(band=chosen, fine=fine, curve=curve), name="handover",
+                                        probe=True)
+    figures.update({"preset_band": chosen, "preset_fine": found.fine, "characterised_fine": fine})
     fine = found.fine
     bench.report("boundary_distance_lsb", fine - CELL_CODES * round(fine / CELL_CODES), "LSB",
                  f"whole transistor loop preset near a cell boundary, {setup.corner}, {setup.source}")
@@ -577,8 +784,8 @@ def bridges():
     found, _, edges = held_probe(runner, characterise(setup))
     with ThreadPoolExecutor(max_workers=1) as beside:
         kit = beside.submit(whole_run, runner, found, "kit_lines", bridge=False)
-        bridged, _, bridged_errors, _ = whole_run(runner, found, "loop_run", edges=edges)
-        kit, _, kit_errors, _ = kit.result()
+        bridged, _, bridged_errors, _, _ = whole_run(runner, found, "loop_run", edges=edges)
+        kit, _, kit_errors, _, _ = kit.result()
     report(bridged, "whole transistor loop, static lines bridged", setup)
     run = f"whole transistor loop, every line on its kit cell, {setup.corner}, {setup.source}"
     for name in ORDER:

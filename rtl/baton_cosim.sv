@@ -34,13 +34,18 @@
 //
 // The loop decks tie the bias on from time zero, so the logic's bias wait is
 // cut to SETTLE cycles here. SETTLE must outlast the five writes, because the
-// sequencer reads CTRL.manual when the wait ends, and the release still comes
-// 16 cycles after the last preset write.
+// sequencer reads CTRL.manual when the wait ends, and the release comes
+// PRESET_CYCLES after the last preset write. A loop deck builds its own image
+// with its preset as START_BAND and START_FINE, so no line moves before the
+// release, and with a shorter PRESET_CYCLES.
 
 module baton_cosim #(
-  parameter logic [5:0] PROP_LSB_Q  = 6'd20,
-  parameter logic [9:0] GEAR_LENGTH = 10'd300,
-  parameter logic [5:0] SETTLE      = 6'd12
+  parameter logic [5:0] PROP_LSB_Q    = 6'd20,
+  parameter logic [9:0] GEAR_LENGTH   = 10'd300,
+  parameter logic [5:0] SETTLE        = 6'd12,
+  parameter logic [8:0] START_BAND    = 9'd256,
+  parameter logic [9:0] START_FINE    = 10'd512,
+  parameter logic [4:0] PRESET_CYCLES = 5'd16
 ) (
   input  logic [30:0] deck_in,
   output logic [17:0] deck_out3,
@@ -134,7 +139,10 @@ module baton_cosim #(
 
   baton_ctrl #(
     .GEAR_LENGTH  ({3{GEAR_LENGTH}}),
-    .SETTLE_CYCLES(SETTLE)
+    .SETTLE_CYCLES(SETTLE),
+    .START_BAND   (START_BAND),
+    .START_FINE   (START_FINE),
+    .PRESET_CYCLES(PRESET_CYCLES)
   ) ctrl (.*);
 
   assign deck_out = {band_hold, locked, lol_count, ~band, fine_th, fine_next, fine_lsb_n, fine_lsb,

@@ -313,6 +313,37 @@ def test_preset_levels_fail_without_the_logic(tmp_path, monkeypatch):
         cosim.preset_levels(bench.Setup("loop"), PRESETS, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD)
 
 
+def test_logic_image_starts_at_the_preset(tmp_path, monkeypatch):
+    """With its reset codes at the preset only the proportional gain moves before the release."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    image = loop.logic_image(setup, 215, 516, "preset_logic")
+    presets = {**PRESETS, "gear": loop.LOCK_GEAR}
+    levels, changed = cosim.logic_start(setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD,
+                                        "preset_levels", vvp=image)
+    assert changed == {"pgain_n0"}
+    assert {pin: levels[pin] for pin in net.band_levels(215)} == net.band_levels(215)
+    assert {pin: levels[pin] for pin in net.fine_levels(516)} == net.fine_levels(516)
+    plain = cosim.logic_start(setup, presets, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD, "plain_levels")[1]
+    assert {"band8", "band6", "fine_lsb2"} <= plain
+
+
+def test_logic_image_fails_without_sources_or_compiler(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    monkeypatch.setattr(loop, "RTL_DIR", tmp_path / "none")
+    with pytest.raises(bench.BenchError):
+        loop.logic_image(setup, 215, 516, "no_sources")
+    monkeypatch.undo()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        loop.logic_image(setup, 215, 516, "no_compiler")
+    monkeypatch.undo()
+    with pytest.raises(bench.BenchError):
+        loop.logic_image(setup, 215, 1516, "bad_code")
+
+
 # ---------------------------------------------------------------- cell boundary preset
 def boundary_case(sign=1):
     """A straight fine curve with the target at code 530 and ten codes a band."""
@@ -377,9 +408,10 @@ def test_fine_set_fails_past_the_end_of_the_run():
 
 # ---------------------------------------------------------------- local fine curve
 def fake_frequencies(asked):
-    def frequencies(setup, points, name, bb_mode="toggle"):
+    def frequencies(setup, points, name, floors):
         asked.append([code for _, code, _ in points])
-        return [(700e6 + 50e3 * code + (30e3 * (code - 520) if code > 520 else 0), 1e-3) for _, code, _ in points]
+        assert len(floors) == len(points) and all(floor < 700e6 for floor in floors)
+        return [700e6 + 50e3 * code + (30e3 * (code - 520) if code > 520 else 0) for _, code, _ in points]
     return frequencies
 
 
@@ -388,7 +420,7 @@ COARSE = [(0, 700e6), (256, 712.8e6), (512, 725.6e6), (768, 746.0e6), (1023, 758
 
 def test_local_curve_adds_the_preset_and_its_neighbours(monkeypatch):
     asked = []
-    monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
+    monkeypatch.setattr(loop_bench, "frequencies", fake_frequencies(asked))
     curve = loop_bench.local_curve(None, 200, 520, COARSE)
     assert asked == [[488, 520, 552]]
     assert [code for code, _ in curve] == [0, 256, 488, 512, 520, 552, 768, 1023]
@@ -399,21 +431,102 @@ def test_local_curve_adds_the_preset_and_its_neighbours(monkeypatch):
 
 def test_local_curve_stays_inside_the_code_range(monkeypatch):
     asked = []
-    monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
+    monkeypatch.setattr(loop_bench, "frequencies", fake_frequencies(asked))
     loop_bench.local_curve(None, 200, 1020, COARSE)
     assert asked == [[988, 1020]]
 
 
 def test_local_curve_runs_nothing_when_every_code_is_known(monkeypatch):
     asked = []
-    monkeypatch.setattr(loop_bench.dco, "frequencies", fake_frequencies(asked))
+    monkeypatch.setattr(loop_bench, "frequencies", fake_frequencies(asked))
     known = sorted(COARSE + [(480, 724e6), (544, 727.2e6)])
     assert loop_bench.local_curve(None, 200, 512, known) == known
     assert asked == []
 
 
+# ---------------------------------------------------------------- band search
+def power_law(scale_hz=800e6, code_hz=237, alpha=0.67):
+    """Band frequency of a DCO that gives scale_hz at code_hz, as (BASE + code)^alpha."""
+    return lambda code: scale_hz * ((loop.BASE_UNITS + code) / (loop.BASE_UNITS + code_hz)) ** alpha
+
+
+def fake_bands(law, asked):
+    def frequencies(setup, points, name, floors):
+        asked.append(([code for code, _, _ in points], list(floors)))
+        assert all(fine == 512 and pgain == 1 for _, fine, pgain in points)
+        return [law(code) for code, _, _ in points]
+    return frequencies
+
+
+@pytest.mark.parametrize("target_code, alpha", [(236.6, 0.67), (236.4, 0.67), (259.7, 0.62), (221.2, 0.74),
+                                                (40.3, 0.67), (470.8, 0.67)])
+def test_band_search_closes_on_the_two_codes_around_the_target(monkeypatch, target_code, alpha):
+    asked = []
+    law = power_law(800e6, target_code, alpha)
+    monkeypatch.setattr(loop_bench, "frequencies", fake_bands(law, asked))
+    band, seen = loop_bench.find_band(None, 800e6)
+    assert band == round(target_code)
+    low = math.floor(target_code)
+    assert seen[low] < 800e6 <= seen[low + 1]
+    assert asked[0] == ([loop_bench.FIRST_BAND], [loop_bench.FIRST_FLOOR_HZ])
+    assert len(asked) <= 4 and sum(len(codes) for codes, _ in asked) <= 7
+    for codes, floors in asked[1:]:
+        assert all(floor < law(code) for code, floor in zip(codes, floors))
+
+
+@pytest.mark.parametrize("scale, end", [(3.0, 0), (0.3, 511)])
+def test_band_search_stops_at_an_end_of_the_range(monkeypatch, scale, end):
+    asked = []
+    monkeypatch.setattr(loop_bench, "frequencies", fake_bands(power_law(800e6 * scale, 255), asked))
+    band, seen = loop_bench.find_band(None, 800e6)
+    assert band == end and end in seen and len(asked) <= 4
+
+
+def test_band_search_fails_when_it_does_not_close(monkeypatch):
+    monkeypatch.setattr(loop_bench, "frequencies", lambda setup, points, name, floors: [800e6 + code
+                                                                                      for code, _, _ in points])
+    monkeypatch.setattr(loop_bench, "SEARCH_STEPS", 2)
+    with pytest.raises(bench.BenchError):
+        loop_bench.find_band(None, 800e6 + 0.5 + 300)
+
+
+def test_fine_preset_takes_code_512_from_the_search(monkeypatch):
+    asked = []
+    monkeypatch.setattr(loop_bench, "frequencies", fake_frequencies(asked))
+    fine, curve = loop_bench.fine_preset(None, 200, 725.0e6, 725.6e6)
+    assert asked == [[0, 256, 768, 1023]]
+    assert [code for code, _ in curve] == [0, 256, 512, 768, 1023] and dict(curve)[512] == 725.6e6
+    assert fine == 500
+    assert loop_bench.fine_preset(None, 200, 690e6, 725.6e6)[0] is None
+    with pytest.raises(bench.BenchError):
+        loop_bench.fine_preset(None, 200, 725.0e6, 760e6)
+
+
+def test_frequencies_run_short_points_again_and_fail_on_a_missing_one(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    printed = [{"freq_0": 801e6, "short_1": 1.0}, {"freq_0": 802e6}]
+    decks = []
+
+    def run_deck(setup, name, text, minutes=40):
+        decks.append((name, text))
+        return "", printed[len(decks) - 1], 1.0
+    monkeypatch.setattr(loop_bench.bench, "run_deck", run_deck)
+    assert loop_bench.frequencies(setup, [(237, 0, 1), (237, 512, 1)], "fine", [700e6, 700e6]) == [801e6, 802e6]
+    assert [name for name, _ in decks] == ["fine", "fine_again"]
+    assert "tran 25p 7.857e-08" in decks[0][1] and "tran 25p 1.514e-07" in decks[1][1]
+    printed[:] = [{"freq_0": 801e6, "short_1": 1.0}, {"short_0": 1.0}]
+    decks.clear()
+    with pytest.raises(bench.BenchError):
+        loop_bench.frequencies(setup, [(237, 0, 1), (237, 512, 1)], "fine", [700e6, 700e6])
+    printed[:] = [{"freq_0": float("nan")}]
+    decks.clear()
+    with pytest.raises(bench.BenchError):
+        loop_bench.frequencies(setup, [(237, 0, 1)], "fine", [700e6])
+
+
 # ---------------------------------------------------------------- lock figures of a whole run
-def loop_recurrence(cycles=200, preset_error=2.0, step=200e-12, prop_sense=1, integral_sense=1, rail=None,
+def loop_recurrence(cycles=loop.RUN_CYCLES, preset_error=2.0, step=200e-12, prop_sense=1, integral_sense=1, rail=None,
                     offset=0.0, preset=520):
     """Edges of a bang-bang loop in the lock gear: one unit of 5 ps, a quarter LSB of 0.98 ps.
 
@@ -489,7 +602,7 @@ def test_a_fine_code_that_never_moves_prints_unlocked():
     figures = lock_figures(integral_sense=0, preset_error=1.0)
     assert figures["locked"] == 0
     assert figures["fine_move_lsb"] == 0
-    assert figures["settle_cycles"] <= 136 and figures["decisions_seen"] == 2
+    assert figures["settle_cycles"] <= loop.SETTLE_CYCLES and figures["decisions_seen"] == 2
     assert figures["correction_sign"] == 1 and abs(figures["edge_count_total"] - 1024) <= 1
 
 
@@ -499,13 +612,20 @@ def test_a_swapped_switch_prints_unlocked():
 
 
 @pytest.mark.parametrize("kick", [60e-12, -60e-12])
-def test_a_late_excursion_is_settling_past_136_cycles(kick):
+def test_a_late_excursion_is_settling_past_the_bound(kick):
+    """The bound is the run less the 64 cycles read in lock: one cycle past it is unlocked, within it locked."""
+    assert loop.SETTLE_CYCLES == loop.RUN_CYCLES - loop.LOCK_CYCLES
     ref, errors, ring, bits, codes = loop_recurrence()
-    errors = errors.copy()
-    errors[140] += kick
-    figures = loop.lock_figures(ref, errors, ring, bits, codes, 520)
-    assert figures["settle_cycles"] == pytest.approx(141)
+    late = errors.copy()
+    late[loop.SETTLE_CYCLES] += kick
+    figures = loop.lock_figures(ref, late, ring, bits, codes, 520)
+    assert figures["settle_cycles"] == pytest.approx(loop.SETTLE_CYCLES + 1)
     assert figures["locked"] == 0
+    early = errors.copy()
+    early[loop.SETTLE_CYCLES - 2] += kick
+    figures = loop.lock_figures(ref, early, ring, bits, codes, 520)
+    assert figures["settle_cycles"] == pytest.approx(loop.SETTLE_CYCLES - 1)
+    assert figures["locked"] == 1
 
 
 @pytest.mark.parametrize("kick", [25e-12, -25e-12])
@@ -515,7 +635,7 @@ def test_the_spread_over_the_last_32_cycles(kick):
     errors[-10] += kick
     figures = loop.lock_figures(ref, errors, ring, bits, codes, 520)
     assert figures["error_spread_ps"] == pytest.approx(abs(kick) * 31 / 32 * 1e12, abs=1.5)
-    assert figures["settle_cycles"] <= 136
+    assert figures["settle_cycles"] <= loop.SETTLE_CYCLES
     assert figures["locked"] == 0
 
 
@@ -598,11 +718,12 @@ def test_corrected_code_follows_the_held_frequency():
         loop.corrected_code(curve, 512, 830e6)
 
 
-def held_waves(freq_hz=800.1e6, bb=1.0, first_div=600e-9, step=20e-12):
+def held_waves(freq_hz=800.1e6, bb=1.0, first_div=600e-9, step=20e-12, gain_on=230e-9):
     time_s = np.arange(0, first_div + 5e-9, step)
     return time_s, {"v(dco_clk)": 0.9 + 0.9 * np.sin(2 * np.pi * freq_hz * time_s),
                     "v(div_clk)": np.where(time_s > first_div, 1.8, 0.0),
-                    "v(bb)": np.full(len(time_s), 1.8 * bb)}
+                    "v(bb)": np.full(len(time_s), 1.8 * bb),
+                    "v(pgain_n0)": np.where(time_s > gain_on, 0.0, 1.8)}
 
 
 def test_held_figures_read_the_last_held_cycles():
@@ -621,6 +742,17 @@ def test_held_figures_refuse_a_toggling_bb_or_no_release():
     waves["v(div_clk)"] = np.zeros(len(time_s))
     with pytest.raises(bench.BenchError):
         loop.held_figures(time_s, waves, 1.8)
+
+
+def test_held_figures_read_after_the_gain_is_enabled():
+    """The window is the five cycles before the first divided edge, and the gain must not move inside it."""
+    held = loop.held_figures(*held_waves(first_div=405e-9), 1.8)
+    assert held["held_hz"] == pytest.approx(800.1e6, rel=2e-5)
+    for gain_on in (300e-9, 380e-9):
+        with pytest.raises(bench.BenchError):
+            loop.held_figures(*held_waves(first_div=405e-9, gain_on=gain_on), 1.8)
+    with pytest.raises(bench.BenchError):
+        loop.held_figures(*held_waves(first_div=100e-9), 1.8)
 
 
 def test_model_offset_puts_the_model_lock_code_on_the_run():
@@ -671,3 +803,54 @@ def test_step_deck_moves_the_reference_at_the_first_divided_edge(tmp_path, monke
     assert "alter @v_refsrc[pulse]" in control and "let shift = natural - 2e-10" in control
     assert "200.25 * 2e-08" in control and " band3\n" in control.split("tran")[0]
     assert "meas tran lo_band3 min v(band3) from=1n" in control
+    assert "pf0" not in text and "probe" not in control
+
+
+PROBE_CURVE = [(0, 780e6), (256, 790e6), (488, 798.72e6), (520, 800e6), (552, 801.6e6), (768, 810e6), (1023, 820e6)]
+
+
+def test_step_deck_with_the_probe_moves_the_fine_preset_pins_before_the_write(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench.Setup("loop")
+    levels = {pin: 1 for pin in cosim._outputs()}
+    found = loop_bench.Corner(215, 520, PROBE_CURVE, 180e3, 0.7, 200e3, {"up": 0, "down": 0})
+    text = loop.step_deck(setup, 215, 520, "run", 184, levels=levels, probe=loop_bench.probe_terms(found))
+    control = text.split(".control")[1]
+    assert control.index(f"stop when time > {loop.probe_until():.6e}") < control.index("stop when v(div_clk)")
+    assert loop.probe_until() == pytest.approx((loop.RESET_CYCLES + 5.5) * loop.PERIOD - 4e-9)
+    assert "v_pf9 pf9 0 dc 1.8" in text and "v_pf5 pf5 0 dc 0" in text and "v_pf3 pf3 0 dc 1.8" in text
+    a_logic = next(line for line in text.splitlines() if line.startswith("a_logic"))
+    assert "d_pf9 d_pf8" in a_logic and a_logic.count("d_pf") == 10
+    probe = control[control.index("meas tran probe_a"):control.index("let paused")]
+    assert "let probe_want = 1600000000 - probe_hz - 90000" in probe
+    assert "if probe_want > 800000000\n  let probe_exact = 520 + (probe_want - 800000000) / 50000" in probe
+    assert "if probe_want > 798720000\n  let probe_exact = 488 + (probe_want - 798720000) / 40000" in probe
+    assert "alter @v_pf0[dc] = $&probe_level" in probe and "quit 3" in probe
+    assert probe.index("delete 1") < probe.index("resume")
+
+
+def test_probe_terms_carry_a_rising_curve_around_the_preset():
+    found = loop_bench.Corner(215, 520, PROBE_CURVE, 180e3, 0.7, 200e3, {"up": 0, "down": 0})
+    terms = loop_bench.probe_terms(found)
+    assert terms["codes"][3] == 520 and terms["freqs"][3] == 800e6 and terms["toggled_hz"] == 180e3
+    with pytest.raises(bench.BenchError):
+        loop_bench.probe_terms(found._replace(curve=[(0, 780e6), (520, 800e6), (600, 799e6), (1023, 820e6)]))
+    with pytest.raises(bench.BenchError):
+        loop_bench.probe_terms(found._replace(fine=1030))
+
+
+@pytest.mark.parametrize("mean_hz, exact", [(799.8e6, 524.0), (800.128e6, 516.8)])
+def test_probed_takes_the_deck_code_when_the_bench_agrees(mean_hz, exact):
+    """A DCO 200 kHz slow moves the preset up 4 codes of 50 kHz, one 128 kHz fast down 3.2 codes of 40 kHz."""
+    found = loop_bench.Corner(215, 520, PROBE_CURVE, 180e3, 0.7, 200e3, {"up": 0, "down": 0})
+    figures = {"probe_offset_hz": mean_hz - 90e3 - 800e6, "probe_exact": round(exact, 3),
+               "probe_code": math.floor(exact + 0.5)}
+    moved, error, held_hz = loop_bench.probed(found, figures)
+    assert moved.fine == round(exact) and error == pytest.approx(520 - exact)
+    assert held_hz == pytest.approx(mean_hz - 90e3)
+    with pytest.raises(bench.BenchError):
+        loop_bench.probed(found, {**figures, "probe_code": figures["probe_code"] + 1})
+    with pytest.raises(bench.BenchError):
+        loop_bench.probed(found, {**figures, "probe_exact": exact + 0.01})
+    with pytest.raises(bench.BenchError):
+        loop_bench.probed(found, {key: value for key, value in figures.items() if key != "probe_code"})
