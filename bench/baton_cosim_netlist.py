@@ -220,8 +220,12 @@ def preset_levels(setup, presets, period, release, name="preset_levels"):
 
 
 def initial_conditions(setup, presets, period, release, name="preset_levels", levels=None):
-    """One .ic line holding every analog pin at its level after the preset writes."""
-    levels = levels or preset_levels(setup, presets, period, release, name)
+    """One .ic line holding every analog pin at its level after the preset writes.
+
+    band_hold starts high, as the logic holds it until the release, so the band
+    line's bypass is closed from the operating point on.
+    """
+    levels = {**(levels or preset_levels(setup, presets, period, release, name)), "band_hold": 1}
     return ".ic " + " ".join(f"v({pin})={setup.vdd * level:g}" for pin, level in levels.items())
 
 

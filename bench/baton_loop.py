@@ -18,7 +18,7 @@ LOCK_GEAR      = 3
 RESET_CYCLES   = 4
 EDGE_S         = 150e-12
 SOURCE_OHMS    = 50
-BASE_UNITS     = 78
+BASE_UNITS     = net.BASE_UNITS
 FINE_CODES     = 1024
 STEP_S         = 200e-12
 RUN_CYCLES     = 184
@@ -451,6 +451,7 @@ def edge_deck(setup, levels, pins, name="kit_edges"):
         f"v_en en 0 dc {vdd:g}",
         "v_ref_clk ref_clk 0 dc 0",
         "v_bb_logic bb_logic 0 dc 0",
+        f"v_band_hold band_hold 0 dc {vdd:g}",
         *net.dco_instances(),
         "xdiv vdda 0 div_rst dco_clk p0 p1 p2 p3 s div_clk baton_divider",
         "xpd vdda 0 ref_clk div_clk bb bb_n baton_bbpd",

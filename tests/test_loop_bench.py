@@ -349,7 +349,7 @@ def boundary_case(sign=1):
     """A straight fine curve with the target at code 530 and ten codes a band."""
     lsb = 39.1e3
     curve = [(0, 800e6 - 530 * lsb), (1023, 800e6 + 493 * lsb)]
-    alpha = sign * math.log(1 + 10 * lsb / 800e6) / math.log(281 / 280)
+    alpha = sign * math.log(1 + 10 * lsb / 800e6) / math.log((loop.BASE_UNITS + 201) / (loop.BASE_UNITS + 200))
     return curve, alpha
 
 
