@@ -21,6 +21,9 @@ LOCK_GEAR = 3
 RUN_LIMIT_S = 600
 SHIFT_TOLERANCE_S = 0.5e-12
 KICK_LIMIT_S = 1e-9
+STEP_LIMIT_LSB = 100.0
+OPEN_LIMIT_S = 10e-3
+CLOSED_LIMIT_S = 10e-6
 LOG_COLUMNS = ("cycle", "error_ps", "paired", "bb", "fine_code", "pgain", "band", "locked",
                "loss_of_lock", "mean_hz")
 
@@ -44,6 +47,11 @@ class Tables:
              for both ways or (up, down), up being a move to a higher cell
     switch:  (band, s) delay of the DCO phase at each rise of bb for one unit,
              linear in units, linear in band and held beyond the listed bands
+    release: (band, LSB, s) step of the band line when band_hold falls, in
+             fine LSB at the band (positive when the line rises and the DCO
+             slows), and the open time constant with which it decays
+    closed:  (band, s) time constant of the line with the bypass closed
+    Both line tables are linear in band and held beyond the listed bands.
     """
     coarse: list
     fine: list
@@ -52,6 +60,8 @@ class Tables:
     offset_s: float = 0.0
     kick_s: object = 0.0
     switch: list = field(default_factory=lambda: [(0, 0.0)])
+    release: list = field(default_factory=list)
+    closed: list = field(default_factory=list)
     notes: list = field(default_factory=list)
 
     def kicks(self):
@@ -63,9 +73,10 @@ class Tables:
             raise ModelError(f"hand-over kick {self.kick_s!r} is neither a number nor a pair") from None
 
     def check(self):
-        if not self.coarse or not self.fine or not self.prop or not self.divider or not self.switch:
+        if not all((self.coarse, self.fine, self.prop, self.divider, self.switch, self.release, self.closed)):
             raise ModelError("a table is empty")
-        for row in [*self.coarse, *self.fine, *self.prop, *self.divider, *self.switch]:
+        for row in [*self.coarse, *self.fine, *self.prop, *self.divider, *self.switch, *self.release,
+                    *self.closed]:
             if not all(math.isfinite(float(value)) for value in row):
                 raise ModelError(f"non-finite table row {row}")
         if any(freq <= 0 for _, freq in self.coarse) or any(freq <= 0 for *_, freq in self.fine):
@@ -83,6 +94,18 @@ class Tables:
             raise ModelError(f"switch kick bands {bands} are not rising within 0 to 511")
         if any(abs(kick) > KICK_LIMIT_S for _, kick in self.switch):
             raise ModelError(f"switch kick beyond {KICK_LIMIT_S:g} s: {self.switch}")
+        for name, rows, columns in (("release", self.release, 3), ("closed", self.closed, 2)):
+            if any(len(row) != columns for row in rows):
+                raise ModelError(f"{name} rows need {columns} values: {rows}")
+            bands = [row[0] for row in rows]
+            if bands != sorted(set(bands)) or not all(0 <= band <= 511 for band in bands):
+                raise ModelError(f"{name} bands {bands} are not rising within 0 to 511")
+        for band, step, tau in self.release:
+            if abs(step) > STEP_LIMIT_LSB or not 0 <= tau <= OPEN_LIMIT_S:
+                raise ModelError(f"release row out of range: {(band, step, tau)}")
+        for band, tau in self.closed:
+            if not 0 <= tau <= CLOSED_LIMIT_S:
+                raise ModelError(f"closed time constant out of range: {(band, tau)}")
 
 
 def write_tables(folder, tables):
@@ -106,6 +129,10 @@ def write_tables(folder, tables):
         + [f"{ratio:d} {cycles:d} {delay * 1e12:.3f} {high:.4f}"
            for ratio, cycles, delay, high in sorted(tables.divider)],
         "bbpd.txt": ["# offset_ps"] + [f"{tables.offset_s * 1e12:.4f}"],
+        "dco_release.txt": ["# band step_lsb open_tau_us, band line at the fall of band_hold"]
+        + [f"{band:d} {step:.5f} {tau * 1e6:.5g}" for band, step, tau in tables.release],
+        "dco_closed.txt": ["# band closed_tau_ns, band line with the bypass closed"]
+        + [f"{band:d} {tau * 1e9:.5g}" for band, tau in tables.closed],
     }
     for name, lines in files.items():
         (folder / name).write_text("\n".join(notes + lines) + "\n")
@@ -123,7 +150,9 @@ def loop_tables(band, fine_points, prop_unit_hz, divider_delay_s, ratio=16, togg
     the switch adds the static unit and each rise of bb takes the kick that
     leaves the toggled unit as the mean; without it the toggled unit is held.
     The coarse table is the band's own code 512. The high time defaults to
-    half of N when not given.
+    half of N when not given. The band line's release row is left to
+    settle_errors. The coarse table has one band, so the closed line moves
+    no frequency and is taken as immediate.
     """
     points = sorted((int(code), float(freq)) for code, freq in fine_points)
     if len(points) < 2 or prop_unit_hz == 0 or not math.isfinite(prop_unit_hz):
@@ -138,7 +167,7 @@ def loop_tables(band, fine_points, prop_unit_hz, divider_delay_s, ratio=16, togg
                   divider=[(ratio, release_cycles, divider_delay_s,
                             ratio / 2 if high_cycles is None else high_cycles)],
                   offset_s=offset_s, kick_s=kick_s,
-                  switch=[(band, switch_kick_s(held, prop_unit_hz, centre))])
+                  switch=[(band, switch_kick_s(held, prop_unit_hz, centre))], closed=[(band, 0.0)])
 
 
 def switch_kick_s(static_hz, toggled_hz, freq_hz):
@@ -214,6 +243,34 @@ def lsb_hz(tables, band):
     """Mean fine step at the band over the whole code range."""
     codes, freqs = fine_curve(tables, band)
     return float((freqs[-1] - freqs[0]) / (codes[-1] - codes[0]))
+
+
+def release_at(tables, band):
+    """Release step (LSB) and open time constant (s) at a band, linear between the listed bands."""
+    bands, steps, taus = zip(*tables.release)
+    return float(np.interp(band, bands, steps)), float(np.interp(band, bands, taus))
+
+
+def release_hz(tables, band):
+    """Drop of the DCO frequency at the release, the step in mean fine LSB of the band."""
+    return release_at(tables, band)[0] * lsb_hz(tables, band)
+
+
+def release_row(release, band):
+    """One release row at a band from the band bench's reading (step_lsb and tau_s)."""
+    try:
+        step, tau = float(release["step_lsb"]), float(release["tau_s"])
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"release {release!r} holds no step_lsb and tau_s") from None
+    if not math.isfinite(step) or not math.isfinite(tau) or not tau > 0:
+        raise ModelError(f"release step {step!r} or time constant {tau!r} is not a number")
+    return (band, step, tau)
+
+
+def release_left_lsb(release, elapsed_s):
+    """What is left of the release step elapsed_s after the release, in LSB."""
+    _, step, tau = release_row(release, 0)
+    return step * math.exp(-elapsed_s / tau)
 
 
 def switch_kick_at(tables, band):
@@ -383,7 +440,7 @@ def natural_errors(probe, cycle):
 
 
 def settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb=0.0,
-                  detector_offset_s=None, prop_lsb_q=20, image=None):
+                  detector_offset_s=None, prop_lsb_q=20, image=None, *, release):
     """Sampled phase errors of the model in manual mode in the lock gear.
 
     The model starts at the preset band and fine code, and the reference is
@@ -392,12 +449,15 @@ def settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offs
     positive when the DCO runs fast at the preset: the DCO is given the
     frequency of code fine + offset_lsb, so the integral settles that many
     codes below the preset. detector_offset_s replaces the detector offset of
-    the tables. tables is a Tables or a folder of table files. Returns one
-    error in seconds (positive when the divided clock is late) for each of
-    cycles reference edges from the shifted one on.
+    the tables. tables is a Tables or a folder of table files. release is
+    the band line at the band as baton_band.release returns it (step_lsb and
+    tau_s), which the run takes at the divider's release, or None to keep
+    the release rows of the tables. Returns one error in seconds (positive
+    when the divided clock is late) for each of cycles reference edges from
+    the shifted one on.
     """
     result, start = settle_run(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb,
-                               detector_offset_s, prop_lsb_q, image)
+                               detector_offset_s, prop_lsb_q, image, release=release)
     found = errors(result, start)[:cycles]
     if len(found) < cycles:
         raise ModelError(f"{len(found)} compared cycles, {cycles} asked for")
@@ -405,19 +465,21 @@ def settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offs
 
 
 def settle_run(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb=0.0,
-               detector_offset_s=None, prop_lsb_q=20, image=None):
+               detector_offset_s=None, prop_lsb_q=20, image=None, *, release):
     """The run behind settle_errors and the cycle of its shifted edge."""
     folder = Path(folder)
     if isinstance(tables, Tables):
         if detector_offset_s is not None:
             tables = Tables(**{**tables.__dict__, "offset_s": detector_offset_s})
+        if release is not None:
+            tables = Tables(**{**tables.__dict__, "release": [release_row(release, band)]})
         tables_dir = write_tables(folder / "tables", tables)
         model_tables = tables
     else:
         tables_dir = Path(tables)
         model_tables = None
-        if detector_offset_s is not None:
-            raise ModelError("detector_offset_s needs Tables, not a folder")
+        if detector_offset_s is not None or release is not None:
+            raise ModelError("detector_offset_s and release need Tables, not a folder")
     if not math.isfinite(offset_lsb) or not math.isfinite(start_error_s):
         raise ModelError(f"start error {start_error_s!r} or preset error {offset_lsb!r} is not a number")
     image = image or build(folder)

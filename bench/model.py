@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
+import baton_band
 import baton_bench as bench
 import baton_dco
 import baton_measure as measure
@@ -36,9 +37,16 @@ DIVIDER_LEAD    = 7
 DIVIDER_EDGES   = 3
 DETECTOR_DECK   = Path(__file__).resolve().parent / "detector.sp"
 
+# The closed line is read after each step of a path that spans the band
+# codes, from the top down to code 0.
+LINE_PATH       = (256, 511, 384, 128, 64, 16, 0)
+
 GEAR_UNITS      = (31, 8, 2, 1)
 GEAR_STEP_LSB   = (8, 2, 1)
-GEAR_LENGTH     = 300
+# The lock detector checks every 32 cycles from reset. Gears of 214 cycles
+# enter the lock gear at cycle 1919 of the testbench, 4 cycles before the
+# check at 1923. rtl/baton_ctrl.sv holds the same default.
+GEAR_LENGTH     = 214
 SWEEP_RATIOS    = tuple(range(8, 17))
 SWEEP_RESIDUALS = (None, -0.015, 0.015)
 SWEEP_PHASES_PS = (0.0, 7000.0)
@@ -228,6 +236,34 @@ def detector_offset(setup):
 
 
 # ------------------------------------------------------------------------------
+# Band line
+# ------------------------------------------------------------------------------
+def band_line(setup, bands):
+    """Release rows at the given bands and closed rows along LINE_PATH, by the band bench's functions.
+
+    vring is held on the path at its running level, read at both ends of
+    the band range and at the given bands. Returns the release rows (band,
+    step LSB, open time constant s) and the closed rows (band, s).
+    """
+    codes = sorted({0, 511} | set(bands))
+    running = baton_band.running_vring(setup, codes, "line_running")
+    levels = {code: vring for code, (vring, _) in zip(codes, running)}
+    vring_at = baton_band.vring_between(codes, [levels[code] for code in codes])
+    points = baton_band.held_points(setup, [(code, levels[code]) for code in sorted(set(bands))], "line_release")
+    release = [(point["code"], point["step_lsb"], point["tau_s"]) for point in points]
+
+    steps = baton_band.schedule(LINE_PATH)
+    trace = setup.dir / "line_path.txt"
+    trace.unlink(missing_ok=True)
+    bench.run_deck(setup, "line_path", baton_band.path_deck(setup, steps, vring_at, trace.name))
+    time_s, waves = measure.read_wrdata(trace, list(baton_band.PATH_VECTORS))
+    closed = sorted((code, baton_band.closed_tau(time_s, waves["v(vband_p)"], change,
+                                                 baton_band.step_end(steps, index)))
+                    for index, (code, change, _) in enumerate(steps) if index > 0)
+    return release, closed
+
+
+# ------------------------------------------------------------------------------
 # Characterisation
 # ------------------------------------------------------------------------------
 def characterise(setup):
@@ -264,8 +300,10 @@ def characterise(setup):
     divider = divider_table(setup)
     offset = detector_offset(setup)
     kicks = baton_dco.handover_kick(setup)
+    release, closed = band_line(setup, bands.values())
     tables = model.Tables(coarse=list(enumerate(curve)), fine=fine, prop=prop, divider=divider,
-                          offset_s=offset, kick_s=(kicks["up"], kicks["down"]), switch=switch)
+                          offset_s=offset, kick_s=(kicks["up"], kicks["down"]), switch=switch,
+                          release=release, closed=closed)
     found = {"units": units, "bands": bands, "kicks": kicks}
     return tables, found
 
@@ -428,6 +466,43 @@ def lock_sweep(image, folder, tables, tables_dir):
     return cases
 
 
+def sweep_figures(cases, tables, gear_length):
+    """Lock times, rail events, gear 2's p-p and the gear steps of a lock sweep, with its notes on stderr."""
+    lock_times, rails, unlocked = [], 0, 0
+    pps = {True: [], False: []}
+    steps = {True: {}, False: {}}
+    for name, ratio, residual, phase, prop_q, found, result in cases:
+        rails += rail_events(result)
+        locked = result.locked_cycle >= 0
+        if locked:
+            lock_times.append((result.locked_cycle + 0.5 - RESET_CYCLES) * model.PERIOD_S)
+        else:
+            sys.stderr.write(f"  {name}: never locked in {result.cycles} cycles, residual {100 * found:+.2f}%\n")
+            lock_times.append(result.cycles * model.PERIOD_S)
+            unlocked += 1
+        pp = gear2_pp(result)
+        if pp is None:
+            sys.stderr.write(f"  {name}: gear 2 never ran 64 cycles\n")
+        else:
+            pps[locked].append(pp)
+        for change, values in gear_steps(result, tables).items():
+            steps[locked].setdefault(change, []).extend(values)
+
+    # Cases that never locked are judged by the lock time, so gear 2 and the
+    # gear steps are read from the others while any case locked.
+    read_locked = unlocked < len(cases)
+    worst = int(np.argmax(lock_times))
+    residuals = [case[5] for case in cases]
+    sys.stderr.write(f"  worst lock {lock_times[worst] * 1e6:.2f} us in {cases[worst][0]}; residuals "
+                     f"{100 * min(residuals):+.2f} to {100 * max(residuals):+.2f} %; "
+                     f"gear length {gear_length}; {unlocked} of {len(cases)} cases never locked\n")
+    locked_times = [time_s for time_s, case in zip(lock_times, cases) if case[6].locked_cycle >= 0]
+    if unlocked and locked_times:
+        sys.stderr.write(f"  worst lock of the cases that locked {max(locked_times) * 1e6:.2f} us\n")
+    return {"lock_times": lock_times, "worst": worst, "unlocked": unlocked, "rails": rails,
+            "pps": pps[read_locked], "steps": steps[read_locked], "read_locked": read_locked}
+
+
 def lock_jitter(image, folder, tables_dir, name, band, fine, prop_q, **extra):
     """Limit cycle of the lock gear over JITTER_CYCLES cycles after JITTER_SETTLE."""
     start, settings = manual_start(image, folder, tables_dir, name, band, fine, prop_q, 0.0, **extra)
@@ -486,38 +561,9 @@ def main():
 
     # lock from reset
     cases = lock_sweep(image, setup.dir, tables, tables_dir)
-    lock_times, rails, unlocked = [], 0, 0
-    pps = {True: [], False: []}
-    steps = {True: {}, False: {}}
-    for name, ratio, residual, phase, prop_q, found, result in cases:
-        rails += rail_events(result)
-        locked = result.locked_cycle >= 0
-        if locked:
-            lock_times.append((result.locked_cycle + 0.5 - RESET_CYCLES) * model.PERIOD_S)
-        else:
-            sys.stderr.write(f"  {name}: never locked in {result.cycles} cycles, residual {100 * found:+.2f}%\n")
-            lock_times.append(result.cycles * model.PERIOD_S)
-            unlocked += 1
-        pp = gear2_pp(result)
-        if pp is None:
-            sys.stderr.write(f"  {name}: gear 2 never ran 64 cycles\n")
-        else:
-            pps[locked].append(pp)
-        for change, values in gear_steps(result, tables).items():
-            steps[locked].setdefault(change, []).extend(values)
-
-    # Cases that never locked are judged by the lock time, so gear 2 and the
-    # gear steps are read from the others while any case locked.
-    read_locked = unlocked < len(cases)
-    pps, steps = pps[read_locked], steps[read_locked]
-    worst = int(np.argmax(lock_times))
-    residuals = [case[5] for case in cases]
-    sys.stderr.write(f"  worst lock {lock_times[worst] * 1e6:.2f} us in {cases[worst][0]}; residuals "
-                     f"{100 * min(residuals):+.2f} to {100 * max(residuals):+.2f} %; "
-                     f"gear length {GEAR_LENGTH}; {unlocked} of {len(cases)} cases never locked\n")
-    locked_times = [time_s for time_s, case in zip(lock_times, cases) if case[6].locked_cycle >= 0]
-    if unlocked and locked_times:
-        sys.stderr.write(f"  worst lock of the cases that locked {max(locked_times) * 1e6:.2f} us\n")
+    sweep = sweep_figures(cases, tables, GEAR_LENGTH)
+    lock_times, worst, unlocked = sweep["lock_times"], sweep["worst"], sweep["unlocked"]
+    pps, steps, read_locked, rails = sweep["pps"], sweep["steps"], sweep["read_locked"], sweep["rails"]
 
     # preset for the manual runs at 800 MHz
     band = band_for(tables, 16)
@@ -604,6 +650,17 @@ def main():
                      where + ", delay of the DCO phase at each rise of bb")
         sys.stderr.write(f"  band {characterised['bands'][name]}: the first and last held-low readings differ by "
                          f"{unit['low_drift_hz'] / 1e3:+.1f} kHz\n")
+    for name, code in characterised["bands"].items():
+        suffix = "" if name == "800" else f"_{name}"
+        step, tau = model.release_at(tables, code)
+        where = f"{setup.source}, band bench's release run at {setup.corner}, band {code}"
+        bench.report(f"release_step_lsb{suffix}", step, "LSB", where + ", positive when the DCO slows")
+        bench.report(f"open_tau_us{suffix}", tau * 1e6, "us", where + ", ac with the bypass open")
+    slowest = max(tables.closed, key=lambda row: row[1])
+    bench.report("closed_tau_ns", slowest[1] * 1e9, "ns",
+                 f"{setup.source}, band bench's path deck at {setup.corner}, longest, step to code {slowest[0]}")
+    sys.stderr.write("  closed line: " + ", ".join(f"{tau * 1e9:.1f} ns at {code}" for code, tau in tables.closed)
+                     + "\n")
     for kind, kick in characterised["kicks"].items():
         bench.report(f"kick_{kind}_ps", kick * 1e12, "ps",
                      f"{setup.source}, finedac bench's hand-over run at {setup.corner}, delay of the DCO phase")

@@ -8,6 +8,7 @@ module baton_analog_model (
   input  logic        ref_clk,
   input  logic        bias_en,
   input  logic [8:0]  band,
+  input  logic        band_hold,
   input  logic [30:0] fine_th,
   input  logic [31:0] fine_next,
   input  logic [4:0]  fine_lsb,
@@ -24,6 +25,7 @@ module baton_analog_model (
   baton_dco_model dco (
     .bias_en       (bias_en),
     .band          (band),
+    .band_hold     (band_hold),
     .fine_th       (fine_th),
     .fine_next     (fine_next),
     .fine_lsb      (fine_lsb),

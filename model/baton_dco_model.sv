@@ -7,6 +7,7 @@
 module baton_dco_model (
   input  logic        bias_en,
   input  logic [8:0]  band,
+  input  logic        band_hold,
   input  logic [30:0] fine_th,
   input  logic [31:0] fine_next,
   input  logic [4:0]  fine_lsb,
@@ -23,7 +24,9 @@ module baton_dco_model (
 
   // Every curve sits in one store, rows [first, last] each: the coarse curve
   // holds log f against code, the fine curves f against code and the
-  // proportional curves the step fraction against units, by band.
+  // proportional curves the step fraction against units, by band. The
+  // release rows hold the step against band in x and the open time constant
+  // in y, and the closed rows the closed time constant against band.
   real curve_band [ROWS];
   real curve_x    [ROWS];
   real curve_y    [ROWS];
@@ -32,6 +35,8 @@ module baton_dco_model (
   int  fine_first, fine_last;
   int  prop_first, prop_last;
   int  switch_first, switch_last;
+  int  release_first, release_last;
+  int  closed_first, closed_last;
   real kick_up_s;
   real kick_down_s;
   real fscale;
@@ -111,6 +116,16 @@ module baton_dco_model (
 
     kick_up_s   = -3.5189e-12;
     kick_down_s = 1.9391e-12;
+
+    // That schematic had no band-line filter, so the line follows the band at
+    // once and takes no release step.
+    release_first = rows;
+    add_row(0, 0.0, 0.0);
+    release_last = rows - 1;
+
+    closed_first = rows;
+    add_row(0, 0, 0.0);
+    closed_last = rows - 1;
   endtask
 
   // Rows rise in x within a curve and in band from curve to curve
@@ -139,6 +154,18 @@ module baton_dco_model (
       if (curve_y[i] > 0.5 || curve_y[i] < -0.5 || curve_band[i] < 0 || curve_band[i] > 511) check_tables = 0;
     for (int i = switch_first; i <= switch_last; i++)
       if (curve_y[i] > 1000.0 || curve_y[i] < -1000.0) check_tables = 0;
+
+    // Band line: step within 100 LSB, time constants 0 to 10 ms open and 0 to 10 us closed
+    check_tables &= ordered(closed_first, closed_last, 0, 511);
+    for (int i = release_first; i <= release_last; i++) begin
+      if (curve_band[i] < 0 || curve_band[i] > 511) check_tables = 0;
+      if (i > release_first && curve_band[i] <= curve_band[i - 1]) check_tables = 0;
+      if (!(curve_x[i] >= -100.0 && curve_x[i] <= 100.0)) check_tables = 0;
+      if (!(curve_y[i] >= 0.0 && curve_y[i] <= 1.0e4)) check_tables = 0;
+    end
+    for (int i = closed_first; i <= closed_last; i++)
+      if (!(curve_x[i] >= 0.0 && curve_x[i] <= 511.0 && curve_y[i] >= 0.0 && curve_y[i] <= 1.0e4))
+        check_tables = 0;
   endfunction
 
   initial begin
@@ -158,6 +185,8 @@ module baton_dco_model (
       kick_down_s = curve_y[kick_first] * 1e-12;
       if (kick_up_s > 1e-9 || kick_up_s < -1e-9 || kick_down_s > 1e-9 || kick_down_s < -1e-9)
         $fatal(1, "baton_dco_model: a hand-over kick beyond 1 ns");
+      read_table({folder, "/dco_release.txt"}, 3, release_first, release_last);
+      read_table({folder, "/dco_closed.txt"}, 2, closed_first, closed_last);
     end else begin
       builtin_tables();
     end
@@ -205,15 +234,35 @@ module baton_dco_model (
     end
   endfunction
 
-  function automatic real coarse(input real code);
-    return $exp(lookup(code, coarse_first, coarse_last, 0));
-  endfunction
-
   // Linear in band between the listed bands, held beyond them
   function automatic real switch_kick(input real at_band);
     if (at_band <= curve_x[switch_first]) return curve_y[switch_first] * 1e-12;
     if (at_band >= curve_x[switch_last]) return curve_y[switch_last] * 1e-12;
     return lookup(at_band, switch_first, switch_last, 0) * 1e-12;
+  endfunction
+
+  function automatic real closed_tau_ns(input real at_band);
+    if (at_band <= curve_x[closed_first]) return curve_y[closed_first];
+    if (at_band >= curve_x[closed_last]) return curve_y[closed_last];
+    return lookup(at_band, closed_first, closed_last, 0);
+  endfunction
+
+  // Release step (LSB) or open time constant (ns) of the release rows
+  function automatic real release_row(input real at_band, input bit tau);
+    int  low;
+    int  high;
+    real weight;
+    low    = release_first;
+    weight = 0.0;
+    if (at_band >= curve_band[release_last]) begin
+      low = release_last;
+    end else if (at_band > curve_band[release_first]) begin
+      while (curve_band[low + 1] < at_band) low++;
+      weight = (at_band - curve_band[low]) / (curve_band[low + 1] - curve_band[low]);
+    end
+    high = weight > 0.0 ? low + 1 : low;
+    if (tau) return 1e3 * ((1.0 - weight) * curve_y[low] + weight * curve_y[high]);
+    return (1.0 - weight) * curve_x[low] + weight * curve_x[high];
   endfunction
 
   // A fine curve relative to its code 512, or a proportional curve, linear in
@@ -263,6 +312,58 @@ module baton_dco_model (
     for (int i = 0; i < 32; i++) if (fine_next[i]) split_cell = split_cell == -1 ? i : 64;
   endfunction
 
+  // ===========================================================================
+  // Band line
+  // ===========================================================================
+
+  // The line is carried as the log of the coarse frequency. It moves towards
+  // the band's own value through the closed time constant while band_hold is
+  // high and through the open one while it is low, and takes the release step
+  // when band_hold falls. It starts settled at the first known band.
+  real line_from   = 0.0;
+  real line_at_ns  = 0.0;
+  real line_to     = 0.0;
+  real line_tau_ns = 0.0;
+  bit  line_ready  = 0;
+  bit  line_held   = 1;
+
+  function automatic real line_now(input real at_ns);
+    if (line_tau_ns <= 0.0) return line_to;
+    return line_to + (line_from - line_to) * $exp(-(at_ns - line_at_ns) / line_tau_ns);
+  endfunction
+
+  // A step up on the line slows the DCO by that many LSB of the band's fine
+  // curve, taken here as a change of log frequency at the present code.
+  function automatic real release_log(input real at_band, input real code);
+    real lsb;
+    lsb = (by_band(at_band, 1023.0, fine_first, fine_last, 1) - by_band(at_band, 0.0, fine_first, fine_last, 1))
+          / 1023.0;
+    return -release_row(at_band, 0) * lsb / by_band(at_band, code, fine_first, fine_last, 1);
+  endfunction
+
+  task automatic move_line();
+    bit held;
+    held = band_hold !== 1'b0;
+    if (!line_ready) begin
+      line_to    = lookup(band, coarse_first, coarse_last, 0);
+      line_from  = line_to;
+      line_ready = 1;
+    end else begin
+      line_from = line_now($realtime);
+      line_to   = lookup(band, coarse_first, coarse_last, 0);
+      if (line_held && !held) line_from += release_log(band, fine_units());
+    end
+    line_at_ns  = $realtime;
+    line_tau_ns = held ? closed_tau_ns(band) : release_row(band, 1);
+    line_held   = held;
+  endtask
+
+  // ===========================================================================
+  // Frequency
+  // ===========================================================================
+
+  real  shape         = 0.0;
+  real  prop_fraction = 0.0;
   real  freq_off_hz;
   real  prop_hz;
   real  switch_kick_s;
@@ -272,27 +373,32 @@ module baton_dco_model (
   bit   switched;
   event retune;
 
+  // Frequency with the line as it stands at a time
+  task automatic tune(input real at_ns);
+    freq_off_hz = line_ready ? $exp(line_now(at_ns)) * shape : 0.0;
+    prop_hz     = freq_off_hz * prop_fraction;
+    freq_hz     = bias_en === 1'b1 ? freq_off_hz + (bb === 1'b1 ? prop_hz : 0.0) : 0.0;
+  endtask
+
   // The unit's steering node charges from the unit before it feeds the ring,
   // so each rise of bb delays the phase by the switch kick of one unit times
   // the units, and a toggling switch keeps the toggled unit at every gain.
-  always @(bias_en or band or fine_th or fine_next or fine_lsb or pgain or bb or fstep_on or ready) begin
-    real base;
-    if (!ready) begin
-      freq_hz = 0.0;
-    end else begin
-    base = coarse(band) * by_band(band, fine_units(), fine_first, fine_last, 1)
-         * fscale * (fstep_on ? 1.0 + fstep / 100.0 : 1.0);
-    freq_off_hz = base;
-    prop_hz = pgain == 0 ? 0.0 : base * by_band(band, pgain, prop_first, prop_last, 0);
-    switch_kick_s = pgain * switch_kick(band);
-    freq_hz = bias_en ? base + (bb ? prop_hz : 0.0) : 0.0;
-    if (bb === 1'b1 && !switched && bias_en) kick_due_s += switch_kick_s;
-    switched = bb === 1'b1;
-    if (split_cell() != split) begin
-      if (split != -1) kick_due_s += split_cell() > split ? kick_up_s : kick_down_s;
-      split = split_cell();
+  always @(bias_en or band or band_hold or fine_th or fine_next or fine_lsb or pgain or bb or fstep_on
+           or ready) begin
+    if (ready && !$isunknown(band)) begin
+      move_line();
+      shape = by_band(band, fine_units(), fine_first, fine_last, 1)
+            * fscale * (fstep_on ? 1.0 + fstep / 100.0 : 1.0);
+      prop_fraction = pgain == 0 ? 0.0 : by_band(band, pgain, prop_first, prop_last, 0);
+      switch_kick_s = pgain * switch_kick(band);
+      if (bb === 1'b1 && !switched && bias_en) kick_due_s += switch_kick_s;
+      switched = bb === 1'b1;
+      if (split_cell() != split) begin
+        if (split != -1) kick_due_s += split_cell() > split ? kick_up_s : kick_down_s;
+        split = split_cell();
+      end
     end
-    end
+    tune($realtime);
     -> retune;
   end
 
@@ -301,7 +407,8 @@ module baton_dco_model (
   // ===========================================================================
 
   // Phase runs in half periods, so a retune in mid cycle keeps the phase
-  // already gone and edges land on the 1 ps grid without drift.
+  // already gone and edges land on the 1 ps grid without drift. A moving line
+  // is read at the middle of each half period.
   real remaining;
   real started_ns;
   real rate;
@@ -312,6 +419,7 @@ module baton_dco_model (
     kick_due_s = 0.0;
     remaining  = 1.0;
     forever begin
+      tune($realtime);
       if (freq_hz <= 0.0) begin
         dco_clk   = 1'b0;
         remaining = 1.0;
@@ -326,6 +434,14 @@ module baton_dco_model (
         while (remaining * 1e3 / rate < 0.501) begin
           dco_clk   = ~dco_clk;
           remaining += 1.0;
+        end
+        if (line_from != line_to && line_tau_ns > 0.0) begin
+          if ((line_now($realtime) - line_to) ** 2 < 1e-24) begin
+            line_from = line_to;
+          end else begin
+            tune($realtime + 0.5 * remaining / rate);
+            rate = 2.0e-9 * freq_hz;
+          end
         end
         started_ns = $realtime;
         begin : half_period

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module baton_model_bench #(
-  parameter int GEAR_LENGTH = 300
+  parameter int GEAR_LENGTH = 214
 );
 
   localparam real PERIOD_NS = 20.0;
@@ -134,6 +134,7 @@ module baton_model_bench #(
     .ref_clk       (ref_clk),
     .bias_en       (bias_en),
     .band          (band),
+    .band_hold     (band_hold),
     .fine_th       (fine_th),
     .fine_next     (fine_next),
     .fine_lsb      (fine_lsb),

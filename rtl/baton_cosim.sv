@@ -39,7 +39,7 @@
 
 module baton_cosim #(
   parameter logic [5:0] PROP_LSB_Q  = 6'd20,
-  parameter logic [9:0] GEAR_LENGTH = 10'd300,
+  parameter logic [9:0] GEAR_LENGTH = 10'd214,
   parameter logic [5:0] SETTLE      = 6'd12
 ) (
   input  logic [30:0] deck_in,

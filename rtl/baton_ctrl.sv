@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module baton_ctrl #(
-  parameter logic [29:0] GEAR_LENGTH   = {10'd300, 10'd300, 10'd300},
+  parameter logic [29:0] GEAR_LENGTH   = {10'd214, 10'd214, 10'd214},
   parameter logic [5:0]  SETTLE_CYCLES = 6'd32
 ) (
   input  logic        clk,

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_model.py  Known-answer tests of the loop model and its tables
 # ------------------------------------------------------------------------------
+import math
 import shutil
 import subprocess
 import sys
@@ -25,14 +26,24 @@ F512 = 800e6
 FRACTION = 7.75e-3
 
 
-def known_tables(prop=FRACTION, kick_s=0.0, offset_s=0.0, fine=None, switch=None):
+def known_tables(prop=FRACTION, kick_s=0.0, offset_s=0.0, fine=None, switch=None, release=None, closed=None):
     """A DCO with 800 MHz at band 376, fine 512, and a fine curve of +-2.4%."""
     return model.Tables(
         coarse=[(0, 330e6), (BAND, F512), (511, 1100e6)],
         fine=fine or [(BAND, 0, F512 * 0.976), (BAND, 512, F512), (BAND, 1023, F512 * 1.024)],
         prop=[(BAND, 1, prop / 31), (BAND, 31, prop)],
         divider=[(ratio, 4, 150e-12, ratio // 2) for ratio in range(8, 17)],
-        offset_s=offset_s, kick_s=kick_s, switch=switch or [(0, 0.0)])
+        offset_s=offset_s, kick_s=kick_s, switch=switch or [(0, 0.0)],
+        release=release or [(BAND, 0.0, 20e-6)], closed=closed or [(BAND, 0.0)])
+
+
+# one fine LSB of the known tables
+KNOWN_LSB = F512 * 0.048 / 1023
+
+
+def still_line(band):
+    """Band-line rows with no release step and an immediate closed line."""
+    return dict(release=[(band, 0.0, 20e-6)], closed=[(band, 0.0)])
 
 
 # From code 480 to 560 the slope is a third of the curve's mean, so a preset
@@ -193,6 +204,87 @@ def test_kick_tables_hold_both_ways(tmp_path):
 
 def test_built_in_tables_run_without_the_plusarg(case_image):
     assert 300e6 < frequency(case_image, None, band=BAND, fine=512) < 1500e6
+    assert frequency(case_image, None, band=BAND, fine=512, hold_fall_ns=50) > 300e6
+
+
+# ------------------------------------------------------------------------------
+# Band line
+# ------------------------------------------------------------------------------
+def decayed(tau_s, start_s, width_s):
+    """Mean of exp(-t / tau) over a window from start_s."""
+    return tau_s / width_s * (math.exp(-start_s / tau_s) - math.exp(-(start_s + width_s) / tau_s))
+
+
+@pytest.mark.parametrize("step_lsb", [20.0, -12.0])
+def test_release_step_slows_the_dco_and_decays_through_the_open_line(case_image, tmp_path, step_lsb):
+    tau = 2e-6
+    folder = model.write_tables(tmp_path / "tables", known_tables(release=[(BAND, step_lsb, tau)]))
+    held = frequency(case_image, folder, band=BAND, fine=512, start_ns=100, window_ns=1000)
+    for start_ns in (100, 2100):
+        released = frequency(case_image, folder, band=BAND, fine=512, hold_fall_ns=50, start_ns=start_ns,
+                             window_ns=1000)
+        expected = -step_lsb * KNOWN_LSB * decayed(tau, (start_ns - 50) * 1e-9, 1e-6)
+        assert released - held == pytest.approx(expected, rel=0.03), start_ns
+
+
+def test_release_rows_are_linear_in_band(case_image, tmp_path):
+    between = model.write_tables(tmp_path / "between", known_tables(release=[(300, 10.0, 2e-6), (500, 30.0, 4e-6)]))
+    at_band = model.write_tables(tmp_path / "at_band", known_tables(release=[(BAND, 17.6, 2.76e-6)]))
+    found = [frequency(case_image, folder, band=BAND, fine=512, hold_fall_ns=50, window_ns=1000)
+             for folder in (between, at_band)]
+    assert found[0] == pytest.approx(found[1], abs=1e3)
+    tables = known_tables(release=[(300, 10.0, 2e-6), (500, 30.0, 4e-6)])
+    assert model.release_at(tables, BAND) == pytest.approx((17.6, 2.76e-6))
+    assert model.release_at(tables, 100) == pytest.approx((10.0, 2e-6))
+    assert model.release_at(tables, 511) == pytest.approx((30.0, 4e-6))
+    assert model.release_hz(tables, BAND) == pytest.approx(17.6 * KNOWN_LSB)
+
+
+def test_line_returns_through_the_closed_line_when_band_hold_rises(case_image, tmp_path):
+    tau = 200e-9
+    folder = model.write_tables(tmp_path / "tables", known_tables(release=[(BAND, 40.0, 1e-3)],
+                                                                  closed=[(BAND, tau)]))
+    held = frequency(case_image, folder, band=BAND, fine=512, start_ns=1000, window_ns=400)
+    released = frequency(case_image, folder, band=BAND, fine=512, hold_fall_ns=50, start_ns=1000, window_ns=400)
+    early = frequency(case_image, folder, band=BAND, fine=512, hold_fall_ns=50, hold_rise_ns=900, start_ns=1000,
+                      window_ns=400)
+    late = frequency(case_image, folder, band=BAND, fine=512, hold_fall_ns=50, hold_rise_ns=900, start_ns=3000,
+                     window_ns=400)
+    assert released - held == pytest.approx(-40 * KNOWN_LSB, rel=0.01)
+    assert early - held == pytest.approx(-40 * KNOWN_LSB * decayed(tau, 100e-9, 400e-9), rel=0.03)
+    assert late - held == pytest.approx(0, abs=2e3)
+
+
+def line_mean(f_from, f_to, tau_s, start_s, width_s, points=20001):
+    """Mean frequency of a line moving in log frequency from f_from to f_to."""
+    time_s = np.linspace(start_s, start_s + width_s, points)
+    return float(np.mean(f_to * np.exp(np.log(f_from / f_to) * np.exp(-time_s / tau_s))))
+
+
+def test_band_change_reaches_the_dco_through_the_closed_line(case_image, tmp_path):
+    settings = dict(band=BAND, fine=512, moved_band=511, move_ns=50, start_ns=150, window_ns=400)
+    instant = model.write_tables(tmp_path / "instant", known_tables())
+    assert frequency(case_image, instant, **settings) == pytest.approx(1100e6, rel=1e-5)
+    for closed, tau in [([(BAND, 200e-9)], 200e-9), ([(300, 100e-9), (450, 300e-9)], 300e-9)]:
+        folder = model.write_tables(tmp_path / f"c{tau:g}", known_tables(closed=closed))
+        expected = line_mean(F512, 1100e6, tau, 100e-9, 400e-9)
+        assert frequency(case_image, folder, **settings) == pytest.approx(expected, rel=2e-3), closed
+
+    # linear in band between listed bands: 200 ns at band 400
+    between = model.write_tables(tmp_path / "between", known_tables(closed=[(300, 100e-9), (500, 300e-9)]))
+    listed = model.write_tables(tmp_path / "listed", known_tables(closed=[(BAND, 200e-9)]))
+    found = [frequency(case_image, folder, **{**settings, "moved_band": 400}) for folder in (between, listed)]
+    assert found[0] == pytest.approx(found[1], rel=1e-5)
+
+
+def test_release_left_decays_with_the_open_line():
+    release = {"step_lsb": -0.4, "tau_s": 20e-6}
+    assert model.release_left_lsb(release, 0.0) == pytest.approx(-0.4)
+    assert model.release_left_lsb(release, 20e-6) == pytest.approx(-0.4 / math.e)
+    for bad in ({"step_lsb": 0.2}, {"step_lsb": float("nan"), "tau_s": 20e-6}, {"step_lsb": 0.2, "tau_s": 0.0},
+                {"step_lsb": "x", "tau_s": 20e-6}, None):
+        with pytest.raises(model.ModelError):
+            model.release_left_lsb(bad, 1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -206,7 +298,7 @@ def test_phase_returns_at_the_proportional_rate(case_image, tmp_path):
     tables = model.Tables(coarse=[(band, base)], fine=[(band, 0, base * 0.976), (band, 512, base),
                                                        (band, 1023, base * 1.024)],
                           prop=[(band, 31, FRACTION)],
-                          divider=[(8, 4, 150e-12, 4)])
+                          divider=[(8, 4, 150e-12, 4)], **still_line(band))
     folder = model.write_tables(tmp_path / "tables", tables)
     code, output = run_case(case_image, folder, band=band, fine=512, pgain=31, loop=1, window_ns=0,
                             cycles=160)
@@ -226,7 +318,8 @@ def test_detector_offset_moves_the_lock_point(case_image, tmp_path):
     means = []
     for offset in (-40e-12, 40e-12):
         tables = model.Tables(coarse=[(band, base)], fine=[(band, 0, base * 0.976), (band, 1023, base * 1.024)],
-                              prop=[(band, 31, FRACTION)], divider=[(8, 4, 150e-12, 4)], offset_s=offset)
+                              prop=[(band, 31, FRACTION)], divider=[(8, 4, 150e-12, 4)], offset_s=offset,
+                              **still_line(band))
         folder = model.write_tables(tmp_path / f"tables{offset:g}", tables)
         code, output = run_case(case_image, folder, band=band, fine=512, pgain=31, loop=1, window_ns=0,
                                 cycles=220)
@@ -243,7 +336,7 @@ def test_settle_errors_start_from_the_given_error(loop_image, tmp_path):
     tables = known_tables()
     fine = model.fine_for(tables, BAND, 800e6)
     for start in (200e-12, -150e-12, 7e-9):
-        errors = model.settle_errors(tmp_path, tables, BAND, fine, 16, start, 200, image=loop_image)
+        errors = model.settle_errors(tmp_path, tables, BAND, fine, 16, start, 200, image=loop_image, release=None)
         assert len(errors) == 200
         assert errors[0] == pytest.approx(start, abs=2e-12)
         if abs(start) > 1e-9:
@@ -266,7 +359,7 @@ def test_settle_run_takes_a_preset_error_off_the_integral(loop_image, tmp_path):
     codes = {}
     for error in (0.0, 2.0, -2.0):
         result, start = model.settle_run(tmp_path / f"e{error:+g}", tables, BAND, fine, 16, 0.0, 400,
-                                         offset_lsb=error, image=loop_image)
+                                         offset_lsb=error, image=loop_image, release=None)
         codes[error] = mean_code(result, start)
     assert codes[2.0] - codes[0.0] == pytest.approx(-2.0, abs=0.4)
     assert codes[-2.0] - codes[0.0] == pytest.approx(2.0, abs=0.4)
@@ -274,10 +367,40 @@ def test_settle_run_takes_a_preset_error_off_the_integral(loop_image, tmp_path):
 
 def test_settle_run_refuses_a_missing_start(loop_image, tmp_path):
     with pytest.raises(model.ModelError):
-        model.settle_run(tmp_path, known_tables(), BAND, 512, 16, float("nan"), 100, image=loop_image)
+        model.settle_run(tmp_path, known_tables(), BAND, 512, 16, float("nan"), 100, image=loop_image,
+                         release=None)
     with pytest.raises(model.ModelError):
         model.settle_run(tmp_path, known_tables(), BAND, 512, 16, 0.0, 100, offset_lsb=float("nan"),
-                         image=loop_image)
+                         image=loop_image, release=None)
+
+
+@pytest.mark.parametrize("step", [3.0, -3.0])
+def test_settle_run_carries_the_release_step(loop_image, tmp_path, step):
+    # A line that rises at the release slows the DCO, so the integral settles
+    # that many codes above the run without a step.
+    tables = model.loop_tables(BAND, [(0, F512 * 0.976), (1023, F512 * 1.024)], 200e3, 150e-12)
+    fine = model.fine_for(tables, BAND, 800e6)
+    codes = {}
+    for value in (0.0, step):
+        result, start = model.settle_run(tmp_path / f"s{value:+g}", tables, BAND, fine, 16, 0.0, 400,
+                                         image=loop_image, release={"step_lsb": value, "tau_s": 1e-3})
+        codes[value] = mean_code(result, start)
+    assert codes[step] - codes[0.0] == pytest.approx(step, abs=0.4)
+
+
+def test_settle_run_needs_the_release(loop_image, tmp_path):
+    tables = model.loop_tables(BAND, [(0, F512 * 0.976), (1023, F512 * 1.024)], 200e3, 150e-12)
+    with pytest.raises(TypeError):
+        model.settle_errors(tmp_path, tables, BAND, 512, 16, 0.0, 100, image=loop_image)
+    with pytest.raises(model.ModelError):
+        model.settle_errors(tmp_path, tables, BAND, 512, 16, 0.0, 100, image=loop_image, release=None)
+    with pytest.raises(model.ModelError):
+        model.settle_errors(tmp_path, tables, BAND, 512, 16, 0.0, 100, image=loop_image,
+                            release={"step_lsb": 0.2, "tau_s": -1.0})
+    folder = model.write_tables(tmp_path / "tables", known_tables())
+    with pytest.raises(model.ModelError):
+        model.settle_errors(tmp_path, folder, BAND, 512, 16, 0.0, 100, image=loop_image,
+                            release={"step_lsb": 0.2, "tau_s": 20e-6})
 
 
 def test_automatic_mode_locks_and_a_swapped_switch_does_not(loop_image, tmp_path):
@@ -290,6 +413,23 @@ def test_automatic_mode_locks_and_a_swapped_switch_does_not(loop_image, tmp_path
     result = model.run(loop_image, tmp_path, "swapped", swapped, ratio=16, manual=0, prop_q=21,
                        cycles=3000, lock_tail=16)
     assert result.locked_cycle < 0
+
+
+def test_automatic_mode_takes_the_release_step_at_the_first_cycle_of_gear_0(loop_image, tmp_path):
+    # The proportional path comes on at RESTART, 16 cycles before gear 0.
+    runs = []
+    for step in (0.0, 40.0):
+        folder = model.write_tables(tmp_path / f"r{step:g}", known_tables(release=[(BAND, step, 1e-3)]))
+        runs.append(model.run(loop_image, tmp_path, f"release{step:g}", folder, ratio=16, manual=0, prop_q=21,
+                              cycles=1400))
+    still, released = runs
+    moved = np.flatnonzero(still.column("mean_hz") != released.column("mean_hz"))
+    assert len(moved)
+    first = moved[0]
+    restart = np.flatnonzero(still.column("pgain") == 31)[0]
+    assert first - restart == 16
+    drop = released.column("mean_hz")[first] - still.column("mean_hz")[first]
+    assert drop == pytest.approx(-40 * KNOWN_LSB, rel=0.01)
 
 
 # ------------------------------------------------------------------------------
@@ -318,6 +458,22 @@ def test_automatic_mode_locks_and_a_swapped_switch_does_not(loop_image, tmp_path
     ("dco_switch.txt", "300 5000\n"),
     ("dco_switch.txt", "300\n"),
     ("dco_switch.txt", "# empty\n"),
+    ("dco_release.txt", None),
+    ("dco_closed.txt", None),
+    ("dco_release.txt", "376 0.2\n"),
+    ("dco_release.txt", "376 0.2 -20\n"),
+    ("dco_release.txt", "376 0.2 20000\n"),
+    ("dco_release.txt", "376 500 20\n"),
+    ("dco_release.txt", "376 0.2 nan\n"),
+    ("dco_release.txt", "300 0.2 20\n200 0.1 20\n"),
+    ("dco_release.txt", "376 0.2 20 4\n"),
+    ("dco_release.txt", "# empty\n"),
+    ("dco_closed.txt", "376\n"),
+    ("dco_closed.txt", "376 -5\n"),
+    ("dco_closed.txt", "376 abc\n"),
+    ("dco_closed.txt", "300 40\n200 50\n"),
+    ("dco_closed.txt", "600 40\n"),
+    ("dco_closed.txt", "# empty\n"),
     ("divider.txt", "16 4 150 8\n16 4 150 8\n"),
     ("divider.txt", "8 4 150 4\n"),
     ("divider.txt", "16 four 150 8\n"),
@@ -348,6 +504,16 @@ def test_missing_or_garbled_table_fails(loop_image, tmp_path, name, text):
     dict(switch=[(300, 1e-12), (200, 1e-12)]),
     dict(switch=[(600, 1e-12)]),
     dict(switch=[(300, 2e-9)]),
+    dict(release=[]),
+    dict(closed=[]),
+    dict(release=[(BAND, float("nan"), 20e-6)]),
+    dict(release=[(BAND, 0.2)]),
+    dict(release=[(BAND, 500.0, 20e-6)]),
+    dict(release=[(BAND, 0.2, -1e-6)]),
+    dict(release=[(300, 0.2, 20e-6), (200, 0.2, 20e-6)]),
+    dict(closed=[(BAND, -1e-9)]),
+    dict(closed=[(BAND, 1e-3)]),
+    dict(closed=[(600, 40e-9)]),
 ])
 def test_garbled_tables_are_refused_before_writing(tmp_path, change):
     tables = model.Tables(**{**known_tables().__dict__, **change})
@@ -373,6 +539,9 @@ def test_loop_tables_take_off_half_the_toggled_step():
     assert tables.prop[0][2] == pytest.approx(200e3 / centre)
     assert tables.divider == [(16, 4, 150e-12, 8.0)]
     assert tables.switch == [(300, 0.0)]
+    assert tables.closed == [(300, 0.0)] and tables.release == []
+    with pytest.raises(model.ModelError):
+        model.write_tables(Path("/nonexistent"), tables)
     with pytest.raises(model.ModelError):
         model.loop_tables(300, [(0, 781e6)], 200e3, 150e-12)
 

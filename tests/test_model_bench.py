@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import baton_dco                                                    # noqa: E402
+import baton_measure                                                # noqa: E402
 import baton_model                                                  # noqa: E402
 import model                                                        # noqa: E402
 from baton_bench import BenchError                                  # noqa: E402
@@ -191,6 +192,66 @@ def test_band_current_sweep_leaves_the_hspice_mode(tmp_path):
     assert (tmp_path / "ngbehavior.cmd").read_text().startswith("*ng_script")
 
 
+# ------------------------------------------------------------------------------
+# Band line
+# ------------------------------------------------------------------------------
+LINE_TAUS = {511: 20e-9, 384: 24e-9, 128: 31e-9, 64: 37e-9, 16: 47e-9, 0: 53e-9}
+
+
+def line_trace(path, taus=LINE_TAUS, still=None):
+    """Path trace whose line settles after each band change with the step's time constant."""
+    steps = model.baton_band.schedule(model.LINE_PATH)
+    time_s = np.arange(0, model.baton_band.path_stop(steps) + 10e-9, 1e-9)
+    level = lambda code: 0.72 - 0.00053 * code
+    line = np.full(len(time_s), level(model.baton_band.ENTRY_CODE))
+    before = level(model.baton_band.ENTRY_CODE)
+    for code, change, _ in steps:
+        after = time_s >= change
+        tau = taus.get(code, 30e-9)
+        line[after] = level(code) + (before - level(code)) * np.exp(-(time_s[after] - change) / tau)
+        if code == still:
+            line[after] = before
+        before = level(code)
+    rows = [f"{x:.6e} {1e-4 * (2 - v):.6e} {v:.9e} {v:.9e}" for x, v in zip(time_s, line)]
+    Path(path).write_text("time i(v_hold_vring) v(vband_p) v(xcdac.band_diode)\n" + "\n".join(rows) + "\n")
+
+
+def line_setup(tmp_path, monkeypatch, trace):
+    """A setup whose decks return known band-line readings and the given path trace."""
+    setup = SimpleNamespace(vdd=1.8, behavioural=[], dir=tmp_path, preamble=lambda title: title + "\n")
+    steps = {40: 0.05, 221: -0.08}
+    monkeypatch.setattr(model.baton_band, "running_vring",
+                        lambda setup, codes, name: [(0.8 + 0.0005 * code, 1e9) for code in codes])
+    monkeypatch.setattr(model.baton_band, "held_points",
+                        lambda setup, points, name: [{"code": code, "step_lsb": steps[code], "tau_s": 19.5e-6}
+                                                     for code, _ in points])
+
+    def run_deck(setup, name, deck):
+        if trace is not None:
+            trace(tmp_path / f"{name}.txt")
+        return "", {}, 0.0
+
+    monkeypatch.setattr(model.bench, "run_deck", run_deck)
+    return setup
+
+
+def test_band_line_rows_from_known_readings(tmp_path, monkeypatch):
+    setup = line_setup(tmp_path, monkeypatch, line_trace)
+    release, closed = model.band_line(setup, [221, 40])
+    assert release == [(40, 0.05, 19.5e-6), (221, -0.08, 19.5e-6)]
+    assert [code for code, _ in closed] == sorted(model.LINE_PATH[1:])
+    for code, tau in closed:
+        assert tau == pytest.approx(LINE_TAUS[code], rel=0.01), code
+
+
+@pytest.mark.parametrize("trace", [None, lambda path: Path(path).write_text("time v(vband_p)\n0 0.7\n"),
+                                   lambda path: line_trace(path, still=64)])
+def test_band_line_fails_on_a_missing_or_garbled_path(tmp_path, monkeypatch, trace):
+    setup = line_setup(tmp_path, monkeypatch, trace)
+    with pytest.raises((BenchError, baton_measure.MeasureError)):
+        model.band_line(setup, [221, 40])
+
+
 def test_kick_delays_turn_the_lead_into_a_delay():
     delays = baton_dco.kick_delays({"up": 3.5, "down": -1.9, "toggle": 3.1, "worst": 3.5})
     assert delays == {"up": pytest.approx(-3.5e-12), "down": pytest.approx(1.9e-12),
@@ -277,6 +338,23 @@ def test_gear_steps_remove_the_integral_step():
     assert steps[0] == [pytest.approx(3.0)]
     assert steps[1] == [pytest.approx(-1.5)]
     assert steps[2] == [pytest.approx(0.5)]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_sweep_figures_take_the_worst_lock_and_count_a_case_that_never_locked(order):
+    tables = baton_model.Tables(coarse=[(376, 8e8)], fine=[(376, 0, 8e8 - 512 * 4e4), (376, 1023, 8e8 + 511 * 4e4)],
+                                prop=[(376, 31, 7.75e-3)], divider=[(16, 4, 1e-10, 8)])
+    pgain = [2] * 70 + [1] * 30
+    runs = [fake_run(pgain, [0.0] * 70 + [0.0] * 30), fake_run(pgain, list(np.tile([-9.0, 9.0], 35)) + [0.0] * 30),
+            fake_run(pgain, [0.0] * 100)]
+    runs[0].locked_cycle, runs[1].locked_cycle = 1921, 1985
+    cases = [(f"case{index}", 8, None, 0.0, 20, 0.0, runs[index]) for index in order]
+    found = model.sweep_figures(cases, tables, 214)
+    assert sorted(found["lock_times"]) == pytest.approx([100 * 20e-9, (1921 + 0.5 - 2) * 20e-9,
+                                                         (1985 + 0.5 - 2) * 20e-9])
+    assert found["lock_times"][found["worst"]] == pytest.approx((1985 + 0.5 - 2) * 20e-9)
+    assert found["unlocked"] == 1 and found["read_locked"]
+    assert max(found["pps"]) == pytest.approx(18e-12) and len(found["pps"]) == 2
 
 
 def test_flag_cycles_count_from_the_step():

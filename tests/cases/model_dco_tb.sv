@@ -23,6 +23,11 @@ module model_dco_tb;
   int  move_ns     = 0;
   int  probe_ns    = 0;
   int  toggle_ns   = 0;
+  int  moved_band  = -1;
+  int  hold        = 1;
+  int  hold_fall   = -1;
+  int  hold_rise   = -1;
+  int  start_ns    = 100;
 
   initial begin
     void'($value$plusargs("band=%d", band_code));
@@ -38,12 +43,33 @@ module model_dco_tb;
     void'($value$plusargs("toggle_ns=%d", toggle_ns));
     void'($value$plusargs("move_ns=%d", move_ns));
     void'($value$plusargs("probe_ns=%d", probe_ns));
+    void'($value$plusargs("moved_band=%d", moved_band));
+    void'($value$plusargs("hold=%d", hold));
+    void'($value$plusargs("hold_fall_ns=%d", hold_fall));
+    void'($value$plusargs("hold_rise_ns=%d", hold_rise));
+    void'($value$plusargs("start_ns=%d", start_ns));
   end
 
-  // fine code or bb moved once, for the hand-over and switch kicks
+  // fine code, band or bb moved once, for the hand-over and switch kicks and the band line
   initial begin
     #0;
     if (moved_fine >= 0) #(move_ns) fine_code = moved_fine;
+  end
+
+  initial begin
+    #0;
+    if (moved_band >= 0) #(move_ns) band_code = moved_band;
+  end
+
+  // band_hold falls and rises once, for the release step
+  initial begin
+    #0;
+    if (hold_fall >= 0) #(hold_fall) hold = 0;
+  end
+
+  initial begin
+    #0;
+    if (hold_rise >= 0) #(hold_rise) hold = 1;
   end
 
   initial begin
@@ -65,6 +91,7 @@ module model_dco_tb;
   // ===========================================================================
 
   logic [8:0]  band;
+  logic        band_hold;
   logic [30:0] fine_th;
   logic [31:0] fine_next;
   logic [4:0]  fine_lsb;
@@ -73,6 +100,7 @@ module model_dco_tb;
 
   always_comb begin
     band = band_code[8:0];
+    band_hold = hold[0];
     for (int i = 0; i < 31; i++) fine_th[i] = i < fine_code / 32 || i == cells_extra - 1;
     for (int i = 0; i < 32; i++) fine_next[i] = i == fine_code / 32;
     fine_lsb  = fine_code[4:0];
@@ -89,6 +117,7 @@ module model_dco_tb;
   baton_dco_model dco (
     .bias_en   (1'b1),
     .band      (band),
+    .band_hold (band_hold),
     .fine_th   (fine_th),
     .fine_next (fine_next),
     .fine_lsb  (fine_lsb),
@@ -108,7 +137,7 @@ module model_dco_tb;
       $display("edge_ps = %.3f", $realtime * 1e3);
       probed = 1;
     end
-    if ($realtime >= 100.0 && $realtime < 100.0 + window_ns) begin
+    if ($realtime >= start_ns && $realtime < start_ns + window_ns) begin
       if (first_ns < 0) first_ns = $realtime;
       last_ns = $realtime;
       rises++;
@@ -132,6 +161,7 @@ module model_dco_tb;
     .ref_clk       (ref_clk),
     .bias_en       (1'b1),
     .band          (band),
+    .band_hold     (band_hold),
     .fine_th       (fine_th),
     .fine_next     (fine_next),
     .fine_lsb      (fine_lsb),
@@ -156,7 +186,7 @@ module model_dco_tb;
     if (loop && analog.detector.paired) $display("error %0d %.3f %0d", cycle, phase_error_s * 1e12, bb);
 
   initial begin
-    #(200.0 + window_ns);
+    #(start_ns + 100.0 + window_ns);
     if (!loop) begin
       $display("rises = %0d", rises);
       $display("frequency_hz = %.6f", (rises - 1) / (last_ns - first_ns) * 1e9);

@@ -32,6 +32,7 @@ module tb_baton_ctrl;
   localparam int          FAILED        = 6;
   localparam int          SETTLE_LENGTH = 32;
   localparam int          RATIO_LENGTH  = 8;
+  localparam int          GEAR_CYCLES   = 214;
 
   int passed = 0;
   int failed = 0;
@@ -720,7 +721,7 @@ module tb_baton_ctrl;
           "a count of 128 at every step ends at code 0, counted and accepted");
     check(bias_falls == 0 && band_hold, "CTRL.restart keeps bias_en high and band_hold high through the search");
 
-    // Automatic gears at 300 cycles
+    // Automatic gears at the default length
     wait (div_rst == 1'b1);
     wait (div_rst == 1'b0);
     #1;
@@ -733,20 +734,20 @@ module tb_baton_ctrl;
       ctrl_run(edges % 2 == 0, 1);
       edges++;
     end
-    check(edges == 300, $sformatf("gear 0 lasts %0d cycles", edges));
+    check(edges == GEAR_CYCLES, $sformatf("gear 0 lasts %0d cycles", edges));
     check(fine_code == 10'd569, "gear 0 to 1 compensation in the top level");
     edges = 0;
     while (pgain == 5'd8 && edges < 2000) begin
       ctrl_run(edges % 2 == 0, 1);
       edges++;
     end
-    check(edges == 300, $sformatf("gear 1 lasts %0d cycles", edges));
+    check(edges == GEAR_CYCLES, $sformatf("gear 1 lasts %0d cycles", edges));
     edges = 0;
     while (pgain == 5'd2 && edges < 2000) begin
       ctrl_run(edges % 2 == 0, 1);
       edges++;
     end
-    check(edges == 300 && pgain == 5'd1, $sformatf("gear 2 lasts %0d cycles", edges));
+    check(edges == GEAR_CYCLES && pgain == 5'd1, $sformatf("gear 2 lasts %0d cycles", edges));
     edges = 0;
     while (!locked && edges < 2000) begin
       ctrl_run(edges % 2 == 0, 1);
@@ -817,8 +818,8 @@ module tb_baton_ctrl;
     check((reg_rdata & 32'h000f_0007) == 32'h0003_0004 && errors[0] == 0,
           "stuck decision: three searches, calibration failure, never locked");
     // A count of 128 at every step ends each search at code 0, in ten steps
-    check(edges >= SETTLE_LENGTH + 2 * RATIO_LENGTH + 3 * (10 * 136 + 16 + 900 + 1024)
-          && edges <= SETTLE_LENGTH + 2 * RATIO_LENGTH + 3 * (10 * 136 + 16 + 900 + 1024) + 20,
+    check(edges >= SETTLE_LENGTH + 2 * RATIO_LENGTH + 3 * (10 * 136 + 16 + 3 * GEAR_CYCLES + 1024)
+          && edges <= SETTLE_LENGTH + 2 * RATIO_LENGTH + 3 * (10 * 136 + 16 + 3 * GEAR_CYCLES + 1024) + 20,
           $sformatf("calibration failure after %0d cycles", edges));
     check(ratio_runs == 2 && ratio_wrong == 0, "each timeout retry waits 8 cycles in RATIO");
     check(bias_falls == 0 && searches == 3, "bias_en stays high through CTRL.restart and each retry");

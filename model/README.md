@@ -25,9 +25,10 @@ The fine code is rebuilt from the lines that the DAC receives, so a fault in the
 encoder changes the frequency as it would on the chip. Each cell with fine_th high adds 32
 LSB, and each cell with fine_next high and fine_th low adds fine_lsb LSB. The frequency is
 
-f = f0 · (1 + bb · P(band, pgain)), with f0 = C(band) · F(band, code) / F(band, 512) · fscale · (1 + step)
+f = f0 · (1 + bb · P(band, pgain)), with f0 = exp(ℓ) · F(band, code) / F(band, 512) · fscale · (1 + step)
 
-where step is the +fstep_pct step once it applies, C is the coarse table (log f linear between listed bands), F the fine table (linear
+where ℓ is the band line of section 2.2 (ln C(band) once it has settled), step is the +fstep_pct
+step once it applies, C is the coarse table (log f linear between listed bands), F the fine table (linear
 between listed codes, the ratio taken on each measured band and linear in band between the
 nearest measured bands, held beyond them), and P the proportional table (a signed fraction of
 frequency, linear in units through zero). The switch is on or off with bb, and P is the step
@@ -47,7 +48,29 @@ table's upward hand-over kick, and when it moves to a lower cell by the downward
 values advance it). A kick that advances the phase past the coming edge gives that edge at once.
 The ring stops while bias_en is low.
 
-### 2.2 Divider
+### 2.2 Band line
+
+The coarse DAC's output line vband_p reaches the ring through a low-pass that band_hold bypasses.
+The model carries the line as ℓ, the log of the coarse frequency that the line gives, and moves it
+towards the band's own value ln C(b) at the band b on the lines, first order:
+
+ℓ(t) = ln C(b) + (ℓ(t0) − ln C(b)) · exp(−(t − t0) / τ), with τ = τc(b) while band_hold is high and τo(b) while it is low
+
+where t0 is the last change of any control line, τc the closed time constant and τo the open one
+of the tables at b. A change of band during the search therefore reaches the DCO through τc, and
+each 128-cycle count sees the line's tail. When band_hold falls, ℓ takes the release step
+
+Δℓ = −s(b) · L(b) / F(b, code), with L(b) = (F(b, 1023) − F(b, 0)) / 1023
+
+where s is the table's step in fine LSB (positive when the line rises, which slows the DCO), F the
+fine curve relative to its code 512 and code the fine code at that moment, so the DCO drops by s
+mean fine LSB of the band. The step then decays through τo. When band_hold rises again, what is
+left of it decays through τc, and so does any change of band that follows. The line starts
+settled at the first band the model sees, as the transistor decks start with the filter node at
+its settled value. While the line moves, each half period of the ring takes the frequency at its
+own middle.
+
+### 2.3 Divider
 
 While div_rst is high the divided clock is low and the count is cleared. After release the
 first divided rising edge follows the DCO rising edge numbered release_cycles, counting the
@@ -55,7 +78,7 @@ first DCO edge after release as 1, by the table's delay. Later rising edges foll
 edges. Each falling edge comes high_cycles DCO periods after its rising edge, with the period
 taken from the last two DCO edges. A ratio with no table row stops the run.
 
-### 2.3 Detector
+### 2.4 Detector
 
 The divided clock is sampled at the reference rising edge plus the table's offset, and the
 decision is late (bb = 1) when it is still low. The retiming flop passes the decision on the
@@ -80,6 +103,8 @@ with `$fatal`. The files are given in the table below.
 | dco_handover.txt | upward kick (ps), downward kick (ps) | one row, delay of the DCO phase when the split cell moves, each within ±1,000 ps |
 | divider.txt | N, release cycles, delay (ps), high time (DCO periods) | one row a ratio, 8 to 16 |
 | bbpd.txt | offset (ps) | one row, the skew (divided minus reference) at which the decision turns |
+| dco_release.txt | band, step (LSB), open time constant (µs) | band line at the fall of band_hold, bands rising, step within ±100 LSB, time constant 0 to 10,000 µs, linear in band and held beyond |
+| dco_closed.txt | band, closed time constant (ns) | band line with the bypass closed, bands rising, 0 to 10,000 ns, linear in band and held beyond |
 
 A coarse table of one row gives that frequency at every band, which suits a run at a preset
 band. The model bench writes the tables with bench/baton_model.py (`write_tables`), and the
@@ -154,26 +179,32 @@ The functions of bench/baton_model.py that other benches use are given in the ta
 
 | Function | Use |
 |---|---|
-| `Tables(coarse, fine, prop, divider, offset_s, kick_s, switch)` | tables in the units of section 3, times in seconds; kick_s is one kick for both ways or (up, down), switch the (band, kick) rows of one unit |
+| `Tables(coarse, fine, prop, divider, offset_s, kick_s, switch, release, closed)` | tables in the units of section 3, times in seconds; kick_s is one kick for both ways or (up, down), switch the (band, kick) rows of one unit, release the (band, step LSB, open time constant) rows and closed the (band, time constant) rows of the band line |
 | `write_tables(folder, tables)` | checks and writes the table files |
-| `loop_tables(band, fine_points, prop_unit_hz, divider_delay_s, ratio, toggled_units, release_cycles, high_cycles, offset_s, kick_s, static_hz)` | one-band tables from a loop bench's figures, with half of the toggled unit (prop_unit_hz) taken off the fine points; with static_hz the switch holds the static unit and takes the switch kick that leaves the toggled unit as its mean |
+| `loop_tables(band, fine_points, prop_unit_hz, divider_delay_s, ratio, toggled_units, release_cycles, high_cycles, offset_s, kick_s, static_hz)` | one-band tables from a loop bench's figures, with half of the toggled unit (prop_unit_hz) taken off the fine points; with static_hz the switch holds the static unit and takes the switch kick that leaves the toggled unit as its mean; no release row (settle_errors adds it), and a closed line taken as immediate, since the one-band coarse table moves no frequency with the band |
 | `switch_kick_s(static_hz, toggled_hz, freq_hz)` | that kick, in seconds |
 | `prop_unit_lsb(tables, band)` | one unit in fine LSB as a switch toggling at the reference rate gives it, from the row of the largest gain |
 | `build(folder)` | compiles the model, the testbench and rtl/*.sv (except the co-simulation wrapper) |
 | `run(image, folder, name, tables, **plusargs)` | one run, returning its records and DCO edges |
-| `settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb, detector_offset_s, prop_lsb_q)` | manual lock-gear run from a first error and a preset error, returning one sampled error (s) a reference edge |
+| `settle_errors(folder, tables, band, fine, ratio, start_error_s, cycles, offset_lsb, detector_offset_s, prop_lsb_q, release=...)` | manual lock-gear run from a first error and a preset error, with the release step from the divider's release, returning one sampled error (s) a reference edge |
 | `settle_run(...)` | the same run and the cycle of its first compared edge, for its fine codes |
 | `fine_hz(tables, band, code)`, `preset_scale(tables, band, fine, error_lsb)` | the fine curve as the model builds it, and the frequency scale that leaves the DCO error_lsb codes fast at a preset |
+| `release_at(tables, band)`, `release_hz(tables, band)` | the release step (LSB) and open time constant (s) at a band, and the step as a drop of frequency |
+| `release_left_lsb(release, elapsed_s)` | what is left of a release step (the band bench's reading) a time after the release |
 
 settle_errors runs a probe for the natural error, then delays the reference from the next
 compared edge so that edge has the given error. The delay also moves the switch, so the run is
 repeated once with the delay corrected, which brings the first error within 0.5 ps. An advance
 is made as a delay of one period less the advance, against the next divided edge.
-detector_offset_s replaces the table's offset. offset_lsb is the preset error in codes of the
+detector_offset_s replaces the table's offset. release has no default: it is the band line at the
+run's band as `baton_band.release(setup, band)` returns it (step_lsb and tau_s), which replaces the
+release rows of the tables, or None to keep the rows of a full set of tables. The run takes the step
+when band_hold falls at the divider's release, as the transistor run does. offset_lsb is the preset error in codes of the
 table's fine curve, positive when the DCO runs fast at the preset: the DCO runs at the frequency
 of code fine + offset_lsb, so the integral settles offset_lsb codes below the preset. A loop
 bench that measures its preset error as the final mean fine code less the preset passes the
-negative of that figure.
+negative of that figure. That code already holds what is left of the release step at the end of
+the run, which the model adds again, so the code is taken less `release_left_lsb` at that time.
 
 The functions of bench/baton_dco.py that the model and loop benches share for the DCO are given
 in the table below.
