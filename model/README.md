@@ -113,7 +113,8 @@ loop bench builds a one-band set with `loop_tables` from its own figures.
 Without `+tables` the model uses built-in tables of the typical corner, which come from the
 schematic through the typical run of `python3 bench/model.py` in section 6. Their proportional
 rows hold that run's static units, and their switch kicks are taken from its static and toggled
-units.
+units. That schematic had no band-line filter, so their line follows the band at once (closed
+and open time constants of 0) and takes no release step.
 
 ## 4. Plusargs
 
@@ -135,10 +136,10 @@ The plusargs of the analog model and the testbench are given in the table below.
 | +log=FILE | none | one record a reference cycle |
 | +edges=FILE, +edges_from=K, +edges_cycles=M | none | DCO rising edge times (ps) over M cycles from cycle K |
 
-The testbench parameter GEAR_LENGTH (300) sets the length of gears 0 to 2 in the logic. The
-testbench releases reset after two reference cycles and then writes DIVIDE, GAINS, BAND and FINE
-(the last two in manual mode only) and CTRL, one write every two cycles, within the logic's
-start-up settling time.
+The testbench parameter GEAR_LENGTH (214, the logic's default) sets the length of gears 0 to 2
+in the logic. The testbench releases reset after two reference cycles and then writes DIVIDE,
+GAINS, BAND and FINE (the last two in manual mode only) and CTRL, one write every two cycles,
+within the logic's start-up settling time.
 
 Each record line holds the reference cycle, the sampled error (ps), whether that edge was paired
 with a divided edge, bb, the fine code, pgain, the band, locked, loss_of_lock and the mean DCO
@@ -166,7 +167,16 @@ table below.
 | prop_unit_static_hz, prop_unit_toggled_hz, prop_unit_ratio | one proportional unit at fine code 512 of the band nearest 800 MHz, with bb held and with bb changing at every reference edge, and their ratio; the same with suffix _400 at the band nearest 400 MHz |
 | switch_kick_ps, switch_kick_ps_400 | the switch kick that the model takes at each band, (static - toggled) times the reference period over the frequency |
 | kick_up_ps, kick_down_ps, kick_toggle_ps | the finedac bench's hand-over at 511 to 512, 512 to 511 and 510/514, as a delay of the DCO phase |
+| release_step_lsb, open_tau_us | the band line's step when band_hold falls (positive when the DCO slows) and its open time constant at the band nearest 800 MHz; the same with suffix _400 at the band nearest 400 MHz |
+| closed_tau_ns | the longest closed time constant of the band line along its path of band steps |
 | gear_step_lsb_01, _12, _23 | step of the mean frequency (switch at half its units) at each gear change less that cycle's integral step, in mean fine LSB of the band, largest over the cases that locked, changes at a rail left out |
+
+The band line is read with the band bench's functions (bench/baton_band.py): vring's running
+level at codes 0 and 511 and at the two bands of the fine curves, the release step and the open
+filter's corner at those two bands with vring held at its running level, and the closed time
+constant after each step of the path 0, 256, 511, 384, 128, 64, 16 and 0, each step 136
+reference cycles long, from the line's distance to its settled level 80 and 160 ns after the
+change.
 
 The divider is simulated at N = 8, 11 and 16, and the delay and high time of the other ratios
 are interpolated linearly in N. The counter's design makes the high time N - 6 DCO periods. At
@@ -218,44 +228,51 @@ in the table below.
 ## 6. Runs
 
 The figures below come from the model with tables from the extracted core, made by
-`signoff sim signoff/baton.toml model --corner <corner>` on commit 39ac03f, three corners at
-once, with gear lengths of 300 cycles. The units are measured at bands 31 and 216, fine code 512,
-at every corner.
+`signoff sim signoff/baton.toml model --corner <corner> --out build/model-<corner>` on commit
+2947bb3, two corners at a time, with gear lengths of 214 cycles. The units and the band line's
+release are measured at bands 40 and 221, fine code 512, at every corner.
 
 | Figure | Typical | Slow | Fast | Aim |
 |---|---|---|---|---|
-| lock_time_us | 43.55 | 43.55 | 43.55 | ≤ 50 (target 45) |
+| lock_time_us | 38.43 | 38.43 | 38.43 | ≤ 50, plan ≤ 40 |
 | cases that never locked | 0 of 54 | 0 of 54 | 0 of 54 | 0 |
-| gear2_pp_ps | 28 | 32 | 30 | ≤ 30 |
+| gear2_pp_ps | 28 | 33 | 28 | ≤ 30 |
 | rail_events | 18 | 18 | 18 | |
-| longest_run | 66 | 70 | 67 | < 128 |
+| longest_run | 67 | 69 | 70 | < 128 |
 | flag_cycles | 61 | 61 | 189 | ≤ 512 |
-| jitter_pp_ps | 11 | 11 | 11 | |
-| jitter_pp_64_min_ps, _mean_ps, _max_ps | 11, 11, 11 | 7, 8.53, 11 | 11, 11, 11 | |
-| limit_cycle_period (cycles) | 7.25 | 6.04 | 6.75 | |
-| limit_cycle_repeat | 0.83 | 0.99 | 0.82 | |
-| jitter_pp_boundary_ps | 16 | 14 | 15 | |
-| boundary_handovers | 247 | 302 | 228 | |
-| gear_step_lsb_01 | -3.82 | 4.18 | -4.13 | |
-| gear_step_lsb_12 | 1.68 | -1.47 | 1.73 | |
-| gear_step_lsb_23 | 0.79 | 0.38 | -0.33 | |
-| prop_unit_static_hz | 202,620 | 184,882 | 202,724 | |
-| prop_unit_toggled_hz | 174,005 | 134,128 | 180,437 | |
-| prop_unit_ratio | 0.859 | 0.725 | 0.890 | |
-| switch_kick_ps | 0.748 | 1.384 | 0.565 | |
-| prop_unit_static_hz_400 | 106,539 | 103,317 | 108,891 | |
-| prop_unit_toggled_hz_400 | 81,462 | 65,892 | 78,474 | |
-| prop_unit_ratio_400 | 0.765 | 0.638 | 0.721 | |
-| switch_kick_ps_400 | 1.327 | 2.009 | 1.597 | |
-| kick_up_ps, kick_down_ps | -1.36, 2.69 | -2.36, 3.93 | -0.99, 2.28 | |
+| jitter_pp_ps | 12 | 14 | 12 | |
+| jitter_pp_64_min_ps, _mean_ps, _max_ps | 10, 10.96, 11 | 13, 13.36, 14 | 11, 11.10, 12 | |
+| limit_cycle_period (cycles) | 7.41 | 9.79 | 7.12 | |
+| limit_cycle_repeat | 0.80 | 0.88 | 0.80 | |
+| jitter_pp_boundary_ps | 16 | 15 | 14 | |
+| boundary_handovers | 242 | 292 | 281 | |
+| gear_step_lsb_01 | 2.79 | 2.88 | 2.98 | |
+| gear_step_lsb_12 | 1.50 | 0.96 | 1.11 | |
+| gear_step_lsb_23 | 0.71 | 0.72 | 0.75 | |
+| prop_unit_static_hz | 202,316 | 182,567 | 206,408 | |
+| prop_unit_toggled_hz | 180,176 | 131,073 | 181,543 | |
+| prop_unit_ratio | 0.891 | 0.718 | 0.880 | |
+| switch_kick_ps | 0.586 | 1.420 | 0.638 | |
+| prop_unit_static_hz_400 | 95,315 | 99,025 | 101,407 | |
+| prop_unit_toggled_hz_400 | 73,495 | 49,450 | 73,117 | |
+| prop_unit_ratio_400 | 0.771 | 0.499 | 0.721 | |
+| switch_kick_ps_400 | 1.162 | 2.679 | 1.496 | |
+| release_step_lsb | -0.079 | +0.085 | -0.292 | band bench ≤ 2 |
+| release_step_lsb_400 | +0.047 | +0.210 | -0.422 | band bench ≤ 2 |
+| open_tau_us, open_tau_us_400 | 19.56, 19.35 | 22.37, 21.90 | 16.97, 16.87 | |
+| closed_tau_ns | 52.8 | 63.2 | 44.7 | |
+| kick_up_ps, kick_down_ps | -1.35, 2.69 | -2.36, 3.93 | -0.99, 2.28 | |
 | kick_toggle_ps | 1.93 | -3.02 | 3.19 | |
-| prop_lsb_q (GAINS) | 19 | 16 | 18 | |
-| band_800, fine_800 | 237, 497 | 259, 525 | 222, 503 | |
-| cpu_s | 250.7 | 234.2 | 282.0 | ≤ 480 |
+| prop_lsb_q (GAINS) | 20 | 15 | 19 | |
+| band_800, fine_800 | 247, 503 | 269, 529 | 232, 511 | |
+| cpu_s | 404.8 | 375.7 | 387.3 | ≤ 480 |
 
-The CPU of the transistor decks was 217, 200 and 247 s, and the model's runs in Icarus took 34,
-34 and 35 s. gear2_pp_ps at slow is 2 ps over its aim of 30 ps; the held unit makes the swings
-of gear 2 larger than the toggled one did (23 to 26 ps on the schematic with the toggled unit).
+The CPU of the transistor decks was 323, 294 and 330 s, of which the band line's three decks
+took 41.5, 44.2 and 40.6 s, and the model's runs in Icarus took 82, 82 and 58 s. The closed
+time constants along the path were 52.8, 46.6, 36.7, 30.4, 23.8 and 21.8 ns at codes 0, 16, 64,
+128, 384 and 511 at typical, 63.2, 55.8, 44.3, 36.4, 42.4 and 27.5 ns at slow, and 44.7, 39.3,
+29.4, 25.6, 19.4 and 18.6 ns at fast. gear2_pp_ps at slow is 3 ps over its aim at every gear
+length tried (acquisition design notes, section 6).
 
 The built-in tables come from the typical run of commit 90dcc79 on the schematic, with the
 coarse curve kept every 32 codes. Its units at bands 30 and 215 (397.3 and 799.8 MHz) were

@@ -3,7 +3,7 @@
 ## 1. Design
 
 Automatic mode reaches lock through the band search, a 16-cycle divider restart and three
-gears of 300 cycles before the lock gear. Gear 0 (31 proportional units, an integral step of
+gears of 214 cycles before the lock gear (300 cycles until section 6). Gear 0 (31 proportional units, an integral step of
 8 LSB) must pull in whatever residual the search leaves, up to about ±1.4%. The divided clock is
 high for only N - 6 DCO periods, so the detector reads "late" whenever the phase is more than
 that high time early, which at N = 8 is any phase from a quarter to a half period early. An
@@ -147,3 +147,86 @@ divided clock to the counter no later than to the detector.
 
 The model carries no noise. A disagreement from noise needs two cycles in a row, and the
 guard acts in gear 0 only, where the limit cycle spans hundreds of picoseconds.
+
+## 6. Gear lengths
+
+### 6.1 Timing
+
+The plan asks for the model's lock time from reset, band search included, to be at most 40 µs
+at every corner, 20% under the specification's 50 µs. With gears of 300 cycles every case of
+the sweep locked at 43.55 µs. The path to the lock gear is fixed by the sequencer: two reset
+cycles, 32 settling cycles, nine search steps of 136 cycles, 16 restart cycles and the three
+gears, so gear 0 starts at cycle 1277 of the model's testbench and the lock gear at 1277 plus
+three gear lengths. Lock is declared only at a check of the lock detector, which comes every
+32 cycles from reset (cycles 1891, 1923, 1955, 1987 and so on), and only when the last 64
+cycles held no run of more than 8 equal decisions. A lock time of at most 40 µs therefore needs lock at the
+check of cycle 1987 or earlier (39.71 µs), and a case that misses its first check moves 0.64 µs
+later.
+
+The three gears are kept of one length, because the co-simulation wrapper replicates one
+GEAR_LENGTH for all three.
+
+### 6.2 Attempts
+
+Each attempt ran the lock sweep of bench/model.py (N = 8 to 16, references at 0 and 7 ns, the
+search's own residual and ±1.5%, 54 cases) with the gear length changed, on the tables of one
+model bench run at each corner with the band-line filter in the model (extracted core, working
+tree before commit 2947bb3, gears of 300 cycles). The figures are from the model, about 65 s of
+CPU a sweep. Every attempt locked all 54 cases at every corner with 18 rail events. The table
+below gives the worst lock time, the cases that missed their first check of the lock gear and
+gear 2's sampled p-p (gear2_pp_ps), as typical, slow and fast.
+
+| Gear length (cycles) | Lock gear from | Worst lock (µs) | Cases locked after the first check | gear2_pp_ps |
+|---|---|---|---|---|
+| 300 | 2177 | 43.55, 43.55, 43.55 | 0, 0, 0 | 29, 32, 29 |
+| 240 | 1997 | 41.63, 41.63, 41.63 | 12, 12, 10 (all at the third check) | 28, 32, 29 |
+| 236 | 1985 | 39.71, 39.71, 39.71 | 0, 0, 0 | 29, 32, 30 |
+| 225 | 1952 | 39.07, 39.07, 39.07 | 0, 0, 0 | 28, 33, 29 |
+| 214 | 1919 | 38.43, 38.43, 38.43 | 0, 0, 0 | 29, 33, 28 |
+| 200 | 1877 | 39.07, 39.71, 39.71 | 12, 14, 16 | 29, 31, 30 |
+
+At 240 cycles the first check comes 22 cycles into the lock gear, and the runs that follow the
+change from gear 2 put 10 to 12 cases two checks later. At 200 cycles gear 2 ends less settled,
+and 12 to 16 cases lock one or two checks late. Gears of 236 cycles meet 40 µs with no check to
+spare, and 225 cycles with one.
+
+Gears of 214 cycles were taken. The lock gear starts at cycle 1919, 4 cycles before the check
+of cycle 1923, every case locks at that check at every corner (38.43 µs), and a case could miss
+two checks and still lock within 40 µs. The lengths from 205 to 215 cycles share that check,
+and 214 is the longest of them that still leaves the lock gear a few cycles before it.
+
+### 6.3 Checks
+
+The wider sweep of section 4 (residuals of -2 to +2%, reference at 0 ns, 81 cases) was run with
+gears of 214 cycles on the same tables. Its results are given in the table below.
+
+| Corner | Cases never locked | Worst lock of the others (µs) | Rail events |
+|---|---|---|---|
+| typical | 0 of 81 | 38.43 | 42 |
+| slow | 1 of 81 (N = 16 at -2%, as with gears of 300 cycles in section 4) | 38.43 | 43 |
+| fast | 0 of 81 | 38.43 | 40 |
+
+gear2_pp_ps stays at 32 to 33 ps at slow for every gear length tried, against the 30 ps of
+design review finding DR2, while typical and fast read 28 to 30 ps. It is set by gear 2's gains,
+not by its length. Two changes of gear 2 were tried on a copy of the logic outside the
+repository, gears of 214 cycles, same tables and sweep. Their results are given in the table
+below, as typical, slow and fast.
+
+| Gear 2 | Worst lock (µs) | gear2_pp_ps |
+|---|---|---|
+| 2 units, integral step 1 LSB (the logic as built) | 38.43, 38.43, 38.43 | 29, 33, 28 |
+| 3 units, integral step 1 LSB | not run, 38.43, not run | not run, 38, not run |
+| 2 units, integral step 1/2 LSB | 38.43, 38.43, 38.43 | 26, 28, 26 |
+
+The change to half an LSB is not in the logic, so gear2_pp_ps at slow still misses its 30 ps.
+
+### 6.4 Runs
+
+The model bench was run at each corner on commit 2947bb3
+(`signoff sim signoff/baton.toml model --corner <corner>`, extracted core, two corners at a
+time). Every case of the sweep locked at 38.43 µs at every corner, and the figures are given
+in the loop model's document (BATON loop model, section 6). The logic test bench
+(`bash tests/rtl/run.sh`) passed 149 checks with unknown_outputs = 0, and the logic bench
+(`python3 bench/logic.py`, the model's built-in tables) passed its 16 cases with the cold
+starts locking 38.44 µs after reset.
+
