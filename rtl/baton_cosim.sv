@@ -41,7 +41,7 @@
 
 module baton_cosim #(
   parameter logic [5:0] PROP_LSB_Q    = 6'd20,
-  parameter logic [9:0] GEAR_LENGTH   = 10'd300,
+  parameter logic [9:0] GEAR_LENGTH   = 10'd214,
   parameter logic [5:0] SETTLE        = 6'd12,
   parameter logic [8:0] START_BAND    = 9'd256,
   parameter logic [9:0] START_FINE    = 10'd512,
