@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import numpy as np
 
+import baton_band
 import baton_bench as bench
 import baton_dco as dco
 import baton_loop as loop
@@ -364,7 +365,8 @@ def compare(setup, band, fine, fit, first, times, errors, settle_ns):
     """The loop model from the settling run's first measured error, settled by the same measure."""
     tables = model.loop_tables(band, fit.fine_curve, fit.unit_hz, first["divider_delay_s"], ratio=loop.RATIO,
                                toggled_units=1, high_cycles=first["high_cycles"])
-    found = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]), len(errors))
+    found = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]), len(errors),
+                                release=baton_band.release(setup, band))
     settle_model = measure.settling_time(times, np.asarray(found))
     result = {}
     if settle_model is not None:
@@ -635,11 +637,15 @@ def model_figures(setup, found, band, fine, held, times, errors, figures):
     tables = model.loop_tables(band, found.curve, found.unit_hz, held["divider_delay_s"], ratio=loop.RATIO,
                                toggled_units=1, high_cycles=held["high_cycles"],
                                kick_s=(found.kick["up"], found.kick["down"]), static_hz=found.static_hz)
-    offset = model_offset_lsb(tables, band, fine, fine - figures["preset_error_lsb"])
+    # The run's preset error already holds what is left of the release step
+    # in its last cycles, so that part is taken off before the model adds the step.
+    line = baton_band.release(setup, band)
+    left = model.release_left_lsb(line, float(times[-loop.LOCK_CYCLES // 2]))
+    offset = model_offset_lsb(tables, band, fine, fine - figures["preset_error_lsb"] - left)
     found_errors = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]),
-                                       len(errors), offset_lsb=offset)
+                                       len(errors), offset_lsb=offset, release=line)
     settle_model = measure.settling_time(times, np.asarray(found_errors))
-    result = {"model_offset_lsb": offset}
+    result = {"model_offset_lsb": offset, "release_step_lsb": line["step_lsb"]}
     if settle_model is not None:
         result["model_settle_ns"] = settle_model * 1e9
     if settle_model is not None and figures.get("settle_ns") is not None:
@@ -651,7 +657,7 @@ def model_figures(setup, found, band, fine, held, times, errors, figures):
     longest = len(errors) if settle_model is None else settle_model / loop.PERIOD
     for delta in MARGIN_OFFSETS:
         moved = model.settle_errors(setup.dir / "model", tables, band, fine, loop.RATIO, float(errors[0]),
-                                    len(errors), offset_lsb=offset + delta)
+                                    len(errors), offset_lsb=offset + delta, release=line)
         settle = measure.settling_time(times, np.asarray(moved))
         longest = max(longest, len(errors) if settle is None else settle / loop.PERIOD)
     result["model_settle_longest_cycles"] = longest
@@ -675,6 +681,7 @@ RUNS = {
     "settle_error_pct": "loop model against the whole transistor loop",
     "model_settle_ns": "loop model from the whole transistor loop's start and preset errors",
     "model_offset_lsb": "loop model from the whole transistor loop's start and preset errors",
+    "release_step_lsb": "band bench's release deck at the preset band, carried by the loop model",
     "model_settle_longest_cycles": "loop model from the run's start error, presets within 2 LSB of the run's",
     "prop_unit_static_hz": "characterisation, bb held high and low",
     "prop_unit_toggled_hz": "characterisation, bb toggling at the reference rate",
@@ -687,7 +694,7 @@ RUNS = {
 }
 
 ORDER = ["locked", "settle_ns", "settle_cycles", "model_settle_ns", "settle_error_pct", "model_offset_lsb",
-         "model_settle_longest_cycles",
+         "model_settle_longest_cycles", "release_step_lsb",
          "start_error_ps", "preset_error_lsb", "held_error_lsb", "fine_move_lsb", "edge_count_min",
          "edge_count_max", "edge_count_total", "error_spread_ps", "decisions_seen", "correction_sign",
          "longest_run", "loss_of_lock_count", "jitter_pp_ps", "spur_dbc", "power_mw", "output_mhz",
@@ -697,7 +704,7 @@ ORDER = ["locked", "settle_ns", "settle_cycles", "model_settle_ns", "settle_erro
 UNITS = {"settle_ns": "ns", "model_settle_ns": "ns", "settle_error_pct": "%", "start_error_ps": "ps",
          "preset_error_lsb": "LSB", "held_error_lsb": "LSB", "fine_move_lsb": "LSB", "error_spread_ps": "ps",
          "jitter_pp_ps": "ps", "spur_dbc": "dBc", "power_mw": "mW", "output_mhz": "MHz",
-         "model_offset_lsb": "LSB", "prop_unit_static_hz": "Hz", "prop_unit_toggled_hz": "Hz",
+         "model_offset_lsb": "LSB", "release_step_lsb": "LSB", "prop_unit_static_hz": "Hz", "prop_unit_toggled_hz": "Hz",
          "kick_up_ps": "ps", "kick_down_ps": "ps", "settle_cycles": "cycles",
          "probe_error_lsb": "LSB", "model_settle_longest_cycles": "cycles"}
 

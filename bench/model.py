@@ -42,7 +42,7 @@ DETECTOR_DECK   = Path(__file__).resolve().parent / "detector.sp"
 LINE_PATH       = (256, 511, 384, 128, 64, 16, 0)
 
 GEAR_UNITS      = (31, 8, 2, 1)
-GEAR_STEP_LSB   = (8, 2, 1)
+GEAR_STEP_LSB   = (8, 2, 0.5)
 # The lock detector checks every 32 cycles from reset. Gears of 214 cycles
 # enter the lock gear at cycle 1919 of the testbench, 4 cycles before the
 # check at 1923. rtl/baton_ctrl.sv holds the same default.

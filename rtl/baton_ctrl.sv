@@ -55,7 +55,7 @@ module baton_ctrl #(
 
   // Gears 3 (lock) down to 0
   localparam logic [19:0] PROP_UNITS     = {5'd1, 5'd2, 5'd8, 5'd31};
-  localparam logic [23:0] INTEGRAL_STEP  = {6'd1, 6'd4, 6'd8, 6'd32};
+  localparam logic [23:0] INTEGRAL_STEP  = {6'd1, 6'd2, 6'd8, 6'd32};
 
   // Register addresses
   localparam logic [2:0]  CTRL           = 3'd0;
