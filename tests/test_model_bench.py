@@ -332,8 +332,8 @@ def test_gear_steps_remove_the_integral_step():
     pgain = [31, 31, 8, 8, 2, 2, 1, 1]
     bb = [1, 1, 0, 0, 1, 1, 0, 0]
     # gear 0 to 1: +3 LSB mean step on top of +8 LSB integral step (bb high)
-    # gear 1 to 2: -1.5 LSB on top of -2 LSB (bb low); gear 2 to 3: +0.5 on top of +1
-    mean = np.array([0, 0, 11, 11, 7.5, 7.5, 9, 9]) * lsb + 8e8
+    # gear 1 to 2: -1.5 LSB on top of -2 LSB (bb low); gear 2 to 3: +0.5 on top of +0.5
+    mean = np.array([0, 0, 11, 11, 7.5, 7.5, 8.5, 8.5]) * lsb + 8e8
     steps = model.gear_steps(fake_run(pgain, [0.0] * 8, bb=bb, mean_hz=mean), tables)
     assert steps[0] == [pytest.approx(3.0)]
     assert steps[1] == [pytest.approx(-1.5)]
