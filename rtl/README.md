@@ -20,8 +20,11 @@ The modules are listed in the table below, one a file.
 | baton_cosim | d_cosim wrapper for ngspice, with a preset writer (not product logic) |
 
 The ports of baton_ctrl are given in the table below. The gear lengths are the parameter
-GEAR_LENGTH, three 10-bit fields with gear 0 in bits [9:0], 300 cycles each by default. The
-bias wait of the SETTLE state is the parameter SETTLE_CYCLES, 32 by default.
+GEAR_LENGTH, three 10-bit fields with gear 0 in bits [9:0], 214 cycles each by default. The
+bias wait of the SETTLE state is the parameter SETTLE_CYCLES, 32 by default. START_BAND and
+START_FINE (256 and 512) are the codes driven from reset, and PRESET_CYCLES (16) the wait from
+the last preset write to the release in manual mode. The loop decks' wrapper sets all three
+from the deck's preset, so that no line moves before the release.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -301,7 +304,7 @@ cycle after the write, band 256 one cycle later) and in FAILED. The reset test s
 output bit, and reg_rdata at all eight addresses, before the first clock edge, in reset and for
 120 cycles after release.
 
-The logic bench results are given in the table below (`python3 bench/logic.py`, model
+The logic bench results are given in the table below (`python3 bench/logic.py` on commit 134ea81, model
 built-in tables). A first run of the bench measures the model's DCO at bands 0 and 511
 (312.52 and 1251.98 MHz at fine code 512), and the end-code cases scale the model's frequency
 from those figures. Every case also checks band_hold against the state in every cycle, that the
@@ -310,22 +313,22 @@ band_hold fell.
 
 | Case | Result |
 |---|---|
-| cold_start_n8 | band_hold falls at gear 0, 25.52 µs after reset, lock 43.56 µs after reset, 400.0 MHz over 1000 cycles |
-| cold_start_n12 | band_hold falls at 25.52 µs, lock 43.56 µs after reset, 600.0 MHz |
-| cold_start_n16 | band_hold falls at 25.52 µs, lock 43.56 µs after reset, 800.0 MHz |
+| cold_start_n8 | band_hold falls at gear 0, 25.52 µs after reset, lock 38.44 µs after reset, 400.0 MHz over 1000 cycles |
+| cold_start_n12 | band_hold falls at 25.52 µs, lock 38.44 µs after reset, 600.0 MHz |
+| cold_start_n16 | band_hold falls at 25.52 µs, lock 38.44 µs after reset, 800.0 MHz |
 | unreachable_target (fscale 0.4) | calibration failure at band 511, 25.2 µs after reset, no lock, band_hold falls one cycle into FAILED |
-| end_code_0_locks (code 0 0.5% over 400 MHz, N = 8) | search ends at band 0, counted, band_hold falls at 28.24 µs, lock 46.76 µs after reset |
-| end_code_511_locks (code 511 1.5% under 800 MHz) | search ends at band 511, lock 43.56 µs after reset |
+| end_code_0_locks (code 0 0.5% over 400 MHz, N = 8) | search ends at band 0, counted, band_hold falls at 28.24 µs, lock 41.64 µs after reset |
+| end_code_511_locks (code 511 1.5% under 800 MHz) | search ends at band 511, lock 38.44 µs after reset |
 | end_code_0_fails (code 0 5% over 400 MHz, N = 8) | calibration failure at band 0, 27.9 µs after reset, no lock, band_hold falls one cycle into FAILED |
-| divide_16_to_15 | band_hold high one cycle after the write, relock 43.34 µs after the write, 750.0 MHz |
-| frequency_step (3% at 70 µs) | loss of lock 86 cycles after the step, band_hold high in the repeated search, relock 45.26 µs after the step |
-| timeout_retries (bb stuck at 1) | three lock gears of 1024 cycles, band_hold falls at each release, calibration failure at 190.96 µs, no lock |
+| divide_16_to_15 | band_hold high one cycle after the write, relock 38.22 µs after the write, 750.0 MHz |
+| frequency_step (3% at 70 µs) | loss of lock 86 cycles after the step, band_hold high in the repeated search, relock 40.14 µs after the step |
+| timeout_retries (bb stuck at 1) | three lock gears of 1024 cycles, band_hold falls at each release, calibration failure at 175.48 µs, no lock |
 | refused_divide (7 and 17) | DIVIDE unchanged, refused flag set, lock kept, band_hold low |
 | manual_presets | presets read back, gear held, band_hold falls at both releases, lock 2758 cycles after the release |
-| manual_gear_0 to manual_gear_3 | band_hold high while the divider is held, falls at the release in the preset gear, band, band_hold and gear unchanged for 3000 cycles; lock 166, 422, 1958 and 2758 cycles after the release |
+| manual_gear_0 to manual_gear_3 | band_hold high while the divider is held, falls at the release in the preset gear, band, band_hold and gear unchanged for 3000 cycles; lock 166, 422, 1446 and 2758 cycles after the release |
 
 The cold-start lock time is the sum of 2 cycles of synchroniser, 32 of SETTLE, 9 search steps
-of 136, 16 of RESTART, 900 of gears and the lock decision, which leaves about 6 µs to the
+of 136, 16 of RESTART, 642 of gears and the lock decision, which leaves about 11.5 µs to the
 specification's 50 µs. A search ending at code 0 adds a tenth step of 2.7 µs. A search through
 RATIO waits 8 cycles instead of SETTLE's 32, so a relock after a DIVIDE write or a loss of lock
 takes about 0.5 µs less than the cold start, counted from the write or from the loss of lock. In manual mode
