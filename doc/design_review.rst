@@ -38,17 +38,19 @@ whose test needs a part that is not built yet says so, and that part stands in
      - Gear 2 with one unit and a 1 LSB integral step keeps ±42 to ±98 ps, so runs of
        32 appear later in the lock gear.
      - Serious
-     - Gear 2 uses 2 units with the 1 LSB step.
-     - Fixed. The model bench prints ``gear2_pp_ps`` (24, 23 and 25 ps at typical,
-       slow and fast in its direct runs, limit 30 ps).
+     - Gear 2 uses 2 units with the 1 LSB step. With gears of 214 cycles and the band
+       line's release step, gear 2 read 33 ps at slow, so its integral step is now half
+       an LSB.
+     - Fixed. The model bench prints ``gear2_pp_ps``: 26, 28 and 26 ps at typical, slow
+       and fast (``signoff sim`` on commit 134ea81, limit 30 ps).
    * - DR3
      - The on/off switch's mean moves at each gear change, so 7 of 2,320 start cases
        took over 50 µs.
      - Serious
      - The integral moves by half the change in proportional current at each change.
      - Fixed in the logic. The model bench prints ``lock_time_us`` over its start-up
-       sweep and ``rail_events``: 43.55 µs at every corner in the sign-off run, with
-       18 to 22 rail events.
+       sweep and ``rail_events``: 38.43 µs at every corner with gears of 214 cycles
+       (``signoff sim`` on commit 134ea81), with 18 rail events.
    * - DR4
      - At N = 10 the divided clock is high 4 or 6 cycles of 10, so a slipping loop
        drifts, and 121 of 1,080 start cases never locked.
@@ -228,9 +230,10 @@ who had no part in the plan. Each finding is listed below with its test or run.
        with a run at 200 steps a cycle.
      - ``make timestep`` ran both at typical once (schematic): 5.42 ps p-p at the 33 ps
        ceiling (1,052 CPU s, 30,667 points) against 4.65 ps at 6.25 ps (2,964 CPU s,
-       130,893 points), 0.77 ps apart, so the ceiling stays. A second run with ngspice's
-       trtol raised to 7 gave 13.13 ps against 4.53 ps, so the decks keep trtol 1 (loop
-       design notes, section 11).
+       130,893 points), 0.77 ps apart, so the ceiling stays. With each setting from its
+       own probe, trtol 3 gave 12.74 ps against 10.81 ps and was rejected, and trtol 2
+       gave 11.42 ps against 10.79 ps, so the decks take trtol 2 (loop design notes,
+       section 21).
    * - R6
      - No row judged the count and sign that the transistor run shows.
      - Serious
