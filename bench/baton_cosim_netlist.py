@@ -152,8 +152,8 @@ def instance(setup, presets, bridged=(), edges=None):
 
 
 # ---------------------------------------------------------------- start state
-WRITTEN_AT = 14
-HELD_UNTIL = 18
+WRITTEN_AT = 10    # reference cycles after reset falls by which the preset writes are done
+HELD_UNTIL = 14    # and until which the levels are read as held
 POSTED_S   = 1e-9
 
 
@@ -167,7 +167,7 @@ def logic_start(setup, presets, period, release, name="preset_levels", vvp=None)
     its codes. The deck is therefore solved with its pins at the levels that the
     logic drives after its preset writes, read here from a run of the logic alone,
     so that the DCO starts as after a long time at its preset. The logic still
-    drives its reset codes for the first 11.5 reference cycles of the deck, and
+    drives its reset codes until 7.5 reference cycles after reset falls, and
     those pins count as changed. Decks built side by side name their own logic run.
     """
     pins = _outputs()
@@ -184,7 +184,7 @@ def logic_start(setup, presets, period, release, name="preset_levels", vvp=None)
         *lines,
         *(f"r_{node} {node} 0 1meg" for node in logic_nodes),
         ".control",
-        f"tran 1n {HELD_UNTIL * period:.4e}",
+        f"tran 1n {release + HELD_UNTIL * period:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(f"v(l_{pin})" for pin in pins),
@@ -193,9 +193,9 @@ def logic_start(setup, presets, period, release, name="preset_levels", vvp=None)
     ])
     bench.run_deck(setup, name, deck, minutes=2)
     time_s, waves = measure.read_wrdata(setup.dir / f"{name}.txt", [f"v(l_{pin})" for pin in pins])
-    if time_s[-1] < HELD_UNTIL * period * (1 - 1e-6):
+    if time_s[-1] < (release + HELD_UNTIL * period) * (1 - 1e-6):
         raise bench.BenchError(f"the logic run ended at {time_s[-1]:g} s")
-    written = time_s >= WRITTEN_AT * period
+    written = time_s >= release + WRITTEN_AT * period
     posted = time_s >= POSTED_S
     levels, changed = {}, set()
     for pin in pins:

@@ -302,8 +302,10 @@ def test_preset_levels_side_by_side(tmp_path, monkeypatch):
 
 def test_preset_levels_fail_when_the_writes_come_too_late(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # levels read from 3 cycles after reset falls, before the writes 5.5 cycles after it
+    monkeypatch.setattr(cosim, "WRITTEN_AT", 3)
     with pytest.raises(bench.BenchError):
-        cosim.preset_levels(bench.Setup("loop"), PRESETS, loop.PERIOD, 14 * loop.PERIOD)
+        cosim.preset_levels(bench.Setup("loop"), PRESETS, loop.PERIOD, loop.RESET_CYCLES * loop.PERIOD)
 
 
 def test_preset_levels_fail_without_the_logic(tmp_path, monkeypatch):
@@ -818,6 +820,10 @@ def test_step_deck_with_the_probe_moves_the_fine_preset_pins_before_the_write(tm
     control = text.split(".control")[1]
     assert control.index(f"stop when time > {loop.probe_until():.6e}") < control.index("stop when v(div_clk)")
     assert loop.probe_until() == pytest.approx((loop.RESET_CYCLES + 5.5) * loop.PERIOD - 4e-9)
+    # the probe's edges, at the lowest frequency that a preset within reach gives, end before the write
+    assert loop.PROBE_FROM_S + (loop.PROBE_EDGES + 1) / (0.97 * loop.TARGET_HZ) < loop.probe_until()
+    # and start five of the band line's start time constants (40 ns at slow) after the deck's start
+    assert loop.PROBE_FROM_S >= 5 * 38e-9
     assert "v_pf9 pf9 0 dc 1.8" in text and "v_pf5 pf5 0 dc 0" in text and "v_pf3 pf3 0 dc 1.8" in text
     a_logic = next(line for line in text.splitlines() if line.startswith("a_logic"))
     assert "d_pf9 d_pf8" in a_logic and a_logic.count("d_pf") == 10
