@@ -516,3 +516,118 @@ cycles. Its findings are given in the table below.
 The review found the first-order modulator's own tones sound: about -61 dBc at 12.5 MHz for a
 fraction of 1/4 or 3/4 and -66 dBc at 25 MHz for 1/2, none at 50 MHz, and under the limit cycle's
 own lines of about -40 dBc in lock.
+
+7. Review after the first sign-off
+==================================
+
+The signed-off build of commit 4e0c7ae was read again before the band line's filter was planned:
+the noise bench was run again at slow and its variants recomputed with the bench's own
+functions, the dither was worked with a noiseless recurrence of the lock gear, the detector and
+prescaler were read for drawing, and small decks of the band diode and of junction leakage at
+125 °C were run. A clean-clone CI of that commit was also run on another machine of the same
+kind. The findings are given in the table below. R29 to R31, R33 and R34 belong to the dither
+and to the drawing of the detector and prescaler, which are not built yet, and stand in
+``signoff/pending`` under ``dither``, ``baton_bbpd`` and ``baton_prescaler``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R26
+     - Random jitter was met only on the linearised estimate: 11.39 ps against 12 ps at
+       slow, and 13.76 ps from the bench's own bang-bang recurrence of the same noise. The
+       linear proportional gain was the unit toggled at 25 MHz, and the coarse DAC's
+       units, the band diode and the bias reached the ring through an unfiltered vband_p.
+     - Serious
+     - A low-pass on the band line in baton_coarse_dac: 1 MΩ of ``res_high_po`` from the
+       band diode to vband_p and 18.5 pF of low-Vt PMOS capacitance to vdd, with a
+       transmission-gate bypass and its dummies driven by ``band_hold``. The bias lost
+       its own filter and timer. The noise bench takes half the held unit as the gain
+       with the charge lost at each rise of bb as a difference term, adds the detector's
+       own noise, prints both figures, and gives no bias pole where none is needed.
+     - The band bench's corner is 8.3, 7.4 and 9.5 kHz at typical, slow and fast
+       (``band_corner``, at most 50 kHz). ``tests/test_noise.py`` checks the gain with a
+       known held unit and rise loss, a swapped sign and a factor of two. The noise
+       bench's figures at slow are those of the CI run in the datasheet, section 5.
+   * - R27
+     - Manual mode never opened the bypass, so every transistor loop row would have been
+       read on an unfiltered line; releasing at TRACK instead would have put the release
+       step in the lock gear.
+     - Serious
+     - ``band_hold`` is high in OFF, SETTLE, RATIO, SEARCH and RESTART and falls at the
+       loop's first release in either mode, whatever gear is preset. The loop bench runs
+       the filtered line: its decks start with ``band_hold`` high and the line solved at
+       its settled value, and the run's in-deck probe reads the DCO from 190 ns, after the
+       line has settled from the deck's start (loop notes, section 22).
+     - Logic bench cases ``cold_start_n8`` to ``cold_start_n16``, ``manual_gear_0`` to
+       ``manual_gear_3``, ``frequency_step`` (loss of lock and search again),
+       ``timeout_retries`` and the two calibration failures, with ``band_hold`` checked
+       against the state in every cycle of every case (BATON control logic, section 9).
+       The band bench's release step is 0.15, 0.20 and 0.41 LSB at typical, slow and fast
+       (``band_release_step``, at most 2 LSB), and the loop bench prints the step it
+       carries into the model (``release_step_lsb``).
+   * - R28
+     - The filter could not mend the coarse range's low end: f(0) was 467.7 MHz at ss,
+       1.71 V, 125 °C with low R and C on the schematic core, and the search at N = 8 ended
+       in calibration failure there.
+     - Serious
+     - 68 always-on units in place of 78.
+     - ``make crossings`` on commit 490faa1 with the extracted core: f(0) 377.0 MHz at ss,
+       1.71 V, 125 °C with low R and C, f(511) 919.2 MHz at ss, 1.71 V, -40 °C. The
+       crossing rows of ``signoff/pending`` were rewritten from that run, and
+       ``crossing-handover`` stands there (6.36 ps at ff, 1.71 V, 125 °C).
+   * - R29
+     - The arbiter-stack fault patches only the detector's schematic, so it would escape
+       once the detector's layout is keyed.
+     - Serious
+     - The fault draws its slip into the layout script as well.
+     - Not built: the detector is not drawn (``baton_bbpd`` in ``signoff/pending``).
+   * - R30
+     - The dither's sum of fine code and carry would wrap at the top rail.
+     - Moderate
+     - The sum saturates at 1023.
+     - Not built (``dither`` in ``signoff/pending``).
+   * - R31
+     - The prescaler had no locked limits, and its row needed another bench's figure.
+     - Moderate
+     - Absolute rows a corner in the prescaler's locked limits.
+     - The locked limits are copied; the prescaler's configuration is not built
+       (``baton_prescaler`` in ``signoff/pending``).
+   * - R32
+     - The search's 4-cycle wait cannot settle 20 pF, and the path from reset to the lock
+       gear took 43.3 µs.
+     - Serious
+     - The bypass is judged by the count error that the line's tail leaves in a 128-cycle
+       count. The gears are 214 cycles each in place of 300, and gear 2's integral step is
+       half an LSB, where every start-up case of the model still locks.
+     - The band bench's count error is 0.085, 0.134 and 0.048 counts at typical, slow and
+       fast (``band_count_error``, under a quarter count). The model bench's lock time from
+       reset is 38.43 µs at every corner on commit 134ea81, and the logic bench's cold
+       starts lock 38.44 µs after reset.
+   * - R33
+     - The dco bench's divider_top and the crossing deck judge the divider by two criteria.
+     - Moderate
+     - One criterion, every period right at both moduli over at least three periods.
+     - Not built (``baton_prescaler`` in ``signoff/pending``).
+   * - R34
+     - The dither was set aside for a partial reason: with the band line filtered the
+       limit cycle decides the lock gear's pattern.
+     - Moderate
+     - The mode is built and measured.
+     - Not built (``dither`` in ``signoff/pending``).
+   * - R35
+     - The CI of commit 4e0c7ae failed on a slower machine of the same kind: its loop bench
+       at fast passed the bench's 90-minute time-out.
+     - Serious
+     - The loop bench's run was cut (loop notes, section 21): the logic built for each run
+       with its reset codes at the preset, the band lines bridged, the band search fitted,
+       the probe folded into the run, a truncation tolerance of 2 and a run of 184 cycles
+       after the step. The bench's time-out is 100 minutes a corner.
+     - Half of commit 4e0c7ae's CPU was not reached after four attempts (loop notes,
+       sections 21.6 and 22); ``loop-runtime`` stays in ``signoff/pending`` with CI's wall
+       time, summed CPU and each corner's loop CPU, which the README records.

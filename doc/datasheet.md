@@ -35,8 +35,8 @@ control line from the logic reaches its analog pin through one kit inverter
 
 | Block | Source | Function |
 |---|---|---|
-| baton_bias | analog/baton_bias.sp | beta-multiplier with start-up and a low-pass of about 8 kHz on its output line, bypassed for 25 to 40 µs after enable, about 0.5 µA a DAC unit |
-| baton_coarse_dac | analog/baton_coarse_dac.sp | 9-bit binary DAC plus 78 always-on units into the band mirror (diode of 7 fingers) |
+| baton_bias | analog/baton_bias.sp | beta-multiplier with start-up, about 0.5 µA a DAC unit |
+| baton_coarse_dac | analog/baton_coarse_dac.sp | 9-bit binary DAC plus 68 always-on units into the band mirror (diode of 7 fingers), and the band line's low-pass to vband_p: 1 MΩ and 18.5 pF, a corner of 7 to 10 kHz, bypassed by a transmission gate while band_hold is high |
 | baton_dco_core | analog/baton_dco_core.sp, layout/baton_dco_core.tcl | ring, 32-cell fine DAC with a 5-bit MOS divider for the split cell, proportional switch of cell fingers (150 devices, 33,098 µm²) |
 | baton_level | analog/baton_level.sp | ring-to-rail level restorer |
 | baton_prescaler | analog/baton_prescaler.sp | TSPC 2/3 prescaler |
@@ -52,9 +52,9 @@ about 0.005%.
 
 | Gear | Proportional units | Integral step | Length (reference cycles) |
 |---|---|---|---|
-| 0 | 31 | 8 LSB | 300 |
-| 1 | 8 | 2 LSB | 300 |
-| 2 | 2 | 1 LSB | 300 |
+| 0 | 31 | 8 LSB | 214 |
+| 1 | 8 | 2 LSB | 214 |
+| 2 | 2 | 1/2 LSB | 214 |
 | 3 (lock) | 1 | 1/4 LSB | held |
 
 ## 2. Ports
@@ -110,33 +110,35 @@ a write to DIVIDE, BAND, FINE or GAINS takes effect at the next restart (CTRL.re
 
 ### 4.1 Automatic
 
-After reset the sequencer holds the bias off for 4 reference cycles and gives it 28 more to
-settle, then searches the band in nine binary steps. Each step sets a trial code, waits 4 cycles and counts divided edges over
+After reset the sequencer enables the bias and gives it 32 reference cycles to settle, then
+searches the band in nine binary steps. The band line's bypass is closed (band_hold high) from
+reset through the search, so each band step reaches the ring within about 40 ns. Each step sets a trial code, waits 4 cycles and counts divided edges over
 128 reference cycles, and a count under 128 keeps the trial bit. The divider is then restarted
-and released on a falling reference edge, and the loop acquires in gears 0 to 2 before it holds
-the lock gear. Lock is declared when no run of equal decisions exceeds 8 over 64 cycles and the
-128-cycle edge count is 128 ± 1. From reset to lock this takes 43.6 µs in the model at every
+and released on a falling reference edge. band_hold falls on the rising edge before the
+release, so the loop acquires in gears 0 to 2 on the filtered line before it holds the lock
+gear. Lock is declared when no run of equal decisions exceeds 8 over 64 cycles and the
+128-cycle edge count is 128 ± 1. From reset to lock this takes 38.4 µs in the model at every
 corner (section 5).
 
 ### 4.2 Manual
 
 With CTRL.manual set, the search is skipped. The sequencer applies the BAND and FINE presets,
 holds the GAINS preset gear and releases the divider at least 16 cycles after the last preset
-write. Lock is declared by the same rule in any gear.
+write. band_hold falls at that release whatever gear is preset. Lock is declared by the same rule in any gear.
 
 ### 4.3 Loss of lock
 
 A run of 128 equal decisions, a 512-cycle edge count off by more than 1, or the fine code at
 0 or 1023 is loss of lock. It clears `locked`, sets the sticky flag and counts up
-STATUS[15:8]. In automatic mode it also starts a new search through RATIO, which restarts the
-bias as SETTLE does. In manual mode it is only flagged, and lock can be declared again.
+STATUS[15:8]. In automatic mode it also starts a new search through RATIO (8 cycles), which
+closes the band line's bypass and returns the band to 256; the bias and clk_out keep running. In manual mode it is only flagged, and lock can be declared again.
 
 ### 4.4 Calibration failure
 
 Calibration fails when the search ends at code 0 or 511 with a count more than 3 away from
 128, so the target lies outside the DCO's range, or when the lock gear runs 1024 cycles
 without lock three times in a row. The sequencer then enters FAILED and sets STATUS[2]. FAILED
-holds band, fine code and gear with no proportional current until CTRL.restart, CTRL.enable = 0
+holds band, fine code and gear with no proportional current, with the bypass open, until CTRL.restart, CTRL.enable = 0
 or, in automatic mode, a DIVIDE write.
 
 ## 5. Results

@@ -817,3 +817,83 @@ coarser step that finding R5 rejects. The characterisation (170 to 256 s) holds 
 proportional-unit deck (73 to 97 s) and the hand-over decks (35 to 60 s) keep their accuracy and
 stay as they are.
 
+
+## 22. The band line's filter in the loop
+
+Every figure of this section comes from the whole transistor loop with the extracted core and the
+band line's low-pass of baton_coarse_dac, unless it names the model.
+
+### 22.1 The probe read the DCO inside the line's start tail
+
+The first run with the filter, commit 134ea81 at slow (`signoff sim signoff/baton.toml loop`,
+three corners side by side, the slow corner alone finished), locked but moved 14 LSB, settled in
+2200 ns against 1740 ns unfiltered, and read 30.1 ps peak-to-peak in lock against 15.1 ps; its
+preset lay -4.55 LSB from the lock point, where the in-deck probe had moved it one code down, and
+the phase error was still ringing through the last 64 cycles. The DCO's frequency over 30 ns
+windows of that run fell from 812.7 MHz at the start to 799.71 MHz at 240 ns, and the probe's
+window, 96 edges from 60 ns, read it 0.25 MHz (about 7 LSB) fast.
+
+A copy of the deck up to 500 ns with the line's nodes saved showed the cause. The co-simulated
+logic posts its first outputs only after the operating point, so at the deck's first step the
+bridged lines leave their solved levels for about a nanosecond (band1 reached 0.77 V) and
+band_hold dips to 1.39 V. The band diode falls 66 mV in the first step and vband_p 3.3 mV, and
+with the bypass closed the line's 18.5 pF returns through the transmission gate and the diode
+with a time constant of about 40 ns at slow: vband_p was 2.0 mV low over the first 30 ns, 0.56 mV at
+30 to 60 ns and 0.17 mV at 60 to 90 ns, and settled from about 180 ns. Before the filter the line held some 30 fF and the
+same start was over within a few nanoseconds. The characterisation decks drive their pins from
+voltage sources, and the first point deck of the slow corner's fine curve (band 269), run to
+600 ns, held vband_p within 0.15 mV of its operating point from the start and its frequency within 0.1 MHz from 30 ns.
+
+The chip has no such start: its lines leave reset at their levels. The decks therefore hold reset
+for 11 reference cycles in place of 4, and the probe reads its 96 edges from 190 ns, five time
+constants after the start, and ends before the pins are moved at 326 ns, 4 ns before the preset writer
+latches the FINE write (commit a67d0b4). A test keeps the window inside those bounds. The run gains 7 reference cycles
+before the release, 29 in all.
+
+### 22.2 The three corners
+
+Commit a67d0b4 was run with `signoff sim signoff/baton.toml loop -j 6`, the three corners side by
+side and alone on the machine. Every corner locked, and every loop row was met. The figures are
+given in the table below.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `locked` | 1 | 1 | 1 |
+| `settle_ns` | 1520 | 1680 | 1560 |
+| model settling (ns) | 1500 | 1520 | 1600 |
+| `settle_error_pct` | -1.3 | -9.5 | +2.6 |
+| `model_settle_longest_cycles` | 79 | 83 | 115 |
+| `start_error_ps` | 197.1 | 195.5 | 195.1 |
+| `preset_error_lsb` | +1.13 | +0.73 | +3.36 |
+| `model_offset_lsb` | -1.95 | -3.73 | +3.46 |
+| `probe_error_lsb`, preset moved from and to | -2.97, 494 to 497 | -5.09, 523 to 528 | +0.36, 503 to 503 |
+| `held_error_lsb` | +0.16 | +0.02 | +1.42 |
+| `release_step_lsb` | -0.08 | +0.06 | -0.28 |
+| `fine_move_lsb` | 8 | 8 | 9 |
+| edge counts (min, max, total) | 16, 16, 1024 | 16, 16, 1024 | 16, 16, 1024 |
+| `error_spread_ps` | 7.6 | 6.0 | 7.6 |
+| longest run, loss-of-lock count | 52, 0 | 58, 0 | 59, 0 |
+| `jitter_pp_ps` | 14.1 | 14.6 | 18.4 |
+| `spur_dbc` | -78.7 | -70.6 | -58.8 |
+| `power_mw` | 5.11 | 5.17 | 5.18 |
+| run: accepted points, iterations a point | 140,044, 4.56 | 134,997, 4.27 | 148,376, 5.74 |
+| run CPU (s), bench CPU (s) | 1,368, 1,592 | 1,154, 1,373 | 1,580, 1,832 |
+
+The held reading now agrees with the lock point to 0.2 LSB at typical and slow. At fast the run
+locks 3.4 LSB above its preset while the held cycles read 1.4 LSB: the rest is the loop's own
+offset, which the model, run from the same start and preset, gives as 3.5 LSB. The switch's kicks
+are unequal there (-1.0 ps at each rise against +2.3 ps), so the limit cycle centres off the
+preset's frequency. The preset cannot be nearer than that offset, and `preset-error` stays in
+`signoff/pending` with these figures.
+
+The run's points and iterations are those of commit da49d45 (section 21.4) within 3%, but a
+point took 8.5 to 10.6 ms against 6.0 to 9.0 ms there. The same 500 ns copy of the slow deck took
+121 CPU s beside two loop benches and 77 s alone, so a loop run's CPU on this machine moves by up
+to 60% with what runs beside it, and only runs side by side compare.
+
+### 22.3 Attempt 8: Newton tolerances
+
+A 900 ns window of the fast run of commit 134ea81, run alone from its own deck, took 75,673 Newton
+iterations with the default tolerances, 74,758 with vntol of 10 µV and 74,085 with abstol of
+0.1 nA, with the same accepted points within 0.2%. A gain of 1 to 2% does not pay for a looser
+solution, and the tolerances stay at ngspice's defaults.

@@ -377,3 +377,85 @@ processes, /usr/bin/time) on 8 cores, which no other run shared. The PLL's spec 
 1,417, 1,163 and 1,707 CPU s at typical, slow and fast, the dco bench 277, 244 and 318 s, the
 finedac bench 84, 61 and 142 s at the corners and 1,366 s over its 30 samples, the model bench
 201, 192 and 233 s, and the core bench 43, 35 and 41 s.
+
+## 6. Run of commit dfe7166, as the datasheet showed it
+
+The datasheet's results were made from this run until the band line's filter, the 68 always-on
+units, gears of 214 cycles and the shorter loop run were added. Its text and tables are kept
+below as they stood.
+
+The table below was made by `scripts/results_table.py` from the `spec/values.csv` of the two
+sign-off runs that `.ci/run` made on a clean clone of commit dfe7166 with an empty HOME,
+`signoff run signoff/baton.toml` and `signoff run signoff/baton_dco_core.toml`, at the typical
+(tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
+and C) corners. Each value is the worst over the corners and samples that its row names, and the
+column "From" says what was simulated. The DCO core is its drawn layout's capacitance-only
+extraction in every bench, and every other analog block is its schematic with junction areas and
+estimated wire loads. The loop rows come from one whole transistor run at each corner, from a
+200 ps phase step at the divider's release through 200 reference cycles, with the in-lock figures
+read over the last 64. Random jitter is an estimate from simulated sensitivities and device noise
+applied to the linearised loop. Both runs ended SIGNOFF PASS, with the three planted faults of the
+PLL and the layout fault of the core caught.
+
+| Row | Limit | Value | Unit | Where | From | Status | Run |
+|---|---|---|---|---|---|---|---|
+| lock_typical | ≥ 1 | 1 |  | typical | extracted core, schematic | met | `loop` bench, whole transistor run, signoff run |
+| lock_corners | ≥ 1 | 1 |  | typical | extracted core, schematic | met | `loop` bench, whole transistor run, signoff run |
+| jitter_pp | ≤ 40 | 17.81 | ps | fast | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur | ≤ -32 | -66.4 | dBc | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -66.4 | dBc | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| power | ≤ 14 | 5.111 | mW | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | 11.76 | % | fast | extracted core, schematic | met | `loop` bench, model against the whole transistor run, signoff run |
+| lock_time | ≤ 50 | 43.55 | us | typical | model of the extracted core | met | `model` bench, signoff run |
+| random_jitter | ≤ 12 | 11.39 | ps | slow | estimate from device noise, extracted core, schematic | met | `noise` bench, signoff run |
+| random_jitter_stretch (stretch) | ≤ 9 | 11.39 | ps | slow | estimate from device noise, extracted core, schematic | unmet | `noise` bench, signoff run |
+| logic_bench | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| logic_reset | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
+| flow_violations | ≤ 0 | 0 |  | typical | routed logic | met | `flow` bench, signoff run |
+| flow_setup_slow | ≥ 0 | 0.4933 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_hold_slow | ≥ 0 | 0.1367 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_setup_fast | ≥ 0 | 3.546 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_hold_fast | ≥ 0 | 0.1145 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| coarse_low | ≤ 400 | 293.7 | MHz | typical | extracted core, schematic | met | `dco` bench, signoff run |
+| coarse_high | ≥ 800 | 1118 | MHz | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| coarse_step | ≤ 1.5 | 0.6564 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_span | ≥ 4.6 | 4.852 | % | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_step | ≤ 0.006 | 0.005603 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
+| divider_top | ≥ 0 | 112.8 | % | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_monotonic | ≥ 0 | 0.004423 | % | typical sample 14 | extracted core | met | `finedac` bench, signoff run |
+| fine_step_mismatch | ≤ 0.006 | 0.005877 | % | typical sample 22 | extracted core | met | `finedac` bench, signoff run |
+| detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
+| detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
+| fine_handover | ≤ 5 | 3.929 | ps | slow | extracted core | met | `finedac` bench, signoff run |
+| core_fine_span | ≥ 4.6 | 4.738 | % | slow | extracted core | met | `core` bench, signoff run |
+
+The loop bench's figures at each corner are given below. `locked` is 1 only when the error
+settles within 136 cycles, the fine code moves at least 3 LSB, the last 64 cycles hold 64·N ± 1
+DCO edges and N ± 1 in each period, the error stays within ±20 ps of its mean over the last 32,
+both decisions appear in the last 16 and the switch's correction opposes the error. Settling is
+the last exit from ±40 ps about the mean of the last 64 cycles, and the model starts from the
+run's measured start and preset errors. Jitter is taken against the ideal period.
+
+| Corner | Preset band | Settling (ns) | Model (ns) | Model error (%) | Preset error (LSB) | Fine move (LSB) | Edges | Jitter p-p (ps) | Spur (dBc) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 237 | 1500 | 1500 | 0.0 | +1.19 | 8 | 1024 | 14.4 | -66.4 | 5.11 | 1,476 |
+| slow | 260 | 1720 | 1620 | -5.8 | +1.78 | 8 | 1024 | 15.2 | -73.1 | 5.18 | 1,210 |
+| fast | 222 | 1360 | 1520 | +11.8 | +0.50 | 8 | 1024 | 17.8 | -71.6 | 5.18 | 1,768 |
+
+The proportional unit held and toggled at the reference rate was 206.0 and 182.4 kHz at typical,
+197.0 and 145.7 kHz at slow, and 212.3 and 186.0 kHz at fast. The noise bench's estimate at slow
+has a crossover of 1.24 MHz with 5.4 dB of peaking, a detector sigma of 11.6 ps, and the coarse
+DAC (9.7 ps), the band mirror (5.2 ps) and the bias (2.6 ps) as its largest parts. A bang-bang
+recurrence with the same noise, which the bench prints beside the estimate, gives 13.8 ps. The
+model's lock time from reset is 43.55 µs at every corner. The routed logic holds 3,084 cells
+(28,630 µm² of cells in a core of 60,583 µm²) at slow and fast corners of the cell library
+(ss, 1.60 V, -40 °C and ff, 1.95 V, -40 °C) with a 5% derate.
+
+The run took 41.2 minutes of wall time and 174.5 CPU minutes (user and system of its own
+processes, /usr/bin/time) on 8 cores, which no other run shared. The PLL's spec checks took
+1,782 s and its planted faults 582 s. The loop bench took 1,476, 1,210 and 1,768 CPU s at
+typical, slow and fast, the model bench 261, 243 and 298 s, the noise bench 252 s, the flow
+777 s, the dco bench 372, 273 and 463 s, the finedac bench 84, 61 and 138 s at the corners and
+1,335 s over its 30 samples, and the core bench 42, 35 and 44 s. An earlier clean-clone run of
+commit 7bcf073, which differed only in documents, the picture script and the flow bench's import
+of its error class, gave the same table in 42.2 minutes and 176.9 CPU minutes.
