@@ -213,13 +213,6 @@ def time_constant(corner_hz):
     return 1 / (2 * math.pi * corner_hz)
 
 
-def figure(figures, name):
-    value = figures.get(name)
-    if value is None or not math.isfinite(value):
-        raise bench.BenchError(f"the simulation printed no value for {name}")
-    return value
-
-
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -365,7 +358,8 @@ def path_deck(setup, steps, vring_at, trace):
 def running_vring(setup, codes, name="band_running"):
     """vring's mean level with the ring running at each band code, and the ring's frequency."""
     _, figures, _ = bench.run_deck(setup, name, running_deck(setup, codes))
-    return [(figure(figures, f"vring_{index}"), figure(figures, f"freq_{index}")) for index in range(len(codes))]
+    return [(bench.printed(figures, f"vring_{index}"), bench.printed(figures, f"freq_{index}"))
+            for index in range(len(codes))]
 
 
 def held_points(setup, points, name="band_held"):
@@ -373,7 +367,7 @@ def held_points(setup, points, name="band_held"):
     _, figures, _ = bench.run_deck(setup, name, held_deck(setup, points))
     found = []
     for index, (code, vring) in enumerate(points):
-        get = lambda key: figure(figures, f"{key}_{index}")
+        get = lambda key: bench.printed(figures, f"{key}_{index}")
         if get("held") != 1:
             raise bench.BenchError(f"band_hold did not fall at the release at code {code}")
         lsb = lsb_volts(get("low"), get("high"), get("plus"), get("minus"))

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # baton_bench.py  Shared ngspice runner for the command benches
 # ------------------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
@@ -210,6 +211,14 @@ def run_process(command, cwd, log, seconds):
 def child_cpu():
     usage = os.times()
     return usage.children_user + usage.children_system
+
+
+def printed(figures, name):
+    """A figure that the simulation printed; a missing or non-finite one fails."""
+    value = figures.get(name)
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"the simulation printed no value for {name}")
+    return value
 
 
 def report(name, value, unit="", run=""):

@@ -280,13 +280,6 @@ def search_divider(top_hz, run, ratios=DIVIDER_RATIOS, decks=DIVIDER_DECKS):
 # ------------------------------------------------------------------------------
 # Log reading
 # ------------------------------------------------------------------------------
-def figure(figures, name):
-    value = figures.get(name)
-    if value is None or not math.isfinite(value):
-        raise bench.BenchError(f"the simulation printed no value for {name}")
-    return value
-
-
 def divider_records(log):
     records = []
     for line in log.splitlines():
@@ -516,8 +509,8 @@ def solver(setup):
 
 def frequency(figures, name):
     """A measured frequency, with its time step checked against the cycle."""
-    freq = figure(figures, name)
-    step = figure(figures, f"{name}_step")
+    freq = bench.printed(figures, name)
+    step = bench.printed(figures, f"{name}_step")
     if freq <= 0 or step <= 0:
         raise bench.BenchError(f"{name}: non-physical frequency {freq:g} Hz or step {step:g} s")
     if 1 / (freq * step) < STEPS_MINIMUM:
@@ -659,7 +652,7 @@ def main():
             sys.stderr.write(f"  band {name}: nearest code is {nearest} on the refined curve, "
                              f"the fine DAC was measured at {band}\n")
         low, high = max(band - ALPHA_OFFSET, 0), min(band + ALPHA_OFFSET, BAND_CODES - 1)
-        fine_currents = [figure(figures, f"fine{name}_{code}") for code in range(FINE_CODES)]
+        fine_currents = [bench.printed(figures, f"fine{name}_{code}") for code in range(FINE_CODES)]
         first, last = found[f"band{name}_fine0"], found[f"band{name}_fine1023"]
         (step_max, step_at), (step_min, _), fine_alpha = fine_steps(fine_currents, first, last)
         results[name] = {

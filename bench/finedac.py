@@ -420,13 +420,6 @@ def read_table(text, columns, rows, label):
     return table
 
 
-def figure(figures, name):
-    value = figures.get(name)
-    if value is None or not math.isfinite(value):
-        raise bench.BenchError(f"the simulation printed no value for {name}")
-    return value
-
-
 def parse_static(figures, bands, tables, full=True):
     """Band records from the printed figures and the sweep tables; anything missing fails."""
     results = {}
@@ -438,9 +431,9 @@ def parse_static(figures, bands, tables, full=True):
             if start is None or end is None or not start > 0 or not end > start:
                 raise bench.BenchError(f"transient {key} gave no frequency")
             band["f_" + tag] = periods / (end - start)
-            band["v_" + tag] = figure(figures, f"vmean_{key}")
-        band["code"] = int(round(figure(figures, f"code_{name}")))
-        band["band_current"] = figure(figures, f"iband_{name}")
+            band["v_" + tag] = bench.printed(figures, f"vmean_{key}")
+        band["code"] = int(round(bench.printed(figures, f"code_{name}")))
+        band["band_current"] = bench.printed(figures, f"iband_{name}")
         sweep = read_table(tables.get("dc_" + name, ""), 3, FINE_CODES, f"sweep {name}")
         if [int(round(row[0])) for row in sweep] != list(range(FINE_CODES)):
             raise bench.BenchError(f"sweep {name} does not walk every code")

@@ -628,6 +628,8 @@ and to the drawing of the detector and prescaler, which are not built yet, and s
        with its reset codes at the preset, the band lines bridged, the band search fitted,
        the probe folded into the run, a truncation tolerance of 2 and a run of 184 cycles
        after the step. The bench's time-out is 100 minutes a corner.
-     - Half of commit 4e0c7ae's CPU was not reached after four attempts (loop notes,
-       sections 21.6 and 22); ``loop-runtime`` stays in ``signoff/pending`` with CI's wall
-       time, summed CPU and each corner's loop CPU, which the README records.
+     - Half of commit 4e0c7ae's CPU was not reached after five attempts: side by side on
+       one machine the loop bench of commit a67d0b4 took 1,220 and 1,557 CPU s at typical
+       and fast against 1,814 and 2,238 s for 4e0c7ae, 67% and 70% (loop notes, sections
+       21.6 and 22.4). ``loop-runtime`` stays in ``signoff/pending`` with CI's wall time,
+       summed CPU and each corner's loop CPU, which the README records.

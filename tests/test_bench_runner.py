@@ -68,3 +68,13 @@ def test_time_out_gives_no_exit_code(tmp_path):
 def test_missing_program_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         bench.run_process(["no_such_program_baton"], tmp_path, tmp_path / "d.log", 5)
+
+
+def test_printed_figure_is_returned_as_printed():
+    assert bench.printed({"freq_0": 7.5e8, "freq_1": -2.0}, "freq_1") == -2.0
+
+
+@pytest.mark.parametrize("figures", [{}, {"freq_0": None}, {"freq_0": float("nan")}, {"freq_0": float("inf")}])
+def test_printed_figure_missing_or_not_finite_fails(figures):
+    with pytest.raises(bench.BenchError):
+        bench.printed(figures, "freq_0")

@@ -897,3 +897,26 @@ A 900 ns window of the fast run of commit 134ea81, run alone from its own deck, 
 iterations with the default tolerances, 74,758 with vntol of 10 µV and 74,085 with abstol of
 0.1 nA, with the same accepted points within 0.2%. A gain of 1 to 2% does not pay for a looser
 solution, and the tolerances stay at ngspice's defaults.
+
+### 22.4 Against commit 4e0c7ae, side by side
+
+Commit 4e0c7ae and commit a67d0b4 were run at once with `signoff sim signoff/baton.toml loop
+--corner typical,fast -j 2` each, four loop benches side by side and nothing else on the
+machine. Both commits locked at both corners (jitter 14.4 and 17.8 ps on 4e0c7ae, 14.1 and 18.4
+ps on a67d0b4). The CPU seconds are given in the table below.
+
+| Deck | 4e0c7ae typical | a67d0b4 typical | 4e0c7ae fast | a67d0b4 fast |
+|---|---|---|---|---|
+| probe to the release | 164 | in the run | 200 | in the run |
+| run | 1,409 | 1,033 | 1,780 | 1,353 |
+| run: accepted points, iterations a point | 171,123, 4.28 | 140,044, 4.56 | 192,275, 4.41 | 148,376, 5.74 |
+| bench | 1,814 | 1,220 | 2,238 | 1,557 |
+| bench against 4e0c7ae | | 67% | | 70% |
+
+The bench takes 67% and 70% of commit 4e0c7ae's CPU on one machine, not the half that finding
+R35 asks, for the reasons of section 21.6; the reset of 11 cycles (section 22.1) adds 7 of the
+run's 213 reference cycles. At fast a67d0b4's run takes 5.74 Newton iterations a point against
+4.41, so it makes 23% fewer points than 4e0c7ae's run but as many iterations (852,000 against
+848,000); why the fast corner's points need more iterations since attempt 4 (section 21.4) was
+not found.
+`loop-runtime` stays in `signoff/pending`.
