@@ -28,7 +28,7 @@ def tail(time_s, change, size, tau):
 
 
 def linear_counts(size, tau, wait=band.WAIT_S):
-    """The brief formula, exact for alpha = 1: 128 size (tau / 2.56 us) exp(-wait / tau)."""
+    """The plan's formula, exact for alpha = 1: 128 size (tau / 2.56 us) exp(-wait / tau)."""
     return band.COUNT_CYCLES * size * tau / band.COUNT_S * math.exp(-wait / tau) * (1 - math.exp(-band.COUNT_S / tau))
 
 
