@@ -42,7 +42,7 @@ lock: python build
 	signoff sim $(CONFIG) loop --corner typical
 	mkdir -p build/lock && cp -r $(LOOP)/typical build/lock/
 	$(PYTHON) scripts/plot_lock.py build/lock/typical doc/lock_typical.png \
-	  "BATON transistor loop, typical corner, N = 16, 800 MHz (extracted core)"
+	  "BATON loop, typical, N = 16, 800 MHz (extracted core)"
 
 lock-corners: python build
 	signoff sim $(CONFIG) loop -j 3 --out build/lock-corners \

@@ -552,8 +552,10 @@ and to the drawing of the detector and prescaler, which are not built yet, and s
        own noise, prints both figures, and gives no bias pole where none is needed.
      - The band bench's corner is 8.3, 7.4 and 9.5 kHz at typical, slow and fast
        (``band_corner``, at most 50 kHz). ``tests/test_noise.py`` checks the gain with a
-       known held unit and rise loss, a swapped sign and a factor of two. The noise
-       bench's figures at slow are those of the CI run in the datasheet, section 5.
+       known held unit and rise loss, a swapped sign and a factor of two. In the
+       clean-clone CI run of commit febf9a9 the noise bench at slow gives 1.74 ps
+       linearised and 3.17 ps from the recurrence, against the plan's 4.5 ps, with a
+       crossover of 4.71 MHz and 8.6 dB of peaking.
    * - R27
      - Manual mode never opened the bypass, so every transistor loop row would have been
        read on an unfiltered line; releasing at TRACK instead would have put the release
@@ -570,7 +572,8 @@ and to the drawing of the detector and prescaler, which are not built yet, and s
        against the state in every cycle of every case (BATON control logic, section 9).
        The band bench's release step is 0.15, 0.20 and 0.41 LSB at typical, slow and fast
        (``band_release_step``, at most 2 LSB), and the loop bench prints the step it
-       carries into the model (``release_step_lsb``).
+       carries into the model (``release_step_lsb``, -0.08, +0.06 and -0.28 LSB). In the CI
+       run of commit febf9a9 the loop locked at every corner on the filtered line.
    * - R28
      - The filter could not mend the coarse range's low end: f(0) was 467.7 MHz at ss,
        1.71 V, 125 °C with low R and C on the schematic core, and the search at N = 8 ended
@@ -607,7 +610,7 @@ and to the drawing of the detector and prescaler, which are not built yet, and s
        half an LSB, where every start-up case of the model still locks.
      - The band bench's count error is 0.085, 0.134 and 0.048 counts at typical, slow and
        fast (``band_count_error``, under a quarter count). The model bench's lock time from
-       reset is 38.43 µs at every corner on commit 134ea81, and the logic bench's cold
+       reset is 38.43 µs at every corner (CI run of commit febf9a9), and the logic bench's cold
        starts lock 38.44 µs after reset.
    * - R33
      - The dco bench's divider_top and the crossing deck judge the divider by two criteria.

@@ -22,27 +22,30 @@ made it, the plots, the departures from the specification and what stays open.
 ## 1. Results
 
 The specification's rows are given in the table below, each at its worst corner, from the
-clean-clone CI run of commit dfe7166 (`.ci/run`, both configurations SIGNOFF PASS). Section 5 of
-the datasheet gives every row with its run, the loop's figures at each corner and the run's CPU
+clean-clone CI run of commit febf9a9 (`.ci/run`: the PLL's configuration SIGNOFF OPEN only on the
+three dither rows listed in `signoff/pending`, the core's SIGNOFF PASS). Section 5 of the
+datasheet gives every row with its run, the loop's figures at each corner and the run's CPU
 time.
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| coarse range | 400 to 800 MHz | 293.7 to 1118 MHz | typical, slow | extracted core, dco bench |
+| coarse range | 400 to 800 MHz | 264.1 to 1107 MHz | typical, slow | extracted core, dco bench |
 | coarse step | ≤ 1.5% | 0.656% | fast | extracted core, dco bench |
-| fine span, step, step under mismatch | ≥ 4.6%, ≤ 0.006%, ≤ 0.006% | 4.852%, 0.005603%, 0.005877% | slow, fast, typical | extracted core, dco and finedac benches |
-| deterministic jitter p-p at 800 MHz | ≤ 40 ps | 17.8 ps | fast | whole transistor loop, extracted core |
-| reference spur at 50 MHz offset | ≤ -32 dBc (stretch -35) | -66.4 dBc | typical | whole transistor loop, extracted core |
+| fine span, step, step under mismatch | ≥ 4.6%, ≤ 0.006%, ≤ 0.006% | 4.852%, 0.005606%, 0.005876% | slow, fast, typical | extracted core, dco and finedac benches |
+| lock on transistors from a 200 ps step | locked | locked at typical, slow and fast | every corner | whole transistor loop, extracted core |
+| deterministic jitter p-p at 800 MHz | ≤ 40 ps | 18.4 ps | fast | whole transistor loop, extracted core |
+| reference spur at 50 MHz offset | ≤ -32 dBc (stretch -35) | -58.8 dBc | fast | whole transistor loop, extracted core |
 | detector offset under mismatch | ≤ 15 ps | 3.75 ps | typical | schematic, detector bench |
-| random jitter, 10 kHz to 25 MHz | ≤ 12 ps (stretch 9) | 11.4 ps | slow | estimate from device noise and the linearised loop |
-| lock time from reset | ≤ 50 µs | 43.55 µs | every corner | model |
+| random jitter, 10 kHz to 25 MHz | ≤ 12 ps (stretch 9) | 1.74 ps linearised, 3.17 ps from the bang-bang recurrence; crossover 4.71 MHz, peaking 8.6 dB | slow | estimate from device noise and the loop |
+| lock time from reset | ≤ 50 µs | 38.43 µs | every corner | model |
 | power at 800 MHz | ≤ 14 mW | 5.11 mW | typical | whole transistor loop, extracted core |
-| model settling against transistors | within 20% | +11.8% | fast | model and whole transistor loop |
-| routed logic: violations, setup and hold slack | 0, ≥ 0 ns | 0; 0.493 and 0.137 ns at slow, 3.546 and 0.115 ns at fast | slow, fast | OpenROAD flow, 5% derate |
+| model settling against transistors | within 20% | -9.5% | slow | model and whole transistor loop |
+| routed logic: violations, setup and hold slack | 0, ≥ 0 ns | 0; 0.445 and 0.121 ns at slow, 3.533 and 0.097 ns at fast | slow, fast | OpenROAD flow, 5% derate |
+| dither mode: lock, jitter, spur | as above | not built | | |
 
-The random-jitter stretch of 9 ps is missed (11.4 ps). The run took 41 minutes of wall time and
-175 CPU minutes on 8 cores, against the specification's aim of 30 minutes. The items still open
-are listed in section 8 of the datasheet and in `signoff/pending`.
+The run took 37 minutes of wall time and 162 CPU minutes on 8 cores, against the specification's
+aim of 30 minutes; its loop bench took 1,210, 1,062 and 1,430 CPU s at typical, slow and fast.
+The items still open are listed in section 8 of the datasheet and in `signoff/pending`.
 
 ![Lock transient at typical](doc/lock_typical.png)
 
@@ -70,10 +73,11 @@ The commands below run from the repository's root.
 | `make flow-png` | `doc/flow_baton_ctrl.png` from the routed GDS |
 
 `.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. Its
-clean-clone run of commit dfe7166 took 41 minutes of wall time and 175 CPU minutes on 8 cores
+clean-clone run of commit febf9a9 took 37.0 minutes of wall time and 162.2 CPU minutes on 8 cores
 (section 5 of the datasheet), against the specification's aim of 30 minutes and CI's limit of
-120, so `loop-runtime` stays in `signoff/pending`. Earlier runs are listed in
-doc/design_notes/signoff_runs.md.
+120; the loop bench took 1,210, 1,062 and 1,430 CPU s at typical, slow and fast, so
+`loop-runtime` stays in `signoff/pending`. Earlier runs are listed in
+the design notes, "Sign-off runs".
 
 The project needs the sign-off command `signoff` (installed at `/usr/local/bin`), ngspice with
 Icarus co-simulation, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts at

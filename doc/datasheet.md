@@ -144,80 +144,97 @@ or, in automatic mode, a DIVIDE write.
 ## 5. Results
 
 The table below was made by `scripts/results_table.py` from the `spec/values.csv` of the two
-sign-off runs that `.ci/run` made on a clean clone of commit dfe7166 with an empty HOME,
+sign-off runs that `.ci/run` made on a clean clone of commit febf9a9 with an empty HOME,
 `signoff run signoff/baton.toml` and `signoff run signoff/baton_dco_core.toml`, at the typical
 (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
 and C) corners. Each value is the worst over the corners and samples that its row names, and the
 column "From" says what was simulated. The DCO core is its drawn layout's capacitance-only
 extraction in every bench, and every other analog block is its schematic with junction areas and
 estimated wire loads. The loop rows come from one whole transistor run at each corner, from a
-200 ps phase step at the divider's release through 200 reference cycles, with the in-lock figures
+200 ps phase step at the divider's release through 184 reference cycles, with the in-lock figures
 read over the last 64. Random jitter is an estimate from simulated sensitivities and device noise
-applied to the linearised loop. Both runs ended SIGNOFF PASS, with the three planted faults of the
-PLL and the layout fault of the core caught.
+applied to the linearised loop. The PLL's run ended SIGNOFF OPEN only on the three dither rows,
+which stand in `signoff/pending` because the dither mode is not built, with its three planted
+faults caught; the core's run ended SIGNOFF PASS with its layout fault caught.
 
 | Row | Limit | Value | Unit | Where | From | Status | Run |
 |---|---|---|---|---|---|---|---|
 | lock_typical | ≥ 1 | 1 |  | typical | extracted core, schematic | met | `loop` bench, whole transistor run, signoff run |
 | lock_corners | ≥ 1 | 1 |  | typical | extracted core, schematic | met | `loop` bench, whole transistor run, signoff run |
-| jitter_pp | ≤ 40 | 17.81 | ps | fast | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
-| reference_spur | ≤ -32 | -66.4 | dBc | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
-| reference_spur_stretch (stretch) | ≤ -35 | -66.4 | dBc | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| jitter_pp | ≤ 40 | 18.39 | ps | fast | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur | ≤ -32 | -58.79 | dBc | fast | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
+| reference_spur_stretch (stretch) | ≤ -35 | -58.79 | dBc | fast | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
 | power | ≤ 14 | 5.111 | mW | typical | extracted core, schematic | met | `loop` bench, whole transistor run, last 64 cycles, signoff run |
-| model_agreement | ≥ -20 and ≤ 20 | 11.76 | % | fast | extracted core, schematic | met | `loop` bench, model against the whole transistor run, signoff run |
-| lock_time | ≤ 50 | 43.55 | us | typical | model of the extracted core | met | `model` bench, signoff run |
-| random_jitter | ≤ 12 | 11.39 | ps | slow | estimate from device noise, extracted core, schematic | met | `noise` bench, signoff run |
-| random_jitter_stretch (stretch) | ≤ 9 | 11.39 | ps | slow | estimate from device noise, extracted core, schematic | unmet | `noise` bench, signoff run |
+| model_agreement | ≥ -20 and ≤ 20 | -9.524 | % | slow | extracted core, schematic | met | `loop` bench, model against the whole transistor run, signoff run |
+| lock_dither | ≥ 1 | not measured |  | | | pending | |
+| jitter_pp_dither | ≤ 40 | not measured | ps | | | pending | |
+| reference_spur_dither | ≤ -32 | not measured | dBc | | | pending | |
+| lock_time | ≤ 50 | 38.43 | us | typical | model of the extracted core | met | `model` bench, signoff run |
+| random_jitter | ≤ 12 | 1.744 | ps | slow | estimate from device noise, extracted core, schematic | met | `noise` bench, signoff run |
+| random_jitter_stretch (stretch) | ≤ 9 | 1.744 | ps | slow | estimate from device noise, extracted core, schematic | met | `noise` bench, signoff run |
 | logic_bench | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
 | logic_reset | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
 | flow_violations | ≤ 0 | 0 |  | typical | routed logic | met | `flow` bench, signoff run |
-| flow_setup_slow | ≥ 0 | 0.4933 | ns | typical | routed logic | met | `flow` bench, signoff run |
-| flow_hold_slow | ≥ 0 | 0.1367 | ns | typical | routed logic | met | `flow` bench, signoff run |
-| flow_setup_fast | ≥ 0 | 3.546 | ns | typical | routed logic | met | `flow` bench, signoff run |
-| flow_hold_fast | ≥ 0 | 0.1145 | ns | typical | routed logic | met | `flow` bench, signoff run |
-| coarse_low | ≤ 400 | 293.7 | MHz | typical | extracted core, schematic | met | `dco` bench, signoff run |
-| coarse_high | ≥ 800 | 1118 | MHz | slow | extracted core, schematic | met | `dco` bench, signoff run |
+| flow_setup_slow | ≥ 0 | 0.4449 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_hold_slow | ≥ 0 | 0.1212 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_setup_fast | ≥ 0 | 3.533 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_hold_fast | ≥ 0 | 0.0965 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| coarse_low | ≤ 400 | 264.1 | MHz | typical | extracted core, schematic | met | `dco` bench, signoff run |
+| coarse_high | ≥ 800 | 1107 | MHz | slow | extracted core, schematic | met | `dco` bench, signoff run |
 | coarse_step | ≤ 1.5 | 0.6564 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
 | fine_span | ≥ 4.6 | 4.852 | % | slow | extracted core, schematic | met | `dco` bench, signoff run |
-| fine_step | ≤ 0.006 | 0.005603 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
+| fine_step | ≤ 0.006 | 0.005606 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
 | divider_top | ≥ 0 | 112.8 | % | slow | extracted core, schematic | met | `dco` bench, signoff run |
 | fine_monotonic | ≥ 0 | 0.004423 | % | typical sample 14 | extracted core | met | `finedac` bench, signoff run |
-| fine_step_mismatch | ≤ 0.006 | 0.005877 | % | typical sample 22 | extracted core | met | `finedac` bench, signoff run |
+| fine_step_mismatch | ≤ 0.006 | 0.005876 | % | typical sample 22 | extracted core | met | `finedac` bench, signoff run |
 | detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
 | detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
-| fine_handover | ≤ 5 | 3.929 | ps | slow | extracted core | met | `finedac` bench, signoff run |
+| fine_handover | ≤ 5 | 3.93 | ps | slow | extracted core | met | `finedac` bench, signoff run |
+| band_count_error | ≤ 0.25 | 0.1344 | counts | slow | schematic | met | `band` bench, signoff run |
+| band_release_step | ≤ 2 | 0.4085 | LSB | fast | schematic | met | `band` bench, signoff run |
+| band_leakage_shift | ≤ 4 | 5.818e-06 | LSB | fast | schematic | met | `band` bench, signoff run |
+| band_corner | ≤ 50 | 9.461 | kHz | fast | schematic | met | `band` bench, signoff run |
 | core_fine_span | ≥ 4.6 | 4.738 | % | slow | extracted core | met | `core` bench, signoff run |
 
 The loop bench's figures at each corner are given below. `locked` is 1 only when the error
-settles within 136 cycles, the fine code moves at least 3 LSB, the last 64 cycles hold 64·N ± 1
+settles within 120 cycles, the fine code moves at least 3 LSB, the last 64 cycles hold 64·N ± 1
 DCO edges and N ± 1 in each period, the error stays within ±20 ps of its mean over the last 32,
 both decisions appear in the last 16 and the switch's correction opposes the error. Settling is
 the last exit from ±40 ps about the mean of the last 64 cycles, and the model starts from the
-run's measured start and preset errors. Jitter is taken against the ideal period.
+run's measured start and preset errors and carries the band line's release step. Jitter is taken
+against the ideal period.
 
-| Corner | Preset band | Settling (ns) | Model (ns) | Model error (%) | Preset error (LSB) | Fine move (LSB) | Edges | Jitter p-p (ps) | Spur (dBc) | Power (mW) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 237 | 1500 | 1500 | 0.0 | +1.19 | 8 | 1024 | 14.4 | -66.4 | 5.11 | 1,476 |
-| slow | 260 | 1720 | 1620 | -5.8 | +1.78 | 8 | 1024 | 15.2 | -73.1 | 5.18 | 1,210 |
-| fast | 222 | 1360 | 1520 | +11.8 | +0.50 | 8 | 1024 | 17.8 | -71.6 | 5.18 | 1,768 |
+| Corner | Preset band | Settling (ns) | Model (ns) | Model error (%) | Preset error (LSB) | Release step (LSB) | Fine move (LSB) | Edges | Jitter p-p (ps) | Spur (dBc) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 247 | 1520 | 1500 | -1.3 | +1.13 | -0.08 | 8 | 1024 | 14.1 | -78.7 | 5.11 | 1,210 |
+| slow | 269 | 1680 | 1520 | -9.5 | +0.73 | +0.06 | 8 | 1024 | 14.6 | -70.6 | 5.17 | 1,062 |
+| fast | 232 | 1560 | 1600 | +2.6 | +3.36 | -0.28 | 9 | 1024 | 18.4 | -58.8 | 5.18 | 1,430 |
 
-The proportional unit held and toggled at the reference rate was 206.0 and 182.4 kHz at typical,
-197.0 and 145.7 kHz at slow, and 212.3 and 186.0 kHz at fast. The noise bench's estimate at slow
-has a crossover of 1.24 MHz with 5.4 dB of peaking, a detector sigma of 11.6 ps, and the coarse
-DAC (9.7 ps), the band mirror (5.2 ps) and the bias (2.6 ps) as its largest parts. A bang-bang
-recurrence with the same noise, which the bench prints beside the estimate, gives 13.8 ps. The
-model's lock time from reset is 43.55 µs at every corner. The routed logic holds 3,084 cells
-(28,630 µm² of cells in a core of 60,583 µm²) at slow and fast corners of the cell library
-(ss, 1.60 V, -40 °C and ff, 1.95 V, -40 °C) with a 5% derate.
+The proportional unit held and toggled at the reference rate was 205.5 and 175.0 kHz at typical,
+197.8 and 145.9 kHz at slow, and 208.1 and 187.3 kHz at fast. Random jitter at slow is 1.74 ps
+on the linearised estimate (the row's figure) and 3.17 ps from the noise bench's bang-bang
+recurrence of the same noise, which takes the whole in-band jitter, limit cycle included, and so
+bounds the random part from above; without the noise the recurrence's limit cycle alone gives
+3.28 ps. The linearised loop crosses over at 4.71 MHz with 8.6 dB of peaking on the reference
+path (10.6 dB on the DCO's), from a proportional step of 2.47 ps a decision (half the held unit,
+with the rise loss as a difference term) and a detector sigma of 3.24 ps. The band mirror
+(1.26 ps) and the ring's thermal noise (1.09 ps) are its largest parts. The bias (0.25 ps) and
+the coarse DAC's units (0.23 ps), which reach the ring only through the band line's filter, and
+the detector (0.17 ps) are small. The model's lock time from reset is 38.43 µs at every corner. The band bench's count error is 0.134 counts at
+slow, its release step 0.41 LSB at fast and its corner 7.3 to 9.5 kHz. The routed logic holds
+3,080 cells (28,539 µm² of cells in a core of 60,470 µm²) at slow and fast corners of the cell
+library (ss, 1.60 V, -40 °C and ff, 1.95 V, -40 °C) with a 5% derate.
 
-The run took 41.2 minutes of wall time and 174.5 CPU minutes (user and system of its own
+The run took 37.0 minutes of wall time and 162.2 CPU minutes (user and system of its own
 processes, /usr/bin/time) on 8 cores, which no other run shared. The PLL's spec checks took
-1,782 s and its planted faults 582 s. The loop bench took 1,476, 1,210 and 1,768 CPU s at
-typical, slow and fast, the model bench 261, 243 and 298 s, the noise bench 252 s, the flow
-777 s, the dco bench 372, 273 and 463 s, the finedac bench 84, 61 and 138 s at the corners and
-1,335 s over its 30 samples, and the core bench 42, 35 and 44 s. An earlier clean-clone run of
-commit 7bcf073, which differed only in documents, the picture script and the flow bench's import
-of its error class, gave the same table in 42.2 minutes and 176.9 CPU minutes.
+1,446 s and its planted faults 655 s. The loop bench took 1,210, 1,062 and 1,430 CPU s at
+typical, slow and fast, the model bench 313, 294 and 346 s, the noise bench 306 s, the flow
+681 s, the dco bench 301, 237 and 452 s, the band bench 42, 38 and 45 s, the finedac bench 72,
+52 and 118 s at the corners and 1,211 s over its 30 samples, and the core bench 40, 39 and 43 s.
+Side by side on one machine, the loop bench of commit a67d0b4, whose loop code febf9a9 carries
+unchanged, took 67% and 70% of commit 4e0c7ae's CPU at typical and fast (loop design notes, section 22.4).
+The commits after febf9a9 change documents, the plots, one shared reader of a printed figure in
+the dco, band and finedac benches, and a test.
 
 ## 6. Plots
 
@@ -225,9 +242,9 @@ The plots are listed in the table below.
 
 | Plot | Content | Made by |
 |---|---|---|
-| doc/dco_tuning.png | coarse tuning at the three corners, fine code 512 | `make tuning` (dco bench, extracted core, commit 6848433) |
-| doc/lock_typical.png | sampled phase error and fine code after the 200 ps step at typical | `scripts/plot_lock.py` on the loop bench's typical run of the CI run of commit 7bcf073 |
-| doc/phase_noise_slow.png | phase noise by source at slow, with the crossover | `scripts/plot_phase_noise.py` on the noise bench's run of the CI run of commit 7bcf073 |
+| doc/dco_tuning.png | coarse tuning at the three corners, fine code 512 | `scripts/plot_tuning.py` on the dco bench's runs of the CI run of commit febf9a9 (extracted core) |
+| doc/lock_typical.png | sampled phase error and fine code after the 200 ps step at typical | `scripts/plot_lock.py` on the loop bench's typical run of the CI run of commit febf9a9 |
+| doc/phase_noise_slow.png | phase noise by source at slow, with the crossover | `scripts/plot_phase_noise.py` on the noise bench's run of the CI run of commit febf9a9 |
 | doc/layout_dco_core.png | the drawn DCO core, 150 devices, 33,098 µm² | `make layout-png` |
 | doc/flow_baton_ctrl.png | the routed logic, metal 1 to 5 and cell outlines | `scripts/layout_png.py` on the flow bench's GDS of the CI run of commit 7bcf073 |
 
@@ -249,28 +266,31 @@ limit of the specification is changed by them.
 | Specification's text | Design | Reason |
 |---|---|---|
 | The detector is a single sampling flop followed by a retiming flop. | A cross-coupled NAND arbiter samples, a capture flop holds its state half a cycle later, and the retiming flop follows. | A flop reads late by its setup time, which moves with the corner. The arbiter is the same seen from either input, so its nominal offset stays near zero at every corner (detector_offset_corners, section 5), and the retimed decision still switches the proportional current one reference cycle after the sample. |
-| The proportional step is 5 ps per reference period (0.025%). | One unit held on is 0.026%, 0.025% and 0.027% of 800 MHz at typical, slow and fast (5.1, 4.9 and 5.3 ps a reference period). Switched at every reference edge it gives 0.023%, 0.018% and 0.023%. | The steering node takes charge from the unit at each rise of bb before the unit reaches the ring, which costs most at slow. The model takes the held unit and a phase kick at each rise, both measured at the corner. |
-| The linearised bandwidth is 2 to 3 MHz. | The noise bench's linearised loop crosses over at 1.24 MHz at slow. | The switch moves the phase by half its unit either side of lock, so one decision moves it by about 1.8 ps at slow, not 5 ps. The 2.65 MHz of the plan's known answer assumes the whole unit a decision. |
+| The proportional step is 5 ps per reference period (0.025%). | One unit held on is 0.026%, 0.025% and 0.026% of 800 MHz at typical, slow and fast (5.1, 4.9 and 5.2 ps a reference period). Switched at every reference edge it gives 0.022%, 0.018% and 0.023%. | The steering node takes charge from the unit at each rise of bb before the unit reaches the ring, which costs most at slow. The model takes the held unit and a phase kick at each rise, both measured at the corner. |
+| The linearised bandwidth is 2 to 3 MHz. | The noise bench's linearised loop crosses over at 4.71 MHz at slow, with 8.6 dB of peaking. | A bang-bang detector's gain is set by the random error at its input. With the band line filtered that error is 1.8 ps, with a 2.7 ps limit cycle, so one decision of 2.47 ps (half the held unit) moves the loop faster than the plan's 12 ps of random error allowed for. The jitter integrated to 25 MHz, peaking included, is 1.74 ps. |
 | Random jitter is an estimate from .noise on the bias and DACs and the ring's impulse sensitivity. | The estimate also takes the ring devices' own noise over the cycle and solves the detector's gain against the limit cycle and the random part together. | The limit cycle spreads the error at the detector as noise does, so the random part alone sets the detector's gain too high. |
 | The block is extracted for capacitance and put back into the loop, and rows are read at the slow corner after extraction. | Every bench at every corner simulates the extracted core. | The extraction is simulated wherever the core appears, so no row reads the schematic core. |
-| Bias is a beta-multiplier, and loss of lock repeats the search. | The beta-multiplier's output line to the coarse DAC carries a low-pass of about 8 kHz, bypassed for 25 to 40 µs after the bias is enabled, and the bias is restarted before every search (bias_en low for the first 4 cycles of SETTLE and RATIO, RATIO 32 cycles long). | Unfiltered, the bias's flicker noise gave a random-jitter estimate of 5.2 ns. A search with the filter in would be moved by up to 73 codes by the charge that each coarse switch leaves on the line. clk_out stops while the bias restarts, and a relock takes 0.56 µs longer. |
+| The coarse DAC sets the band current, which a PMOS mirror copies into the ring. | The band line from the mirror's diode to the ring's source device carries a low-pass of 1 MΩ and 18.5 pF (a corner of 7 to 10 kHz), bypassed by a transmission gate while band_hold is high, from reset through the search to the loop's first release. | Unfiltered, the coarse DAC's units, the band diode and the bias reached the ring directly and set a random-jitter estimate of 11.4 ps at slow. The bypass lets each search step settle in about 40 ns, leaving at most 0.13 counts of error in a 128-cycle count. |
 
 ## 8. Open items
 
-The items below stand in `signoff/pending`, which CI prints. None of them fails a check of either
+The items below stand in `signoff/pending`, which CI prints. Apart from the three dither rows,
+which are not measured because the mode is not built, none of them fails a check of either
 configuration.
 
 | Item | State |
 |---|---|
-| random_jitter_stretch | 11.39 ps against the stretch of 9 ps. The coarse DAC's units and the band mirror set it, mostly by the white noise of devices in weak inversion, so a low-pass on vband_p bypassed through every search or a larger DAC current would be needed. |
-| crossing-coarse-low, crossing-handover, crossing-divider-margin | The block benches at the crossings of process, supply, temperature and passives were last run on the schematic core and were not run again on the extraction. |
-| preset-error | The loop bench's preset lies +1.19, +1.78 and +0.50 LSB from the run's lock point, over the ±1 LSB that the plan asks at typical and slow. |
-| loop-runtime | CI takes 41 minutes of wall time against the specification's aim of 30, set by the loop bench's fast corner (29.5 CPU minutes) and the faults that follow the spec checks. |
+| dither, lock_dither, jitter_pp_dither, reference_spur_dither | The fine DAC's delta-sigma dither mode is not built, so the dither bench and its three rows do not exist yet. |
+| baton_bbpd, baton_prescaler | The detector and the prescaler are not drawn, so their configurations and rows (bbpd_offset, bbpd_offset_corners, prescaler_fmax_typical, prescaler_fmax_slow, prescaler_fmax_fast) are not run. |
+| crossing-handover | The cell hand-over is 6.36 ps at ff, 1.71 V, 125 °C on the extracted core, over the 5 ps of fine_handover (`make crossings` on commit 490faa1). |
+| fine-step-mismatch-fast | The finedac bench's 30 mismatch samples at fast, outside the sign-off, gave a largest step of 0.006053% in one sample against 0.006%. |
+| preset-error | The loop bench's preset lies +1.13, +0.73 and +3.36 LSB from the run's lock point, over the ±1 LSB that the plan asks at typical; at fast the rest beyond the held reading's +1.42 LSB is the loop's own offset, which the model gives as +3.46 LSB. |
+| loop-runtime | CI takes 37 minutes of wall time against the specification's aim of 30. The loop bench takes 67% and 70% of commit 4e0c7ae's CPU at typical and fast side by side on one machine, not the half that finding R35 asks, after five recorded attempts; its floor is the run's 213 reference cycles at about 700 points each (loop design notes, sections 21.6 and 22.4). |
 | split-startup | The fine divider's split node takes over 4 µs to settle after the bias is enabled, and no closed-loop start from a disabled bias has been run on transistors. |
 | coarse-step-window | The largest coarse step's window takes codes from measured frequencies at a resolution that can move a code across the window's edge. |
 | finedac-fixture | The finedac bench feeds the core alone through ideal elements at its boundary. |
-| dither | The delta-sigma dither of the fine DAC was reviewed before design and not built, because the limit cycle already moves the fine code across an LSB and the dither gave no gain in a recurrence of the lock gear. |
 
-The bias's timer was run at its corners and crossings but not under mismatch, and no closed-loop
+The band line's deep-nwell and isolated-pwell junctions are not modelled and were not run. The
+bypass and release step were run at the corners, not under mismatch, and no closed-loop
 transistor run with a search after a loss of lock has been made. The crossings of the noise
 estimate, the detector at the crossings and the logic's flow at other Liberty views were not run.

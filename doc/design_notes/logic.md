@@ -190,3 +190,23 @@ checked. It leaves a flop with no logic after it, as bias_en does.
 `signoff sim signoff/baton.toml model --corner typical` on commit 62d9ad1 (tables from the
 extracted core, schematic blocks) gave lock_time_us = 43.55, as before. The model's DCO does not
 yet take band_hold.
+
+## 5. Gears of 214 cycles and gear 2's half-LSB step
+
+The model's start-up sweep locked every case with gears of 214 cycles (model notes), and gear 2's
+integral step went from one LSB to half an LSB, because with the shorter gears and the band
+line's release step gear 2's peak-to-peak error read 33 ps at slow against the 30 ps that design
+review finding DR2 allows. GEAR_LENGTH's default and the loop filter's step
+table changed with them. The logic bench on commit 134ea81 (`python3 bench/logic.py`, the model's
+built-in typical tables, RTL) gave the figures below against those of section 4.
+
+| Case | Section 4 | Gears of 214 cycles |
+|---|---|---|
+| cold starts, N = 8, 12 and 16 | lock 43.56 µs after reset | lock 38.44 µs after reset |
+| divide_16_to_15 | relock 43.34 µs after the write | relock 38.22 µs after the write |
+| frequency_step (3% at 70 µs) | relock 45.26 µs after the step | relock 40.14 µs after the step |
+| timeout_retries | calibration failure 190.96 µs after reset | calibration failure 175.48 µs after reset |
+| manual_presets | lock 2758 cycles after the release | lock 2758 cycles after the release |
+
+The flow of the clean-clone CI run of commit febf9a9 met every flow row with 3,080 cells, setup
+slack of 0.445 and 3.533 ns and hold slack of 0.121 and 0.097 ns at slow and fast.
