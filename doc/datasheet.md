@@ -233,8 +233,9 @@ typical, slow and fast, the model bench 313, 294 and 346 s, the noise bench 306 
 52 and 118 s at the corners and 1,211 s over its 30 samples, and the core bench 40, 39 and 43 s.
 Side by side on one machine, the loop bench of commit a67d0b4, whose loop code febf9a9 carries
 unchanged, took 67% and 70% of commit 4e0c7ae's CPU at typical and fast (loop design notes, section 22.4).
-The commits after febf9a9 change documents, the plots, one shared reader of a printed figure in
-the dco, band and finedac benches, and a test.
+The commits after febf9a9 change documents, the plots and the lock plot's title in the Makefile,
+and give the dco, band and finedac benches one shared reader of a printed figure, with its test;
+those three benches, run again at typical, printed the same figures as in the CI run.
 
 ## 6. Plots
 
