@@ -451,12 +451,9 @@ module tb_baton_logic;
     check(hold_falls == 1 && !band_hold, "band_hold low through the refused writes");
   endtask
 
-  task manual_presets();
+  // The band and fine code of an automatic lock at N = 16, as presets for manual mode
+  task automatic_presets(output logic [31:0] locked_band, output logic [31:0] locked_fine);
     int cycles;
-    int gear_changes;
-    logic [31:0] locked_band;
-    logic [31:0] locked_fine;
-    logic [31:0] value;
     start_up(16);
     wait_lock(5000, cycles);
     check(cycles >= 0, "automatic lock to find the presets");
@@ -464,6 +461,15 @@ module tb_baton_logic;
     read(BAND, locked_band);
     read(FINE, locked_fine);
     note($sformatf("presets band %0d, fine %0d", locked_band, locked_fine));
+  endtask
+
+  task manual_presets();
+    int cycles;
+    int gear_changes;
+    logic [31:0] locked_band;
+    logic [31:0] locked_fine;
+    logic [31:0] value;
+    automatic_presets(locked_band, locked_fine);
 
     write(GAINS, 32'h0000_0314);
     write(BAND, locked_band);
@@ -517,13 +523,7 @@ module tb_baton_logic;
     int first_pgain;
     logic [31:0] locked_band;
     logic [31:0] locked_fine;
-    start_up(16);
-    wait_lock(5000, cycles);
-    check(cycles >= 0, "automatic lock to find the presets");
-    tick(500);
-    read(BAND, locked_band);
-    read(FINE, locked_fine);
-    note($sformatf("presets band %0d, fine %0d", locked_band, locked_fine));
+    automatic_presets(locked_band, locked_fine);
 
     write(GAINS, {22'd0, 2'(preset_gear), 2'd0, 6'd20});
     write(BAND, locked_band);
