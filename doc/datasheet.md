@@ -235,7 +235,8 @@ Side by side on one machine, the loop bench of commit a67d0b4, whose loop code f
 unchanged, took 67% and 70% of commit 4e0c7ae's CPU at typical and fast (loop design notes, section 22.4).
 The commits after febf9a9 change documents, the plots and the lock plot's title in the Makefile,
 and give the dco, band and finedac benches one shared reader of a printed figure, with its test;
-those three benches, run again at typical, printed the same figures as in the CI run.
+those three benches, run again at typical, printed the same figures as in the CI run. The last
+makes two cases of the logic bench share one task, and the bench's logs did not change.
 
 ## 6. Plots
 
