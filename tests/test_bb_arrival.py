@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------------------
+# test_bb_arrival.py  The bb arrival deck's measurement on stand-in signals
+# ------------------------------------------------------------------------------
+# The deck's control section runs on ideal sources in place of the circuit:
+# ref_clk rising every 20 ns, and bb and bb_logic toggling at known delays
+# after it, so each printed figure has a known answer.
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+DECK = Path(__file__).resolve().parent.parent / "bench" / "bb_arrival.sp"
+FIGURES = ("arrival_min_ns", "arrival_max_ns", "arrival_rise_ns", "arrival_fall_ns", "at_pin_min_ns")
+REF_MID_S = 10.05e-9    # ref_clk's first mid-rail crossing: 10 ns delay, 100 ps edge
+
+
+def control_section():
+    text = DECK.read_text()
+    start, end = text.index(".control"), text.index(".endc") + len(".endc")
+    return text[start:end]
+
+
+def toggling(node, rise_s, fall_s, vdd=1.8):
+    """A node that rises rise_s after one reference crossing and falls fall_s after the next."""
+    start = REF_MID_S + rise_s - 50e-12
+    width = 20e-9 + fall_s - rise_s - 100e-12
+    return f"v_{node} {node} 0 pulse(0 {vdd} {start:.6e} 100p 100p {width:.6e} 40n)"
+
+
+def run(tmp_path, bb_logic, bb, vdd=1.8):
+    deck = "\n".join([
+        "bb arrival stand-in",
+        f"vsupply vdd 0 {vdd}",
+        f"vref ref_clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)",
+        bb_logic,
+        bb,
+        control_section(),
+        ".end",
+    ])
+    path = tmp_path / "stand_in.sp"
+    path.write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120,
+                          cwd=tmp_path)
+    output = done.stdout + done.stderr
+    figures = {}
+    for name in FIGURES:
+        match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+        if match:
+            figures[name] = float(match.group(1))
+    return figures, output
+
+
+def test_known_delays(tmp_path):
+    figures, _ = run(tmp_path, toggling("bb_logic", 0.25e-9, 0.40e-9), toggling("bb", 0.20e-9, 0.30e-9))
+    assert figures["arrival_min_ns"] == pytest.approx(0.25, abs=0.002)
+    assert figures["arrival_max_ns"] == pytest.approx(0.40, abs=0.002)
+    assert figures["arrival_rise_ns"] == pytest.approx(0.25, abs=0.002)
+    assert figures["arrival_fall_ns"] == pytest.approx(0.40, abs=0.002)
+    assert figures["at_pin_min_ns"] == pytest.approx(0.20, abs=0.002)
+
+
+def test_swapped_edges(tmp_path):
+    # The fall is now the earlier edge: the minimum follows it, and the two edges' figures swap.
+    figures, _ = run(tmp_path, toggling("bb_logic", 0.40e-9, 0.25e-9), toggling("bb", 0.30e-9, 0.20e-9))
+    assert figures["arrival_min_ns"] == pytest.approx(0.25, abs=0.002)
+    assert figures["arrival_max_ns"] == pytest.approx(0.40, abs=0.002)
+    assert figures["arrival_rise_ns"] == pytest.approx(0.40, abs=0.002)
+    assert figures["arrival_fall_ns"] == pytest.approx(0.25, abs=0.002)
+    assert figures["at_pin_min_ns"] == pytest.approx(0.20, abs=0.002)
+
+
+def test_still_bb_prints_nothing(tmp_path):
+    figures, output = run(tmp_path, "v_bb_logic bb_logic 0 dc 0", "v_bb bb 0 dc 0")
+    assert figures == {}
+    assert "Error: bb did not cross" in output
+
+
+def test_late_bb_prints_nothing(tmp_path):
+    # bb changes 4 ns after the reference edge, outside the 3 ns window.
+    figures, output = run(tmp_path, toggling("bb_logic", 4e-9, 4e-9), toggling("bb", 4e-9, 4e-9))
+    assert figures == {}
+    assert "Error: bb did not cross" in output
+
+
+def test_half_swing_prints_nothing(tmp_path):
+    # bb crosses mid-rail but never reaches the rails.
+    figures, output = run(tmp_path, toggling("bb_logic", 0.25e-9, 0.40e-9).replace("pulse(0 1.8", "pulse(0.8 1.0"),
+                          toggling("bb", 0.20e-9, 0.30e-9))
+    assert figures == {}
+    assert "Error: bb did not cross" in output
+
+
+def test_missing_reference_edges_print_nothing(tmp_path):
+    # The reference stops after four edges, so later edges can't be found.
+    figures, output = run(tmp_path, toggling("bb_logic", 0.25e-9, 0.40e-9), toggling("bb", 0.20e-9, 0.30e-9))
+    assert figures
+    deck = (tmp_path / "stand_in.sp").read_text().replace(
+        "vref ref_clk 0 pulse(0 1.8 10n 100p 100p 9.9n 20n)",
+        "vref ref_clk 0 pwl(0 0 10n 0 10.1n 1.8 20n 1.8 20.1n 0 30n 0 30.1n 1.8 40n 1.8 40.1n 0"
+        " 50n 0 50.1n 1.8 60n 1.8 60.1n 0 70n 0 70.1n 1.8 80n 1.8 80.1n 0)")
+    (tmp_path / "stand_in.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "stand_in.sp"], capture_output=True, text=True, timeout=120,
+                          cwd=tmp_path)
+    output = done.stdout + done.stderr
+    assert not re.search(r"^arrival_min_ns\s*=", output, re.MULTILINE)
+    assert "Error: bb did not cross" in output
