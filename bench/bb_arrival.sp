@@ -81,10 +81,10 @@ xcore    vdd vss vband_p
 xlevel   vdd vss ring_out dco_clk  baton_level
 
 * bb into the logic through the top level's buffer. In the routed block the
-* port drives its input buffer (clkdlybuf4s15_1) over 1.2 fF of wire.
+* port drives the hold repair's delay gate (dlygate4sd3_1) over 0.9 fF of wire.
 xbbbuf   bb       vss vss vdd vdd  bb_logic  sky130_fd_sc_hd__buf_1
-xbb_in   bb_logic vss vss vdd vdd  bb_core   sky130_fd_sc_hd__clkdlybuf4s15_1
-cw_bb    bb_logic vss  1.2f  $ the routed block's bb net, port to input buffer
+xbb_in   bb_logic vss vss vdd vdd  bb_core   sky130_fd_sc_hd__dlygate4sd3_1
+cw_bb    bb_logic vss  0.9f  $ the routed block's bb net, port to its first gate
 
 .ic v(ring_out)=0
 

@@ -44,12 +44,26 @@ set_input_delay {*}$outside -min 0.5 $register_inputs
 set_output_delay {*}$outside -max 6.0 $register_outputs
 set_output_delay {*}$outside -min 0.0 $register_outputs
 
-# bb leaves the detector's retiming flop, and the control lines reach the DCO
-# and the divider, all placed beside this block.
-set_input_delay {*}$outside -max 3.0 [get_ports bb]
-set_input_delay {*}$outside -min 0.3 [get_ports bb]
+# The control lines reach the DCO and the divider, placed beside this block.
 set_output_delay {*}$outside -max 3.0 $analog_outputs
 set_output_delay {*}$outside -min 0.0 $analog_outputs
+
+# ---------------------------------------------------------------- detector decision
+# bb leaves the detector's retiming flop, which the reference clocks: in the
+# top level the detector's ref_clk pin and this block's clk port are one node.
+# So bb's delays count from the clk port's edge, not from the registers' clock.
+# bb changes at the port no earlier than bb_earliest after ref_clk crosses
+# mid-rail there, the limit of the row bb_arrival_fast. Its bench measures
+# 0.301 ns at the fast corner and 0.287 ns at 1.95 V, the supply of the fast
+# Liberty. The input delay counts from the clock's ideal edge. Before derate,
+# the timer puts the clk port's crossing 0.105 ns after that edge (the buf_2
+# driving cell into the clk net) and adds 0.008 ns on bb's port, so
+# clk_port_lead, added to bb_earliest, is their difference rounded down.
+# Both are the routed block's at fast. The maximum is a budget.
+set bb_earliest   0.28
+set clk_port_lead 0.09
+set_input_delay -clock clk -max 3.0 [get_ports bb]
+set_input_delay -clock clk -min [expr {$bb_earliest + $clk_port_lead}] [get_ports bb]
 
 # ---------------------------------------------------------------- asynchronous reset
 # rst is asserted at any time and released through the two-flop synchroniser,

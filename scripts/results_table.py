@@ -12,7 +12,7 @@ SOURCES = {"loop": "extracted core, schematic", "dco": "extracted core, schemati
            "finedac": "extracted core", "core": "extracted core", "detector": "schematic",
            "model": "model of the extracted core",
            "noise": "estimate from device noise, extracted core, schematic", "logic": "RTL",
-           "flow": "routed logic"}
+           "flow": "routed logic", "bb_arrival": "extracted core, schematic"}
 
 # The loop figures come from one whole transistor run a corner
 RUNS = {"loop.locked":            "whole transistor run",

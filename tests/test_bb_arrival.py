@@ -105,3 +105,21 @@ def test_missing_reference_edges_print_nothing(tmp_path):
     output = done.stdout + done.stderr
     assert not re.search(r"^arrival_min_ns\s*=", output, re.MULTILINE)
     assert "Error: bb did not cross" in output
+
+
+# ------------------------------------------------------------------------------
+# The logic's constraint and the row
+# ------------------------------------------------------------------------------
+def test_constraint_takes_the_rows_limit():
+    import tomllib
+    root = DECK.parent.parent
+    sdc = (root / "flow" / "baton_ctrl.sdc").read_text()
+    earliest = re.findall(r"^set bb_earliest\s+(\S+)\s*$", sdc, re.MULTILINE)
+    assert len(earliest) == 1
+    assert re.search(r"^set_input_delay -clock clk -min \[expr \{\$bb_earliest \+ \$clk_port_lead\}\] "
+                     r"\[get_ports bb\]$", sdc, re.MULTILINE)
+    rows = [row for row in tomllib.loads((root / "signoff" / "baton.toml").read_text())["spec"]
+            if row["name"] == "bb_arrival_fast"]
+    assert len(rows) == 1
+    assert rows[0]["min"] == float(earliest[0])
+    assert rows[0]["figure"] == "bb_arrival.arrival_min_ns"

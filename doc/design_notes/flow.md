@@ -76,14 +76,21 @@ DCO cycles.
 Cells and nets are derated by 0.95 early and 1.05 late. Every input is driven by
 sky130_fd_sc_hd__buf_2 and every output carries 20 fF. The port budgets are given in the table
 below. They count from the mean clock arrival at the registers (`at_mean_arrival` of
-/opt/signoff/sdc.tcl), so the SDC is read again once the tree is built.
+/opt/signoff/sdc.tcl), so the SDC is read again once the tree is built, except bb's, which
+counts from the clk port's edge.
 
 | Ports | Far end | Max (ns) | Min (ns) |
 |---|---|---|---|
 | reg_addr, reg_wdata, reg_write (in) | register interface of the reference domain | 6.0 | 0.5 |
 | reg_rdata, locked, loss_of_lock, lol_count, fine_code (out) | register interface | 6.0 | 0.0 |
-| bb (in) | retiming flop of the detector, beside the block | 3.0 | 0.3 |
+| bb (in) | retiming flop of the detector, beside the block, clocked from the node of the clk port | 3.0 | 0.37 |
 | bias_en, band, fine_th, fine_next, fine_lsb, fine_lsb_n, pgain, p, s, div_rst (out) | control lines of the DCO, bias and divider, beside the block | 3.0 | 0.0 |
+
+bb's minimum is the earliest change at the port after ref_clk crosses mid-rail there, 0.28 ns,
+which is the limit of the row bb_arrival_fast (its deck measures 0.301 ns at the fast corner and
+0.287 ns at 1.95 V), plus 0.09 ns: before derate the timer puts the clk port's crossing 0.105 ns
+after the clock's ideal edge through its buf_2 driving cell, and bb's port 0.008 ns after its
+input delay (routed block at fast), so bb stands 7 ps earlier in the timer than the row's limit.
 
 div_rst leaves a flop on the falling reference edge, so its path to the divider is timed over
 half a period (10 ns) less its output budget, with no exception.
