@@ -51,23 +51,22 @@ def run(tmp_path, bb_logic, bb, vdd=1.8):
     return figures, output
 
 
-def test_known_delays(tmp_path):
-    figures, _ = run(tmp_path, toggling("bb_logic", 0.25e-9, 0.40e-9), toggling("bb", 0.20e-9, 0.30e-9))
-    assert figures["arrival_min_ns"] == pytest.approx(0.25, abs=0.002)
-    assert figures["arrival_max_ns"] == pytest.approx(0.40, abs=0.002)
-    assert figures["arrival_rise_ns"] == pytest.approx(0.25, abs=0.002)
-    assert figures["arrival_fall_ns"] == pytest.approx(0.40, abs=0.002)
-    assert figures["at_pin_min_ns"] == pytest.approx(0.20, abs=0.002)
+# bb's rise and fall at the port and at the pin, and the figures they must give. In the
+# second case the fall is the earlier edge: the minimum follows it, and the two edges' figures swap.
+EDGES = [((0.25e-9, 0.40e-9), (0.20e-9, 0.30e-9),
+          {"arrival_min_ns": 0.25, "arrival_max_ns": 0.40, "arrival_rise_ns": 0.25,
+           "arrival_fall_ns": 0.40, "at_pin_min_ns": 0.20}),
+         ((0.40e-9, 0.25e-9), (0.30e-9, 0.20e-9),
+          {"arrival_min_ns": 0.25, "arrival_max_ns": 0.40, "arrival_rise_ns": 0.40,
+           "arrival_fall_ns": 0.25, "at_pin_min_ns": 0.20})]
 
 
-def test_swapped_edges(tmp_path):
-    # The fall is now the earlier edge: the minimum follows it, and the two edges' figures swap.
-    figures, _ = run(tmp_path, toggling("bb_logic", 0.40e-9, 0.25e-9), toggling("bb", 0.30e-9, 0.20e-9))
-    assert figures["arrival_min_ns"] == pytest.approx(0.25, abs=0.002)
-    assert figures["arrival_max_ns"] == pytest.approx(0.40, abs=0.002)
-    assert figures["arrival_rise_ns"] == pytest.approx(0.40, abs=0.002)
-    assert figures["arrival_fall_ns"] == pytest.approx(0.25, abs=0.002)
-    assert figures["at_pin_min_ns"] == pytest.approx(0.20, abs=0.002)
+@pytest.mark.parametrize("port, pin, expected", EDGES, ids=["rise_first", "fall_first"])
+def test_known_delays(tmp_path, port, pin, expected):
+    figures, _ = run(tmp_path, toggling("bb_logic", *port), toggling("bb", *pin))
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.002), name
 
 
 def test_still_bb_prints_nothing(tmp_path):
