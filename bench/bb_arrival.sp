@@ -6,8 +6,9 @@ BATON bb arrival at the logic's port
 * one node, and bb reaches the logic through one kit buffer. This deck builds
 * that path as the loop bench's deck has it (reference through its source
 * impedance and two kit inverters, detector, DCO chain on bb and bb_n, the
-* buffer) and measures, for every cycle after the start, the time from ref_clk
-* crossing mid-rail to bb crossing mid-rail at the logic's port. The divided
+* buffer), with the routed logic block's loads on the clk and bb ports, and
+* measures, for every cycle after the start, the time from ref_clk crossing
+* mid-rail to bb crossing mid-rail at the logic's port. The divided
 * clock comes 300 ps early and late on alternate cycles, so bb toggles every
 * cycle and both of its edges are measured. The constraints of the logic take
 * bb's earliest arrival from this figure.

@@ -636,3 +636,9 @@ and to the drawing of the detector and prescaler, which are not built yet, and s
        and fast against 1,814 and 2,238 s for 4e0c7ae, 67% and 70% (loop notes, sections
        21.6 and 22.4). ``loop-runtime`` stays in ``signoff/pending`` with CI's wall time,
        summed CPU and each corner's loop CPU, which the README records.
+   * - R36
+     - The constraints took bb 0.73 ns after the clk port's crossing at fast; it arrives
+       0.30 ns after.
+     - Minor
+     - bb counts from the clk port's edge, minimum from ``bb_arrival_fast``.
+     - ``bb_arrival_fast``; hold slack 0.120, 0.095 ns (CI of 75141f6).

@@ -22,7 +22,7 @@ made it, the plots, the departures from the specification and what stays open.
 ## 1. Results
 
 The specification's rows are given in the table below, each at its worst corner, from the
-clean-clone CI run of commit febf9a9 (`.ci/run`: the PLL's configuration SIGNOFF OPEN only on the
+clean-clone CI run of commit 75141f6 (`.ci/run`: the PLL's configuration SIGNOFF OPEN only on the
 three dither rows listed in `signoff/pending`, the core's SIGNOFF PASS). Section 5 of the
 datasheet gives every row with its run, the loop's figures at each corner and the run's CPU
 time.
@@ -40,11 +40,14 @@ time.
 | lock time from reset | ≤ 50 µs | 38.43 µs | every corner | model |
 | power at 800 MHz | ≤ 14 mW | 5.11 mW | typical | whole transistor loop, extracted core |
 | model settling against transistors | within 20% | -9.5% | slow | model and whole transistor loop |
-| routed logic: violations, setup and hold slack | 0, ≥ 0 ns | 0; 0.445 and 0.121 ns at slow, 3.533 and 0.097 ns at fast | slow, fast | OpenROAD flow, 5% derate |
+| routed logic: violations, setup and hold slack | 0, ≥ 0 ns | 0; 0.458 and 0.120 ns at slow, 3.536 and 0.095 ns at fast | slow, fast | OpenROAD flow, 5% derate |
+| bb at the logic's port after ref_clk, earliest | ≥ 0.28 ns, the logic's hold constraint | 0.301 ns | fast | detector schematic, extracted core, bb_arrival deck |
 | dither mode: lock, jitter, spur | as above | not built | | |
 
-The run took 37 minutes of wall time and 162 CPU minutes on 8 cores, against the specification's
-aim of 30 minutes; its loop bench took 1,210, 1,062 and 1,430 CPU s at typical, slow and fast.
+The run took 48 minutes of wall time and 221 CPU minutes on 8 cores, against the specification's
+aim of 30 minutes; its loop bench took 1,561, 1,422 and 1,920 CPU s at typical, slow and fast. The
+same decks took 37 minutes and 162 CPU minutes in the clean-clone CI run of commit febf9a9, whose
+rows gave the same values except the flow's.
 The items still open are listed in section 8 of the datasheet and in `signoff/pending`.
 
 ![Lock transient at typical](doc/lock_typical.png)
@@ -73,9 +76,9 @@ The commands below run from the repository's root.
 | `make flow-png` | `doc/flow_baton_ctrl.png` from the routed GDS |
 
 `.ci/run` installs what the run uses, calls `make test` and prints `signoff/pending`. Its
-clean-clone run of commit febf9a9 took 37.0 minutes of wall time and 162.2 CPU minutes on 8 cores
+clean-clone run of commit 75141f6 took 47.9 minutes of wall time and 220.9 CPU minutes on 8 cores
 (section 5 of the datasheet), against the specification's aim of 30 minutes and CI's limit of
-120; the loop bench took 1,210, 1,062 and 1,430 CPU s at typical, slow and fast, so
+120; the loop bench took 1,561, 1,422 and 1,920 CPU s at typical, slow and fast, so
 `loop-runtime` stays in `signoff/pending`. Earlier runs are listed in
 the design notes, "Sign-off runs".
 

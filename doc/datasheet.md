@@ -144,7 +144,7 @@ or, in automatic mode, a DIVIDE write.
 ## 5. Results
 
 The table below was made by `scripts/results_table.py` from the `spec/values.csv` of the two
-sign-off runs that `.ci/run` made on a clean clone of commit febf9a9 with an empty HOME,
+sign-off runs that `.ci/run` made on a clean clone of commit 75141f6 with an empty HOME,
 `signoff run signoff/baton.toml` and `signoff run signoff/baton_dco_core.toml`, at the typical
 (tt, 1.80 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, -40 °C, low R
 and C) corners. Each value is the worst over the corners and samples that its row names, and the
@@ -175,10 +175,10 @@ faults caught; the core's run ended SIGNOFF PASS with its layout fault caught.
 | logic_bench | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
 | logic_reset | ≤ 0 | 0 |  | typical | RTL | met | `logic` bench, signoff run |
 | flow_violations | ≤ 0 | 0 |  | typical | routed logic | met | `flow` bench, signoff run |
-| flow_setup_slow | ≥ 0 | 0.4449 | ns | typical | routed logic | met | `flow` bench, signoff run |
-| flow_hold_slow | ≥ 0 | 0.1212 | ns | typical | routed logic | met | `flow` bench, signoff run |
-| flow_setup_fast | ≥ 0 | 3.533 | ns | typical | routed logic | met | `flow` bench, signoff run |
-| flow_hold_fast | ≥ 0 | 0.0965 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_setup_slow | ≥ 0 | 0.4578 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_hold_slow | ≥ 0 | 0.1202 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_setup_fast | ≥ 0 | 3.536 | ns | typical | routed logic | met | `flow` bench, signoff run |
+| flow_hold_fast | ≥ 0 | 0.0947 | ns | typical | routed logic | met | `flow` bench, signoff run |
 | coarse_low | ≤ 400 | 264.1 | MHz | typical | extracted core, schematic | met | `dco` bench, signoff run |
 | coarse_high | ≥ 800 | 1107 | MHz | slow | extracted core, schematic | met | `dco` bench, signoff run |
 | coarse_step | ≤ 1.5 | 0.6564 | % | fast | extracted core, schematic | met | `dco` bench, signoff run |
@@ -190,6 +190,7 @@ faults caught; the core's run ended SIGNOFF PASS with its layout fault caught.
 | detector_offset | ≥ -15 and ≤ 15 | 3.754 | ps | typical sample 11 | schematic | met | `detector` bench, signoff run |
 | detector_offset_corners | ≥ -15 and ≤ 15 | -0.0836 | ps | typical | schematic | met | `detector` bench, signoff run |
 | fine_handover | ≤ 5 | 3.93 | ps | slow | extracted core | met | `finedac` bench, signoff run |
+| bb_arrival_fast | ≥ 0.28 | 0.3015 | ns | fast | extracted core, schematic | met | `bb_arrival` bench, signoff run |
 | band_count_error | ≤ 0.25 | 0.1344 | counts | slow | schematic | met | `band` bench, signoff run |
 | band_release_step | ≤ 2 | 0.4085 | LSB | fast | schematic | met | `band` bench, signoff run |
 | band_leakage_shift | ≤ 4 | 5.818e-06 | LSB | fast | schematic | met | `band` bench, signoff run |
@@ -206,9 +207,9 @@ against the ideal period.
 
 | Corner | Preset band | Settling (ns) | Model (ns) | Model error (%) | Preset error (LSB) | Release step (LSB) | Fine move (LSB) | Edges | Jitter p-p (ps) | Spur (dBc) | Power (mW) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 247 | 1520 | 1500 | -1.3 | +1.13 | -0.08 | 8 | 1024 | 14.1 | -78.7 | 5.11 | 1,210 |
-| slow | 269 | 1680 | 1520 | -9.5 | +0.73 | +0.06 | 8 | 1024 | 14.6 | -70.6 | 5.17 | 1,062 |
-| fast | 232 | 1560 | 1600 | +2.6 | +3.36 | -0.28 | 9 | 1024 | 18.4 | -58.8 | 5.18 | 1,430 |
+| typical | 247 | 1520 | 1500 | -1.3 | +1.13 | -0.08 | 8 | 1024 | 14.1 | -78.7 | 5.11 | 1,561 |
+| slow | 269 | 1680 | 1520 | -9.5 | +0.73 | +0.06 | 8 | 1024 | 14.6 | -70.6 | 5.17 | 1,422 |
+| fast | 232 | 1560 | 1600 | +2.6 | +3.36 | -0.28 | 9 | 1024 | 18.4 | -58.8 | 5.18 | 1,920 |
 
 The proportional unit held and toggled at the reference rate was 205.5 and 175.0 kHz at typical,
 197.8 and 145.9 kHz at slow, and 208.1 and 187.3 kHz at fast. Random jitter at slow is 1.74 ps
@@ -222,21 +223,22 @@ with the rise loss as a difference term) and a detector sigma of 3.24 ps. The ba
 the coarse DAC's units (0.23 ps), which reach the ring only through the band line's filter, and
 the detector (0.17 ps) are small. The model's lock time from reset is 38.43 µs at every corner. The band bench's count error is 0.134 counts at
 slow, its release step 0.41 LSB at fast and its corner 7.3 to 9.5 kHz. The routed logic holds
-3,080 cells (28,539 µm² of cells in a core of 60,470 µm²) at slow and fast corners of the cell
+3,081 cells (28,549 µm² of cells in a core of 60,470 µm²) at slow and fast corners of the cell
 library (ss, 1.60 V, -40 °C and ff, 1.95 V, -40 °C) with a 5% derate.
 
-The run took 37.0 minutes of wall time and 162.2 CPU minutes (user and system of its own
+The run took 47.9 minutes of wall time and 220.9 CPU minutes (user and system of its own
 processes, /usr/bin/time) on 8 cores, which no other run shared. The PLL's spec checks took
-1,446 s and its planted faults 655 s. The loop bench took 1,210, 1,062 and 1,430 CPU s at
-typical, slow and fast, the model bench 313, 294 and 346 s, the noise bench 306 s, the flow
-681 s, the dco bench 301, 237 and 452 s, the band bench 42, 38 and 45 s, the finedac bench 72,
-52 and 118 s at the corners and 1,211 s over its 30 samples, and the core bench 40, 39 and 43 s.
-Side by side on one machine, the loop bench of commit a67d0b4, whose loop code febf9a9 carries
-unchanged, took 67% and 70% of commit 4e0c7ae's CPU at typical and fast (loop design notes, section 22.4).
-The commits after febf9a9 change documents, the plots and the lock plot's title in the Makefile,
-and give the dco, band and finedac benches one shared reader of a printed figure, with its test;
-those three benches, run again at typical, printed the same figures as in the CI run. The last
-makes two cases of the logic bench share one task, and the bench's logs did not change.
+1,938 s and its planted faults 795 s. The loop bench took 1,561, 1,422 and 1,920 CPU s at
+typical, slow and fast, the model bench 396, 373 and 439 s, the noise bench 375 s, the flow
+824 s, the dco bench 452, 338 and 635 s, the band bench 64, 62 and 70 s, the finedac bench 121,
+81 and 206 s at the corners and 1,774 s over its 30 samples, the core bench 51, 48 and 52 s, and
+the bb arrival deck 168 s of analysis at fast. Every figure of this section other than the
+flow's, bb_arrival_fast and the CPU times equals that of the clean-clone CI run of commit
+febf9a9, whose benches took 0.57 to 0.83 of these CPU seconds (sign-off runs notes, section 7). Side by side on one machine, the
+loop bench of commit a67d0b4, whose loop code 75141f6 carries unchanged, took 67% and 70% of
+commit 4e0c7ae's CPU at typical and fast (loop design notes, section 22.4). The commits after
+75141f6 change documents and comments, and make the bb arrival test's two known-delay cases one
+parametrised test.
 
 ## 6. Plots
 

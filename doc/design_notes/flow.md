@@ -108,21 +108,25 @@ crossing leaves count[11]. One bit still changes on each divided edge.
 
 ## 4. Results
 
-The figures are from the flow bench in the clean-clone CI run of commit 7bcf073 (no corners, the
-flow times its own), on the routed layout with RCX extraction. The flow took 781 CPU seconds and
-the bench with its timing 790. The run of commit dfe7166 gave the same figures in 777 s. The results are given in the table below, beside those of the
-bench's own run on commit 2dd43bf, before the bias restart changed the sequencer.
+The figures are from the flow bench in the clean-clone CI run of commit 75141f6 (no corners, the
+flow times its own), on the routed layout with RCX extraction. The flow took 824 CPU seconds and
+the bench with its timing 834. The results are given in the table below, beside those of the
+clean-clone CI run of commit 7bcf073 (781 s; the run of commit dfe7166 gave the same figures in
+777 s) and of the bench's own run on commit 2dd43bf, before the bias restart changed the
+sequencer. On commit 75141f6 the hold repair puts one dlygate4sd3_1 on bb, and bb's worst hold
+path, to lock_detector.last_bb, has 0.381 ns of slack at fast and 0.431 ns at slow (the timer on
+the bench's own run of that commit's constraint values).
 
-| Figure | Commit 7bcf073 | Commit 2dd43bf | Row |
-|---|---|---|---|
-| routing DRC and antenna violations | 0 | 0 | flow_violations |
-| setup slack at slow (ns) | 0.493 | 0.488 | flow_setup_slow |
-| hold slack at slow (ns) | 0.137 | 0.092 | flow_hold_slow |
-| setup slack at fast (ns) | 3.546 | 3.543 | flow_setup_fast |
-| hold slack at fast (ns) | 0.115 | 0.087 | flow_hold_fast |
-| cells, without fill and taps | 3,084 | 2,893 (401 flip-flops) | |
-| cell area (µm²) | 28,630 | 27,088 | |
-| core (µm²) | 60,583 | 57,585 (240.6 × 239.4 µm) | |
+| Figure | Commit 75141f6 | Commit 7bcf073 | Commit 2dd43bf | Row |
+|---|---|---|---|---|
+| routing DRC and antenna violations | 0 | 0 | 0 | flow_violations |
+| setup slack at slow (ns) | 0.458 | 0.493 | 0.488 | flow_setup_slow |
+| hold slack at slow (ns) | 0.120 | 0.137 | 0.092 | flow_hold_slow |
+| setup slack at fast (ns) | 3.536 | 3.546 | 3.543 | flow_setup_fast |
+| hold slack at fast (ns) | 0.095 | 0.115 | 0.087 | flow_hold_fast |
+| cells, without fill and taps | 3,081 | 3,084 | 2,893 (401 flip-flops) | |
+| cell area (µm²) | 28,549 | 28,630 | 27,088 | |
+| core (µm²) | 60,470 | 60,583 | 57,585 (240.6 × 239.4 µm) | |
 
 The paths below were read on commit 2dd43bf. The worst setup path at slow is the divided-edge counter from count[0] to count[11]. The worst
 hold slack at both corners is a removal check, from reset_sync[1] through one clkinv_8 to the

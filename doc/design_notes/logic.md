@@ -208,5 +208,5 @@ built-in typical tables, RTL) gave the figures below against those of section 4.
 | timeout_retries | calibration failure 190.96 µs after reset | calibration failure 175.48 µs after reset |
 | manual_presets | lock 2758 cycles after the release | lock 2758 cycles after the release |
 
-The flow of the clean-clone CI run of commit febf9a9 met every flow row with 3,080 cells, setup
-slack of 0.445 and 3.533 ns and hold slack of 0.121 and 0.097 ns at slow and fast.
+The flow of the clean-clone CI run of commit 75141f6 met every flow row with 3,081 cells, setup
+slack of 0.458 and 3.536 ns and hold slack of 0.120 and 0.095 ns at slow and fast.

@@ -459,3 +459,20 @@ typical, slow and fast, the model bench 261, 243 and 298 s, the noise bench 252 
 1,335 s over its 30 samples, and the core bench 42, 35 and 44 s. An earlier clean-clone run of
 commit 7bcf073, which differed only in documents, the picture script and the flow bench's import
 of its error class, gave the same table in 42.2 minutes and 176.9 CPU minutes.
+
+## 7. Run of commit febf9a9, as the datasheet showed it
+
+The datasheet's results were made from the clean-clone CI run of commit febf9a9 until the logic's
+constraint on bb was counted from the clk port's edge. Each row's worst value, and each figure of
+the datasheet's loop table other than CPU, equals that of the run of commit 75141f6, except the
+flow's: 0 violations, setup slack 0.4449 and 3.533 ns and hold slack 0.1212 and 0.0965 ns at
+slow and fast, with 3,080 cells (28,539 µm² of cells in a core of 60,470 µm²). The row
+bb_arrival_fast did not exist yet. The PLL's run ended SIGNOFF OPEN only on the three dither
+rows, and the core's SIGNOFF PASS.
+
+The run took 37.0 minutes of wall time and 162.2 CPU minutes on 8 cores. The PLL's spec checks
+took 1,446 s and its planted faults 655 s. The loop bench took 1,210, 1,062 and 1,430 CPU s at
+typical, slow and fast, the model bench 313, 294 and 346 s, the noise bench 306 s, the flow
+681 s, the dco bench 301, 237 and 452 s, the band bench 42, 38 and 45 s, the finedac bench 72,
+52 and 118 s at the corners and 1,211 s over its 30 samples, and the core bench 40, 39 and 43 s.
+The same decks took 1.21 to 1.75 times these CPU seconds in the run of commit 75141f6.
