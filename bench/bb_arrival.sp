@@ -96,9 +96,10 @@ cw_bb    bb_logic vss  0.9f  $ the routed block's bb net, port to its first gate
 set num_threads=1
 
 * Ten reference edges; the first two settle the detector's flops. A failed
-* measure keeps its old value, so each is cleared first and then held to its
-* window: every reference edge after the last, every bb crossing within 3 ns
-* after its reference edge, and bb at opposite rails on either side.
+* measure keeps its old value, so each is cleared first. bb at the port must
+* stand at opposite rails at its reference edge and 3 ns after, which a missing
+* edge (its time left at 0) or a missing crossing fails, and bb at the pin must
+* cross within those 3 ns.
 tran 5p 206n
 rusage time
 rusage accept
@@ -111,7 +112,6 @@ let on_rise  = vector(count) * 0 + 1
 let on_fall  = vector(count) * 0 + 1
 let rises    = 0
 let valid    = 1
-let last_ref = 0
 let n        = 0
 foreach edge 3 4 5 6 7 8 9 10
   let t_ref  = 0
@@ -126,10 +126,9 @@ foreach edge 3 4 5 6 7 8 9 10
   meas tran t_pin  when v(bb)=$&half cross=1 td=$&from
   meas tran before find v(bb_logic) at=$&from
   meas tran after  find v(bb_logic) at=$&upto
-  if t_ref le last_ref + 15n or t_port le from or t_port gt upto or t_pin le from or t_pin gt upto
+  if t_pin le from or t_pin gt upto
     let valid = 0
   end
-  let last_ref   = t_ref
   let arrival[n] = t_port - t_ref
   let at_pin[n]  = t_pin - t_ref
   if before lt 0.1 * supply and after gt 0.9 * supply

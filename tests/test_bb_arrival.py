@@ -6,6 +6,7 @@
 # after it, so each printed figure has a known answer.
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,7 @@ import pytest
 DECK = Path(__file__).resolve().parent.parent / "bench" / "bb_arrival.sp"
 FIGURES = ("arrival_min_ns", "arrival_max_ns", "arrival_rise_ns", "arrival_fall_ns", "at_pin_min_ns")
 REF_MID_S = 10.05e-9    # ref_clk's first mid-rail crossing: 10 ns delay, 100 ps edge
+REFERENCE = "vref ref_clk 0 pulse(0 1.8 10n 100p 100p 9.9n 20n)"
 
 
 def control_section():
@@ -21,18 +23,18 @@ def control_section():
     return text[start:end]
 
 
-def toggling(node, rise_s, fall_s, vdd=1.8):
+def toggling(node, rise_s, fall_s):
     """A node that rises rise_s after one reference crossing and falls fall_s after the next."""
     start = REF_MID_S + rise_s - 50e-12
     width = 20e-9 + fall_s - rise_s - 100e-12
-    return f"v_{node} {node} 0 pulse(0 {vdd} {start:.6e} 100p 100p {width:.6e} 40n)"
+    return f"v_{node} {node} 0 pulse(0 1.8 {start:.6e} 100p 100p {width:.6e} 40n)"
 
 
-def run(tmp_path, bb_logic, bb, vdd=1.8):
+def run(tmp_path, bb_logic, bb, reference=REFERENCE):
     deck = "\n".join([
         "bb arrival stand-in",
-        f"vsupply vdd 0 {vdd}",
-        f"vref ref_clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)",
+        "vsupply vdd 0 1.8",
+        reference,
         bb_logic,
         bb,
         control_section(),
@@ -75,6 +77,13 @@ def test_still_bb_prints_nothing(tmp_path):
     assert "Error: bb did not cross" in output
 
 
+def test_still_pin_prints_nothing(tmp_path):
+    # bb toggles at the port but its measure at the detector's pin finds no crossing.
+    figures, output = run(tmp_path, toggling("bb_logic", 0.25e-9, 0.40e-9), "v_bb bb 0 dc 0")
+    assert figures == {}
+    assert "Error: bb did not cross" in output
+
+
 def test_late_bb_prints_nothing(tmp_path):
     # bb changes 4 ns after the reference edge, outside the 3 ns window.
     figures, output = run(tmp_path, toggling("bb_logic", 4e-9, 4e-9), toggling("bb", 4e-9, 4e-9))
@@ -92,17 +101,11 @@ def test_half_swing_prints_nothing(tmp_path):
 
 def test_missing_reference_edges_print_nothing(tmp_path):
     # The reference stops after four edges, so later edges can't be found.
-    figures, output = run(tmp_path, toggling("bb_logic", 0.25e-9, 0.40e-9), toggling("bb", 0.20e-9, 0.30e-9))
-    assert figures
-    deck = (tmp_path / "stand_in.sp").read_text().replace(
-        "vref ref_clk 0 pulse(0 1.8 10n 100p 100p 9.9n 20n)",
-        "vref ref_clk 0 pwl(0 0 10n 0 10.1n 1.8 20n 1.8 20.1n 0 30n 0 30.1n 1.8 40n 1.8 40.1n 0"
-        " 50n 0 50.1n 1.8 60n 1.8 60.1n 0 70n 0 70.1n 1.8 80n 1.8 80.1n 0)")
-    (tmp_path / "stand_in.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "stand_in.sp"], capture_output=True, text=True, timeout=120,
-                          cwd=tmp_path)
-    output = done.stdout + done.stderr
-    assert not re.search(r"^arrival_min_ns\s*=", output, re.MULTILINE)
+    stopping = ("vref ref_clk 0 pwl(0 0 10n 0 10.1n 1.8 20n 1.8 20.1n 0 30n 0 30.1n 1.8 40n 1.8 40.1n 0"
+                " 50n 0 50.1n 1.8 60n 1.8 60.1n 0 70n 0 70.1n 1.8 80n 1.8 80.1n 0)")
+    figures, output = run(tmp_path, toggling("bb_logic", 0.25e-9, 0.40e-9), toggling("bb", 0.20e-9, 0.30e-9),
+                          reference=stopping)
+    assert figures == {}
     assert "Error: bb did not cross" in output
 
 
@@ -110,7 +113,6 @@ def test_missing_reference_edges_print_nothing(tmp_path):
 # The logic's constraint and the row
 # ------------------------------------------------------------------------------
 def test_constraint_takes_the_rows_limit():
-    import tomllib
     root = DECK.parent.parent
     sdc = (root / "flow" / "baton_ctrl.sdc").read_text()
     earliest = re.findall(r"^set bb_earliest\s+(\S+)\s*$", sdc, re.MULTILINE)
