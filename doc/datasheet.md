@@ -237,8 +237,9 @@ flow's, bb_arrival_fast and the CPU times equals that of the clean-clone CI run 
 febf9a9, whose benches took 0.57 to 0.83 of these CPU seconds (sign-off runs notes, section 7). Side by side on one machine, the
 loop bench of commit a67d0b4, whose loop code 75141f6 carries unchanged, took 67% and 70% of
 commit 4e0c7ae's CPU at typical and fast (loop design notes, section 22.4). The commits after
-75141f6 change documents and comments, and make the bb arrival test's two known-delay cases one
-parametrised test.
+75141f6 change documents and comments, the bb arrival test's cases, and the bb arrival deck's
+checks of its own measures; the clean-clone CI run of commit 42a6003, which carries them, gave
+the same values for every row in 47.4 minutes of wall time and 195.7 CPU minutes.
 
 ## 6. Plots
 
